@@ -1,0 +1,62 @@
+# Orsac: characterise sky130_fd_sc_hd adder cells at new operating points into Liberty.
+#   make lib               the cells brought up so far at the default corner -> build/lib/
+#   make lib CORNER=name   one corner
+#   make test              what CI runs: unit tests, the CI sample afresh, its sign-off
+#   make signoff           every configuration in signoff/active
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+CORNER ?= tt_025C_1v20
+CELLS ?= fa_1 o2bb2ai_1
+CI_CORNERS := tt_025C_1v80 tt_025C_1v20
+CI_CELLS := fa_1 o2bb2ai_1
+JOBS ?= 0
+BUILD ?= build
+
+VENV ?= .venv
+PY := $(abspath $(VENV))/bin/python
+# The project's own source comes first, also in a copy of the project (signoff's faults).
+ORSAC := PYTHONPATH=$(CURDIR) $(PY) -m orsac.cli
+CELLARGS = $(foreach c,$(1),--cell $(c))
+
+.PHONY: venv lib ci-sample gate signoff test unit fault-deck report clean
+
+venv: $(VENV)/.done
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -e '.[test]'
+	touch $@
+
+# one corner: characterise, run the unseen-points gate (a miss fails), merge the passing cells
+lib: venv
+	$(ORSAC) char --corner $(CORNER) $(call CELLARGS,$(CELLS)) --jobs $(JOBS) --build $(BUILD)
+	$(ORSAC) gate --corner $(CORNER) $(call CELLARGS,$(CELLS)) --jobs $(JOBS) --build $(BUILD)
+	$(ORSAC) merge --corner $(CORNER) $(call CELLARGS,$(CELLS)) --build $(BUILD)
+
+unit: venv
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/pytest -q tests
+
+# the CI sample, afresh from an empty cache
+ci-sample: venv
+	rm -rf $(BUILD)/cache $(BUILD)/lib $(BUILD)/char $(BUILD)/gate $(BUILD)/run
+	for c in $(CI_CORNERS); do $(MAKE) --no-print-directory lib CORNER=$$c CELLS="$(CI_CELLS)"; done
+
+signoff: venv
+	while read -r cfg; do \
+	  [ -z "$$cfg" ] || [[ "$$cfg" == \#* ]] && continue; \
+	  signoff run signoff/$$cfg.toml | tee $(BUILD)/signoff-$$cfg.txt; \
+	  tail -n 1 $(BUILD)/signoff-$$cfg.txt | grep -q -E '^SIGNOFF (PASS|OPEN)' ; \
+	done < signoff/active
+
+# the small fixed fault deck of design review R9 (signoff's [[fault]] command)
+fault-deck: venv
+	$(ORSAC) faultcheck --build $(BUILD)/faultdeck
+
+report: venv
+	$(ORSAC) report --config signoff/ci_sample.toml --build $(BUILD) --out reports/ci_sample.md
+
+test:
+	bash tests/ci.sh
+
+clean:
+	rm -rf $(BUILD)

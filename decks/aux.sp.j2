@@ -1,0 +1,50 @@
+* Orsac auxiliary deck: {{ cell }} at {{ corner }}
+* Written by orsac/decks.py from decks/aux.sp.j2. A DC operating point per input state
+* (leakage and output levels), and two pilot copies that walk every single-input transition:
+* one at the largest slew and load, which sets the arc decks' windows, one at the reference
+* slew and load, whose input sources give pin capacitance by charge over swing.
+.lib "{{ models_lib }}" {{ process }}
+.include "{{ netlist }}"
+.temp {{ temp }}
+.options {{ options }}
+
+* DC copy: inputs from DC sources, no load
+Vdd_dc vdd_dc 0 {{ vdd }}
+{% for pin in inputs -%}
+V_dc_{{ pin }} dc_{{ pin }} 0 dc 0
+{% endfor -%}
+X_dc {{ dc_ports }} {{ subckt }}
+
+{% for cp in pilot -%}
+* pilot copy {{ cp.k }}: input slew {{ cp.slew }} ns, load {{ cp.load }} pF
+Vdd_p{{ cp.k }} vdd_p{{ cp.k }} 0 {{ vdd }}
+{% for src in cp.sources -%}
+V_p{{ cp.k }}_{{ src.pin }} p{{ cp.k }}_{{ src.pin }} 0 pwl(
+{%- for line in src.pwl_lines %}
++ {{ line }}
+{%- endfor %} )
+{% endfor -%}
+X_p{{ cp.k }} {{ cp.ports }} {{ subckt }}
+{% for out in outputs -%}
+Cl_p{{ cp.k }}_{{ out }} p{{ cp.k }}_o_{{ out }} 0 {{ cp.load }}p
+{% endfor %}
+{% endfor -%}
+
+.control
+set num_threads=1
+set filetype=binary
+tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
+write tran.raw {{ tran_vectors }}
+{% for st in states -%}
+* state {{ st.name }}
+{% for pin, v in st.levels -%}
+alter V_dc_{{ pin }} dc = {{ v }}
+{% endfor -%}
+op
+{% if not loop.first %}set appendwrite
+{% endif -%}
+write op.raw {{ op_vectors }}
+{% endfor -%}
+quit
+.endc
+.end

@@ -1,0 +1,522 @@
+"""Characterises one cell at one corner: auxiliary deck, arc decks per slew row, measurement.
+
+Processes: one auxiliary deck (DC operating points, pin capacitance, the pilot that sizes the
+windows) and one arc deck per slew row (one copy per load; the history tour, then every
+settled start from its own DC operating point). Each deck runs in its own run folder, one
+thread, and its measured rows are cached under a key over everything that shapes them (R4).
+"""
+from __future__ import annotations
+
+import multiprocessing
+import os
+import shutil
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import OrsacError
+from . import decks as D
+from .measure import (MeasureError, Thresholds, first_input_time, integrate, output_edge)
+from .ngspice import Cache, RunLabel, cache_key, read_raw, require_vectors, run_deck
+from .transitions import bits, euler_circuit, history_tour, single_input_transitions
+
+# A window is the full input ramp plus this many times the slowest delay (or output slew)
+# that the pilot measured in the slew row at its largest load.
+WINDOW_DELAYS = 8
+# The maximum time step is this fraction of the window.
+STEPS_PER_WINDOW = 10
+# The pilot's first window, and how often it may be quadrupled when an output is unsettled.
+PILOT_WINDOW_S = 40e-9
+PILOT_TRIES = 3
+RAW_LIMIT_BYTES = 256 * 2**20
+
+
+@dataclass
+class Setup:
+    """What every deck of one cell at one corner shares."""
+    cell: object                     # orsac.cells.Cell
+    corner: object                   # orsac.corners.Corner
+    models_lib: str
+    netlist: str
+    th: Thresholds
+    ramp_factor: float               # full ramp = slew * ramp_factor
+    slews: list[float]               # ns
+    loads: list[float]               # pF
+    run_root: Path
+    cache: Cache
+    window_delays: float = WINDOW_DELAYS
+    steps_per_window: int = STEPS_PER_WINDOW
+    options: str = D.OPTIONS
+
+    @property
+    def n(self) -> int:
+        return len(self.cell.inputs)
+
+    @property
+    def vdd(self) -> float:
+        return self.corner.vdd
+
+    def label(self, deck: str) -> RunLabel:
+        return RunLabel(self.cell.name, self.corner.name, deck)
+
+    def common(self) -> dict:
+        return dict(cell=self.cell.name, corner=self.corner.name, models_lib=self.models_lib,
+                    process=self.corner.process, netlist=self.netlist, temp=self.corner.temp,
+                    vdd=self.vdd, subckt=self.cell.name, options=self.options,
+                    inputs=list(self.cell.inputs), outputs=list(self.cell.outputs))
+
+
+# ----------------------------------------------------------------------------- auxiliary deck
+
+@dataclass
+class Aux:
+    dc: dict                 # state -> {output: volts}
+    leak_w: dict             # state -> watts
+    pincap: dict             # pin -> {"rise": F, "fall": F, "by_side": {(side, edge): F}}
+    pilot: dict              # {"slowest": s}: slowest delay or output slew at the largest slew and load
+    cpu_s: float = 0.0
+    processes: int = 0
+
+
+def _pilot_walk(n: int) -> list[int]:
+    """Every single-input transition once: an Euler circuit of the n-cube's directed edges."""
+    circuit = euler_circuit(single_input_transitions(n), 0)
+    return list(circuit)
+
+
+def aux_deck(s: Setup, pilot_window: float) -> tuple[str, dict]:
+    cell, n, vdd = s.cell, s.n, s.vdd
+    walk = _pilot_walk(n)
+    ref = (s.slews[len(s.slews) // 2], s.loads[len(s.loads) // 2])
+    pilot = []
+    for k, (slew, load) in enumerate([(max(s.slews), max(s.loads)), ref]):
+        sched = D.Schedule(walk, pilot_window, slew * 1e-9 * s.ramp_factor)
+        srcs = [dict(pin=p, pwl_lines=D.pwl_lines(sched.pin_points(i, n, vdd)))
+                for i, p in enumerate(cell.inputs)]
+        ports = D.port_line(cell, {p: f"p{k}_{p}" for p in cell.inputs},
+                            {o: f"p{k}_o_{o}" for o in cell.outputs}, f"vdd_p{k}")
+        pilot.append(dict(k=k, slew=slew, load=D.fmt(load), sources=srcs, ports=ports))
+    tstop = (len(walk) - 1) * pilot_window
+    tmax = pilot_window / s.steps_per_window
+    tran_vecs = []
+    for cp in pilot:
+        tran_vecs += [f"v(p{cp['k']}_{p})" for p in cell.inputs]
+        tran_vecs += [f"i(v_p{cp['k']}_{p})" for p in cell.inputs]
+        tran_vecs += [f"v(p{cp['k']}_o_{o})" for o in cell.outputs]
+    states = []
+    for st in range(1 << n):
+        b = bits(st, n)
+        states.append(dict(name="".join(map(str, b)),
+                           levels=[(p, vdd * b[i]) for i, p in enumerate(cell.inputs)]))
+    dc_ports = D.port_line(cell, {p: f"dc_{p}" for p in cell.inputs},
+                           {o: f"dc_o_{o}" for o in cell.outputs}, "vdd_dc")
+    op_vecs = [f"v(dc_o_{o})" for o in cell.outputs] + ["i(vdd_dc)"]
+    text = D.render("aux.sp.j2", **s.common(), dc_ports=dc_ports, pilot=pilot,
+                    tstep=D.fmt(tmax), tstop=D.fmt(tstop), tmax=D.fmt(tmax),
+                    tran_vectors=" ".join(tran_vecs), op_vectors=" ".join(op_vecs),
+                    states=states)
+    meta = dict(walk=walk, window=pilot_window, ref_slew=ref[0], ref_load=ref[1],
+                max_slew=max(s.slews), max_load=max(s.loads))
+    return text, meta
+
+
+def measure_aux(s: Setup, run_dir: Path, meta: dict) -> Aux:
+    cell, n, vdd, th = s.cell, s.n, s.vdd, s.th
+    label = s.label("aux")
+    ops = read_raw(run_dir / "op.raw", label)
+    if len(ops) != 1 << n:
+        raise OrsacError(f"{label}: {len(ops)} operating points for {1 << n} states")
+    dc, leak = {}, {}
+    for st, plot in enumerate(ops):
+        require_vectors(plot, [f"v(dc_o_{o})" for o in cell.outputs] + ["i(vdd_dc)"], label)
+        dc[st] = {o: float(plot[f"v(dc_o_{o})"][0]) for o in cell.outputs}
+        leak[st] = float(-plot["i(vdd_dc)"][0]) * vdd
+        for o in cell.outputs:
+            want = cell.functions[o](st) * vdd
+            if abs(dc[st][o] - want) > 0.1 * vdd:
+                raise OrsacError(f"{label}: state {st:0{n}b} gives {o} = {dc[st][o]:.4g} V at DC, "
+                                 f"but the function says {cell.functions[o](st)}")
+    (tran,) = read_raw(run_dir / "tran.raw", label)
+    t = tran.time
+    walk, W = meta["walk"], meta["window"]
+    slowest = 0.0
+    pincap: dict = {p: {"rise": [], "fall": [], "by_side": {}} for p in cell.inputs}
+    for w in range(len(walk) - 1):
+        t0, t1 = w * W, (w + 1) * W
+        i0, i1 = np.searchsorted(t, t0), np.searchsorted(t, t1, side="right")
+        prev, cur = walk[w], walk[w + 1]
+        i = next(q for q in range(n) if bits(prev, n)[q] != bits(cur, n)[q])
+        pin, rising = cell.inputs[i], bits(cur, n)[i] == 1
+        for k in (0, 1):
+            what = f"{label}, pilot copy {k}, window {w} ({prev:0{n}b}->{cur:0{n}b})"
+            tin, _ = first_input_time(t[i0:i1], {pin: (tran[f"v(p{k}_{pin})"][i0:i1], rising)},
+                                      th, what)
+            for o in cell.outputs:
+                r = output_edge(t[i0:i1], tran[f"v(p{k}_o_{o})"][i0:i1], cell.functions[o](prev),
+                                cell.functions[o](cur), th, dc[cur][o], f"{what}, output {o}")
+                if k == 0 and r.changes:
+                    slowest = max(slowest, abs(r.last_cross - tin), r.slew * th.slew_derate)
+        # charge over swing on the reference copy's switching input
+        q = integrate(t, -tran[f"i(v_p1_{pin})"], t0, t1)
+        c = abs(q) / vdd
+        if c <= 0 or (q > 0) != rising:
+            raise OrsacError(f"{label}: pin {pin} draws charge of the wrong sign when ramped "
+                             f"({prev:0{n}b}->{cur:0{n}b}: {q:.3g} C)")
+        pincap[pin]["rise" if rising else "fall"].append(c)
+        side = cur & ~(1 << i)
+        pincap[pin]["by_side"][(side, "rise" if rising else "fall")] = c
+    for pin, d in pincap.items():
+        if not d["rise"] or not d["fall"]:
+            raise OrsacError(f"{label}: pin {pin} was not ramped both ways in the pilot")
+        d["rise"], d["fall"] = float(np.mean(d["rise"])), float(np.mean(d["fall"]))
+    return Aux(dc, leak, pincap, {"slowest": slowest})
+
+
+def run_aux(s: Setup) -> Aux:
+    W = PILOT_WINDOW_S
+    last_err = None
+    for attempt in range(PILOT_TRIES):
+        text, meta = aux_deck(s, W)
+        ctx = dict(kind="aux", meta=meta, th=s.th.__dict__)
+        key = cache_key(text, ctx)
+        hit = s.cache.get(key)
+        if hit is not None:
+            return hit
+        run_dir = s.run_root / "aux"
+        stats = run_deck(text, run_dir, s.label("aux"), raw_names=("tran.raw", "op.raw"),
+                         timeout_s=1800)
+        try:
+            aux = measure_aux(s, run_dir, meta)
+        except MeasureError as e:
+            if "unsettled" not in str(e):
+                raise
+            last_err = e
+            W *= 4
+            continue
+        finally:
+            _drop_raw(run_dir)
+        aux.cpu_s, aux.processes = stats.cpu_s, 1
+        s.cache.put(key, aux)
+        return aux
+    raise OrsacError(f"{s.label('aux')}: the pilot stays unsettled after {PILOT_TRIES} windows "
+                     f"up to {W / 4:.3g} s: {last_err}")
+
+
+def _drop_raw(run_dir: Path):
+    for p in Path(run_dir).glob("*.raw"):
+        p.unlink()
+
+
+# ----------------------------------------------------------------------------- arc decks
+
+def window_for(s: Setup, slew: float, aux: Aux) -> float:
+    """Full ramp plus WINDOW_DELAYS times the slowest delay or output slew the pilot saw at
+    the largest slew and load (an upper bound for every grid point)."""
+    return slew * 1e-9 * s.ramp_factor + s.window_delays * aux.pilot["slowest"]
+
+
+@dataclass
+class ArcDeck:
+    name: str
+    slew: float                      # ns
+    loads: list[float]               # pF, one copy each
+    window: float                    # s
+    tour: list[int]
+    settled: list[tuple[int, int]]
+
+
+def arc_deck(s: Setup, d: ArcDeck) -> str:
+    cell, n, vdd = s.cell, s.n, s.vdd
+    ramp = d.slew * 1e-9 * s.ramp_factor
+    sched = D.Schedule(d.tour, d.window, ramp)
+    sources = [dict(pin=p, pwl_lines=D.pwl_lines(sched.pin_points(i, n, vdd)))
+               for i, p in enumerate(cell.inputs)]
+    copies = []
+    for k, load in enumerate(d.loads):
+        ports = D.port_line(cell, {p: f"in_{p}" for p in cell.inputs},
+                            {o: f"o{k}_{o}" for o in cell.outputs}, f"vdd{k}")
+        copies.append(dict(k=k, load=D.fmt(load), ports=ports))
+    settled = []
+    for p, c in d.settled:
+        one = D.Schedule([p, c], d.window, ramp)
+        settled.append(dict(name=f"{p:0{n}b}->{c:0{n}b}",
+                            tstop=D.fmt(d.window),
+                            sources=[dict(pin=q, pwl_flat=D.pwl_flat(one.pin_points(i, n, vdd)))
+                                     for i, q in enumerate(cell.inputs)]))
+    vectors = [f"v(in_{p})" for p in cell.inputs]
+    for k in range(len(d.loads)):
+        vectors += [f"v(o{k}_{o})" for o in cell.outputs] + [f"i(vdd{k})"]
+    tmax = d.window / s.steps_per_window
+    return D.render("arc.sp.j2", **s.common(), slew=d.slew, copies=copies, sources=sources,
+                    windows=sched.windows, window_ns=f"{d.window * 1e9:.4g}",
+                    tstep=D.fmt(tmax), tstop=D.fmt(sched.tstop), tmax=D.fmt(tmax),
+                    vectors=" ".join(vectors), settled=settled)
+
+
+def measure_window(s: Setup, t, waves, k_copies, loads, prev, cur, hist, t0, t1, aux: Aux,
+                   what: str, kind: str, window: int, slew: float) -> list[dict]:
+    """Rows for one window of every copy: one per output."""
+    cell, n, th, vdd = s.cell, s.n, s.th, s.vdd
+    i0 = int(np.searchsorted(t, t0, side="left"))
+    i1 = int(np.searchsorted(t, t1, side="right"))
+    tw = t[i0:i1]
+    bp, bc = bits(prev, n), bits(cur, n)
+    changing = {cell.inputs[i]: (waves[f"v(in_{cell.inputs[i]})"][i0:i1], bc[i] == 1)
+                for i in range(n) if bp[i] != bc[i]}
+    t_first, t_last = first_input_time(tw, changing, th, what)
+    single = len(changing) == 1
+    pin = next(iter(changing)) if single else ""
+    in_rise = changing[pin][1] if single else None
+    rows = []
+    for k, load in zip(k_copies, loads):
+        e_supply = vdd * integrate(t, -waves[f"i(vdd{k})"], t0, t1)
+        e_leak = aux.leak_w[prev] * (t_first - t0) + aux.leak_w[cur] * (t1 - t_first)
+        results = {}
+        e_load = 0.0
+        for o in cell.outputs:
+            v = waves[f"v(o{k}_{o})"]
+            r = output_edge(tw, v[i0:i1], cell.functions[o](prev), cell.functions[o](cur), th,
+                            aux.dc[cur][o], f"{what}, load {load} pF, output {o}")
+            results[o] = r
+            if r.changes and r.rising:
+                # the supply's energy into the load: C x swing x VDD (Liberty's switching part)
+                e_load += load * 1e-12 * (aux.dc[cur][o] - aux.dc[prev][o]) * vdd
+        e_int = e_supply - e_leak - e_load
+        switching = [o for o, r in results.items() if r.changes]
+        tdelay = (max(results[o].last_cross for o in switching) - t_first) if switching else np.nan
+        for o, r in results.items():
+            rows.append(dict(kind=kind, window=window, slew=slew, load=load, hist=hist, prev=prev,
+                             cur=cur, pin=pin, in_rise=in_rise, skew=t_last - t_first,
+                             output=o, changes=r.changes, out_rise=r.rising,
+                             delay=(r.last_cross - t_first) if r.changes else np.nan,
+                             out_slew=r.slew if r.changes else np.nan,
+                             n_cross=r.n_cross, hazard=r.hazard, glitch=r.glitch,
+                             tdelay=tdelay, energy=e_int,
+                             energy_share=(e_int / len(switching)) if r.changes else np.nan))
+    return rows
+
+
+def measure_arc_deck(s: Setup, d: ArcDeck, run_dir: Path, aux: Aux) -> pd.DataFrame:
+    label = s.label(d.name)
+    plots = read_raw(run_dir / "run.raw", label)
+    if len(plots) != 1 + len(d.settled):
+        raise OrsacError(f"{label}: {len(plots)} plots in the raw file, expected {1 + len(d.settled)}")
+    cell = s.cell
+    vectors = [f"v(in_{p})" for p in cell.inputs]
+    for k in range(len(d.loads)):
+        vectors += [f"v(o{k}_{o})" for o in cell.outputs] + [f"i(vdd{k})"]
+    rows = []
+    ks = list(range(len(d.loads)))
+    n = s.n
+    for j, plot in enumerate(plots):
+        require_vectors(plot, vectors, label)
+        waves = {v: plot[v] for v in vectors}
+        t = plot.time
+        if j == 0:
+            for w in range(len(d.tour) - 1):
+                prev, cur = d.tour[w], d.tour[w + 1]
+                hist = d.tour[w - 1] if w > 0 else prev
+                what = f"{label}, tour window {w} ({hist:0{n}b}/{prev:0{n}b}->{cur:0{n}b})"
+                rows += measure_window(s, t, waves, ks, d.loads, prev, cur, hist, w * d.window,
+                                       (w + 1) * d.window, aux, what,
+                                       "tour" if w > 0 else "settled", w, d.slew)
+        else:
+            p, c = d.settled[j - 1]
+            what = f"{label}, settled start {p:0{n}b}->{c:0{n}b}"
+            rows += measure_window(s, t, waves, ks, d.loads, p, c, p, 0.0, d.window, aux, what,
+                                   "settled", 0, d.slew)
+    return pd.DataFrame(rows)
+
+
+def raw_bytes_estimate(s: Setup, windows: int, copies: int) -> int:
+    nvar = 1 + s.n + copies * (len(s.cell.outputs) + 1)
+    points = windows * (s.steps_per_window + 100)     # ~100 edge points a window, measured
+    return nvar * points * 8
+
+
+def split_loads(s: Setup, loads: list[float], windows: int) -> list[list[float]]:
+    """Split a slew row's copies so that each raw file stays under RAW_LIMIT_BYTES (R10)."""
+    per = len(loads)
+    while per > 1 and raw_bytes_estimate(s, windows, per) > RAW_LIMIT_BYTES:
+        per -= 1
+    return [loads[i:i + per] for i in range(0, len(loads), per)]
+
+
+def run_arc_deck(s: Setup, d: ArcDeck, aux: Aux) -> tuple[pd.DataFrame, float, int]:
+    text = arc_deck(s, d)
+    ctx = dict(kind="arc", deck=d.__dict__, th=s.th.__dict__, dc=aux.dc, leak=aux.leak_w)
+    key = cache_key(text, ctx)
+    hit = s.cache.get(key)
+    if hit is not None:
+        return hit, 0.0, 0
+    run_dir = s.run_root / d.name
+    budget = 600 + 0.5 * (len(d.tour) + len(d.settled)) * len(d.loads)
+    stats = run_deck(text, run_dir, s.label(d.name), timeout_s=budget)
+    try:
+        df = measure_arc_deck(s, d, run_dir, aux)
+    finally:
+        _drop_raw(run_dir)
+    s.cache.put(key, df)
+    print(f"orsac: {s.label(d.name)}: {len(d.loads)} copies x "
+          f"{len(d.tour) - 1 + len(d.settled)} windows, {stats.cpu_s:.1f} s CPU", file=sys.stderr)
+    return df, stats.cpu_s, 1
+
+
+def plan_decks(s: Setup, aux: Aux, slews=None, loads=None, prefix="row") -> list[ArcDeck]:
+    tour = history_tour(s.n)
+    settled = list(single_input_transitions(s.n))
+    slews = s.slews if slews is None else slews
+    out = []
+    for i, slew in enumerate(slews):
+        row_loads = s.loads if loads is None else loads[i]
+        W = window_for(s, slew, aux)
+        for j, part in enumerate(split_loads(s, row_loads, len(tour) + len(settled))):
+            out.append(ArcDeck(f"{prefix}{i}" + (f"_{j}" if j else ""), slew, part, W, tour,
+                               settled))
+    return out
+
+
+_CTX: tuple | None = None       # (setup, aux, plan), inherited by forked workers
+
+
+def _worker(i: int):
+    s, aux, plan = _CTX
+    return run_arc_deck(s, plan[i], aux)
+
+
+def run_decks(s: Setup, aux: Aux, plan: list[ArcDeck], jobs: int) -> tuple[pd.DataFrame, float, int]:
+    frames, cpu, procs = [], 0.0, 0
+    if jobs <= 1:
+        results = [run_arc_deck(s, d, aux) for d in plan]
+    else:
+        global _CTX
+        _CTX = (s, aux, plan)
+        ctx = multiprocessing.get_context("fork")
+        try:
+            with ProcessPoolExecutor(max_workers=jobs, mp_context=ctx) as ex:
+                results = list(ex.map(_worker, range(len(plan))))
+        finally:
+            _CTX = None
+    for df, c, p in results:
+        frames.append(df)
+        cpu += c
+        procs += p
+    return pd.concat(frames, ignore_index=True), cpu, procs
+
+
+def default_jobs() -> int:
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+# ----------------------------------------------------------------------------- one cell-corner
+
+@dataclass
+class CharResult:
+    setup: Setup
+    aux: Aux
+    rows: pd.DataFrame
+    model: object                    # orsac.model.CellModel
+    when_arcs: int
+    spread: pd.DataFrame
+    cpu_s: float
+    processes: int
+    added_slews: list = field(default_factory=list)
+    added_loads: list = field(default_factory=list)
+
+
+def thresholds_from(header: dict, vdd: float) -> Thresholds:
+    units = (header["time_unit"], header["capacitive_load_unit"])
+    if units != ((1.0, "ns"), (1.0, "pf")):
+        raise OrsacError(f"the shipped header's units {units} are not ns and pF, which Orsac writes")
+    return Thresholds(vdd=vdd, input_rise=header["input_threshold_pct_rise"],
+                      input_fall=header["input_threshold_pct_fall"],
+                      output_rise=header["output_threshold_pct_rise"],
+                      output_fall=header["output_threshold_pct_fall"],
+                      slew_lower_rise=header["slew_lower_threshold_pct_rise"],
+                      slew_upper_rise=header["slew_upper_threshold_pct_rise"],
+                      slew_lower_fall=header["slew_lower_threshold_pct_fall"],
+                      slew_upper_fall=header["slew_upper_threshold_pct_fall"],
+                      slew_derate=header["slew_derate_from_library"])
+
+
+def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None) -> Setup:
+    """Grids: the cell's index grids from the nearest shipped corner (corner.source_corner)."""
+    header = kit.header(corner.source_corner)
+    grids = {cell.grids[o] for o in cell.outputs}
+    slews = sorted({x for g in grids for x in g[0]})
+    if len({g[0] for g in grids}) != 1:
+        raise OrsacError(f"{cell.name}: its outputs have different slew grids at "
+                         f"{corner.source_corner}")
+    # one load grid a cell: both outputs carry the same load (the first output's grid)
+    loads = list(cell.grids[cell.outputs[0]][1])
+    return Setup(cell=cell, corner=corner, models_lib=str(kit.models_lib),
+                 netlist=str(netlist or cell.netlist), th=thresholds_from(header, corner.vdd),
+                 ramp_factor=kit.ramp_check(corner.source_corner), slews=slews, loads=loads,
+                 run_root=Path(build) / "run" / corner.name / cell.short, cache=cache)
+
+
+def cell_model(s: Setup, aux: Aux, arcset, comments=()) -> "CellModel":
+    from .model import CellModel, InputPin, OutputPin
+    cell, kc = s.cell, s.cell.kit_cell
+    inputs = []
+    for p in cell.inputs:
+        c = aux.pincap[p]
+        rise, fall = c["rise"] * 1e12, c["fall"] * 1e12
+        inputs.append(InputPin(p, (rise + fall) / 2, rise, fall, max(s.slews)))
+    outputs = []
+    for o in cell.outputs:
+        tr = [max(float(a.rise_transition.values.max()), float(a.fall_transition.values.max()))
+              for a in arcset.timing[o]]
+        outputs.append(OutputPin(o, cell.function_strings[o], max(s.loads), max(tr),
+                                 arcset.timing[o], arcset.power[o]))
+    leakage = [(cell.when_string(cell.env(st)), aux.leak_w[st] * 1e9)
+               for st in range(cell.n_states)]
+    return CellModel(cell.name, kc.area, kc.cell_footprint, list(kc.pg_pins), inputs, outputs,
+                     leakage, list(comments))
+
+
+def characterise(s: Setup, jobs: int) -> CharResult:
+    """The kit's grid first; then one pass of grid points gained where the tables bend more
+    than the between-point bound allows (orsac/grid.py), each listed in the result."""
+    from .arcs import build_arcs, history_spread
+    from .grid import points_needed, timing_tables
+    aux = run_aux(s)
+    plan = plan_decks(s, aux)
+    rows, cpu, procs = run_decks(s, aux, plan, jobs)
+    arcset = build_arcs(s.cell, rows, s.slews, s.loads)
+    add_slews = points_needed(s.slews, timing_tables(arcset), 0)
+    add_loads = points_needed(s.loads, timing_tables(arcset), 1)
+    if add_slews or add_loads:
+        extra = []
+        if add_loads:
+            extra += plan_decks(s, aux, slews=s.slews, loads=[add_loads] * len(s.slews),
+                                prefix="addload")
+        if add_slews:
+            all_loads = sorted(s.loads + add_loads)
+            extra += plan_decks(s, aux, slews=add_slews, loads=[all_loads] * len(add_slews),
+                                prefix="addslew")
+        more, c2, p2 = run_decks(s, aux, extra, jobs)
+        rows = pd.concat([rows, more], ignore_index=True)
+        cpu, procs = cpu + c2, procs + p2
+        plan = plan + extra
+        s.slews = sorted(s.slews + add_slews)
+        s.loads = sorted(s.loads + add_loads)
+        arcset = build_arcs(s.cell, rows, s.slews, s.loads)
+    hazards = int(rows["hazard"].sum())
+    glitches = int(rows["glitch"].sum())
+    comments = [f"{s.cell.name} at {s.corner.name}: {len(plan)} arc decks, "
+                f"{len(plan[0].tour) - 1} tour windows and {len(plan[0].settled)} settled starts a copy; "
+                f"{arcset.when_arcs} when arcs; {hazards} hazard and {glitches} glitch windows seen",
+                f"netlist {s.netlist}"]
+    if add_slews or add_loads:
+        comments.append(f"grid points added to the shipped corner's grid: slews {add_slews} ns, "
+                        f"loads {add_loads} pF")
+    comments += list(s.corner.comment_lines())
+    model = cell_model(s, aux, arcset, comments)
+    spread = history_spread(s.cell, rows)
+    return CharResult(s, aux, rows, model, arcset.when_arcs, spread, cpu + aux.cpu_s,
+                      procs + aux.processes, add_slews, add_loads)

@@ -1,0 +1,177 @@
+"""orsac char | gate | merge | faultcheck | report
+
+Progress goes to stderr, one line per finished ngspice process with its CPU time.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from . import OrsacError
+
+
+def _setup(args, cell_name):
+    from .cells import load_cell
+    from .char import make_setup
+    from .corners import get_corner, load_corners
+    from .kit import Kit
+    from .ngspice import Cache
+    kit = Kit()
+    corner = get_corner(load_corners(args.corners, kit), args.corner)
+    cell = load_cell(kit, corner.source_corner, cell_name)
+    return kit, corner, make_setup(kit, corner, cell, Path(args.build), Cache(args.cache))
+
+
+def _paths(build: Path, corner: str, short: str) -> dict:
+    return dict(lib=build / "lib" / corner / f"{short}.lib",
+                rows=build / "char" / corner / f"{short}.pkl",
+                summary=build / "char" / corner / f"{short}.json",
+                gate=build / "gate" / corner / f"{short}.json",
+                gate_rows=build / "gate" / corner / f"{short}.csv",
+                merged=build / "lib" / f"orsac_hd__{corner}.lib")
+
+
+def cmd_char(args) -> int:
+    from .char import characterise, default_jobs
+    from .liberty import write_cell_library
+    build = Path(args.build)
+    jobs = args.jobs or default_jobs()
+    for name in args.cell:
+        t0 = time.monotonic()
+        kit, corner, s = _setup(args, name)
+        r = characterise(s, jobs)
+        p = _paths(build, corner.name, s.cell.short)
+        header = kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
+                                    corner.source_corner, corner.comment_lines())
+        p["lib"].parent.mkdir(parents=True, exist_ok=True)
+        write_cell_library(header, [r.model], p["lib"])
+        p["rows"].parent.mkdir(parents=True, exist_ok=True)
+        r.rows.to_pickle(p["rows"])
+        summary = dict(cell=s.cell.name, corner=corner.name, cpu_s=round(r.cpu_s, 1),
+                       processes=r.processes, wall_s=round(time.monotonic() - t0, 1),
+                       when_arcs=r.when_arcs, hazards=int(r.rows["hazard"].sum()),
+                       glitches=int(r.rows["glitch"].sum()), slews=s.slews, loads=s.loads,
+                       slowest_ns=r.aux.pilot["slowest"] * 1e9,
+                       spread=r.spread.to_dict("records"), netlist=s.netlist,
+                       added_slews=r.added_slews, added_loads=r.added_loads,
+                       source_corner=corner.source_corner)
+        p["summary"].write_text(json.dumps(summary, indent=1))
+        print(f"orsac: {s.cell.name} at {corner.name}: {r.processes} ngspice processes, "
+              f"{r.cpu_s:.0f} s CPU, {r.when_arcs} when arcs -> {p['lib']}", file=sys.stderr)
+    return 0
+
+
+def cmd_gate(args) -> int:
+    import pandas as pd
+    from .char import default_jobs, run_aux
+    from .gate import run_gate
+    build = Path(args.build)
+    jobs = args.jobs or default_jobs()
+    failed = []
+    for name in args.cell:
+        kit, corner, s = _setup(args, name)
+        p = _paths(build, corner.name, s.cell.short)
+        if not p["lib"].is_file():
+            raise OrsacError(f"{s.cell.name} at {corner.name}: no written library {p['lib']}")
+        if not p["summary"].is_file():
+            raise OrsacError(f"{s.cell.name} at {corner.name}: no run summary {p['summary']}")
+        done = json.loads(p["summary"].read_text())
+        aux = run_aux(s)            # on the kit's grid, as the characterisation ran it
+        s.slews, s.loads = done["slews"], done["loads"]      # the grid the tables were made on
+        grows, summ, cpu, procs = run_gate(s, aux, p["lib"], jobs)
+        ok = bool(summ["passes"].all())
+        p["gate"].parent.mkdir(parents=True, exist_ok=True)
+        pd.DataFrame([r.__dict__ | dict(error_ns=r.error_ns, allowed_ns=r.allowed_ns,
+                                        passes=r.passes) for r in grows]).to_csv(p["gate_rows"],
+                                                                               index=False)
+        p["gate"].write_text(json.dumps(dict(cell=s.cell.name, corner=corner.name, passes=ok,
+                                             cpu_s=round(cpu, 1), processes=procs,
+                                             classes=summ.to_dict("records")), indent=1))
+        print(f"orsac gate: {s.cell.name} at {corner.name}: {'PASS' if ok else 'MISS'}",
+              file=sys.stderr)
+        print(summ.to_string(index=False), file=sys.stderr)
+        if not ok:
+            failed.append(s.cell.name)
+    if failed:
+        print(f"orsac gate: unseen points missed by {', '.join(failed)} at {args.corner}",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+def cmd_merge(args) -> int:
+    from .corners import get_corner, load_corners
+    from .kit import Kit
+    from .liberty import merge_libraries
+    build = Path(args.build)
+    kit = Kit()
+    corner = get_corner(load_corners(args.corners, kit), args.corner)
+    header = kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
+                                corner.source_corner, corner.comment_lines())
+    keep, left = [], []
+    for name in args.cell:
+        short = name.split("__")[-1]
+        p = _paths(build, corner.name, short)
+        if not p["gate"].is_file():
+            raise OrsacError(f"{short} at {corner.name}: no gate verdict {p['gate']}; run orsac gate")
+        verdict = json.loads(p["gate"].read_text())
+        (keep if verdict["passes"] else left).append((short, p, verdict))
+    for short, p, v in left:
+        worst = max(v["classes"], key=lambda c: c["ratio"])
+        print(f"orsac merge: {short} left out of {corner.name}: unseen-point error "
+              f"{worst['worst_error_pct']:.1f} % ({worst['worst_error_ps']:.1f} ps) in "
+              f"{worst['table']}", file=sys.stderr)
+    if not keep:
+        raise OrsacError(f"no cell passed the gate at {corner.name}: nothing to merge")
+    out = _paths(build, corner.name, "x")["merged"]
+    merge_libraries(header, [p["lib"] for _, p, _ in keep], out)
+    print(f"orsac merge: {len(keep)} cells -> {out}", file=sys.stderr)
+    return 0
+
+
+def cmd_faultcheck(args) -> int:
+    from .faultdeck import main as fault_main
+    return fault_main(args)
+
+
+def cmd_report(args) -> int:
+    from .report import main as report_main
+    return report_main(args)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="orsac")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+
+    def common(p, cells=True):
+        p.add_argument("--corners", default="corners.toml")
+        p.add_argument("--corner", required=True)
+        if cells:
+            p.add_argument("--cell", action="append", required=True)
+        p.add_argument("--build", default="build")
+        p.add_argument("--cache", default="build/cache")
+        p.add_argument("--jobs", type=int, default=0)
+
+    common(sub.add_parser("char", help="characterise cells at one corner"))
+    common(sub.add_parser("gate", help="the unseen-points gate"))
+    common(sub.add_parser("merge", help="merge a corner's passing cells into one library"))
+    fp = sub.add_parser("faultcheck", help="the small fixed fault deck (fa_1 at tt_025C_1v80)")
+    fp.add_argument("--build", default="build/faultdeck")
+    rp = sub.add_parser("report", help="write reports/NAME.md from a finished run")
+    rp.add_argument("--config", required=True)
+    rp.add_argument("--build", default="build")
+    rp.add_argument("--out", required=True)
+    args = ap.parse_args(argv)
+    try:
+        return {"char": cmd_char, "gate": cmd_gate, "merge": cmd_merge,
+                "faultcheck": cmd_faultcheck, "report": cmd_report}[args.cmd](args)
+    except OrsacError as e:
+        print(f"orsac: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,107 @@
+"""Renders the SPICE deck templates in decks/ (jinja2)."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from .transitions import bits
+
+DECK_DIR = Path(__file__).resolve().parent.parent / "decks"
+# Simulator tolerances. The time step is set by ngspice's truncation-error control; with the
+# defaults (reltol 1e-3, trtol 7) fa_1's SUM fall at 10 ps slew and 0.5 fF came out 30 ps early
+# and its slew 58 ps long against a run with a 0.3 ps step and reltol 1e-6. reltol 3e-5 with
+# trtol 1 came within 0.2 ps on both (tests/test_sim.py bounds the step error on every run).
+OPTIONS = "reltol=3e-5 trtol=1"
+_env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECK_DIR)),
+                          undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def fmt(x: float) -> str:
+    return f"{x:.9e}"
+
+
+def pwl_points(points: list[tuple[float, float]]) -> list[tuple[float, float]]:
+    """Drop repeated points; times must not go back."""
+    out: list[tuple[float, float]] = []
+    for t, v in points:
+        if out and t < out[-1][0]:
+            raise ValueError(f"PWL time goes back at {t}")
+        if out and t == out[-1][0]:
+            if v != out[-1][1]:
+                raise ValueError(f"PWL has two values at {t}")
+            continue
+        out.append((t, v))
+    return out
+
+
+def pwl_lines(points, per_line: int = 4) -> list[str]:
+    pts = pwl_points(points)
+    return [" ".join(f"{fmt(t)} {fmt(v)}" for t, v in pts[i:i + per_line])
+            for i in range(0, len(pts), per_line)]
+
+
+def pwl_flat(points) -> str:
+    return " ".join(f"{fmt(t)} {fmt(v)}" for t, v in pwl_points(points))
+
+
+@dataclass
+class Schedule:
+    """A state sequence driven as straight ramps: window k is states[k] -> states[k+1],
+    starting at k * window with a full ramp of length ramp (all changing inputs together)."""
+    states: list[int]
+    window: float           # s
+    ramp: float             # s, 0-100 % of the swing
+
+    @property
+    def windows(self) -> int:
+        return len(self.states) - 1
+
+    @property
+    def tstop(self) -> float:
+        return self.windows * self.window
+
+    def start(self, k: int) -> float:
+        return k * self.window
+
+    def pin_points(self, i: int, n: int, vdd: float) -> list[tuple[float, float]]:
+        """PWL points of input i."""
+        v0 = bits(self.states[0], n)[i] * vdd
+        pts = [(0.0, v0)]
+        for k in range(self.windows):
+            a = bits(self.states[k], n)[i]
+            b = bits(self.states[k + 1], n)[i]
+            if a != b:
+                t = self.start(k)
+                pts.append((t, a * vdd))
+                pts.append((t + self.ramp, b * vdd))
+        pts.append((self.tstop, pts[-1][1]))
+        return pts
+
+
+POWER_PG = ("primary_power", "nwell")
+GROUND_PG = ("primary_ground", "pwell")
+
+
+def port_line(cell, inputs: dict[str, str], outputs: dict[str, str], vdd_node: str) -> str:
+    """The subcircuit call's nodes in port order: supplies and n-wells on the copy's own VDD
+    source (so its current is the copy's), grounds and p-wells on 0."""
+    pg = {p.name: p.pg_type for p in cell.kit_cell.pg_pins}
+    nodes = []
+    for port in cell.ports:
+        if port in inputs:
+            nodes.append(inputs[port])
+        elif port in outputs:
+            nodes.append(outputs[port])
+        elif pg.get(port) in POWER_PG:
+            nodes.append(vdd_node)
+        elif pg.get(port) in GROUND_PG:
+            nodes.append("0")
+        else:
+            raise ValueError(f"{cell.name}: port {port} is neither a pin nor a supply")
+    return " ".join(nodes)
+
+
+def render(template: str, **kw) -> str:
+    return _env.get_template(template).render(**kw)

@@ -1,0 +1,61 @@
+"""Grid points gained where the between-point bound needs them.
+
+A table is linear between its points as OpenSTA reads it. Where the measured values bend, the
+straight line misses the midpoint: the departure is estimated from the grid's own values, by
+the parabola through the interval's two ends and a neighbouring point (each neighbour where
+there is one, the larger estimate kept). Where that estimate at the midpoint exceeds half the
+5 % / 2 ps bound in any table, the interval's midpoint joins the grid. No simulation at an
+unseen point enters this decision.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from .arcs import TOL_NS, TOL_PCT
+
+SHARE_OF_BOUND = 1.0
+
+
+def _parabola(xs, ys, x):
+    """Value at x of the parabola through three points (Lagrange form)."""
+    (x0, x1, x2), (y0, y1, y2) = xs, ys
+    return (y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
+            + y1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
+            + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1)))
+
+
+def midpoint_departure(index, values, axis: int) -> np.ndarray:
+    """For each interval along axis: the largest estimated |curve - straight line| at its
+    midpoint, relative to the bound there (1.0 = the whole 5 % / 2 ps)."""
+    idx = np.asarray(index, float)
+    v = np.moveaxis(np.asarray(values, float), axis, 0)
+    n = idx.size
+    out = np.zeros(n - 1)
+    if n < 3:
+        return out
+    for i in range(n - 1):
+        m = 0.5 * (idx[i] + idx[i + 1])
+        line = 0.5 * (v[i] + v[i + 1])
+        worst = np.zeros(v.shape[1:])
+        for k in (i - 1, i + 2):
+            if 0 <= k < n:
+                pts = sorted([i, i + 1, k])
+                curve = _parabola(idx[pts], [v[p] for p in pts], m)
+                bound = np.maximum(TOL_PCT / 100 * np.abs(curve), TOL_NS)
+                worst = np.maximum(worst, np.abs(curve - line) / bound)
+        out[i] = float(np.max(worst))
+    return out
+
+
+def points_needed(index, tables: list[np.ndarray], axis: int) -> list[float]:
+    """Midpoints of the intervals where any table's departure passes SHARE_OF_BOUND."""
+    dep = np.zeros(len(index) - 1)
+    for t in tables:
+        dep = np.maximum(dep, midpoint_departure(index, t, axis))
+    return [0.5 * (index[i] + index[i + 1]) for i in range(len(index) - 1)
+            if dep[i] > SHARE_OF_BOUND]
+
+
+def timing_tables(arcset) -> list[np.ndarray]:
+    return [getattr(a, name).values for arcs in arcset.timing.values() for a in arcs
+            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]

@@ -1,0 +1,313 @@
+"""One ngspice batch process in its own run folder; the binary raw reader; the result cache.
+
+Every failure is loud: a non-zero exit, an error line in the log, a missing raw file or a
+missing vector raises NgspiceError naming the cell, corner and deck.
+"""
+from __future__ import annotations
+
+import functools
+import hashlib
+import json
+import os
+import pickle
+import re
+import resource
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import OrsacError
+
+MODULE_DIR = Path(__file__).resolve().parent
+# The modules whose source is part of every cache key (R4): what turns a raw file into numbers.
+MEASURING_MODULES = ("ngspice.py", "measure.py", "char.py")
+
+# Lines of an ngspice log that void a run. ngspice prints most faults this way, in batch mode
+# too, and often still exits 0.
+_ERROR_RE = re.compile(r"^\s*(error\b|error:|.*\berror on line\b|.*\btimestep too small\b|"
+                       r".*\bsingular matrix\b|.*\bno such vector\b|.*\bcould not find\b|"
+                       r".*\bunknown (subckt|model|parameter)\b|.*\bfatal\b|.*\baborted\b)",
+                       re.IGNORECASE)
+
+
+class NgspiceError(OrsacError):
+    pass
+
+
+@dataclass
+class RunLabel:
+    cell: str
+    corner: str
+    deck: str
+
+    def __str__(self):
+        return f"cell {self.cell}, corner {self.corner}, deck {self.deck}"
+
+
+@functools.lru_cache(maxsize=1)
+def ngspice_version() -> str:
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise NgspiceError("ngspice is not on PATH")
+    out = subprocess.run([exe, "-v"], capture_output=True, text=True, timeout=60)
+    line = next((ln for ln in out.stdout.splitlines() if "ngspice" in ln.lower()), "")
+    if not line:
+        raise NgspiceError(f"ngspice -v printed no version: {out.stdout!r} {out.stderr!r}")
+    return line.strip(" *")
+
+
+# ----------------------------------------------------------------------------- raw files
+
+@dataclass
+class Plot:
+    name: str
+    names: list[str]
+    data: np.ndarray            # (points, variables), a read-only memmap view
+
+    def __getitem__(self, name: str) -> np.ndarray:
+        try:
+            return self.data[:, self.index(name)]
+        except KeyError:
+            raise
+        
+    def index(self, name: str) -> int:
+        key = name.lower()
+        for i, n in enumerate(self.names):
+            if n.lower() == key:
+                return i
+        raise KeyError(name)
+
+    @property
+    def time(self) -> np.ndarray:
+        return self.data[:, 0]
+
+
+def read_raw(path, label: RunLabel | str = "") -> list[Plot]:
+    """Read every plot of an ngspice binary raw file as memmap views (nothing is copied)."""
+    path = Path(path)
+    if not path.is_file():
+        raise NgspiceError(f"{label}: raw file {path} is missing")
+    size = path.stat().st_size
+    plots = []
+    with open(path, "rb") as fh:
+        offset = 0
+        while offset < size:
+            fh.seek(offset)
+            header = {}
+            names = []
+            while True:
+                raw_line = fh.readline()
+                if not raw_line:
+                    raise NgspiceError(f"{label}: raw file {path} ends inside a header")
+                try:
+                    line = raw_line.decode("ascii").rstrip("\n")
+                except UnicodeDecodeError:
+                    raise NgspiceError(f"{label}: raw file {path} has a garbled header line")
+                if line.startswith("Binary:"):
+                    break
+                if line.startswith("Values:"):
+                    raise NgspiceError(f"{label}: raw file {path} is ASCII; Orsac reads binary")
+                if line.startswith("Variables:"):
+                    nvar = int(header.get("No. Variables", "-1"))
+                    if nvar <= 0:
+                        raise NgspiceError(f"{label}: raw file {path} has no variable count")
+                    for _ in range(nvar):
+                        parts = fh.readline().decode("ascii").split()
+                        if len(parts) < 3:
+                            raise NgspiceError(f"{label}: raw file {path} has a garbled variable line")
+                        names.append(parts[1])
+                    continue
+                if ":" in line:
+                    k, v = line.split(":", 1)
+                    header[k.strip()] = v.strip()
+            flags = header.get("Flags", "")
+            if "complex" in flags:
+                raise NgspiceError(f"{label}: raw file {path} holds a complex plot")
+            try:
+                npts = int(header["No. Points"])
+                nvar = int(header["No. Variables"])
+            except (KeyError, ValueError):
+                raise NgspiceError(f"{label}: raw file {path} has a garbled header")
+            start = fh.tell()
+            nbytes = npts * nvar * 8
+            if start + nbytes > size:
+                raise NgspiceError(f"{label}: raw file {path} is cut short "
+                                   f"({size - start} of {nbytes} data bytes)")
+            data = np.memmap(path, dtype="<f8", mode="r", offset=start, shape=(npts, nvar))
+            if npts and not np.all(np.isfinite(data[:, 0])):
+                raise NgspiceError(f"{label}: raw file {path} has a garbled time vector")
+            plots.append(Plot(header.get("Plotname", ""), names, data))
+            offset = start + nbytes
+    if not plots:
+        raise NgspiceError(f"{label}: raw file {path} holds no plot")
+    return plots
+
+
+def require_vectors(plot: Plot, names, label) -> None:
+    have = {n.lower() for n in plot.names}
+    missing = [n for n in names if n.lower() not in have]
+    if missing:
+        raise NgspiceError(f"{label}: vectors missing from the raw file: {', '.join(missing)}")
+
+
+# ----------------------------------------------------------------------------- includes and keys
+
+_INC_RE = re.compile(r"^\s*\.(include|inc|lib)\s+(.*)$", re.IGNORECASE)
+
+
+def _unquote(tok: str) -> str:
+    return tok.strip().strip('"').strip("'")
+
+
+def _section_lines(path: Path, section: str | None) -> list[str]:
+    lines = path.read_text(errors="replace").splitlines()
+    if section is None:
+        return lines
+    out, inside = [], False
+    for ln in lines:
+        s = ln.strip().split()
+        if len(s) == 2 and s[0].lower() == ".lib" and s[1].lower() == section.lower():
+            inside = True
+            continue
+        if inside and s and s[0].lower() == ".endl":
+            break
+        if inside:
+            out.append(ln)
+    if not inside:
+        raise NgspiceError(f"library {path} has no section {section}")
+    return out
+
+
+def included_files(text: str, base: Path) -> list[Path]:
+    """Every file reached from deck text through .include / .lib FILE SECTION, recursively."""
+    seen: dict[tuple[str, str | None], None] = {}
+    order: list[Path] = []
+
+    def walk(lines, here: Path):
+        for ln in lines:
+            m = _INC_RE.match(ln)
+            if not m:
+                continue
+            toks = m.group(2).split()
+            kind = m.group(1).lower()
+            if kind == "lib" and len(toks) == 1:
+                continue            # a section marker inside a library file
+            if not toks:
+                continue
+            p = Path(os.path.expandvars(_unquote(toks[0])))
+            if not p.is_absolute():
+                p = here / p
+            section = toks[1] if kind == "lib" and len(toks) > 1 else None
+            key = (str(p), section)
+            if key in seen:
+                continue
+            seen[key] = None
+            if not p.is_file():
+                raise NgspiceError(f"included file {p} is missing")
+            if p not in order:
+                order.append(p)
+            walk(_section_lines(p, section), p.parent)
+
+    walk(text.splitlines(), base)
+    return order
+
+
+@functools.lru_cache(maxsize=4096)
+def _file_digest(path: str, mtime_ns: int, size: int) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def file_digest(path: Path) -> str:
+    st = path.stat()
+    return _file_digest(str(path), st.st_mtime_ns, st.st_size)
+
+
+def measuring_source_digest() -> str:
+    h = hashlib.sha256()
+    for name in MEASURING_MODULES:
+        h.update(name.encode())
+        h.update((MODULE_DIR / name).read_bytes())
+    return h.hexdigest()
+
+
+def cache_key(deck_text: str, context: dict, base: Path | None = None) -> str:
+    """SHA-256 over the rendered deck, every included file's contents, the ngspice version,
+    the measuring modules' source and the measuring context (R4)."""
+    h = hashlib.sha256()
+    h.update(b"deck\0" + deck_text.encode())
+    for p in included_files(deck_text, base or Path.cwd()):
+        h.update(b"file\0" + str(p).encode() + b"\0" + file_digest(p).encode())
+    h.update(b"ngspice\0" + ngspice_version().encode())
+    h.update(b"source\0" + measuring_source_digest().encode())
+    h.update(b"context\0" + json.dumps(context, sort_keys=True, default=str).encode())
+    return h.hexdigest()
+
+
+class Cache:
+    """build/cache/KEY.pkl holds the measured result of one deck (never a raw file)."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def get(self, key):
+        p = self.folder / f"{key}.pkl"
+        if p.is_file():
+            with open(p, "rb") as fh:
+                return pickle.load(fh)
+        return None
+
+    def put(self, key, value):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        tmp = self.folder / f".{key}.{os.getpid()}.tmp"
+        with open(tmp, "wb") as fh:
+            pickle.dump(value, fh)
+        tmp.replace(self.folder / f"{key}.pkl")
+
+
+# ----------------------------------------------------------------------------- running
+
+@dataclass
+class RunStats:
+    label: str
+    cpu_s: float
+    wall_s: float
+
+
+def run_deck(deck_text: str, run_dir, label: RunLabel, raw_names=("run.raw",),
+             timeout_s: float = 3600.0) -> RunStats:
+    """Run one deck in batch mode, single-threaded, in run_dir; raise on any failure."""
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise NgspiceError(f"{label}: ngspice is not on PATH")
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    deck = run_dir / "deck.sp"
+    deck.write_text(deck_text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    t0 = time.monotonic()
+    try:
+        proc = subprocess.run([exe, "-b", "deck.sp"], cwd=run_dir, capture_output=True,
+                              text=True, timeout=timeout_s, env=env)
+    except subprocess.TimeoutExpired:
+        raise NgspiceError(f"{label}: ngspice did not finish within {timeout_s:.0f} s "
+                           f"(run folder {run_dir})")
+    wall = time.monotonic() - t0
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log = proc.stdout + "\n" + proc.stderr
+    (run_dir / "ngspice.log").write_text(log)
+    bad = [ln for ln in log.splitlines() if _ERROR_RE.match(ln)]
+    if proc.returncode != 0 or bad:
+        detail = "; ".join(bad[:5]) or f"exit status {proc.returncode}"
+        raise NgspiceError(f"{label}: ngspice failed: {detail} (log {run_dir / 'ngspice.log'})")
+    for name in raw_names:
+        if not (run_dir / name).is_file():
+            raise NgspiceError(f"{label}: ngspice wrote no {name} (log {run_dir / 'ngspice.log'})")
+    return RunStats(str(label), cpu, wall)

@@ -1,0 +1,11 @@
+[[corner]]
+name = "tt_025C_1v20"
+process = "tt"
+vdd = 1.20
+temp = 25
+
+[[corner]]
+name = "tt_025C_1v20"
+process = "tt"
+vdd = 1.20
+temp = 25

@@ -1,0 +1,6 @@
+# A shipped point without validation = true: refused (at or above the lowest supply).
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.80
+temp = 25

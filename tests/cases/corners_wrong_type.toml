@@ -1,0 +1,6 @@
+# temp is a string.
+[[corner]]
+name = "tt_025C_1v20"
+process = "tt"
+vdd = 1.20
+temp = "25"

@@ -1,0 +1,89 @@
+"""char.py's window measurement on synthetic waveforms: each output timed at its own crossing
+(R1), the transition delay to the last changing output, and the energy account (R7 and the
+even split between switching outputs)."""
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from orsac.char import Aux, measure_window
+from orsac.measure import Thresholds
+
+VDD = 1.0
+
+
+def _cell():
+    # fa-like pin order; only the functions of the window matter here
+    f_cout = lambda s: int(bin(s & 7).count("1") >= 2)
+    f_sum = lambda s: bin(s & 7).count("1") & 1
+    return SimpleNamespace(name="fa_t", inputs=["A", "B", "CIN"], outputs=["COUT", "SUM"],
+                           functions={"COUT": f_cout, "SUM": f_sum})
+
+
+def _setup():
+    return SimpleNamespace(cell=_cell(), n=3, th=Thresholds(vdd=VDD), vdd=VDD)
+
+
+def _waves(t, supply):
+    """A rises 0->1 over 0..100 ps (50 % at 50 ps) from state B=1 (0b010) to 0b011: COUT rises
+    with its 50 % at 150 ps, SUM falls with its 50 % at 400 ps, a stage later."""
+    ramp = lambda t0, t1, a, b: np.interp(t, [0, t0, t1, 1e-9], [a, a, b, b])
+    return {"v(in_A)": ramp(0, 100e-12, 0, 1), "v(in_B)": np.ones_like(t), "v(in_CIN)": np.zeros_like(t),
+            "v(o0_COUT)": ramp(100e-12, 200e-12, 0, 1), "v(o0_SUM)": ramp(350e-12, 450e-12, 1, 0),
+            "i(vdd0)": supply}
+
+
+def _aux(leak_prev=2e-9, leak_cur=4e-9):
+    dc = {s: {"COUT": float(_cell().functions["COUT"](s)), "SUM": float(_cell().functions["SUM"](s))}
+          for s in range(8)}
+    leak = {s: 0.0 for s in range(8)}
+    leak[0b010], leak[0b011] = leak_prev, leak_cur
+    return Aux(dc, leak, {}, {"slowest": 1e-9})
+
+
+def test_each_output_is_timed_at_its_own_crossing():
+    t = np.linspace(0, 1e-9, 10001)
+    rows = measure_window(_setup(), t, _waves(t, np.zeros_like(t)), [0], [0.01], 0b010, 0b011,
+                          0b000, 0.0, 1e-9, _aux(0, 0), "case", "tour", 5, 0.1)
+    by = {r["output"]: r for r in rows}
+    assert by["COUT"]["delay"] == pytest.approx(100e-12, abs=1e-15)     # not SUM's 350 ps
+    assert by["SUM"]["delay"] == pytest.approx(350e-12, abs=1e-15)
+    assert by["COUT"]["out_rise"] is True and by["SUM"]["out_rise"] is False
+    # the transition delay runs to the last changing output, for both rows
+    assert by["COUT"]["tdelay"] == by["SUM"]["tdelay"] == pytest.approx(350e-12, abs=1e-15)
+    assert by["COUT"]["pin"] == "A" and by["COUT"]["in_rise"] is True
+    assert by["COUT"]["hist"] == 0b000
+
+
+def test_energy_account_by_hand():
+    # the supply delivers 3 mA for 100 ps: 3e-13 C at 1 V = 300 fJ.
+    t = np.linspace(0, 1e-9, 10001)
+    supply = np.where((t > 100e-12) & (t <= 200e-12), -3e-3, 0.0)
+    aux = _aux(leak_prev=2e-6, leak_cur=4e-6)     # watts, large so the term is visible
+    rows = measure_window(_setup(), t, _waves(t, supply), [0], [0.01], 0b010, 0b011, 0b000,
+                          0.0, 1e-9, aux, "case", "tour", 5, 0.1)
+    e_supply = 3e-3 * 100e-12 * VDD
+    # leakage: 2 uW until the input's 50 % (50 ps), 4 uW for the remaining 950 ps
+    e_leak = 2e-6 * 50e-12 + 4e-6 * 950e-12
+    # COUT rises: the supply charged its 10 fF load through 1 V: C V^2 = 10 fJ
+    e_load = 0.01e-12 * VDD * VDD
+    e_int = e_supply - e_leak - e_load
+    by = {r["output"]: r for r in rows}
+    assert by["COUT"]["energy"] == pytest.approx(e_int, rel=1e-3)
+    # both outputs switched: each table holds half, so their sum is the event's energy once
+    assert by["COUT"]["energy_share"] == pytest.approx(e_int / 2, rel=1e-3)
+    assert by["COUT"]["energy_share"] + by["SUM"]["energy_share"] == pytest.approx(e_int, rel=1e-3)
+    # with SUM's fall only, the load term is not taken (a falling output draws nothing)
+    assert e_load == pytest.approx(1e-14)
+
+
+def test_rows_split_to_stay_under_the_raw_limit():
+    from orsac import char
+    s = SimpleNamespace(n=4, cell=SimpleNamespace(outputs=["Y"]), steps_per_window=10)
+    loads = [0.001 * k for k in range(1, 8)]
+    # 1,728 windows x 70 points x (1 + 4 + 7 x 2) variables x 8 bytes = 18 MB: one deck
+    assert char.split_loads(s, loads, 1728) == [loads]
+    # a tour 20 times as long would pass 256 MB with seven copies: split, none over the limit
+    parts = char.split_loads(s, loads, 1728 * 20)
+    assert len(parts) > 1 and sum(parts, []) == loads
+    assert all(char.raw_bytes_estimate(s, 1728 * 20, len(p)) <= char.RAW_LIMIT_BYTES for p in parts)

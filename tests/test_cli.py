@@ -1,0 +1,69 @@
+"""Bad input at the command line: a clear error, exit status 2, and nothing already built lost."""
+from pathlib import Path
+
+import pandas as pd
+import pytest
+
+from orsac.cli import main
+from orsac.faultdeck import check
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture
+def build(tmp_path):
+    b = tmp_path / "build"
+    (b / "lib").mkdir(parents=True)
+    keep = b / "lib" / "orsac_hd__tt_025C_1v20.lib"
+    keep.write_text("library (kept) {}\n")
+    return b, keep
+
+
+@pytest.mark.parametrize("args,message", [
+    (["--corner", "tt_025C_1v20", "--cell", "nosuchcell_1"], "nosuchcell_1"),
+    (["--corner", "tt_099C_0v50", "--cell", "fa_1"], "tt_099C_0v50"),
+    (["--corners", str(ROOT / "tests/cases/corners_missing_field.toml"),
+      "--corner", "tt_025C_1v20", "--cell", "fa_1"], "corners_missing_field.toml"),
+])
+def test_char_refuses_bad_input_and_keeps_what_was_built(build, capsys, args, message):
+    b, keep = build
+    rc = main(["char", "--build", str(b), "--cache", str(b / "cache")] + args)
+    err = capsys.readouterr().err
+    assert rc == 2
+    assert "error" in err and message in err
+    assert keep.read_text() == "library (kept) {}\n"
+
+
+def test_gate_without_a_written_library_fails(build, capsys):
+    b, _ = build
+    rc = main(["gate", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(b),
+               "--cache", str(b / "cache")])
+    assert rc == 2 and "no written library" in capsys.readouterr().err
+
+
+def test_merge_without_a_gate_verdict_fails(build, capsys):
+    b, keep = build
+    rc = main(["merge", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(b)])
+    assert rc == 2 and "no gate verdict" in capsys.readouterr().err
+    assert keep.read_text() == "library (kept) {}\n"
+
+
+def test_fault_deck_check_sees_a_table_below_a_history():
+    """The fault deck's own check, on made-up windows: an entry at the slower history passes,
+    an entry at the faster one (the planted fault's effect) is reported."""
+    from types import SimpleNamespace
+    from orsac.model import Table, TimingArc
+    cell = SimpleNamespace(name="and_t", inputs=["A", "B"], outputs=["Y"])
+    rows = pd.DataFrame([
+        dict(pin="A", output="Y", changes=True, in_rise=r, out_rise=r, cur=(3 if r else 2),
+             prev=(2 if r else 3), hist=h, delay=d * 1e-12, out_slew=d * 0.5e-12)
+        for r in (True, False) for h, d in ((0, 100.0), (1, 120.0))])
+
+    def arcset(v):
+        t = lambda x: Table([0.1], [0.01], [[x]])
+        arc = TimingArc("A", "positive_unate", None, None, t(v), t(v), t(v / 2), t(v / 2))
+        return SimpleNamespace(timing={"Y": [arc]})
+
+    assert check(cell, rows, arcset(0.120)) == []
+    problems = check(cell, rows, arcset(0.100))
+    assert problems and "worst measured 0.120000" in problems[0]

@@ -1,0 +1,96 @@
+"""ngspice.py: the cache key (R4), includes, and loud failures."""
+import pytest
+
+from orsac import ngspice as N
+from orsac.ngspice import Cache, NgspiceError, RunLabel, cache_key, included_files, run_deck
+
+
+@pytest.fixture
+def models(tmp_path):
+    lib = tmp_path / "models.lib"
+    (tmp_path / "inner.spice").write_text("* inner\n.param a=1\n")
+    (tmp_path / "other.spice").write_text("* other section's file\n")
+    lib.write_text(".lib tt\n.include inner.spice\n.endl\n.lib ss\n.include other.spice\n.endl\n")
+    return tmp_path
+
+
+def deck(models):
+    return f"* t\n.lib \"{models / 'models.lib'}\" tt\nR1 a 0 1k\n.end\n"
+
+
+def test_includes_follow_the_section(models):
+    files = included_files(deck(models), models)
+    assert [p.name for p in files] == ["models.lib", "inner.spice"]
+
+
+def test_missing_include_fails(models):
+    with pytest.raises(NgspiceError, match="missing"):
+        included_files(".include nowhere.spice\n", models)
+    with pytest.raises(NgspiceError, match="no section"):
+        included_files(f".lib \"{models / 'models.lib'}\" ff\n", models)
+
+
+def test_each_key_part_changes_the_key(models, monkeypatch):
+    base = cache_key(deck(models), {"a": 1}, models)
+    assert cache_key(deck(models), {"a": 1}, models) == base
+    # the deck text
+    assert cache_key(deck(models) + "* x\n", {"a": 1}, models) != base
+    # the measuring context
+    assert cache_key(deck(models), {"a": 2}, models) != base
+    # an included file's contents (a model change in place)
+    (models / "inner.spice").write_text("* inner\n.param a=2\n")
+    changed = cache_key(deck(models), {"a": 1}, models)
+    assert changed != base
+    # a file of another section does not reach the deck
+    (models / "other.spice").write_text("* changed\n")
+    assert cache_key(deck(models), {"a": 1}, models) == changed
+    # the ngspice version
+    monkeypatch.setattr(N, "ngspice_version", lambda: "ngspice-0 test")
+    v = cache_key(deck(models), {"a": 1}, models)
+    assert v != changed
+    # the measuring modules' source
+    monkeypatch.setattr(N, "measuring_source_digest", lambda: "0" * 64)
+    assert cache_key(deck(models), {"a": 1}, models) != v
+
+
+def test_measuring_source_digest_covers_measure_py(tmp_path, monkeypatch):
+    for name in N.MEASURING_MODULES:
+        (tmp_path / name).write_text(f"# {name}\n")
+    monkeypatch.setattr(N, "MODULE_DIR", tmp_path)
+    a = N.measuring_source_digest()
+    (tmp_path / "measure.py").write_text("# changed\n")
+    assert N.measuring_source_digest() != a
+
+
+def test_cache_round_trip(tmp_path):
+    c = Cache(tmp_path / "c")
+    assert c.get("k") is None
+    c.put("k", {"x": 1})
+    assert c.get("k") == {"x": 1}
+
+
+LABEL = RunLabel("sky130_fd_sc_hd__fa_1", "tt_025C_1v80", "row0")
+
+
+def test_ngspice_error_names_cell_corner_and_deck(tmp_path):
+    bad = "* bad\nX1 a b nosuchsubckt\n.control\nrun\nwrite run.raw\n.endc\n.end\n"
+    with pytest.raises(NgspiceError) as e:
+        run_deck(bad, tmp_path / "r", LABEL, timeout_s=120)
+    msg = str(e.value)
+    assert "sky130_fd_sc_hd__fa_1" in msg and "tt_025C_1v80" in msg and "row0" in msg
+
+
+def test_missing_raw_file_fails(tmp_path):
+    ok = "* no write\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(NgspiceError, match="wrote no run.raw"):
+        run_deck(ok, tmp_path / "r", LABEL, timeout_s=120)
+
+
+def test_missing_vector_fails(tmp_path):
+    ok = ("* one vector\nV1 a 0 1\nR1 a 0 1k\n.control\nset filetype=binary\nop\n"
+          "write run.raw v(a)\nquit\n.endc\n.end\n")
+    run_deck(ok, tmp_path / "r", LABEL, timeout_s=120)
+    (plot,) = N.read_raw(tmp_path / "r" / "run.raw", LABEL)
+    N.require_vectors(plot, ["v(a)"], LABEL)
+    with pytest.raises(NgspiceError, match="v\\(b\\)"):
+        N.require_vectors(plot, ["v(a)", "v(b)"], LABEL)

@@ -1,0 +1,74 @@
+# Orsac
+
+Operating-point Ripple Stage Adder Characteriser. Orsac characterises the adder cells of
+sky130_fd_sc_hd (fa_1, fa_4, ha_2, maj3_2, xor3_1, o2bb2ai_1) with its own ngspice runs at
+supplies and temperatures for which the kit ships no Liberty corner, writes Liberty that
+OpenSTA and Yosys read, and measures how far history-dependent delay departs from the
+single-input arcs OpenSTA times.
+
+Brought up so far: **fa_1** and **o2bb2ai_1**, at tt_025C_1v80 (the shipped point, kept to
+compare with the kit's tables) and tt_025C_1v20. Everything of the specification not built yet
+stands in [signoff/pending](signoff/pending).
+
+## The two commands
+
+    make lib      # every cell brought up so far at tt_025C_1v20 -> build/lib/orsac_hd__tt_025C_1v20.lib
+    make test     # what CI runs: unit tests, the CI sample afresh, its sign-off
+
+Both set up what they need on a fresh machine (a virtual environment in `.venv` with jinja2,
+numpy, pandas, liberty-parser and pytest from PyPI). `make lib CORNER=tt_025C_1v80` builds
+another corner of [corners.toml](corners.toml). `.ci/run` is CI: it checks the tools, builds a
+fresh environment and calls `make test`.
+
+Tools the project needs, on PATH: `ngspice` (45), `sta` (OpenSTA), `yosys`, and **`signoff`**,
+the project's sign-off command. `make signoff` runs `signoff run` on every configuration listed
+in [signoff/active](signoff/active). Only a last line of **SIGNOFF PASS** is signed off;
+SIGNOFF OPEN means every failure is on the pending list, which is not a sign-off. The kit is
+read where it lies: `$PDK_ROOT/sky130A` (default `/opt/pdk`).
+
+## What a run does
+
+For each cell and corner (see `orsac/char.py`, decks in `decks/`):
+
+1. An auxiliary deck: a DC operating point per input state (leakage, each state's output
+   levels), and two pilot copies walking every single-input transition: one at the largest slew
+   and load, which sizes the windows; one at the reference slew and load, whose input sources
+   give pin capacitance (charge over swing).
+2. One arc deck per slew row of the grid, one copy of the cell per load. The copies' inputs walk
+   the shortest tour holding every (history, previous, current) triple of single-input
+   transitions (fa_1: 168 triples in 264 windows; o2bb2ai_1: 960 in 1,664), then each
+   single-input transition is run again from its own DC operating point (the settled start).
+   ngspice runs in batch mode, one thread, one run folder a deck; the raw file is read through
+   numpy memmap and deleted.
+3. Measurement (`orsac/measure.py`): each output's last 50 % crossing (arc delay), 20-80 % slew
+   of its final edge, hazards, glitches, settling against each state's DC level, internal energy
+   (supply energy less leakage and the load's C*V^2, split evenly among the outputs that switched).
+4. Arc tables (`orsac/arcs.py`): each entry the worst over histories and, for the default arc, side
+   states; a `when` arc (with `sdf_cond`) per side state wherever a side state departs from the
+   default by more than 5 % or 2 ps; non-unate outputs split into positive and negative unate.
+5. Liberty (`orsac/liberty.py`): one file per cell and corner, header matched from the nearest
+   shipped corner at the corner's own voltage and temperature; `make` merges each corner's
+   passing cells into `build/lib/orsac_hd__CORNER.lib`.
+6. The unseen-points gate (`orsac/gate.py`): fresh simulations at fixed off-grid points against
+   the written tables as OpenSTA interpolates them; worst error at most 5 % or 2 ps. A miss fails
+   the run and the cell is left out of the merged library.
+
+Results are cached in `build/cache/`, keyed by the rendered deck, the contents of every included
+model file, the ngspice version and the measuring modules' source (design review R4). CI starts
+from an empty cache.
+
+## Layout
+
+    orsac/        Python package, one module a stage (kit, corners, cells, transitions, decks,
+                  ngspice, measure, arcs, liberty, char, gate, faultdeck, report, cli)
+    decks/        jinja2 SPICE deck templates
+    corners.toml  the operating points
+    signoff/      sign-off configurations, locked limits copies, pending list, active list
+    tests/        unit tests; cases/ inputs written here; faults/ deliberate test bugs
+    reports/      short committed reports, each naming the command and commit that made it
+    docs/         the project's review table (docs/review.md); doc/design_review.rst
+
+References (cited by title and section): "An Improved Input Test Pattern for Characterization of
+Full Adder Circuits" (sect. II: the 64/44 transitions and the transition delay), "Estimating the
+Maximum Propagation Delay of 4-bit Ripple Carry Adder", "Comparison of Various Ripple Carry
+Adders: A Review", "Design of Ripple Carry Adders" (notes).
