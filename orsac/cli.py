@@ -137,6 +137,17 @@ def cmd_faultcheck(args) -> int:
     return fault_main(args)
 
 
+def cmd_wider(args) -> int:
+    from .report import check_wider, needed_wider
+    for kind, (f, where) in needed_wider(Path(args.config), Path(args.build)).items():
+        print(f"orsac wider: {kind}: history spread {f:.2f} of the bound ({where})",
+              file=sys.stderr)
+    problems = check_wider(Path(args.config), Path(args.build))
+    for p in problems:
+        print(f"orsac wider: {p}", file=sys.stderr)
+    return 1 if problems else 0
+
+
 def cmd_report(args) -> int:
     from .report import main as report_main
     return report_main(args)
@@ -160,6 +171,9 @@ def main(argv=None) -> int:
     common(sub.add_parser("merge", help="merge a corner's passing cells into one library"))
     fp = sub.add_parser("faultcheck", help="the small fixed fault deck (fa_1 at tt_025C_1v80)")
     fp.add_argument("--build", default="build/faultdeck")
+    wp = sub.add_parser("wider", help="the history spread against the configuration's wider factors")
+    wp.add_argument("--config", required=True)
+    wp.add_argument("--build", default="build")
     rp = sub.add_parser("report", help="write reports/NAME.md from a finished run")
     rp.add_argument("--config", required=True)
     rp.add_argument("--build", default="build")
@@ -167,7 +181,7 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     try:
         return {"char": cmd_char, "gate": cmd_gate, "merge": cmd_merge,
-                "faultcheck": cmd_faultcheck, "report": cmd_report}[args.cmd](args)
+                "faultcheck": cmd_faultcheck, "wider": cmd_wider, "report": cmd_report}[args.cmd](args)
     except OrsacError as e:
         print(f"orsac: error: {e}", file=sys.stderr)
         return 2

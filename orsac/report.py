@@ -129,3 +129,49 @@ def main(args) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return 0
+
+
+# how far signoff's `[models] wider` factor rounds the measured spread up
+WIDER_STEP = 0.05
+SIGNOFF_WIDER_MAX = 2.0
+
+
+def needed_wider(config: Path, build: Path) -> dict:
+    """The factor each arc class needs (design review R2): the largest history-spread factor
+    over the configuration's cells and corners, as measured in this build."""
+    cfg = tomllib.loads(config.read_text())
+    limits = tomllib.loads((config.parent / Path(cfg["include"]).name).read_text())
+    need = {"delay": 0.0, "slew": 0.0}
+    where = {}
+    for corner in [c["name"] for c in limits["corner"]]:
+        for cell in limits["library"]["cells"]:
+            short = cell.split("__")[-1]
+            ch = _load(build / "char" / corner / f"{short}.json", "the run summary")
+            for sp in ch["spread"]:
+                if sp["factor"] > need[sp["arc_class"]]:
+                    need[sp["arc_class"]] = sp["factor"]
+                    where[sp["arc_class"]] = f"{short} {corner} {sp['table']}"
+    return {k: (v, where.get(k, "")) for k, v in need.items()}
+
+
+def check_wider(config: Path, build: Path) -> list[str]:
+    """Each class whose spread passes the bound has a wider factor covering it, each wider
+    factor stands on a measured spread above the bound, and none passes signoff's 2."""
+    cfg = tomllib.loads(config.read_text())
+    wider = cfg.get("models", {}).get("wider", {})
+    problems = []
+    for kind, (factor, where) in needed_wider(config, build).items():
+        have = wider.get(kind, {}).get("factor")
+        if factor > SIGNOFF_WIDER_MAX:
+            problems.append(f"{kind}: the history spread needs {factor:.2f} of the bound ({where}), "
+                            f"past signoff's {SIGNOFF_WIDER_MAX}: a 'tool:' row and the own gate")
+        elif factor > 1.0 and (have is None or have < factor):
+            problems.append(f"{kind}: the history spread needs a wider factor of {factor:.2f} "
+                            f"({where}); {config} sets {have}")
+        elif factor <= 1.0 and have is not None:
+            problems.append(f"{kind}: {config} sets wider {have} but the measured spread needs "
+                            f"only {factor:.2f}")
+        elif have is not None and have > factor + WIDER_STEP + 1e-9:
+            problems.append(f"{kind}: {config} sets wider {have}, more than the measured "
+                            f"{factor:.2f} rounded up")
+    return problems

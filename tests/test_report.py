@@ -32,3 +32,34 @@ def test_settled_share_by_hand(tmp_path, order):
 def test_settled_share_needs_its_rows(tmp_path):
     with pytest.raises(OrsacError, match="missing"):
         settled_share(tmp_path / "none.pkl", "x")
+
+
+def _wider_case(tmp_path, delay_factor, wider):
+    import json
+    (tmp_path / "lim.limits.toml").write_text(
+        'kind = "models"\n[[corner]]\nname = "c1"\n[library]\ncells = ["x__a_1"]\n')
+    text = 'include = "signoff/lim.limits.toml"\n'
+    if wider is not None:
+        text += f'[models]\nwider = {{ delay = {{ factor = {wider}, reason = "r" }} }}\n'
+    (tmp_path / "cfg.toml").write_text(text)
+    d = tmp_path / "build" / "char" / "c1"
+    d.mkdir(parents=True)
+    spread = [dict(table="cell_rise", arc_class="delay", factor=delay_factor),
+              dict(table="rise_transition", arc_class="slew", factor=0.5)]
+    (d / "a_1.json").write_text(json.dumps(dict(spread=spread)))
+    from orsac.report import check_wider
+    return check_wider(tmp_path / "cfg.toml", tmp_path / "build")
+
+
+@pytest.mark.parametrize("factor,wider,ok", [
+    (1.13, 1.15, True),         # covered, rounded up by less than a step
+    (1.16, 1.15, False),        # just past the configured factor
+    (1.00, None, True),         # at the bound: no wider needed
+    (1.01, None, False),        # just past the bound with no wider
+    (0.90, 1.15, False),        # a wider with no measured reason
+    (1.13, 1.50, False),        # a wider larger than the measurement needs
+    (2.01, 2.0, False),         # past signoff's 2: a 'tool:' row
+])
+def test_wider_just_past_each_limit(tmp_path, factor, wider, ok):
+    problems = _wider_case(tmp_path, factor, wider)
+    assert (problems == []) == ok, problems
