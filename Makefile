@@ -36,10 +36,14 @@ lib: venv
 unit: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/pytest -q tests
 
-# the CI sample, afresh from an empty cache
+# the CI sample, afresh from an empty cache; the corners run side by side, each with as many
+# workers as there are cores, so that no core waits on the other corner's last deck
 ci-sample: venv
 	rm -rf $(BUILD)/cache $(BUILD)/lib $(BUILD)/char $(BUILD)/gate $(BUILD)/run
-	for c in $(CI_CORNERS); do $(MAKE) --no-print-directory lib CORNER=$$c CELLS="$(CI_CELLS)"; done
+	$(MAKE) -j$(words $(CI_CORNERS)) --no-print-directory $(addprefix ci-corner-,$(CI_CORNERS))
+
+ci-corner-%:
+	$(MAKE) --no-print-directory lib CORNER=$* CELLS="$(CI_CELLS)"
 
 signoff: venv
 	while read -r cfg; do \

@@ -69,11 +69,8 @@ class Plot:
     data: np.ndarray            # (points, variables), a read-only memmap view
 
     def __getitem__(self, name: str) -> np.ndarray:
-        try:
-            return self.data[:, self.index(name)]
-        except KeyError:
-            raise
-        
+        return self.data[:, self.index(name)]
+
     def index(self, name: str) -> int:
         key = name.lower()
         for i, n in enumerate(self.names):

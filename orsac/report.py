@@ -57,16 +57,19 @@ def render(config: Path, build: Path) -> str:
     for k, v in sorted(figs.items()):
         if k.startswith("kit_median_error"):
             lines.append(f"- {k} = {v:.2f} % (bound 25 % for plain netlists)")
-    lines += ["", "| cell | corner | sign-off items | when arcs | ngspice processes | CPU s "
-              "(char + gate) | hazards | glitches |", "|---|---|---|---|---|---|---|---|"]
+    lines += ["", "| cell | corner | sign-off items | when arcs | grid points added (slew ns; "
+              "load pF) | ngspice processes | CPU s (char + gate) | hazards | glitches |",
+              "|---|---|---|---|---|---|---|---|---|"]
     gates, spreads = [], []
     for corner in corners:
         for cell in cells:
             short = cell.split("__")[-1]
             ch = _load(build / "char" / corner / f"{short}.json", "the run summary")
             gt = _load(build / "gate" / corner / f"{short}.json", "the gate verdict")
+            added = (", ".join(f"{x:.4g}" for x in ch["added_slews"]) or "none") + "; " + (
+                ", ".join(f"{x:.4g}" for x in ch["added_loads"]) or "none")
             lines.append(f"| {short} | {corner} | {_cell_verdict(so, cell, corner)} | "
-                         f"{ch['when_arcs']} | {ch['processes']} + {gt['processes']} | "
+                         f"{ch['when_arcs']} | {added} | {ch['processes']} + {gt['processes']} | "
                          f"{ch['cpu_s']:.0f} + {gt['cpu_s']:.0f} | {ch['hazards']} | "
                          f"{ch['glitches']} |")
             for c in gt["classes"]:

@@ -215,3 +215,22 @@ def test_history_spread_against_the_settled_start():
     assert sp.loc["cell_rise", "spread_ps"] == pytest.approx(3.0)
     # 3 ps against max(5 % of 197 ps, 2 ps) = 9.85 ps
     assert sp.loc["cell_rise", "factor"] == pytest.approx(3.0 / 9.85, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_gate_summary_names_the_worst_point_in_either_order(order):
+    from orsac.gate import GateRow, summary
+    a = GateRow("c", "Y", "A", "positive_unate", "", "cell_rise", 0.1, 0.01, 0.104, 0.100)   # 4 %
+    b = GateRow("c", "Y", "B", "positive_unate", "", "cell_rise", 0.1, 0.01, 0.1062, 0.100)  # 6.2 %
+    rows = [a, b] if order == 0 else [b, a]
+    s = summary(rows).set_index("table")
+    assert s.loc["cell_rise", "worst_error_pct"] == pytest.approx(6.2)
+    assert s.loc["cell_rise", "at"].startswith("B->Y")
+    assert not s.loc["cell_rise", "passes"]
+
+
+def test_gate_row_just_past_each_limit():
+    from orsac.gate import GateRow
+    row = lambda lib, sim: GateRow("c", "Y", "A", "positive_unate", "", "cell_rise", 0.1, 0.01, lib, sim)
+    assert row(0.10499, 0.1).passes and not row(0.10501, 0.1).passes      # 5 % of 100 ps
+    assert row(0.0119, 0.010).passes and not row(0.0121, 0.010).passes    # 2 ps at 10 ps

@@ -12,8 +12,6 @@ from orsac.kit import Kit
 
 CASES = Path(__file__).parent / "cases"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-HAVE_KIT = (PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib").is_dir()
-needs_kit = pytest.mark.skipif(not HAVE_KIT, reason=f"no sky130A kit at {PDK_ROOT}")
 TT = "tt_025C_1v80"
 
 
@@ -126,7 +124,6 @@ EXPECT = {   # output -> reference function of the input bits in Liberty order
 }
 
 
-@needs_kit
 @pytest.mark.parametrize("short", sorted(EXPECT))
 def test_load_cell_and_truth(kit, short):
     cell = load_cell(kit, TT, short)
@@ -142,7 +139,6 @@ def test_load_cell_and_truth(kit, short):
         assert len(i1) > 1 and len(i2) > 1
 
 
-@needs_kit
 def test_fa_1_port_order_from_kit(kit):
     cell = load_cell(kit, TT, "sky130_fd_sc_hd__fa_1")
     assert cell.ports == ["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"]
@@ -151,7 +147,6 @@ def test_fa_1_port_order_from_kit(kit):
     assert cell.netlist == kit.spice_path
 
 
-@needs_kit
 def test_o2bb2ai_order(kit):
     cell = load_cell(kit, TT, "o2bb2ai_1")
     assert cell.inputs == ["A1_N", "A2_N", "B1", "B2"]
@@ -159,7 +154,6 @@ def test_o2bb2ai_order(kit):
     assert cell.truth(0b0011) == {"Y": 1} and cell.truth(0b0100) == {"Y": 0}
 
 
-@needs_kit
 def test_truth_state_limits(kit):
     cell = load_cell(kit, TT, "fa_1")
     assert cell.truth(7) == {"COUT": 1, "SUM": 1}
@@ -169,7 +163,6 @@ def test_truth_state_limits(kit):
             cell.truth(bad)
 
 
-@needs_kit
 def test_when_and_sdf_cond(kit):
     cell = load_cell(kit, TT, "fa_1")
     for side in ({"B": 1, "CIN": 0}, {"CIN": 0, "B": 1}):
@@ -180,7 +173,6 @@ def test_when_and_sdf_cond(kit):
     assert cell.state_of({"CIN": 1, "A": 1, "B": 0}) == 0b101
 
 
-@needs_kit
 @pytest.mark.parametrize("side,msg", [
     ({}, "empty"),
     ({"SUM": 1}, "SUM not input pins"),
@@ -196,21 +188,18 @@ def test_when_string_refuses(kit, side, msg):
         cell.sdf_cond(side)
 
 
-@needs_kit
 def test_state_of_needs_every_input(kit):
     cell = load_cell(kit, TT, "fa_1")
     with pytest.raises(OrsacError, match="no value for CIN"):
         cell.state_of({"A": 1, "B": 0})
 
 
-@needs_kit
 def test_own_netlist_port_order(kit):
     cell = load_cell(kit, TT, "fa_1", netlist=CASES / "cells_ok.sp")
     assert cell.ports == ["VPWR", "VPB", "VNB", "VGND", "SUM", "COUT", "CIN", "B", "A"]
     assert cell.netlist == CASES / "cells_ok.sp"
 
 
-@needs_kit
 @pytest.mark.parametrize("case,msg", [
     ("cells_missing_port.sp", r"sky130_fd_sc_hd__fa_1: subckt in netlist .*cells_missing_port\.sp"
                               r".* lacks port\(s\) CIN"),
@@ -234,13 +223,11 @@ def test_garbled_netlist_spares_other_subckts():
         "A", "B", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"]
 
 
-@needs_kit
 def test_unknown_cell_names_cell_and_corner(kit):
     with pytest.raises(OrsacError, match="sky130_fd_sc_hd__nocell_1.*tt_025C_1v80"):
         load_cell(kit, TT, "nocell_1")
 
 
-@needs_kit
 def test_function_reading_a_non_input(kit, monkeypatch):
     from dataclasses import replace
     kc = kit.cell(TT, "ha_2")
@@ -250,7 +237,6 @@ def test_function_reading_a_non_input(kit, monkeypatch):
         load_cell(kit, TT, "ha_2")
 
 
-@needs_kit
 def test_function_garbled(kit, monkeypatch):
     from dataclasses import replace
     kc = kit.cell(TT, "ha_2")

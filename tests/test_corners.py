@@ -12,9 +12,6 @@ ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
-pytestmark = pytest.mark.skipif(
-    not (PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib").is_dir(),
-    reason=f"no sky130A kit at {PDK_ROOT}")
 
 
 @pytest.fixture(scope="module")

@@ -18,7 +18,6 @@ CASES = Path(__file__).parent / "cases"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIB_DIR = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 
-pytestmark = pytest.mark.skipif(not LIB_DIR.is_dir(), reason=f"no sky130A kit at {PDK_ROOT}")
 
 
 @pytest.fixture(scope="module")

@@ -63,3 +63,20 @@ def _wider_case(tmp_path, delay_factor, wider):
 def test_wider_just_past_each_limit(tmp_path, factor, wider, ok):
     problems = _wider_case(tmp_path, factor, wider)
     assert (problems == []) == ok, problems
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_needed_wider_takes_the_largest_cell_in_either_order(tmp_path, order):
+    import json
+    from orsac.report import needed_wider
+    cells = ["x__a_1", "x__b_1"] if order == 0 else ["x__b_1", "x__a_1"]
+    (tmp_path / "lim.limits.toml").write_text(
+        f'kind = "models"\n[[corner]]\nname = "c1"\n[library]\ncells = {json.dumps(cells)}\n')
+    (tmp_path / "cfg.toml").write_text('include = "signoff/lim.limits.toml"\n')
+    d = tmp_path / "build" / "char" / "c1"
+    d.mkdir(parents=True)
+    for short, f in (("a_1", 1.3), ("b_1", 0.7)):
+        (d / f"{short}.json").write_text(json.dumps(dict(spread=[
+            dict(table="cell_rise", arc_class="delay", factor=f)])))
+    need = needed_wider(tmp_path / "cfg.toml", tmp_path / "build")
+    assert need["delay"][0] == pytest.approx(1.3) and need["delay"][1].startswith("a_1")

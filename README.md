@@ -57,6 +57,34 @@ Results are cached in `build/cache/`, keyed by the rendered deck, the contents o
 model file, the ngspice version and the measuring modules' source (design review R4). CI starts
 from an empty cache.
 
+## Where it stands
+
+The figures of the last CI sample run are in [reports/ci_sample.md](reports/ci_sample.md), with
+the command and commit that made them: the sign-off verdict, the kit median at tt_025C_1v80,
+the worst unseen-point error and the history spread per arc class, the `when` arcs, grid points
+gained, CPU time and ngspice processes per cell and corner. A committed sample of the written
+Liberty is [samples/orsac_hd__tt_025C_1v20.lib](samples/orsac_hd__tt_025C_1v20.lib); signoff's
+`rebuilt` check holds it equal to the one CI builds.
+
+Not met, and listed in [signoff/pending](signoff/pending) with the measured figures: the plan's
+CPU budgets (fa_1 and o2bb2ai_1 take 11-15 and 11-19 CPU-minutes of ngspice a corner against
+5 and 8, at the simulator tolerances that keep the delays within 0.2 ps of a fine-step run), and
+every part of the specification not built yet (the other four cells, the other five corners,
+extracted netlists, ranked reports, histograms, MIS, chains, SDF, Yosys mapping, estimators).
+
+Choices a library engineer would ask about:
+- ngspice runs in batch mode (`ngspice -b`); the deck's own control section runs the tour and
+  then each settled start (`alter` of the sources, a new DC operating point each) and writes one
+  binary raw file, so the models load once per process.
+- Simulator tolerances `reltol=3e-5 trtol=1` (see `orsac/decks.py`): the defaults put fa_1's SUM
+  fall 30 ps early at the fastest slew. Output crossings are read from the cubic through the
+  four samples around them; inputs, straight ramps, linearly.
+- Grids: the nearest shipped corner's index grids, plus the midpoint of any interval where the
+  tables bend past the between-point bound (`orsac/grid.py`); each added point is listed in the
+  run summary, the Liberty comment and the report.
+- Internal energy: the window's supply energy less each state's leakage and the load's C*V^2 of
+  rising outputs, split evenly among the outputs that switched (OpenSTA adds them up).
+
 ## Layout
 
     orsac/        Python package, one module a stage (kit, corners, cells, transitions, decks,
