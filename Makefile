@@ -19,7 +19,7 @@ PY := $(abspath $(VENV))/bin/python
 ORSAC := PYTHONPATH=$(CURDIR) $(PY) -m orsac.cli
 CELLARGS = $(foreach c,$(1),--cell $(c))
 
-.PHONY: venv lib ci-sample gate signoff test unit fault-deck report clean
+.PHONY: venv lib ci-sample signoff test unit fault-deck report clean
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -36,14 +36,26 @@ lib: venv
 unit: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/pytest -q tests
 
-# the CI sample, afresh from an empty cache; the corners run side by side, each with as many
-# workers as there are cores, so that no core waits on the other corner's last deck
+# the CI sample, afresh from an empty cache. Each cell at each corner is one unit, the largest
+# first; as many units run at once as there are cores (up to the four), each with its share of
+# the cores, so that no core waits on another unit's last deck. Then each corner's gate and merge.
+NPROC := $(shell nproc)
+CI_CELLS_LARGEST_FIRST := o2bb2ai_1 fa_1
+CI_UNITS := $(foreach c,$(CI_CORNERS),$(foreach k,$(CI_CELLS_LARGEST_FIRST),char-$(c)-$(k)))
+UNITS_AT_ONCE := $(shell n=$(NPROC); u=$(words $(CI_UNITS)); echo $$(( n < u ? n : u )))
+UNIT_JOBS := $(shell n=$(NPROC); u=$(words $(CI_UNITS)); j=$$(( n / u )); echo $$(( j > 0 ? j : 1 )))
+
 ci-sample: venv
 	rm -rf $(BUILD)/cache $(BUILD)/lib $(BUILD)/char $(BUILD)/gate $(BUILD)/run
-	$(MAKE) -j$(words $(CI_CORNERS)) --no-print-directory $(addprefix ci-corner-,$(CI_CORNERS))
+	$(MAKE) -j$(UNITS_AT_ONCE) --no-print-directory $(CI_UNITS)
+	for c in $(CI_CORNERS); do \
+	  $(ORSAC) gate --corner $$c $(call CELLARGS,$(CI_CELLS)) --jobs $(JOBS) --build $(BUILD); \
+	  $(ORSAC) merge --corner $$c $(call CELLARGS,$(CI_CELLS)) --build $(BUILD); \
+	done
 
-ci-corner-%:
-	$(MAKE) --no-print-directory lib CORNER=$* CELLS="$(CI_CELLS)"
+char-%:
+	$(ORSAC) char --corner $(word 1,$(subst -, ,$*)) --cell $(word 2,$(subst -, ,$*)) \
+	  --jobs $(UNIT_JOBS) --build $(BUILD)
 
 signoff: venv
 	while read -r cfg; do \
