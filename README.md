@@ -67,7 +67,7 @@ Liberty is [samples/orsac_hd__tt_025C_1v20.lib](samples/orsac_hd__tt_025C_1v20.l
 `rebuilt` check holds it equal to the one CI builds.
 
 Not met, and listed in [signoff/pending](signoff/pending) with the measured figures: the plan's
-CPU budgets (fa_1 and o2bb2ai_1 take 11-15 and 11-19 CPU-minutes of ngspice a corner against
+CPU budgets (fa_1 and o2bb2ai_1 take 11-12 and 12-17 CPU-minutes of ngspice a corner against
 5 and 8, at the simulator tolerances that keep the delays within 0.2 ps of a fine-step run), and
 every part of the specification not built yet (the other four cells, the other five corners,
 extracted netlists, ranked reports, histograms, MIS, chains, SDF, Yosys mapping, estimators).
