@@ -19,7 +19,7 @@ PY := $(abspath $(VENV))/bin/python
 ORSAC := PYTHONPATH=$(CURDIR) $(PY) -m orsac.cli
 CELLARGS = $(foreach c,$(1),--cell $(c))
 
-.PHONY: venv lib ci-sample signoff test unit fault-deck report clean
+.PHONY: venv lib gate-merge ci-sample signoff test unit fault-deck report clean
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -30,6 +30,10 @@ $(VENV)/.done: pyproject.toml
 # one corner: characterise, run the unseen-points gate (a miss fails), merge the passing cells
 lib: venv
 	$(ORSAC) char --corner $(CORNER) $(call CELLARGS,$(CELLS)) --jobs $(JOBS) --build $(BUILD)
+	$(MAKE) --no-print-directory gate-merge CORNER=$(CORNER) CELLS="$(CELLS)"
+
+# the unseen-points gate (a miss fails) and the merge of the passing cells, for one corner
+gate-merge: venv
 	$(ORSAC) gate --corner $(CORNER) $(call CELLARGS,$(CELLS)) --jobs $(JOBS) --build $(BUILD)
 	$(ORSAC) merge --corner $(CORNER) $(call CELLARGS,$(CELLS)) --build $(BUILD)
 
@@ -48,10 +52,7 @@ UNIT_JOBS := $(shell n=$(NPROC); u=$(words $(CI_UNITS)); j=$$(( n / u )); echo $
 ci-sample: venv
 	rm -rf $(BUILD)/cache $(BUILD)/lib $(BUILD)/char $(BUILD)/gate $(BUILD)/run
 	$(MAKE) -j$(UNITS_AT_ONCE) --no-print-directory $(CI_UNITS)
-	for c in $(CI_CORNERS); do \
-	  $(ORSAC) gate --corner $$c $(call CELLARGS,$(CI_CELLS)) --jobs $(JOBS) --build $(BUILD); \
-	  $(ORSAC) merge --corner $$c $(call CELLARGS,$(CI_CELLS)) --build $(BUILD); \
-	done
+	for c in $(CI_CORNERS); do $(MAKE) --no-print-directory gate-merge CORNER=$$c CELLS="$(CI_CELLS)"; done
 
 char-%:
 	$(ORSAC) char --corner $(word 1,$(subst -, ,$*)) --cell $(word 2,$(subst -, ,$*)) \

@@ -139,10 +139,11 @@ def cmd_faultcheck(args) -> int:
 
 def cmd_wider(args) -> int:
     from .report import check_wider, needed_wider
-    for kind, (f, where) in needed_wider(Path(args.config), Path(args.build)).items():
+    need = needed_wider(Path(args.config), Path(args.build))
+    for kind, (f, where) in need.items():
         print(f"orsac wider: {kind}: history spread {f:.2f} of the bound ({where})",
               file=sys.stderr)
-    problems = check_wider(Path(args.config), Path(args.build))
+    problems = check_wider(Path(args.config), Path(args.build), need)
     for p in problems:
         print(f"orsac wider: {p}", file=sys.stderr)
     return 1 if problems else 0

@@ -39,12 +39,16 @@ def _cell_verdict(report: dict, cell: str, corner: str) -> str:
     return "pass" if not bad else f"{len(bad)} of {len(statuses)} items not passed"
 
 
-def render(config: Path, build: Path) -> str:
+def _sample(config: Path) -> tuple[dict, list[str], list[str]]:
+    """A sign-off configuration, its cells and its corners (from the included limits file)."""
     cfg = tomllib.loads(config.read_text())
-    name = cfg.get("name", config.stem)
     limits = tomllib.loads((config.parent / Path(cfg["include"]).name).read_text())
-    cells = limits["library"]["cells"]
-    corners = [c["name"] for c in limits["corner"]]
+    return cfg, limits["library"]["cells"], [c["name"] for c in limits["corner"]]
+
+
+def render(config: Path, build: Path) -> str:
+    cfg, cells, corners = _sample(config)
+    name = cfg.get("name", config.stem)
     so = _load(build / "signoff" / name / "report.json", "the sign-off report")
     lines = [f"# {name}: characterisation and sign-off summary", "",
              f"Made by `make test` (tests/ci.sh: `make ci-sample`, `make signoff`, "
@@ -142,12 +146,11 @@ SIGNOFF_WIDER_MAX = 2.0
 def needed_wider(config: Path, build: Path) -> dict:
     """The factor each arc class needs (design review R2): the largest history-spread factor
     over the configuration's cells and corners, as measured in this build."""
-    cfg = tomllib.loads(config.read_text())
-    limits = tomllib.loads((config.parent / Path(cfg["include"]).name).read_text())
+    _, cells, corners = _sample(config)
     need = {"delay": 0.0, "slew": 0.0}
     where = {}
-    for corner in [c["name"] for c in limits["corner"]]:
-        for cell in limits["library"]["cells"]:
+    for corner in corners:
+        for cell in cells:
             short = cell.split("__")[-1]
             ch = _load(build / "char" / corner / f"{short}.json", "the run summary")
             for sp in ch["spread"]:
@@ -157,13 +160,14 @@ def needed_wider(config: Path, build: Path) -> dict:
     return {k: (v, where.get(k, "")) for k, v in need.items()}
 
 
-def check_wider(config: Path, build: Path) -> list[str]:
+def check_wider(config: Path, build: Path, need: dict | None = None) -> list[str]:
     """Each class whose spread passes the bound has a wider factor covering it, each wider
-    factor stands on a measured spread above the bound, and none passes signoff's 2."""
-    cfg = tomllib.loads(config.read_text())
+    factor stands on a measured spread above the bound, and none passes signoff's 2.
+    need: what needed_wider gave, where the caller has it already."""
+    cfg, _, _ = _sample(config)
     wider = cfg.get("models", {}).get("wider", {})
     problems = []
-    for kind, (factor, where) in needed_wider(config, build).items():
+    for kind, (factor, where) in (need or needed_wider(config, build)).items():
         have = wider.get(kind, {}).get("factor")
         if factor > SIGNOFF_WIDER_MAX:
             problems.append(f"{kind}: the history spread needs {factor:.2f} of the bound ({where}), "
