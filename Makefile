@@ -19,7 +19,7 @@ PY := $(abspath $(VENV))/bin/python
 ORSAC := PYTHONPATH=$(CURDIR) $(PY) -m orsac.cli
 CELLARGS = $(foreach c,$(1),--cell $(c))
 
-.PHONY: venv lib gate-merge ci-sample signoff test unit fault-deck report clean
+.PHONY: venv lib gate-merge ci-sample signoff test unit fault-deck report cost clean
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -65,12 +65,36 @@ signoff: venv
 	  tail -n 1 $(BUILD)/signoff-$$cfg.txt | grep -q -E '^SIGNOFF (PASS|OPEN)' ; \
 	done < signoff/active
 
-# the small fixed fault deck of design review R9 (signoff's [[fault]] command)
+# the small fixed fault deck (signoff's [[fault]] command)
 fault-deck: venv
 	$(ORSAC) faultcheck --build $(BUILD)/faultdeck
 
 report: venv
-	$(ORSAC) report --config signoff/ci_sample.toml --build $(BUILD) --out reports/ci_sample.md
+	$(ORSAC) report --config signoff/ci_sample.toml --build $(BUILD) --out reports/ci_sample.md \
+	  --cost $(BUILD)/cost/cost.md
+
+# deck layout cost: the CI cells at one corner, side by side in one run, each from an empty
+# cache. The alter and copies layouts of this commit, and commit OLD as it was.
+OLD ?= c8ef75c
+COST_CORNER := tt_025C_1v20
+COST_RUNS := old copies alter
+COST_DIR = $(abspath $(BUILD))/cost
+
+cost: venv
+	rm -rf $(COST_DIR) && mkdir -p $(COST_DIR)/src
+	git archive $(OLD) | tar -x -C $(COST_DIR)/src
+	$(MAKE) -j3 --no-print-directory $(addprefix cost-,$(COST_RUNS))
+	$(ORSAC) cost --corner $(COST_CORNER) $(call CELLARGS,$(CI_CELLS)) \
+	  --run "$(OLD) as it was=$(COST_DIR)/old" --run "copies layout=$(COST_DIR)/copies" \
+	  --run "alter layout=$(COST_DIR)/alter" --command "make cost" --out $(COST_DIR)/cost.md
+
+cost-old:
+	cd $(COST_DIR)/src && PYTHONPATH=. $(PY) -m orsac.cli char --corner $(COST_CORNER) \
+	  $(call CELLARGS,$(CI_CELLS)) --jobs 2 --build $(COST_DIR)/old --cache $(COST_DIR)/old/cache
+
+cost-copies cost-alter: cost-%:
+	$(ORSAC) char --corner $(COST_CORNER) $(call CELLARGS,$(CI_CELLS)) --layout $* --jobs 2 \
+	  --build $(COST_DIR)/$* --cache $(COST_DIR)/$*/cache
 
 test:
 	bash tests/ci.sh

@@ -1,14 +1,16 @@
 * Orsac auxiliary deck: {{ cell }} at {{ corner }}
-* Written by orsac/decks.py from decks/aux.sp.j2. A DC operating point per input state
-* (leakage and output levels), and two pilot copies that walk every single-input transition:
-* one at the largest slew and load, which sets the arc decks' windows, one at the reference
-* slew and load, whose input sources give pin capacitance by charge over swing.
-.lib "{{ models_lib }}" {{ process }}
+* ---------------------------------------------------------------------------------------------
+* aux.sp.j2    DC states, window pilot and pin capacitance
+* ---------------------------------------------------------------------------------------------
+* Written by orsac/char.py from decks/aux.sp.j2.
+{% for line in models -%}
+{{ line }}
+{% endfor -%}
 .include "{{ netlist }}"
 .temp {{ temp }}
 .options {{ options }}
 
-* DC copy: inputs from DC sources, no load
+* DC copy, inputs from DC sources, no load
 Vdd_dc vdd_dc 0 {{ vdd }}
 {% for pin in inputs -%}
 V_dc_{{ pin }} dc_{{ pin }} 0 dc 0
@@ -16,7 +18,7 @@ V_dc_{{ pin }} dc_{{ pin }} 0 dc 0
 X_dc {{ dc_ports }} {{ subckt }}
 
 {% for cp in pilot -%}
-* pilot copy {{ cp.k }}: input slew {{ cp.slew }} ns, load {{ cp.load }} pF
+* Pilot copy {{ cp.k }}, input slew {{ cp.slew }} ns, load {{ cp.load }} pF
 Vdd_p{{ cp.k }} vdd_p{{ cp.k }} 0 {{ vdd }}
 {% for src in cp.sources -%}
 V_p{{ cp.k }}_{{ src.pin }} p{{ cp.k }}_{{ src.pin }} 0 pwl(

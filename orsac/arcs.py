@@ -1,6 +1,7 @@
-"""Arc tables from measured windows: worst over histories and side states, `when` arcs,
-non-unate outputs split by sense, internal energy, and table interpolation as OpenSTA does it.
-"""
+# ---------------------------------------------------------------------------------------------
+# arcs.py    measured windows to Liberty timing and power arcs
+# ---------------------------------------------------------------------------------------------
+
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -11,15 +12,17 @@ import pandas as pd
 from . import OrsacError
 from .model import PowerArc, Table, TimingArc
 
-# The specification's arc tolerance (signoff/*.limits.toml, arc_error_pct and arc_error_ps):
-# a side state whose table departs from the default by more than this gets its own `when` arc.
+# Arc tolerance, also the bound of the grid and of the unseen-points gate. A side state whose
+# table departs from the default by more than this gets its own `when` arc.
 TOL_PCT = 5.0
-TOL_NS = 0.002
+TOL_NS  = 0.002
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ARC_CLASSES = {"cell_rise": ("delay", True), "cell_fall": ("delay", False),
                "rise_transition": ("slew", True), "fall_transition": ("slew", False)}
 
+
+# == Worst values and tolerance ===============================================================
 
 def worst(df: pd.DataFrame, keys: list[str], value: str) -> pd.Series:
     """The worst (largest) value over everything not in keys: histories, and side states
@@ -36,6 +39,8 @@ def within_tolerance(a, b) -> np.ndarray:
     a, b = np.asarray(a, float), np.asarray(b, float)
     return np.abs(a - b) <= np.maximum(TOL_PCT / 100.0 * np.abs(b), TOL_NS)
 
+
+# == Interpolation ============================================================================
 
 def interpolate(index_1, index_2, values, x: float, y: float) -> float:
     """Bilinear interpolation in (index_1, index_2) as OpenSTA's table model does it: inside
@@ -56,6 +61,8 @@ def interpolate(index_1, index_2, values, x: float, y: float) -> float:
     return float((1 - fx) * (1 - fy) * v[a0, b0] + fx * (1 - fy) * v[a1, b0]
                  + (1 - fx) * fy * v[a0, b1] + fx * fy * v[a1, b1])
 
+
+# == Timing arcs ==============================================================================
 
 def _sense(in_rise: bool, out_rise: bool) -> str:
     return "positive_unate" if in_rise == out_rise else "negative_unate"
@@ -143,11 +150,14 @@ def side_values(cell, pin: str, side: int) -> dict:
     return {p: (side >> i) & 1 for i, p in enumerate(cell.inputs) if p != pin}
 
 
+# == Internal energy ==========================================================================
+
 def _power_arc(cell, po: pd.DataFrame, pin, out, slews, loads) -> PowerArc:
-    """Internal energy (pJ) per output edge: the mean over side states and histories of this
-    output's share of the window's internal energy (leakage and the load's C*V^2 taken out,
-    the rest split evenly among the outputs that switched, so that the outputs' tables add
-    up to the event's energy once)."""
+    """Internal energy (pJ) per output edge, the mean over side states and histories of this
+    output's share of the window's internal energy.
+
+    Leakage and the load's C*V^2 are taken out, and the rest is split evenly among the
+    outputs that switched, so that the outputs' tables add up to the event's energy once."""
     tabs = {}
     for rising, name in ((True, "rise_power"), (False, "fall_power")):
         sub = po[po["out_rise"] == rising]
@@ -157,6 +167,8 @@ def _power_arc(cell, po: pd.DataFrame, pin, out, slews, loads) -> PowerArc:
         tabs[name] = _table(mean, slews, loads, f"{cell.name} {pin}->{out} {name}")
     return PowerArc(pin, None, **tabs)
 
+
+# == History spread ===========================================================================
 
 def history_spread(cell, df: pd.DataFrame) -> pd.DataFrame:
     """Per arc class: how far the worst history departs from the settled start (the history

@@ -1,10 +1,6 @@
-"""Characterises one cell at one corner: auxiliary deck, arc decks per slew row, measurement.
-
-Processes: one auxiliary deck (DC operating points, pin capacitance, the pilot that sizes the
-windows) and one arc deck per slew row (one copy per load; the history tour, then every
-settled start from its own DC operating point). Each deck runs in its own run folder, one
-thread, and its measured rows are cached under a key over everything that shapes them (R4).
-"""
+# ---------------------------------------------------------------------------------------------
+# char.py    one cell at one corner, decks to arc tables
+# ---------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import multiprocessing
@@ -23,15 +19,20 @@ from .measure import (MeasureError, Thresholds, first_input_time, integrate, out
 from .ngspice import Cache, RunLabel, cache_key, read_raw, require_vectors, run_deck
 from .transitions import bits, euler_circuit, history_tour, single_input_transitions
 
-# A window is the full input ramp plus this many times the slowest delay (or output slew)
-# that the pilot measured in the slew row at its largest load.
-WINDOW_DELAYS = 8
-# The maximum time step is this fraction of the window.
-STEPS_PER_WINDOW = 10
-# The pilot's first window, and how often it may be quadrupled when an output is unsettled.
-PILOT_WINDOW_S = 40e-9
-PILOT_TRIES = 3
-RAW_LIMIT_BYTES = 256 * 2**20
+# == Deck sizes ===============================================================================
+
+# A window is the full input ramp plus this many times the slowest delay or output slew that
+# the pilot measured at the largest slew and load.
+WINDOW_DELAYS    = 8
+STEPS_PER_WINDOW = 10               # the maximum time step, a fraction of the window
+PILOT_WINDOW_S   = 40e-9            # quadrupled while an output ends unsettled
+PILOT_TRIES      = 3
+RAW_LIMIT_BYTES  = 256 * 2**20
+# One copy of the cell a transient analysis, its load altered between analyses ("alter"), or
+# every load of a slew row as a copy in one analysis ("copies"). In one analysis every copy's
+# edges set the time step of all the copies, so the copies layout costs more a copy-window.
+LAYOUTS = ("alter", "copies")
+LAYOUT = "alter"
 
 
 @dataclass
@@ -39,7 +40,7 @@ class Setup:
     """What every deck of one cell at one corner shares."""
     cell: object                     # orsac.cells.Cell
     corner: object                   # orsac.corners.Corner
-    models_lib: str
+    models: list[str]                # the kit's model section, lines of the deck
     netlist: str
     th: Thresholds
     ramp_factor: float               # full ramp = slew * ramp_factor
@@ -50,6 +51,7 @@ class Setup:
     window_delays: float = WINDOW_DELAYS
     steps_per_window: int = STEPS_PER_WINDOW
     options: str = D.OPTIONS
+    layout: str = LAYOUT
 
     @property
     def n(self) -> int:
@@ -63,13 +65,13 @@ class Setup:
         return RunLabel(self.cell.name, self.corner.name, deck)
 
     def common(self) -> dict:
-        return dict(cell=self.cell.name, corner=self.corner.name, models_lib=self.models_lib,
-                    process=self.corner.process, netlist=self.netlist, temp=self.corner.temp,
+        return dict(cell=self.cell.name, corner=self.corner.name, models=self.models,
+                    netlist=self.netlist, temp=self.corner.temp,
                     vdd=self.vdd, subckt=self.cell.name, options=self.options,
                     inputs=list(self.cell.inputs), outputs=list(self.cell.outputs))
 
 
-# ----------------------------------------------------------------------------- auxiliary deck
+# == Auxiliary deck ===========================================================================
 
 @dataclass
 class Aux:
@@ -210,7 +212,7 @@ def _drop_raw(run_dir: Path):
         p.unlink()
 
 
-# ----------------------------------------------------------------------------- arc decks
+# == Arc decks ================================================================================
 
 def window_for(s: Setup, slew: float, aux: Aux) -> float:
     """Full ramp plus WINDOW_DELAYS times the slowest delay or output slew the pilot saw at
@@ -222,38 +224,75 @@ def window_for(s: Setup, slew: float, aux: Aux) -> float:
 class ArcDeck:
     name: str
     slew: float                      # ns
-    loads: list[float]               # pF, one copy each
+    loads: list[float]               # pF
     window: float                    # s
     tour: list[int]
     settled: list[tuple[int, int]]
+    copies: int = 1                  # cell copies a transient analysis
+
+    @property
+    def groups(self) -> list[list[float]]:
+        """The loads of each analysis, in deck order."""
+        if self.copies < 1 or len(self.loads) % self.copies:
+            raise OrsacError(f"deck {self.name}: {len(self.loads)} loads do not split into "
+                             f"analyses of {self.copies} copies")
+        return [self.loads[i:i + self.copies] for i in range(0, len(self.loads), self.copies)]
+
+    def runs(self) -> list[tuple[int, tuple[int, int] | None]]:
+        """(load group, settled start or None for the tour) of each analysis, in deck order:
+        every group's tour, then each settled start for every group, so that the long tour
+        sources are never altered."""
+        n = len(self.groups)
+        return [(g, None) for g in range(n)] + [(g, pc) for pc in self.settled for g in range(n)]
+
+    @property
+    def copy_windows(self) -> int:
+        return len(self.loads) * (len(self.tour) - 1 + len(self.settled))
+
+
+def _vectors(s: Setup, copies: int) -> list[str]:
+    vectors = [f"v(in_{p})" for p in s.cell.inputs]
+    for k in range(copies):
+        vectors += [f"v(o{k}_{o})" for o in s.cell.outputs] + [f"i(vdd{k})"]
+    return vectors
 
 
 def arc_deck(s: Setup, d: ArcDeck) -> str:
     cell, n, vdd = s.cell, s.n, s.vdd
     ramp = d.slew * 1e-9 * s.ramp_factor
+    groups = d.groups
     sched = D.Schedule(d.tour, d.window, ramp)
     sources = [dict(pin=p, pwl_lines=D.pwl_lines(sched.pin_points(i, n, vdd)))
                for i, p in enumerate(cell.inputs)]
     copies = []
-    for k, load in enumerate(d.loads):
+    for k in range(d.copies):
         ports = D.port_line(cell, {p: f"in_{p}" for p in cell.inputs},
                             {o: f"o{k}_{o}" for o in cell.outputs}, f"vdd{k}")
-        copies.append(dict(k=k, load=D.fmt(load), ports=ports))
-    settled = []
-    for p, c in d.settled:
-        one = D.Schedule([p, c], d.window, ramp)
-        settled.append(dict(name=f"{p:0{n}b}->{c:0{n}b}",
-                            tstop=D.fmt(d.window),
-                            sources=[dict(pin=q, pwl_flat=D.pwl_flat(one.pin_points(i, n, vdd)))
-                                     for i, q in enumerate(cell.inputs)]))
-    vectors = [f"v(in_{p})" for p in cell.inputs]
-    for k in range(len(d.loads)):
-        vectors += [f"v(o{k}_{o})" for o in cell.outputs] + [f"i(vdd{k})"]
-    tmax = d.window / s.steps_per_window
+        copies.append(dict(k=k, load=D.fmt(groups[0][k] * 1e-12), ports=ports))
+
+    def load_alters(g):
+        return [f"Cl{k}_{o} = {D.fmt(load * 1e-12)}" for k, load in enumerate(groups[g])
+                for o in cell.outputs]
+
+    tmax = D.fmt(d.window / s.steps_per_window)
+    runs = []
+    for g, pc in d.runs():
+        loads = ", ".join(f"{x:.6g}" for x in groups[g])
+        if pc is None:
+            runs.append(dict(name=f"history tour, load {loads} pF", alters=load_alters(g),
+                             tstep=tmax, tstop=D.fmt(sched.tstop), tmax=tmax))
+            continue
+        p, c = pc
+        alters = []
+        if g == 0:
+            one = D.Schedule([p, c], d.window, ramp)
+            alters = [f"@V_{q}[pwl] = [ {D.pwl_flat(one.pin_points(i, n, vdd))} ]"
+                      for i, q in enumerate(cell.inputs)]
+        runs.append(dict(name=f"settled start {p:0{n}b}->{c:0{n}b}, load {loads} pF",
+                         alters=alters + load_alters(g), tstep=tmax, tstop=D.fmt(d.window),
+                         tmax=tmax))
     return D.render("arc.sp.j2", **s.common(), slew=d.slew, copies=copies, sources=sources,
-                    windows=sched.windows, window_ns=f"{d.window * 1e9:.4g}",
-                    tstep=D.fmt(tmax), tstop=D.fmt(sched.tstop), tmax=D.fmt(tmax),
-                    vectors=" ".join(vectors), settled=settled)
+                    runs=runs, vectors=" ".join(_vectors(s, d.copies)))
 
 
 def measure_window(s: Setup, t, waves, k_copies, loads, prev, cur, hist, t0, t1, aux: Aux,
@@ -301,44 +340,49 @@ def measure_window(s: Setup, t, waves, k_copies, loads, prev, cur, hist, t0, t1,
 
 def measure_arc_deck(s: Setup, d: ArcDeck, run_dir: Path, aux: Aux) -> pd.DataFrame:
     label = s.label(d.name)
+    runs = d.runs()
     plots = read_raw(run_dir / "run.raw", label)
-    if len(plots) != 1 + len(d.settled):
-        raise OrsacError(f"{label}: {len(plots)} plots in the raw file, expected {1 + len(d.settled)}")
-    cell = s.cell
-    vectors = [f"v(in_{p})" for p in cell.inputs]
-    for k in range(len(d.loads)):
-        vectors += [f"v(o{k}_{o})" for o in cell.outputs] + [f"i(vdd{k})"]
-    rows = []
-    ks = list(range(len(d.loads)))
+    if len(plots) != len(runs):
+        raise OrsacError(f"{label}: {len(plots)} plots in the raw file, expected {len(runs)}")
+    vectors = _vectors(s, d.copies)
+    groups = d.groups
     n = s.n
-    for j, plot in enumerate(plots):
+    rows = []
+    for plot, (g, pc) in zip(plots, runs):
         require_vectors(plot, vectors, label)
         waves = {v: plot[v] for v in vectors}
         t = plot.time
-        if j == 0:
+        loads = groups[g]
+        ks = list(range(len(loads)))
+        if pc is None:
             for w in range(len(d.tour) - 1):
                 prev, cur = d.tour[w], d.tour[w + 1]
                 hist = d.tour[w - 1] if w > 0 else prev
                 what = f"{label}, tour window {w} ({hist:0{n}b}/{prev:0{n}b}->{cur:0{n}b})"
-                rows += measure_window(s, t, waves, ks, d.loads, prev, cur, hist, w * d.window,
+                rows += measure_window(s, t, waves, ks, loads, prev, cur, hist, w * d.window,
                                        (w + 1) * d.window, aux, what,
                                        "tour" if w > 0 else "settled", w, d.slew)
         else:
-            p, c = d.settled[j - 1]
+            p, c = pc
             what = f"{label}, settled start {p:0{n}b}->{c:0{n}b}"
-            rows += measure_window(s, t, waves, ks, d.loads, p, c, p, 0.0, d.window, aux, what,
+            rows += measure_window(s, t, waves, ks, loads, p, c, p, 0.0, d.window, aux, what,
                                    "settled", 0, d.slew)
     return pd.DataFrame(rows)
 
 
-def raw_bytes_estimate(s: Setup, windows: int, copies: int) -> int:
+def copies_for(s: Setup, loads: int) -> int:
+    return loads if s.layout == "copies" else 1
+
+
+def raw_bytes_estimate(s: Setup, windows: int, loads: int) -> int:
+    copies = copies_for(s, loads)
     nvar = 1 + s.n + copies * (len(s.cell.outputs) + 1)
     points = windows * (s.steps_per_window + 100)     # ~100 edge points a window, measured
-    return nvar * points * 8
+    return nvar * points * (loads // copies) * 8
 
 
 def split_loads(s: Setup, loads: list[float], windows: int) -> list[list[float]]:
-    """Split a slew row's copies so that each raw file stays under RAW_LIMIT_BYTES (R10)."""
+    """Split a slew row's loads into decks whose raw file stays under RAW_LIMIT_BYTES."""
     per = len(loads)
     while per > 1 and raw_bytes_estimate(s, windows, per) > RAW_LIMIT_BYTES:
         per -= 1
@@ -360,8 +404,9 @@ def run_arc_deck(s: Setup, d: ArcDeck, aux: Aux) -> tuple[pd.DataFrame, float, i
     finally:
         _drop_raw(run_dir)
     s.cache.put(key, df)
-    print(f"orsac: {s.label(d.name)}: {len(d.loads)} copies x "
-          f"{len(d.tour) - 1 + len(d.settled)} windows, {stats.cpu_s:.1f} s CPU", file=sys.stderr)
+    print(f"orsac: {s.label(d.name)}: {len(d.loads)} loads x "
+          f"{len(d.tour) - 1 + len(d.settled)} windows, {d.copies} copies an analysis, "
+          f"{stats.cpu_s:.1f} s CPU", file=sys.stderr)
     return df, stats.cpu_s, 1
 
 
@@ -375,7 +420,7 @@ def plan_decks(s: Setup, aux: Aux, slews=None, loads=None, prefix="row") -> list
         W = window_for(s, slew, aux)
         for j, part in enumerate(split_loads(s, row_loads, len(tour) + len(settled))):
             out.append(ArcDeck(f"{prefix}{i}" + (f"_{j}" if j else ""), slew, part, W, tour,
-                               settled))
+                               settled, copies_for(s, len(part))))
     return out
 
 
@@ -389,17 +434,19 @@ def _worker(i: int):
 
 def run_decks(s: Setup, aux: Aux, plan: list[ArcDeck], jobs: int) -> tuple[pd.DataFrame, float, int]:
     frames, cpu, procs = [], 0.0, 0
+    order = sorted(range(len(plan)), key=lambda i: -plan[i].copy_windows)
     if jobs <= 1:
-        results = [run_arc_deck(s, d, aux) for d in plan]
+        done = {i: run_arc_deck(s, plan[i], aux) for i in order}
     else:
         global _CTX
         _CTX = (s, aux, plan)
         ctx = multiprocessing.get_context("fork")
         try:
             with ProcessPoolExecutor(max_workers=jobs, mp_context=ctx) as ex:
-                results = list(ex.map(_worker, range(len(plan))))
+                done = dict(zip(order, ex.map(_worker, order)))
         finally:
             _CTX = None
+    results = [done[i] for i in range(len(plan))]
     for df, c, p in results:
         frames.append(df)
         cpu += c
@@ -411,7 +458,7 @@ def default_jobs() -> int:
     return max(1, len(os.sched_getaffinity(0)))
 
 
-# ----------------------------------------------------------------------------- one cell-corner
+# == One cell-corner ==========================================================================
 
 @dataclass
 class CharResult:
@@ -442,7 +489,8 @@ def thresholds_from(header: dict, vdd: float) -> Thresholds:
                       slew_derate=header["slew_derate_from_library"])
 
 
-def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None) -> Setup:
+def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None,
+               layout: str = LAYOUT) -> Setup:
     """Grids: the cell's index grids from the nearest shipped corner (corner.source_corner)."""
     header = kit.header(corner.source_corner)
     grids = {cell.grids[o] for o in cell.outputs}
@@ -452,10 +500,13 @@ def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None) -> Se
                          f"{corner.source_corner}")
     # one load grid a cell: both outputs carry the same load (the first output's grid)
     loads = list(cell.grids[cell.outputs[0]][1])
-    return Setup(cell=cell, corner=corner, models_lib=str(kit.models_lib),
+    if layout not in LAYOUTS:
+        raise OrsacError(f"deck layout {layout!r} is not one of {', '.join(LAYOUTS)}")
+    return Setup(cell=cell, corner=corner, models=kit.model_lines(corner.process),
                  netlist=str(netlist or cell.netlist), th=thresholds_from(header, corner.vdd),
                  ramp_factor=kit.ramp_check(corner.source_corner), slews=slews, loads=loads,
-                 run_root=Path(build) / "run" / corner.name / cell.short, cache=cache)
+                 run_root=Path(build) / "run" / corner.name / cell.short, cache=cache,
+                 layout=layout)
 
 
 def cell_model(s: Setup, aux: Aux, arcset, comments=()) -> "CellModel":

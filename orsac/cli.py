@@ -1,7 +1,6 @@
-"""orsac char | gate | merge | faultcheck | report
-
-Progress goes to stderr, one line per finished ngspice process with its CPU time.
-"""
+# ---------------------------------------------------------------------------------------------
+# cli.py    orsac char | gate | merge | faultcheck | wider | report | cost
+# ---------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import argparse
@@ -13,16 +12,17 @@ from pathlib import Path
 from . import OrsacError
 
 
-def _setup(args, cell_name):
+def _setup(args, cell_name, layout=None):
     from .cells import load_cell
-    from .char import make_setup
+    from .char import LAYOUT, make_setup
     from .corners import get_corner, load_corners
     from .kit import Kit
     from .ngspice import Cache
     kit = Kit()
     corner = get_corner(load_corners(args.corners, kit), args.corner)
     cell = load_cell(kit, corner.source_corner, cell_name)
-    return kit, corner, make_setup(kit, corner, cell, Path(args.build), Cache(args.cache))
+    s = make_setup(kit, corner, cell, Path(args.build), Cache(args.cache), layout=layout or LAYOUT)
+    return kit, corner, s
 
 
 def _paths(build: Path, corner: str, short: str) -> dict:
@@ -41,7 +41,7 @@ def cmd_char(args) -> int:
     jobs = args.jobs or default_jobs()
     for name in args.cell:
         t0 = time.monotonic()
-        kit, corner, s = _setup(args, name)
+        kit, corner, s = _setup(args, name, args.layout)
         r = characterise(s, jobs)
         p = _paths(build, corner.name, s.cell.short)
         header = kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
@@ -57,7 +57,8 @@ def cmd_char(args) -> int:
                        slowest_ns=r.aux.pilot["slowest"] * 1e9,
                        spread=r.spread.to_dict("records"), netlist=s.netlist,
                        added_slews=r.added_slews, added_loads=r.added_loads,
-                       source_corner=corner.source_corner)
+                       source_corner=corner.source_corner, layout=s.layout,
+                       options=s.options)
         p["summary"].write_text(json.dumps(summary, indent=1))
         print(f"orsac: {s.cell.name} at {corner.name}: {r.processes} ngspice processes, "
               f"{r.cpu_s:.0f} s CPU, {r.when_arcs} when arcs -> {p['lib']}", file=sys.stderr)
@@ -149,6 +150,22 @@ def cmd_wider(args) -> int:
     return 1 if problems else 0
 
 
+def cmd_cost(args) -> int:
+    from .report import cost_section
+    runs = []
+    for spec in args.run:
+        label, sep, folder = spec.partition("=")
+        if not sep or not label or not folder:
+            raise OrsacError(f"cost: --run takes LABEL=FOLDER, not {spec!r}")
+        runs.append((label, Path(folder)))
+    text = cost_section(runs, args.corner, args.cell, args.command)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(text, file=sys.stderr)
+    return 0
+
+
 def cmd_report(args) -> int:
     from .report import main as report_main
     return report_main(args)
@@ -167,7 +184,11 @@ def main(argv=None) -> int:
         p.add_argument("--cache", default="build/cache")
         p.add_argument("--jobs", type=int, default=0)
 
-    common(sub.add_parser("char", help="characterise cells at one corner"))
+    cp = sub.add_parser("char", help="characterise cells at one corner")
+    common(cp)
+    cp.add_argument("--layout", choices=("alter", "copies"), default=None,
+                    help="cell copies a transient analysis: one, its load altered (default), "
+                         "or every load of a slew row")
     common(sub.add_parser("gate", help="the unseen-points gate"))
     common(sub.add_parser("merge", help="merge a corner's passing cells into one library"))
     fp = sub.add_parser("faultcheck", help="the small fixed fault deck (fa_1 at tt_025C_1v80)")
@@ -179,10 +200,18 @@ def main(argv=None) -> int:
     rp.add_argument("--config", required=True)
     rp.add_argument("--build", default="build")
     rp.add_argument("--out", required=True)
+    rp.add_argument("--cost", help="a deck layout cost section written by orsac cost")
+    kp = sub.add_parser("cost", help="CPU of characterisation runs side by side, as ratios")
+    kp.add_argument("--corner", required=True)
+    kp.add_argument("--cell", action="append", required=True)
+    kp.add_argument("--run", action="append", required=True, help="LABEL=BUILD_FOLDER, first is the base")
+    kp.add_argument("--command", required=True, help="the command that made the runs")
+    kp.add_argument("--out", required=True)
     args = ap.parse_args(argv)
     try:
         return {"char": cmd_char, "gate": cmd_gate, "merge": cmd_merge,
-                "faultcheck": cmd_faultcheck, "wider": cmd_wider, "report": cmd_report}[args.cmd](args)
+                "faultcheck": cmd_faultcheck, "wider": cmd_wider, "report": cmd_report,
+                "cost": cmd_cost}[args.cmd](args)
     except OrsacError as e:
         print(f"orsac: error: {e}", file=sys.stderr)
         return 2

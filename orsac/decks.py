@@ -1,4 +1,6 @@
-"""Renders the SPICE deck templates in decks/ (jinja2)."""
+# ---------------------------------------------------------------------------------------------
+# decks.py    SPICE deck templates, PWL sources, port lines
+# ---------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -9,11 +11,13 @@ import jinja2
 from .transitions import bits
 
 DECK_DIR = Path(__file__).resolve().parent.parent / "decks"
-# Simulator tolerances. The time step is set by ngspice's truncation-error control; with the
-# defaults (reltol 1e-3, trtol 7) fa_1's SUM fall at 10 ps slew and 0.5 fF came out 30 ps early
-# and its slew 58 ps long against a run with a 0.3 ps step and reltol 1e-6. reltol 3e-5 with
-# trtol 1 came within 0.2 ps on both (tests/test_sim.py bounds the step error on every run).
-OPTIONS = "reltol=3e-5 trtol=1"
+# Simulator tolerances. The default chgtol of 1e-14 C floors the charge tolerance far above the
+# charge of the cell's internal nodes, so reltol alone hardly sets the step. Against reltol 1e-6,
+# trtol 1, chgtol 1e-16 and a ten times finer step, reltol 3e-5 trtol 1 missed by 4.5 ps
+# (0.59 %) on delay and 2.1 % on slew (fa_1, tt_025C_1v20). This setting stayed within 0.66 of
+# the 0.5 % or 0.5 ps delay bound and 0.70 % on slew at eight grid points of fa_1 across both
+# CI corners, for about 1.2 times the Newton iterations. tests/test_sim.py holds one point.
+OPTIONS = "reltol=1e-4 trtol=1 chgtol=1e-15"
 _env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECK_DIR)),
                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 

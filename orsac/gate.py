@@ -1,12 +1,7 @@
-"""The unseen-points gate: written Liberty against fresh ngspice at points off the grid.
+# ---------------------------------------------------------------------------------------------
+# gate.py    written Liberty against fresh ngspice at unseen points
+# ---------------------------------------------------------------------------------------------
 
-For each cell, a fixed list of (slew, load) points lies off the grid in both axes: inside
-intervals and in the last interval of each axis. Each point is simulated afresh with the
-same tour and settled starts as the tables (worst over histories; for a default arc, worst
-over side states too) and compared with the Liberty table as OpenSTA interpolates it. The
-worst error must be at most 5 % or 2 ps. The gate never goes on the pending list: a miss
-fails.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -18,15 +13,17 @@ from .arcs import ARC_CLASSES, TABLES, TOL_NS, TOL_PCT, interpolate, single_inpu
 from .liberty import read_tables
 
 
+# == Unseen points ============================================================================
+
 def _mid(a: float, b: float) -> float:
     return 0.5 * (a + b)
 
 
 def unseen_points(slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
-    """The fixed list: midpoints of intervals, never a grid value on either axis.
+    """Fixed (slew, load) points at interval midpoints, never a grid value on either axis.
 
-    Inside: (interval 1, interval 2) and (interval 3, interval 4) of (slew, load);
-    last intervals: (last, last), (first, last), (last, first)."""
+    Two lie inside the grid, at intervals (1, 2) and (3, 4) of (slew, load). The others lie in
+    the last intervals, at (last, last), (first, last) and (last, first)."""
     if len(slews) < 2 or len(loads) < 2:
         raise OrsacError("the unseen-points gate needs at least two points on each axis")
     ns, nl = len(slews) - 1, len(loads) - 1     # interval counts
@@ -48,6 +45,11 @@ def unseen_points(slews: list[float], loads: list[float]) -> list[tuple[float, f
     return out
 
 
+# == Comparison ===============================================================================
+
+# Each point is simulated afresh with the same tour and settled starts as the tables, taken
+# worst over histories (and over side states for a default arc), and compared with the Liberty
+# table as OpenSTA interpolates it. A miss fails the run and never goes on the pending list.
 @dataclass
 class GateRow:
     cell: str
@@ -109,6 +111,8 @@ def compare(cell, rows: pd.DataFrame, lib_tables: dict) -> list[GateRow]:
     return out
 
 
+# == When strings =============================================================================
+
 def _side_of(cell, pin: str, when: str) -> int:
     """The side state a written `when` names (inverse of Cell.when_string)."""
     side = 0
@@ -126,6 +130,8 @@ def _side_of(cell, pin: str, when: str) -> int:
         raise OrsacError(f"{cell.name}: when string {when!r} does not name every side input")
     return side
 
+
+# == Summary and run ==========================================================================
 
 def summary(gate_rows: list[GateRow]) -> pd.DataFrame:
     """Worst error per arc class (delay/slew, rise/fall)."""
@@ -146,7 +152,8 @@ def summary(gate_rows: list[GateRow]) -> pd.DataFrame:
 
 
 def run_gate(s, aux, lib_path, jobs: int):
-    """Simulate the cell's unseen points afresh and compare them with the written library.
+    """Unseen points simulated afresh against the written library.
+
     Returns (rows of the comparison, summary, cpu seconds, processes)."""
     from .char import plan_decks, run_decks
     pts = unseen_points(s.slews, s.loads)
@@ -154,6 +161,7 @@ def run_gate(s, aux, lib_path, jobs: int):
     loads = [sorted({p[1] for p in pts if p[0] == sl}) for sl in slews]
     plan = plan_decks(s, aux, slews=slews, loads=loads, prefix="unseen")
     rows, cpu, procs = run_decks(s, aux, plan, jobs)
+
     tables = read_tables(lib_path, cells=[s.cell.name])
     grows = compare(s.cell, rows, tables)
     return grows, summary(grows), cpu, procs

@@ -1,18 +1,17 @@
-"""Grid points gained where the between-point bound needs them.
+# ---------------------------------------------------------------------------------------------
+# grid.py    grid points gained where the between-point bound needs them
+# ---------------------------------------------------------------------------------------------
 
-A table is linear between its points as OpenSTA reads it. Where the measured values bend, the
-straight line misses the midpoint: the departure is estimated from the grid's own values, by
-the parabola through the interval's two ends and a neighbouring point (each neighbour where
-there is one, the larger estimate kept). Where that estimate at the midpoint exceeds half the
-5 % / 2 ps bound in any table, the interval's midpoint joins the grid. No simulation at an
-unseen point enters this decision.
-"""
 from __future__ import annotations
 
 import numpy as np
 
 from .arcs import TOL_NS, TOL_PCT
 
+# OpenSTA reads a table as linear between its points. The curve's departure from that line at
+# an interval's midpoint is estimated from the grid's own values, and the midpoint joins the
+# grid where the estimate exceeds the whole 5 % / 2 ps bound in any table. No simulation at an
+# unseen point enters this decision.
 SHARE_OF_BOUND = 1.0
 
 
@@ -25,8 +24,11 @@ def _parabola(xs, ys, x):
 
 
 def midpoint_departure(index, values, axis: int) -> np.ndarray:
-    """For each interval along axis: the largest estimated |curve - straight line| at its
-    midpoint, relative to the bound there (1.0 = the whole 5 % / 2 ps)."""
+    """Largest estimated |curve - line| at each interval's midpoint along axis, relative to the
+    bound there (1.0 is the whole 5 % / 2 ps).
+
+    The curve is the parabola through the interval's two ends and one neighbouring point. Where
+    the interval has a neighbour on each side, the larger estimate is kept."""
     idx = np.asarray(index, float)
     v = np.moveaxis(np.asarray(values, float), axis, 0)
     n = idx.size

@@ -429,6 +429,41 @@ class Kit:
             raise OrsacError(f"PDK {self.pdk!r}: device model library {p} does not exist")
         return p
 
+    def model_lines(self, process: str) -> list[str]:
+        """The `.lib` section of `process`: its parameters and continuous models, with absolute
+        include paths.
+
+        The section's legacy discrete models (RF, vpp capacitors, SONOS, SRAM) are left out.
+        They take about 6.5 s of the 7 s that ngspice spends reading the section, and no logic
+        cell instantiates them; a device the cell needs from them fails as an unknown subckt."""
+        path = self.models_lib
+        text = path.read_text(errors="replace").splitlines()
+        lines, inside, found = [], False, False
+        for raw in text:
+            words = raw.split()
+            if not words:
+                continue
+            key = words[0].lower()
+            if key == ".lib" and len(words) == 2 and words[1].lower() == process.lower():
+                inside = found = True
+                continue
+            if not inside:
+                continue
+            if key == ".endl":
+                break
+            if key == ".param":
+                lines.append(raw.strip())
+            elif key == ".include" and len(words) == 2:
+                rel = words[1].strip('"\'')
+                if rel.startswith("continuous/"):
+                    lines.append(f'.include "{path.parent / rel}"')
+        if not found:
+            raise OrsacError(f"device model library {path} has no section {process!r}")
+        if not any("models_fet" in ln for ln in lines):
+            raise OrsacError(f"device model library {path}, section {process!r}: no continuous "
+                             f"FET models (continuous/models_fet.spice) were found")
+        return lines
+
     def full_name(self, cell: str) -> str:
         return cell if cell.startswith(self.prefix) else self.prefix + cell
 

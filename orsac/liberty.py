@@ -1,17 +1,7 @@
-"""Liberty writer, merger and reader for Orsac's characterised cells.
+# ---------------------------------------------------------------------------------------------
+# liberty.py    Liberty writer, merger and reader
+# ---------------------------------------------------------------------------------------------
 
-The layout follows the sky130_fd_sc_hd shipped libraries: the library header
-(units, thresholds, operating conditions, voltage_map, templates) at the new
-corner's own values, then one ``cell`` group per CellModel with leakage_power,
-pg_pin, pin, internal_power and timing groups.  Every table carries its own
-index_1/index_2; templates only name the shape (``del_1_7_7``,
-``power_outputs_1_7_7``) with the kit's placeholder indices "1, 2, ...".
-
-Public API:
-    write_cell_library(header, cells, path)   one library file, validated first
-    merge_libraries(header, paths, out_path)  per-cell files -> one library
-    read_tables(path, cells=None)             parsed numbers keyed by arc
-"""
 from __future__ import annotations
 
 import math
@@ -24,19 +14,19 @@ import numpy as np
 from orsac import OrsacError
 from orsac.model import CellModel, LibraryHeader, Table
 
-TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-POWER_TABLES = ("rise_power", "fall_power")
-TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+TIMING_TABLES     = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES      = ("rise_power", "fall_power")
+TIMING_SENSES     = ("positive_unate", "negative_unate", "non_unate")
 WAVEFORM_TEMPLATE = "driver_waveform_template"
-WAVEFORM_NAME = "ramp"
+WAVEFORM_NAME     = "ramp"
 WAVEFORM_VOLTAGES = (0.0, 0.5, 1.0)
 
-_IND = "    "
+_IND   = "    "
 _IDENT = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+_NAME  = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
-# ----------------------------------------------------------------------------- numbers
+# == Numbers ==================================================================================
 
 def _num(x: float) -> str:
     """One number, 10 significant digits."""
@@ -56,6 +46,8 @@ def _key(x: float) -> float:
     return float(_num(x))
 
 
+# Every table carries its own index_1 and index_2. A template only names the shape, with the
+# kit's placeholder indices "1, 2, ...".
 def delay_template_name(n1: int, n2: int) -> str:
     return f"del_1_{n1}_{n2}"
 
@@ -64,7 +56,7 @@ def power_template_name(n1: int, n2: int) -> str:
     return f"power_outputs_1_{n1}_{n2}"
 
 
-# ----------------------------------------------------------------------------- validation
+# == Validation ===============================================================================
 
 def _check_header(h: LibraryHeader) -> None:
     if not _NAME.match(h.library_name or ""):
@@ -257,8 +249,9 @@ def _check_cell(cell: CellModel, header: LibraryHeader) -> None:
                     _check_table(a, n, t)
 
 
-# ----------------------------------------------------------------------------- header
+# == Header ===================================================================================
 
+# The layout follows the shipped sky130_fd_sc_hd libraries, at the new corner's own values.
 def _header_text(h: LibraryHeader, delay_shapes, power_shapes, waveform_index) -> list[str]:
     """Lines from the leading comment to the last library-level attribute (cells follow)."""
     i1 = _IND
@@ -365,7 +358,7 @@ def _values_lines(ind: str, cont: str, rows) -> list[str]:
     return out
 
 
-# ----------------------------------------------------------------------------- cells
+# == Cells ====================================================================================
 
 def _table_lines(level: int, name: str, template: str, t: Table) -> list[str]:
     a, b, c = _IND * level, _IND * (level + 1), _IND * (level + 2)
@@ -500,7 +493,7 @@ def write_cell_library(header: LibraryHeader, cells: list[CellModel], path) -> P
     return path
 
 
-# ----------------------------------------------------------------------------- parsing
+# == Parsing ==================================================================================
 
 def _parse(path) -> "object":
     from liberty.parser import parse_liberty
@@ -656,7 +649,7 @@ def read_tables(path, cells=None) -> dict[tuple, np.ndarray]:
     return out
 
 
-# ----------------------------------------------------------------------------- merge
+# == Merge ====================================================================================
 
 _HEADER_SCALARS = ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit",
                    "pulling_resistance_unit", "default_max_transition",

@@ -1,17 +1,7 @@
-"""Crossings, delays, slews, settling, hazards, glitches and energy from sampled waveforms.
+# ---------------------------------------------------------------------------------------------
+# measure.py    delays, slews, hazards and settling from sampled waveforms
+# ---------------------------------------------------------------------------------------------
 
-Definitions (docs/architecture of the plan, "Definitions that bind"):
-- arc delay: from the switching input's threshold crossing to that output's own LAST
-  threshold crossing in the window (R1, R8);
-- transition delay: from the FIRST changing input to reach its threshold to the last
-  crossing of the last changing output (An Improved Input Test Pattern for
-  Characterization of Full Adder Circuits, sect. II); negative delays are allowed;
-- slew: lower-to-upper threshold time of the output's final edge, divided by the slew derate;
-- a changing output with several crossings is a hazard (an even count is an error); an
-  output that should not move but crosses is a glitch; an expected move with no crossing
-  is an error; an output not within 1 % of the swing of the state's own DC level at the end
-  of the window is an error (never a shorter result).
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -26,6 +16,8 @@ SETTLE_FRACTION = 0.01          # of the swing, against the state's own DC level
 class MeasureError(OrsacError):
     pass
 
+
+# == Thresholds ===============================================================================
 
 @dataclass(frozen=True)
 class Thresholds:
@@ -44,15 +36,16 @@ class Thresholds:
         return self.vdd * pct / 100.0
 
 
+# == Crossings ================================================================================
+
 def crossings(t: np.ndarray, v: np.ndarray, level: float,
               smooth: bool = False) -> tuple[np.ndarray, np.ndarray]:
     """Times at which v crosses level and their senses (+1 up, -1 down).
 
-    Linear between samples; with smooth=True (a cell's output, whose waveform is smooth
-    between the simulator's time points) the time comes from the cubic through the four
-    samples around the crossing, where that cubic is monotone across the interval, which
+    The time is linear between samples. With smooth=True, for a cell's output, it comes from
+    the cubic through the four samples around the crossing where that cubic is monotone, which
     takes out most of the error of a straight line across a coarse time step. Inputs are
-    straight ramps with samples at their corners, so they are read linearly."""
+    straight ramps sampled at their corners and are read linearly."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.ndim != 1:
@@ -81,7 +74,7 @@ def _cubic_refine(t, v, level, idx, linear):
         vv = v[j0:j0 + 4] - level
         if np.any(np.diff(tt) <= 0):
             continue
-        # Lagrange cubic, evaluated on a fine grid across the interval, then one secant step
+        # Lagrange cubic on a fine grid, then one secant step
         h = t[i + 1] - t[i]
         xs = np.linspace(0.0, h, 33)
         ys = np.zeros_like(xs)
@@ -93,7 +86,7 @@ def _cubic_refine(t, v, level, idx, linear):
             ys += term
         d = np.diff(ys)
         if not (np.all(d > 0) or np.all(d < 0)):
-            continue                    # not monotone here: keep the straight line
+            continue                    # not monotone, straight line kept
         k = int(np.nonzero(np.sign(ys[1:]) != np.sign(ys[:-1]))[0][0]) if np.any(
             np.sign(ys[1:]) != np.sign(ys[:-1])) else None
         if k is None:
@@ -102,6 +95,8 @@ def _cubic_refine(t, v, level, idx, linear):
         out[m] = t[i] + x
     return out
 
+
+# == Integrals ================================================================================
 
 def value_at(t: np.ndarray, v: np.ndarray, when: float) -> float:
     return float(np.interp(when, t, v))
@@ -116,6 +111,8 @@ def integrate(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
     return float(np.trapezoid(ys, ts))
 
 
+# == Inputs ===================================================================================
+
 def input_time(t, v, rising: bool, th: Thresholds, what: str) -> float:
     """The input's threshold crossing in the window (its last one, in the expected sense)."""
     level = th.level(th.input_rise if rising else th.input_fall)
@@ -128,16 +125,19 @@ def input_time(t, v, rising: bool, th: Thresholds, what: str) -> float:
 
 
 def first_input_time(t, inputs: dict[str, tuple[np.ndarray, bool]], th: Thresholds, what: str):
-    """(earliest threshold time, latest threshold time) over the changing inputs.
-
-    The transition delay starts at the earliest: the first input counts, however far the
-    others are skewed."""
+    """(earliest threshold time, latest threshold time) over the changing inputs."""
+    # The transition delay runs from the first changing input to reach its threshold, however
+    # far the others are skewed, to the last crossing of the last changing output (An Improved
+    # Input Test Pattern for Characterization of Full Adder Circuits, sect. II). It may be
+    # negative.
     if not inputs:
         raise MeasureError(f"{what}: no changing input")
     times = [input_time(t, v, rising, th, f"{what}, input {name}")
              for name, (v, rising) in inputs.items()]
     return min(times), max(times)
 
+
+# == Outputs ==================================================================================
 
 @dataclass
 class OutputResult:
@@ -155,15 +155,21 @@ def output_edge(t, v, exp_prev: int, exp_cur: int, th: Thresholds, dc_final: flo
     """Judge one output over one window against its expected values.
 
     dc_final is the output's DC level in the window's final state."""
+    # An output not settled to that level at the end of the window is an error, never a
+    # shorter result.
     swing = th.vdd
     end_v = float(v[-1])
     if abs(end_v - dc_final) > SETTLE_FRACTION * swing:
         raise MeasureError(f"{what}: unsettled at the end of the window "
                            f"({end_v:.4g} V against the state's DC level {dc_final:.4g} V)")
+
+    # steady output, any crossing a glitch
     if exp_prev == exp_cur:
         level = th.level(th.output_rise if exp_cur == 0 else th.output_fall)
         times, _ = crossings(t, v, level, smooth=True)
         return OutputResult(False, None, int(times.size), None, None, False, times.size > 0)
+
+    # changing output, several crossings a hazard
     rising = exp_cur == 1
     level = th.level(th.output_rise if rising else th.output_fall)
     times, senses = crossings(t, v, level, smooth=True)
@@ -176,15 +182,19 @@ def output_edge(t, v, exp_prev: int, exp_cur: int, th: Thresholds, dc_final: flo
                            f"ends where it started")
     if senses[-1] != (1 if rising else -1):
         raise MeasureError(f"{what}: the last crossing is in the wrong sense")
+
+    # An arc delay ends at the output's own last crossing in the window, not at another
+    # output's or at its own first.
     last = float(times[-1])
+
+    # slew of the final edge
     lo_pct = th.slew_lower_rise if rising else th.slew_lower_fall
     hi_pct = th.slew_upper_rise if rising else th.slew_upper_fall
     lo, hi = th.level(lo_pct), th.level(hi_pct)
     t_lo, s_lo = crossings(t, v, lo, smooth=True)
     t_hi, s_hi = crossings(t, v, hi, smooth=True)
     want = 1 if rising else -1
-    # the final edge: the last crossing of the far threshold, and the last crossing of the
-    # near threshold before it
+    # far threshold's last crossing, near threshold's last before it
     far_t, far_s, near_t, near_s = (t_hi, s_hi, t_lo, s_lo) if rising else (t_lo, s_lo, t_hi, s_hi)
     far = far_t[far_s == want]
     if far.size == 0:

@@ -1,8 +1,6 @@
-"""One ngspice batch process in its own run folder; the binary raw reader; the result cache.
-
-Every failure is loud: a non-zero exit, an error line in the log, a missing raw file or a
-missing vector raises NgspiceError naming the cell, corner and deck.
-"""
+# ---------------------------------------------------------------------------------------------
+# ngspice.py    batch runs, binary raw reader, result cache
+# ---------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import functools
@@ -23,14 +21,15 @@ import numpy as np
 from . import OrsacError
 
 MODULE_DIR = Path(__file__).resolve().parent
-# The modules whose source is part of every cache key (R4): what turns a raw file into numbers.
+# The modules whose source is part of every cache key: what turns a raw file into numbers.
 MEASURING_MODULES = ("ngspice.py", "measure.py", "char.py")
 
 # Lines of an ngspice log that void a run. ngspice prints most faults this way, in batch mode
 # too, and often still exits 0.
 _ERROR_RE = re.compile(r"^\s*(error\b|error:|.*\berror on line\b|.*\btimestep too small\b|"
                        r".*\bsingular matrix\b|.*\bno such vector\b|.*\bcould not find\b|"
-                       r".*\bunknown (subckt|model|parameter)\b|.*\bfatal\b|.*\baborted\b)",
+                       r".*\bunknown (subckt|model|parameter)\b|.*\bfatal\b|.*\baborted\b|"
+                       r".*\bcannot alter\b|.*\btoo many args\b)",
                        re.IGNORECASE)
 
 
@@ -60,7 +59,7 @@ def ngspice_version() -> str:
     return line.strip(" *")
 
 
-# ----------------------------------------------------------------------------- raw files
+# == Raw files ================================================================================
 
 @dataclass
 class Plot:
@@ -151,7 +150,7 @@ def require_vectors(plot: Plot, names, label) -> None:
         raise NgspiceError(f"{label}: vectors missing from the raw file: {', '.join(missing)}")
 
 
-# ----------------------------------------------------------------------------- includes and keys
+# == Includes and keys ========================================================================
 
 _INC_RE = re.compile(r"^\s*\.(include|inc|lib)\s+(.*)$", re.IGNORECASE)
 
@@ -233,7 +232,7 @@ def measuring_source_digest() -> str:
 
 def cache_key(deck_text: str, context: dict, base: Path | None = None) -> str:
     """SHA-256 over the rendered deck, every included file's contents, the ngspice version,
-    the measuring modules' source and the measuring context (R4)."""
+    the measuring modules' source and the measuring context."""
     h = hashlib.sha256()
     h.update(b"deck\0" + deck_text.encode())
     for p in included_files(deck_text, base or Path.cwd()):
@@ -265,7 +264,7 @@ class Cache:
         tmp.replace(self.folder / f"{key}.pkl")
 
 
-# ----------------------------------------------------------------------------- running
+# == Running ==================================================================================
 
 @dataclass
 class RunStats:

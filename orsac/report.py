@@ -1,6 +1,6 @@
-"""reports/NAME.md from a finished run: per cell and corner, the sign-off verdict, the kit
-median, the worst unseen-point error and the history spread per arc class, the `when` arcs,
-CPU time and ngspice processes. It names the command and the commit it was made from."""
+# ---------------------------------------------------------------------------------------------
+# report.py    reports/NAME.md from a finished run
+# ---------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import json
@@ -88,7 +88,7 @@ def render(config: Path, build: Path) -> str:
         lines.append(f"| {short} | {corner} | {c['table']} | {c['points']} | "
                      f"{c['worst_error_pct']:+.2f} | {c['worst_error_ps']:+.2f} | "
                      f"{c['ratio']:.2f} | {c['at']} |")
-    lines += ["", "History spread (design review R2): worst history against the settled start "
+    lines += ["", "History spread: worst history against the settled start "
               "that signoff re-simulates, per arc class; a factor above 1 would need signoff's "
               "`[models] wider`.", "", "| cell | corner | table | spread % | spread ps | "
               "factor on 5 % / 2 ps |", "|---|---|---|---|---|---|"]
@@ -132,11 +132,18 @@ def settled_share(rows_path: Path, cell_name: str):
 
 def main(args) -> int:
     text = render(Path(args.config), Path(args.build))
+    if args.cost:
+        cost = Path(args.cost)
+        if not cost.is_file():
+            raise OrsacError(f"report: the layout cost section {cost} is missing; run make cost")
+        text += "\n" + cost.read_text()
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return 0
 
+
+# == Wider factors ============================================================================
 
 # how far signoff's `[models] wider` factor rounds the measured spread up
 WIDER_STEP = 0.05
@@ -144,7 +151,7 @@ SIGNOFF_WIDER_MAX = 2.0
 
 
 def needed_wider(config: Path, build: Path) -> dict:
-    """The factor each arc class needs (design review R2): the largest history-spread factor
+    """The factor each arc class needs: the largest history-spread factor
     over the configuration's cells and corners, as measured in this build."""
     _, cells, corners = _sample(config)
     need = {"delay": 0.0, "slew": 0.0}
@@ -182,3 +189,45 @@ def check_wider(config: Path, build: Path, need: dict | None = None) -> list[str
             problems.append(f"{kind}: {config} sets wider {have}, more than the measured "
                             f"{factor:.2f} rounded up")
     return problems
+
+
+# == Deck layout cost =========================================================================
+
+def copy_windows(kit, corner: str, cell: str, summary: dict) -> int:
+    """Loads x windows a load over the final grid: every grid point runs the whole history
+    tour and every settled start once."""
+    from .cells import load_cell
+    from .transitions import history_tour, single_input_transitions
+    n = len(load_cell(kit, summary["source_corner"], cell).inputs)
+    windows = len(history_tour(n)) - 1 + len(list(single_input_transitions(n)))
+    return len(summary["slews"]) * len(summary["loads"]) * windows
+
+
+def cost_section(runs: list[tuple[str, Path]], corner: str, cells: list[str], command: str) -> str:
+    """ngspice CPU a cell-corner and a copy-window of each run, as a ratio to the first."""
+    from .kit import Kit
+    if len(runs) < 2:
+        raise OrsacError("cost: at least two runs are needed for a ratio")
+    kit = Kit()
+    lines = ["## Deck layout cost", "",
+             f"The runs below characterised each cell at {corner} side by side on one machine, "
+             f"each from an empty cache, by `{command}` at commit "
+             f"{_git('rev-parse', '--short', 'HEAD')}"
+             f"{' with uncommitted changes' if _git('status', '--porcelain') else ''}. "
+             "CPU is ngspice's own, auxiliary deck included; the ratio is to the first run "
+             "of the same cell.", "",
+             "| cell | run | layout | options | processes | CPU s | copy-windows | "
+             "ms a copy-window | ratio |", "|---|---|---|---|---|---|---|---|---|"]
+    for cell in cells:
+        short = cell.split("__")[-1]
+        first = None
+        for label, folder in runs:
+            ch = _load(folder / "char" / corner / f"{short}.json", f"the {label} run summary")
+            if first is None:
+                first = ch["cpu_s"]
+            cw = copy_windows(kit, corner, short, ch)
+            lines.append(f"| {short} | {label} | {ch.get('layout', 'not recorded')} | "
+                         f"{ch.get('options', 'not recorded')} | {ch['processes']} | "
+                         f"{ch['cpu_s']:.0f} | {cw} | {1000 * ch['cpu_s'] / cw:.1f} | "
+                         f"{ch['cpu_s'] / first:.2f} |")
+    return "\n".join(lines) + "\n"

@@ -33,8 +33,8 @@ make --no-print-directory ci-sample BUILD="$BUILD"
 stage_end "$(processes char) ngspice processes in characterisation, $(processes gate) in the unseen-points gate"
 
 stage_start history-spread
-# design review R2: the measured spread is covered by signoff's wider factors, and no factor
-# stands without a measured reason
+# the measured history spread is covered by signoff's wider factors, and no factor stands
+# without a measured reason
 $PY -m orsac.cli wider --config signoff/ci_sample.toml --build "$BUILD"
 stage_end
 

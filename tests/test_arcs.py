@@ -1,4 +1,7 @@
-"""arcs.py: the worst over histories and side states, when arcs, interpolation, spread."""
+# ---------------------------------------------------------------------------------------------
+# test_arcs.py    worst values, when arcs, interpolation and spread
+# ---------------------------------------------------------------------------------------------
+
 import subprocess
 from types import SimpleNamespace
 
@@ -10,6 +13,8 @@ from orsac import OrsacError
 from orsac.arcs import (build_arcs, history_spread, interpolate, within_tolerance, worst)
 from orsac.gate import _side_of, unseen_points
 
+
+# == Worst values and tolerance ===============================================================
 
 def test_worst_picks_the_largest_in_either_order():
     a = pd.DataFrame({"k": [1, 1], "v": [0.30, 0.25]})
@@ -34,6 +39,8 @@ def test_tolerance_just_past_each_limit():
     assert not within_tolerance(0.0121, 0.010)
     assert not within_tolerance(0.0079, 0.010)
 
+
+# == Interpolation ============================================================================
 
 # a table whose corners all differ: v = 1 + 2 x + 3 y + 5 x y on a non-uniform grid
 I1 = [0.01, 0.1, 0.5, 1.5]
@@ -104,6 +111,8 @@ def test_interpolation_agrees_with_opensta(tmp_path):
     assert delays[1] == pytest.approx(bilinear_by_hand(x, y, 2, 1) + 0.1, abs=1e-5)
 
 
+# == Arc tables ===============================================================================
+
 def _fake_cell():
     """Two inputs, Y = A & B: A->Y is positive unate and moves only when B = 1."""
     return SimpleNamespace(name="and_t", inputs=["A", "B"], outputs=["Y"],
@@ -142,6 +151,8 @@ def test_missing_grid_point_fails():
         build_arcs(_fake_cell(), _rows(d), [0.1, 0.2], [0.01])
 
 
+# == Unseen-points gate =======================================================================
+
 def test_side_state_round_trip():
     cell = SimpleNamespace(name="fa", inputs=["A", "B", "CIN"])
     assert _side_of(cell, "A", "B&!CIN") == 0b010
@@ -161,6 +172,8 @@ def test_unseen_points_lie_off_the_grid():
     assert any(l[-2] < p[1] < l[-1] for p in pts)          # the last load interval
     assert any(s[1] < p[0] < s[-2] and l[1] < p[1] < l[-2] for p in pts)   # inside
 
+
+# == When arcs and history spread =============================================================
 
 def _maj_rows(d_side_b, d_side_c):
     """Y = maj(A, B, C); A->Y moves with side B&!C or !B&C. Delays given per side, two
@@ -216,6 +229,8 @@ def test_history_spread_against_the_settled_start():
     # 3 ps against max(5 % of 197 ps, 2 ps) = 9.85 ps
     assert sp.loc["cell_rise", "factor"] == pytest.approx(3.0 / 9.85, rel=1e-3)
 
+
+# == Gate summary =============================================================================
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_gate_summary_names_the_worst_point_in_either_order(order):

@@ -1,6 +1,7 @@
-"""char.py's window measurement on synthetic waveforms: each output timed at its own crossing
-(R1), the transition delay to the last changing output, and the energy account (R7 and the
-even split between switching outputs)."""
+# ---------------------------------------------------------------------------------------------
+# test_char.py    window delays and energy account on synthetic waveforms
+# ---------------------------------------------------------------------------------------------
+
 from types import SimpleNamespace
 
 import numpy as np
@@ -77,13 +78,21 @@ def test_energy_account_by_hand():
     assert e_load == pytest.approx(1e-14)
 
 
-def test_rows_split_to_stay_under_the_raw_limit():
+@pytest.mark.parametrize("layout, one_deck", [
+    # 1,728 windows x 110 points x (1 + 4 + 7 x 2) variables x 8 bytes, one analysis
+    ("copies", 1728 * 110 * 19 * 8),
+    # 1,728 windows x 110 points x (1 + 4 + 2) variables x 8 bytes, seven analyses
+    ("alter", 1728 * 110 * 7 * 7 * 8),
+])
+def test_rows_split_to_stay_under_the_raw_limit(layout, one_deck):
     from orsac import char
-    s = SimpleNamespace(n=4, cell=SimpleNamespace(outputs=["Y"]), steps_per_window=10)
+    s = SimpleNamespace(n=4, cell=SimpleNamespace(outputs=["Y"]), steps_per_window=10,
+                        layout=layout)
     loads = [0.001 * k for k in range(1, 8)]
-    # 1,728 windows x 70 points x (1 + 4 + 7 x 2) variables x 8 bytes = 18 MB: one deck
+    assert char.raw_bytes_estimate(s, 1728, len(loads)) == one_deck
     assert char.split_loads(s, loads, 1728) == [loads]
-    # a tour 20 times as long would pass 256 MB with seven copies: split, none over the limit
+
+    # a tour 20 times as long passes 256 MB: split, none over the limit
     parts = char.split_loads(s, loads, 1728 * 20)
     assert len(parts) > 1 and sum(parts, []) == loads
     assert all(char.raw_bytes_estimate(s, 1728 * 20, len(p)) <= char.RAW_LIMIT_BYTES for p in parts)

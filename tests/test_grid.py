@@ -1,4 +1,7 @@
-"""grid.py: where the between-point bound asks for a grid point."""
+# ---------------------------------------------------------------------------------------------
+# test_grid.py    grid points gained past the between-point bound
+# ---------------------------------------------------------------------------------------------
+
 import numpy as np
 import pytest
 

@@ -1,7 +1,7 @@
-"""orsac.liberty: write, read back, OpenSTA and Yosys reads, merge, validation.
+# ---------------------------------------------------------------------------------------------
+# test_liberty.py    Liberty written, read back, merged and refused
+# ---------------------------------------------------------------------------------------------
 
-The tables here are made-up numbers (all entries differ); no shipped table is used.
-"""
 from __future__ import annotations
 
 import copy
@@ -17,10 +17,13 @@ from orsac.liberty import merge_libraries, read_tables, write_cell_library
 from orsac.model import (CellModel, InputPin, LibraryHeader, OutputPin, PgPin, PowerArc,
                          Table, TimingArc)
 
+# The tables are made-up numbers, every entry different. No shipped table is used.
 SLEW = [0.013, 0.071, 0.42]                 # ns
 LOAD = [0.0007, 0.0031, 0.0117, 0.0452]     # pF
 TIMING_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
+
+# == Made-up library ==========================================================================
 
 def make_header(**changes) -> LibraryHeader:
     h = LibraryHeader(
@@ -97,6 +100,8 @@ def test_made_up_entries_all_differ():
     assert len(vals) == len(set(vals))
 
 
+# == Write and read back ======================================================================
+
 @pytest.fixture
 def lib_file(tmp_path):
     path = tmp_path / "ha.lib"
@@ -143,6 +148,8 @@ def test_driver_waveform_is_a_ramp(lib_file):
     assert 'power_lut_template ("power_outputs_1_3_4")' in text
 
 
+# == OpenSTA and Yosys ========================================================================
+
 def run(cmd, cwd):
     return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=120)
 
@@ -186,6 +193,8 @@ def test_yosys_reads(lib_file, tmp_path):
     assert "ERROR" not in out, out
 
 
+# == Merge ====================================================================================
+
 def test_merge(tmp_path):
     h = make_header()
     a, b = tmp_path / "a.lib", tmp_path / "b.lib"
@@ -216,6 +225,8 @@ def _tcl(folder, lib):
     tcl.write_text(f"read_liberty {lib}\nputs \"cells: [llength [get_lib_cells */*]]\"\n")
     return tcl
 
+
+# == Validation ===============================================================================
 
 def _broken(change):
     cell = make_cell()

@@ -1,4 +1,7 @@
-"""measure.py on synthetic waveforms whose answers are worked out in the comments."""
+# ---------------------------------------------------------------------------------------------
+# test_measure.py    measurement on synthetic waveforms worked by hand
+# ---------------------------------------------------------------------------------------------
+
 import numpy as np
 import pytest
 
@@ -16,6 +19,8 @@ def pwl(points, step=1e-12):
     t = np.arange(ts[0], ts[-1] + step / 2, step)
     return t, np.interp(t, ts, vs)
 
+
+# == Crossings, delays and slews ==============================================================
 
 def test_crossing_interpolates_between_samples():
     # samples at 0 and 1 ns, 0.2 V -> 0.7 V: 0.5 V is reached at 0.6 ns
@@ -51,6 +56,8 @@ def test_falling_edge_is_not_taken_for_a_rising_one():
     with pytest.raises(MeasureError):
         output_edge(t, vout, 0, 1, TH, 1.0, "case")
 
+
+# == Glitches, hazards and settling ===========================================================
 
 def test_glitch_on_a_steady_output_is_reported():
     # the output should stay at 0 but pulses to 0.8 V: two crossings of 0.5 V
@@ -115,6 +122,8 @@ def test_settling_is_judged_against_the_state_dc_level_not_the_rail():
         output_edge(t, v, 0, 1, TH, 1.0, "case")
 
 
+# == Inputs and integrals =====================================================================
+
 def test_skewed_inputs_first_input_counts():
     # A at 150 ps, B 400 ps later at 550 ps (far past any tolerance): the transition starts at A
     t, va = pwl([(0, 0), (100e-12, 0), (200e-12, 1), (2e-9, 1)])
@@ -144,6 +153,8 @@ def test_integrate_by_hand():
     # a ramp 0..1 A over 1 ns integrated over the whole: 0.5 nC
     assert integrate(np.array([0, 1e-9]), np.array([0.0, 1.0]), 0, 1e-9) == pytest.approx(0.5e-9)
 
+
+# == Raw reader ===============================================================================
 
 def _write_raw(path, names, data, npoints=None):
     npoints = data.shape[0] if npoints is None else npoints

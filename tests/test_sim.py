@@ -1,60 +1,151 @@
-"""Short ngspice runs of fa_1 at tt_025C_1v80: the time-step bound, a second simulation that
-checks the measured figures, and the energy's independence of the window (R7)."""
+# ---------------------------------------------------------------------------------------------
+# test_sim.py    short ngspice runs of fa_1 against second simulations
+# ---------------------------------------------------------------------------------------------
+from __future__ import annotations
+
 import re
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from orsac.cells import load_cell
-from orsac.char import ArcDeck, make_setup, run_arc_deck, run_aux
+from orsac.char import ArcDeck, make_setup, run_arc_deck, run_aux, window_for
 from orsac.corners import get_corner, load_corners
 from orsac.kit import Kit
 from orsac.ngspice import Cache
+from orsac.transitions import history_tour, single_input_transitions
 
 ROOT = Path(__file__).resolve().parent.parent
 SLEW, LOAD = 0.0531329, 0.0033953           # a grid point of fa_1's kit grid (ns, pF)
-# A B CIN bits: 0b010 is B=1; A rising from there moves COUT up and SUM down (R1's case)
+SMALL, LARGE = 0.00130294, 0.0230561        # two more loads of that grid (pF)
+
+# A B CIN bits: 0b010 is B=1, and A rising from there moves COUT up and SUM down
 SETTLED = [(0b010, 0b011), (0b011, 0b010), (0b000, 0b100)]
 TOUR = [0b000, 0b010, 0b011, 0b111, 0b110, 0b100, 0b000]
+
+# Simulator options of the reference run, with a maximum step ten times finer. The default
+# chgtol of 1e-14 C sets the step on the small internal nodes, so reltol alone leaves the
+# reference 1.9 ps off at tt_025C_1v20.
+REFERENCE_OPTIONS = "reltol=1e-6 trtol=1 chgtol=1e-16"
+DELAY_BOUND = (0.005, 0.5e-12)              # 0.5 % or 0.5 ps, whichever is larger
+SLEW_BOUND = 0.01                           # 1 %
+
+
+def _setup(tmp, corner_name="tt_025C_1v80"):
+    kit = Kit()
+    corner = get_corner(load_corners(ROOT / "corners.toml", kit), corner_name)
+    cell = load_cell(kit, corner.source_corner, "fa_1")
+    return make_setup(kit, corner, cell, tmp, Cache(tmp / "cache"))
 
 
 @pytest.fixture(scope="module")
 def setup(tmp_path_factory):
-    tmp = tmp_path_factory.mktemp("sim")
-    kit = Kit()
-    corner = get_corner(load_corners(ROOT / "corners.toml", kit), "tt_025C_1v80")
-    cell = load_cell(kit, corner.source_corner, "fa_1")
-    s = make_setup(kit, corner, cell, tmp, Cache(tmp / "cache"))
+    s = _setup(tmp_path_factory.mktemp("sim"))
     s.slews, s.loads = [SLEW], [LOAD]
     return s, run_aux(s)
 
 
-def _deck(s, aux, name, window=None):
-    from orsac.char import window_for
-    return ArcDeck(name, SLEW, [LOAD], window or window_for(s, SLEW, aux), TOUR, SETTLED)
+def _deck(s, aux, name, window=None, loads=(LOAD,), copies=1):
+    return ArcDeck(name, SLEW, list(loads), window or window_for(s, SLEW, aux), TOUR, SETTLED,
+                   copies)
+
+
+def _changing(rows):
+    keys = ["kind", "window", "hist", "prev", "cur", "output", "load"]
+    return rows[rows["changes"]].set_index(keys).sort_index()
+
+
+def errors(rows, ref):
+    """Worst delay error against its bound and worst relative slew error, row by row."""
+    a, b = _changing(rows), _changing(ref)
+    if not a.index.equals(b.index):
+        raise AssertionError("the two runs measured different windows")
+    delay = np.abs(a["delay"] - b["delay"])
+    bound = np.maximum(DELAY_BOUND[0] * np.abs(b["delay"]), DELAY_BOUND[1])
+    slew = np.abs(a["out_slew"] - b["out_slew"]) / b["out_slew"]
+    return float((delay / bound).max()), float(slew.max())
+
+
+# == Options against a reference ==============================================================
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "tt_025C_1v20"])
+def test_options_against_the_reference(tmp_path, corner):
+    """fa_1 at the fastest slew and smallest load of the kit grid, where the step error of
+    the option study was largest: every window of the tour and every settled start."""
+    s = _setup(tmp_path, corner)
+    slew, load = s.slews[0], s.loads[0]
+    s.slews, s.loads = [slew], [load]
+    aux = run_aux(s)
+    deck = ArcDeck("options", slew, [load], window_for(s, slew, aux), history_tour(s.n),
+                   list(single_input_transitions(s.n)))
+    rows, _, _ = run_arc_deck(s, deck, aux)
+    ref_setup = replace(s, options=REFERENCE_OPTIONS, steps_per_window=10 * s.steps_per_window)
+    ref, _, _ = run_arc_deck(ref_setup, replace(deck, name="reference"), aux)
+    delay, slew_err = errors(rows, ref)
+    assert delay <= 1.0, f"{corner}: delay error {delay:.2f} of the bound"
+    assert slew_err <= SLEW_BOUND, f"{corner}: slew error {100 * slew_err:.2f} %"
+
+
+def test_errors_catch_a_swapped_edge_and_a_doubled_slew(setup):
+    """The comparison itself: identical runs give zero, a 1 ps shift on a 0.1 ns delay is
+    2 of the bound, a doubled slew is 100 %."""
+    s, aux = setup
+    rows, _, _ = run_arc_deck(s, _deck(s, aux, "base"), aux)
+    assert errors(rows, rows) == (0.0, 0.0)
+    shifted = rows.copy()
+    shifted["delay"] = shifted["delay"] + 1e-12
+    d, _ = errors(shifted, rows)
+    assert d >= 1.0
+    doubled = rows.copy()
+    doubled["out_slew"] = 2 * doubled["out_slew"]
+    assert errors(doubled, rows)[1] == pytest.approx(1.0)
+    with pytest.raises(AssertionError, match="different windows"):
+        errors(rows[rows["output"] == "SUM"], rows)
 
 
 def test_ten_times_finer_step_moves_nothing(setup):
     s, aux = setup
     coarse, _, _ = run_arc_deck(s, _deck(s, aux, "coarse"), aux)
-    steps = s.steps_per_window
-    s.steps_per_window = steps * 10
-    try:
-        fine, _, _ = run_arc_deck(s, _deck(s, aux, "fine"), aux)
-    finally:
-        s.steps_per_window = steps
-    a = coarse[coarse["changes"]].reset_index(drop=True)
-    b = fine[fine["changes"]].reset_index(drop=True)
-    for col in ("delay", "out_slew"):
-        diff = np.abs(a[col] - b[col])
-        assert np.all(diff <= np.maximum(0.005 * np.abs(b[col]), 0.5e-12)), (col, diff.max())
+    fine, _, _ = run_arc_deck(replace(s, steps_per_window=10 * s.steps_per_window),
+                              _deck(s, aux, "fine"), aux)
+    delay, slew = errors(coarse, fine)
+    assert delay <= 1.0 and slew <= SLEW_BOUND, (delay, slew)
 
+
+# == Deck layout and models ===================================================================
+
+def test_altered_loads_equal_copies_in_one_analysis(setup):
+    """Two loads, one copy an analysis with its load altered, against two copies in one
+    analysis: a load that was not altered would move the delays by tens of ps."""
+    s, aux = setup
+    loads = (SMALL, LARGE)
+    one, _, _ = run_arc_deck(s, _deck(s, aux, "alter", loads=loads, copies=1), aux)
+    two, _, _ = run_arc_deck(s, _deck(s, aux, "copies", loads=loads, copies=2), aux)
+    delay, slew = errors(one, two)
+    assert delay <= 1.0 and slew <= SLEW_BOUND, (delay, slew)
+    by_load = _changing(one).groupby(level="load")["delay"].mean()
+    assert by_load[loads[1]] > by_load[loads[0]] + 50e-12
+
+
+def test_model_section_equals_the_kit_library(setup):
+    """The deck's model lines against the kit's whole `.lib` section on the same deck."""
+    s, aux = setup
+    ours, _, _ = run_arc_deck(s, _deck(s, aux, "ours"), aux)
+    kit_lib = replace(s, models=[f'.lib "{Kit().models_lib}" {s.corner.process}'])
+    theirs, _, _ = run_arc_deck(kit_lib, _deck(s, aux, "kit"), aux)
+    cols = ["delay", "out_slew", "energy"]
+    assert np.array_equal(_changing(ours)[cols].to_numpy(), _changing(theirs)[cols].to_numpy())
+
+
+# == Second simulation ========================================================================
 
 def test_second_simulation_by_ngspice_meas(setup, tmp_path):
     """The settled start 010 -> 011 (A rises with B=1): Orsac's delays, slews and transition
-    delay against ngspice's own .meas on a separate deck with a 1 ps maximum step."""
+    delay against ngspice's own .meas on a separate deck with a 1 ps maximum step and the
+    kit's whole model section."""
     s, aux = setup
     rows, _, _ = run_arc_deck(s, _deck(s, aux, "second"), aux)
     r = rows[(rows["kind"] == "settled") & (rows["prev"] == 0b010) & (rows["cur"] == 0b011)
@@ -63,7 +154,7 @@ def test_second_simulation_by_ngspice_meas(setup, tmp_path):
     ramp = SLEW * 1e-9 / 0.6
     vdd = s.vdd
     deck = f"""* second simulation
-.lib "{s.models_lib}" tt
+.lib "{Kit().models_lib}" tt
 .include "{s.netlist}"
 .temp 25
 .options reltol=1e-5
@@ -86,7 +177,8 @@ c2 sum 0 {LOAD}p
                          text=True, timeout=300).stdout
     m = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-\d.eE+]+)", out, re.M)}
     assert by["COUT"]["out_rise"] and not by["SUM"]["out_rise"]
-    # 1 ps or 1 %: tight enough to catch a swapped edge or a factor of 2
+
+    # 1 ps or 1 %, tight enough to catch a swapped edge or a factor of 2
     for got, want in ((by["COUT"]["delay"], m["dcout"]), (by["SUM"]["delay"], m["dsum"]),
                       (by["COUT"]["out_slew"], m["scout"]), (by["SUM"]["out_slew"], m["ssum"]),
                       (by["SUM"]["tdelay"], max(m["dcout"], m["dsum"]))):
@@ -95,7 +187,7 @@ c2 sum 0 {LOAD}p
 
 def test_energy_does_not_grow_with_the_window(setup):
     """Doubling the window must move each window's internal energy by less than the 0.5 fJ
-    bound: leakage is taken out per state (R7)."""
+    bound, since leakage is taken out per state."""
     s, aux = setup
     d1 = _deck(s, aux, "w1")
     d2 = _deck(s, aux, "w2", window=2 * d1.window)

@@ -1,8 +1,10 @@
-# The project's review table
+# Reviews of the plan
 
-One row per finding of the design review of the plan (R1-R12), naming the test or run that
-shows its fix holds in Orsac as built, or the later part it waits for. The cases of the second
-review of the plan are in [doc/design_review.rst](../doc/design_review.rst).
+## 1. First review
+
+The design review of the plan raised twelve findings, R1 to R12. The table below gives one row
+per finding. It names where the fix holds in Orsac as built and the test or run that shows it,
+or the later part the finding waits for.
 
 | id | finding | where the fix holds | shown by |
 |---|---|---|---|
@@ -18,3 +20,65 @@ review of the plan are in [doc/design_review.rst](../doc/design_review.rst).
 | R10 | raw files past the worker's memory | batch ngspice writing binary raw, read through numpy memmap and deleted after measurement; `char.split_loads` splits a row's copies to keep a raw file under 256 MB | `tests/test_char.py::test_rows_split_to_stay_under_the_raw_limit`; `tests/test_measure.py` raw-reader tests (cut and garbled files fail) |
 | R11 | library and make lib past any issue | `make lib CORNER=...` builds one corner; grid points gained are listed | the whole library waits for the next issue (hd_adders rows in signoff/pending) |
 | R12 | 3-bit nightly past a working day | waits for the chain builder | `part:exhaustive_3bit_nightly` in signoff/pending |
+
+## 2. Second review
+
+The second review found four cases, S1 to S4, by reading the plan and the specification
+(issue 5). Each was taken with the first slice of Orsac. This section records, for each case
+that held for the plan, what was seen and where the rule now stands. The figures name the run
+that made them.
+
+The cases and where each stands are listed in the table below.
+
+| id | case | held | where it stands |
+|---|---|---|---|
+| S1 | The arc tour leaves out the settled start | yes | fixed at the cause |
+| S2 | Internal energy counted twice when both outputs switch | yes | fixed at the cause, OpenSTA power report not done |
+| S3 | The own accuracy gates may be widened to twice their limit | for the plan's text | Orsac's gates have no wider bound |
+| S4 | The MIS error bound grows with the skew | for the plan's text | on the pending list until the MIS tables are built |
+
+### 2.1 S1, the arc tour leaves out the settled start
+
+The case held. The tour's triples are (history, previous, current) with the history different
+from the previous state. A transition out of a long-held state, the start that signoff and
+write_path_spice use, was therefore never simulated. The tour held 168 triples for fa_1 and 960
+for o2bb2ai_1.
+
+The case was fixed at the cause. Every arc deck now runs each single-input transition again
+from its own DC operating point after the tour (`settled` in `decks/arc.sp.j2`). There are 24
+settled starts for fa_1 and 64 for o2bb2ai_1, so a copy holds 192 and 1,024 triples. The settled
+start takes part in the worst value of every table entry and in the unseen-points gate, which
+uses the same decks. It is also the history against which `arcs.history_spread` measures the
+spread (R2). How often the settled start is the worst history, and by how much it exceeds the
+worst tour history there, is given in `reports/ci_sample.md` (section "Settled start").
+
+### 2.2 S2, internal energy counted twice when both outputs switch
+
+The case held. Taking the whole window's supply energy as each switching output's arc energy
+makes OpenSTA count it twice, because OpenSTA adds the internal energy of every switching
+output.
+
+The case was fixed at the cause. `char.measure_window` takes out each state's leakage over its
+part of the window and the C*V^2 of every rising output's load. What remains is split evenly
+among the outputs that switched, so the tables of one event add up to its energy once
+(`tests/test_char.py::test_energy_account_by_hand`). For fa_1, signoff's energy item reads the two
+outputs' shares against the supply energy of the event. An OpenSTA power report of one such
+transition against the supply energy has not been done.
+
+### 2.3 S3, the own accuracy gates may be widened to twice their limit
+
+The case held for the plan's text. In Orsac the own gates have no wider bound. `orsac/gate.py`
+judges every unseen point against 5 % or 2 ps (`arcs.TOL_PCT`, `arcs.TOL_NS`). A miss fails the
+run and leaves the cell out of the merged library, and nothing in the project can set another
+bound. A wider factor exists only as signoff's `[models] wider` for its arcs check, where the
+specification allows it. The factors set for the CI sample and the spread they rest on are
+given under R2 in section 1. `tests/test_arcs.py::test_tolerance_just_past_each_limit` holds the
+bound.
+
+### 2.4 S4, the MIS error bound grows with the skew
+
+The case held for the plan's text. The MIS tables and their playback are not built yet. The rule
+is in the description of `part:mis_tables` in `signoff/pending`. The playback bound is 5 % of the
+single-input arc delay (or 2 ps), without the skew. The departure is measured against the output
+time STA predicts from the input arrival times plus their arcs. The case stands on the pending
+list as `miss:review2_mis_skew_bound` until the part is built.
