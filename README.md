@@ -34,12 +34,13 @@ For each cell and corner (see `orsac/char.py`, decks in `decks/`):
    levels), and two pilot copies walking every single-input transition: one at the largest slew
    and load, which sizes the windows; one at the reference slew and load, whose input sources
    give pin capacitance (charge over swing).
-2. One arc deck per slew row of the grid, one copy of the cell per load. The copies' inputs walk
-   the shortest tour holding every (history, previous, current) triple of single-input
-   transitions (fa_1: 168 triples in 264 windows; o2bb2ai_1: 960 in 1,664), then each
-   single-input transition is run again from its own DC operating point (the settled start).
-   ngspice runs in batch mode, one thread, one run folder a deck; the raw file is read through
-   numpy memmap and deleted.
+2. One arc deck per slew row of the grid, holding one copy of the cell. Each load of the row is
+   a transient analysis of its own, the load altered between analyses, so the models load once
+   a deck. The inputs walk the shortest tour holding every (history, previous, current) triple
+   of single-input transitions (fa_1: 168 triples in 264 windows; o2bb2ai_1: 960 in 1,664),
+   then each single-input transition is run again from its own DC operating point (the settled
+   start). ngspice runs in batch mode, one thread, one run folder a deck, as many decks at once
+   as there are cores, the largest first; the raw file is read through numpy memmap and deleted.
 3. Measurement (`orsac/measure.py`): each output's last 50 % crossing (arc delay), 20-80 % slew
    of its final edge, hazards, glitches, settling against each state's DC level, internal energy
    (supply energy less leakage and the load's C*V^2, split evenly among the outputs that switched).
@@ -54,8 +55,8 @@ For each cell and corner (see `orsac/char.py`, decks in `decks/`):
    the run and the cell is left out of the merged library.
 
 Results are cached in `build/cache/`, keyed by the rendered deck, the contents of every included
-model file, the ngspice version and the measuring modules' source (design review R4). CI starts
-from an empty cache.
+model file, the ngspice version and the measuring modules' source. CI starts from an empty
+cache.
 
 ## Where it stands
 
@@ -73,12 +74,21 @@ every part of the specification not built yet (the other four cells, the other f
 extracted netlists, ranked reports, histograms, MIS, chains, SDF, Yosys mapping, estimators).
 
 Choices a library engineer would ask about:
-- ngspice runs in batch mode (`ngspice -b`); the deck's own control section runs the tour and
-  then each settled start (`alter` of the sources, a new DC operating point each) and writes one
-  binary raw file, so the models load once per process.
-- Simulator tolerances `reltol=3e-5 trtol=1` (see `orsac/decks.py`): the defaults put fa_1's SUM
-  fall 30 ps early at the fastest slew. Output crossings are read from the cubic through the
-  four samples around them; inputs, straight ramps, linearly.
+- ngspice runs in batch mode (`ngspice -b`). The deck's own control section runs the tour at
+  each load and then each settled start at each load (`alter` of the load capacitors and the
+  sources, a new DC operating point each) and writes one binary raw file. One copy an analysis
+  costs less than seven copies in one analysis, whose edges all set one shared time step
+  (`make cost` measures both layouts side by side).
+- Models: the section of the kit's `libs.tech/combined/sky130.lib.spice` for the corner's
+  process, with its parameters and continuous models but without its legacy discrete models
+  (RF, vpp capacitors, SONOS, SRAM), which no logic cell uses and which take about 6.5 s of
+  every process's 7 s model load. `tests/test_sim.py` runs one deck both ways and finds every
+  delay, slew and energy identical.
+- Simulator tolerances `reltol=1e-4 trtol=1 chgtol=1e-15` (see `orsac/decks.py`), chosen
+  against a reference run at reltol 1e-6, trtol 1, chgtol 1e-16 and a ten times finer step:
+  delay within 0.5 % or 0.5 ps and slew within 1 %, which `tests/test_sim.py` holds for fa_1
+  at both CI corners. Output crossings are read from the cubic through the four samples
+  around them; inputs, straight ramps, linearly.
 - Grids: the nearest shipped corner's index grids, plus the midpoint of any interval where the
   tables bend past the between-point bound (`orsac/grid.py`); each added point is listed in the
   run summary, the Liberty comment and the report.
@@ -94,7 +104,7 @@ Choices a library engineer would ask about:
     signoff/      sign-off configurations, locked limits copies, pending list, active list
     tests/        unit tests; cases/ inputs written here; faults/ deliberate test bugs
     reports/      short committed reports, each naming the command and commit that made it
-    docs/         the project's review table (docs/review.md); doc/design_review.rst
+    docs/         the reviews of the plan and where each finding stands (docs/review.md)
 
 References (cited by title and section): "An Improved Input Test Pattern for Characterization of
 Full Adder Circuits" (sect. II: the 64/44 transitions and the transition delay), "Estimating the

@@ -17,7 +17,7 @@ or the later part the finding waits for.
 | R7 | leakage counted in internal energy | `measure_window`: each state's DC leakage over its part of the window is taken out, and the load's C*V^2 of each rising output | `tests/test_char.py::test_energy_account_by_hand`; `tests/test_sim.py::test_energy_does_not_grow_with_the_window` (fa_1, window doubled: every window's energy moves by less than 0.5 fJ) |
 | R8 | changing output timed at its first crossing | `orsac/measure.py` `output_edge`: last crossing; an odd count above one is a reported hazard, an even count an error; a crossing on a steady output is a reported glitch | `tests/test_measure.py` (hazard with 3 crossings timed at the last, even count fails, glitch, negative delay, missing crossing, unsettled end, skewed inputs) |
 | R9 | fault stage cannot re-simulate a cell-corner | `orsac/faultdeck.py`: fa_1 at tt_025C_1v80, one copy, the 264-window tour and 24 settled starts, empty cache | signoff's `faults` check on `[[fault]] min_over_histories` in `signoff/ci_sample.toml`, run in every CI |
-| R10 | raw files past the worker's memory | batch ngspice writing binary raw, read through numpy memmap and deleted after measurement; `char.split_loads` splits a row's copies to keep a raw file under 256 MB | `tests/test_char.py::test_rows_split_to_stay_under_the_raw_limit`; `tests/test_measure.py` raw-reader tests (cut and garbled files fail) |
+| R10 | raw files past the worker's memory | batch ngspice writing binary raw, read through numpy memmap and deleted after measurement; `char.split_loads` splits a slew row's loads into decks whose raw file (every analysis of the deck) stays under 256 MB | `tests/test_char.py::test_rows_split_to_stay_under_the_raw_limit`; `tests/test_measure.py` raw-reader tests (cut and garbled files fail) |
 | R11 | library and make lib past any issue | `make lib CORNER=...` builds one corner; grid points gained are listed | the whole library waits for the next issue (hd_adders rows in signoff/pending) |
 | R12 | 3-bit nightly past a working day | waits for the chain builder | `part:exhaustive_3bit_nightly` in signoff/pending |
 
