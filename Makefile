@@ -79,6 +79,7 @@ OLD ?= c8ef75c
 COST_CORNER := tt_025C_1v20
 COST_RUNS := old copies alter
 COST_DIR = $(abspath $(BUILD))/cost
+COST_COMMIT := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- orsac decks || echo ' with uncommitted changes')
 
 cost: venv
 	rm -rf $(COST_DIR) && mkdir -p $(COST_DIR)/src
@@ -86,7 +87,8 @@ cost: venv
 	$(MAKE) -j3 --no-print-directory $(addprefix cost-,$(COST_RUNS))
 	$(ORSAC) cost --corner $(COST_CORNER) $(call CELLARGS,$(CI_CELLS)) \
 	  --run "$(OLD) as it was=$(COST_DIR)/old" --run "copies layout=$(COST_DIR)/copies" \
-	  --run "alter layout=$(COST_DIR)/alter" --command "make cost" --out $(COST_DIR)/cost.md
+	  --run "alter layout=$(COST_DIR)/alter" --command "make cost" \
+	  --commit "$(COST_COMMIT)" --out $(COST_DIR)/cost.md
 
 cost-old:
 	cd $(COST_DIR)/src && PYTHONPATH=. $(PY) -m orsac.cli char --corner $(COST_CORNER) \

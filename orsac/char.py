@@ -51,6 +51,7 @@ class Setup:
     window_delays: float = WINDOW_DELAYS
     steps_per_window: int = STEPS_PER_WINDOW
     options: str = D.OPTIONS
+    aux_options: str = D.AUX_OPTIONS
     layout: str = LAYOUT
 
     @property
@@ -116,7 +117,8 @@ def aux_deck(s: Setup, pilot_window: float) -> tuple[str, dict]:
     dc_ports = D.port_line(cell, {p: f"dc_{p}" for p in cell.inputs},
                            {o: f"dc_o_{o}" for o in cell.outputs}, "vdd_dc")
     op_vecs = [f"v(dc_o_{o})" for o in cell.outputs] + ["i(vdd_dc)"]
-    text = D.render("aux.sp.j2", **s.common(), dc_ports=dc_ports, pilot=pilot,
+    text = D.render("aux.sp.j2", **(s.common() | dict(options=s.aux_options)),
+                    dc_ports=dc_ports, pilot=pilot,
                     tstep=D.fmt(tmax), tstop=D.fmt(tstop), tmax=D.fmt(tmax),
                     tran_vectors=" ".join(tran_vecs), op_vectors=" ".join(op_vecs),
                     states=states)

@@ -158,7 +158,7 @@ def cmd_cost(args) -> int:
         if not sep or not label or not folder:
             raise OrsacError(f"cost: --run takes LABEL=FOLDER, not {spec!r}")
         runs.append((label, Path(folder)))
-    text = cost_section(runs, args.corner, args.cell, args.command)
+    text = cost_section(runs, args.corner, args.cell, args.command, args.commit)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -206,6 +206,7 @@ def main(argv=None) -> int:
     kp.add_argument("--cell", action="append", required=True)
     kp.add_argument("--run", action="append", required=True, help="LABEL=BUILD_FOLDER, first is the base")
     kp.add_argument("--command", required=True, help="the command that made the runs")
+    kp.add_argument("--commit", required=True, help="the commit the runs were made from")
     kp.add_argument("--out", required=True)
     args = ap.parse_args(argv)
     try:

@@ -18,6 +18,10 @@ DECK_DIR = Path(__file__).resolve().parent.parent / "decks"
 # the 0.5 % or 0.5 ps delay bound and 0.70 % on slew at eight grid points of fa_1 across both
 # CI corners, for about 1.2 times the Newton iterations. tests/test_sim.py holds one point.
 OPTIONS = "reltol=1e-4 trtol=1 chgtol=1e-15"
+# The auxiliary deck integrates each input's charge for pin capacitance, which OPTIONS left
+# 0.062 fF off the same reference (fa_1 pin B, tt_025C_1v20). This setting came within 0.003 fF
+# for about 7 s more a cell-corner.
+AUX_OPTIONS = "reltol=1e-5 trtol=1 chgtol=1e-16"
 _env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECK_DIR)),
                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 

@@ -1,11 +1,6 @@
-"""The small fixed fault deck (design review R9): fa_1 at tt_025C_1v80, one copy at one grid
-point, the whole history tour and every settled start, from an empty cache.
-
-It checks the arc tables that arcs.py builds from that deck against the measured windows,
-counted here by plain loops rather than by arcs.py's own reduction: each delay and slew entry
-must equal the largest value over histories (and, for a default arc, side states) of the
-windows it stands for. A planted patch that takes the least value instead fails this check.
-"""
+# ---------------------------------------------------------------------------------------------
+# faultdeck.py    small fixed deck that catches planted measuring faults
+# ---------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import shutil
@@ -14,6 +9,10 @@ from pathlib import Path
 
 from . import OrsacError
 
+# fa_1 at tt_025C_1v80, one copy at one grid point, the whole history tour and every settled
+# start, from an empty cache. Each delay and slew entry of the tables arcs.py builds must equal
+# the largest value over histories (and side states, for a default arc) of its windows, counted
+# here by plain loops rather than by arcs.py's own reduction.
 CELL = "fa_1"
 CORNER = "tt_025C_1v80"
 SLEW_INDEX = 2          # a fixed grid point of the kit's index grids

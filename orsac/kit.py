@@ -1,14 +1,9 @@
-"""The process kit as shipped: sky130_fd_sc_hd Liberty headers, cell groups and SPICE paths.
-
-Only what a new corner needs is read from the kit: the library header (units,
-thresholds, slew derate, driver waveform, voltage_map), and for one cell its pins,
-functions, limits, the index grids of its timing tables and the names of its
-timing arcs.  No table value is ever taken from a shipped library.
-
-Reading is cheap on purpose: a header is read up to the first ``cell (`` line; a
-cell is read from its own ``cell ("NAME")`` line to the next one and parsed with
-the small Liberty parser below.  Everything is cached per process.
-"""
+# ---------------------------------------------------------------------------------------------
+# kit.py    shipped headers, cell groups, SPICE and model paths
+# ---------------------------------------------------------------------------------------------
+# Only what a new corner needs is read from the kit. No table value is ever taken from a
+# shipped library. A header is read up to the first `cell (` line, and a cell from its own
+# `cell ("NAME")` line to the next one, so reading stays cheap.
 from __future__ import annotations
 
 import copy
@@ -28,9 +23,7 @@ KNOWN_PROCESSES = ("tt", "ss", "ff")
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-# ---------------------------------------------------------------------------
-# A small Liberty parser: groups, simple attributes and complex attributes.
-# ---------------------------------------------------------------------------
+# == Liberty parser ===========================================================================
 
 _TOKEN_RE = re.compile(
     r'(?P<ws>(?:[ \t\r\n]|\\\r?\n)+)'
@@ -246,9 +239,7 @@ def _unit_str(unit: tuple[float, str]) -> str:
     return f"{unit[0]:g}{unit[1]}"
 
 
-# ---------------------------------------------------------------------------
-# Cached file access.
-# ---------------------------------------------------------------------------
+# == Cached file access =======================================================================
 
 _CELL_LINE_RE = re.compile(r"^[ \t]*cell[ \t]*\(")
 _CELL_LINE_BYTES_RE = re.compile(rb'^[ \t]*cell[ \t]*\([ \t]*"?([^"\s)]+)"?[ \t]*\)', re.M)
@@ -304,9 +295,7 @@ def _cell_group(path: str, name: str, corner: str) -> LibGroup:
     return group
 
 
-# ---------------------------------------------------------------------------
-# What Kit.cell returns.
-# ---------------------------------------------------------------------------
+# == Cell groups ==============================================================================
 
 @dataclass(frozen=True)
 class KitTiming:
@@ -361,9 +350,7 @@ class KitCell:
         raise OrsacError(f"cell {self.name}, corner {self.corner}: no output pin {name}")
 
 
-# ---------------------------------------------------------------------------
-# Selection of the nearest shipped corner.
-# ---------------------------------------------------------------------------
+# == Nearest shipped corner ===================================================================
 
 @dataclass(frozen=True)
 class ShippedPoint:
@@ -388,9 +375,7 @@ def _process_letter(corner: str) -> str:
     return corner.split("_", 1)[0]
 
 
-# ---------------------------------------------------------------------------
-# The kit.
-# ---------------------------------------------------------------------------
+# == The kit ==================================================================================
 
 class Kit:
     def __init__(self, pdk_root: str | os.PathLike | None = None, pdk: str = "sky130A",
@@ -414,7 +399,7 @@ class Kit:
     def __repr__(self) -> str:
         return f"Kit({str(self.pdk_root)!r}, {self.pdk!r}, {self.library!r})"
 
-    # -- paths --------------------------------------------------------------
+    # paths
     @property
     def spice_path(self) -> Path:
         p = self.pdk_root / self.pdk / "libs.ref" / self.library / "spice" / f"{self.library}.spice"
@@ -467,7 +452,7 @@ class Kit:
     def full_name(self, cell: str) -> str:
         return cell if cell.startswith(self.prefix) else self.prefix + cell
 
-    # -- corners ------------------------------------------------------------
+    # corners
     def _files(self) -> dict[str, str]:
         return _corner_files(str(self.lib_dir), self.prefix)
 
@@ -580,7 +565,7 @@ class Kit:
             comments=list(comments),
         )
 
-    # -- cells --------------------------------------------------------------
+    # cells
     def cell(self, corner: str, cell: str) -> KitCell:
         name = self.full_name(cell)
         path = self._path(corner)

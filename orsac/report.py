@@ -203,7 +203,8 @@ def copy_windows(kit, corner: str, cell: str, summary: dict) -> int:
     return len(summary["slews"]) * len(summary["loads"]) * windows
 
 
-def cost_section(runs: list[tuple[str, Path]], corner: str, cells: list[str], command: str) -> str:
+def cost_section(runs: list[tuple[str, Path]], corner: str, cells: list[str], command: str,
+                 commit: str) -> str:
     """ngspice CPU a cell-corner and a copy-window of each run, as a ratio to the first."""
     from .kit import Kit
     if len(runs) < 2:
@@ -211,9 +212,7 @@ def cost_section(runs: list[tuple[str, Path]], corner: str, cells: list[str], co
     kit = Kit()
     lines = ["## Deck layout cost", "",
              f"The runs below characterised each cell at {corner} side by side on one machine, "
-             f"each from an empty cache, by `{command}` at commit "
-             f"{_git('rev-parse', '--short', 'HEAD')}"
-             f"{' with uncommitted changes' if _git('status', '--porcelain') else ''}. "
+             f"each from an empty cache, by `{command}` at commit {commit}. "
              "CPU is ngspice's own, auxiliary deck included; the ratio is to the first run "
              "of the same cell.", "",
              "| cell | run | layout | options | processes | CPU s | copy-windows | "

@@ -5,6 +5,7 @@
 from types import SimpleNamespace
 
 import numpy as np
+import pandas as pd
 import pytest
 
 from orsac.char import Aux, measure_window
@@ -96,3 +97,41 @@ def test_rows_split_to_stay_under_the_raw_limit(layout, one_deck):
     parts = char.split_loads(s, loads, 1728 * 20)
     assert len(parts) > 1 and sum(parts, []) == loads
     assert all(char.raw_bytes_estimate(s, 1728 * 20, len(p)) <= char.RAW_LIMIT_BYTES for p in parts)
+
+
+# == Deck layout ==============================================================================
+
+def test_analyses_run_every_tour_first_then_each_settled_start():
+    from orsac.char import ArcDeck
+    d = ArcDeck("row0", 0.1, [0.001, 0.002, 0.003], 1e-8, [0, 1, 0], [(0, 1), (1, 0)], 1)
+    assert d.groups == [[0.001], [0.002], [0.003]]
+    assert d.runs() == [(0, None), (1, None), (2, None), (0, (0, 1)), (1, (0, 1)), (2, (0, 1)),
+                        (0, (1, 0)), (1, (1, 0)), (2, (1, 0))]
+    assert d.copy_windows == 3 * (2 + 2)
+    copies = ArcDeck("row0", 0.1, [0.001, 0.002, 0.003], 1e-8, [0, 1, 0], [(0, 1)], 3)
+    assert copies.groups == [[0.001, 0.002, 0.003]]
+    assert copies.runs() == [(0, None), (0, (0, 1))]
+
+
+def test_loads_that_do_not_split_into_analyses_fail():
+    from orsac import OrsacError
+    from orsac.char import ArcDeck
+    with pytest.raises(OrsacError, match="3 loads do not split into analyses of 2"):
+        ArcDeck("row0", 0.1, [0.001, 0.002, 0.003], 1e-8, [0, 1], [], 2).groups
+
+
+@pytest.mark.parametrize("sizes", [(1, 3, 2), (3, 1, 2)])
+def test_decks_run_largest_first_and_return_in_plan_order(monkeypatch, sizes):
+    from orsac import char
+    from orsac.char import ArcDeck
+    plan = [ArcDeck(f"d{k}", 0.1, [0.001] * n, 1e-8, [0, 1], [], 1) for k, n in enumerate(sizes)]
+    started = []
+
+    def fake(s, d, aux):
+        started.append(d.name)
+        return pd.DataFrame({"deck": [d.name]}), float(len(d.loads)), 1
+    monkeypatch.setattr(char, "run_arc_deck", fake)
+    rows, cpu, procs = char.run_decks(None, None, plan, 1)
+    assert started == [plan[i].name for i in sorted(range(3), key=lambda i: -sizes[i])]
+    assert list(rows["deck"]) == ["d0", "d1", "d2"]
+    assert (cpu, procs) == (6.0, 3)

@@ -1,8 +1,8 @@
-"""orsac.kit: shipped headers, corner choice, the driver ramp and cell groups.
-
-The real kit is read where it lies ($PDK_ROOT, default /opt/pdk).  Faults use a
-made-up library (tests/cases/kit_fake.lib) placed in a temporary PDK tree.
-"""
+# ---------------------------------------------------------------------------------------------
+# test_kit.py    shipped headers, corner choice, driver ramp, cell groups
+# ---------------------------------------------------------------------------------------------
+# The real kit is read where it lies. Faults use a made-up library (tests/cases/kit_fake.lib)
+# placed in a temporary PDK tree.
 import math
 import os
 import time
@@ -38,7 +38,7 @@ FAKE = (CASES / "kit_fake.lib").read_text()
 FAKE_NAME = "sky130_fd_sc_hd__tt_050C_1v50.lib"
 
 
-# -- construction ------------------------------------------------------------
+# construction
 
 def test_unknown_library_names_it():
     with pytest.raises(OrsacError, match="nokit"):
@@ -68,7 +68,7 @@ def test_missing_spice_and_models_fail(tmp_path):
         k.models_lib
 
 
-# -- corners and headers -------------------------------------------------------
+# corners and headers
 
 def test_corners_are_the_library_names(kit):
     corners = kit.corners()
@@ -136,7 +136,7 @@ def test_lowest_supply(kit):
     assert kit.lowest_supply() == min(kit.header(c)["voltage"] for c in kit.corners())
 
 
-# -- nearest corner ------------------------------------------------------------
+# nearest corner
 
 @pytest.mark.parametrize("process,temp,expect", [
     ("tt", 25, "tt_025C_1v80"), ("tt", 100, "tt_100C_1v80"),
@@ -189,7 +189,7 @@ def test_choose_nearest_other_process_ignored():
         choose_nearest(pts, "ff", 25)
 
 
-# -- driver ramp -------------------------------------------------------------
+# driver ramp
 
 def test_ramp_check_every_shipped_corner(kit):
     for c in kit.corners():
@@ -233,7 +233,7 @@ def test_ramp_check_asymmetric_thresholds(tmp_path):
         k.ramp_check("tt_050C_1v50")
 
 
-# -- library header for a new corner -------------------------------------------
+# library header for a new corner
 
 def test_library_header(kit):
     src = kit.header("ss_n40C_1v28")
@@ -263,7 +263,7 @@ def test_library_header_unknown_source(kit):
         kit.library_header("tt_025C_1v00", "tt", 1.0, 25, "tt_025C_1v20")
 
 
-# -- cells ------------------------------------------------------------------
+# cells
 
 def test_cell_fa_1(kit):
     kc = kit.cell("tt_025C_1v80", "fa_1")
@@ -335,7 +335,7 @@ def test_cell_missing_attribute(tmp_path):
         k.cell("tt_050C_1v50", "noarea_1")
 
 
-# -- the Liberty reader itself --------------------------------------------------
+# the Liberty reader itself
 
 def test_parser_group_attributes():
     g = parse_liberty_group('cell ("X") { area : 1.5; pin (A) { direction : input; } '
@@ -356,3 +356,42 @@ def test_parser_group_attributes():
 def test_parser_garbled(text, msg):
     with pytest.raises(OrsacError, match=msg):
         parse_liberty_group(text, "text")
+
+
+# device models
+
+def test_model_lines_keep_parameters_and_continuous_models(kit):
+    lines = kit.model_lines("tt")
+    includes = [ln.split('"')[1] for ln in lines if ln.startswith(".include")]
+    assert ".param mc_mm_switch=0" in [ln.lower() for ln in lines]
+    assert all(Path(p).is_absolute() and Path(p).is_file() for p in includes)
+    names = [Path(p).name for p in includes]
+    assert "parameters_fet_tt.spice" in names and "models_fet.spice" in names
+    assert all(Path(p).parent.name == "continuous" for p in includes)
+    assert "parameters_fet_ss.spice" in [Path(p.split('"')[1]).name for p in
+                                         kit.model_lines("ss") if p.startswith(".include")]
+
+
+def _models_kit(tmp_path, text):
+    k = fake_kit(tmp_path, {FAKE_NAME: FAKE})
+    combined = tmp_path / "sky130A" / "libs.tech" / "combined"
+    combined.mkdir(parents=True)
+    (combined / "sky130.lib.spice").write_text(text)
+    return k
+
+
+def test_model_lines_leave_out_the_legacy_models(tmp_path):
+    k = _models_kit(tmp_path, ".lib tt\n.param a=1\n.include continuous/models_fet.spice\n"
+                              ".include corners/tt.spice\n.endl tt\n"
+                              ".lib ss\n.include continuous/other.spice\n.endl ss\n")
+    combined = tmp_path / "sky130A" / "libs.tech" / "combined"
+    assert k.model_lines("tt") == [".param a=1",
+                                   f'.include "{combined / "continuous/models_fet.spice"}"']
+
+
+def test_model_lines_fail_without_section_or_fet_models(tmp_path):
+    k = _models_kit(tmp_path, ".lib tt\n.include corners/tt.spice\n.endl tt\n")
+    with pytest.raises(OrsacError, match="no section 'ff'"):
+        k.model_lines("ff")
+    with pytest.raises(OrsacError, match="no continuous FET models"):
+        k.model_lines("tt")

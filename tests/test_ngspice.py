@@ -1,4 +1,6 @@
-"""ngspice.py: the cache key (R4), includes, and loud failures."""
+# ---------------------------------------------------------------------------------------------
+# test_ngspice.py    cache key, includes and loud failures
+# ---------------------------------------------------------------------------------------------
 import pytest
 
 from orsac import ngspice as N
@@ -94,3 +96,16 @@ def test_missing_vector_fails(tmp_path):
     N.require_vectors(plot, ["v(a)"], LABEL)
     with pytest.raises(NgspiceError, match="v\\(b\\)"):
         N.require_vectors(plot, ["v(a)", "v(b)"], LABEL)
+
+
+@pytest.mark.parametrize("control", [
+    "alter C9 = 2p",                        # Error: no such device
+    "alter C1 foo = 2p",                    # Cannot alter parameters
+    "alter @V1[pwl] = [ " + " ".join(["0"] * 1200) + " ]",     # alter: too many args
+])
+def test_a_failed_alter_fails_the_run(tmp_path, control):
+    """ngspice reports a failed alter and runs on with the old value, exit status 0."""
+    deck = ("* alter\nV1 a 0 pwl(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n.control\nset filetype=binary\n"
+            f"{control}\ntran 10p 2n\nwrite run.raw v(b)\nquit\n.endc\n.end\n")
+    with pytest.raises(NgspiceError, match="ngspice failed"):
+        run_deck(deck, tmp_path / "r", LABEL, timeout_s=120)

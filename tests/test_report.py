@@ -1,4 +1,6 @@
-"""report.py's own figures, by hand: the settled-start share."""
+# ---------------------------------------------------------------------------------------------
+# test_report.py    report figures by hand
+# ---------------------------------------------------------------------------------------------
 import pandas as pd
 import pytest
 
@@ -80,3 +82,53 @@ def test_needed_wider_takes_the_largest_cell_in_either_order(tmp_path, order):
             dict(table="cell_rise", arc_class="delay", factor=f)])))
     need = needed_wider(tmp_path / "cfg.toml", tmp_path / "build")
     assert need["delay"][0] == pytest.approx(1.3) and need["delay"][1].startswith("a_1")
+
+
+# == Deck layout cost =========================================================================
+
+def _cost_run(folder, cpu, slews=7, loads=7, **extra):
+    import json
+    p = folder / "char" / "tt_025C_1v20" / "fa_1.json"
+    p.parent.mkdir(parents=True)
+    p.write_text(json.dumps(dict(cpu_s=cpu, processes=8, slews=[0.1] * slews,
+                                 loads=[0.01] * loads, source_corner="tt_025C_1v80", **extra)))
+    return folder
+
+
+def test_cost_by_hand(tmp_path):
+    # fa_1: 264 tour windows and 24 settled starts a load, 7 x 7 grid: 14,112 copy-windows.
+    # 635 s is 45.0 ms a copy-window; 296 s is 21.0 ms and 0.47 of the first run.
+    from orsac.report import cost_section
+    old = _cost_run(tmp_path / "old", 635.0)
+    new = _cost_run(tmp_path / "new", 296.0, layout="alter", options="reltol=1e-4")
+    text = cost_section([("old", old), ("new", new)], "tt_025C_1v20",
+                        ["sky130_fd_sc_hd__fa_1"], "make cost", "abc1234")
+    rows = [r for r in text.splitlines() if r.startswith("| fa_1")]
+    assert rows[0].split(" | ")[2:] == ["not recorded", "not recorded", "8", "635", "14112",
+                                        "45.0", "1.00 |"]
+    assert rows[1].split(" | ")[2:] == ["alter", "reltol=1e-4", "8", "296", "14112", "21.0",
+                                        "0.47 |"]
+
+
+def test_cost_counts_the_gained_points(tmp_path):
+    # one slew point gained: 8 x 7 x 288 = 16,128 copy-windows
+    from orsac.report import cost_section
+    a = _cost_run(tmp_path / "a", 100.0, slews=8)
+    b = _cost_run(tmp_path / "b", 100.0)
+    text = cost_section([("a", a), ("b", b)], "tt_025C_1v20", ["fa_1"], "make cost", "abc1234")
+    assert "| 16128 |" in text and "| 14112 |" in text
+
+
+def test_cost_needs_two_runs_and_each_summary(tmp_path):
+    from orsac.report import cost_section
+    a = _cost_run(tmp_path / "a", 100.0)
+    with pytest.raises(OrsacError, match="two runs"):
+        cost_section([("a", a)], "tt_025C_1v20", ["fa_1"], "make cost", "abc1234")
+    with pytest.raises(OrsacError, match="missing"):
+        cost_section([("a", a), ("b", tmp_path / "b")], "tt_025C_1v20", ["fa_1"], "make cost", "abc1234")
+
+
+def test_cost_run_spec_must_name_label_and_folder(tmp_path):
+    from orsac.cli import main
+    assert main(["cost", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--run", "nolabel",
+                 "--run", "b=x", "--command", "c", "--commit", "abc1234", "--out", str(tmp_path / "o.md")]) == 2

@@ -197,3 +197,15 @@ def test_energy_does_not_grow_with_the_window(setup):
     b = b[b["output"] == "COUT"].reset_index(drop=True)
     assert len(a) == len(b)
     assert np.all(np.abs(a["energy"] - b["energy"]) < 0.5e-15), np.abs(a["energy"] - b["energy"]).max()
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "tt_025C_1v20"])
+def test_pin_capacitance_against_the_reference(tmp_path, corner):
+    """Charge over swing on every input of fa_1, both edges, within 0.05 fF of the reference
+    run of the auxiliary deck."""
+    s = _setup(tmp_path, corner)
+    ours = run_aux(s).pincap
+    ref = run_aux(replace(s, aux_options=REFERENCE_OPTIONS,
+                          steps_per_window=10 * s.steps_per_window)).pincap
+    worst = max(abs(ours[p][e] - ref[p][e]) for p in ours for e in ("rise", "fall"))
+    assert worst <= 0.05e-15, f"{corner}: pin capacitance {worst * 1e15:.3f} fF off"
