@@ -67,6 +67,12 @@ gained, CPU time and ngspice processes per cell and corner. A committed sample o
 Liberty is [samples/orsac_hd__tt_025C_1v20.lib](samples/orsac_hd__tt_025C_1v20.lib); signoff's
 `rebuilt` check holds it equal to the one CI builds.
 
+The sample was rebuilt by `make ci-sample` at commit 1b46cd3, after the simulator tolerances
+changed. Against the sample of commit c8ef75c its delays moved by at most 0.44 % (7.7 ps), its
+slews by at most 1.76 % (o2bb2ai_1 fall_transition), its internal energies by at most 4.3 %
+and its pin capacitances by at most 0.115 fF (4.0 %). The old pin capacitances were 0.117 fF
+off a reference run of the auxiliary deck, and the new ones are within 0.003 fF of it.
+
 Not met, and listed in [signoff/pending](signoff/pending) with the measured figures: the plan's
 CPU budgets (fa_1 and o2bb2ai_1 take 11-12 and 12-17 CPU-minutes of ngspice a corner against
 5 and 8, at the simulator tolerances that keep the delays within 0.2 ps of a fine-step run), and
