@@ -86,8 +86,9 @@ cost: venv
 	git archive $(OLD) | tar -x -C $(COST_DIR)/src
 	$(MAKE) -j3 --no-print-directory $(addprefix cost-,$(COST_RUNS))
 	$(ORSAC) cost --corner $(COST_CORNER) $(call CELLARGS,$(CI_CELLS)) \
-	  --run "$(OLD) as it was=$(COST_DIR)/old" --run "copies layout=$(COST_DIR)/copies" \
-	  --run "alter layout=$(COST_DIR)/alter" --command "make cost" \
+	  --run "$(OLD) as it was, its own tolerances and models=$(COST_DIR)/old" \
+	  --run "copies layout=$(COST_DIR)/copies" --run "alter layout=$(COST_DIR)/alter" \
+	  --command "make cost" \
 	  --commit "$(COST_COMMIT)" --out $(COST_DIR)/cost.md
 
 cost-old:

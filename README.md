@@ -74,10 +74,16 @@ and its pin capacitances by at most 0.115 fF (4.0 %). The old pin capacitances w
 off a reference run of the auxiliary deck, and the new ones are within 0.003 fF of it.
 
 Not met, and listed in [signoff/pending](signoff/pending) with the measured figures: the plan's
-CPU budgets (fa_1 and o2bb2ai_1 take 11-12 and 12-17 CPU-minutes of ngspice a corner against
-5 and 8, at the simulator tolerances that keep the delays within 0.2 ps of a fine-step run), and
-every part of the specification not built yet (the other four cells, the other five corners,
-extracted netlists, ranked reports, histograms, MIS, chains, SDF, Yosys mapping, estimators).
+CPU budgets (fa_1 and o2bb2ai_1 take 6.5-7.5 and 11-15.5 CPU-minutes of ngspice a corner
+against 5 and 8, at the simulator tolerances that keep the delays within 0.5 % or 0.5 ps of a
+reference run), and every part of the specification not built yet (the other four cells, the
+other five corners, extracted netlists, ranked reports, histograms, MIS, chains, SDF, Yosys
+mapping, estimators).
+
+`make cost` characterises the CI cells at tt_025C_1v20 three ways side by side, each from an
+empty cache: commit c8ef75c as it was (every load of a slew row as a copy in one analysis),
+and this commit in the copies and the alter layouts. Its table is the last section of
+[reports/ci_sample.md](reports/ci_sample.md).
 
 Choices a library engineer would ask about:
 - ngspice runs in batch mode (`ngspice -b`). The deck's own control section runs the tour at
