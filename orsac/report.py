@@ -193,14 +193,12 @@ def check_wider(config: Path, build: Path, need: dict | None = None) -> list[str
 
 # == Deck layout cost =========================================================================
 
-def copy_windows(kit, corner: str, cell: str, summary: dict) -> int:
-    """Loads x windows a load over the final grid: every grid point runs the whole history
-    tour and every settled start once."""
+def windows_a_load(kit, cell: str, source_corner: str) -> int:
+    """The whole history tour and every settled start: the windows each grid point runs."""
     from .cells import load_cell
     from .transitions import history_tour, single_input_transitions
-    n = len(load_cell(kit, summary["source_corner"], cell).inputs)
-    windows = len(history_tour(n)) - 1 + len(list(single_input_transitions(n)))
-    return len(summary["slews"]) * len(summary["loads"]) * windows
+    n = len(load_cell(kit, source_corner, cell).inputs)
+    return len(history_tour(n)) - 1 + len(list(single_input_transitions(n)))
 
 
 def cost_section(runs: list[tuple[str, Path]], corner: str, cells: list[str], command: str,
@@ -219,12 +217,13 @@ def cost_section(runs: list[tuple[str, Path]], corner: str, cells: list[str], co
              "ms a copy-window | ratio |", "|---|---|---|---|---|---|---|---|---|"]
     for cell in cells:
         short = cell.split("__")[-1]
-        first = None
+        first, windows = None, None
         for label, folder in runs:
             ch = _load(folder / "char" / corner / f"{short}.json", f"the {label} run summary")
             if first is None:
                 first = ch["cpu_s"]
-            cw = copy_windows(kit, corner, short, ch)
+                windows = windows_a_load(kit, short, ch["source_corner"])
+            cw = len(ch["slews"]) * len(ch["loads"]) * windows
             lines.append(f"| {short} | {label} | {ch.get('layout', 'not recorded')} | "
                          f"{ch.get('options', 'not recorded')} | {ch['processes']} | "
                          f"{ch['cpu_s']:.0f} | {cw} | {1000 * ch['cpu_s'] / cw:.1f} | "
