@@ -3,10 +3,13 @@
 # ---------------------------------------------------------------------------------------------
 from __future__ import annotations
 
+import fcntl
 import multiprocessing
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -65,11 +68,60 @@ class Setup:
     def label(self, deck: str) -> RunLabel:
         return RunLabel(self.cell.name, self.corner.name, deck)
 
+    def say(self, text: str) -> None:
+        print(f"orsac: {self.cell.short} at {self.corner.name}: {text}", file=sys.stderr,
+              flush=True)
+
     def common(self) -> dict:
         return dict(cell=self.cell.name, corner=self.corner.name, models=self.models,
                     netlist=self.netlist, temp=self.corner.temp,
                     vdd=self.vdd, subckt=self.cell.name, options=self.options,
                     inputs=list(self.cell.inputs), outputs=list(self.cell.outputs))
+
+
+# == Counts and run folders ===================================================================
+
+@dataclass
+class Tally:
+    """ngspice runs made, their CPU, and decks whose results came from the cache."""
+    runs: int = 0
+    cached: int = 0
+    cpu_s: float = 0.0
+
+    def __add__(self, other: "Tally") -> "Tally":
+        return Tally(self.runs + other.runs, self.cached + other.cached,
+                     self.cpu_s + other.cpu_s)
+
+    def text(self) -> str:
+        return (f"{self.runs} ngspice runs, {self.cpu_s:.0f} s CPU, "
+                f"{self.cached} decks from the cache")
+
+
+@contextmanager
+def claim(s: Setup):
+    """Hold the cell-corner's run folders for this process. A second run of the same cell and
+    corner in the same build folder stops at once and names the first."""
+    root = Path(s.run_root)
+    root.parent.mkdir(parents=True, exist_ok=True)
+    lock = root.parent / f"{root.name}.lock"
+    fh = open(lock, "a+")
+    try:
+        fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        fh.seek(0)
+        holder = fh.read().strip() or "a process that has not yet written its number"
+        fh.close()
+        raise OrsacError(f"{s.cell.name} at {s.corner.name}: its run folder {root} is held by "
+                         f"another Orsac run ({holder}, lock {lock}); wait for it to end or "
+                         f"give this run another --build folder")
+    try:
+        fh.seek(0)
+        fh.truncate()
+        fh.write(f"process {os.getpid()}, since {time.strftime('%Y-%m-%d %H:%M:%S')}\n")
+        fh.flush()
+        yield
+    finally:
+        fh.close()
 
 
 # == Auxiliary deck ===========================================================================
@@ -80,8 +132,7 @@ class Aux:
     leak_w: dict             # state -> watts
     pincap: dict             # pin -> {"rise": F, "fall": F, "by_side": {(side, edge): F}}
     pilot: dict              # {"slowest": s}: slowest delay or output slew at the largest slew and load
-    cpu_s: float = 0.0
-    processes: int = 0
+    tally: Tally = field(default_factory=Tally)
 
 
 def _pilot_walk(n: int) -> list[int]:
@@ -186,10 +237,14 @@ def run_aux(s: Setup) -> Aux:
         text, meta = aux_deck(s, W)
         ctx = dict(kind="aux", meta=meta, th=s.th.__dict__)
         key = cache_key(text, ctx)
-        hit = s.cache.get(key)
+        hit = s.cache.get(key, s.label("aux"))
         if hit is not None:
+            hit.tally = Tally(cached=1)
+            s.say("auxiliary deck from the cache")
             return hit
         run_dir = s.run_root / "aux"
+        s.say(f"auxiliary deck started: {1 << s.n} operating points, two pilot copies of "
+              f"{len(meta['walk']) - 1} windows of {W * 1e9:.3g} ns")
         stats = run_deck(text, run_dir, s.label("aux"), raw_names=("tran.raw", "op.raw"),
                          timeout_s=1800)
         try:
@@ -202,8 +257,9 @@ def run_aux(s: Setup) -> Aux:
             continue
         finally:
             _drop_raw(run_dir)
-        aux.cpu_s, aux.processes = stats.cpu_s, 1
+        aux.tally = Tally(runs=1, cpu_s=stats.cpu_s)
         s.cache.put(key, aux)
+        s.say(f"auxiliary deck done, {stats.cpu_s:.1f} s CPU")
         return aux
     raise OrsacError(f"{s.label('aux')}: the pilot stays unsettled after {PILOT_TRIES} windows "
                      f"up to {W / 4:.3g} s: {last_err}")
@@ -391,14 +447,16 @@ def split_loads(s: Setup, loads: list[float], windows: int) -> list[list[float]]
     return [loads[i:i + per] for i in range(0, len(loads), per)]
 
 
-def run_arc_deck(s: Setup, d: ArcDeck, aux: Aux) -> tuple[pd.DataFrame, float, int]:
+def run_arc_deck(s: Setup, d: ArcDeck, aux: Aux, place: str = "") -> tuple[pd.DataFrame, Tally]:
     text = arc_deck(s, d)
     ctx = dict(kind="arc", deck=d.__dict__, th=s.th.__dict__, dc=aux.dc, leak=aux.leak_w)
     key = cache_key(text, ctx)
-    hit = s.cache.get(key)
+    hit = s.cache.get(key, s.label(d.name))
     if hit is not None:
-        return hit, 0.0, 0
+        return hit, Tally(cached=1)
     run_dir = s.run_root / d.name
+    s.say(f"deck {d.name} started{place}: slew {d.slew:.4g} ns, {len(d.loads)} loads x "
+          f"{len(d.tour) - 1 + len(d.settled)} windows, {d.copies} copies an analysis")
     budget = 600 + 0.5 * (len(d.tour) + len(d.settled)) * len(d.loads)
     stats = run_deck(text, run_dir, s.label(d.name), timeout_s=budget)
     try:
@@ -406,10 +464,7 @@ def run_arc_deck(s: Setup, d: ArcDeck, aux: Aux) -> tuple[pd.DataFrame, float, i
     finally:
         _drop_raw(run_dir)
     s.cache.put(key, df)
-    print(f"orsac: {s.label(d.name)}: {len(d.loads)} loads x "
-          f"{len(d.tour) - 1 + len(d.settled)} windows, {d.copies} copies an analysis, "
-          f"{stats.cpu_s:.1f} s CPU", file=sys.stderr)
-    return df, stats.cpu_s, 1
+    return df, Tally(runs=1, cpu_s=stats.cpu_s)
 
 
 def plan_decks(s: Setup, aux: Aux, slews=None, loads=None, prefix="row") -> list[ArcDeck]:
@@ -426,34 +481,44 @@ def plan_decks(s: Setup, aux: Aux, slews=None, loads=None, prefix="row") -> list
     return out
 
 
-_CTX: tuple | None = None       # (setup, aux, plan), inherited by forked workers
+_CTX: tuple | None = None       # (setup, aux, plan, order), inherited by forked workers
 
 
 def _worker(i: int):
-    s, aux, plan = _CTX
-    return run_arc_deck(s, plan[i], aux)
+    s, aux, plan, order = _CTX
+    return run_arc_deck(s, plan[i], aux, f" ({order.index(i) + 1} of {len(plan)})")
 
 
-def run_decks(s: Setup, aux: Aux, plan: list[ArcDeck], jobs: int) -> tuple[pd.DataFrame, float, int]:
-    frames, cpu, procs = [], 0.0, 0
+def run_decks(s: Setup, aux: Aux, plan: list[ArcDeck], jobs: int,
+              stage: str = "arc decks") -> tuple[pd.DataFrame, Tally]:
+    """Every deck of the plan, the largest first, as many at once as jobs; a line on stderr as
+    each deck starts and ends. Returns the rows in plan order and what ran."""
     order = sorted(range(len(plan)), key=lambda i: -plan[i].copy_windows)
+    s.say(f"{stage}: {len(plan)} decks, the largest first, {min(jobs, len(plan))} at once")
+    done = {}
+
+    def finished(i, result):
+        done[i] = result
+        how = (f"{result[1].cpu_s:.1f} s CPU" if result[1].runs else "from the cache")
+        s.say(f"deck {plan[i].name} done ({len(done)} of {len(plan)}), {how}")
+
     if jobs <= 1:
-        done = {i: run_arc_deck(s, plan[i], aux) for i in order}
+        for i in order:
+            finished(i, run_arc_deck(s, plan[i], aux, f" ({order.index(i) + 1} of {len(plan)})"))
     else:
         global _CTX
-        _CTX = (s, aux, plan)
+        _CTX = (s, aux, plan, order)
         ctx = multiprocessing.get_context("fork")
         try:
             with ProcessPoolExecutor(max_workers=jobs, mp_context=ctx) as ex:
-                done = dict(zip(order, ex.map(_worker, order)))
+                futures = {ex.submit(_worker, i): i for i in order}
+                for fut in as_completed(futures):
+                    finished(futures[fut], fut.result())
         finally:
             _CTX = None
-    results = [done[i] for i in range(len(plan))]
-    for df, c, p in results:
-        frames.append(df)
-        cpu += c
-        procs += p
-    return pd.concat(frames, ignore_index=True), cpu, procs
+    frames = [done[i][0] for i in range(len(plan))]
+    tally = sum((done[i][1] for i in range(len(plan))), Tally())
+    return pd.concat(frames, ignore_index=True), tally
 
 
 def default_jobs() -> int:
@@ -470,8 +535,7 @@ class CharResult:
     model: object                    # orsac.model.CellModel
     when_arcs: int
     spread: pd.DataFrame
-    cpu_s: float
-    processes: int
+    tally: Tally
     added_slews: list = field(default_factory=list)
     added_loads: list = field(default_factory=list)
 
@@ -534,11 +598,18 @@ def cell_model(s: Setup, aux: Aux, arcset, comments=()) -> "CellModel":
 def characterise(s: Setup, jobs: int) -> CharResult:
     """The kit's grid first; then one pass of grid points gained where the tables bend more
     than the between-point bound allows (orsac/grid.py), each listed in the result."""
+    with claim(s):
+        return _characterise(s, jobs)
+
+
+def _characterise(s: Setup, jobs: int) -> CharResult:
     from .arcs import build_arcs, history_spread
     from .grid import points_needed, timing_tables
+    for line in s.corner.comment_lines():
+        s.say(line)
     aux = run_aux(s)
     plan = plan_decks(s, aux)
-    rows, cpu, procs = run_decks(s, aux, plan, jobs)
+    rows, tally = run_decks(s, aux, plan, jobs)
     arcset = build_arcs(s.cell, rows, s.slews, s.loads)
     add_slews = points_needed(s.slews, timing_tables(arcset), 0)
     add_loads = points_needed(s.loads, timing_tables(arcset), 1)
@@ -551,9 +622,10 @@ def characterise(s: Setup, jobs: int) -> CharResult:
             all_loads = sorted(s.loads + add_loads)
             extra += plan_decks(s, aux, slews=add_slews, loads=[all_loads] * len(add_slews),
                                 prefix="addslew")
-        more, c2, p2 = run_decks(s, aux, extra, jobs)
+        s.say(f"grid points added: slews {add_slews} ns, loads {add_loads} pF")
+        more, t2 = run_decks(s, aux, extra, jobs, "decks of the added grid points")
         rows = pd.concat([rows, more], ignore_index=True)
-        cpu, procs = cpu + c2, procs + p2
+        tally = tally + t2
         plan = plan + extra
         s.slews = sorted(s.slews + add_slews)
         s.loads = sorted(s.loads + add_loads)
@@ -570,5 +642,5 @@ def characterise(s: Setup, jobs: int) -> CharResult:
     comments += list(s.corner.comment_lines())
     model = cell_model(s, aux, arcset, comments)
     spread = history_spread(s.cell, rows)
-    return CharResult(s, aux, rows, model, arcset.when_arcs, spread, cpu + aux.cpu_s,
-                      procs + aux.processes, add_slews, add_loads)
+    return CharResult(s, aux, rows, model, arcset.when_arcs, spread, tally + aux.tally,
+                      add_slews, add_loads)

@@ -21,8 +21,14 @@ def _setup(args, cell_name, layout=None):
     kit = Kit()
     corner = get_corner(load_corners(args.corners, kit), args.corner)
     cell = load_cell(kit, corner.source_corner, cell_name)
-    s = make_setup(kit, corner, cell, Path(args.build), Cache(args.cache), layout=layout or LAYOUT)
+    s = make_setup(kit, corner, cell, Path(args.build), Cache(cache_folder(args)),
+                   layout=layout or LAYOUT)
     return kit, corner, s
+
+
+def cache_folder(args) -> Path:
+    """--cache, or the cache inside the build folder."""
+    return Path(args.cache) if args.cache else Path(args.build) / "cache"
 
 
 def _paths(build: Path, corner: str, short: str) -> dict:
@@ -42,6 +48,8 @@ def cmd_char(args) -> int:
     for name in args.cell:
         t0 = time.monotonic()
         kit, corner, s = _setup(args, name, args.layout)
+        s.say(f"characterisation started: {jobs} decks at once, build folder {build}, "
+              f"cache {s.cache.folder}")
         r = characterise(s, jobs)
         p = _paths(build, corner.name, s.cell.short)
         header = kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
@@ -50,24 +58,26 @@ def cmd_char(args) -> int:
         write_cell_library(header, [r.model], p["lib"])
         p["rows"].parent.mkdir(parents=True, exist_ok=True)
         r.rows.to_pickle(p["rows"])
-        summary = dict(cell=s.cell.name, corner=corner.name, cpu_s=round(r.cpu_s, 1),
-                       processes=r.processes, wall_s=round(time.monotonic() - t0, 1),
+        summary = dict(cell=s.cell.name, corner=corner.name, cpu_s=round(r.tally.cpu_s, 1),
+                       processes=r.tally.runs, cached_decks=r.tally.cached,
+                       wall_s=round(time.monotonic() - t0, 1),
                        when_arcs=r.when_arcs, hazards=int(r.rows["hazard"].sum()),
                        glitches=int(r.rows["glitch"].sum()), slews=s.slews, loads=s.loads,
                        slowest_ns=r.aux.pilot["slowest"] * 1e9,
                        spread=r.spread.to_dict("records"), netlist=s.netlist,
                        added_slews=r.added_slews, added_loads=r.added_loads,
                        source_corner=corner.source_corner, layout=s.layout,
-                       options=s.options)
+                       options=s.options, temp=corner.temp,
+                       temperature_note="; ".join(corner.comment_lines()))
         p["summary"].write_text(json.dumps(summary, indent=1))
-        print(f"orsac: {s.cell.name} at {corner.name}: {r.processes} ngspice processes, "
-              f"{r.cpu_s:.0f} s CPU, {r.when_arcs} when arcs -> {p['lib']}", file=sys.stderr)
+        s.say(f"characterisation done: {r.tally.text()}, {r.when_arcs} when arcs, "
+              f"{time.monotonic() - t0:.0f} s -> {p['lib']}")
     return 0
 
 
 def cmd_gate(args) -> int:
     import pandas as pd
-    from .char import default_jobs, run_aux
+    from .char import claim, default_jobs, run_aux
     from .gate import run_gate
     build = Path(args.build)
     jobs = args.jobs or default_jobs()
@@ -80,19 +90,21 @@ def cmd_gate(args) -> int:
         if not p["summary"].is_file():
             raise OrsacError(f"{s.cell.name} at {corner.name}: no run summary {p['summary']}")
         done = json.loads(p["summary"].read_text())
-        aux = run_aux(s)            # on the kit's grid, as the characterisation ran it
-        s.slews, s.loads = done["slews"], done["loads"]      # the grid the tables were made on
-        grows, summ, cpu, procs = run_gate(s, aux, p["lib"], jobs)
+        with claim(s):
+            aux = run_aux(s)            # on the kit's grid, as the characterisation ran it
+            s.slews, s.loads = done["slews"], done["loads"]  # the grid the tables were made on
+            grows, summ, tally = run_gate(s, aux, p["lib"], jobs)
+        tally = tally + aux.tally
         ok = bool(summ["passes"].all())
         p["gate"].parent.mkdir(parents=True, exist_ok=True)
         pd.DataFrame([r.__dict__ | dict(error_ns=r.error_ns, allowed_ns=r.allowed_ns,
                                         passes=r.passes) for r in grows]).to_csv(p["gate_rows"],
                                                                                index=False)
         p["gate"].write_text(json.dumps(dict(cell=s.cell.name, corner=corner.name, passes=ok,
-                                             cpu_s=round(cpu, 1), processes=procs,
+                                             cpu_s=round(tally.cpu_s, 1),
+                                             processes=tally.runs, cached_decks=tally.cached,
                                              classes=summ.to_dict("records")), indent=1))
-        print(f"orsac gate: {s.cell.name} at {corner.name}: {'PASS' if ok else 'MISS'}",
-              file=sys.stderr)
+        s.say(f"unseen-points gate {'PASS' if ok else 'MISS'}: {tally.text()}")
         print(summ.to_string(index=False), file=sys.stderr)
         if not ok:
             failed.append(s.cell.name)
@@ -112,6 +124,8 @@ def cmd_merge(args) -> int:
     corner = get_corner(load_corners(args.corners, kit), args.corner)
     header = kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
                                 corner.source_corner, corner.comment_lines())
+    print(f"orsac merge: {corner.name}: the gate verdicts of {len(args.cell)} cells",
+          file=sys.stderr)
     keep, left = [], []
     for name in args.cell:
         short = name.split("__")[-1]
@@ -176,30 +190,47 @@ def main(argv=None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
 
     def common(p, cells=True):
-        p.add_argument("--corners", default="corners.toml")
-        p.add_argument("--corner", required=True)
+        p.add_argument("--corners", default="corners.toml",
+                       help="the operating points file (default corners.toml)")
+        p.add_argument("--corner", required=True, help="a corner's name in that file")
         if cells:
-            p.add_argument("--cell", action="append", required=True)
-        p.add_argument("--build", default="build")
-        p.add_argument("--cache", default="build/cache")
-        p.add_argument("--jobs", type=int, default=0)
+            p.add_argument("--cell", action="append", required=True,
+                           help="a cell, short (fa_1) or whole (sky130_fd_sc_hd__fa_1); "
+                                "give it once a cell")
+        p.add_argument("--build", default="build",
+                       help="the folder for run folders, tables, Liberty and the cache "
+                            "(default build)")
+        p.add_argument("--cache", default=None,
+                       help="the result cache (default BUILD/cache)")
+        p.add_argument("--jobs", type=int, default=0,
+                       help="ngspice runs at once, one thread each (default: every core this "
+                            "process may use)")
 
-    cp = sub.add_parser("char", help="characterise cells at one corner")
+    cp = sub.add_parser("char", help="characterise cells at one corner",
+                        description="Characterise cells at one corner: the auxiliary deck, "
+                                    "the arc decks, any grid points gained, then one Liberty "
+                                    "file a cell (BUILD/lib/CORNER/CELL.lib) and a run summary "
+                                    "(BUILD/char/CORNER/CELL.json). Progress goes to stderr.")
     common(cp)
     cp.add_argument("--layout", choices=("alter", "copies"), default=None,
-                    help="cell copies a transient analysis: one, its load altered (default), "
-                         "or every load of a slew row")
-    common(sub.add_parser("gate", help="the unseen-points gate"))
-    common(sub.add_parser("merge", help="merge a corner's passing cells into one library"))
+                    help="cell copies a transient analysis: one, its load altered (alter, the "
+                         "default), or every load of a slew row (copies)")
+    common(sub.add_parser("gate", help="the unseen-points gate",
+                          description="Simulate fixed off-grid points afresh and compare them "
+                                      "with the written Liberty as OpenSTA interpolates it; "
+                                      "a miss exits 1."))
+    common(sub.add_parser("merge", help="merge a corner's passing cells into one library",
+                          description="Merge the cells that passed the gate at one corner into "
+                                      "BUILD/lib/orsac_hd__CORNER.lib."))
     fp = sub.add_parser("faultcheck", help="the small fixed fault deck (fa_1 at tt_025C_1v80)")
-    fp.add_argument("--build", default="build/faultdeck")
+    fp.add_argument("--build", default="build/faultdeck", help="emptied first, always")
     wp = sub.add_parser("wider", help="the history spread against the configuration's wider factors")
-    wp.add_argument("--config", required=True)
+    wp.add_argument("--config", required=True, help="a sign-off configuration")
     wp.add_argument("--build", default="build")
     rp = sub.add_parser("report", help="write reports/NAME.md from a finished run")
-    rp.add_argument("--config", required=True)
+    rp.add_argument("--config", required=True, help="a sign-off configuration")
     rp.add_argument("--build", default="build")
-    rp.add_argument("--out", required=True)
+    rp.add_argument("--out", required=True, help="the report file to write")
     rp.add_argument("--cost", help="a deck layout cost section written by orsac cost")
     kp = sub.add_parser("cost", help="CPU of characterisation runs side by side, as ratios")
     kp.add_argument("--corner", required=True)

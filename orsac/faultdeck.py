@@ -59,7 +59,7 @@ def check(cell, rows, arcset) -> list[str]:
 def main(args) -> int:
     from .arcs import build_arcs
     from .cells import load_cell
-    from .char import make_setup, plan_decks, run_aux, run_decks
+    from .char import claim, make_setup, plan_decks, run_aux, run_decks
     from .corners import get_corner, load_corners
     from .kit import Kit
     from .ngspice import Cache
@@ -71,17 +71,18 @@ def main(args) -> int:
     cell = load_cell(kit, corner.source_corner, CELL)
     s = make_setup(kit, corner, cell, build, Cache(build / "cache"))
     s.slews, s.loads = [s.slews[SLEW_INDEX]], [s.loads[LOAD_INDEX]]
-    aux = run_aux(s)
-    plan = plan_decks(s, aux, prefix="fault")
-    if len(plan) != 1 or len(plan[0].loads) != 1:
-        raise OrsacError("fault deck: expected one deck of one copy")
-    rows, cpu, procs = run_decks(s, aux, plan, 1)
+    with claim(s):
+        aux = run_aux(s)
+        plan = plan_decks(s, aux, prefix="fault")
+        if len(plan) != 1 or len(plan[0].loads) != 1:
+            raise OrsacError("fault deck: expected one deck of one copy")
+        rows, tally = run_decks(s, aux, plan, 1)
+    tally = tally + aux.tally
     arcset = build_arcs(cell, rows, s.slews, s.loads)
     problems = check(cell, rows, arcset)
     windows = len(plan[0].tour) - 1 + len(plan[0].settled)
     print(f"fault deck: {cell.name} at {corner.name}, slew {s.slews[0]} ns, load {s.loads[0]} pF, "
-          f"1 copy, {windows} windows, {procs + 1} ngspice processes, "
-          f"{cpu + aux.cpu_s:.0f} s CPU", file=sys.stderr)
+          f"1 copy, {windows} windows, {tally.text()}", file=sys.stderr)
     if problems:
         print(SAYS, file=sys.stdout)
         for p in problems[:20]:

@@ -154,14 +154,15 @@ def summary(gate_rows: list[GateRow]) -> pd.DataFrame:
 def run_gate(s, aux, lib_path, jobs: int):
     """Unseen points simulated afresh against the written library.
 
-    Returns (rows of the comparison, summary, cpu seconds, processes)."""
+    Returns (rows of the comparison, summary, what ran as a char.Tally)."""
     from .char import plan_decks, run_decks
     pts = unseen_points(s.slews, s.loads)
     slews = sorted({p[0] for p in pts})
     loads = [sorted({p[1] for p in pts if p[0] == sl}) for sl in slews]
     plan = plan_decks(s, aux, slews=slews, loads=loads, prefix="unseen")
-    rows, cpu, procs = run_decks(s, aux, plan, jobs)
+    s.say(f"unseen-points gate: {len(pts)} points against {lib_path}")
+    rows, tally = run_decks(s, aux, plan, jobs, "unseen-point decks")
 
     tables = read_tables(lib_path, cells=[s.cell.name])
     grows = compare(s.cell, rows, tables)
-    return grows, summary(grows), cpu, procs
+    return grows, summary(grows), tally

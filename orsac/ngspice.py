@@ -12,6 +12,7 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -244,24 +245,51 @@ def cache_key(deck_text: str, context: dict, base: Path | None = None) -> str:
 
 
 class Cache:
-    """build/cache/KEY.pkl holds the measured result of one deck (never a raw file)."""
+    """build/cache/KEY.pkl holds the measured result of one deck (never a raw file): a header
+    line with the SHA-256 of the pickled payload, then the payload. An entry that is cut short,
+    edited or unreadable is reported by name, dropped and its deck runs again."""
+
+    MAGIC = b"orsac-cache 1 sha256="
 
     def __init__(self, folder):
         self.folder = Path(folder)
 
-    def get(self, key):
-        p = self.folder / f"{key}.pkl"
-        if p.is_file():
-            with open(p, "rb") as fh:
-                return pickle.load(fh)
+    def path(self, key: str) -> Path:
+        return self.folder / f"{key}.pkl"
+
+    def get(self, key: str, label: RunLabel | str = ""):
+        p = self.path(key)
+        if not p.is_file():
+            return None
+        blob = p.read_bytes()
+        problem = self._problem(blob)
+        if problem is None:
+            try:
+                return pickle.loads(blob[len(self.MAGIC) + 65:])
+            except Exception as e:          # digest right, payload unreadable: a foreign pickle
+                problem = f"its payload does not unpickle ({type(e).__name__}: {e})"
+        print(f"orsac: {label}: cache entry {p} refused, {problem}; it is dropped and the deck "
+              f"runs again", file=sys.stderr, flush=True)
+        p.unlink(missing_ok=True)
         return None
 
-    def put(self, key, value):
+    def _problem(self, blob: bytes) -> str | None:
+        head = len(self.MAGIC)
+        if not blob.startswith(self.MAGIC) or len(blob) < head + 65 or blob[head + 64] != 0x0A:
+            return "it has no digest line (cut short or not written by this version)"
+        want = blob[head:head + 64].decode("ascii", errors="replace")
+        have = hashlib.sha256(blob[head + 65:]).hexdigest()
+        if want != have:
+            return "its content does not match its digest (cut short or edited)"
+        return None
+
+    def put(self, key: str, value):
         self.folder.mkdir(parents=True, exist_ok=True)
+        payload = pickle.dumps(value, protocol=pickle.HIGHEST_PROTOCOL)
+        digest = hashlib.sha256(payload).hexdigest().encode("ascii")
         tmp = self.folder / f".{key}.{os.getpid()}.tmp"
-        with open(tmp, "wb") as fh:
-            pickle.dump(value, fh)
-        tmp.replace(self.folder / f"{key}.pkl")
+        tmp.write_bytes(self.MAGIC + digest + b"\n" + payload)
+        tmp.replace(self.path(key))
 
 
 # == Running ==================================================================================

@@ -2,6 +2,7 @@
 # test_char.py    window delays and energy account on synthetic waveforms
 # ---------------------------------------------------------------------------------------------
 
+import os
 from types import SimpleNamespace
 
 import numpy as np
@@ -120,18 +121,98 @@ def test_loads_that_do_not_split_into_analyses_fail():
         ArcDeck("row0", 0.1, [0.001, 0.002, 0.003], 1e-8, [0, 1], [], 2).groups
 
 
+class _Said(SimpleNamespace):
+    """A stand-in setup that keeps its progress lines."""
+
+    def say(self, text):
+        self.lines.append(text)
+
+
 @pytest.mark.parametrize("sizes", [(1, 3, 2), (3, 1, 2)])
 def test_decks_run_largest_first_and_return_in_plan_order(monkeypatch, sizes):
     from orsac import char
-    from orsac.char import ArcDeck
+    from orsac.char import ArcDeck, Tally
     plan = [ArcDeck(f"d{k}", 0.1, [0.001] * n, 1e-8, [0, 1], [], 1) for k, n in enumerate(sizes)]
     started = []
 
-    def fake(s, d, aux):
-        started.append(d.name)
-        return pd.DataFrame({"deck": [d.name]}), float(len(d.loads)), 1
+    def fake(s, d, aux, place):
+        started.append((d.name, place))
+        return pd.DataFrame({"deck": [d.name]}), Tally(runs=1, cpu_s=float(len(d.loads)))
     monkeypatch.setattr(char, "run_arc_deck", fake)
-    rows, cpu, procs = char.run_decks(None, None, plan, 1)
-    assert started == [plan[i].name for i in sorted(range(3), key=lambda i: -sizes[i])]
+    s = _Said(lines=[])
+    rows, tally = char.run_decks(s, None, plan, 1)
+    order = sorted(range(3), key=lambda i: -sizes[i])
+    assert started == [(plan[i].name, f" ({k + 1} of 3)") for k, i in enumerate(order)]
     assert list(rows["deck"]) == ["d0", "d1", "d2"]
-    assert (cpu, procs) == (6.0, 3)
+    assert tally == Tally(runs=3, cached=0, cpu_s=6.0)
+    assert s.lines[0] == "arc decks: 3 decks, the largest first, 1 at once"
+    assert s.lines[1:] == [f"deck {plan[i].name} done ({k + 1} of 3), {sizes[i]:.1f} s CPU"
+                           for k, i in enumerate(order)]
+
+
+# == Counts on a cached run ===================================================================
+
+class _AlwaysHit:
+    """A cache whose every entry is there: what a fully cached rerun sees."""
+
+    def __init__(self, value):
+        self.value, self.folder = value, "hit"
+
+    def get(self, key, label=""):
+        return self.value
+
+    def put(self, key, value):
+        raise AssertionError("a cached deck is stored again")
+
+
+@pytest.fixture(scope="module")
+def fa_setup(tmp_path_factory):
+    from orsac.cells import load_cell
+    from orsac.char import make_setup
+    from orsac.corners import get_corner, load_corners
+    from orsac.kit import Kit
+    kit = Kit()
+    corner = get_corner(load_corners("corners.toml", kit), "tt_025C_1v20")
+    cell = load_cell(kit, corner.source_corner, "fa_1")
+    return make_setup(kit, corner, cell, tmp_path_factory.mktemp("build"), None)
+
+
+def test_a_cached_auxiliary_deck_counts_no_run(fa_setup, monkeypatch):
+    """The stored result of an auxiliary deck that took 18 s of one ngspice run: on a rerun it
+    counts as one deck from the cache, no run and no CPU."""
+    from orsac import char
+    from orsac.char import Tally
+    stored = _aux()
+    stored.tally = Tally(runs=1, cpu_s=18.0)
+    monkeypatch.setattr(fa_setup, "cache", _AlwaysHit(stored))
+    aux = char.run_aux(fa_setup)
+    assert aux.tally == Tally(runs=0, cached=1, cpu_s=0.0)
+
+
+def test_cached_arc_decks_count_apart(fa_setup, monkeypatch, capsys):
+    from orsac import char
+    from orsac.char import ArcDeck, Tally
+    monkeypatch.setattr(fa_setup, "cache", _AlwaysHit(pd.DataFrame({"x": [1]})))
+    monkeypatch.setattr(char, "run_deck", lambda *a, **k: pytest.fail("ngspice ran"))
+    plan = [ArcDeck(f"row{k}", 0.1, [0.001], 1e-8, [0, 1, 0], [(0, 1)], 1) for k in range(2)]
+    rows, tally = char.run_decks(fa_setup, _aux(), plan, 1)
+    assert tally == Tally(runs=0, cached=2, cpu_s=0.0) and len(rows) == 2
+    err = capsys.readouterr().err
+    assert "deck row0 done (1 of 2), from the cache" in err and "started" not in err
+
+
+# == Run folders of one cell-corner ===========================================================
+
+def test_a_second_run_of_one_cell_corner_is_refused(tmp_path):
+    from orsac import OrsacError
+    from orsac.char import claim
+    s = SimpleNamespace(run_root=tmp_path / "run" / "tt_025C_1v20" / "fa_1",
+                        cell=SimpleNamespace(name="sky130_fd_sc_hd__fa_1"),
+                        corner=SimpleNamespace(name="tt_025C_1v20"))
+    with claim(s):
+        with pytest.raises(OrsacError, match=r"fa_1 at tt_025C_1v20: its run folder .* is held "
+                                             rf"by another Orsac run \(process {os.getpid()},"):
+            with claim(s):
+                pass
+    with claim(s):                  # free again once the first has ended
+        pass

@@ -1,4 +1,5 @@
 """Bad input at the command line: a clear error, exit status 2, and nothing already built lost."""
+import os
 from pathlib import Path
 
 import pandas as pd
@@ -67,3 +68,42 @@ def test_fault_deck_check_sees_a_table_below_a_history():
     assert check(cell, rows, arcset(0.120)) == []
     problems = check(cell, rows, arcset(0.100))
     assert problems and "worst measured 0.120000" in problems[0]
+
+
+# == Build folder and a second run ============================================================
+
+class _Stop(Exception):
+    pass
+
+
+def test_the_cache_lives_in_the_named_build_folder(tmp_path, monkeypatch):
+    """make lib BUILD=x passes only --build: the cache must follow it."""
+    from orsac import char
+    seen = {}
+
+    def stop(s, jobs):
+        seen["cache"] = s.cache.folder
+        raise _Stop
+    monkeypatch.setattr(char, "characterise", stop)
+    with pytest.raises(_Stop):
+        main(["char", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(tmp_path / "x")])
+    assert seen["cache"] == tmp_path / "x" / "cache"
+
+
+def test_a_second_char_of_one_cell_corner_stops_and_names_the_first(build, capsys, monkeypatch):
+    from types import SimpleNamespace
+    from orsac import char
+    from orsac.char import claim
+    b, _ = build
+    mine = b / "run" / "tt_025C_1v20" / "fa_1" / "row0"
+    mine.mkdir(parents=True)
+    (mine / "ngspice.log").write_text("the first run's log\n")
+    monkeypatch.setattr(char, "run_aux", lambda s: pytest.fail("the second run simulated"))
+    first = SimpleNamespace(run_root=b / "run" / "tt_025C_1v20" / "fa_1",
+                            cell=SimpleNamespace(name="sky130_fd_sc_hd__fa_1"),
+                            corner=SimpleNamespace(name="tt_025C_1v20"))
+    with claim(first):
+        rc = main(["char", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(b)])
+    err = capsys.readouterr().err
+    assert rc == 2 and "held by another Orsac run" in err and f"process {os.getpid()}" in err
+    assert (mine / "ngspice.log").read_text() == "the first run's log\n"

@@ -1,6 +1,10 @@
 # ---------------------------------------------------------------------------------------------
 # test_ngspice.py    cache key, includes and loud failures
 # ---------------------------------------------------------------------------------------------
+import hashlib
+import struct
+
+import pandas as pd
 import pytest
 
 from orsac import ngspice as N
@@ -69,6 +73,53 @@ def test_cache_round_trip(tmp_path):
     assert c.get("k") is None
     c.put("k", {"x": 1})
     assert c.get("k") == {"x": 1}
+
+
+def _stored_rows(tmp_path):
+    c = Cache(tmp_path / "c")
+    c.put("k", pd.DataFrame({"delay": [1.234567e-10, 2.5e-10]}))
+    return c, c.folder / "k.pkl"
+
+
+def test_a_truncated_cache_entry_is_named_and_dropped(tmp_path, capsys):
+    c, entry = _stored_rows(tmp_path)
+    with open(entry, "r+b") as fh:
+        fh.truncate(200)
+    assert c.get("k", LABEL) is None
+    err = capsys.readouterr().err
+    assert str(entry) in err and "deck row0" in err and "refused" in err
+    assert not entry.exists()
+
+
+def test_an_edited_cache_entry_is_refused(tmp_path, capsys):
+    """One delay raised by 10 % in the stored bytes, as an edit would leave it."""
+    c, entry = _stored_rows(tmp_path)
+    blob = entry.read_bytes()
+    old, new = struct.pack("<d", 1.234567e-10), struct.pack("<d", 1.234567e-10 * 1.1)
+    assert blob.count(old) == 1
+    entry.write_bytes(blob.replace(old, new))
+    assert c.get("k", LABEL) is None
+    assert "does not match its digest" in capsys.readouterr().err
+    assert not entry.exists()
+
+
+@pytest.mark.parametrize("blob", [b"", b"garbage", b"orsac-cache 1 sha256=" + b"0" * 64 + b"\n"])
+def test_a_garbled_cache_entry_is_refused(tmp_path, capsys, blob):
+    c = Cache(tmp_path / "c")
+    c.folder.mkdir()
+    (c.folder / "k.pkl").write_bytes(blob)
+    assert c.get("k", LABEL) is None
+    assert "refused" in capsys.readouterr().err
+
+
+def test_a_cache_entry_with_a_right_digest_but_no_pickle_is_refused(tmp_path, capsys):
+    c = Cache(tmp_path / "c")
+    c.folder.mkdir()
+    payload = b"not a pickle"
+    (c.folder / "k.pkl").write_bytes(Cache.MAGIC + hashlib.sha256(payload).hexdigest().encode()
+                                     + b"\n" + payload)
+    assert c.get("k", LABEL) is None
+    assert "does not unpickle" in capsys.readouterr().err
 
 
 LABEL = RunLabel("sky130_fd_sc_hd__fa_1", "tt_025C_1v80", "row0")

@@ -81,9 +81,9 @@ def test_options_against_the_reference(tmp_path, corner):
     aux = run_aux(s)
     deck = ArcDeck("options", slew, [load], window_for(s, slew, aux), history_tour(s.n),
                    list(single_input_transitions(s.n)))
-    rows, _, _ = run_arc_deck(s, deck, aux)
+    rows, _ = run_arc_deck(s, deck, aux)
     ref_setup = replace(s, options=REFERENCE_OPTIONS, steps_per_window=10 * s.steps_per_window)
-    ref, _, _ = run_arc_deck(ref_setup, replace(deck, name="reference"), aux)
+    ref, _ = run_arc_deck(ref_setup, replace(deck, name="reference"), aux)
     delay, slew_err = errors(rows, ref)
     assert delay <= 1.0, f"{corner}: delay error {delay:.2f} of the bound"
     assert slew_err <= SLEW_BOUND, f"{corner}: slew error {100 * slew_err:.2f} %"
@@ -93,7 +93,7 @@ def test_errors_catch_a_swapped_edge_and_a_doubled_slew(setup):
     """The comparison itself: identical runs give zero, a 1 ps shift on a 0.1 ns delay is
     2 of the bound, a doubled slew is 100 %."""
     s, aux = setup
-    rows, _, _ = run_arc_deck(s, _deck(s, aux, "base"), aux)
+    rows, _ = run_arc_deck(s, _deck(s, aux, "base"), aux)
     assert errors(rows, rows) == (0.0, 0.0)
     shifted = rows.copy()
     shifted["delay"] = shifted["delay"] + 1e-12
@@ -108,8 +108,8 @@ def test_errors_catch_a_swapped_edge_and_a_doubled_slew(setup):
 
 def test_ten_times_finer_step_moves_nothing(setup):
     s, aux = setup
-    coarse, _, _ = run_arc_deck(s, _deck(s, aux, "coarse"), aux)
-    fine, _, _ = run_arc_deck(replace(s, steps_per_window=10 * s.steps_per_window),
+    coarse, _ = run_arc_deck(s, _deck(s, aux, "coarse"), aux)
+    fine, _ = run_arc_deck(replace(s, steps_per_window=10 * s.steps_per_window),
                               _deck(s, aux, "fine"), aux)
     delay, slew = errors(coarse, fine)
     assert delay <= 1.0 and slew <= SLEW_BOUND, (delay, slew)
@@ -122,8 +122,8 @@ def test_altered_loads_equal_copies_in_one_analysis(setup):
     analysis: a load that was not altered would move the delays by tens of ps."""
     s, aux = setup
     loads = (SMALL, LARGE)
-    one, _, _ = run_arc_deck(s, _deck(s, aux, "alter", loads=loads, copies=1), aux)
-    two, _, _ = run_arc_deck(s, _deck(s, aux, "copies", loads=loads, copies=2), aux)
+    one, _ = run_arc_deck(s, _deck(s, aux, "alter", loads=loads, copies=1), aux)
+    two, _ = run_arc_deck(s, _deck(s, aux, "copies", loads=loads, copies=2), aux)
     delay, slew = errors(one, two)
     assert delay <= 1.0 and slew <= SLEW_BOUND, (delay, slew)
     by_load = _changing(one).groupby(level="load")["delay"].mean()
@@ -133,9 +133,9 @@ def test_altered_loads_equal_copies_in_one_analysis(setup):
 def test_model_section_equals_the_kit_library(setup):
     """The deck's model lines against the kit's whole `.lib` section on the same deck."""
     s, aux = setup
-    ours, _, _ = run_arc_deck(s, _deck(s, aux, "ours"), aux)
+    ours, _ = run_arc_deck(s, _deck(s, aux, "ours"), aux)
     kit_lib = replace(s, models=[f'.lib "{Kit().models_lib}" {s.corner.process}'])
-    theirs, _, _ = run_arc_deck(kit_lib, _deck(s, aux, "kit"), aux)
+    theirs, _ = run_arc_deck(kit_lib, _deck(s, aux, "kit"), aux)
     cols = ["delay", "out_slew", "energy"]
     assert np.array_equal(_changing(ours)[cols].to_numpy(), _changing(theirs)[cols].to_numpy())
 
@@ -147,7 +147,7 @@ def test_second_simulation_by_ngspice_meas(setup, tmp_path):
     delay against ngspice's own .meas on a separate deck with a 1 ps maximum step and the
     kit's whole model section."""
     s, aux = setup
-    rows, _, _ = run_arc_deck(s, _deck(s, aux, "second"), aux)
+    rows, _ = run_arc_deck(s, _deck(s, aux, "second"), aux)
     r = rows[(rows["kind"] == "settled") & (rows["prev"] == 0b010) & (rows["cur"] == 0b011)
              & (rows["window"] == 0) & (rows["hist"] == 0b010)]
     by = {o: g.iloc[-1] for o, g in r.groupby("output")}
@@ -191,8 +191,8 @@ def test_energy_does_not_grow_with_the_window(setup):
     s, aux = setup
     d1 = _deck(s, aux, "w1")
     d2 = _deck(s, aux, "w2", window=2 * d1.window)
-    a, _, _ = run_arc_deck(s, d1, aux)
-    b, _, _ = run_arc_deck(s, d2, aux)
+    a, _ = run_arc_deck(s, d1, aux)
+    b, _ = run_arc_deck(s, d2, aux)
     a = a[a["output"] == "COUT"].reset_index(drop=True)
     b = b[b["output"] == "COUT"].reset_index(drop=True)
     assert len(a) == len(b)
