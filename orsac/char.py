@@ -81,6 +81,10 @@ class Setup:
 
 # == Counts and run folders ===================================================================
 
+def counted(n: int, noun: str) -> str:
+    return f"{n} {noun}" + ("" if n == 1 else "s")
+
+
 @dataclass
 class Tally:
     """ngspice runs made, their CPU, and decks whose results came from the cache."""
@@ -93,17 +97,17 @@ class Tally:
                      self.cpu_s + other.cpu_s)
 
     def text(self) -> str:
-        return (f"{self.runs} ngspice runs, {self.cpu_s:.0f} s CPU, "
-                f"{self.cached} decks from the cache")
+        return (f"{counted(self.runs, 'ngspice run')}, {self.cpu_s:.0f} s CPU, "
+                f"{counted(self.cached, 'deck')} from the cache")
 
 
 @contextmanager
-def claim(s: Setup):
-    """Hold the cell-corner's run folders for this process. A second run of the same cell and
-    corner in the same build folder stops at once and names the first."""
-    root = Path(s.run_root)
-    root.parent.mkdir(parents=True, exist_ok=True)
-    lock = root.parent / f"{root.name}.lock"
+def hold(folder: Path, what: str):
+    """Hold a folder for this process through a lock file beside it. A second run that wants
+    the same folder stops at once and names the first."""
+    folder = Path(folder)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    lock = folder.parent / f"{folder.name}.lock"
     fh = open(lock, "a+")
     try:
         fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
@@ -111,9 +115,9 @@ def claim(s: Setup):
         fh.seek(0)
         holder = fh.read().strip() or "a process that has not yet written its number"
         fh.close()
-        raise OrsacError(f"{s.cell.name} at {s.corner.name}: its run folder {root} is held by "
-                         f"another Orsac run ({holder}, lock {lock}); wait for it to end or "
-                         f"give this run another --build folder")
+        raise OrsacError(f"{what}: its run folder {folder} is held by another Orsac run "
+                         f"({holder}, lock {lock}); wait for it to end or give this run "
+                         f"another --build folder")
     try:
         fh.seek(0)
         fh.truncate()
@@ -122,6 +126,12 @@ def claim(s: Setup):
         yield
     finally:
         fh.close()
+
+
+def claim(s: Setup):
+    """The cell-corner's run folders, for this process alone, from its first deck to its
+    last written file."""
+    return hold(s.run_root, f"{s.cell.name} at {s.corner.name}")
 
 
 # == Auxiliary deck ===========================================================================
@@ -456,7 +466,8 @@ def run_arc_deck(s: Setup, d: ArcDeck, aux: Aux, place: str = "") -> tuple[pd.Da
         return hit, Tally(cached=1)
     run_dir = s.run_root / d.name
     s.say(f"deck {d.name} started{place}: slew {d.slew:.4g} ns, {len(d.loads)} loads x "
-          f"{len(d.tour) - 1 + len(d.settled)} windows, {d.copies} copies an analysis")
+          f"{len(d.tour) - 1 + len(d.settled)} windows, "
+          f"{d.copies} {'copy' if d.copies == 1 else 'copies'} an analysis")
     budget = 600 + 0.5 * (len(d.tour) + len(d.settled)) * len(d.loads)
     stats = run_deck(text, run_dir, s.label(d.name), timeout_s=budget)
     try:
@@ -494,7 +505,8 @@ def run_decks(s: Setup, aux: Aux, plan: list[ArcDeck], jobs: int,
     """Every deck of the plan, the largest first, as many at once as jobs; a line on stderr as
     each deck starts and ends. Returns the rows in plan order and what ran."""
     order = sorted(range(len(plan)), key=lambda i: -plan[i].copy_windows)
-    s.say(f"{stage}: {len(plan)} decks, the largest first, {min(jobs, len(plan))} at once")
+    s.say(f"{stage}: {counted(len(plan), 'deck')}, the largest first, "
+          f"{min(jobs, len(plan))} at once")
     done = {}
 
     def finished(i, result):
@@ -597,12 +609,8 @@ def cell_model(s: Setup, aux: Aux, arcset, comments=()) -> "CellModel":
 
 def characterise(s: Setup, jobs: int) -> CharResult:
     """The kit's grid first; then one pass of grid points gained where the tables bend more
-    than the between-point bound allows (orsac/grid.py), each listed in the result."""
-    with claim(s):
-        return _characterise(s, jobs)
-
-
-def _characterise(s: Setup, jobs: int) -> CharResult:
+    than the between-point bound allows (orsac/grid.py), each listed in the result. The caller
+    holds the run folders (claim)."""
     from .arcs import build_arcs, history_spread
     from .grid import points_needed, timing_tables
     for line in s.corner.comment_lines():

@@ -40,38 +40,42 @@ def _paths(build: Path, corner: str, short: str) -> dict:
                 merged=build / "lib" / f"orsac_hd__{corner}.lib")
 
 
-def cmd_char(args) -> int:
-    from .char import characterise, default_jobs
+def write_char(kit, corner, s, r, build: Path, wall_s: float) -> None:
+    """The cell's Liberty, its measured rows and its run summary."""
     from .liberty import write_cell_library
+    p = _paths(build, corner.name, s.cell.short)
+    header = kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
+                                corner.source_corner, corner.comment_lines())
+    p["lib"].parent.mkdir(parents=True, exist_ok=True)
+    write_cell_library(header, [r.model], p["lib"])
+    p["rows"].parent.mkdir(parents=True, exist_ok=True)
+    r.rows.to_pickle(p["rows"])
+    summary = dict(cell=s.cell.name, corner=corner.name, cpu_s=round(r.tally.cpu_s, 1),
+                   processes=r.tally.runs, cached_decks=r.tally.cached, wall_s=round(wall_s, 1),
+                   when_arcs=r.when_arcs, hazards=int(r.rows["hazard"].sum()),
+                   glitches=int(r.rows["glitch"].sum()), slews=s.slews, loads=s.loads,
+                   slowest_ns=r.aux.pilot["slowest"] * 1e9,
+                   spread=r.spread.to_dict("records"), netlist=s.netlist,
+                   added_slews=r.added_slews, added_loads=r.added_loads,
+                   source_corner=corner.source_corner, layout=s.layout, options=s.options,
+                   temp=corner.temp, temperature_note="; ".join(corner.comment_lines()))
+    p["summary"].write_text(json.dumps(summary, indent=1))
+    s.say(f"characterisation done: {r.tally.text()}, {r.when_arcs} when arcs, "
+          f"{wall_s:.0f} s -> {p['lib']}")
+
+
+def cmd_char(args) -> int:
+    from .char import characterise, claim, default_jobs
     build = Path(args.build)
     jobs = args.jobs or default_jobs()
     for name in args.cell:
         t0 = time.monotonic()
         kit, corner, s = _setup(args, name, args.layout)
-        s.say(f"characterisation started: {jobs} decks at once, build folder {build}, "
-              f"cache {s.cache.folder}")
-        r = characterise(s, jobs)
-        p = _paths(build, corner.name, s.cell.short)
-        header = kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
-                                    corner.source_corner, corner.comment_lines())
-        p["lib"].parent.mkdir(parents=True, exist_ok=True)
-        write_cell_library(header, [r.model], p["lib"])
-        p["rows"].parent.mkdir(parents=True, exist_ok=True)
-        r.rows.to_pickle(p["rows"])
-        summary = dict(cell=s.cell.name, corner=corner.name, cpu_s=round(r.tally.cpu_s, 1),
-                       processes=r.tally.runs, cached_decks=r.tally.cached,
-                       wall_s=round(time.monotonic() - t0, 1),
-                       when_arcs=r.when_arcs, hazards=int(r.rows["hazard"].sum()),
-                       glitches=int(r.rows["glitch"].sum()), slews=s.slews, loads=s.loads,
-                       slowest_ns=r.aux.pilot["slowest"] * 1e9,
-                       spread=r.spread.to_dict("records"), netlist=s.netlist,
-                       added_slews=r.added_slews, added_loads=r.added_loads,
-                       source_corner=corner.source_corner, layout=s.layout,
-                       options=s.options, temp=corner.temp,
-                       temperature_note="; ".join(corner.comment_lines()))
-        p["summary"].write_text(json.dumps(summary, indent=1))
-        s.say(f"characterisation done: {r.tally.text()}, {r.when_arcs} when arcs, "
-              f"{time.monotonic() - t0:.0f} s -> {p['lib']}")
+        with claim(s):
+            s.say(f"characterisation started: {jobs} decks at once, build folder {build}, "
+                  f"cache {s.cache.folder}")
+            r = characterise(s, jobs)
+            write_char(kit, corner, s, r, build, time.monotonic() - t0)
     return 0
 
 

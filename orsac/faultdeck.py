@@ -59,19 +59,19 @@ def check(cell, rows, arcset) -> list[str]:
 def main(args) -> int:
     from .arcs import build_arcs
     from .cells import load_cell
-    from .char import claim, make_setup, plan_decks, run_aux, run_decks
+    from .char import hold, make_setup, plan_decks, run_aux, run_decks
     from .corners import get_corner, load_corners
     from .kit import Kit
     from .ngspice import Cache
     build = Path(args.build)
-    if build.exists():
-        shutil.rmtree(build)            # an empty cache, always
     kit = Kit()
     corner = get_corner(load_corners("corners.toml", kit), CORNER)
     cell = load_cell(kit, corner.source_corner, CELL)
-    s = make_setup(kit, corner, cell, build, Cache(build / "cache"))
-    s.slews, s.loads = [s.slews[SLEW_INDEX]], [s.loads[LOAD_INDEX]]
-    with claim(s):
+    with hold(build, "fault deck"):
+        if build.exists():
+            shutil.rmtree(build)            # an empty cache, always
+        s = make_setup(kit, corner, cell, build, Cache(build / "cache"))
+        s.slews, s.loads = [s.slews[SLEW_INDEX]], [s.loads[LOAD_INDEX]]
         aux = run_aux(s)
         plan = plan_decks(s, aux, prefix="fault")
         if len(plan) != 1 or len(plan[0].loads) != 1:

@@ -46,6 +46,33 @@ def _sample(config: Path) -> tuple[dict, list[str], list[str]]:
     return cfg, limits["library"]["cells"], [c["name"] for c in limits["corner"]]
 
 
+def _field(summary: dict, key: str, where: str):
+    if key not in summary:
+        raise OrsacError(f"report: the run summary of {where} has no {key}; it was written by "
+                         f"an older Orsac, run it again")
+    return summary[key]
+
+
+def corner_lines(build: Path, corners: list[str], cells: list[str]) -> list[str]:
+    """The corners of the run with their temperatures against the device models' range."""
+    lines = ["The corners of this run, from the run summaries:", "",
+             "| corner | temperature C | device models |", "|---|---|---|"]
+    for corner in corners:
+        notes = set()
+        temps = set()
+        for cell in cells:
+            short = cell.split("__")[-1]
+            ch = _load(build / "char" / corner / f"{short}.json", "the run summary")
+            temps.add(_field(ch, "temp", f"{short} at {corner}"))
+            notes.add(_field(ch, "temperature_note", f"{short} at {corner}"))
+        if len(temps) != 1 or len(notes) != 1:
+            raise OrsacError(f"report: the cells at {corner} were run at different temperatures "
+                             f"({sorted(temps)})")
+        note = notes.pop() or "within their -40..125 C"
+        lines.append(f"| {corner} | {temps.pop()} | {note} |")
+    return lines
+
+
 def render(config: Path, build: Path) -> str:
     cfg, cells, corners = _sample(config)
     name = cfg.get("name", config.stem)
@@ -61,9 +88,13 @@ def render(config: Path, build: Path) -> str:
     for k, v in sorted(figs.items()):
         if k.startswith("kit_median_error"):
             lines.append(f"- {k} = {v:.2f} % (bound 25 % for plain netlists)")
-    lines += ["", "| cell | corner | sign-off items | when arcs | grid points added (slew ns; "
-              "load pF) | ngspice processes | CPU s (char + gate) | hazards | glitches |",
-              "|---|---|---|---|---|---|---|---|---|"]
+    lines += [""] + corner_lines(build, corners, cells)
+    lines += ["", "Each cell at each corner, with the ngspice runs and CPU that ran and the decks "
+              "whose results came from the cache, counted apart:", "",
+              "| cell | corner | sign-off items | when arcs | grid points added (slew ns; "
+              "load pF) | ngspice runs (char + gate) | CPU s (char + gate) | decks from the cache "
+              "| hazards | glitches |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     gates, spreads = [], []
     for corner in corners:
         for cell in cells:
@@ -74,7 +105,9 @@ def render(config: Path, build: Path) -> str:
                 ", ".join(f"{x:.4g}" for x in ch["added_loads"]) or "none")
             lines.append(f"| {short} | {corner} | {_cell_verdict(so, cell, corner)} | "
                          f"{ch['when_arcs']} | {added} | {ch['processes']} + {gt['processes']} | "
-                         f"{ch['cpu_s']:.0f} + {gt['cpu_s']:.0f} | {ch['hazards']} | "
+                         f"{ch['cpu_s']:.0f} + {gt['cpu_s']:.0f} | "
+                         f"{_field(ch, 'cached_decks', short)} + {_field(gt, 'cached_decks', short)} | "
+                         f"{ch['hazards']} | "
                          f"{ch['glitches']} |")
             for c in gt["classes"]:
                 gates.append((short, corner, c))

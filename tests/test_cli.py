@@ -107,3 +107,14 @@ def test_a_second_char_of_one_cell_corner_stops_and_names_the_first(build, capsy
     err = capsys.readouterr().err
     assert rc == 2 and "held by another Orsac run" in err and f"process {os.getpid()}" in err
     assert (mine / "ngspice.log").read_text() == "the first run's log\n"
+
+
+def test_a_second_fault_deck_in_one_folder_stops_before_emptying_it(tmp_path, capsys):
+    from orsac.char import hold
+    folder = tmp_path / "faultdeck"
+    (folder / "run").mkdir(parents=True)
+    (folder / "run" / "kept").write_text("the first run's\n")
+    with hold(folder, "fault deck"):
+        rc = main(["faultcheck", "--build", str(folder)])
+    assert rc == 2 and "held by another Orsac run" in capsys.readouterr().err
+    assert (folder / "run" / "kept").read_text() == "the first run's\n"

@@ -132,3 +132,36 @@ def test_cost_run_spec_must_name_label_and_folder(tmp_path):
     from orsac.cli import main
     assert main(["cost", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--run", "nolabel",
                  "--run", "b=x", "--command", "c", "--commit", "abc1234", "--out", str(tmp_path / "o.md")]) == 2
+
+
+# == Corners and the device models' range =====================================================
+
+def _summary(build, corner, short, temp, note):
+    import json
+    p = build / "char" / corner / f"{short}.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(dict(temp=temp, temperature_note=note)))
+
+
+HOT = "temperature 150 C lies outside -40..125 C: an extrapolation of the device models"
+
+
+def test_a_corner_outside_the_models_range_is_named(tmp_path):
+    from orsac.report import corner_lines
+    for short in ("fa_1", "o2bb2ai_1"):
+        _summary(tmp_path, "tt_025C_1v20", short, 25, "")
+        _summary(tmp_path, "tt_150C_1v20", short, 150, HOT)
+    lines = corner_lines(tmp_path, ["tt_025C_1v20", "tt_150C_1v20"], ["fa_1", "o2bb2ai_1"])
+    assert lines[-2:] == ["| tt_025C_1v20 | 25 | within their -40..125 C |",
+                          f"| tt_150C_1v20 | 150 | {HOT} |"]
+
+
+def test_corner_lines_need_one_temperature_a_corner_and_the_fields(tmp_path):
+    from orsac.report import corner_lines
+    _summary(tmp_path, "tt_025C_1v20", "fa_1", 25, "")
+    _summary(tmp_path, "tt_025C_1v20", "o2bb2ai_1", 150, HOT)
+    with pytest.raises(OrsacError, match="different temperatures"):
+        corner_lines(tmp_path, ["tt_025C_1v20"], ["fa_1", "o2bb2ai_1"])
+    (tmp_path / "char" / "tt_025C_1v20" / "fa_1.json").write_text('{"temp": 25}')
+    with pytest.raises(OrsacError, match="no temperature_note"):
+        corner_lines(tmp_path, ["tt_025C_1v20"], ["fa_1"])
