@@ -1,6 +1,8 @@
 # Orsac: characterise sky130_fd_sc_hd adder cells at new operating points into Liberty.
 #   make lib               the cells brought up so far at the default corner -> build/lib/
-#   make lib CORNER=name   one corner
+#   make lib CORNER=name   one corner of corners.toml
+#   make lib JOBS=n        n ngspice runs at once (default: every core the run may use)
+#   make lib BUILD=dir     run folders, tables, Liberty and the cache under dir
 #   make test              what CI runs: unit tests, the CI sample afresh, its sign-off
 #   make signoff           every configuration in signoff/active
 SHELL := /bin/bash

@@ -10,23 +10,85 @@ Brought up so far: **fa_1** and **o2bb2ai_1**, at tt_025C_1v80 (the shipped poin
 compare with the kit's tables) and tt_025C_1v20. Everything of the specification not built yet
 stands in [signoff/pending](signoff/pending).
 
-## The two commands
+## 1. The two commands
 
     make lib      # every cell brought up so far at tt_025C_1v20 -> build/lib/orsac_hd__tt_025C_1v20.lib
     make test     # what CI runs: unit tests, the CI sample afresh, its sign-off
 
-Both set up what they need on a fresh machine (a virtual environment in `.venv` with jinja2,
-numpy, pandas, liberty-parser and pytest from PyPI). `make lib CORNER=tt_025C_1v80` builds
-another corner of [corners.toml](corners.toml). `.ci/run` is CI: it checks the tools, builds a
-fresh environment and calls `make test`.
+Both set up what they need on a fresh machine: a virtual environment in `.venv` with jinja2,
+numpy, pandas, liberty-parser and pytest from PyPI. `.ci/run` is CI. It checks the tools,
+builds a fresh environment and calls `make test`.
 
-Tools the project needs, on PATH: `ngspice` (45), `sta` (OpenSTA), `yosys`, and **`signoff`**,
-the project's sign-off command. `make signoff` runs `signoff run` on every configuration listed
-in [signoff/active](signoff/active). Only a last line of **SIGNOFF PASS** is signed off;
-SIGNOFF OPEN means every failure is on the pending list, which is not a sign-off. The kit is
-read where it lies: `$PDK_ROOT/sky130A` (default `/opt/pdk`).
+The tools each command needs are listed below. The kit is read where it lies,
+`$PDK_ROOT/sky130A` (default `/opt/pdk`).
 
-## What a run does
+| command | needs on PATH |
+|---|---|
+| `make lib` | `ngspice` (45) and `python3` (3.11 or later, with venv) |
+| `make test` | the same, and `sta` (OpenSTA), `yosys` and `signoff` |
+
+`signoff` is the project's sign-off command, a tool the project needs. `make signoff` runs
+`signoff run` on every configuration listed in [signoff/active](signoff/active). Only a last
+line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure is on the pending
+list, which is not a sign-off.
+
+`make lib` takes these variables.
+
+| variable | default | meaning |
+|---|---|---|
+| `CORNER` | `tt_025C_1v20` | a corner of [corners.toml](corners.toml) |
+| `CELLS` | `fa_1 o2bb2ai_1` | the cells, short names |
+| `JOBS` | every core the run may use | ngspice runs at once, one thread each |
+| `BUILD` | `build` | run folders, tables, Liberty and the result cache (`BUILD/cache`) |
+
+`make test` always builds in `./build`, because the sign-off configurations name
+`build/lib`. The options of each step are shown by `orsac char --help` (likewise `gate`,
+`merge`).
+
+`make lib` was timed from a fresh clone, its environment included, pinned to a number of cores
+of the 8-core machine with `taskset`. Both runs start from an empty cache.
+
+| run | cores | wall time | CPU time | ngspice CPU (characterisation + gate) |
+|---|---|---|---|---|
+| `make lib` at commit a54d297 | 4 | 6 min 36 s | 1,016 s | 775 s + 72 s |
+| `make lib` at commit 57b615d | 2 | LIB2_WALL | LIB2_CPU | LIB2_NGSPICE |
+
+Each run prints its progress on stderr. There is a line as each deck starts and ends, with
+"k of N" for the cell and corner, and a line for the auxiliary deck, the gate and the merge.
+Every error names the cell, the corner and the deck.
+
+## 2. Corners
+
+The operating points are the `[[corner]]` tables of [corners.toml](corners.toml). The
+corners built so far are listed below.
+
+| corner | process | VDD V | temperature C | built |
+|---|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 | 25 | fa_1, o2bb2ai_1 (the kit's own point, to compare with its tables) |
+| tt_025C_1v20 | tt | 1.20 | 25 | fa_1, o2bb2ai_1 |
+| tt_025C_1v00 | tt | 1.00 | 25 | not yet |
+| ss_n40C_1v14 | ss | 1.14 | -40 | not yet |
+| ss_125C_1v14 | ss | 1.14 | 125 | not yet |
+| ff_n40C_1v26 | ff | 1.26 | -40 | not yet |
+| ff_125C_1v26 | ff | 1.26 | 125 | not yet |
+
+A corner is added as a table of four fields, and built with `make lib CORNER=ss_n40C_1v00`.
+
+    [[corner]]
+    name = "ss_n40C_1v00"     # the kit's spelling: process, temperature (n for minus), supply
+    process = "ss"            # tt, ss or ff
+    vdd = 1.00                # V
+    temp = -40                # C, an integer
+
+The supply must lie below the kit's lowest shipped supply (1.28 V), where the kit's own corners
+do not serve. A shipped point is accepted only with `validation = true`, to compare with the
+kit's tables. Each new corner takes its Liberty header and its index grids from the shipped corner of its
+process nearest in temperature. A temperature outside the device models' -40..125 C is accepted
+as an extrapolation. It is printed at the start of the run and stands in the run summary, the
+report and the Liberty comment. A garbled file, an unknown process, a misspelt name or a
+supply at or above 1.28 V stops the run with a message before anything is written.
+
+## 3. What a run does
 
 For each cell and corner (see `orsac/char.py`, decks in `decks/`):
 
@@ -54,11 +116,31 @@ For each cell and corner (see `orsac/char.py`, decks in `decks/`):
    the written tables as OpenSTA interpolates them; worst error at most 5 % or 2 ps. A miss fails
    the run and the cell is left out of the merged library.
 
-Results are cached in `build/cache/`, keyed by the rendered deck, the contents of every included
-model file, the ngspice version and the measuring modules' source. CI starts from an empty
-cache.
+## 4. Build folder and cache
 
-## Where it stands
+A run writes these files under its build folder (`BUILD`, default `build`).
+
+| path | content |
+|---|---|
+| `cache/KEY.pkl` | the measured result of one deck |
+| `run/CORNER/CELL/DECK/` | the deck, its ngspice log (the raw file is deleted once read) |
+| `run/CORNER/CELL.lock` | held by the run of that cell and corner |
+| `char/CORNER/CELL.json` | the run summary: ngspice runs, CPU, decks from the cache, grid, temperature |
+| `lib/CORNER/CELL.lib` | one cell's Liberty |
+| `gate/CORNER/CELL.json` | the unseen-points gate's verdict |
+| `lib/orsac_hd__CORNER.lib` | the corner's merged library of passing cells |
+
+A deck's result is cached under a key made from the rendered deck, the contents of every
+included model file, the ngspice version and the measuring modules' source. Each entry holds a
+SHA-256 digest of its own content. An entry that is cut short, edited or unreadable is refused
+by name, dropped, and its deck runs again. The run summary counts the ngspice runs and their
+CPU apart from the decks taken from the cache. CI starts from an empty cache.
+
+Only one run at a time may work on a cell and corner in one build folder. A second one stops
+at once and names the process that holds the lock. Runs of other cells or corners, or in
+another build folder, go side by side.
+
+## 5. Where it stands
 
 The figures of the last CI sample run are in [reports/ci_sample.md](reports/ci_sample.md), with
 the command and commit that made them: the sign-off verdict, the kit median at tt_025C_1v80,
@@ -107,7 +189,7 @@ Choices a library engineer would ask about:
 - Internal energy: the window's supply energy less each state's leakage and the load's C*V^2 of
   rising outputs, split evenly among the outputs that switched (OpenSTA adds them up).
 
-## Layout
+## 6. Layout
 
     orsac/        Python package, one module a stage (kit, corners, cells, transitions, decks,
                   ngspice, measure, arcs, liberty, char, gate, faultdeck, report, cli)
