@@ -89,25 +89,26 @@ def cmd_gate(args) -> int:
     for name in args.cell:
         kit, corner, s = _setup(args, name)
         p = _paths(build, corner.name, s.cell.short)
-        if not p["lib"].is_file():
-            raise OrsacError(f"{s.cell.name} at {corner.name}: no written library {p['lib']}")
-        if not p["summary"].is_file():
-            raise OrsacError(f"{s.cell.name} at {corner.name}: no run summary {p['summary']}")
-        done = json.loads(p["summary"].read_text())
         with claim(s):
+            if not p["lib"].is_file():
+                raise OrsacError(f"{s.cell.name} at {corner.name}: no written library {p['lib']}")
+            if not p["summary"].is_file():
+                raise OrsacError(f"{s.cell.name} at {corner.name}: no run summary {p['summary']}")
+            done = json.loads(p["summary"].read_text())
             aux = run_aux(s)            # on the kit's grid, as the characterisation ran it
             s.slews, s.loads = done["slews"], done["loads"]  # the grid the tables were made on
             grows, summ, tally = run_gate(s, aux, p["lib"], jobs)
-        tally = tally + aux.tally
-        ok = bool(summ["passes"].all())
-        p["gate"].parent.mkdir(parents=True, exist_ok=True)
-        pd.DataFrame([r.__dict__ | dict(error_ns=r.error_ns, allowed_ns=r.allowed_ns,
-                                        passes=r.passes) for r in grows]).to_csv(p["gate_rows"],
-                                                                               index=False)
-        p["gate"].write_text(json.dumps(dict(cell=s.cell.name, corner=corner.name, passes=ok,
-                                             cpu_s=round(tally.cpu_s, 1),
-                                             processes=tally.runs, cached_decks=tally.cached,
-                                             classes=summ.to_dict("records")), indent=1))
+            tally = tally + aux.tally
+            ok = bool(summ["passes"].all())
+            p["gate"].parent.mkdir(parents=True, exist_ok=True)
+            pd.DataFrame([r.__dict__ | dict(error_ns=r.error_ns, allowed_ns=r.allowed_ns,
+                                            passes=r.passes) for r in grows]).to_csv(
+                p["gate_rows"], index=False)
+            p["gate"].write_text(json.dumps(dict(cell=s.cell.name, corner=corner.name,
+                                                 passes=ok, cpu_s=round(tally.cpu_s, 1),
+                                                 processes=tally.runs,
+                                                 cached_decks=tally.cached,
+                                                 classes=summ.to_dict("records")), indent=1))
         s.say(f"unseen-points gate {'PASS' if ok else 'MISS'}: {tally.text()}")
         print(summ.to_string(index=False), file=sys.stderr)
         if not ok:
