@@ -46,12 +46,14 @@ list, which is not a sign-off.
 `merge`).
 
 `make lib` was timed from a fresh clone, its environment included, pinned to a number of cores
-of the 8-core machine with `taskset`. Both runs start from an empty cache.
+of the 8-core machine with `taskset`. Both runs start from an empty cache. The machine was
+shared, so the same decks took different CPU in the two runs. Both wrote byte-identical
+merged Liberty.
 
 | run | cores | wall time | CPU time | ngspice CPU (characterisation + gate) |
 |---|---|---|---|---|
 | `make lib` at commit a54d297 | 4 | 6 min 36 s | 1,016 s | 775 s + 72 s |
-| `make lib` at commit 57b615d | 2 | LIB2_WALL | LIB2_CPU | LIB2_NGSPICE |
+| `make lib` at commit 57b615d | 2 | 14 min 27 s | 1,396 s | 1,052 s + 124 s |
 
 Each run prints its progress on stderr. There is a line as each deck starts and ends, with
 "k of N" for the cell and corner, and a line for the auxiliary deck, the gate and the merge.
