@@ -101,8 +101,10 @@ cost-copies cost-alter: cost-%:
 	$(ORSAC) char --corner $(COST_CORNER) $(call CELLARGS,$(CI_CELLS)) --layout $* --jobs 2 \
 	  --build $(COST_DIR)/$* --cache $(COST_DIR)/$*/cache
 
+# the sign-off configurations read build/lib, so the tests build there
 test:
-	bash tests/ci.sh
+	@[ "$(BUILD)" = build ] || { echo "make test builds in ./build, not $(BUILD)" >&2; exit 2; }
+	BUILD=build bash tests/ci.sh
 
 clean:
 	rm -rf $(BUILD)
