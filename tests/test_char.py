@@ -216,3 +216,19 @@ def test_a_second_run_of_one_cell_corner_is_refused(tmp_path):
                 pass
     with claim(s):                  # free again once the first has ended
         pass
+
+
+def test_decks_in_parallel_report_each_end_once(monkeypatch):
+    from orsac import char
+    from orsac.char import ArcDeck, Tally
+    plan = [ArcDeck(f"d{k}", 0.1, [0.001] * (k + 1), 1e-8, [0, 1], [], 1) for k in range(4)]
+
+    def fake(s, d, aux, place):
+        return pd.DataFrame({"deck": [d.name]}), Tally(runs=1, cpu_s=1.0)
+    monkeypatch.setattr(char, "run_arc_deck", fake)
+    s = _Said(lines=[])
+    rows, tally = char.run_decks(s, None, plan, 2)
+    assert list(rows["deck"]) == ["d0", "d1", "d2", "d3"] and tally == Tally(4, 0, 4.0)
+    ends = [ln for ln in s.lines if " done (" in ln]
+    assert [ln.split("(")[1].split(")")[0] for ln in ends] == [f"{k} of 4" for k in range(1, 5)]
+    assert sorted(ln.split()[1] for ln in ends) == ["d0", "d1", "d2", "d3"]
