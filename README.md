@@ -147,7 +147,8 @@ another build folder, go side by side.
 The figures of the last CI sample run are in [reports/ci_sample.md](reports/ci_sample.md), with
 the command and commit that made them: the sign-off verdict, the kit median at tt_025C_1v80,
 the worst unseen-point error and the history spread per arc class, the `when` arcs, grid points
-gained, CPU time and ngspice processes per cell and corner. A committed sample of the written
+gained, ngspice runs, CPU time and decks from the cache per cell and corner, and the
+temperature of each corner against the device models' range. A committed sample of the written
 Liberty is [samples/orsac_hd__tt_025C_1v20.lib](samples/orsac_hd__tt_025C_1v20.lib); signoff's
 `rebuilt` check holds it equal to the one CI builds.
 
@@ -158,8 +159,8 @@ and its pin capacitances by at most 0.115 fF (4.0 %). The old pin capacitances w
 off a reference run of the auxiliary deck, and the new ones are within 0.003 fF of it.
 
 Not met, and listed in [signoff/pending](signoff/pending) with the measured figures: the plan's
-CPU budgets (fa_1 and o2bb2ai_1 take 6.5-7.5 and 11-15.5 CPU-minutes of ngspice a corner
-against 5 and 8, at the simulator tolerances that keep the delays within 0.5 % or 0.5 ps of a
+CPU budgets (fa_1 and o2bb2ai_1 took 6.5-8.5 and 11-17 CPU-minutes of ngspice a corner in
+the clean-clone CI runs at 1d54fe5 and ffa832a, against 5 and 8, at the simulator tolerances that keep the delays within 0.5 % or 0.5 ps of a
 reference run), and every part of the specification not built yet (the other four cells, the
 other five corners, extracted netlists, ranked reports, histograms, MIS, chains, SDF, Yosys
 mapping, estimators).
