@@ -250,6 +250,7 @@ class Cache:
     edited or unreadable is reported by name, dropped and its deck runs again."""
 
     MAGIC = b"orsac-cache 1 sha256="
+    HEAD = len(MAGIC) + 64 + 1                  # the digest line: magic, hex digest, newline
 
     def __init__(self, folder):
         self.folder = Path(folder)
@@ -265,7 +266,7 @@ class Cache:
         problem = self._problem(blob)
         if problem is None:
             try:
-                return pickle.loads(blob[len(self.MAGIC) + 65:])
+                return pickle.loads(blob[self.HEAD:])
             except Exception as e:          # digest right, payload unreadable: a foreign pickle
                 problem = f"its payload does not unpickle ({type(e).__name__}: {e})"
         print(f"orsac: {label}: cache entry {p} refused, {problem}; it is dropped and the deck "
@@ -274,11 +275,10 @@ class Cache:
         return None
 
     def _problem(self, blob: bytes) -> str | None:
-        head = len(self.MAGIC)
-        if not blob.startswith(self.MAGIC) or len(blob) < head + 65 or blob[head + 64] != 0x0A:
+        if not blob.startswith(self.MAGIC) or len(blob) < self.HEAD or blob[self.HEAD - 1] != 0x0A:
             return "it has no digest line (cut short or not written by this version)"
-        want = blob[head:head + 64].decode("ascii", errors="replace")
-        have = hashlib.sha256(blob[head + 65:]).hexdigest()
+        want = blob[len(self.MAGIC):self.HEAD - 1].decode("ascii", errors="replace")
+        have = hashlib.sha256(blob[self.HEAD:]).hexdigest()
         if want != have:
             return "its content does not match its digest (cut short or edited)"
         return None

@@ -9,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 from . import OrsacError
+from .corners import TEMP_MAX, TEMP_MIN
 
 
 def _git(*args) -> str:
@@ -68,7 +69,7 @@ def corner_lines(build: Path, corners: list[str], cells: list[str]) -> list[str]
         if len(temps) != 1 or len(notes) != 1:
             raise OrsacError(f"report: the cells at {corner} were run at different temperatures "
                              f"({sorted(temps)})")
-        note = notes.pop() or "within their -40..125 C"
+        note = notes.pop() or f"within their {TEMP_MIN}..{TEMP_MAX} C"
         lines.append(f"| {corner} | {temps.pop()} | {note} |")
     return lines
 
