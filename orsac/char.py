@@ -495,9 +495,13 @@ def plan_decks(s: Setup, aux: Aux, slews=None, loads=None, prefix="row") -> list
 _CTX: tuple | None = None       # (setup, aux, plan, order), inherited by forked workers
 
 
+def _place(order: list[int], i: int) -> str:
+    return f" ({order.index(i) + 1} of {len(order)})"
+
+
 def _worker(i: int):
     s, aux, plan, order = _CTX
-    return run_arc_deck(s, plan[i], aux, f" ({order.index(i) + 1} of {len(plan)})")
+    return run_arc_deck(s, plan[i], aux, _place(order, i))
 
 
 def run_decks(s: Setup, aux: Aux, plan: list[ArcDeck], jobs: int,
@@ -516,7 +520,7 @@ def run_decks(s: Setup, aux: Aux, plan: list[ArcDeck], jobs: int,
 
     if jobs <= 1:
         for i in order:
-            finished(i, run_arc_deck(s, plan[i], aux, f" ({order.index(i) + 1} of {len(plan)})"))
+            finished(i, run_arc_deck(s, plan[i], aux, _place(order, i)))
     else:
         global _CTX
         _CTX = (s, aux, plan, order)
