@@ -1,6 +1,9 @@
 # Orsac: characterise sky130_fd_sc_hd adder cells at new operating points into Liberty.
-#   make lib               the cells brought up so far at the default corner -> build/lib/
+#   make lib               the six cells at the default corner -> build/lib/
 #   make lib CORNER=name   one corner of corners.toml
+#   make library           the six cells at all seven corners, gated and merged a corner each
+#   make check-lib         the unseen-points gate over every cell and corner of the library
+#   make report-lib        reports/hd_adders.md, after make library and make signoff
 #   make lib JOBS=n        n ngspice runs at once (default: every core the run may use)
 #   make lib BUILD=dir     run folders, tables, Liberty and the cache under dir
 #   make test              what CI runs: unit tests, the CI sample afresh, its sign-off
@@ -9,7 +12,10 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
 CORNER ?= tt_025C_1v20
-CELLS ?= fa_1 o2bb2ai_1
+LIB_CELLS := fa_1 fa_4 ha_2 maj3_2 xor3_1 o2bb2ai_1
+LIB_CORNERS := tt_025C_1v80 tt_025C_1v20 tt_025C_1v00 ss_n40C_1v14 ss_125C_1v14 \
+  ff_n40C_1v26 ff_125C_1v26
+CELLS ?= $(LIB_CELLS)
 CI_CORNERS := tt_025C_1v80 tt_025C_1v20
 CI_CELLS := fa_1 o2bb2ai_1
 JOBS ?= 0
@@ -21,7 +27,7 @@ PY := $(abspath $(VENV))/bin/python
 ORSAC := PYTHONPATH=$(CURDIR) $(PY) -m orsac.cli
 CELLARGS = $(foreach c,$(1),--cell $(c))
 
-.PHONY: venv lib gate-merge ci-sample signoff test unit fault-deck report cost clean
+.PHONY: venv lib library library-char library-ranked report-lib check-lib gate-merge ci-sample signoff test unit fault-deck report cost clean
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -60,12 +66,57 @@ char-%:
 	$(ORSAC) char --corner $(word 1,$(subst -, ,$*)) --cell $(word 2,$(subst -, ,$*)) \
 	  --jobs $(UNIT_JOBS) --build $(BUILD)
 
+# the whole library: 42 cell-corners, each one unit of one ngspice run at a time, the largest
+# cells first, as many units at once as JOBS (default: every core the run may use); then each
+# corner's gate and merge. A cell that misses the gate is left out of its corner's library and
+# must stand on signoff/pending by name with its measured error, or check-lib fails.
+LIB_CELLS_LARGEST_FIRST := o2bb2ai_1 fa_4 fa_1 xor3_1 maj3_2 ha_2
+LIB_UNITS := $(foreach k,$(LIB_CELLS_LARGEST_FIRST),$(foreach c,$(LIB_CORNERS),char-$(c)-$(k)))
+LIB_AT_ONCE := $(shell j=$(JOBS); [ "$$j" -gt 0 ] && echo $$j || nproc)
+
+library: library-char check-lib library-ranked
+
+library-char: venv
+	$(MAKE) -j$(LIB_AT_ONCE) --no-print-directory $(LIB_UNITS) UNIT_JOBS=1
+
+# the report decks: one process a cell-corner, as many at once as library-char runs
+LIB_RANKED := $(foreach k,$(LIB_CELLS_LARGEST_FIRST),$(foreach c,$(LIB_CORNERS),ranked-$(c)-$(k)))
+
+library-ranked: venv
+	$(MAKE) -j$(LIB_AT_ONCE) --no-print-directory $(LIB_RANKED)
+
+ranked-%:
+	$(ORSAC) ranked --corner $(word 1,$(subst -, ,$*)) --cell $(word 2,$(subst -, ,$*)) \
+	  --jobs 1 --build $(BUILD)
+
+# reports/hd_adders.md and its error histograms, from a finished make library and make signoff
+report-lib: venv
+	$(ORSAC) report --config signoff/hd_adders.toml --build $(BUILD) --out reports/hd_adders.md \
+	  --png-dir reports/hd_adders
+
+# each cell-corner's gate as a unit (exit 1, a miss, is judged by checklib; 2 is an error),
+# then checklib, which reads those runs back from the cache, merges and judges the misses
+LIB_GATES := $(foreach k,$(LIB_CELLS_LARGEST_FIRST),$(foreach c,$(LIB_CORNERS),gate-$(c)-$(k)))
+
+gate-%:
+	$(ORSAC) gate --corner $(word 1,$(subst -, ,$*)) --cell $(word 2,$(subst -, ,$*)) \
+	  --jobs 1 --build $(BUILD) || [ $$? -eq 1 ]
+
+check-lib: venv
+	$(MAKE) -j$(LIB_AT_ONCE) --no-print-directory $(LIB_GATES)
+	$(ORSAC) checklib $(foreach c,$(LIB_CORNERS),--corner $(c)) $(call CELLARGS,$(LIB_CELLS)) \
+	  --jobs $(JOBS) --build $(BUILD) --pending signoff/pending --config hd_adders
+
+# CONFIGS: the configurations to sign off (default: every one in signoff/active)
+CONFIGS ?= $(shell grep -v -E '^\s*(\#|$$)' signoff/active)
+
 signoff: venv
-	while read -r cfg; do \
-	  [ -z "$$cfg" ] || [[ "$$cfg" == \#* ]] && continue; \
+	mkdir -p $(BUILD)
+	for cfg in $(CONFIGS); do \
+	  grep -q -x "$$cfg" signoff/active || { echo "signoff/active does not list $$cfg" >&2; exit 2; }; \
 	  signoff run signoff/$$cfg.toml | tee $(BUILD)/signoff-$$cfg.txt; \
 	  tail -n 1 $(BUILD)/signoff-$$cfg.txt | grep -q -E '^SIGNOFF (PASS|OPEN)' ; \
-	done < signoff/active
+	done
 
 # the small fixed fault deck (signoff's [[fault]] command)
 fault-deck: venv

@@ -612,36 +612,57 @@ def cell_model(s: Setup, aux: Aux, arcset, comments=()) -> "CellModel":
 
 
 def characterise(s: Setup, jobs: int) -> CharResult:
-    """The kit's grid first; then one pass of grid points gained where the tables bend more
-    than the between-point bound allows (orsac/grid.py), each listed in the result. The caller
+    """The kit's grid first; then rounds of grid points gained (orsac/grid.py): slews past the
+    last until the axis holds the largest output slew at max_capacitance, and midpoints where
+    the tables bend more than the between-point bound allows; each listed in the result. The caller
     holds the run folders (claim)."""
     from .arcs import build_arcs, history_spread
-    from .grid import points_needed, timing_tables
+    from .grid import (GRID_ROUNDS, cover_points, largest_output_slew, points_needed,
+                       timing_tables)
     for line in s.corner.comment_lines():
         s.say(line)
     aux = run_aux(s)
     plan = plan_decks(s, aux)
     rows, tally = run_decks(s, aux, plan, jobs)
     arcset = build_arcs(s.cell, rows, s.slews, s.loads)
-    add_slews = points_needed(s.slews, timing_tables(arcset), 0)
-    add_loads = points_needed(s.loads, timing_tables(arcset), 1)
-    if add_slews or add_loads:
+    added_slews, added_loads, cover = [], [], []
+    for round_ in range(GRID_ROUNDS):
+        largest = largest_output_slew(arcset)
+        try:
+            past = cover_points(s.slews, largest)
+        except ValueError as e:
+            raise OrsacError(f"{s.cell.name} at {s.corner.name}: {e}") from None
+        add_slews = sorted(set(points_needed(s.slews, timing_tables(arcset), 0)) | set(past))
+        add_loads = points_needed(s.loads, timing_tables(arcset), 1)
+        if not (add_slews or add_loads):
+            break
+        if round_ == GRID_ROUNDS - 1:
+            raise OrsacError(f"{s.cell.name} at {s.corner.name}: the grid still needs slews "
+                             f"{add_slews} ns and loads {add_loads} pF after "
+                             f"{GRID_ROUNDS - 1} rounds of added points")
         extra = []
         if add_loads:
             extra += plan_decks(s, aux, slews=s.slews, loads=[add_loads] * len(s.slews),
-                                prefix="addload")
+                                prefix="addload" if not round_ else f"addload_r{round_}_")
         if add_slews:
             all_loads = sorted(s.loads + add_loads)
             extra += plan_decks(s, aux, slews=add_slews, loads=[all_loads] * len(add_slews),
-                                prefix="addslew")
+                                prefix="addslew" if not round_ else f"addslew_r{round_}_")
+        if past:
+            cover.append((largest, past))
+            s.say(f"largest output slew at max_capacitance {largest:.4g} ns is past the last "
+                  f"slew {max(s.slews):.4g} ns: slews {past} ns added")
         s.say(f"grid points added: slews {add_slews} ns, loads {add_loads} pF")
         more, t2 = run_decks(s, aux, extra, jobs, "decks of the added grid points")
         rows = pd.concat([rows, more], ignore_index=True)
         tally = tally + t2
         plan = plan + extra
+        added_slews += add_slews
+        added_loads += add_loads
         s.slews = sorted(s.slews + add_slews)
         s.loads = sorted(s.loads + add_loads)
         arcset = build_arcs(s.cell, rows, s.slews, s.loads)
+    add_slews, add_loads = sorted(added_slews), sorted(added_loads)
     hazards = int(rows["hazard"].sum())
     glitches = int(rows["glitch"].sum())
     comments = [f"{s.cell.name} at {s.corner.name}: {len(plan)} arc decks, "
@@ -651,6 +672,9 @@ def characterise(s: Setup, jobs: int) -> CharResult:
     if add_slews or add_loads:
         comments.append(f"grid points added to the shipped corner's grid: slews {add_slews} ns, "
                         f"loads {add_loads} pF")
+    for largest, past in cover:
+        comments.append(f"slews {past} ns past the grid's last cover the largest output slew "
+                        f"at max_capacitance, {largest:.4g} ns")
     comments += list(s.corner.comment_lines())
     model = cell_model(s, aux, arcset, comments)
     spread = history_spread(s.cell, rows)

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# cli.py    orsac char | gate | merge | faultcheck | wider | report | cost
+# cli.py    the orsac command and its subcommands
 # ---------------------------------------------------------------------------------------------
 from __future__ import annotations
 
@@ -79,40 +79,43 @@ def cmd_char(args) -> int:
     return 0
 
 
-def cmd_gate(args) -> int:
+def gate_cell(args, name: str, build: Path, jobs: int) -> bool:
+    """The unseen-points gate of one cell at args.corner; its rows and verdict are written."""
     import pandas as pd
-    from .char import claim, default_jobs, run_aux
+    from .char import claim, run_aux
     from .gate import run_gate
+    kit, corner, s = _setup(args, name)
+    p = _paths(build, corner.name, s.cell.short)
+    with claim(s):
+        if not p["lib"].is_file():
+            raise OrsacError(f"{s.cell.name} at {corner.name}: no written library {p['lib']}")
+        if not p["summary"].is_file():
+            raise OrsacError(f"{s.cell.name} at {corner.name}: no run summary {p['summary']}")
+        done = json.loads(p["summary"].read_text())
+        aux = run_aux(s)            # on the kit's grid, as the characterisation ran it
+        s.slews, s.loads = done["slews"], done["loads"]  # the grid the tables were made on
+        grows, summ, tally = run_gate(s, aux, p["lib"], jobs)
+        tally = tally + aux.tally
+        ok = bool(summ["passes"].all())
+        p["gate"].parent.mkdir(parents=True, exist_ok=True)
+        pd.DataFrame([r.__dict__ | dict(error_ns=r.error_ns, allowed_ns=r.allowed_ns,
+                                        passes=r.passes) for r in grows]).to_csv(
+            p["gate_rows"], index=False)
+        p["gate"].write_text(json.dumps(dict(cell=s.cell.name, corner=corner.name,
+                                             passes=ok, cpu_s=round(tally.cpu_s, 1),
+                                             processes=tally.runs,
+                                             cached_decks=tally.cached,
+                                             classes=summ.to_dict("records")), indent=1))
+    s.say(f"unseen-points gate {'PASS' if ok else 'MISS'}: {tally.text()}")
+    print(summ.to_string(index=False), file=sys.stderr)
+    return ok
+
+
+def cmd_gate(args) -> int:
+    from .char import default_jobs
     build = Path(args.build)
     jobs = args.jobs or default_jobs()
-    failed = []
-    for name in args.cell:
-        kit, corner, s = _setup(args, name)
-        p = _paths(build, corner.name, s.cell.short)
-        with claim(s):
-            if not p["lib"].is_file():
-                raise OrsacError(f"{s.cell.name} at {corner.name}: no written library {p['lib']}")
-            if not p["summary"].is_file():
-                raise OrsacError(f"{s.cell.name} at {corner.name}: no run summary {p['summary']}")
-            done = json.loads(p["summary"].read_text())
-            aux = run_aux(s)            # on the kit's grid, as the characterisation ran it
-            s.slews, s.loads = done["slews"], done["loads"]  # the grid the tables were made on
-            grows, summ, tally = run_gate(s, aux, p["lib"], jobs)
-            tally = tally + aux.tally
-            ok = bool(summ["passes"].all())
-            p["gate"].parent.mkdir(parents=True, exist_ok=True)
-            pd.DataFrame([r.__dict__ | dict(error_ns=r.error_ns, allowed_ns=r.allowed_ns,
-                                            passes=r.passes) for r in grows]).to_csv(
-                p["gate_rows"], index=False)
-            p["gate"].write_text(json.dumps(dict(cell=s.cell.name, corner=corner.name,
-                                                 passes=ok, cpu_s=round(tally.cpu_s, 1),
-                                                 processes=tally.runs,
-                                                 cached_decks=tally.cached,
-                                                 classes=summ.to_dict("records")), indent=1))
-        s.say(f"unseen-points gate {'PASS' if ok else 'MISS'}: {tally.text()}")
-        print(summ.to_string(index=False), file=sys.stderr)
-        if not ok:
-            failed.append(s.cell.name)
+    failed = [name for name in args.cell if not gate_cell(args, name, build, jobs)]
     if failed:
         print(f"orsac gate: unseen points missed by {', '.join(failed)} at {args.corner}",
               file=sys.stderr)
@@ -120,35 +123,53 @@ def cmd_gate(args) -> int:
     return 0
 
 
-def cmd_merge(args) -> int:
+def gate_verdicts(build: Path, corner: str, cells) -> tuple[list, list]:
+    """(passed, missed) as (short name, paths, verdict) from the written gate verdicts."""
+    keep, left = [], []
+    for name in cells:
+        short = name.split("__")[-1]
+        p = _paths(build, corner, short)
+        if not p["gate"].is_file():
+            raise OrsacError(f"{short} at {corner}: no gate verdict {p['gate']}; run orsac gate")
+        verdict = json.loads(p["gate"].read_text())
+        (keep if verdict["passes"] else left).append((short, p, verdict))
+    return keep, left
+
+
+def worst_class(verdict: dict) -> dict:
+    """The arc class of a gate verdict that comes nearest its bound, or passes it furthest."""
+    return max(verdict["classes"], key=lambda c: c["ratio"])
+
+
+def merge_corner(build: Path, corners_file: str, corner_name: str, cells) -> Path | None:
+    """Merge the cells that passed the gate at one corner; None when none passed."""
     from .corners import get_corner, load_corners
     from .kit import Kit
     from .liberty import merge_libraries
-    build = Path(args.build)
     kit = Kit()
-    corner = get_corner(load_corners(args.corners, kit), args.corner)
+    corner = get_corner(load_corners(corners_file, kit), corner_name)
     header = kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
                                 corner.source_corner, corner.comment_lines())
-    print(f"orsac merge: {corner.name}: the gate verdicts of {len(args.cell)} cells",
+    print(f"orsac merge: {corner.name}: the gate verdicts of {len(cells)} cells",
           file=sys.stderr)
-    keep, left = [], []
-    for name in args.cell:
-        short = name.split("__")[-1]
-        p = _paths(build, corner.name, short)
-        if not p["gate"].is_file():
-            raise OrsacError(f"{short} at {corner.name}: no gate verdict {p['gate']}; run orsac gate")
-        verdict = json.loads(p["gate"].read_text())
-        (keep if verdict["passes"] else left).append((short, p, verdict))
+    keep, left = gate_verdicts(build, corner.name, cells)
     for short, p, v in left:
-        worst = max(v["classes"], key=lambda c: c["ratio"])
+        worst = worst_class(v)
         print(f"orsac merge: {short} left out of {corner.name}: unseen-point error "
               f"{worst['worst_error_pct']:.1f} % ({worst['worst_error_ps']:.1f} ps) in "
               f"{worst['table']}", file=sys.stderr)
-    if not keep:
-        raise OrsacError(f"no cell passed the gate at {corner.name}: nothing to merge")
     out = _paths(build, corner.name, "x")["merged"]
+    if not keep:
+        out.unlink(missing_ok=True)
+        return None
     merge_libraries(header, [p["lib"] for _, p, _ in keep], out)
     print(f"orsac merge: {len(keep)} cells -> {out}", file=sys.stderr)
+    return out
+
+
+def cmd_merge(args) -> int:
+    if merge_corner(Path(args.build), args.corners, args.corner, args.cell) is None:
+        raise OrsacError(f"no cell passed the gate at {args.corner}: nothing to merge")
     return 0
 
 
@@ -185,9 +206,24 @@ def cmd_cost(args) -> int:
     return 0
 
 
+def cmd_checklib(args) -> int:
+    from .library import main as library_main
+    return library_main(args)
+
+
+def cmd_histogram(args) -> int:
+    from .histogram import main as histogram_main
+    return histogram_main(args)
+
+
 def cmd_report(args) -> int:
     from .report import main as report_main
     return report_main(args)
+
+
+def cmd_ranked(args) -> int:
+    from .ranked import main as ranked_main
+    return ranked_main(args)
 
 
 def main(argv=None) -> int:
@@ -237,6 +273,23 @@ def main(argv=None) -> int:
     rp.add_argument("--build", default="build")
     rp.add_argument("--out", required=True, help="the report file to write")
     rp.add_argument("--cost", help="a deck layout cost section written by orsac cost")
+    rp.add_argument("--png-dir", default=None,
+                    help="the library report: CPU, spread per corner, error histograms (PNG "
+                         "files written here) and the ranked worst transitions")
+    lp = sub.add_parser("checklib", help="the unseen-points gate over every cell and corner",
+                        description="Gate every cell at every corner given, merge each "
+                                    "corner's passing cells, and fail unless each cell left "
+                                    "out stands on the pending list by its own key.")
+    lp.add_argument("--corners", default="corners.toml",
+                    help="the operating points file (default corners.toml)")
+    lp.add_argument("--corner", action="append", required=True, help="a corner, once each")
+    lp.add_argument("--cell", action="append", required=True, help="a cell, once each")
+    lp.add_argument("--build", default="build", help="the build folder (default build)")
+    lp.add_argument("--cache", default=None, help="the result cache (default BUILD/cache)")
+    lp.add_argument("--jobs", type=int, default=0, help="ngspice runs at once")
+    lp.add_argument("--pending", required=True, help="the pending list (signoff/pending)")
+    lp.add_argument("--config", required=True,
+                    help="the configuration's name in the pending keys (hd_adders)")
     kp = sub.add_parser("cost", help="CPU of characterisation runs side by side, as ratios")
     kp.add_argument("--corner", required=True)
     kp.add_argument("--cell", action="append", required=True)
@@ -244,11 +297,26 @@ def main(argv=None) -> int:
     kp.add_argument("--command", required=True, help="the command that made the runs")
     kp.add_argument("--commit", required=True, help="the commit the runs were made from")
     kp.add_argument("--out", required=True)
+    hp = sub.add_parser("histogram", help="unseen-point error histograms per arc class",
+                        description="Count the gate's errors (BUILD/gate/CORNER/CELL.csv) in "
+                                    "bins per arc class and write DIR/errors_CORNER.md and "
+                                    "DIR/errors_CORNER.png for each corner.")
+    hp.add_argument("--corner", action="append", required=True, help="a corner, once each")
+    hp.add_argument("--cell", action="append", required=True, help="a cell, once each")
+    hp.add_argument("--build", default="build", help="the build folder (default build)")
+    hp.add_argument("--out-dir", required=True, help="the folder for the tables and figures")
+    common(sub.add_parser("ranked", help="ranked worst-transition report decks",
+                          description="Walk every transition after every history at the "
+                                      "reference slew and load of the written tables, and rank "
+                                      "the transitions by how far their worst delay departs "
+                                      "from the delay STA predicts (BUILD/ranked/CORNER/CELL.csv "
+                                      "and .json). Progress goes to stderr."))
     args = ap.parse_args(argv)
     try:
         return {"char": cmd_char, "gate": cmd_gate, "merge": cmd_merge,
                 "faultcheck": cmd_faultcheck, "wider": cmd_wider, "report": cmd_report,
-                "cost": cmd_cost}[args.cmd](args)
+                "cost": cmd_cost, "checklib": cmd_checklib,
+                "histogram": cmd_histogram, "ranked": cmd_ranked}[args.cmd](args)
     except OrsacError as e:
         print(f"orsac: error: {e}", file=sys.stderr)
         return 2

@@ -61,3 +61,45 @@ def points_needed(index, tables: list[np.ndarray], axis: int) -> list[float]:
 def timing_tables(arcset) -> list[np.ndarray]:
     return [getattr(a, name).values for arcs in arcset.timing.values() for a in arcs
             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+
+
+# == Slews past the last ======================================================================
+
+# A cell's output drives the next cell's input. The slew axis reaches past the shipped grid's
+# last point until it holds the largest output slew the cell produces at its max_capacitance,
+# so that OpenSTA never reads a chain's slew off the end of a table. Each new point is the last
+# times the grid's largest step ratio; at most COVER_POINTS_MAX such points a corner.
+COVER_POINTS_MAX = 4
+
+
+def largest_output_slew(arcset) -> float:
+    """Largest rise or fall transition of any arc at the largest load (the tables' last column,
+    max_capacitance), in ns."""
+    tables = [getattr(a, name).values for arcs in arcset.timing.values() for a in arcs
+              for name in ("rise_transition", "fall_transition")]
+    if not tables:
+        raise ValueError("the cell has no transition table")
+    return max(float(np.max(np.asarray(t, float)[:, -1])) for t in tables)
+
+
+def cover_points(slews, largest: float) -> list[float]:
+    """Slew points past the last grid point, each the previous times the largest ratio between
+    neighbouring grid points, until one reaches `largest` (ns). None if the grid holds it."""
+    xs = [float(x) for x in slews]
+    if len(xs) < 2 or xs[0] <= 0 or any(b <= a for a, b in zip(xs, xs[1:])):
+        raise ValueError(f"slew grid {xs} is not rising and positive")
+    if not np.isfinite(largest):
+        raise ValueError(f"largest output slew {largest} is not a number")
+    ratio = max(b / a for a, b in zip(xs, xs[1:]))
+    out, last = [], xs[-1]
+    while last < largest:
+        if len(out) == COVER_POINTS_MAX:
+            raise ValueError(f"covering an output slew of {largest:.4g} ns needs more than "
+                             f"{COVER_POINTS_MAX} slew points past {xs[-1]:.4g} ns")
+        last = float(f"{last * ratio:.6g}")
+        out.append(last)
+    return out
+
+# Rounds of added points a cell-corner: the shipped grid's run, then at most GRID_ROUNDS - 1
+# rounds of added points; a grid that still needs points after them is an error.
+GRID_ROUNDS = 4

@@ -241,3 +241,60 @@ def check_tour(tour: list[int], n: int) -> None:
         problems.append(f"{len(twice)} required triples occur more than once, e.g. {twice[0]}")
     if problems:
         raise ValueError("; ".join(problems))
+
+
+# == Full tour ================================================================================
+
+def full_triples(n: int) -> set[tuple[int, int, int]]:
+    """All (h, p, c) with h != p and p != c over n inputs: 2^n (2^n - 1)^2 triples, every
+    transition (single- or multi-input) after every history."""
+    m = 1 << n
+    return {(h, p, c) for h in range(m) for p in range(m) for c in range(m)
+            if h != p and p != c}
+
+
+def full_tour(n: int) -> list[int]:
+    """State sequence in which every triple of :func:`full_triples` occurs exactly once as three
+    consecutive states.
+
+    Pair nodes (h, p), h != p, and edges (h, p) -> (p, c) for every c != p: the line graph of
+    the complete directed graph on the 2^n states. Every node has in- and out-degree 2^n - 1,
+    so one Euler circuit holds every edge once. The sequence has 2^n (2^n - 1)^2 + 2 states;
+    its first window starts settled. Deterministic.
+    """
+    if n < 1:
+        raise ValueError(f"a full tour needs at least one input, not {n}")
+    edges = [((h, p), (p, c)) for h, p, c in sorted(full_triples(n))]
+    circuit = euler_circuit(edges, edges[0][0])
+    return [circuit[0][0]] + [p for _, p in circuit]
+
+
+def full_coverage(tour: list[int]) -> Counter:
+    """Count of every triple (s_{i-1}, s_i, s_{i+1}) of ``tour``."""
+    return Counter((tour[i - 1], tour[i], tour[i + 1]) for i in range(1, len(tour) - 1))
+
+
+def check_full_tour(tour: list[int], n: int) -> None:
+    """Raise ValueError unless ``tour`` holds every triple of :func:`full_triples` exactly once.
+
+    States must lie in 0 .. 2^n - 1 and no two consecutive states may be equal.
+    """
+    bad = [(i, s) for i, s in enumerate(tour)
+           if isinstance(s, bool) or not isinstance(s, Integral) or not 0 <= s < (1 << n)]
+    if bad:
+        raise ValueError(f"state out of range 0..{(1 << n) - 1}: tour[{bad[0][0]}] = {bad[0][1]!r}")
+    equal = [i for i in range(len(tour) - 1) if tour[i] == tour[i + 1]]
+    if equal:
+        raise ValueError(f"equal consecutive states at tour[{equal[0]}] = tour[{equal[0] + 1}]"
+                         f" = {tour[equal[0]]}")
+    seen = full_coverage(tour)
+    problems = []
+    missing = sorted(full_triples(n) - set(seen))
+    if missing:
+        problems.append(f"{len(missing)} of {len(full_triples(n))} triples missing, "
+                        f"e.g. {missing[0]}")
+    twice = sorted(t for t, k in seen.items() if k > 1)
+    if twice:
+        problems.append(f"{len(twice)} triples occur more than once, e.g. {twice[0]}")
+    if problems:
+        raise ValueError("; ".join(problems))

@@ -39,7 +39,8 @@ $PY -m orsac.cli wider --config signoff/ci_sample.toml --build "$BUILD"
 stage_end
 
 stage_start signoff
-make --no-print-directory signoff BUILD="$BUILD"
+# CI builds the CI sample only; the library (hd_adders) is signed off after `make library`
+make --no-print-directory signoff BUILD="$BUILD" CONFIGS=ci_sample
 stage_end
 
 stage_start report

@@ -165,3 +165,71 @@ def test_corner_lines_need_one_temperature_a_corner_and_the_fields(tmp_path):
     (tmp_path / "char" / "tt_025C_1v20" / "fa_1.json").write_text('{"temp": 25}')
     with pytest.raises(OrsacError, match="no temperature_note"):
         corner_lines(tmp_path, ["tt_025C_1v20"], ["fa_1"])
+
+
+# == Library sections =========================================================================
+
+def test_wider_factor_rounds_up_past_the_bound():
+    from orsac.report import wider_factor
+    assert wider_factor(1.0) is None
+    assert wider_factor(0.4) is None
+    assert wider_factor(1.0001) == 1.05
+    assert wider_factor(1.05) == 1.05
+    assert wider_factor(1.0501) == 1.10
+    assert wider_factor(2.01) == 2.05
+
+
+def _library_build(tmp_path, factors, cpu):
+    """Two cells at one corner: spread factors (delay) and CPU a stage."""
+    import json
+    b = tmp_path / "build"
+    for (short, f), (c, g, r) in zip(factors, cpu):
+        for stage, s in (("char", c), ("gate", g), ("ranked", r)):
+            d = b / stage / "c1"
+            d.mkdir(parents=True, exist_ok=True)
+            body = dict(cpu_s=s, cached_decks=1)
+            if stage == "char":
+                body["spread"] = [dict(table="cell_fall", arc_class="delay", factor=f,
+                                       spread_pct=f * 5, spread_ps=f * 2),
+                                  dict(table="fall_transition", arc_class="slew", factor=0.3,
+                                       spread_pct=1.5, spread_ps=0.6)]
+            (d / f"{short}.json").write_text(json.dumps(body))
+    return b
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_spread_lines_take_the_largest_cell(tmp_path, order):
+    from orsac.report import spread_lines
+    factors = [("a_1", 1.12), ("b_1", 0.7)]
+    if order:
+        factors = factors[::-1]
+    b = _library_build(tmp_path, factors, [(1, 1, 1), (1, 1, 1)])
+    lines = spread_lines(b, ["c1"], ["x__a_1", "x__b_1"])
+    delay = next(l for l in lines if l.startswith("| c1 | delay"))
+    assert "| 1.12 |" in delay and "a_1 cell_fall" in delay and delay.endswith("| 1.15 |")
+    slew = next(l for l in lines if l.startswith("| c1 | slew"))
+    assert slew.endswith("| none |")
+
+
+def test_spread_past_signoffs_two_is_a_tool_row(tmp_path):
+    from orsac.report import spread_lines
+    b = _library_build(tmp_path, [("a_1", 2.31)], [(1, 1, 1)])
+    delay = next(l for l in spread_lines(b, ["c1"], ["x__a_1"]) if "| delay |" in l)
+    assert delay.endswith("| tool: 2.35 |")
+
+
+def test_cpu_lines_by_hand(tmp_path):
+    from orsac.report import cpu_lines
+    b = _library_build(tmp_path, [("a_1", 1), ("b_1", 1)], [(600, 60, 30), (1200, 90, 20)])
+    lines = cpu_lines(b, ["c1"], ["x__a_1", "x__b_1"])
+    # 600 + 1200 = 1800, 60 + 90 = 150, 30 + 20 = 50: 2000 s = 33.3 CPU-min, 6 cached decks
+    assert "| c1 | 1800 | 150 | 50 | 33.3 | 6 |" in lines
+    assert lines[-1].startswith("The whole library took 0.56 CPU-hours")
+
+
+def test_cpu_lines_need_every_summary(tmp_path):
+    from orsac.report import cpu_lines
+    b = _library_build(tmp_path, [("a_1", 1)], [(1, 1, 1)])
+    (b / "ranked" / "c1" / "a_1.json").unlink()
+    with pytest.raises(OrsacError, match="missing"):
+        cpu_lines(b, ["c1"], ["x__a_1"])

@@ -1,0 +1,65 @@
+# ---------------------------------------------------------------------------------------------
+# test_library.py    misses of the whole library against the pending list
+# ---------------------------------------------------------------------------------------------
+
+import pytest
+
+from orsac import OrsacError
+from orsac.library import cell_key, corner_key, pending_rows, unlisted
+
+FA = "sky130_fd_sc_hd__fa_4"
+MISS = {"cell": FA, "passes": False,
+        "classes": [{"table": "cell_rise", "ratio": 0.4, "worst_error_pct": 2.0,
+                     "worst_error_ps": 3.0},
+                    {"table": "fall_transition", "ratio": 1.3, "worst_error_pct": 6.5,
+                     "worst_error_ps": 9.1}]}
+
+
+def test_pending_rows(tmp_path):
+    p = tmp_path / "pending"
+    p.write_text("# comment\n\nhd_adders:liberty:x/present  not built yet: x\n"
+                 "part:y  two  spaces inside\n")
+    assert pending_rows(p) == {"hd_adders:liberty:x/present": "not built yet: x",
+                               "part:y": "two  spaces inside"}
+
+
+@pytest.mark.parametrize("text", ["key-without-reason\n", "key one-space reason\n",
+                                  "  indented  row\n"])
+def test_garbled_pending_line_fails(tmp_path, text):
+    p = tmp_path / "pending"
+    p.write_text(text)
+    with pytest.raises(OrsacError, match="not a row"):
+        pending_rows(p)
+
+
+def test_missing_pending_file_fails(tmp_path):
+    with pytest.raises(OrsacError, match="cannot read"):
+        pending_rows(tmp_path / "absent")
+
+
+def test_missed_cell_must_stand_by_its_own_key():
+    key = cell_key("hd_adders", FA, "ss_n40C_1v14")
+    assert key == "hd_adders:liberty:sky130_fd_sc_hd__fa_4/ss_n40C_1v14/present"
+    problems = unlisted("hd_adders", "ss_n40C_1v14", [(FA, MISS)], True, {})
+    assert len(problems) == 1
+    # the worst class is named with its figure, whatever the order of the classes
+    assert "6.5 % (9.1 ps) in fall_transition" in problems[0]
+    flipped = dict(MISS, classes=MISS["classes"][::-1])
+    assert unlisted("hd_adders", "ss_n40C_1v14", [(FA, flipped)], True, {}) == problems
+    assert unlisted("hd_adders", "ss_n40C_1v14", [(FA, MISS)], True, {key: "6.5 %"}) == []
+
+
+def test_wildcard_or_other_corner_row_does_not_list_a_miss():
+    rows = {f"hd_adders:liberty:{FA}/*/present": "not built yet",
+            cell_key("hd_adders", FA, "ss_125C_1v14"): "elsewhere",
+            cell_key("ci_sample", FA, "ss_n40C_1v14"): "other configuration"}
+    assert len(unlisted("hd_adders", "ss_n40C_1v14", [(FA, MISS)], True, rows)) == 1
+
+
+def test_corner_without_library_must_be_listed():
+    key = cell_key("hd_adders", FA, "ff_125C_1v26")
+    rows = {key: "6.5 %"}
+    problems = unlisted("hd_adders", "ff_125C_1v26", [(FA, MISS)], False, rows)
+    assert len(problems) == 1 and corner_key("hd_adders", "ff_125C_1v26") in problems[0]
+    rows[corner_key("hd_adders", "ff_125C_1v26")] = "no cell passed"
+    assert unlisted("hd_adders", "ff_125C_1v26", [(FA, MISS)], False, rows) == []
