@@ -89,13 +89,15 @@ ranked-%:
 	$(ORSAC) ranked --corner $(word 1,$(subst -, ,$*)) --cell $(word 2,$(subst -, ,$*)) \
 	  --jobs 1 --build $(BUILD)
 
-# reports/hd_adders.md and its error histograms, from a finished make library and make signoff
+# reports/hd_adders.md and its error histograms, from a finished make library and make signoff;
+# BUILT_AT names the commit whose runs BUILD holds, where it is not HEAD
+BUILT_AT ?=
 report-lib: venv
 	$(ORSAC) report --config signoff/hd_adders.toml --build $(BUILD) --out reports/hd_adders.md \
-	  --png-dir reports/hd_adders
+	  --png-dir reports/hd_adders $(if $(BUILT_AT),--built-at $(BUILT_AT))
 
 # each cell-corner's gate as a unit (exit 1, a miss, is judged by checklib; 2 is an error),
-# then checklib, which reads those runs back from the cache, merges and judges the misses
+# then checklib, which reads their verdicts, merges and judges the misses
 LIB_GATES := $(foreach k,$(LIB_CELLS_LARGEST_FIRST),$(foreach c,$(LIB_CORNERS),gate-$(c)-$(k)))
 
 gate-%:
@@ -105,7 +107,7 @@ gate-%:
 check-lib: venv
 	$(MAKE) -j$(LIB_AT_ONCE) --no-print-directory $(LIB_GATES)
 	$(ORSAC) checklib $(foreach c,$(LIB_CORNERS),--corner $(c)) $(call CELLARGS,$(LIB_CELLS)) \
-	  --jobs $(JOBS) --build $(BUILD) --pending signoff/pending --config hd_adders
+	  --build $(BUILD) --pending signoff/pending --config hd_adders
 
 # CONFIGS: the configurations to sign off (default: every one in signoff/active)
 CONFIGS ?= $(shell grep -v -E '^\s*(\#|$$)' signoff/active)

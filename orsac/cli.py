@@ -276,8 +276,11 @@ def main(argv=None) -> int:
     rp.add_argument("--png-dir", default=None,
                     help="the library report: CPU, spread per corner, error histograms (PNG "
                          "files written here) and the ranked worst transitions")
-    lp = sub.add_parser("checklib", help="the unseen-points gate over every cell and corner",
-                        description="Gate every cell at every corner given, merge each "
+    rp.add_argument("--built-at", default=None,
+                    help="the commit whose runs the build folder holds, where it is not HEAD")
+    lp = sub.add_parser("checklib", help="judge the gate verdicts of every cell and corner",
+                        description="Read the gate verdicts of every cell at every corner "
+                                    "given (each no older than its Liberty), merge each "
                                     "corner's passing cells, and fail unless each cell left "
                                     "out stands on the pending list by its own key.")
     lp.add_argument("--corners", default="corners.toml",
@@ -285,8 +288,6 @@ def main(argv=None) -> int:
     lp.add_argument("--corner", action="append", required=True, help="a corner, once each")
     lp.add_argument("--cell", action="append", required=True, help="a cell, once each")
     lp.add_argument("--build", default="build", help="the build folder (default build)")
-    lp.add_argument("--cache", default=None, help="the result cache (default BUILD/cache)")
-    lp.add_argument("--jobs", type=int, default=0, help="ngspice runs at once")
     lp.add_argument("--pending", required=True, help="the pending list (signoff/pending)")
     lp.add_argument("--config", required=True,
                     help="the configuration's name in the pending keys (hd_adders)")

@@ -4,7 +4,6 @@
 
 from __future__ import annotations
 
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -63,17 +62,26 @@ def unlisted(config: str, corner: str, missed: list[tuple[str, dict]], merged: b
     return problems
 
 
+def check_fresh(build: Path, corner: str, cells) -> None:
+    """Each cell's gate verdict exists and is no older than its Liberty."""
+    from .cli import _paths
+    for name in cells:
+        p = _paths(build, corner, name.split("__")[-1])
+        for key in ("lib", "gate"):
+            if not p[key].is_file():
+                raise OrsacError(f"{name} at {corner}: {p[key]} is missing; run make check-lib")
+        if p["gate"].stat().st_mtime < p["lib"].stat().st_mtime:
+            raise OrsacError(f"{name} at {corner}: the gate verdict {p['gate']} is older than "
+                             f"{p['lib']}; run the gate again")
+
+
 def main(args) -> int:
-    from .char import default_jobs
-    from .cli import gate_cell, gate_verdicts, merge_corner
+    from .cli import gate_verdicts, merge_corner
     build = Path(args.build)
-    jobs = args.jobs or default_jobs()
     rows = pending_rows(args.pending)
     problems, table = [], []
     for corner in args.corner:
-        one = argparse.Namespace(**{**vars(args), "corner": corner})
-        for name in args.cell:
-            gate_cell(one, name, build, jobs)
+        check_fresh(build, corner, args.cell)
         merged = merge_corner(build, args.corners, corner, args.cell)
         keep, left = gate_verdicts(build, corner, args.cell)
         missed = [(v["cell"], v) for _, _, v in left]

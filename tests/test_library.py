@@ -63,3 +63,24 @@ def test_corner_without_library_must_be_listed():
     assert len(problems) == 1 and corner_key("hd_adders", "ff_125C_1v26") in problems[0]
     rows[corner_key("hd_adders", "ff_125C_1v26")] = "no cell passed"
     assert unlisted("hd_adders", "ff_125C_1v26", [(FA, MISS)], False, rows) == []
+
+
+def test_gate_verdict_must_be_fresh(tmp_path):
+    import os
+    from orsac.library import check_fresh
+    lib = tmp_path / "lib" / "c1" / "fa_4.lib"
+    gate = tmp_path / "gate" / "c1" / "fa_4.json"
+    with pytest.raises(OrsacError, match="missing"):
+        check_fresh(tmp_path, "c1", [FA])
+    for p in (lib, gate):
+        p.parent.mkdir(parents=True)
+        p.write_text("x")
+    os.utime(lib, (2000, 2000))
+    os.utime(gate, (2000, 2000))
+    check_fresh(tmp_path, "c1", [FA])
+    os.utime(gate, (1999, 1999))            # one second older than its Liberty
+    with pytest.raises(OrsacError, match="older"):
+        check_fresh(tmp_path, "c1", [FA])
+    gate.unlink()
+    with pytest.raises(OrsacError, match="missing"):
+        check_fresh(tmp_path, "c1", [FA])

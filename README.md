@@ -6,17 +6,18 @@ supplies and temperatures for which the kit ships no Liberty corner, writes Libe
 OpenSTA and Yosys read, and measures how far history-dependent delay departs from the
 single-input arcs OpenSTA times.
 
-Brought up so far: **fa_1** and **o2bb2ai_1**, at tt_025C_1v80 (the shipped point, kept to
-compare with the kit's tables) and tt_025C_1v20. Everything of the specification not built yet
-stands in [signoff/pending](signoff/pending).
+The library holds the six cells at seven corners: tt_025C_1v80 (the shipped point, kept to
+compare with the kit's tables), tt_025C_1v20, tt_025C_1v00, ss_n40C_1v14, ss_125C_1v14,
+ff_n40C_1v26 and ff_125C_1v26. Everything of the specification not built yet, and every cell
+left out of a corner's library, stands in [signoff/pending](signoff/pending).
 
 ## 1. The two commands
 
-    make lib      # every cell brought up so far at tt_025C_1v20 -> build/lib/orsac_hd__tt_025C_1v20.lib
+    make lib      # the six cells at tt_025C_1v20 -> build/lib/orsac_hd__tt_025C_1v20.lib
     make test     # what CI runs: unit tests, the CI sample afresh, its sign-off
 
 Both set up what they need on a fresh machine: a virtual environment in `.venv` with jinja2,
-numpy, pandas, liberty-parser and pytest from PyPI. `.ci/run` is CI. It checks the tools,
+numpy, pandas, liberty-parser, matplotlib and pytest from PyPI. `.ci/run` is CI. It checks the tools,
 builds a fresh environment and calls `make test`.
 
 The tools each command needs are listed below. The kit is read where it lies,
@@ -25,19 +26,35 @@ The tools each command needs are listed below. The kit is read where it lies,
 | command | needs on PATH |
 |---|---|
 | `make lib` | `ngspice` (45) and `python3` (3.11 or later, with venv) |
+| `make library` | the same |
 | `make test` | the same, and `sta` (OpenSTA), `yosys` and `signoff` |
+| `make signoff` | `signoff` |
 
 `signoff` is the project's sign-off command, a tool the project needs. `make signoff` runs
-`signoff run` on every configuration listed in [signoff/active](signoff/active). Only a last
-line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure is on the pending
-list, which is not a sign-off.
+`signoff run` on every configuration listed in [signoff/active](signoff/active), or on those
+named by `CONFIGS`. Only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
+every failure is on the pending list, which is not a sign-off. CI builds and signs off the CI
+sample only (`CONFIGS=ci_sample`).
+
+The whole library is built and signed off by three more targets.
+
+    make library                      # 42 cell-corners, gate, merge, report decks
+    make signoff CONFIGS=hd_adders    # signoff/hd_adders.toml on build/lib
+    make report-lib                   # reports/hd_adders.md and its error histograms
+
+`make library` characterises every cell at every corner, one ngspice run at a time for each
+cell-corner and as many cell-corners at once as `JOBS`. `make check-lib`, its second step, runs
+the unseen-points gate on every cell and corner, merges each corner's passing cells into
+`build/lib/orsac_hd__CORNER.lib`, and fails unless each cell left out stands in
+signoff/pending under its own key (`hd_adders:liberty:CELL/CORNER/present`) with its measured
+error. The last step runs the report decks of the ranked worst-transition reports.
 
 `make lib` takes these variables.
 
 | variable | default | meaning |
 |---|---|---|
 | `CORNER` | `tt_025C_1v20` | a corner of [corners.toml](corners.toml) |
-| `CELLS` | `fa_1 o2bb2ai_1` | the cells, short names |
+| `CELLS` | the six cells | the cells, short names |
 | `JOBS` | every core the run may use | ngspice runs at once, one thread each |
 | `BUILD` | `build` | run folders, tables, Liberty and the result cache (`BUILD/cache`) |
 
@@ -45,15 +62,11 @@ list, which is not a sign-off.
 `build/lib`. The options of each step are shown by `orsac char --help` (likewise `gate`,
 `merge`).
 
-`make lib` was timed from a fresh clone, its environment included, pinned to a number of cores
-of the 8-core machine with `taskset`. Both runs start from an empty cache. The machine was
-shared, so the same decks took different CPU in the two runs. Both wrote byte-identical
-merged Liberty.
-
-| run | cores | wall time | CPU time | ngspice CPU (characterisation + gate) |
-|---|---|---|---|---|
-| `make lib` at commit a54d297 | 4 | 6 min 36 s | 1,016 s | 775 s + 72 s |
-| `make lib` at commit 57b615d | 2 | 14 min 27 s | 1,396 s | 1,052 s + 124 s |
+`make library` was run at commit 13cafdd with `JOBS=6`, pinned to six cores of the shared
+8-core machine with `taskset`, from an empty cache. Its characterisation took 78 minutes of
+wall time and 24,962 s (6.93 CPU-hours) of ngspice CPU. A corner took between 40 and 90
+CPU-minutes, which is more than the budgets of 3 CPU-hours and about 25 CPU-minutes a corner
+(see section 5). The CPU of every cell and corner is in [reports/hd_adders.md](reports/hd_adders.md).
 
 Each run prints its progress on stderr. There is a line as each deck starts and ends, with
 "k of N" for the cell and corner, and a line for the auxiliary deck, the gate and the merge.
@@ -61,18 +74,24 @@ Every error names the cell, the corner and the deck.
 
 ## 2. Corners
 
-The operating points are the `[[corner]]` tables of [corners.toml](corners.toml). The
-corners built so far are listed below.
+The operating points are the `[[corner]]` tables of [corners.toml](corners.toml). Each
+corner's library holds the cells that passed the unseen-points gate in `make library` at commit
+13cafdd, as listed below. A cell that missed is left out and stands in signoff/pending with
+its error.
 
-| corner | process | VDD V | temperature C | built |
-|---|---|---|---|---|
-| tt_025C_1v80 | tt | 1.80 | 25 | fa_1, o2bb2ai_1 (the kit's own point, to compare with its tables) |
-| tt_025C_1v20 | tt | 1.20 | 25 | fa_1, o2bb2ai_1 |
-| tt_025C_1v00 | tt | 1.00 | 25 | not yet |
-| ss_n40C_1v14 | ss | 1.14 | -40 | not yet |
-| ss_125C_1v14 | ss | 1.14 | 125 | not yet |
-| ff_n40C_1v26 | ff | 1.26 | -40 | not yet |
-| ff_125C_1v26 | ff | 1.26 | 125 | not yet |
+| corner | process | VDD V | temperature C | cells in the library | left out |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 | 25 | 5 | xor3_1 (-7.1 %, -2.1 ps, cell_rise) |
+| tt_025C_1v20 | tt | 1.20 | 25 | 6 | none |
+| tt_025C_1v00 | tt | 1.00 | 25 | 5 | fa_4 (8.0 %, 44.8 ps, fall_transition) |
+| ss_n40C_1v14 | ss | 1.14 | -40 | 4 | fa_1 (8.6 %, 51.1 ps), maj3_2 (12.7 %, 81.9 ps), both fall_transition |
+| ss_125C_1v14 | ss | 1.14 | 125 | 6 | none |
+| ff_n40C_1v26 | ff | 1.26 | -40 | 6 | none |
+| ff_125C_1v26 | ff | 1.26 | 125 | 6 | none |
+
+tt_025C_1v80 is the kit's own point, kept to compare with its tables. Each of the four misses
+lies at an unseen point between slews that the grid gained (section 3), three of them in the
+last interval past the shipped grid.
 
 A corner is added as a table of four fields, and built with `make lib CORNER=ss_n40C_1v00`.
 
@@ -117,6 +136,13 @@ For each cell and corner (see `orsac/char.py`, decks in `decks/`):
 6. The unseen-points gate (`orsac/gate.py`): fresh simulations at fixed off-grid points against
    the written tables as OpenSTA interpolates them; worst error at most 5 % or 2 ps. A miss fails
    the run and the cell is left out of the merged library.
+7. The report deck (`orsac/ranked.py`): one copy at the reference slew and load (the middle
+   entry of each axis of the cell's grid) walks every transition, single- and multi-input, after
+   every history (fa_1: 392 triples and 56 settled starts; o2bb2ai_1: 3,600 and 240). For each
+   transition that changes an output, the worst history's transition delay (first input 50 % to
+   the last output's last 50 %) is set against the delay STA predicts from the written Liberty
+   (the switching inputs' arrival plus their default arc to that output), and the transitions
+   are ranked by the departure.
 
 ## 4. Build folder and cache
 
@@ -129,8 +155,9 @@ A run writes these files under its build folder (`BUILD`, default `build`).
 | `run/CORNER/CELL.lock` | held by the run of that cell and corner |
 | `char/CORNER/CELL.json` | the run summary: ngspice runs, CPU, decks from the cache, grid, temperature |
 | `lib/CORNER/CELL.lib` | one cell's Liberty |
-| `gate/CORNER/CELL.json` | the unseen-points gate's verdict |
+| `gate/CORNER/CELL.json` | the unseen-points gate's verdict (`.csv`: every compared entry) |
 | `lib/orsac_hd__CORNER.lib` | the corner's merged library of passing cells |
+| `ranked/CORNER/CELL.csv` | the full ranked worst-transition report (`.json`: its run summary) |
 
 A deck's result is cached under a key made from the rendered deck, the contents of every
 included model file, the ngspice version and the measuring modules' source. Each entry holds a
@@ -144,26 +171,33 @@ another build folder, go side by side.
 
 ## 5. Where it stands
 
+The library's figures are in [reports/hd_adders.md](reports/hd_adders.md), made by
+`make library`, `make signoff CONFIGS=hd_adders` and `make report-lib` from the runs at commit
+13cafdd. Its sign-off is **SIGNOFF OPEN**. The only failures are the four cells left out of
+their corners (section 2), each listed in signoff/pending. signoff's arcs check passed all
+4,992 items at the seven corners. The kit median at tt_025C_1v80 is 17.18 % against the 25 %
+bound, over the five cells in that library (xor3_1 is left out there, so its tables were not
+compared). The history spread needs signoff's `[models] wider` of 1.55 on delay and 1.80 on
+slew (fa_1 at tt_025C_1v00 and ss_125C_1v14). The report also holds, per cell and corner, the
+worst unseen-point error, the spread, the `when` arcs, the points gained and the CPU. Per
+corner it gives the error histograms of each arc class (text bins and a PNG in
+[reports/hd_adders/](reports/hd_adders)) and the top of each ranked worst-transition report.
+
 The figures of the last CI sample run are in [reports/ci_sample.md](reports/ci_sample.md), with
-the command and commit that made them: the sign-off verdict, the kit median at tt_025C_1v80,
-the worst unseen-point error and the history spread per arc class, the `when` arcs, grid points
-gained, ngspice runs, CPU time and decks from the cache per cell and corner, and the
-temperature of each corner against the device models' range. A committed sample of the written
-Liberty is [samples/orsac_hd__tt_025C_1v20.lib](samples/orsac_hd__tt_025C_1v20.lib); signoff's
-`rebuilt` check holds it equal to the one CI builds.
+the command and commit that made them. A committed sample of the written Liberty is
+[samples/orsac_hd__tt_025C_1v20.lib](samples/orsac_hd__tt_025C_1v20.lib). It was written by
+`make ci-sample` in the clean-clone CI at 13cafdd and is byte-identical to the library run's
+fa_1 and o2bb2ai_1 at that corner. signoff's `rebuilt` check holds it equal to the one CI
+builds.
 
-The sample was rebuilt by `make ci-sample` at commit 1b46cd3, after the simulator tolerances
-changed. Against the sample of commit c8ef75c its delays moved by at most 0.44 % (7.7 ps), its
-slews by at most 1.76 % (o2bb2ai_1 fall_transition), its internal energies by at most 4.3 %
-and its pin capacitances by at most 0.115 fF (4.0 %). The old pin capacitances were 0.117 fF
-off a reference run of the auxiliary deck, and the new ones are within 0.003 fF of it.
-
-Not met, and listed in [signoff/pending](signoff/pending) with the measured figures: the plan's
-CPU budgets (fa_1 and o2bb2ai_1 took 6.5-8.5 and 11-17 CPU-minutes of ngspice a corner in
-the clean-clone CI runs at 1d54fe5 and ffa832a, against 5 and 8, at the simulator tolerances that keep the delays within 0.5 % or 0.5 ps of a
-reference run), and every part of the specification not built yet (the other four cells, the
-other five corners, extracted netlists, ranked reports, histograms, MIS, chains, SDF, Yosys
-mapping, estimators).
+Not met, and listed in [signoff/pending](signoff/pending) with the measured figures:
+- the CPU budgets. The library took 6.93 CPU-hours against 3, and a corner 40-90 CPU-minutes
+  against about 25. fa_1 and o2bb2ai_1 took 8-20 and 11-34 CPU-minutes a corner against 5 and
+  8. The CI sample took 67.7 CPU-minutes against about 25, and `.ci/run` 48 minutes on two
+  cores, within its 60;
+- the four cells left out of their corners;
+- every part of the specification not built yet: extracted netlists, MIS, chains, SDF, Yosys
+  mapping, estimators, the power bounds.
 
 `make cost` characterises the CI cells at tt_025C_1v20 three ways side by side, each from an
 empty cache: commit c8ef75c as it was (every load of a slew row as a copy in one analysis),
@@ -186,21 +220,27 @@ Choices a library engineer would ask about:
   delay within 0.5 % or 0.5 ps and slew within 1 %, which `tests/test_sim.py` holds for fa_1
   at both CI corners. Output crossings are read from the cubic through the four samples
   around them; inputs, straight ramps, linearly.
-- Grids: the nearest shipped corner's index grids, plus the midpoint of any interval where the
-  tables bend past the between-point bound (`orsac/grid.py`); each added point is listed in the
-  run summary, the Liberty comment and the report.
+- Grids: the nearest shipped corner's index grids, then up to three rounds of gained points
+  (`orsac/grid.py`). Slews are added past the last, each the last times the grid's largest step
+  ratio, until the axis holds the largest output slew the cell produces at its
+  max_capacitance (at most four such points). The midpoint of any interval where the tables
+  bend past the between-point bound is added too. Each added point is listed in the run
+  summary, the Liberty comment and the report. The between-point estimate is a parabola through
+  neighbouring grid points, and it missed the bends that left four cell-corners out.
 - Internal energy: the window's supply energy less each state's leakage and the load's C*V^2 of
   rising outputs, split evenly among the outputs that switched (OpenSTA adds them up).
 
 ## 6. Layout
 
     orsac/        Python package, one module a stage (kit, corners, cells, transitions, decks,
-                  ngspice, measure, arcs, liberty, char, gate, faultdeck, report, cli)
+                  ngspice, measure, arcs, liberty, char, grid, gate, library, ranked,
+                  histogram, faultdeck, report, cli)
     decks/        jinja2 SPICE deck templates
     corners.toml  the operating points
     signoff/      sign-off configurations, locked limits copies, pending list, active list
     tests/        unit tests; cases/ inputs written here; faults/ deliberate test bugs
-    reports/      short committed reports, each naming the command and commit that made it
+    reports/      short committed reports, each naming the command and commit that made it;
+                  reports/hd_adders/ holds the library's error histograms
     docs/         the reviews of the plan and where each finding stands (docs/review.md)
 
 References (cited by title and section): "An Improved Input Test Pattern for Characterization of
