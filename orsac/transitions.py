@@ -217,30 +217,33 @@ def tour_coverage(tour: list[int], n: int) -> Counter:
                    if _hamming(tour[i], tour[i + 1]) == 1)
 
 
-def check_tour(tour: list[int], n: int) -> None:
-    """Raise ValueError unless ``tour`` is a valid history tour over n inputs.
-
-    Valid: every state in 0 .. 2^n - 1, no two consecutive states equal, and every
-    required triple occurring exactly once.
-    """
+def _check_cover(tour: list[int], n: int, wanted: set, coverage, what: str) -> None:
+    """Raise ValueError unless every state of ``tour`` lies in 0 .. 2^n - 1, no two
+    consecutive states are equal, and coverage(tour) holds each triple of ``wanted`` once."""
     bad = [(i, s) for i, s in enumerate(tour)
-           if not isinstance(s, Integral) or not 0 <= s < (1 << n)]
+           if isinstance(s, bool) or not isinstance(s, Integral) or not 0 <= s < (1 << n)]
     if bad:
         raise ValueError(f"state out of range 0..{(1 << n) - 1}: tour[{bad[0][0]}] = {bad[0][1]!r}")
     equal = [i for i in range(len(tour) - 1) if tour[i] == tour[i + 1]]
     if equal:
         raise ValueError(f"equal consecutive states at tour[{equal[0]}] = tour[{equal[0] + 1}]"
                          f" = {tour[equal[0]]}")
-    seen = tour_coverage(tour, n)
+    seen = coverage(tour)
     problems = []
-    missing = sorted(required_triples(n) - set(seen))
+    missing = sorted(wanted - set(seen))
     if missing:
-        problems.append(f"{len(missing)} required triples missing, e.g. {missing[0]}")
+        problems.append(f"{len(missing)} of {len(wanted)} {what} triples missing, "
+                        f"e.g. {missing[0]}")
     twice = sorted(t for t, k in seen.items() if k > 1)
     if twice:
-        problems.append(f"{len(twice)} required triples occur more than once, e.g. {twice[0]}")
+        problems.append(f"{len(twice)} {what} triples occur more than once, e.g. {twice[0]}")
     if problems:
         raise ValueError("; ".join(problems))
+
+
+def check_tour(tour: list[int], n: int) -> None:
+    """Raise ValueError unless ``tour`` holds every required single-input triple once."""
+    _check_cover(tour, n, required_triples(n), lambda x: tour_coverage(x, n), "required")
 
 
 # == Full tour ================================================================================
@@ -275,26 +278,5 @@ def full_coverage(tour: list[int]) -> Counter:
 
 
 def check_full_tour(tour: list[int], n: int) -> None:
-    """Raise ValueError unless ``tour`` holds every triple of :func:`full_triples` exactly once.
-
-    States must lie in 0 .. 2^n - 1 and no two consecutive states may be equal.
-    """
-    bad = [(i, s) for i, s in enumerate(tour)
-           if isinstance(s, bool) or not isinstance(s, Integral) or not 0 <= s < (1 << n)]
-    if bad:
-        raise ValueError(f"state out of range 0..{(1 << n) - 1}: tour[{bad[0][0]}] = {bad[0][1]!r}")
-    equal = [i for i in range(len(tour) - 1) if tour[i] == tour[i + 1]]
-    if equal:
-        raise ValueError(f"equal consecutive states at tour[{equal[0]}] = tour[{equal[0] + 1}]"
-                         f" = {tour[equal[0]]}")
-    seen = full_coverage(tour)
-    problems = []
-    missing = sorted(full_triples(n) - set(seen))
-    if missing:
-        problems.append(f"{len(missing)} of {len(full_triples(n))} triples missing, "
-                        f"e.g. {missing[0]}")
-    twice = sorted(t for t, k in seen.items() if k > 1)
-    if twice:
-        problems.append(f"{len(twice)} triples occur more than once, e.g. {twice[0]}")
-    if problems:
-        raise ValueError("; ".join(problems))
+    """Raise ValueError unless ``tour`` holds every triple of :func:`full_triples` once."""
+    _check_cover(tour, n, full_triples(n), full_coverage, "full-tour")
