@@ -94,7 +94,7 @@ ranked-%:
 BUILT_AT ?=
 report-lib: venv
 	$(ORSAC) report --config signoff/hd_adders.toml --build $(BUILD) --out reports/hd_adders.md \
-	  --png-dir reports/hd_adders $(if $(BUILT_AT),--built-at $(BUILT_AT))
+	  --png-dir reports/hd_adders $(if $(BUILT_AT),--built-at "$(BUILT_AT)")
 
 # each cell-corner's gate as a unit (exit 1, a miss, is judged by checklib; 2 is an error),
 # then checklib, which reads their verdicts, merges and judges the misses
