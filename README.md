@@ -183,6 +183,15 @@ worst unseen-point error, the spread, the `when` arcs, the points gained and the
 corner it gives the error histograms of each arc class (text bins and a PNG in
 [reports/hd_adders/](reports/hd_adders)) and the top of each ranked worst-transition report.
 
+The ranked reports show how far simultaneous inputs depart from the arcs STA times. At the
+reference slew and load, the largest departure of a cell-corner is a two- or three-input
+transition in every cell but xor3_1, whose multi-input transitions never exceed its single-input
+arcs by more than 0.2 ps. The largest are 307.5 ps (5.2 %, maj3_2 at ss_n40C_1v14) and, in
+share of the STA delay, 15.9 % (52.8 ps, o2bb2ai_1 at tt_025C_1v80, B1 and B2 falling
+together). A single-input transition can also come out slower than its own arc, by up to
+4.05 ps (fa_1 at ss_n40C_1v14). The report deck reaches each history by other steps than the
+arc decks, so this shows that the state two windows back still moves the delay a little.
+
 The figures of the last CI sample run are in [reports/ci_sample.md](reports/ci_sample.md), with
 the command and commit that made them. A committed sample of the written Liberty is
 [samples/orsac_hd__tt_025C_1v20.lib](samples/orsac_hd__tt_025C_1v20.lib). It was written by

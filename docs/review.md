@@ -10,7 +10,7 @@ or the later part the finding waits for.
 |---|---|---|---|
 | R1 | arc delays taken to the last changing output | `orsac/char.py` `measure_window`: each output's own last crossing; the transition delay runs to the last changing output | `tests/test_char.py::test_each_output_is_timed_at_its_own_crossing` (fa_1-like window, A rising from B=1: COUT and SUM a stage apart); `tests/test_sim.py::test_second_simulation_by_ngspice_meas` (fa_1 at tt_025C_1v80, 010 -> 011: COUT and SUM delays, slews and the transition delay against ngspice's own `.meas` on a separate deck, within 1 % or 1 ps) |
 | R2 | worst-over-histories values judged against one-history runs | `orsac/arcs.py` `history_spread`: per arc class, the worst history against the settled start (the history signoff re-simulates) and the factor it needs on 5 % / 2 ps | `tests/test_arcs.py::test_history_spread_against_the_settled_start`; the figures per cell, corner and arc class in `reports/ci_sample.md`: at tt_025C_1v20 fa_1's delay spread is 1.12 and its slew spread 1.43 of the bound, so `signoff/ci_sample.toml` sets `[models] wider` of 1.15 (delay) and 1.45 (slew) with those reasons; `orsac wider` (tests/ci.sh) fails when a fresh run's spread is not covered or a factor stands without a measured need (`tests/test_report.py::test_wider_just_past_each_limit`); over the library (`make library` at 13cafdd) the largest spread is 1.54 of the bound on delay (fa_1 at tt_025C_1v00) and 1.77 on slew (fa_1 at ss_125C_1v14), so `signoff/hd_adders.toml` sets 1.55 and 1.80, and no class passes signoff's 2 (reports/hd_adders.md, history spread per arc class) |
-| R3 | every grid copy walking the MIS and report transitions | copies walk only the single-input (history, previous, current) tour plus the settled starts; the ranked report runs on one copy at the reference slew and load in its own process (`orsac/ranked.py`, `transitions.full_tour`) | `tests/test_transitions.py` (264 windows for 168 triples, 1,664 for 960, each triple once, the lower bound met; the full tour holds 36, 392 and 3,600 triples once each); `tests/test_ranked.py`; the report decks of `make library` at 13cafdd took 28 to 75 s of ngspice CPU a corner for all six cells together, within the 2 CPU-minutes a cell-corner (reports/hd_adders.md); MIS waits for `part:mis_tables` |
+| R3 | every grid copy walking the MIS and report transitions | copies walk only the single-input (history, previous, current) tour plus the settled starts; the ranked report runs on one copy at the reference slew and load in its own process (`orsac/ranked.py`, `transitions.full_tour`) | `tests/test_transitions.py` (264 windows for 168 triples, 1,664 for 960, each triple once, the lower bound met; the full tour holds 36, 392 and 3,600 triples once each); `tests/test_ranked.py`; the report decks of the library took 89 to 102 s of ngspice CPU a corner for all six cells together and at most 43 s a cell-corner (o2bb2ai_1 at tt_025C_1v80), within the 2 CPU-minutes a cell-corner (reports/hd_adders.md); MIS waits for `part:mis_tables` |
 | R4 | cache key without the measuring code and included files | `orsac/ngspice.py` `cache_key`: deck text, every file reached through `.lib`/`.include` (section-aware), ngspice version, source of `ngspice.py`, `measure.py`, `char.py`, and the measuring context | `tests/test_ngspice.py::test_each_key_part_changes_the_key`, `::test_measuring_source_digest_covers_measure_py`; the fault deck empties its build folder, cache included (`orsac/faultdeck.py`) |
 | R5 | Fig. 1 pattern and Table 1 garbled | waits for the estimators | `part:estimators` in signoff/pending |
 | R6 | signoff gives ERROR with no library | this slice writes real Liberty for the CI sample; `make signoff` runs only the configurations in `signoff/active` and fails unless the last line is SIGNOFF PASS or OPEN | the `signoff` stage of `make test` (tests/ci.sh) |
