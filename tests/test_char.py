@@ -232,3 +232,70 @@ def test_decks_in_parallel_report_each_end_once(monkeypatch):
     ends = [ln for ln in s.lines if " done (" in ln]
     assert [ln.split("(")[1].split(")")[0] for ln in ends] == [f"{k} of 4" for k in range(1, 5)]
     assert sorted(ln.split()[1] for ln in ends) == ["d0", "d1", "d2", "d3"]
+
+
+# == Grid rounds ==============================================================================
+
+def _grid_run(monkeypatch, largest_of, needed_of=lambda slews: []):
+    """characterise with every simulation stood in: largest_of(max slew) is the largest output
+    slew at max_capacitance, needed_of(slews) the between-point midpoints wanted."""
+    from orsac import arcs, char, grid
+    from orsac.char import Tally
+    planned = []
+
+    def fake_decks(s, aux, plan, jobs, stage="arc decks"):
+        planned.append([(d.name, d.slew, tuple(d.loads)) for d in plan])
+        return pd.DataFrame({"hazard": [False], "glitch": [False]}), Tally(runs=len(plan))
+
+    def fake_arcs(cell, rows, slews, loads):
+        tr = SimpleNamespace(values=np.full((len(slews), len(loads)), 0.1))
+        tr.values[:, -1] = largest_of(max(slews))
+        arc = SimpleNamespace(rise_transition=tr, fall_transition=tr, cell_rise=tr, cell_fall=tr)
+        return SimpleNamespace(timing={"Y": [arc]}, when_arcs=0)
+
+    monkeypatch.setattr(char, "run_aux", lambda s: SimpleNamespace(tally=Tally()))
+    monkeypatch.setattr(char, "window_for", lambda s, slew, aux: 1e-8)
+    monkeypatch.setattr(char, "run_decks", fake_decks)
+    monkeypatch.setattr(char, "cell_model", lambda s, aux, arcset, comments: list(comments))
+    monkeypatch.setattr(arcs, "build_arcs", fake_arcs)
+    monkeypatch.setattr(arcs, "history_spread", lambda cell, rows: pd.DataFrame())
+    monkeypatch.setattr(grid, "points_needed",
+                        lambda index, tables, axis: needed_of(list(index)) if axis == 0 else [])
+    corner = SimpleNamespace(name="c1", comment_lines=lambda: [])
+    s = _Said(lines=[], cell=SimpleNamespace(name="x_t", n_states=2, outputs=["Y"]),
+              corner=corner, n=1,
+              slews=[0.1, 0.23, 0.5], loads=[0.001, 0.01], layout="alter", netlist="x.spice",
+              steps_per_window=10, ramp_factor=1.0)
+    return char.characterise(s, 1), planned, s
+
+
+def test_slews_past_the_last_cover_the_largest_output_slew(monkeypatch):
+    # step ratio 0.23 / 0.1 = 2.3: 0.5 x 2.3 = 1.15, x 2.3 = 2.645 covers 2.0
+    r, planned, s = _grid_run(monkeypatch, lambda top: 2.0)
+    assert r.added_slews == pytest.approx([1.15, 2.645]) and r.added_loads == []
+    assert s.slews == pytest.approx([0.1, 0.23, 0.5, 1.15, 2.645])
+    assert [name for name, _, _ in planned[1]] == ["addslew0", "addslew1"]
+    assert len(planned) == 2                    # one round of added points, then none needed
+    assert any("cover the largest output slew at max_capacitance, 2 ns" in c for c in r.model)
+
+
+def test_a_grid_covered_already_gains_nothing(monkeypatch):
+    r, planned, _ = _grid_run(monkeypatch, lambda top: 0.5)
+    assert (r.added_slews, r.added_loads, len(planned)) == ([], [], 1)
+
+
+def test_a_grid_that_keeps_needing_points_fails(monkeypatch):
+    from orsac import OrsacError
+    from orsac.grid import GRID_ROUNDS
+
+    def midpoint_of_the_first(slews):         # always one more point
+        return [0.5 * (slews[0] + slews[1])]
+    with pytest.raises(OrsacError, match=f"after {GRID_ROUNDS - 1} rounds"):
+        _grid_run(monkeypatch, lambda top: 0.5, midpoint_of_the_first)
+
+
+def test_a_second_round_follows_a_slower_output(monkeypatch):
+    # the added slews make the output slower still: 2.0 ns until 2.645 ns is in, then 3.0 ns
+    r, planned, _ = _grid_run(monkeypatch, lambda top: 3.0 if top > 2.6 else 2.0)
+    assert r.added_slews == pytest.approx([1.15, 2.645, 6.0835])
+    assert [name for name, _, _ in planned[2]] == ["addslew_r1_0"]
