@@ -27,7 +27,7 @@ PY := $(abspath $(VENV))/bin/python
 ORSAC := PYTHONPATH=$(CURDIR) $(PY) -m orsac.cli
 CELLARGS = $(foreach c,$(1),--cell $(c))
 
-.PHONY: venv lib library library-char library-ranked report-lib check-lib gate-merge ci-sample signoff test unit fault-deck report cost clean
+.PHONY: venv lib library library-char library-ranked library-ci report-lib check-lib gate-merge ci-sample signoff test unit fault-deck report cost clean
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -48,7 +48,7 @@ gate-merge: venv
 unit: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/pytest -q tests
 
-# the CI sample, afresh from an empty cache. Each cell at each corner is one unit, the largest
+# the CI sample in BUILD/ci, afresh from an empty cache. Each cell at each corner is one unit, the largest
 # first; as many units run at once as there are cores (up to the four), each with its share of
 # the cores, so that no core waits on another unit's last deck. Then each corner's gate and merge.
 NPROC := $(shell nproc)
@@ -57,10 +57,13 @@ CI_UNITS := $(foreach c,$(CI_CORNERS),$(foreach k,$(CI_CELLS_LARGEST_FIRST),char
 UNITS_AT_ONCE := $(shell n=$(NPROC); u=$(words $(CI_UNITS)); echo $$(( n < u ? n : u )))
 UNIT_JOBS := $(shell n=$(NPROC); u=$(words $(CI_UNITS)); j=$$(( n / u )); echo $$(( j > 0 ? j : 1 )))
 
+CI_BUILD = $(BUILD)/ci
+
 ci-sample: venv
-	rm -rf $(BUILD)/cache $(BUILD)/lib $(BUILD)/char $(BUILD)/gate $(BUILD)/run
-	$(MAKE) -j$(UNITS_AT_ONCE) --no-print-directory $(CI_UNITS)
-	for c in $(CI_CORNERS); do $(MAKE) --no-print-directory gate-merge CORNER=$$c CELLS="$(CI_CELLS)"; done
+	rm -rf $(CI_BUILD)/cache $(CI_BUILD)/lib $(CI_BUILD)/char $(CI_BUILD)/gate $(CI_BUILD)/run
+	$(MAKE) -j$(UNITS_AT_ONCE) --no-print-directory $(CI_UNITS) BUILD=$(CI_BUILD)
+	for c in $(CI_CORNERS); do \
+	  $(MAKE) --no-print-directory gate-merge CORNER=$$c CELLS="$(CI_CELLS)" BUILD=$(CI_BUILD); done
 
 char-%:
 	$(ORSAC) char --corner $(word 1,$(subst -, ,$*)) --cell $(word 2,$(subst -, ,$*)) \
@@ -74,7 +77,12 @@ LIB_CELLS_LARGEST_FIRST := o2bb2ai_1 fa_4 fa_1 xor3_1 maj3_2 ha_2
 LIB_UNITS := $(foreach k,$(LIB_CELLS_LARGEST_FIRST),$(foreach c,$(LIB_CORNERS),char-$(c)-$(k)))
 LIB_AT_ONCE := $(shell j=$(JOBS); [ "$$j" -gt 0 ] && echo $$j || nproc)
 
-library: library-char check-lib library-ranked
+library: library-char check-lib library-ranked library-ci
+
+# the CI sample's libraries (signoff/ci_sample.toml reads BUILD/ci/lib) from the library's runs
+library-ci: venv
+	for c in $(CI_CORNERS); do $(ORSAC) merge --corner $$c $(call CELLARGS,$(CI_CELLS)) \
+	  --build $(BUILD) --out $(CI_BUILD)/lib/orsac_hd__$$c.lib; done
 
 library-char: venv
 	$(MAKE) -j$(LIB_AT_ONCE) --no-print-directory $(LIB_UNITS) UNIT_JOBS=1
@@ -125,7 +133,7 @@ fault-deck: venv
 	$(ORSAC) faultcheck --build $(BUILD)/faultdeck
 
 report: venv
-	$(ORSAC) report --config signoff/ci_sample.toml --build $(BUILD) --out reports/ci_sample.md \
+	$(ORSAC) report --config signoff/ci_sample.toml --build $(CI_BUILD) --out reports/ci_sample.md \
 	  --cost $(BUILD)/cost/cost.md
 
 # deck layout cost: the CI cells at one corner, side by side in one run, each from an empty
@@ -154,7 +162,7 @@ cost-copies cost-alter: cost-%:
 	$(ORSAC) char --corner $(COST_CORNER) $(call CELLARGS,$(CI_CELLS)) --layout $* --jobs 2 \
 	  --build $(COST_DIR)/$* --cache $(COST_DIR)/$*/cache
 
-# the sign-off configurations read build/lib, so the tests build there
+# the sign-off configurations read build/lib and build/ci/lib, so the tests build there
 test:
 	@[ "$(BUILD)" = build ] || { echo "make test builds in ./build, not $(BUILD)" >&2; exit 2; }
 	BUILD=build bash tests/ci.sh

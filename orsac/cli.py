@@ -141,8 +141,10 @@ def worst_class(verdict: dict) -> dict:
     return max(verdict["classes"], key=lambda c: c["ratio"])
 
 
-def merge_corner(build: Path, corners_file: str, corner_name: str, cells) -> Path | None:
-    """Merge the cells that passed the gate at one corner; None when none passed."""
+def merge_corner(build: Path, corners_file: str, corner_name: str, cells,
+                 out: Path | None = None) -> Path | None:
+    """Merge the cells that passed the gate at one corner into out (default the corner's
+    library in build); None when none passed."""
     from .corners import get_corner, load_corners
     from .kit import Kit
     from .liberty import merge_libraries
@@ -158,7 +160,7 @@ def merge_corner(build: Path, corners_file: str, corner_name: str, cells) -> Pat
         print(f"orsac merge: {short} left out of {corner.name}: unseen-point error "
               f"{worst['worst_error_pct']:.1f} % ({worst['worst_error_ps']:.1f} ps) in "
               f"{worst['table']}", file=sys.stderr)
-    out = _paths(build, corner.name, "x")["merged"]
+    out = out or _paths(build, corner.name, "x")["merged"]
     if not keep:
         out.unlink(missing_ok=True)
         return None
@@ -168,7 +170,8 @@ def merge_corner(build: Path, corners_file: str, corner_name: str, cells) -> Pat
 
 
 def cmd_merge(args) -> int:
-    if merge_corner(Path(args.build), args.corners, args.corner, args.cell) is None:
+    out = Path(args.out) if args.out else None
+    if merge_corner(Path(args.build), args.corners, args.corner, args.cell, out) is None:
         raise OrsacError(f"no cell passed the gate at {args.corner}: nothing to merge")
     return 0
 
@@ -260,9 +263,12 @@ def main(argv=None) -> int:
                           description="Simulate fixed off-grid points afresh and compare them "
                                       "with the written Liberty as OpenSTA interpolates it; "
                                       "a miss exits 1."))
-    common(sub.add_parser("merge", help="merge a corner's passing cells into one library",
-                          description="Merge the cells that passed the gate at one corner into "
-                                      "BUILD/lib/orsac_hd__CORNER.lib."))
+    mp = sub.add_parser("merge", help="merge a corner's passing cells into one library",
+                        description="Merge the cells that passed the gate at one corner into "
+                                    "BUILD/lib/orsac_hd__CORNER.lib, or into --out.")
+    common(mp)
+    mp.add_argument("--out", default=None, help="the merged library (default "
+                                                "BUILD/lib/orsac_hd__CORNER.lib)")
     fp = sub.add_parser("faultcheck", help="the small fixed fault deck (fa_1 at tt_025C_1v80)")
     fp.add_argument("--build", default="build/faultdeck", help="emptied first, always")
     wp = sub.add_parser("wider", help="the history spread against the configuration's wider factors")

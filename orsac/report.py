@@ -81,6 +81,8 @@ MADE_BY = {"ci_sample": "`make test` (tests/ci.sh: `make ci-sample`, `make signo
                         "`make report-lib`"}
 
 
+# signoff writes its report here, whatever the build folder of the runs
+SIGNOFF_OUT = Path("build/signoff")
 SOURCE_PATHS = ("orsac", "decks", "Makefile", "corners.toml", "pyproject.toml", "signoff")
 
 
@@ -94,7 +96,7 @@ def head_lines(config: Path, build: Path, built_at: str | None = None) -> tuple[
     """Title, command and commit, sign-off verdict, kit medians and the corners table."""
     cfg, cells, corners = _sample(config)
     name = cfg.get("name", config.stem)
-    so = _load(build / "signoff" / name / "report.json", "the sign-off report")
+    so = _load(SIGNOFF_OUT / name / "report.json", "the sign-off report")
     if name not in MADE_BY:
         raise OrsacError(f"report: no command is known to make configuration {name}")
     lines = [f"# {name}: characterisation and sign-off summary", "",

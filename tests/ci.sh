@@ -3,13 +3,14 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 BUILD=${BUILD:-build}
-mkdir -p "$BUILD"
+CI_BUILD=$BUILD/ci           # the CI sample's own build folder (make ci-sample), apart from the library's
+mkdir -p "$CI_BUILD"
 PY=.venv/bin/python
 
 stage_start() { STAGE=$1; T0=$(date +%s); echo "=== stage $STAGE"; }
 stage_end() { echo "=== stage $STAGE: $(( $(date +%s) - T0 )) s${1:+, $1}"; }
-processes() {  # ngspice processes recorded by the run summaries under $BUILD/$1
-  $PY - "$BUILD" "$1" <<'PY'
+processes() {  # ngspice processes recorded by the run summaries under $CI_BUILD/$1
+  $PY - "$CI_BUILD" "$1" <<'PY'
 import json, sys, pathlib
 root = pathlib.Path(sys.argv[1]) / sys.argv[2]
 n = sum(json.loads(p.read_text()).get("processes", 0) for p in root.glob("*/*.json"))
@@ -35,7 +36,7 @@ stage_end "$(processes char) ngspice processes in characterisation, $(processes 
 stage_start history-spread
 # the measured history spread is covered by signoff's wider factors, and no factor stands
 # without a measured reason
-$PY -m orsac.cli wider --config signoff/ci_sample.toml --build "$BUILD"
+$PY -m orsac.cli wider --config signoff/ci_sample.toml --build "$CI_BUILD"
 stage_end
 
 stage_start signoff
@@ -44,8 +45,8 @@ make --no-print-directory signoff BUILD="$BUILD" CONFIGS=ci_sample
 stage_end
 
 stage_start report
-$PY -m orsac.cli report --config signoff/ci_sample.toml --build "$BUILD" --out "$BUILD/reports/ci_sample.md"
-cat "$BUILD/reports/ci_sample.md"
+$PY -m orsac.cli report --config signoff/ci_sample.toml --build "$CI_BUILD" --out "$CI_BUILD/reports/ci_sample.md"
+cat "$CI_BUILD/reports/ci_sample.md"
 stage_end
 
 echo "=== signoff/pending"

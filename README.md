@@ -58,9 +58,11 @@ error. The last step runs the report decks of the ranked worst-transition report
 | `JOBS` | every core the run may use | ngspice runs at once, one thread each |
 | `BUILD` | `build` | run folders, tables, Liberty and the result cache (`BUILD/cache`) |
 
-`make test` always builds in `./build`, because the sign-off configurations name
-`build/lib`. The options of each step are shown by `orsac char --help` (likewise `gate`,
-`merge`).
+`make test` always builds in `./build`, and the CI sample in `build/ci`, because the sign-off
+configurations name `build/lib` (the library) and `build/ci/lib` (the CI sample). `make
+library` also merges the CI sample's two cells from its own runs into `build/ci/lib`, so that
+`make signoff` after `make library` signs off both configurations. The options of each step
+are shown by `orsac char --help` (likewise `gate`, `merge`, `checklib`, `ranked`).
 
 `make library` was run at commit 13cafdd with `JOBS=6`, pinned to six cores of the shared
 8-core machine with `taskset`, from an empty cache. Its characterisation took 78 minutes of
@@ -158,6 +160,7 @@ A run writes these files under its build folder (`BUILD`, default `build`).
 | `gate/CORNER/CELL.json` | the unseen-points gate's verdict (`.csv`: every compared entry) |
 | `lib/orsac_hd__CORNER.lib` | the corner's merged library of passing cells |
 | `ranked/CORNER/CELL.csv` | the full ranked worst-transition report (`.json`: its run summary) |
+| `ci/` | the CI sample's build folder, laid out the same way |
 
 A deck's result is cached under a key made from the rendered deck, the contents of every
 included model file, the ngspice version and the measuring modules' source. Each entry holds a
