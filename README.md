@@ -205,7 +205,7 @@ builds.
 Not met, and listed in [signoff/pending](signoff/pending) with the measured figures:
 - the CPU budgets. The library took 6.93 CPU-hours against 3, and a corner 40-90 CPU-minutes
   against about 25. fa_1 and o2bb2ai_1 took 8-20 and 11-34 CPU-minutes a corner against 5 and
-  8. The CI sample took 67.7 CPU-minutes against about 25, and `.ci/run` 48 minutes on two
+  8. The CI sample took 67.7 and 68.8 CPU-minutes in two clean-clone CI runs against about 25, and `.ci/run` 48 minutes on two
   cores, within its 60;
 - the four cells left out of their corners;
 - every part of the specification not built yet: extracted netlists, MIS, chains, SDF, Yosys
