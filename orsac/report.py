@@ -176,6 +176,20 @@ LIBRARY_CPU_BUDGET_S = 3 * 3600      # the whole library, ngspice CPU
 CORNER_CPU_BUDGET_S = 25 * 60        # one corner, about
 
 
+def largest_spread(build: Path, corners: list[str], cells: list[str]) -> dict:
+    """arc class -> (cell, corner, spread record) of the largest history-spread factor."""
+    best = {}
+    for corner in corners:
+        for cell in cells:
+            short = cell.split("__")[-1]
+            ch = _load(build / "char" / corner / f"{short}.json", "the run summary")
+            for sp in ch["spread"]:
+                k = sp["arc_class"]
+                if k not in best or sp["factor"] > best[k][2]["factor"]:
+                    best[k] = (short, corner, sp)
+    return best
+
+
 def wider_factor(spread_factor: float) -> float | None:
     """signoff's `wider` factor a class needs: the spread's factor rounded up to WIDER_STEP,
     None within the bound."""
@@ -195,18 +209,11 @@ def spread_lines(build: Path, corners: list[str], cells: list[str]) -> list[str]
              "| corner | arc class | largest spread, of the bound | % | ps | at | wider needed |",
              "|---|---|---|---|---|---|---|"]
     for corner in corners:
-        best = {}
-        for cell in cells:
-            short = cell.split("__")[-1]
-            ch = _load(build / "char" / corner / f"{short}.json", "the run summary")
-            for sp in ch["spread"]:
-                k = sp["arc_class"]
-                if k not in best or sp["factor"] > best[k][1]["factor"]:
-                    best[k] = (short, sp)
+        best = largest_spread(build, [corner], cells)
         for k in ("delay", "slew"):
             if k not in best:
                 raise OrsacError(f"report: no {k} spread at {corner}")
-            short, sp = best[k]
+            short, _, sp = best[k]
             need = wider_factor(sp["factor"])
             need_text = ("none" if need is None else
                          f"{need:.2f}" if need <= SIGNOFF_WIDER_MAX else f"tool: {need:.2f}")
@@ -364,17 +371,9 @@ def needed_wider(config: Path, build: Path) -> dict:
     """The factor each arc class needs: the largest history-spread factor
     over the configuration's cells and corners, as measured in this build."""
     _, cells, corners = _sample(config)
-    need = {"delay": 0.0, "slew": 0.0}
-    where = {}
-    for corner in corners:
-        for cell in cells:
-            short = cell.split("__")[-1]
-            ch = _load(build / "char" / corner / f"{short}.json", "the run summary")
-            for sp in ch["spread"]:
-                if sp["factor"] > need[sp["arc_class"]]:
-                    need[sp["arc_class"]] = sp["factor"]
-                    where[sp["arc_class"]] = f"{short} {corner} {sp['table']}"
-    return {k: (v, where.get(k, "")) for k, v in need.items()}
+    best = largest_spread(build, corners, cells)
+    return {k: ((best[k][2]["factor"], f"{best[k][0]} {best[k][1]} {best[k][2]['table']}")
+                if k in best else (0.0, "")) for k in ("delay", "slew")}
 
 
 def check_wider(config: Path, build: Path, need: dict | None = None) -> list[str]:
