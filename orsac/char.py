@@ -4,11 +4,13 @@
 from __future__ import annotations
 
 import fcntl
-import multiprocessing
+import heapq
+import itertools
 import os
 import sys
+import threading
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -18,7 +20,7 @@ import pandas as pd
 
 from . import OrsacError
 from . import decks as D
-from .measure import (MeasureError, Thresholds, first_input_time, integrate, output_edge)
+from .measure import MeasureError, Thresholds, Trace, first_input_time, output_edge
 from .ngspice import Cache, RunLabel, cache_key, read_raw, require_vectors, run_deck
 from .transitions import bits, euler_circuit, history_tour, single_input_transitions
 
@@ -87,18 +89,80 @@ def counted(n: int, noun: str) -> str:
 
 @dataclass
 class Tally:
-    """ngspice runs made, their CPU, and decks whose results came from the cache."""
+    """ngspice runs made, their CPU, the CPU of measuring their raw files, and decks whose
+    results came from the cache."""
     runs: int = 0
     cached: int = 0
     cpu_s: float = 0.0
+    measure_s: float = 0.0
 
     def __add__(self, other: "Tally") -> "Tally":
         return Tally(self.runs + other.runs, self.cached + other.cached,
-                     self.cpu_s + other.cpu_s)
+                     self.cpu_s + other.cpu_s, self.measure_s + other.measure_s)
 
     def text(self) -> str:
         return (f"{counted(self.runs, 'ngspice run')}, {self.cpu_s:.0f} s CPU, "
-                f"{counted(self.cached, 'deck')} from the cache")
+                f"{self.measure_s:.0f} s measuring, {counted(self.cached, 'deck')} from the cache")
+
+
+# == Cores ====================================================================================
+
+class Stopped(OrsacError):
+    pass
+
+
+class Cores:
+    """The cores of one command, shared by every deck of every cell-corner it runs. A deck
+    holds one from the start of its ngspice run to its last measured window, and a free core
+    goes to the largest deck queued, so that no core idles while another cell-corner's long
+    deck runs last."""
+
+    def __init__(self, count: int):
+        if count < 1:
+            raise OrsacError(f"{count} ngspice runs at once: at least one is needed")
+        self.count = count
+        self._free = count
+        self._queued: list = []
+        self._order = itertools.count()
+        self._lock = threading.Condition()
+        self._stopped = ""
+
+    def queue(self, size: float) -> "_Turn":
+        """A place in the queue, taken now; entering it waits for a core."""
+        with self._lock:
+            key = (-size, next(self._order))
+            heapq.heappush(self._queued, key)
+        return _Turn(self, key)
+
+    def stop(self, why: str) -> None:
+        """No queued deck starts after a failure; those running end as they are."""
+        with self._lock:
+            self._stopped = self._stopped or why
+            self._lock.notify_all()
+
+
+class _Turn:
+    def __init__(self, cores: Cores, key: tuple):
+        self.cores, self.key = cores, key
+
+    def __enter__(self):
+        c = self.cores
+        with c._lock:
+            while not c._stopped and (c._free == 0 or c._queued[0] != self.key):
+                c._lock.wait()
+            if c._stopped:
+                c._queued.remove(self.key)
+                heapq.heapify(c._queued)
+                raise Stopped(f"not started, because {c._stopped}")
+            heapq.heappop(c._queued)
+            c._free -= 1
+            c._lock.notify_all()
+
+    def __exit__(self, *exc):
+        c = self.cores
+        with c._lock:
+            c._free += 1
+            c._lock.notify_all()
 
 
 @contextmanager
@@ -205,27 +269,29 @@ def measure_aux(s: Setup, run_dir: Path, meta: dict) -> Aux:
                 raise OrsacError(f"{label}: state {st:0{n}b} gives {o} = {dc[st][o]:.4g} V at DC, "
                                  f"but the function says {cell.functions[o](st)}")
     (tran,) = read_raw(run_dir / "tran.raw", label)
-    t = tran.time
     walk, W = meta["walk"], meta["window"]
+    names = [f"v(p{k}_{p})" for k in (0, 1) for p in cell.inputs]
+    names += [f"v(p{k}_o_{o})" for k in (0, 1) for o in cell.outputs]
+    names += [f"i(v_p1_{p})" for p in cell.inputs]
+    trace = Trace(tran.time, {v: tran[v] for v in names},
+                  [(w * W, (w + 1) * W) for w in range(len(walk) - 1)])
     slowest = 0.0
     pincap: dict = {p: {"rise": [], "fall": [], "by_side": {}} for p in cell.inputs}
     for w in range(len(walk) - 1):
-        t0, t1 = w * W, (w + 1) * W
-        i0, i1 = np.searchsorted(t, t0), np.searchsorted(t, t1, side="right")
         prev, cur = walk[w], walk[w + 1]
         i = next(q for q in range(n) if bits(prev, n)[q] != bits(cur, n)[q])
         pin, rising = cell.inputs[i], bits(cur, n)[i] == 1
         for k in (0, 1):
             what = f"{label}, pilot copy {k}, window {w} ({prev:0{n}b}->{cur:0{n}b})"
-            tin, _ = first_input_time(t[i0:i1], {pin: (tran[f"v(p{k}_{pin})"][i0:i1], rising)},
-                                      th, what)
+            tin, _ = first_input_time({pin: (trace.wave(w, f"v(p{k}_{pin})"), rising)}, th, what)
             for o in cell.outputs:
-                r = output_edge(t[i0:i1], tran[f"v(p{k}_o_{o})"][i0:i1], cell.functions[o](prev),
+                r = output_edge(trace.wave(w, f"v(p{k}_o_{o})"), cell.functions[o](prev),
                                 cell.functions[o](cur), th, dc[cur][o], f"{what}, output {o}")
                 if k == 0 and r.changes:
                     slowest = max(slowest, abs(r.last_cross - tin), r.slew * th.slew_derate)
+
         # charge over swing on the reference copy's switching input
-        q = integrate(t, -tran[f"i(v_p1_{pin})"], t0, t1)
+        q = trace.integral(w, f"i(v_p1_{pin})", sign=-1.0)
         c = abs(q) / vdd
         if c <= 0 or (q > 0) != rising:
             raise OrsacError(f"{label}: pin {pin} draws charge of the wrong sign when ramped "
@@ -240,34 +306,42 @@ def measure_aux(s: Setup, run_dir: Path, meta: dict) -> Aux:
     return Aux(dc, leak, pincap, {"slowest": slowest})
 
 
-def run_aux(s: Setup) -> Aux:
+AUX_FIRST = float("inf")            # the auxiliary deck sizes every other deck of its cell-corner
+
+
+def run_aux(s: Setup, cores: Cores) -> Aux:
     W = PILOT_WINDOW_S
     last_err = None
+    spent = Tally()
     for attempt in range(PILOT_TRIES):
         text, meta = aux_deck(s, W)
         ctx = dict(kind="aux", meta=meta, th=s.th.__dict__)
         key = cache_key(text, ctx)
         hit = s.cache.get(key, s.label("aux"))
         if hit is not None:
-            hit.tally = Tally(cached=1)
+            hit.tally = spent + Tally(cached=1)
             s.say("auxiliary deck from the cache")
             return hit
         run_dir = s.run_root / "aux"
-        s.say(f"auxiliary deck started: {1 << s.n} operating points, two pilot copies of "
-              f"{len(meta['walk']) - 1} windows of {W * 1e9:.3g} ns")
-        stats = run_deck(text, run_dir, s.label("aux"), raw_names=("tran.raw", "op.raw"),
-                         timeout_s=1800)
-        try:
-            aux = measure_aux(s, run_dir, meta)
-        except MeasureError as e:
-            if "unsettled" not in str(e):
-                raise
-            last_err = e
-            W *= 4
-            continue
-        finally:
-            _drop_raw(run_dir)
-        aux.tally = Tally(runs=1, cpu_s=stats.cpu_s)
+        with cores.queue(AUX_FIRST):
+            s.say(f"auxiliary deck started: {1 << s.n} operating points, two pilot copies of "
+                  f"{len(meta['walk']) - 1} windows of {W * 1e9:.3g} ns")
+            stats = run_deck(text, run_dir, s.label("aux"), raw_names=("tran.raw", "op.raw"),
+                             timeout_s=1800)
+            start = time.thread_time()
+            try:
+                aux = measure_aux(s, run_dir, meta)
+            except MeasureError as e:
+                if "unsettled" not in str(e):
+                    raise
+                last_err = e
+                W *= 4
+                continue
+            finally:
+                spent = spent + Tally(runs=1, cpu_s=stats.cpu_s,
+                                      measure_s=time.thread_time() - start)
+                _drop_raw(run_dir)
+        aux.tally = spent
         s.cache.put(key, aux)
         s.say(f"auxiliary deck done, {stats.cpu_s:.1f} s CPU")
         return aux
@@ -363,30 +437,28 @@ def arc_deck(s: Setup, d: ArcDeck) -> str:
                     runs=runs, vectors=" ".join(_vectors(s, d.copies)))
 
 
-def measure_window(s: Setup, t, waves, k_copies, loads, prev, cur, hist, t0, t1, aux: Aux,
+def measure_window(s: Setup, trace: Trace, w: int, k_copies, loads, prev, cur, hist, aux: Aux,
                    what: str, kind: str, window: int, slew: float) -> list[dict]:
-    """Rows for one window of every copy: one per output."""
+    """Rows for window w of a trace, every copy: one per output."""
     cell, n, th, vdd = s.cell, s.n, s.th, s.vdd
-    i0 = int(np.searchsorted(t, t0, side="left"))
-    i1 = int(np.searchsorted(t, t1, side="right"))
-    tw = t[i0:i1]
+    t0, t1 = trace.bounds[w]
     bp, bc = bits(prev, n), bits(cur, n)
-    changing = {cell.inputs[i]: (waves[f"v(in_{cell.inputs[i]})"][i0:i1], bc[i] == 1)
+    changing = {cell.inputs[i]: (trace.wave(w, f"v(in_{cell.inputs[i]})"), bc[i] == 1)
                 for i in range(n) if bp[i] != bc[i]}
-    t_first, t_last = first_input_time(tw, changing, th, what)
+    t_first, t_last = first_input_time(changing, th, what)
     single = len(changing) == 1
     pin = next(iter(changing)) if single else ""
     in_rise = changing[pin][1] if single else None
     rows = []
     for k, load in zip(k_copies, loads):
-        e_supply = vdd * integrate(t, -waves[f"i(vdd{k})"], t0, t1)
+        e_supply = vdd * trace.integral(w, f"i(vdd{k})", sign=-1.0)
         e_leak = aux.leak_w[prev] * (t_first - t0) + aux.leak_w[cur] * (t1 - t_first)
         results = {}
         e_load = 0.0
         for o in cell.outputs:
-            v = waves[f"v(o{k}_{o})"]
-            r = output_edge(tw, v[i0:i1], cell.functions[o](prev), cell.functions[o](cur), th,
-                            aux.dc[cur][o], f"{what}, load {load} pF, output {o}")
+            r = output_edge(trace.wave(w, f"v(o{k}_{o})"), cell.functions[o](prev),
+                            cell.functions[o](cur), th, aux.dc[cur][o],
+                            f"{what}, load {load} pF, output {o}")
             results[o] = r
             if r.changes and r.rising:
                 # the supply's energy into the load: C x swing x VDD (Liberty's switching part)
@@ -415,26 +487,28 @@ def measure_arc_deck(s: Setup, d: ArcDeck, run_dir: Path, aux: Aux) -> pd.DataFr
     vectors = _vectors(s, d.copies)
     groups = d.groups
     n = s.n
+    tour_bounds = [(w * d.window, (w + 1) * d.window) for w in range(len(d.tour) - 1)]
     rows = []
     for plot, (g, pc) in zip(plots, runs):
         require_vectors(plot, vectors, label)
-        waves = {v: plot[v] for v in vectors}
-        t = plot.time
         loads = groups[g]
         ks = list(range(len(loads)))
+        data = np.array(plot.data)          # one read of the plot; the windows slice it
+        waves = {v: data[:, plot.index(v)] for v in vectors}
         if pc is None:
+            trace = Trace(data[:, 0], waves, tour_bounds)
             for w in range(len(d.tour) - 1):
                 prev, cur = d.tour[w], d.tour[w + 1]
                 hist = d.tour[w - 1] if w > 0 else prev
                 what = f"{label}, tour window {w} ({hist:0{n}b}/{prev:0{n}b}->{cur:0{n}b})"
-                rows += measure_window(s, t, waves, ks, loads, prev, cur, hist, w * d.window,
-                                       (w + 1) * d.window, aux, what,
+                rows += measure_window(s, trace, w, ks, loads, prev, cur, hist, aux, what,
                                        "tour" if w > 0 else "settled", w, d.slew)
         else:
             p, c = pc
             what = f"{label}, settled start {p:0{n}b}->{c:0{n}b}"
-            rows += measure_window(s, t, waves, ks, loads, p, c, p, 0.0, d.window, aux, what,
-                                   "settled", 0, d.slew)
+            trace = Trace(data[:, 0], waves, [(0.0, d.window)])
+            rows += measure_window(s, trace, 0, ks, loads, p, c, p, aux, what, "settled", 0,
+                                   d.slew)
     return pd.DataFrame(rows)
 
 
@@ -470,12 +544,13 @@ def run_arc_deck(s: Setup, d: ArcDeck, aux: Aux, place: str = "") -> tuple[pd.Da
           f"{d.copies} {'copy' if d.copies == 1 else 'copies'} an analysis")
     budget = 600 + 0.5 * (len(d.tour) + len(d.settled)) * len(d.loads)
     stats = run_deck(text, run_dir, s.label(d.name), timeout_s=budget)
+    start = time.thread_time()
     try:
         df = measure_arc_deck(s, d, run_dir, aux)
     finally:
         _drop_raw(run_dir)
     s.cache.put(key, df)
-    return df, Tally(runs=1, cpu_s=stats.cpu_s)
+    return df, Tally(runs=1, cpu_s=stats.cpu_s, measure_s=time.thread_time() - start)
 
 
 def plan_decks(s: Setup, aux: Aux, slews=None, loads=None, prefix="row") -> list[ArcDeck]:
@@ -492,46 +567,41 @@ def plan_decks(s: Setup, aux: Aux, slews=None, loads=None, prefix="row") -> list
     return out
 
 
-_CTX: tuple | None = None       # (setup, aux, plan, order), inherited by forked workers
-
-
 def _place(order: list[int], i: int) -> str:
     return f" ({order.index(i) + 1} of {len(order)})"
 
 
-def _worker(i: int):
-    s, aux, plan, order = _CTX
-    return run_arc_deck(s, plan[i], aux, _place(order, i))
-
-
-def run_decks(s: Setup, aux: Aux, plan: list[ArcDeck], jobs: int,
+def run_decks(s: Setup, aux: Aux, plan: list[ArcDeck], cores: Cores,
               stage: str = "arc decks") -> tuple[pd.DataFrame, Tally]:
-    """Every deck of the plan, the largest first, as many at once as jobs; a line on stderr as
-    each deck starts and ends. Returns the rows in plan order and what ran."""
+    """Every deck of the plan, each on a core of cores as one comes free, the largest first; a
+    line on stderr as each deck starts and ends. Returns the rows in plan order and what ran."""
     order = sorted(range(len(plan)), key=lambda i: -plan[i].copy_windows)
     s.say(f"{stage}: {counted(len(plan), 'deck')}, the largest first, "
-          f"{min(jobs, len(plan))} at once")
+          f"{min(cores.count, len(plan))} at once")
     done = {}
+    said = threading.Lock()
+    turns = {i: cores.queue(plan[i].copy_windows) for i in order}
 
-    def finished(i, result):
-        done[i] = result
-        how = (f"{result[1].cpu_s:.1f} s CPU" if result[1].runs else "from the cache")
-        s.say(f"deck {plan[i].name} done ({len(done)} of {len(plan)}), {how}")
-
-    if jobs <= 1:
-        for i in order:
-            finished(i, run_arc_deck(s, plan[i], aux, _place(order, i)))
-    else:
-        global _CTX
-        _CTX = (s, aux, plan, order)
-        ctx = multiprocessing.get_context("fork")
+    def one(i):
         try:
-            with ProcessPoolExecutor(max_workers=jobs, mp_context=ctx) as ex:
-                futures = {ex.submit(_worker, i): i for i in order}
-                for fut in as_completed(futures):
-                    finished(futures[fut], fut.result())
-        finally:
-            _CTX = None
+            with turns[i]:
+                result = run_arc_deck(s, plan[i], aux, _place(order, i))
+        except Stopped:
+            raise
+        except BaseException as e:
+            cores.stop(f"{s.label(plan[i].name)} failed: {e}")
+            raise
+        with said:
+            done[i] = result
+            how = (f"{result[1].cpu_s:.1f} s CPU" if result[1].runs else "from the cache")
+            s.say(f"deck {plan[i].name} done ({len(done)} of {len(plan)}), {how}")
+
+    with ThreadPoolExecutor(max_workers=max(len(plan), 1)) as ex:
+        futures = [ex.submit(one, i) for i in order]
+    errors = [f.exception() for f in futures if f.exception() is not None]
+    first = next((e for e in errors if not isinstance(e, Stopped)), errors[0] if errors else None)
+    if first is not None:
+        raise first
     frames = [done[i][0] for i in range(len(plan))]
     tally = sum((done[i][1] for i in range(len(plan))), Tally())
     return pd.concat(frames, ignore_index=True), tally
@@ -611,7 +681,7 @@ def cell_model(s: Setup, aux: Aux, arcset, comments=()) -> "CellModel":
                      leakage, list(comments))
 
 
-def characterise(s: Setup, jobs: int) -> CharResult:
+def characterise(s: Setup, cores: Cores) -> CharResult:
     """The kit's grid first; then rounds of grid points gained (orsac/grid.py): slews past the
     last until the axis holds the largest output slew at max_capacitance, and midpoints where
     the tables bend more than the between-point bound allows; each listed in the result. The caller
@@ -621,9 +691,9 @@ def characterise(s: Setup, jobs: int) -> CharResult:
                        timing_tables)
     for line in s.corner.comment_lines():
         s.say(line)
-    aux = run_aux(s)
+    aux = run_aux(s, cores)
     plan = plan_decks(s, aux)
-    rows, tally = run_decks(s, aux, plan, jobs)
+    rows, tally = run_decks(s, aux, plan, cores)
     arcset = build_arcs(s.cell, rows, s.slews, s.loads)
     added_slews, added_loads, cover = [], [], []
     for round_ in range(GRID_ROUNDS):
@@ -653,7 +723,7 @@ def characterise(s: Setup, jobs: int) -> CharResult:
             s.say(f"largest output slew at max_capacitance {largest:.4g} ns is past the last "
                   f"slew {max(s.slews):.4g} ns: slews {past} ns added")
         s.say(f"grid points added: slews {add_slews} ns, loads {add_loads} pF")
-        more, t2 = run_decks(s, aux, extra, jobs, "decks of the added grid points")
+        more, t2 = run_decks(s, aux, extra, cores, "decks of the added grid points")
         rows = pd.concat([rows, more], ignore_index=True)
         tally = tally + t2
         plan = plan + extra

@@ -12,18 +12,63 @@ from pathlib import Path
 from . import OrsacError
 
 
-def _setup(args, cell_name, layout=None):
+def _setup(args, corner_name, cell_name, layout=None):
     from .cells import load_cell
     from .char import LAYOUT, make_setup
     from .corners import get_corner, load_corners
     from .kit import Kit
     from .ngspice import Cache
     kit = Kit()
-    corner = get_corner(load_corners(args.corners, kit), args.corner)
+    corner = get_corner(load_corners(args.corners, kit), corner_name)
     cell = load_cell(kit, corner.source_corner, cell_name)
     s = make_setup(kit, corner, cell, Path(args.build), Cache(cache_folder(args)),
                    layout=layout or LAYOUT)
     return kit, corner, s
+
+
+def units(args) -> list[tuple[str, str]]:
+    """(corner, cell) of every cell-corner the command runs: each cell at each corner given,
+    or the cells and corners of each sign-off configuration given."""
+    from .report import config_sample
+    pairs = []
+    if args.config:
+        if args.corner or args.cell:
+            raise OrsacError("give either --config or --corner and --cell, not both")
+        for config in args.config:
+            _, cells, corners = config_sample(Path(config))
+            pairs += [(corner, cell) for corner in corners for cell in cells]
+    else:
+        if not args.corner or not args.cell:
+            raise OrsacError("give --corner and --cell, or --config")
+        pairs = [(corner, cell) for corner in args.corner for cell in args.cell]
+    return list(dict.fromkeys(pairs))
+
+
+def run_units(pairs, work, cores) -> list:
+    """work(corner, cell) of every cell-corner at once, their decks sharing cores; the first
+    failure stops every deck not yet started, and is raised once all have ended."""
+    from concurrent.futures import ThreadPoolExecutor
+    from .char import Stopped
+
+    def one(pair):
+        try:
+            return work(*pair)
+        except BaseException as e:
+            if not isinstance(e, Stopped):
+                cores.stop(f"{pair[1]} at {pair[0]} failed")
+            raise
+
+    with ThreadPoolExecutor(max_workers=len(pairs)) as ex:
+        futures = [ex.submit(one, pair) for pair in pairs]
+    errors = [f.exception() for f in futures if f.exception() is not None]
+    if errors:
+        raise next((e for e in errors if not isinstance(e, Stopped)), errors[0])
+    return [f.result() for f in futures]
+
+
+def make_cores(args):
+    from .char import Cores, default_jobs
+    return Cores(default_jobs() if args.jobs == 0 else args.jobs)
 
 
 def cache_folder(args) -> Path:
@@ -51,7 +96,7 @@ def write_char(kit, corner, s, r, build: Path, wall_s: float) -> None:
     p["rows"].parent.mkdir(parents=True, exist_ok=True)
     r.rows.to_pickle(p["rows"])
     summary = dict(cell=s.cell.name, corner=corner.name, cpu_s=round(r.tally.cpu_s, 1),
-                   processes=r.tally.runs, cached_decks=r.tally.cached, wall_s=round(wall_s, 1),
+                   measure_s=round(r.tally.measure_s, 1), processes=r.tally.runs, cached_decks=r.tally.cached, wall_s=round(wall_s, 1),
                    when_arcs=r.when_arcs, hazards=int(r.rows["hazard"].sum()),
                    glitches=int(r.rows["glitch"].sum()), slews=s.slews, loads=s.loads,
                    slowest_ns=r.aux.pilot["slowest"] * 1e9,
@@ -65,26 +110,29 @@ def write_char(kit, corner, s, r, build: Path, wall_s: float) -> None:
 
 
 def cmd_char(args) -> int:
-    from .char import characterise, claim, default_jobs
+    from .char import characterise, claim
     build = Path(args.build)
-    jobs = args.jobs or default_jobs()
-    for name in args.cell:
+    cores = make_cores(args)
+
+    def one(corner_name, cell_name):
         t0 = time.monotonic()
-        kit, corner, s = _setup(args, name, args.layout)
+        kit, corner, s = _setup(args, corner_name, cell_name, args.layout)
         with claim(s):
-            s.say(f"characterisation started: {jobs} decks at once, build folder {build}, "
-                  f"cache {s.cache.folder}")
-            r = characterise(s, jobs)
+            s.say(f"characterisation started: {cores.count} decks at once over every "
+                  f"cell-corner of the run, build folder {build}, cache {s.cache.folder}")
+            r = characterise(s, cores)
             write_char(kit, corner, s, r, build, time.monotonic() - t0)
+
+    run_units(units(args), one, cores)
     return 0
 
 
-def gate_cell(args, name: str, build: Path, jobs: int) -> bool:
-    """The unseen-points gate of one cell at args.corner; its rows and verdict are written."""
+def gate_cell(args, corner_name: str, name: str, build: Path, cores) -> bool:
+    """The unseen-points gate of one cell at one corner; its rows and verdict are written."""
     import pandas as pd
     from .char import claim, run_aux
     from .gate import run_gate
-    kit, corner, s = _setup(args, name)
+    kit, corner, s = _setup(args, corner_name, name)
     p = _paths(build, corner.name, s.cell.short)
     with claim(s):
         if not p["lib"].is_file():
@@ -92,9 +140,9 @@ def gate_cell(args, name: str, build: Path, jobs: int) -> bool:
         if not p["summary"].is_file():
             raise OrsacError(f"{s.cell.name} at {corner.name}: no run summary {p['summary']}")
         done = json.loads(p["summary"].read_text())
-        aux = run_aux(s)            # on the kit's grid, as the characterisation ran it
+        aux = run_aux(s, cores)     # on the kit's grid, as the characterisation ran it
         s.slews, s.loads = done["slews"], done["loads"]  # the grid the tables were made on
-        grows, summ, tally = run_gate(s, aux, p["lib"], jobs)
+        grows, summ, tally = run_gate(s, aux, p["lib"], cores)
         tally = tally + aux.tally
         ok = bool(summ["passes"].all())
         p["gate"].parent.mkdir(parents=True, exist_ok=True)
@@ -103,6 +151,7 @@ def gate_cell(args, name: str, build: Path, jobs: int) -> bool:
             p["gate_rows"], index=False)
         p["gate"].write_text(json.dumps(dict(cell=s.cell.name, corner=corner.name,
                                              passes=ok, cpu_s=round(tally.cpu_s, 1),
+                                             measure_s=round(tally.measure_s, 1),
                                              processes=tally.runs,
                                              cached_decks=tally.cached,
                                              classes=summ.to_dict("records")), indent=1))
@@ -112,13 +161,14 @@ def gate_cell(args, name: str, build: Path, jobs: int) -> bool:
 
 
 def cmd_gate(args) -> int:
-    from .char import default_jobs
     build = Path(args.build)
-    jobs = args.jobs or default_jobs()
-    failed = [name for name in args.cell if not gate_cell(args, name, build, jobs)]
+    cores = make_cores(args)
+    pairs = units(args)
+    passed = run_units(pairs, lambda corner, cell: gate_cell(args, corner, cell, build, cores),
+                       cores)
+    failed = [f"{cell} at {corner}" for (corner, cell), ok in zip(pairs, passed) if not ok]
     if failed:
-        print(f"orsac gate: unseen points missed by {', '.join(failed)} at {args.corner}",
-              file=sys.stderr)
+        print(f"orsac gate: unseen points missed by {', '.join(failed)}", file=sys.stderr)
         return 1
     return 0
 
@@ -145,6 +195,7 @@ def merge_corner(build: Path, corners_file: str, corner_name: str, cells,
                  out: Path | None = None) -> Path | None:
     """Merge the cells that passed the gate at one corner into out (default the corner's
     library in build); None when none passed."""
+    from .char import counted
     from .corners import get_corner, load_corners
     from .kit import Kit
     from .liberty import merge_libraries
@@ -152,7 +203,7 @@ def merge_corner(build: Path, corners_file: str, corner_name: str, cells,
     corner = get_corner(load_corners(corners_file, kit), corner_name)
     header = kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
                                 corner.source_corner, corner.comment_lines())
-    print(f"orsac merge: {corner.name}: the gate verdicts of {len(cells)} cells",
+    print(f"orsac merge: {corner.name}: the gate verdicts of {counted(len(cells), 'cell')}",
           file=sys.stderr)
     keep, left = gate_verdicts(build, corner.name, cells)
     for short, p, v in left:
@@ -165,14 +216,48 @@ def merge_corner(build: Path, corners_file: str, corner_name: str, cells,
         out.unlink(missing_ok=True)
         return None
     merge_libraries(header, [p["lib"] for _, p, _ in keep], out)
-    print(f"orsac merge: {len(keep)} cells -> {out}", file=sys.stderr)
+    print(f"orsac merge: {counted(len(keep), 'cell')} -> {out}", file=sys.stderr)
+    return out
+
+
+def config_libraries(config: Path) -> dict[str, Path]:
+    """corner -> the one library file a sign-off configuration names for it."""
+    import tomllib
+    cfg = tomllib.loads(config.read_text())
+    out = {}
+    for entry in cfg.get("corner", []):
+        libs = entry.get("lib", [])
+        if len(libs) != 1 or any(ch in libs[0] for ch in "*?["):
+            raise OrsacError(f"{config}: corner {entry.get('name')} must name one library file "
+                             f"to merge into, not {libs}")
+        out[entry["name"]] = Path(libs[0])
     return out
 
 
 def cmd_merge(args) -> int:
-    out = Path(args.out) if args.out else None
-    if merge_corner(Path(args.build), args.corners, args.corner, args.cell, out) is None:
-        raise OrsacError(f"no cell passed the gate at {args.corner}: nothing to merge")
+    from .report import config_sample
+    if args.config:
+        if args.corner or args.cell or args.out:
+            raise OrsacError("give either --config or --corner, --cell and --out, not both")
+        jobs = []
+        for config in args.config:
+            _, cells, corners = config_sample(Path(config))
+            libs = config_libraries(Path(config))
+            for corner in corners:
+                if corner not in libs:
+                    raise OrsacError(f"{config} names no library for corner {corner}")
+                jobs.append((corner, cells, libs[corner]))
+    elif len(args.corner or []) == 1 and args.cell:
+        jobs = [(args.corner[0], args.cell, Path(args.out) if args.out else None)]
+    else:
+        raise OrsacError("give one --corner and its --cell, or --config")
+    build = Path(args.build).resolve()
+    for corner, cells, out in jobs:
+        if out is not None and args.config and not out.resolve().is_relative_to(build):
+            raise OrsacError(f"the configuration's library {out} for {corner} lies outside the "
+                             f"build folder {args.build}")
+        if merge_corner(Path(args.build), args.corners, corner, cells, out) is None:
+            raise OrsacError(f"no cell passed the gate at {corner}: nothing to merge")
     return 0
 
 
@@ -233,11 +318,21 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="orsac")
     sub = ap.add_subparsers(dest="cmd", required=True)
 
-    def common(p, cells=True):
+    def common(p, cells=True, units=False):
         p.add_argument("--corners", default="corners.toml",
                        help="the operating points file (default corners.toml)")
-        p.add_argument("--corner", required=True, help="a corner's name in that file")
-        if cells:
+        if units:
+            p.add_argument("--corner", action="append", default=[],
+                           help="a corner's name in that file; give it once a corner")
+            p.add_argument("--cell", action="append", default=[],
+                           help="a cell, short (fa_1) or whole (sky130_fd_sc_hd__fa_1); each "
+                                "runs at each corner given; give it once a cell")
+            p.add_argument("--config", action="append", default=[],
+                           help="a sign-off configuration: its cells at its corners, in place "
+                                "of --corner and --cell; give it once a configuration")
+        else:
+            p.add_argument("--corner", required=True, help="a corner's name in that file")
+        if cells and not units:
             p.add_argument("--cell", action="append", required=True,
                            help="a cell, short (fa_1) or whole (sky130_fd_sc_hd__fa_1); "
                                 "give it once a cell")
@@ -247,26 +342,29 @@ def main(argv=None) -> int:
         p.add_argument("--cache", default=None,
                        help="the result cache (default BUILD/cache)")
         p.add_argument("--jobs", type=int, default=0,
-                       help="ngspice runs at once, one thread each (default: every core this "
-                            "process may use)")
+                       help="ngspice runs at once over every cell-corner of the command, one "
+                            "thread each (default: every core this process may use)")
 
-    cp = sub.add_parser("char", help="characterise cells at one corner",
-                        description="Characterise cells at one corner: the auxiliary deck, "
-                                    "the arc decks, any grid points gained, then one Liberty "
-                                    "file a cell (BUILD/lib/CORNER/CELL.lib) and a run summary "
-                                    "(BUILD/char/CORNER/CELL.json). Progress goes to stderr.")
-    common(cp)
+    cp = sub.add_parser("char", help="characterise cells at corners",
+                        description="Characterise each cell at each corner: the auxiliary "
+                                    "deck, the arc decks, any grid points gained, then one "
+                                    "Liberty file a cell (BUILD/lib/CORNER/CELL.lib) and a run "
+                                    "summary (BUILD/char/CORNER/CELL.json). The decks of every "
+                                    "cell-corner share the cores, the largest first. Progress "
+                                    "goes to stderr.")
+    common(cp, units=True)
     cp.add_argument("--layout", choices=("alter", "copies"), default=None,
                     help="cell copies a transient analysis: one, its load altered (alter, the "
                          "default), or every load of a slew row (copies)")
     common(sub.add_parser("gate", help="the unseen-points gate",
                           description="Simulate fixed off-grid points afresh and compare them "
                                       "with the written Liberty as OpenSTA interpolates it; "
-                                      "a miss exits 1."))
+                                      "a miss exits 1."), units=True)
     mp = sub.add_parser("merge", help="merge a corner's passing cells into one library",
                         description="Merge the cells that passed the gate at one corner into "
-                                    "BUILD/lib/orsac_hd__CORNER.lib, or into --out.")
-    common(mp)
+                                    "BUILD/lib/orsac_hd__CORNER.lib, or into --out; or those of "
+                                    "each corner of a configuration into the library it names.")
+    common(mp, units=True)
     mp.add_argument("--out", default=None, help="the merged library (default "
                                                 "BUILD/lib/orsac_hd__CORNER.lib)")
     fp = sub.add_parser("faultcheck", help="the small fixed fault deck (fa_1 at tt_025C_1v80)")
@@ -274,8 +372,12 @@ def main(argv=None) -> int:
     wp = sub.add_parser("wider", help="the history spread against the configuration's wider factors")
     wp.add_argument("--config", required=True, help="a sign-off configuration")
     wp.add_argument("--build", default="build")
-    rp = sub.add_parser("report", help="write reports/NAME.md from a finished run")
-    rp.add_argument("--config", required=True, help="a sign-off configuration")
+    rp = sub.add_parser("report", help="write reports/NAME.md from a finished run",
+                        description="Without --png-dir, the CI report over every "
+                                    "configuration given. With --png-dir, the library report "
+                                    "of one configuration.")
+    rp.add_argument("--config", action="append", required=True,
+                    help="a sign-off configuration, once each (the library report takes one)")
     rp.add_argument("--build", default="build")
     rp.add_argument("--out", required=True, help="the report file to write")
     rp.add_argument("--cost", help="a deck layout cost section written by orsac cost")
@@ -284,6 +386,12 @@ def main(argv=None) -> int:
                          "files written here) and the ranked worst transitions")
     rp.add_argument("--built-at", default=None,
                     help="the commit whose runs the build folder holds, where it is not HEAD")
+    rp.add_argument("--stages", default=None,
+                    help="the CI report: NAME<TAB>SECONDS<TAB>BUDGET_MINUTES a finished stage "
+                         "(BUILD/stages.tsv)")
+    rp.add_argument("--durations", default=None,
+                    help="the CI report: pytest's slowest 15 durations section "
+                         "(BUILD/unit-durations.txt)")
     lp = sub.add_parser("checklib", help="judge the gate verdicts of every cell and corner",
                         description="Read the gate verdicts of every cell at every corner "
                                     "given (each no older than its Liberty), merge each "

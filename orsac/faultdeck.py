@@ -59,7 +59,7 @@ def check(cell, rows, arcset) -> list[str]:
 def main(args) -> int:
     from .arcs import build_arcs
     from .cells import load_cell
-    from .char import hold, make_setup, plan_decks, run_aux, run_decks
+    from .char import Cores, hold, make_setup, plan_decks, run_aux, run_decks
     from .corners import get_corner, load_corners
     from .kit import Kit
     from .ngspice import Cache
@@ -72,11 +72,12 @@ def main(args) -> int:
             shutil.rmtree(build)            # an empty cache, always
         s = make_setup(kit, corner, cell, build, Cache(build / "cache"))
         s.slews, s.loads = [s.slews[SLEW_INDEX]], [s.loads[LOAD_INDEX]]
-        aux = run_aux(s)
+        cores = Cores(1)
+        aux = run_aux(s, cores)
         plan = plan_decks(s, aux, prefix="fault")
         if len(plan) != 1 or len(plan[0].loads) != 1:
             raise OrsacError("fault deck: expected one deck of one copy")
-        rows, tally = run_decks(s, aux, plan, 1)
+        rows, tally = run_decks(s, aux, plan, cores)
     tally = tally + aux.tally
     arcset = build_arcs(cell, rows, s.slews, s.loads)
     problems = check(cell, rows, arcset)

@@ -151,7 +151,7 @@ def summary(gate_rows: list[GateRow]) -> pd.DataFrame:
     return pd.DataFrame(recs)
 
 
-def run_gate(s, aux, lib_path, jobs: int):
+def run_gate(s, aux, lib_path, cores):
     """Unseen points simulated afresh against the written library.
 
     Returns (rows of the comparison, summary, what ran as a char.Tally)."""
@@ -161,7 +161,7 @@ def run_gate(s, aux, lib_path, jobs: int):
     loads = [sorted({p[1] for p in pts if p[0] == sl}) for sl in slews]
     plan = plan_decks(s, aux, slews=slews, loads=loads, prefix="unseen")
     s.say(f"unseen-points gate: {len(pts)} points against {lib_path}")
-    rows, tally = run_decks(s, aux, plan, jobs, "unseen-point decks")
+    rows, tally = run_decks(s, aux, plan, cores, "unseen-point decks")
 
     tables = read_tables(lib_path, cells=[s.cell.name])
     grows = compare(s.cell, rows, tables)

@@ -52,48 +52,142 @@ def crossings(t: np.ndarray, v: np.ndarray, level: float,
         raise MeasureError("crossings: time and value vectors differ in shape")
     if t.size < 2:
         return np.empty(0), np.empty(0, dtype=int)
+    idx, times, senses = _linear(t, v, level)
+    if smooth and t.size >= 4:
+        lo = np.zeros_like(idx)
+        times = _cubic_refine(t, v, level, idx, times, lo, lo + t.size)
+    return times, senses
+
+
+def _linear(t, v, level):
+    """Sample index before each crossing, its straight-line time and its sense."""
     above = v >= level
     idx = np.nonzero(above[1:] != above[:-1])[0]
     v0, v1 = v[idx], v[idx + 1]
     t0, t1 = t[idx], t[idx + 1]
     frac = (level - v0) / (v1 - v0)
-    times = t0 + frac * (t1 - t0)
-    senses = np.where(above[idx + 1], 1, -1)
-    if smooth and t.size >= 4:
-        times = _cubic_refine(t, v, level, idx, times)
-    return times, senses
+    return idx, t0 + frac * (t1 - t0), np.where(above[idx + 1], 1, -1)
 
 
-def _cubic_refine(t, v, level, idx, linear):
-    """Refine crossings in [t[i], t[i+1]] with the cubic through samples i-1 .. i+2."""
+CUBIC_POINTS = 33                   # cubic samples across the crossing's interval
+
+
+def _cubic_refine(t, v, level, idx, linear, lo, hi):
+    """Refine crossings in [t[i], t[i+1]] with the cubic through samples i-1 .. i+2, kept
+    within samples lo .. hi - 1 of the crossing's own window."""
     out = linear.copy()
-    n = t.size
-    for m, i in enumerate(idx):
-        j0 = min(max(i - 1, 0), n - 4)
-        tt = t[j0:j0 + 4] - t[i]
-        vv = v[j0:j0 + 4] - level
-        if np.any(np.diff(tt) <= 0):
-            continue
-        # Lagrange cubic on a fine grid, then one secant step
-        h = t[i + 1] - t[i]
-        xs = np.linspace(0.0, h, 33)
-        ys = np.zeros_like(xs)
+    if idx.size == 0:
+        return out
+    j0 = np.minimum(np.maximum(idx - 1, lo), hi - 4)
+    stencil = j0[:, None] + np.arange(4)
+    tt = t[stencil] - t[idx][:, None]
+    vv = v[stencil] - level
+    ok = np.all(np.diff(tt, axis=1) > 0, axis=1)
+
+    # Lagrange cubic on a fine grid, then one secant step; a stencil with repeated times is
+    # worked through and then dropped
+    h = t[idx + 1] - t[idx]
+    xs = np.linspace(0.0, h, CUBIC_POINTS, axis=1)
+    ys = np.zeros_like(xs)
+    with np.errstate(divide="ignore", invalid="ignore"):
         for a in range(4):
-            term = np.full_like(xs, vv[a])
+            term = np.repeat(vv[:, a:a + 1], CUBIC_POINTS, axis=1)
             for b in range(4):
                 if b != a:
-                    term *= (xs - tt[b]) / (tt[a] - tt[b])
+                    term *= (xs - tt[:, b:b + 1]) / (tt[:, a:a + 1] - tt[:, b:b + 1])
             ys += term
-        d = np.diff(ys)
-        if not (np.all(d > 0) or np.all(d < 0)):
-            continue                    # not monotone, straight line kept
-        k = int(np.nonzero(np.sign(ys[1:]) != np.sign(ys[:-1]))[0][0]) if np.any(
-            np.sign(ys[1:]) != np.sign(ys[:-1])) else None
-        if k is None:
-            continue
-        x = xs[k] - ys[k] * (xs[k + 1] - xs[k]) / (ys[k + 1] - ys[k])
-        out[m] = t[i] + x
+    d = np.diff(ys, axis=1)
+    ok &= np.all(d > 0, axis=1) | np.all(d < 0, axis=1)
+    change = np.sign(ys[:, 1:]) != np.sign(ys[:, :-1])
+    ok &= change.any(axis=1)
+    rows = np.nonzero(ok)[0]
+    k = np.argmax(change[rows], axis=1)
+    x0, x1 = xs[rows, k], xs[rows, k + 1]
+    y0, y1 = ys[rows, k], ys[rows, k + 1]
+    out[rows] = t[idx[rows]] + (x0 - y0 * (x1 - x0) / (y1 - y0))
     return out
+
+
+# == Sampled waves =============================================================================
+
+class Wave:
+    """One vector sampled over one window."""
+
+    def __init__(self, t, v):
+        self.t, self.v = t, v
+
+    def crossings(self, level: float, smooth: bool = False):
+        return crossings(self.t, self.v, level, smooth)
+
+    @property
+    def end(self) -> float:
+        return float(self.v[-1])
+
+
+class Trace:
+    """One analysis cut into windows. Each vector's crossings of a level are found once for
+    the whole analysis and handed out window by window, exactly as if each window's samples
+    had been measured alone."""
+
+    def __init__(self, t, vectors: dict[str, np.ndarray], bounds: list[tuple[float, float]]):
+        self.t = np.ascontiguousarray(t, dtype=float)
+        self.vectors = {name: np.ascontiguousarray(v, dtype=float) for name, v in vectors.items()}
+        self.bounds = bounds
+        self.i0 = np.searchsorted(self.t, [b[0] for b in bounds], side="left")
+        self.i1 = np.searchsorted(self.t, [b[1] for b in bounds], side="right")
+        self._found: dict = {}
+
+    def samples(self, w: int) -> slice:
+        return slice(int(self.i0[w]), int(self.i1[w]))
+
+    def wave(self, w: int, name: str) -> "TraceWave":
+        return TraceWave(self, w, name)
+
+    def crossings(self, w: int, name: str, level: float, smooth: bool):
+        key = (name, level, smooth)
+        if key not in self._found:
+            self._found[key] = self._find(name, level, smooth)
+        window, times, senses = self._found[key]
+        a, b = np.searchsorted(window, [w, w + 1])
+        return times[a:b], senses[a:b]
+
+    def _find(self, name, level, smooth):
+        """Every crossing of the analysis with its window; one between two windows' samples
+        belongs to neither."""
+        t, v = self.t, self.vectors[name]
+        idx, times, senses = _linear(t, v, level)
+        w = np.searchsorted(self.i0, idx, side="right") - 1
+        inside = (w >= 0) & (idx + 1 <= self.i1[np.maximum(w, 0)] - 1)
+        idx, times, senses, w = idx[inside], times[inside], senses[inside], w[inside]
+        if smooth:
+            lo, hi = self.i0[w], self.i1[w]
+            big = hi - lo >= 4
+            refined = _cubic_refine(t, v, level, idx[big], times[big], lo[big], hi[big])
+            times = times.copy()
+            times[big] = refined
+        return w, times, senses
+
+    def integral(self, w: int, name: str, sign: float = 1.0) -> float:
+        """Integral of the vector over window w's bounds, from its samples and one on each
+        side for the end values."""
+        t0, t1 = self.bounds[w]
+        a = max(int(self.i0[w]) - 1, 0)
+        b = int(self.i1[w]) + 1
+        return integrate(self.t[a:b], sign * self.vectors[name][a:b], t0, t1)
+
+
+class TraceWave:
+    """One vector of a Trace over one window, read like a Wave."""
+
+    def __init__(self, trace: Trace, w: int, name: str):
+        self.trace, self.w, self.name = trace, w, name
+
+    def crossings(self, level: float, smooth: bool = False):
+        return self.trace.crossings(self.w, self.name, level, smooth)
+
+    @property
+    def end(self) -> float:
+        return float(self.trace.vectors[self.name][self.trace.i1[self.w] - 1])
 
 
 # == Integrals ================================================================================
@@ -113,10 +207,10 @@ def integrate(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
 
 # == Inputs ===================================================================================
 
-def input_time(t, v, rising: bool, th: Thresholds, what: str) -> float:
+def input_time(wave, rising: bool, th: Thresholds, what: str) -> float:
     """The input's threshold crossing in the window (its last one, in the expected sense)."""
     level = th.level(th.input_rise if rising else th.input_fall)
-    times, senses = crossings(t, v, level)
+    times, senses = wave.crossings(level)
     want = 1 if rising else -1
     times = times[senses == want]
     if times.size == 0:
@@ -124,7 +218,7 @@ def input_time(t, v, rising: bool, th: Thresholds, what: str) -> float:
     return float(times[-1])
 
 
-def first_input_time(t, inputs: dict[str, tuple[np.ndarray, bool]], th: Thresholds, what: str):
+def first_input_time(inputs: dict[str, tuple[Wave, bool]], th: Thresholds, what: str):
     """(earliest threshold time, latest threshold time) over the changing inputs."""
     # The transition delay runs from the first changing input to reach its threshold, however
     # far the others are skewed, to the last crossing of the last changing output (An Improved
@@ -132,8 +226,8 @@ def first_input_time(t, inputs: dict[str, tuple[np.ndarray, bool]], th: Threshol
     # negative.
     if not inputs:
         raise MeasureError(f"{what}: no changing input")
-    times = [input_time(t, v, rising, th, f"{what}, input {name}")
-             for name, (v, rising) in inputs.items()]
+    times = [input_time(wave, rising, th, f"{what}, input {name}")
+             for name, (wave, rising) in inputs.items()]
     return min(times), max(times)
 
 
@@ -150,15 +244,15 @@ class OutputResult:
     glitch: bool
 
 
-def output_edge(t, v, exp_prev: int, exp_cur: int, th: Thresholds, dc_final: float,
+def output_edge(wave, exp_prev: int, exp_cur: int, th: Thresholds, dc_final: float,
                 what: str) -> OutputResult:
-    """Judge one output over one window against its expected values.
+    """Judge one output over one window (a Wave) against its expected values.
 
     dc_final is the output's DC level in the window's final state."""
     # An output not settled to that level at the end of the window is an error, never a
     # shorter result.
     swing = th.vdd
-    end_v = float(v[-1])
+    end_v = wave.end
     if abs(end_v - dc_final) > SETTLE_FRACTION * swing:
         raise MeasureError(f"{what}: unsettled at the end of the window "
                            f"({end_v:.4g} V against the state's DC level {dc_final:.4g} V)")
@@ -166,13 +260,13 @@ def output_edge(t, v, exp_prev: int, exp_cur: int, th: Thresholds, dc_final: flo
     # steady output, any crossing a glitch
     if exp_prev == exp_cur:
         level = th.level(th.output_rise if exp_cur == 0 else th.output_fall)
-        times, _ = crossings(t, v, level, smooth=True)
+        times, _ = wave.crossings(level, smooth=True)
         return OutputResult(False, None, int(times.size), None, None, False, times.size > 0)
 
     # changing output, several crossings a hazard
     rising = exp_cur == 1
     level = th.level(th.output_rise if rising else th.output_fall)
-    times, senses = crossings(t, v, level, smooth=True)
+    times, senses = wave.crossings(level, smooth=True)
     n = int(times.size)
     if n == 0:
         raise MeasureError(f"{what}: the output should {'rise' if rising else 'fall'} "
@@ -191,8 +285,8 @@ def output_edge(t, v, exp_prev: int, exp_cur: int, th: Thresholds, dc_final: flo
     lo_pct = th.slew_lower_rise if rising else th.slew_lower_fall
     hi_pct = th.slew_upper_rise if rising else th.slew_upper_fall
     lo, hi = th.level(lo_pct), th.level(hi_pct)
-    t_lo, s_lo = crossings(t, v, lo, smooth=True)
-    t_hi, s_hi = crossings(t, v, hi, smooth=True)
+    t_lo, s_lo = wave.crossings(lo, smooth=True)
+    t_hi, s_hi = wave.crossings(hi, smooth=True)
     want = 1 if rising else -1
     # far threshold's last crossing, near threshold's last before it
     far_t, far_s, near_t, near_s = (t_hi, s_hi, t_lo, s_lo) if rising else (t_lo, s_lo, t_hi, s_hi)

@@ -9,10 +9,10 @@ import json
 import os
 import pickle
 import re
-import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -314,23 +314,32 @@ def run_deck(deck_text: str, run_dir, label: RunLabel, raw_names=("run.raw",),
     deck = run_dir / "deck.sp"
     deck.write_text(deck_text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log_path = run_dir / "ngspice.log"
+
+    # The run is reaped here with wait4, so that its CPU is its own and not that of another
+    # deck's run ending meanwhile in a thread beside it.
+    late = threading.Event()
     t0 = time.monotonic()
-    try:
-        proc = subprocess.run([exe, "-b", "deck.sp"], cwd=run_dir, capture_output=True,
-                              text=True, timeout=timeout_s, env=env)
-    except subprocess.TimeoutExpired:
+    with open(log_path, "w") as log_fh:
+        proc = subprocess.Popen([exe, "-b", "deck.sp"], cwd=run_dir, stdout=log_fh,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
+        timer = threading.Timer(timeout_s, lambda: (late.set(), proc.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.monotonic() - t0
+    if late.is_set():
         raise NgspiceError(f"{label}: ngspice did not finish within {timeout_s:.0f} s "
                            f"(run folder {run_dir})")
-    wall = time.monotonic() - t0
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = proc.stdout + "\n" + proc.stderr
-    (run_dir / "ngspice.log").write_text(log)
+    cpu = usage.ru_utime + usage.ru_stime
+    log = log_path.read_text(errors="replace")
     bad = [ln for ln in log.splitlines() if _ERROR_RE.match(ln)]
     if proc.returncode != 0 or bad:
         detail = "; ".join(bad[:5]) or f"exit status {proc.returncode}"
-        raise NgspiceError(f"{label}: ngspice failed: {detail} (log {run_dir / 'ngspice.log'})")
+        raise NgspiceError(f"{label}: ngspice failed: {detail} (log {log_path})")
     for name in raw_names:
         if not (run_dir / name).is_file():
             raise NgspiceError(f"{label}: ngspice wrote no {name} (log {run_dir / 'ngspice.log'})")

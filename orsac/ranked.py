@@ -324,17 +324,17 @@ def liberty_tables(lib_path, cell_name: str) -> dict:
 
 def ranked_cell(args, name: str) -> dict:
     """One cell at args.corner: the report deck, the ranking and its summary, written."""
-    from .char import claim, run_arc_deck, run_aux
+    from .char import Cores, claim, run_arc_deck, run_aux
     from .cli import _paths, _setup
     build = Path(args.build)
-    _, corner, s = _setup(args, name)
+    _, corner, s = _setup(args, args.corner, name)
     paths = _paths(build, corner.name, s.cell.short)
     out_csv = build / "ranked" / corner.name / f"{s.cell.short}.csv"
     out_json = out_csv.with_suffix(".json")
     with claim(s):
         slew, load = reference_point(paths["summary"])
         tables = liberty_tables(paths["lib"], s.cell.name)
-        aux = run_aux(s)
+        aux = run_aux(s, Cores(1))
 
         deck = report_deck(s, aux, slew, load)
         tour_windows, settled = len(deck.tour) - 1, len(deck.settled)

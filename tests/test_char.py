@@ -10,7 +10,7 @@ import pandas as pd
 import pytest
 
 from orsac.char import Aux, measure_window
-from orsac.measure import Thresholds
+from orsac.measure import Thresholds, Trace
 
 VDD = 1.0
 
@@ -46,8 +46,9 @@ def _aux(leak_prev=2e-9, leak_cur=4e-9):
 
 def test_each_output_is_timed_at_its_own_crossing():
     t = np.linspace(0, 1e-9, 10001)
-    rows = measure_window(_setup(), t, _waves(t, np.zeros_like(t)), [0], [0.01], 0b010, 0b011,
-                          0b000, 0.0, 1e-9, _aux(0, 0), "case", "tour", 5, 0.1)
+    trace = Trace(t, _waves(t, np.zeros_like(t)), [(0.0, 1e-9)])
+    rows = measure_window(_setup(), trace, 0, [0], [0.01], 0b010, 0b011, 0b000, _aux(0, 0),
+                          "case", "tour", 5, 0.1)
     by = {r["output"]: r for r in rows}
     assert by["COUT"]["delay"] == pytest.approx(100e-12, abs=1e-15)     # not SUM's 350 ps
     assert by["SUM"]["delay"] == pytest.approx(350e-12, abs=1e-15)
@@ -63,8 +64,9 @@ def test_energy_account_by_hand():
     t = np.linspace(0, 1e-9, 10001)
     supply = np.where((t > 100e-12) & (t <= 200e-12), -3e-3, 0.0)
     aux = _aux(leak_prev=2e-6, leak_cur=4e-6)     # watts, large so the term is visible
-    rows = measure_window(_setup(), t, _waves(t, supply), [0], [0.01], 0b010, 0b011, 0b000,
-                          0.0, 1e-9, aux, "case", "tour", 5, 0.1)
+    trace = Trace(t, _waves(t, supply), [(0.0, 1e-9)])
+    rows = measure_window(_setup(), trace, 0, [0], [0.01], 0b010, 0b011, 0b000, aux, "case",
+                          "tour", 5, 0.1)
     e_supply = 3e-3 * 100e-12 * VDD
     # leakage: 2 uW until the input's 50 % (50 ps), 4 uW for the remaining 950 ps
     e_leak = 2e-6 * 50e-12 + 4e-6 * 950e-12
@@ -140,7 +142,7 @@ def test_decks_run_largest_first_and_return_in_plan_order(monkeypatch, sizes):
         return pd.DataFrame({"deck": [d.name]}), Tally(runs=1, cpu_s=float(len(d.loads)))
     monkeypatch.setattr(char, "run_arc_deck", fake)
     s = _Said(lines=[])
-    rows, tally = char.run_decks(s, None, plan, 1)
+    rows, tally = char.run_decks(s, None, plan, char.Cores(1))
     order = sorted(range(3), key=lambda i: -sizes[i])
     assert started == [(plan[i].name, f" ({k + 1} of 3)") for k, i in enumerate(order)]
     assert list(rows["deck"]) == ["d0", "d1", "d2"]
@@ -185,7 +187,7 @@ def test_a_cached_auxiliary_deck_counts_no_run(fa_setup, monkeypatch):
     stored = _aux()
     stored.tally = Tally(runs=1, cpu_s=18.0)
     monkeypatch.setattr(fa_setup, "cache", _AlwaysHit(stored))
-    aux = char.run_aux(fa_setup)
+    aux = char.run_aux(fa_setup, char.Cores(1))
     assert aux.tally == Tally(runs=0, cached=1, cpu_s=0.0)
 
 
@@ -195,7 +197,7 @@ def test_cached_arc_decks_count_apart(fa_setup, monkeypatch, capsys):
     monkeypatch.setattr(fa_setup, "cache", _AlwaysHit(pd.DataFrame({"x": [1]})))
     monkeypatch.setattr(char, "run_deck", lambda *a, **k: pytest.fail("ngspice ran"))
     plan = [ArcDeck(f"row{k}", 0.1, [0.001], 1e-8, [0, 1, 0], [(0, 1)], 1) for k in range(2)]
-    rows, tally = char.run_decks(fa_setup, _aux(), plan, 1)
+    rows, tally = char.run_decks(fa_setup, _aux(), plan, char.Cores(1))
     assert tally == Tally(runs=0, cached=2, cpu_s=0.0) and len(rows) == 2
     err = capsys.readouterr().err
     assert "deck row0 done (1 of 2), from the cache" in err and "started" not in err
@@ -227,7 +229,7 @@ def test_decks_in_parallel_report_each_end_once(monkeypatch):
         return pd.DataFrame({"deck": [d.name]}), Tally(runs=1, cpu_s=1.0)
     monkeypatch.setattr(char, "run_arc_deck", fake)
     s = _Said(lines=[])
-    rows, tally = char.run_decks(s, None, plan, 2)
+    rows, tally = char.run_decks(s, None, plan, char.Cores(2))
     assert list(rows["deck"]) == ["d0", "d1", "d2", "d3"] and tally == Tally(4, 0, 4.0)
     ends = [ln for ln in s.lines if " done (" in ln]
     assert [ln.split("(")[1].split(")")[0] for ln in ends] == [f"{k} of 4" for k in range(1, 5)]
@@ -243,7 +245,7 @@ def _grid_run(monkeypatch, largest_of, needed_of=lambda slews: []):
     from orsac.char import Tally
     planned = []
 
-    def fake_decks(s, aux, plan, jobs, stage="arc decks"):
+    def fake_decks(s, aux, plan, cores, stage="arc decks"):
         planned.append([(d.name, d.slew, tuple(d.loads)) for d in plan])
         return pd.DataFrame({"hazard": [False], "glitch": [False]}), Tally(runs=len(plan))
 
@@ -253,7 +255,7 @@ def _grid_run(monkeypatch, largest_of, needed_of=lambda slews: []):
         arc = SimpleNamespace(rise_transition=tr, fall_transition=tr, cell_rise=tr, cell_fall=tr)
         return SimpleNamespace(timing={"Y": [arc]}, when_arcs=0)
 
-    monkeypatch.setattr(char, "run_aux", lambda s: SimpleNamespace(tally=Tally()))
+    monkeypatch.setattr(char, "run_aux", lambda s, cores: SimpleNamespace(tally=Tally()))
     monkeypatch.setattr(char, "window_for", lambda s, slew, aux: 1e-8)
     monkeypatch.setattr(char, "run_decks", fake_decks)
     monkeypatch.setattr(char, "cell_model", lambda s, aux, arcset, comments: list(comments))
@@ -266,7 +268,7 @@ def _grid_run(monkeypatch, largest_of, needed_of=lambda slews: []):
               corner=corner, n=1,
               slews=[0.1, 0.23, 0.5], loads=[0.001, 0.01], layout="alter", netlist="x.spice",
               steps_per_window=10, ramp_factor=1.0)
-    return char.characterise(s, 1), planned, s
+    return char.characterise(s, char.Cores(1)), planned, s
 
 
 def test_slews_past_the_last_cover_the_largest_output_slew(monkeypatch):
@@ -299,3 +301,85 @@ def test_a_second_round_follows_a_slower_output(monkeypatch):
     r, planned, _ = _grid_run(monkeypatch, lambda top: 3.0 if top > 2.6 else 2.0)
     assert r.added_slews == pytest.approx([1.15, 2.645, 6.0835])
     assert [name for name, _, _ in planned[2]] == ["addslew_r1_0"]
+
+
+# == Cores shared by cell-corners =============================================================
+
+def _blocking_plan(sizes, prefix):
+    from orsac.char import ArcDeck
+    return [ArcDeck(f"{prefix}{k}", 0.1, [0.001] * n, 1e-8, [0, 1], [], 1)
+            for k, n in enumerate(sizes)]
+
+
+def test_cores_go_to_the_largest_deck_of_any_cell_corner(monkeypatch):
+    """One core, held while two cell-corners queue decks of 1 and 5 loads and of 3: once it is
+    free the decks start 5, 3, 1, across the two."""
+    import threading
+    from orsac import char
+    from orsac.char import Cores, Tally
+    started = []
+
+    def fake(s, d, aux, place):
+        started.append(d.name)
+        return pd.DataFrame({"deck": [d.name]}), Tally(runs=1)
+    monkeypatch.setattr(char, "run_arc_deck", fake)
+    cores = Cores(1)
+    blocker = cores.queue(1e9)
+    blocker.__enter__()
+    runs = [threading.Thread(target=char.run_decks,
+                             args=(_Said(lines=[]), None, _blocking_plan(sizes, name), cores))
+            for sizes, name in (((1, 5), "a"), ((3,), "b"))]
+    for r in runs:
+        r.start()
+    while len(cores._queued) < 3:
+        threading.Event().wait(0.01)
+    blocker.__exit__(None, None, None)
+    for r in runs:
+        r.join()
+    assert started == ["a1", "b0", "a0"]
+
+
+def test_two_cores_run_two_decks_at_once_never_three(monkeypatch):
+    import threading
+    from orsac import char
+    from orsac.char import Cores, Tally
+    lock = threading.Lock()
+    now, most = [0], [0]
+
+    def fake(s, d, aux, place):
+        with lock:
+            now[0] += 1
+            most[0] = max(most[0], now[0])
+        threading.Event().wait(0.05)
+        with lock:
+            now[0] -= 1
+        return pd.DataFrame({"deck": [d.name]}), Tally(runs=1)
+    monkeypatch.setattr(char, "run_arc_deck", fake)
+    rows, tally = char.run_decks(_Said(lines=[]), None, _blocking_plan((1, 2, 3, 4, 5), "d"),
+                                 Cores(2))
+    assert most[0] == 2 and tally.runs == 5
+
+
+def test_a_failed_deck_stops_the_decks_not_started(monkeypatch):
+    """One core, decks of 3, 2 and 1 loads: the first (largest) fails, the other two never
+    start, and the failure itself is raised, not the stop."""
+    from orsac import OrsacError, char
+    from orsac.char import Cores
+    started = []
+
+    def fake(s, d, aux, place):
+        started.append(d.name)
+        raise OrsacError(f"deck {d.name}: ngspice failed")
+    monkeypatch.setattr(char, "run_arc_deck", fake)
+    s = _Said(lines=[], label=lambda deck: f"deck {deck}")
+    with pytest.raises(OrsacError, match="d0: ngspice failed"):
+        char.run_decks(s, None, _blocking_plan((3, 2, 1), "d"), Cores(1))
+    assert started == ["d0"]
+
+
+@pytest.mark.parametrize("count", [0, -1])
+def test_no_cores_is_refused(count):
+    from orsac import OrsacError
+    from orsac.char import Cores
+    with pytest.raises(OrsacError, match="at least one"):
+        Cores(count)

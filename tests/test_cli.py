@@ -118,3 +118,55 @@ def test_a_second_fault_deck_in_one_folder_stops_before_emptying_it(tmp_path, ca
         rc = main(["faultcheck", "--build", str(folder)])
     assert rc == 2 and "held by another Orsac run" in capsys.readouterr().err
     assert (folder / "run" / "kept").read_text() == "the first run's\n"
+
+
+# == Cell-corners of a command ================================================================
+
+def _config(tmp_path, cells, corners, lib=None):
+    import json
+    (tmp_path / "signoff").mkdir(parents=True, exist_ok=True)
+    limits = 'kind = "models"\n' + "".join(f'[[corner]]\nname = "{c}"\n' for c in corners)
+    (tmp_path / "signoff" / "x.limits.toml").write_text(
+        limits + f"[library]\ncells = {json.dumps(cells)}\n")
+    text = 'include = "signoff/x.limits.toml"\n'
+    for c in corners:
+        text += f'[[corner]]\nname = "{c}"\nlib = {json.dumps([lib or f"b/lib/{c}.lib"])}\n'
+    (tmp_path / "signoff" / "x.toml").write_text(text)
+    return str(tmp_path / "signoff" / "x.toml")
+
+
+def test_units_of_a_configuration_and_of_corners_and_cells(tmp_path):
+    """Two cells at one corner and one at another, from two configurations, a pair given twice
+    counted once; --corner and --cell give every cell at every corner."""
+    from argparse import Namespace
+    from orsac.cli import units
+    a = _config(tmp_path / "a", ["x__fa_1"], ["c1", "c2"])
+    b = _config(tmp_path / "b", ["x__o2_1", "x__fa_1"], ["c2"])
+    assert units(Namespace(config=[a, b], corner=[], cell=[])) == [
+        ("c1", "x__fa_1"), ("c2", "x__fa_1"), ("c2", "x__o2_1")]
+    assert units(Namespace(config=[], corner=["c1", "c2"], cell=["fa_1", "ha_2"])) == [
+        ("c1", "fa_1"), ("c1", "ha_2"), ("c2", "fa_1"), ("c2", "ha_2")]
+
+
+@pytest.mark.parametrize("args,message", [
+    (["--corner", "tt_025C_1v20"], "give --corner and --cell, or --config"),
+    (["--cell", "fa_1"], "give --corner and --cell, or --config"),
+    (["--corner", "tt_025C_1v20", "--cell", "fa_1", "--jobs", "-1"], "-1 ngspice runs at once"),
+    (["--config", "signoff/ci_sample.toml", "--cell", "fa_1"], "either --config or"),
+])
+def test_char_refuses_units_it_cannot_read(build, capsys, args, message):
+    b, keep = build
+    rc = main(["char", "--build", str(b)] + args)
+    assert rc == 2 and message in capsys.readouterr().err
+    assert keep.read_text() == "library (kept) {}\n"
+
+
+@pytest.mark.parametrize("lib,message", [
+    ("elsewhere/lib.lib", "outside the build folder"),
+    ("b/lib/*.lib", "must name one library file"),
+])
+def test_merge_of_a_configuration_writes_only_one_file_inside_the_build(tmp_path, capsys, lib,
+                                                                       message):
+    config = _config(tmp_path, ["sky130_fd_sc_hd__fa_1"], ["tt_025C_1v20"], lib)
+    rc = main(["merge", "--config", config, "--build", str(tmp_path / "b")])
+    assert rc == 2 and message in capsys.readouterr().err

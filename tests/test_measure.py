@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from orsac.measure import (MeasureError, Thresholds, crossings, first_input_time, integrate,
-                           output_edge)
+from orsac.measure import (MeasureError, Thresholds, Wave, crossings, first_input_time,
+                           integrate, output_edge)
 from orsac.ngspice import NgspiceError, read_raw
 
 TH = Thresholds(vdd=1.0)
@@ -34,9 +34,9 @@ def test_rising_output_delay_and_slew_by_hand():
     t, vin = pwl([(0, 0), (100e-12, 0), (200e-12, 1), (1e-9, 1)])
     # output rises 0->1 V over 300..400 ps: 50 % at 350 ps; 20 % at 320, 80 % at 380 ps
     _, vout = pwl([(0, 0), (300e-12, 0), (400e-12, 1), (1e-9, 1)])
-    tin, tlast = first_input_time(t, {"A": (vin, True)}, TH, "case")
+    tin, tlast = first_input_time({"A": (Wave(t, vin), True)}, TH, "case")
     assert tin == pytest.approx(150e-12, abs=1e-15)
-    r = output_edge(t, vout, 0, 1, TH, 1.0, "case")
+    r = output_edge(Wave(t, vout), 0, 1, TH, 1.0, "case")
     assert r.last_cross - tin == pytest.approx(200e-12, abs=1e-15)
     assert r.slew == pytest.approx(60e-12, abs=1e-15)
     assert (r.hazard, r.glitch, r.n_cross) == (False, False, 1)
@@ -45,7 +45,7 @@ def test_rising_output_delay_and_slew_by_hand():
 def test_slew_divided_by_derate():
     # same 60 ps edge, derate 0.5: the table value is 120 ps
     t, vout = pwl([(0, 1), (300e-12, 1), (400e-12, 0), (1e-9, 0)])
-    r = output_edge(t, vout, 1, 0, Thresholds(vdd=1.0, slew_derate=0.5), 0.0, "case")
+    r = output_edge(Wave(t, vout), 1, 0, Thresholds(vdd=1.0, slew_derate=0.5), 0.0, "case")
     assert r.slew == pytest.approx(120e-12, abs=1e-15)
     assert r.rising is False
 
@@ -54,7 +54,7 @@ def test_falling_edge_is_not_taken_for_a_rising_one():
     # a falling output judged as rising must fail (swapped sense)
     t, vout = pwl([(0, 1), (300e-12, 1), (400e-12, 0), (1e-9, 0)])
     with pytest.raises(MeasureError):
-        output_edge(t, vout, 0, 1, TH, 1.0, "case")
+        output_edge(Wave(t, vout), 0, 1, TH, 1.0, "case")
 
 
 # == Glitches, hazards and settling ===========================================================
@@ -62,20 +62,20 @@ def test_falling_edge_is_not_taken_for_a_rising_one():
 def test_glitch_on_a_steady_output_is_reported():
     # the output should stay at 0 but pulses to 0.8 V: two crossings of 0.5 V
     t, v = pwl([(0, 0), (300e-12, 0), (350e-12, 0.8), (400e-12, 0), (1e-9, 0)])
-    r = output_edge(t, v, 0, 0, TH, 0.0, "case")
+    r = output_edge(Wave(t, v), 0, 0, TH, 0.0, "case")
     assert r.glitch and not r.changes and r.n_cross == 2
 
 
 def test_small_bump_is_no_glitch():
     t, v = pwl([(0, 0), (300e-12, 0), (350e-12, 0.3), (400e-12, 0), (1e-9, 0)])
-    assert not output_edge(t, v, 0, 0, TH, 0.0, "case").glitch
+    assert not output_edge(Wave(t, v), 0, 0, TH, 0.0, "case").glitch
 
 
 def test_hazard_with_odd_count_is_timed_at_the_last_crossing():
     # 0 -> 1 -> 0 -> 1: crossings at 325, 425 and 625 ps (each 50 % point of a 50 ps ramp)
     t, v = pwl([(0, 0), (300e-12, 0), (350e-12, 1), (400e-12, 1), (450e-12, 0),
                 (600e-12, 0), (650e-12, 1), (2e-9, 1)])
-    r = output_edge(t, v, 0, 1, TH, 1.0, "case")
+    r = output_edge(Wave(t, v), 0, 1, TH, 1.0, "case")
     assert r.hazard and r.n_cross == 3
     assert r.last_cross == pytest.approx(625e-12, abs=1e-15)
     # the slew is the final edge's: 20 % at 610, 80 % at 640 ps
@@ -86,40 +86,40 @@ def test_hazard_with_even_count_fails():
     # the output should rise but goes up and back down: two crossings, ends low
     t, v = pwl([(0, 0), (300e-12, 0), (350e-12, 1), (400e-12, 1), (450e-12, 0), (2e-9, 0)])
     with pytest.raises(MeasureError, match="even count|unsettled"):
-        output_edge(t, v, 0, 1, TH, 0.0, "case")
+        output_edge(Wave(t, v), 0, 1, TH, 0.0, "case")
 
 
 def test_negative_delay_is_kept():
     # slow input: 50 % at 500 ps; the output already crossed at 350 ps
     t, vin = pwl([(0, 0), (0, 0), (1e-9, 1), (2e-9, 1)])
     _, vout = pwl([(0, 1), (300e-12, 1), (400e-12, 0), (2e-9, 0)])
-    tin, _ = first_input_time(t, {"A": (vin, True)}, TH, "case")
-    r = output_edge(t, vout, 1, 0, TH, 0.0, "case")
+    tin, _ = first_input_time({"A": (Wave(t, vin), True)}, TH, "case")
+    r = output_edge(Wave(t, vout), 1, 0, TH, 0.0, "case")
     assert r.last_cross - tin == pytest.approx(-150e-12, abs=1e-15)
 
 
 def test_missing_crossing_fails():
     t, v = pwl([(0, 0), (2e-9, 0)])
     with pytest.raises(MeasureError, match="never crosses"):
-        output_edge(t, v, 0, 1, TH, 0.0, "case")
+        output_edge(Wave(t, v), 0, 1, TH, 0.0, "case")
 
 
 def test_unsettled_output_fails():
     # the output is still at 0.95 V at the end but the state's DC level is 1.0 V (1 % = 10 mV)
     t, v = pwl([(0, 0), (300e-12, 0), (2e-9, 0.95)])
     with pytest.raises(MeasureError, match="unsettled"):
-        output_edge(t, v, 0, 1, TH, 1.0, "case")
+        output_edge(Wave(t, v), 0, 1, TH, 1.0, "case")
     # just inside: 0.991 V settles against 1.0 V
     t, v = pwl([(0, 0), (300e-12, 0), (1e-9, 0.991), (2e-9, 0.991)])
-    output_edge(t, v, 0, 1, TH, 1.0, "case")
+    output_edge(Wave(t, v), 0, 1, TH, 1.0, "case")
 
 
 def test_settling_is_judged_against_the_state_dc_level_not_the_rail():
     # the state's DC level is 0.97 V (a weak 1); 0.965 V is settled against it, not against 1 V
     t, v = pwl([(0, 0), (300e-12, 0), (400e-12, 0.965), (2e-9, 0.965)])
-    output_edge(t, v, 0, 1, TH, 0.97, "case")
+    output_edge(Wave(t, v), 0, 1, TH, 0.97, "case")
     with pytest.raises(MeasureError, match="unsettled"):
-        output_edge(t, v, 0, 1, TH, 1.0, "case")
+        output_edge(Wave(t, v), 0, 1, TH, 1.0, "case")
 
 
 # == Inputs and integrals =====================================================================
@@ -129,20 +129,22 @@ def test_skewed_inputs_first_input_counts():
     t, va = pwl([(0, 0), (100e-12, 0), (200e-12, 1), (2e-9, 1)])
     _, vb = pwl([(0, 0), (500e-12, 0), (600e-12, 1), (2e-9, 1)])
     _, vout = pwl([(0, 0), (700e-12, 0), (800e-12, 1), (2e-9, 1)])
-    first, last = first_input_time(t, {"B": (vb, True), "A": (va, True)}, TH, "case")
+    first, last = first_input_time({"B": (Wave(t, vb), True), "A": (Wave(t, va), True)}, TH,
+                                   "case")
     assert first == pytest.approx(150e-12, abs=1e-15)
     assert last == pytest.approx(550e-12, abs=1e-15)
-    r = output_edge(t, vout, 0, 1, TH, 1.0, "case")
+    r = output_edge(Wave(t, vout), 0, 1, TH, 1.0, "case")
     assert r.last_cross - first == pytest.approx(600e-12, abs=1e-15)
     # the same inputs given in the other order give the same answer
-    first2, _ = first_input_time(t, {"A": (va, True), "B": (vb, True)}, TH, "case")
+    first2, _ = first_input_time({"A": (Wave(t, va), True), "B": (Wave(t, vb), True)}, TH,
+                                 "case")
     assert first2 == first
 
 
 def test_input_that_never_switches_fails():
     t, va = pwl([(0, 0), (2e-9, 0)])
     with pytest.raises(MeasureError, match="never crosses"):
-        first_input_time(t, {"A": (va, True)}, TH, "case")
+        first_input_time({"A": (Wave(t, va), True)}, TH, "case")
 
 
 def test_integrate_by_hand():

@@ -2,6 +2,7 @@
 # test_ngspice.py    cache key, includes and loud failures
 # ---------------------------------------------------------------------------------------------
 import hashlib
+import os
 import struct
 
 import pandas as pd
@@ -160,3 +161,56 @@ def test_a_failed_alter_fails_the_run(tmp_path, control):
             f"{control}\ntran 10p 2n\nwrite run.raw v(b)\nquit\n.endc\n.end\n")
     with pytest.raises(NgspiceError, match="ngspice failed"):
         run_deck(deck, tmp_path / "r", LABEL, timeout_s=120)
+
+
+# == CPU of one run among others ==============================================================
+
+# A stand-in ngspice: the deck's first line names a file to wait for (or -), how many loop turns
+# to burn, and a file to write when done; it writes an empty run.raw.
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import os, sys, time
+_, wait, turns, done = open(sys.argv[-1]).readline().split()
+while wait != "-" and not os.path.exists(wait):
+    time.sleep(0.01)
+n = 0
+for _ in range(int(turns)):
+    n += 1
+open(done, "w").close()
+open("run.raw", "w").close()
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    exe = bin_dir / "ngspice"
+    exe.write_text(FAKE_NGSPICE)
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    return tmp_path
+
+
+def test_each_run_counts_its_own_cpu(fake_ngspice):
+    """A run that waits for another to burn its CPU and end: the first counts only its own CPU
+    (Python's start, about 0.2 s), not the other's."""
+    import threading
+    out = {}
+    busy_done = fake_ngspice / "busy.done"
+
+    def go(name, deck):
+        out[name] = run_deck(deck, fake_ngspice / name, LABEL, timeout_s=60)
+
+    runs = [threading.Thread(target=go, args=("quiet", f"* {busy_done} 1000 q.done\n")),
+            threading.Thread(target=go, args=("busy", f"* - 5000000 {busy_done}\n"))]
+    for r in runs:
+        r.start()
+    for r in runs:
+        r.join()
+    assert out["busy"].cpu_s > 0.6
+    assert out["quiet"].cpu_s < 0.5, out["quiet"].cpu_s
+
+
+def test_a_run_past_its_time_fails(fake_ngspice):
+    with pytest.raises(NgspiceError, match="did not finish within 1 s"):
+        run_deck(f"* {fake_ngspice / 'never'} 1 x\n", fake_ngspice / "r", LABEL, timeout_s=1)

@@ -1,21 +1,25 @@
 # ---------------------------------------------------------------------------------------------
 # test_report.py    report figures by hand
 # ---------------------------------------------------------------------------------------------
+from pathlib import Path
+
 import pandas as pd
 import pytest
 
 from orsac import OrsacError
 from orsac.report import settled_share
 
+CASES = Path(__file__).parent / "cases"
 
-def _rows(tmp_path, settled_a, tour_a, settled_b, tour_b):
+
+def _rows(tmp_path, settled_a, tour_a, settled_b, tour_b, path=None):
     rows = []
     for cur, s, t in ((3, settled_a, tour_a), (2, settled_b, tour_b)):
         for hist, d in ((cur ^ 1, s), (0 if cur == 3 else 1, t)):   # hist == prev: settled
             rows.append(dict(pin="A", output="Y", changes=True, in_rise=cur == 3,
                              out_rise=cur == 3, cur=cur, prev=cur ^ 1, hist=hist,
                              slew=0.1, load=0.01, delay=d))
-    p = tmp_path / "r.pkl"
+    p = path or tmp_path / "r.pkl"
     pd.DataFrame(rows).to_pickle(p)
     return p
 
@@ -233,3 +237,210 @@ def test_cpu_lines_need_every_summary(tmp_path):
     (b / "ranked" / "c1" / "a_1.json").unlink()
     with pytest.raises(OrsacError, match="missing"):
         cpu_lines(b, ["c1"], ["x__a_1"])
+
+
+# == CI report ================================================================================
+
+def _ci_config(folder, name, cells, corners):
+    """A sign-off configuration and its limits file, as signoff/NAME.toml has them."""
+    import json
+    body = "".join(f'[[corner]]\nname = "{c}"\n' for c in corners)
+    (folder / f"{name}.limits.toml").write_text(
+        f'kind = "models"\n{body}[library]\ncells = {json.dumps(cells)}\n')
+    (folder / f"{name}.toml").write_text(f'include = "signoff/{name}.limits.toml"\n')
+    return folder / f"{name}.toml"
+
+
+def _ci_run(build, short, corner, measure=(10.0, 2.0), cpu=(200.0, 40.0)):
+    """Run summary, gate verdict and measured rows of one cell-corner."""
+    import json
+    for stage, m, c in (("char", measure[0], cpu[0]), ("gate", measure[1], cpu[1])):
+        d = build / stage / corner
+        d.mkdir(parents=True, exist_ok=True)
+        body = dict(processes=3, cpu_s=c, cached_decks=0, measure_s=m)
+        if m is None:
+            del body["measure_s"]
+        if stage == "char":
+            body.update(temp=25, temperature_note="", added_slews=[], added_loads=[],
+                        when_arcs=2, hazards=0, glitches=1,
+                        spread=[dict(table="cell_rise", spread_pct=1.0, spread_ps=0.5,
+                                     factor=0.2)])
+            _rows(None, 110e-12, 100e-12, 95e-12, 100e-12, path=d / f"{short}.pkl")
+        else:
+            body["classes"] = [dict(table="cell_rise", points=4, worst_error_pct=1.0,
+                                    worst_error_ps=0.5, ratio=0.2, at="A->Y")]
+        (d / f"{short}.json").write_text(json.dumps(body))
+
+
+@pytest.fixture
+def ci(tmp_path, monkeypatch):
+    """fa_1 at c1 and c2 (ci_sample, PASS), o2bb2ai_1 at c2 (ci_sample_o2bb2ai_1, FAIL)."""
+    import json
+    from orsac import report
+    monkeypatch.setattr(report, "SIGNOFF_OUT", tmp_path / "so")
+    fa = _ci_config(tmp_path, "ci_sample", ["x__fa_1"], ["c1", "c2"])
+    o2 = _ci_config(tmp_path, "ci_sample_o2bb2ai_1", ["x__o2bb2ai_1"], ["c2"])
+    for name, verdict, figures in (("ci_sample", "PASS", {"kit_median_error_c1_plain_pct": 16.24}),
+                                   ("ci_sample_o2bb2ai_1", "FAIL", {})):
+        d = tmp_path / "so" / name
+        d.mkdir(parents=True)
+        (d / "report.json").write_text(json.dumps(dict(version="1.6c", verdict=verdict,
+                                                       checks={}, figures=figures)))
+    build = tmp_path / "build"
+    for short, corner in (("fa_1", "c1"), ("fa_1", "c2"), ("o2bb2ai_1", "c2")):
+        _ci_run(build, short, corner)
+    return fa, o2, build
+
+
+def _cell_rows(text):
+    """(cell, corner) of the per cell-corner table, in its order."""
+    head = text.index("| cell | corner | sign-off items | when arcs")
+    rows = text[head:].split("\n\n")[0].splitlines()[2:]
+    return [tuple(r.split(" | ")[:2]) for r in rows]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_two_configurations_in_one_report_in_either_order(ci, order):
+    # each configuration's verdict line, its pairs in its own order, corners once each
+    from orsac.report import render_ci
+    fa, o2, build = ci
+    configs = [fa, o2] if order == 0 else [o2, fa]
+    text = render_ci(configs, build)
+    assert text.startswith("# CI sample: characterisation and sign-off summary\n")
+    verdicts = [l for l in text.splitlines() if l.startswith("Sign-off (")]
+    expected = ["Sign-off (`signoff run signoff/ci_sample.toml`, signoff 1.6c): **PASS**.",
+                "Sign-off (`signoff run signoff/ci_sample_o2bb2ai_1.toml`, signoff 1.6c): "
+                "**FAIL**."]
+    assert verdicts == (expected if order == 0 else expected[::-1])
+    fa_rows = [("| fa_1", "c1"), ("| fa_1", "c2")]
+    assert _cell_rows(text) == (fa_rows + [("| o2bb2ai_1", "c2")] if order == 0 else
+                                [("| o2bb2ai_1", "c2")] + fa_rows)
+    corners = [l.split(" | ")[0] for l in text.splitlines() if l.endswith("-40..125 C |")]
+    assert corners == (["| c1", "| c2"] if order == 0 else ["| c2", "| c1"])
+    assert "- kit_median_error_c1_plain_pct = 16.24 % (bound 25 % for plain netlists)" in text
+    assert text.count("| 2 | 1 | 10.00 | 10.00 |") == 3          # settled start, each pair
+    assert "Second review" not in text
+
+
+@pytest.mark.parametrize("measure,shown", [
+    ((10.0, 2.0), "| 10.0 + 2.0 | 0.05 |"),                    # 12.0 / 240 = 0.05
+    ((20.0, 3.9), "| 20.0 + 3.9 | 0.10 |"),                    # 23.9 / 240 = 0.0996, under
+    ((20.0, 4.0), "| 20.0 + 4.0 | 0.10, past the bound |"),    # 24.0 / 240 = 0.1, not under
+])
+def test_measuring_time_against_ngspice_by_hand(ci, measure, shown):
+    # ngspice 200 s (char) + 40 s (gate) = 240 s
+    from orsac.report import render_ci
+    fa, _, build = ci
+    _ci_run(build, "fa_1", "c1", measure=measure)
+    row = next(l for l in render_ci([fa], build).splitlines() if l.startswith("| fa_1 | c1 | no"))
+    assert f"| 200 + 40 {shown}" in row
+
+
+def test_measuring_time_needs_measure_s_and_ngspice_cpu(ci):
+    from orsac.report import measure_share, render_ci
+    fa, _, build = ci
+    _ci_run(build, "fa_1", "c2", measure=(None, 2.0))
+    with pytest.raises(OrsacError, match="fa_1 at c2 has no measure_s"):
+        render_ci([fa], build)
+    with pytest.raises(OrsacError, match="no ngspice CPU"):
+        measure_share(1.0, 0.0, "fa_1 at c1")
+
+
+def test_a_missing_signoff_report_names_its_configuration(ci, tmp_path):
+    from orsac.report import render_ci
+    fa, o2, build = ci
+    (tmp_path / "so" / "ci_sample_o2bb2ai_1" / "report.json").unlink()
+    with pytest.raises(OrsacError, match="sign-off report of ci_sample_o2bb2ai_1"):
+        render_ci([fa, o2], build)
+
+
+def test_made_by_knows_both_ci_configurations(ci, tmp_path):
+    from orsac.report import MADE_BY, render_ci
+    assert MADE_BY["ci_sample_o2bb2ai_1"] == MADE_BY["ci_sample"]
+    assert MADE_BY["ci_sample"].startswith("`make test`")
+    fa, _, build = ci
+    nokit = _ci_config(tmp_path, "nokit_sample", ["x__fa_1"], ["c1"])
+    (tmp_path / "so" / "nokit_sample").mkdir()
+    (tmp_path / "so" / "nokit_sample" / "report.json").write_text('{"verdict": "PASS"}')
+    with pytest.raises(OrsacError, match="no command is known to make configuration nokit"):
+        render_ci([fa, nokit], build)
+
+
+# == CI stages ================================================================================
+
+def test_stage_budgets_total_56_minutes():
+    from orsac.report import STAGE_BUDGET_MIN
+    assert sum(STAGE_BUDGET_MIN.values()) == 56
+
+
+def test_stages_just_within_and_just_past_their_budgets():
+    # install 120 s on 2 min: within. unit-tests 181 s on 3 min: 1 s past, rounded up to
+    # 0.1 min. Total 301 s = 5.0 min on 2 + 3 = 5 min: 1 s past.
+    from orsac.report import stage_lines
+    lines = stage_lines(CASES / "report_stages.tsv")
+    assert lines[-3:] == ["| install | 2.0 | 2 | yes |",
+                          "| unit-tests | 3.0 | 3 | past by 0.1 min |",
+                          "| total | 5.0 | 5 | past by 0.1 min |"]
+
+
+@pytest.mark.parametrize("case,message", [
+    ("report_stages_unknown.tsv", "stage 'history-spread', which has no budget"),
+    ("report_stages_budget.tsv", "budget of 25 min, the specification 20 min"),
+    ("report_stages_garbled.tsv", "line 2 is not NAME<TAB>SECONDS<TAB>BUDGET_MINUTES"),
+    ("report_stages_twice.tsv", "lists stage install twice"),
+    ("report_stages_negative.tsv", "line 1 has no wall time"),
+    ("report_stages_empty.tsv", "are empty"),
+    ("report_stages_missing.tsv", "are missing"),
+])
+def test_stages_refuse_bad_files(case, message):
+    from orsac.report import stage_lines
+    with pytest.raises(OrsacError, match=message):
+        stage_lines(CASES / case)
+
+
+# == Slowest unit tests =======================================================================
+
+def test_durations_section_from_a_short_sample():
+    # three duration lines in the fenced block; the hidden count and pytest's tally stay out
+    from orsac.report import duration_lines
+    lines = duration_lines(CASES / "report_durations.txt")
+    assert lines[0].startswith("The 3 slowest unit tests")
+    assert lines[2:] == ["```", "73.60s call     tests/test_sim.py::test_x[tt_025C_1v80]",
+                         "41.02s call     tests/test_sim.py::test_x[tt_025C_1v20]",
+                         "2.51s setup    tests/test_gate.py::test_points", "```"]
+
+
+@pytest.mark.parametrize("case,message", [
+    ("report_durations_no_heading.txt", "no 'slowest 15 durations' heading"),
+    ("report_durations_none.txt", "holds 0 durations"),
+    ("report_durations_sixteen.txt", "holds 16 durations"),
+    ("report_durations_garbled.txt", "not a duration: '41.02 call"),
+    ("report_durations_missing.txt", "are missing"),
+])
+def test_durations_refuse_bad_files(case, message):
+    from orsac.report import duration_lines
+    with pytest.raises(OrsacError, match=message):
+        duration_lines(CASES / case)
+
+
+# == The report command =======================================================================
+
+def test_ci_report_command_over_two_configurations(ci, tmp_path):
+    from orsac.cli import main
+    fa, o2, build = ci
+    out = tmp_path / "ci.md"
+    assert main(["report", "--config", str(fa), "--config", str(o2), "--build", str(build),
+                 "--out", str(out), "--stages", str(CASES / "report_stages.tsv"),
+                 "--durations", str(CASES / "report_durations.txt")]) == 0
+    text = out.read_text()
+    assert "## CI stages" in text and "## Slowest unit tests" in text
+    assert text.index("## Settled start") < text.index("## CI stages")
+
+
+@pytest.mark.parametrize("extra", [["--config", "b.toml"],
+                                   ["--stages", str(CASES / "report_stages.tsv")]])
+def test_library_report_takes_one_configuration_and_no_ci_sections(tmp_path, capsys, extra):
+    from orsac.cli import main
+    assert main(["report", "--config", "a.toml", "--out", str(tmp_path / "r.md"),
+                 "--png-dir", str(tmp_path / "png")] + extra) == 2
+    assert "library report" in capsys.readouterr().err
