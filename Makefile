@@ -16,8 +16,6 @@ LIB_CELLS := fa_1 fa_4 ha_2 maj3_2 xor3_1 o2bb2ai_1
 LIB_CORNERS := tt_025C_1v80 tt_025C_1v20 tt_025C_1v00 ss_n40C_1v14 ss_125C_1v14 \
   ff_n40C_1v26 ff_125C_1v26
 CELLS ?= $(LIB_CELLS)
-CI_CORNERS := tt_025C_1v80 tt_025C_1v20
-CI_CELLS := fa_1 o2bb2ai_1
 JOBS ?= 0
 BUILD ?= build
 
@@ -45,29 +43,32 @@ gate-merge: venv
 	$(ORSAC) gate --corner $(CORNER) $(call CELLARGS,$(CELLS)) --jobs $(JOBS) --build $(BUILD)
 	$(ORSAC) merge --corner $(CORNER) $(call CELLARGS,$(CELLS)) --build $(BUILD)
 
-unit: venv
-	PYTHONPATH=$(CURDIR) $(VENV)/bin/pytest -q tests
-
-# the CI sample in BUILD/ci, afresh from an empty cache. Each cell at each corner is one unit, the largest
-# first; as many units run at once as there are cores (up to the four), each with its share of
-# the cores, so that no core waits on another unit's last deck. Then each corner's gate and merge.
+# the unit tests, on every core the run may use; DURATIONS names a file for the 15 slowest
 NPROC := $(shell nproc)
-CI_CELLS_LARGEST_FIRST := o2bb2ai_1 fa_1
-CI_UNITS := $(foreach c,$(CI_CORNERS),$(foreach k,$(CI_CELLS_LARGEST_FIRST),char-$(c)-$(k)))
-UNITS_AT_ONCE := $(shell n=$(NPROC); u=$(words $(CI_UNITS)); echo $$(( n < u ? n : u )))
-UNIT_JOBS := $(shell n=$(NPROC); u=$(words $(CI_UNITS)); j=$$(( n / u )); echo $$(( j > 0 ? j : 1 )))
+DURATIONS ?= $(BUILD)/unit-durations.txt
+unit: venv
+	mkdir -p $(dir $(DURATIONS))
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/pytest -q -n $(NPROC) --dist loadgroup --durations=15 \
+	  tests | tee $(DURATIONS).log
+	sed -n '/slowest 15 durations/,$$p' $(DURATIONS).log > $(DURATIONS)
 
+# the CI sample in BUILD/ci, afresh from an empty cache: the cells and corners of each CI
+# configuration, every deck of every cell-corner in one pool of JOBS cores, then the gate and
+# the merge into the libraries the configurations name
+CI_CONFIGS := ci_sample ci_sample_o2bb2ai_1
+CI_CONFIG_ARGS := $(foreach c,$(CI_CONFIGS),--config signoff/$(c).toml)
 CI_BUILD = $(BUILD)/ci
 
 ci-sample: venv
-	rm -rf $(CI_BUILD)/cache $(CI_BUILD)/lib $(CI_BUILD)/char $(CI_BUILD)/gate $(CI_BUILD)/run
-	$(MAKE) -j$(UNITS_AT_ONCE) --no-print-directory $(CI_UNITS) BUILD=$(CI_BUILD)
-	for c in $(CI_CORNERS); do \
-	  $(MAKE) --no-print-directory gate-merge CORNER=$$c CELLS="$(CI_CELLS)" BUILD=$(CI_BUILD); done
+	rm -rf $(CI_BUILD)/cache $(CI_BUILD)/lib $(CI_BUILD)/lib_o2bb2ai_1 $(CI_BUILD)/char \
+	  $(CI_BUILD)/gate $(CI_BUILD)/run
+	$(ORSAC) char $(CI_CONFIG_ARGS) --jobs $(JOBS) --build $(CI_BUILD)
+	$(ORSAC) gate $(CI_CONFIG_ARGS) --jobs $(JOBS) --build $(CI_BUILD)
+	$(ORSAC) merge $(CI_CONFIG_ARGS) --build $(CI_BUILD)
 
 char-%:
 	$(ORSAC) char --corner $(word 1,$(subst -, ,$*)) --cell $(word 2,$(subst -, ,$*)) \
-	  --jobs $(UNIT_JOBS) --build $(BUILD)
+	  --jobs 1 --build $(BUILD)
 
 # the whole library: 42 cell-corners, each one unit of one ngspice run at a time, the largest
 # cells first, as many units at once as JOBS (default: every core the run may use); then each
@@ -79,13 +80,12 @@ LIB_AT_ONCE := $(shell j=$(JOBS); [ "$$j" -gt 0 ] && echo $$j || nproc)
 
 library: library-char check-lib library-ranked library-ci
 
-# the CI sample's libraries (signoff/ci_sample.toml reads BUILD/ci/lib) from the library's runs
+# the CI configurations' libraries, where they name them, from the library's own runs
 library-ci: venv
-	for c in $(CI_CORNERS); do $(ORSAC) merge --corner $$c $(call CELLARGS,$(CI_CELLS)) \
-	  --build $(BUILD) --out $(CI_BUILD)/lib/orsac_hd__$$c.lib; done
+	$(ORSAC) merge $(CI_CONFIG_ARGS) --build $(BUILD)
 
 library-char: venv
-	$(MAKE) -j$(LIB_AT_ONCE) --no-print-directory $(LIB_UNITS) UNIT_JOBS=1
+	$(MAKE) -j$(LIB_AT_ONCE) --no-print-directory $(LIB_UNITS)
 
 # the report decks: one process a cell-corner, as many at once as library-char runs
 LIB_RANKED := $(foreach k,$(LIB_CELLS_LARGEST_FIRST),$(foreach c,$(LIB_CORNERS),ranked-$(c)-$(k)))
@@ -133,13 +133,15 @@ fault-deck: venv
 	$(ORSAC) faultcheck --build $(BUILD)/faultdeck
 
 report: venv
-	$(ORSAC) report --config signoff/ci_sample.toml --build $(CI_BUILD) --out reports/ci_sample.md \
+	$(ORSAC) report $(CI_CONFIG_ARGS) --build $(CI_BUILD) --out reports/ci_sample.md \
+	  --stages $(CI_BUILD)/stages.tsv --durations $(CI_BUILD)/unit-durations.txt \
 	  --cost $(BUILD)/cost/cost.md
 
 # deck layout cost: the CI cells at one corner, side by side in one run, each from an empty
 # cache. The alter and copies layouts of this commit, and commit OLD as it was.
 OLD ?= c8ef75c
 COST_CORNER := tt_025C_1v20
+COST_CELLS := fa_1 o2bb2ai_1
 COST_RUNS := old copies alter
 COST_DIR = $(abspath $(BUILD))/cost
 COST_COMMIT := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- orsac decks || echo ' with uncommitted changes')
@@ -148,7 +150,7 @@ cost: venv
 	rm -rf $(COST_DIR) && mkdir -p $(COST_DIR)/src
 	git archive $(OLD) | tar -x -C $(COST_DIR)/src
 	$(MAKE) -j3 --no-print-directory $(addprefix cost-,$(COST_RUNS))
-	$(ORSAC) cost --corner $(COST_CORNER) $(call CELLARGS,$(CI_CELLS)) \
+	$(ORSAC) cost --corner $(COST_CORNER) $(call CELLARGS,$(COST_CELLS)) \
 	  --run "$(OLD) as it was, its own tolerances and models=$(COST_DIR)/old" \
 	  --run "copies layout=$(COST_DIR)/copies" --run "alter layout=$(COST_DIR)/alter" \
 	  --command "make cost" \
@@ -156,10 +158,10 @@ cost: venv
 
 cost-old:
 	cd $(COST_DIR)/src && PYTHONPATH=. $(PY) -m orsac.cli char --corner $(COST_CORNER) \
-	  $(call CELLARGS,$(CI_CELLS)) --jobs 2 --build $(COST_DIR)/old --cache $(COST_DIR)/old/cache
+	  $(call CELLARGS,$(COST_CELLS)) --jobs 2 --build $(COST_DIR)/old --cache $(COST_DIR)/old/cache
 
 cost-copies cost-alter: cost-%:
-	$(ORSAC) char --corner $(COST_CORNER) $(call CELLARGS,$(CI_CELLS)) --layout $* --jobs 2 \
+	$(ORSAC) char --corner $(COST_CORNER) $(call CELLARGS,$(COST_CELLS)) --layout $* --jobs 2 \
 	  --build $(COST_DIR)/$* --cache $(COST_DIR)/$*/cache
 
 # the sign-off configurations read build/lib and build/ci/lib, so the tests build there

@@ -1,20 +1,38 @@
 #!/usr/bin/env bash
-# What `make test` runs (and so CI): each stage prints its time and its ngspice processes.
+# ---------------------------------------------------------------------------------------------
+# ci.sh    what make test runs, stage by stage against its budget
+# ---------------------------------------------------------------------------------------------
 set -euo pipefail
 cd "$(dirname "$0")/.."
 BUILD=${BUILD:-build}
 CI_BUILD=$BUILD/ci           # the CI sample's own build folder (make ci-sample), apart from the library's
-mkdir -p "$CI_BUILD"
+CI_CONFIGS=(ci_sample ci_sample_o2bb2ai_1)
 PY=.venv/bin/python
+mkdir -p "$CI_BUILD"
+STAGES=$CI_BUILD/stages.tsv
+: > "$STAGES"
 
+# == Stages ===================================================================================
+
+# A stage past its budget is printed and reported, not failed: time is no gate.
 stage_start() { STAGE=$1; T0=$(date +%s); echo "=== stage $STAGE"; }
-stage_end() { echo "=== stage $STAGE: $(( $(date +%s) - T0 )) s${1:+, $1}"; }
-processes() {  # ngspice processes recorded by the run summaries under $CI_BUILD/$1
+stage_end() {
+  local seconds=$(( $(date +%s) - T0 ))
+  local budget
+  budget=$($PY -c "from orsac.report import STAGE_BUDGET_MIN as b; print(b['$STAGE'])")
+  printf '%s\t%s\t%s\n' "$STAGE" "$seconds" "$budget" >> "$STAGES"
+  local verdict="within its budget of $budget min"
+  (( seconds > 60 * budget )) && verdict="PAST its budget of $budget min"
+  echo "=== stage $STAGE: $seconds s, $verdict${1:+, $1}"
+}
+processes() {  # ngspice processes and measuring time recorded under $CI_BUILD/$1
   $PY - "$CI_BUILD" "$1" <<'PY'
 import json, sys, pathlib
 root = pathlib.Path(sys.argv[1]) / sys.argv[2]
-n = sum(json.loads(p.read_text()).get("processes", 0) for p in root.glob("*/*.json"))
-print(n)
+runs = [json.loads(p.read_text()) for p in root.glob("*/*.json")]
+print(f"{sum(r['processes'] for r in runs)} ngspice processes, "
+      f"{sum(r['cpu_s'] for r in runs):.0f} s of their CPU, "
+      f"{sum(r['measure_s'] for r in runs):.0f} s measuring")
 PY
 }
 
@@ -26,28 +44,30 @@ done
 stage_end
 
 stage_start unit-tests
-make --no-print-directory unit
+make --no-print-directory unit DURATIONS="$CI_BUILD/unit-durations.txt"
 stage_end
 
 stage_start ci-sample
 make --no-print-directory ci-sample BUILD="$BUILD"
-stage_end "$(processes char) ngspice processes in characterisation, $(processes gate) in the unseen-points gate"
-
-stage_start history-spread
-# the measured history spread is covered by signoff's wider factors, and no factor stands
-# without a measured reason
-$PY -m orsac.cli wider --config signoff/ci_sample.toml --build "$CI_BUILD"
-stage_end
+stage_end "characterisation: $(processes char); unseen-points gate: $(processes gate)"
 
 stage_start signoff
+# the measured history spread is covered by each configuration's wider factors, and no factor
+# stands without a measured reason
+for cfg in "${CI_CONFIGS[@]}"; do
+  $PY -m orsac.cli wider --config "signoff/$cfg.toml" --build "$CI_BUILD"
+done
 # CI builds the CI sample only; the library (hd_adders) is signed off after `make library`
-make --no-print-directory signoff BUILD="$BUILD" CONFIGS=ci_sample
+make --no-print-directory signoff BUILD="$BUILD" CONFIGS="${CI_CONFIGS[*]}"
 stage_end
 
 stage_start report
-$PY -m orsac.cli report --config signoff/ci_sample.toml --build "$CI_BUILD" --out "$CI_BUILD/reports/ci_sample.md"
+$PY -m orsac.cli report $(printf -- '--config signoff/%s.toml ' "${CI_CONFIGS[@]}") \
+  --build "$CI_BUILD" --out "$CI_BUILD/reports/ci_sample.md" \
+  --stages "$STAGES" --durations "$CI_BUILD/unit-durations.txt"
 cat "$CI_BUILD/reports/ci_sample.md"
 stage_end
+cat "$STAGES"
 
 echo "=== signoff/pending"
 cat signoff/pending

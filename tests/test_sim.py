@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from orsac.cells import load_cell
-from orsac.char import ArcDeck, make_setup, run_arc_deck, run_aux, window_for
+from orsac.char import ArcDeck, Cores, make_setup, run_arc_deck, run_aux, window_for
 from orsac.corners import get_corner, load_corners
 from orsac.kit import Kit
 from orsac.ngspice import Cache
@@ -33,6 +33,12 @@ REFERENCE_OPTIONS = "reltol=1e-6 trtol=1 chgtol=1e-16"
 DELAY_BOUND = (0.005, 0.5e-12)              # 0.5 % or 0.5 ps, whichever is larger
 SLEW_BOUND = 0.01                           # 1 %
 
+# Two groups of near equal time for two workers under --dist loadgroup. Each group holds one
+# corner's options reference and the other corner's pin capacitance reference, which take
+# most of the time. The small deck's tests join group A, so its fixtures run once.
+GROUP_A = pytest.mark.xdist_group("sim_a")
+GROUP_B = pytest.mark.xdist_group("sim_b")
+
 
 def _setup(tmp, corner_name="tt_025C_1v80"):
     kit = Kit()
@@ -45,7 +51,15 @@ def _setup(tmp, corner_name="tt_025C_1v80"):
 def setup(tmp_path_factory):
     s = _setup(tmp_path_factory.mktemp("sim"))
     s.slews, s.loads = [SLEW], [LOAD]
-    return s, run_aux(s)
+    return s, run_aux(s, Cores(1))
+
+
+@pytest.fixture(scope="module")
+def base(setup):
+    """The small deck at the setup's own options and step, run once for the module."""
+    s, aux = setup
+    rows, _ = run_arc_deck(s, _deck(s, aux, "base"), aux)
+    return rows
 
 
 def _deck(s, aux, name, window=None, loads=(LOAD,), copies=1):
@@ -71,14 +85,15 @@ def errors(rows, ref):
 
 # == Options against a reference ==============================================================
 
-@pytest.mark.parametrize("corner", ["tt_025C_1v80", "tt_025C_1v20"])
+@pytest.mark.parametrize("corner", [pytest.param("tt_025C_1v80", marks=GROUP_A),
+                                    pytest.param("tt_025C_1v20", marks=GROUP_B)])
 def test_options_against_the_reference(tmp_path, corner):
     """fa_1 at the fastest slew and smallest load of the kit grid, where the step error of
     the option study was largest: every window of the tour and every settled start."""
     s = _setup(tmp_path, corner)
     slew, load = s.slews[0], s.loads[0]
     s.slews, s.loads = [slew], [load]
-    aux = run_aux(s)
+    aux = run_aux(s, Cores(1))
     deck = ArcDeck("options", slew, [load], window_for(s, slew, aux), history_tour(s.n),
                    list(single_input_transitions(s.n)))
     rows, _ = run_arc_deck(s, deck, aux)
@@ -89,11 +104,11 @@ def test_options_against_the_reference(tmp_path, corner):
     assert slew_err <= SLEW_BOUND, f"{corner}: slew error {100 * slew_err:.2f} %"
 
 
-def test_errors_catch_a_swapped_edge_and_a_doubled_slew(setup):
+@GROUP_A
+def test_errors_catch_a_swapped_edge_and_a_doubled_slew(base):
     """The comparison itself: identical runs give zero, a 1 ps shift on a 0.1 ns delay is
     2 of the bound, a doubled slew is 100 %."""
-    s, aux = setup
-    rows, _ = run_arc_deck(s, _deck(s, aux, "base"), aux)
+    rows = base
     assert errors(rows, rows) == (0.0, 0.0)
     shifted = rows.copy()
     shifted["delay"] = shifted["delay"] + 1e-12
@@ -106,17 +121,18 @@ def test_errors_catch_a_swapped_edge_and_a_doubled_slew(setup):
         errors(rows[rows["output"] == "SUM"], rows)
 
 
-def test_ten_times_finer_step_moves_nothing(setup):
+@GROUP_A
+def test_ten_times_finer_step_moves_nothing(setup, base):
     s, aux = setup
-    coarse, _ = run_arc_deck(s, _deck(s, aux, "coarse"), aux)
     fine, _ = run_arc_deck(replace(s, steps_per_window=10 * s.steps_per_window),
-                              _deck(s, aux, "fine"), aux)
-    delay, slew = errors(coarse, fine)
+                           _deck(s, aux, "fine"), aux)
+    delay, slew = errors(base, fine)
     assert delay <= 1.0 and slew <= SLEW_BOUND, (delay, slew)
 
 
 # == Deck layout and models ===================================================================
 
+@GROUP_A
 def test_altered_loads_equal_copies_in_one_analysis(setup):
     """Two loads, one copy an analysis with its load altered, against two copies in one
     analysis: a load that was not altered would move the delays by tens of ps."""
@@ -130,29 +146,33 @@ def test_altered_loads_equal_copies_in_one_analysis(setup):
     assert by_load[loads[1]] > by_load[loads[0]] + 50e-12
 
 
-def test_model_section_equals_the_kit_library(setup):
+@GROUP_A
+def test_model_section_equals_the_kit_library(setup, base):
     """The deck's model lines against the kit's whole `.lib` section on the same deck."""
     s, aux = setup
-    ours, _ = run_arc_deck(s, _deck(s, aux, "ours"), aux)
     kit_lib = replace(s, models=[f'.lib "{Kit().models_lib}" {s.corner.process}'])
     theirs, _ = run_arc_deck(kit_lib, _deck(s, aux, "kit"), aux)
     cols = ["delay", "out_slew", "energy"]
-    assert np.array_equal(_changing(ours)[cols].to_numpy(), _changing(theirs)[cols].to_numpy())
+    assert np.array_equal(_changing(base)[cols].to_numpy(), _changing(theirs)[cols].to_numpy())
 
 
 # == Second simulation ========================================================================
 
-def test_second_simulation_by_ngspice_meas(setup, tmp_path):
+@GROUP_A
+def test_second_simulation_by_ngspice_meas(setup, base, tmp_path):
     """The settled start 010 -> 011 (A rises with B=1): Orsac's delays, slews and transition
     delay against ngspice's own .meas on a separate deck with a 1 ps maximum step and the
     kit's whole model section."""
-    s, aux = setup
-    rows, _ = run_arc_deck(s, _deck(s, aux, "second"), aux)
+    s, _ = setup
+    rows = base
     r = rows[(rows["kind"] == "settled") & (rows["prev"] == 0b010) & (rows["cur"] == 0b011)
              & (rows["window"] == 0) & (rows["hist"] == 0b010)]
     by = {o: g.iloc[-1] for o, g in r.groupby("output")}
     ramp = SLEW * 1e-9 / 0.6
     vdd = s.vdd
+
+    # One thread, as in Orsac's decks. ngspice takes its thread count from num_threads, not
+    # from OMP_NUM_THREADS, and its two threads beside another worker's run spin 5x slower.
     deck = f"""* second simulation
 .lib "{Kit().models_lib}" tt
 .include "{s.netlist}"
@@ -170,6 +190,9 @@ c2 sum 0 {LOAD}p
 .meas tran dsum trig v(a) val={vdd / 2} rise=1 targ v(sum) val={vdd / 2} fall=1
 .meas tran scout trig v(cout) val={0.2 * vdd} rise=1 targ v(cout) val={0.8 * vdd} rise=1
 .meas tran ssum trig v(sum) val={0.8 * vdd} fall=1 targ v(sum) val={0.2 * vdd} fall=1
+.control
+set num_threads=1
+.endc
 .end
 """
     (tmp_path / "d.sp").write_text(deck)
@@ -185,27 +208,27 @@ c2 sum 0 {LOAD}p
         assert abs(got - want) <= max(0.01 * abs(want), 1e-12), (got, want)
 
 
-def test_energy_does_not_grow_with_the_window(setup):
+@GROUP_A
+def test_energy_does_not_grow_with_the_window(setup, base):
     """Doubling the window must move each window's internal energy by less than the 0.5 fJ
     bound, since leakage is taken out per state."""
     s, aux = setup
-    d1 = _deck(s, aux, "w1")
-    d2 = _deck(s, aux, "w2", window=2 * d1.window)
-    a, _ = run_arc_deck(s, d1, aux)
+    d2 = _deck(s, aux, "w2", window=2 * window_for(s, SLEW, aux))
     b, _ = run_arc_deck(s, d2, aux)
-    a = a[a["output"] == "COUT"].reset_index(drop=True)
+    a = base[base["output"] == "COUT"].reset_index(drop=True)
     b = b[b["output"] == "COUT"].reset_index(drop=True)
     assert len(a) == len(b)
     assert np.all(np.abs(a["energy"] - b["energy"]) < 0.5e-15), np.abs(a["energy"] - b["energy"]).max()
 
 
-@pytest.mark.parametrize("corner", ["tt_025C_1v80", "tt_025C_1v20"])
+@pytest.mark.parametrize("corner", [pytest.param("tt_025C_1v80", marks=GROUP_B),
+                                    pytest.param("tt_025C_1v20", marks=GROUP_A)])
 def test_pin_capacitance_against_the_reference(tmp_path, corner):
     """Charge over swing on every input of fa_1, both edges, within 0.05 fF of the reference
     run of the auxiliary deck."""
     s = _setup(tmp_path, corner)
-    ours = run_aux(s).pincap
+    ours = run_aux(s, Cores(1)).pincap
     ref = run_aux(replace(s, aux_options=REFERENCE_OPTIONS,
-                          steps_per_window=10 * s.steps_per_window)).pincap
+                          steps_per_window=10 * s.steps_per_window), Cores(1)).pincap
     worst = max(abs(ours[p][e] - ref[p][e]) for p in ours for e in ("rise", "fall"))
     assert worst <= 0.05e-15, f"{corner}: pin capacitance {worst * 1e15:.3f} fF off"

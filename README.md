@@ -17,8 +17,8 @@ left out of a corner's library, stands in [signoff/pending](signoff/pending).
     make test     # what CI runs: unit tests, the CI sample afresh, its sign-off
 
 Both set up what they need on a fresh machine: a virtual environment in `.venv` with jinja2,
-numpy, pandas, liberty-parser, matplotlib and pytest from PyPI. `.ci/run` is CI. It checks the tools,
-builds a fresh environment and calls `make test`.
+numpy, pandas, liberty-parser, matplotlib, pytest and pytest-xdist from PyPI. `.ci/run` is CI.
+It checks the tools, builds a fresh environment and calls `make test`.
 
 The tools each command needs are listed below. The kit is read where it lies,
 `$PDK_ROOT/sky130A` (default `/opt/pdk`).
@@ -33,8 +33,8 @@ The tools each command needs are listed below. The kit is read where it lies,
 `signoff` is the project's sign-off command, a tool the project needs. `make signoff` runs
 `signoff run` on every configuration listed in [signoff/active](signoff/active), or on those
 named by `CONFIGS`. Only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
-every failure is on the pending list, which is not a sign-off. CI builds and signs off the CI
-sample only (`CONFIGS=ci_sample`).
+every failure is on the pending list, which is not a sign-off. CI builds and signs off the two
+configurations of the CI sample only (section 1.1).
 
 The whole library is built and signed off by three more targets.
 
@@ -43,7 +43,7 @@ The whole library is built and signed off by three more targets.
     make report-lib                   # reports/hd_adders.md and its error histograms
 
 `make library` characterises every cell at every corner, one ngspice run at a time for each
-cell-corner and as many cell-corners at once as `JOBS`. `make check-lib`, its second step, runs
+cell-corner and as many cell-corners at once as `JOBS`, so that each process stays small. `make check-lib`, its second step, runs
 the unseen-points gate on every cell and corner, merges each corner's passing cells into
 `build/lib/orsac_hd__CORNER.lib`, and fails unless each cell left out stands in
 signoff/pending under its own key (`hd_adders:liberty:CELL/CORNER/present`) with its measured
@@ -55,14 +55,19 @@ error. The last step runs the report decks of the ranked worst-transition report
 |---|---|---|
 | `CORNER` | `tt_025C_1v20` | a corner of [corners.toml](corners.toml) |
 | `CELLS` | the six cells | the cells, short names |
-| `JOBS` | every core the run may use | ngspice runs at once, one thread each |
+| `JOBS` | every core the run may use | ngspice runs at once over all the cells, one thread each |
 | `BUILD` | `build` | run folders, tables, Liberty and the result cache (`BUILD/cache`) |
 
+The decks of every cell named in one `orsac char` share its cores. A core that comes free goes
+to the largest deck waiting, whatever its cell or corner, and the auxiliary decks go first.
+A deck holds its core from the start of its ngspice run to its last measured window.
+
 `make test` always builds in `./build`, and the CI sample in `build/ci`, because the sign-off
-configurations name `build/lib` (the library) and `build/ci/lib` (the CI sample). `make
-library` also merges the CI sample's two cells from its own runs into `build/ci/lib`, so that
-`make signoff` after `make library` signs off both configurations. The options of each step
-are shown by `orsac char --help` (likewise `gate`, `merge`, `checklib`, `ranked`).
+configurations name `build/lib` (the library) and `build/ci/lib` and `build/ci/lib_o2bb2ai_1`
+(the CI sample). `make library` also merges the CI sample's cells from its own runs into those
+two folders, so that `make signoff` after `make library` signs off every configuration of
+signoff/active. The options of each step are shown by `orsac char --help` (likewise `gate`,
+`merge`, `checklib`, `ranked`).
 
 `make library` was run at commit 13cafdd with `JOBS=6`, pinned to six cores of the shared
 8-core machine with `taskset`, from an empty cache. Its characterisation took 78 minutes of
@@ -73,6 +78,50 @@ CPU-minutes, which is more than the budgets of 3 CPU-hours and about 25 CPU-minu
 Each run prints its progress on stderr. There is a line as each deck starts and ends, with
 "k of N" for the cell and corner, and a line for the auxiliary deck, the gate and the merge.
 Every error names the cell, the corner and the deck.
+
+### 1.1 The CI sample
+
+CI characterises a fixed sample afresh from an empty cache and signs off each of its
+configurations whole. The configurations are listed below.
+
+| configuration | cells | corners | committed Liberty sample |
+|---|---|---|---|
+| `ci_sample` | fa_1 | tt_025C_1v80, tt_025C_1v20 | [samples/ci_sample/orsac_hd__tt_025C_1v20.lib](samples/ci_sample/orsac_hd__tt_025C_1v20.lib) |
+| `ci_sample_o2bb2ai_1` | o2bb2ai_1 | tt_025C_1v20 | [samples/ci_sample_o2bb2ai_1/orsac_hd__tt_025C_1v20.lib](samples/ci_sample_o2bb2ai_1/orsac_hd__tt_025C_1v20.lib) |
+
+fa_1 stands at both corners because the chains, the estimators and the MIS tables of CI are to
+run on it there. o2bb2ai_1 keeps the four-input tour, the inverting arcs and its `when` arcs
+in CI. `make ci-sample` runs `orsac char`, `orsac gate` and `orsac merge` with both
+configurations, so that the decks of the three cell-corners share the cores as one pool. The
+merge writes each corner's library where its configuration names it. The kit median is
+judged at tt_025C_1v80 only, where the kit ships tables, so it covers fa_1 alone.
+
+tests/ci.sh prints each stage's wall time beside its budget. The budgets hold on two cores
+(`taskset -c 0,1`) for a clean clone with an empty cache, and are kept in
+`orsac/report.py` (`STAGE_BUDGET_MIN`). A stage past its budget is not a CI failure, but it
+stands in signoff/pending as `miss:budget_STAGE` with its figure. The stages and their times
+in the clean-clone CI at @CI_COMMIT@ are given below.
+
+| stage | budget min | @CI_COMMIT@, min |
+|---|---|---|
+| install | 2 | @T_install@ |
+| unit-tests | 3 | @T_unit@ |
+| ci-sample (characterisation, unseen-points gate, merge) | 20 | @T_ci@ |
+| mis | 3 | not built |
+| chains | 5 | not built |
+| estimators | 5 | not built |
+| power | 3 | not built |
+| extracted-sample | 8 | not built |
+| signoff (`orsac wider` and `signoff run` of both configurations, faults included) | 6 | @T_signoff@ |
+| report | 1 | @T_report@ |
+| total | 56 | @T_total@ |
+
+The CPU of reading and measuring the raw files in Python is counted in each run summary
+(`measure_s`) beside ngspice's own CPU (`cpu_s`), and it must stay under a tenth of it. In
+the same run it was @MEASURE_SHARES@ of ngspice's CPU for the three cell-corners. The
+measurement finds each output's crossings once for a whole analysis (`measure.Trace`), and
+`tests/test_deck_measure.py` holds its figures on a synthetic deck equal to those of the
+window-by-window code it replaced.
 
 ## 2. Corners
 
