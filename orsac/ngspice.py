@@ -10,6 +10,7 @@ import os
 import pickle
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import threading
@@ -318,17 +319,30 @@ def run_deck(deck_text: str, run_dir, label: RunLabel, raw_names=("run.raw",),
 
     # The run is reaped here with wait4, so that its CPU is its own and not that of another
     # deck's run ending meanwhile in a thread beside it.
+    # It is killed through a pidfd, which names this process alone even once it has been
+    # reaped and its number given to another.
     late = threading.Event()
+
+    def overdue():
+        late.set()
+        try:
+            signal.pidfd_send_signal(pidfd, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
     t0 = time.monotonic()
     with open(log_path, "w") as log_fh:
         proc = subprocess.Popen([exe, "-b", "deck.sp"], cwd=run_dir, stdout=log_fh,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
-        timer = threading.Timer(timeout_s, lambda: (late.set(), proc.kill()))
+        pidfd = os.pidfd_open(proc.pid)
+        timer = threading.Timer(timeout_s, overdue)
         timer.start()
         try:
             _, status, usage = os.wait4(proc.pid, 0)
         finally:
             timer.cancel()
+            timer.join()
+            os.close(pidfd)
         proc.returncode = os.waitstatus_to_exitcode(status)
     wall = time.monotonic() - t0
     if late.is_set():

@@ -14,7 +14,7 @@ import pytest
 from orsac.char import ArcDeck, Aux, measure_arc_deck
 from orsac.decks import Schedule
 from orsac.measure import Thresholds
-from orsac.transitions import bits
+from test_char import _cell
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "measured_synthetic_deck.csv"
@@ -34,13 +34,6 @@ EXACT = ["kind", "window", "hist", "prev", "cur", "pin", "in_rise", "output", "c
 
 
 # == Synthetic cell and waveforms =============================================================
-
-def _cell():
-    f_cout = lambda s: int(bin(s & 7).count("1") >= 2)
-    f_sum = lambda s: bin(s & 7).count("1") & 1
-    return SimpleNamespace(name="fa_t", inputs=["A", "B", "CIN"], outputs=["COUT", "SUM"],
-                           functions={"COUT": f_cout, "SUM": f_sum})
-
 
 def _setup():
     cell = _cell()
