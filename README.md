@@ -100,28 +100,41 @@ tests/ci.sh prints each stage's wall time beside its budget. The budgets hold on
 (`taskset -c 0,1`) for a clean clone with an empty cache, and are kept in
 `orsac/report.py` (`STAGE_BUDGET_MIN`). A stage past its budget is not a CI failure, but it
 stands in signoff/pending as `miss:budget_STAGE` with its figure. The stages and their times
-in the clean-clone CI at @CI_COMMIT@ are given below.
+in the clean-clone CI at 0b15be4 are given below. That run was
+`env -i PATH=$PATH HOME=$(mktemp -d) PDK_ROOT=/opt/pdk taskset -c 2,3 bash .ci/run` on two
+otherwise idle cores of the shared 8-core machine, and took 32 minutes 33 seconds.
 
-| stage | budget min | @CI_COMMIT@, min |
+| stage | budget min | 0b15be4, min |
 |---|---|---|
-| install | 2 | @T_install@ |
-| unit-tests | 3 | @T_unit@ |
-| ci-sample (characterisation, unseen-points gate, merge) | 20 | @T_ci@ |
+| install | 2 | 1.1 |
+| unit-tests | 3 | 3.4 |
+| ci-sample (characterisation, unseen-points gate, merge) | 20 | 26.6 |
 | mis | 3 | not built |
 | chains | 5 | not built |
 | estimators | 5 | not built |
 | power | 3 | not built |
 | extracted-sample | 8 | not built |
-| signoff (`orsac wider` and `signoff run` of both configurations, faults included) | 6 | @T_signoff@ |
-| report | 1 | @T_report@ |
-| total | 56 | @T_total@ |
+| signoff (`orsac wider` and `signoff run` of both configurations, faults included) | 6 | 1.3 |
+| report | 1 | under 0.1 |
+| total | 56 | 32.5 |
 
 The CPU of reading and measuring the raw files in Python is counted in each run summary
 (`measure_s`) beside ngspice's own CPU (`cpu_s`), and it must stay under a tenth of it. In
-the same run it was @MEASURE_SHARES@ of ngspice's CPU for the three cell-corners. The
+the same run it was 0.02, 0.02 and 0.03 of ngspice's CPU for the three cell-corners (64 s
+against 3,090 s in all). The
 measurement finds each output's crossings once for a whole analysis (`measure.Trace`), and
 `tests/test_deck_measure.py` holds its figures on a synthetic deck equal to those of the
 window-by-window code it replaced.
+
+Two stages were past their budgets in that run. The CI sample took 2,911 s of ngspice CPU in
+characterisation and 179 s in the gate (51.5 CPU-minutes), so that ngspice alone kept both
+cores busy for 97 % of the stage's 1,598 s. The same decks took less ngspice CPU in the
+clean-clone CI at 13cafdd (fa_1 at tt_025C_1v20 560 s against 818 s now, o2bb2ai_1 764 s
+against 1,139 s), and the stage would have fitted its 20 minutes at those figures. The unit
+tests took 202 s on two workers.
+Four reference runs of `tests/test_sim.py` take 330 s of it (two 113 s option studies and
+two pin-capacitance studies of 60 s and 44 s), and none of them shares a deck with another
+test. Both misses stand in signoff/pending.
 
 ## 2. Corners
 
@@ -224,19 +237,20 @@ another build folder, go side by side.
 ## 5. Where it stands
 
 The library's figures are in [reports/hd_adders.md](reports/hd_adders.md), made by
-`make library`, `make signoff CONFIGS=hd_adders` and `make report-lib` from the runs at commit
-13cafdd. Its sign-off is **SIGNOFF OPEN**. The only failures are the four cells left out of
-their corners (section 2), each listed in signoff/pending. signoff's arcs check passed all
-4,992 items at the seven corners. The kit median at tt_025C_1v80 is 17.18 % against the 25 %
-bound, over the five cells in that library (xor3_1 is left out there, so its tables were not
-compared). The history spread needs signoff's `[models] wider` of 1.55 on delay and 1.80 on
+`make library`, `make signoff CONFIGS=hd_adders` and `make report-lib`. The characterisation
+ran at commit 13cafdd, and the unseen-points gate and the report decks at commit 693fd0c with
+the same decks and measuring code. The sign-off of those runs is **SIGNOFF OPEN**. Its only
+failures are the four cells left out of their corners (section 2), each listed in
+signoff/pending. In that sign-off, signoff's arcs check passed all 4,992 items at the seven
+corners, and the kit median at tt_025C_1v80 was 17.18 % against the 25 % bound, over the five
+cells in that library (xor3_1 is left out there, so its tables were not compared). The history spread needs signoff's `[models] wider` of 1.55 on delay and 1.80 on
 slew (fa_1 at tt_025C_1v00 and ss_125C_1v14). The report also holds, per cell and corner, the
 worst unseen-point error, the spread, the `when` arcs, the points gained and the CPU. Per
 corner it gives the error histograms of each arc class (text bins and a PNG in
 [reports/hd_adders/](reports/hd_adders)) and the top of each ranked worst-transition report.
 
-The ranked reports show how far simultaneous inputs depart from the arcs STA times. At the
-reference slew and load, the largest departure of a cell-corner is a two- or three-input
+The ranked reports of the report decks at 693fd0c show how far simultaneous inputs depart
+from the arcs STA times. At the reference slew and load, the largest departure of a cell-corner is a two- or three-input
 transition in every cell but xor3_1, whose multi-input transitions never exceed its single-input
 arcs by more than 0.2 ps. The largest are 307.5 ps (5.2 %, maj3_2 at ss_n40C_1v14) and, in
 share of the STA delay, 15.9 % (52.8 ps, o2bb2ai_1 at tt_025C_1v80, B1 and B2 falling
@@ -244,18 +258,19 @@ together). A single-input transition can also come out slower than its own arc, 
 4.05 ps (fa_1 at ss_n40C_1v14). The report deck reaches each history by other steps than the
 arc decks, so this shows that the state two windows back still moves the delay a little.
 
-The figures of the last CI sample run are in [reports/ci_sample.md](reports/ci_sample.md), with
-the command and commit that made them. A committed sample of the written Liberty is
-[samples/orsac_hd__tt_025C_1v20.lib](samples/orsac_hd__tt_025C_1v20.lib). It was written by
-`make ci-sample` in the clean-clone CI at 13cafdd and is byte-identical to the library run's
-fa_1 and o2bb2ai_1 at that corner. signoff's `rebuilt` check holds it equal to the one CI
-builds.
+The figures of the last CI run are in [reports/ci_sample.md](reports/ci_sample.md), with
+the command and commit that made them. The committed Liberty samples of section 1.1 were
+written by `make ci-sample` with the code of commit d91ea7d, and the clean-clone CI at 0b15be4
+built both again byte for byte. Their cells are byte-identical to fa_1 and o2bb2ai_1 at
+tt_025C_1v20 as `make library` wrote them at 13cafdd, so the faster measurement left every
+table as it was. signoff's `rebuilt` check holds each sample equal to the one CI builds.
 
 Not met, and listed in [signoff/pending](signoff/pending) with the measured figures:
-- the CPU budgets. The library took 6.93 CPU-hours against 3, and a corner 40-90 CPU-minutes
-  against about 25. fa_1 and o2bb2ai_1 took 8-20 and 11-34 CPU-minutes a corner against 5 and
-  8. The CI sample took 67.7 and 68.8 CPU-minutes in two clean-clone CI runs against about 25, and `.ci/run` 48 minutes on two
-  cores, within its 60;
+- the CPU budgets. The library's characterisation took 6.93 CPU-hours against 3 and a corner
+  40-90 CPU-minutes against about 25 (section 1). fa_1 and o2bb2ai_1 took 8-20 and 11-34
+  CPU-minutes a corner against 5 and 8 in that run. The CI sample took 51.5
+  CPU-minutes in the clean-clone CI at 0b15be4 against about 25, and `.ci/run`
+  32.5 minutes on two cores (section 1.1);
 - the four cells left out of their corners;
 - every part of the specification not built yet: extracted netlists, MIS, chains, SDF, Yosys
   mapping, estimators, the power bounds.
@@ -273,9 +288,10 @@ Choices a library engineer would ask about:
   (`make cost` measures both layouts side by side).
 - Models: the section of the kit's `libs.tech/combined/sky130.lib.spice` for the corner's
   process, with its parameters and continuous models but without its legacy discrete models
-  (RF, vpp capacitors, SONOS, SRAM), which no logic cell uses and which take about 6.5 s of
-  every process's 7 s model load. `tests/test_sim.py` runs one deck both ways and finds every
-  delay, slew and energy identical.
+  (RF, vpp capacitors, SONOS, SRAM), which no logic cell uses. With the kit's whole section one
+  operating point of fa_1 at tt took 8.2 s of ngspice CPU, and with Orsac's 0.38 s (`ngspice -b`
+  on a deck of the models, the cell and the operating point, at commit d91ea7d).
+  `tests/test_sim.py` runs one deck both ways and finds every delay, slew and energy identical.
 - Simulator tolerances `reltol=1e-4 trtol=1 chgtol=1e-15` (see `orsac/decks.py`), chosen
   against a reference run at reltol 1e-6, trtol 1, chgtol 1e-16 and a ten times finer step:
   delay within 0.5 % or 0.5 ps and slew within 1 %, which `tests/test_sim.py` holds for fa_1
@@ -299,6 +315,7 @@ Choices a library engineer would ask about:
     decks/        jinja2 SPICE deck templates
     corners.toml  the operating points
     signoff/      sign-off configurations, locked limits copies, pending list, active list
+    samples/      a committed Liberty sample of each CI configuration
     tests/        unit tests; cases/ inputs written here; faults/ deliberate test bugs
     reports/      short committed reports, each naming the command and commit that made it;
                   reports/hd_adders/ holds the library's error histograms

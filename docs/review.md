@@ -90,8 +90,8 @@ gives where each stands and the run that covers it.
 
 | id | case | where it stands | shown by |
 |---|---|---|---|
-| T1 | The CI split cannot be configured under the old lock | The lock holds the split. `signoff/ci_sample.toml` holds fa_1 at tt_025C_1v80 and tt_025C_1v20, and `signoff/ci_sample_o2bb2ai_1.toml` holds o2bb2ai_1 at tt_025C_1v20. Each has its own committed sample under `samples/` with a `[[rebuilt]]` entry and its own wider factors, and both are listed in `signoff/active`. | The clean-clone CI at @CI_COMMIT@ (`taskset -c 0,1 bash .ci/run`): SIGNOFF PASS for both configurations, `orsac wider` passed for each (reports/ci_sample.md) |
-| T2 | The stage budget does not close once midpoints are kept as whole rows | Budgets are restated per grid point. `make ci-sample` runs the decks of its three cell-corners in one pool, one ngspice run a core. tests/ci.sh prints each stage's time beside its budget, and reports/ci_sample.md carries the table. The check of one-neighbour intervals, which replaces the kept rows, comes with the library issue. | The same run: the CI sample stage took @CI_SAMPLE_MIN@ minutes against 20, and the whole run @CI_TOTAL_MIN@ minutes (reports/ci_sample.md, section CI stages) |
+| T1 | The CI split cannot be configured under the old lock | The lock holds the split. `signoff/ci_sample.toml` holds fa_1 at tt_025C_1v80 and tt_025C_1v20, and `signoff/ci_sample_o2bb2ai_1.toml` holds o2bb2ai_1 at tt_025C_1v20. Each has its own committed sample under `samples/` with a `[[rebuilt]]` entry and its own wider factors, and both are listed in `signoff/active`. | The clean-clone CI at 0b15be4 (`taskset -c 0,1 bash .ci/run`): SIGNOFF PASS for both configurations, `orsac wider` passed for each (reports/ci_sample.md) |
+| T2 | The stage budget does not close once midpoints are kept as whole rows | Budgets are restated per grid point. `make ci-sample` runs the decks of its three cell-corners in one pool, one ngspice run a core. tests/ci.sh prints each stage's time beside its budget, and reports/ci_sample.md carries the table. The check of one-neighbour intervals, which replaces the kept rows, comes with the library issue. | The same run: the CI sample stage took 26.6 minutes against 20, and the whole run 32.5 minutes (reports/ci_sample.md, section CI stages) |
 | T3 | One transition alone can never meet 1 fJ in OpenSTA | Waits for the power checks. | `part:power_bounds` in signoff/pending |
 | T4 | The hidden share is charged again on multi-input transitions | Waits for the hidden-power tables. | `part:hidden_power` in signoff/pending |
 | T5 | The one-neighbour rule applies to its own kept point | Waits for the one-neighbour intervals of the library issue. The grid of today gains midpoints by the between-point estimate alone. | not built |
