@@ -137,9 +137,6 @@ class Trace:
         self.i1 = np.searchsorted(self.t, [b[1] for b in bounds], side="right")
         self._found: dict = {}
 
-    def samples(self, w: int) -> slice:
-        return slice(int(self.i0[w]), int(self.i1[w]))
-
     def wave(self, w: int, name: str) -> "TraceWave":
         return TraceWave(self, w, name)
 

@@ -189,3 +189,26 @@ def test_raw_reader_fails_on_garbage(tmp_path):
         read_raw(tmp_path / "g.raw")
     with pytest.raises(NgspiceError, match="missing"):
         read_raw(tmp_path / "none.raw")
+
+
+# == Crossings of a whole analysis ============================================================
+
+@pytest.mark.parametrize("smooth", [False, True])
+def test_trace_hands_out_each_windows_crossings_as_if_measured_alone(smooth):
+    """A sine of period 0.8 ns sampled every 37 ps over 0..2 ns, two windows with a gap of
+    samples between them: each window gets exactly the crossings of its own samples, and the
+    crossing at 1.2 ns, whose samples lie in the gap, goes to neither."""
+    from orsac.measure import Trace
+    t = np.arange(0.0, 2.0e-9, 37e-12)
+    v = 0.5 + 0.4 * np.sin(2 * np.pi * t / 0.8e-9)
+    bounds = [(0.0, 1.15e-9), (1.25e-9, 2.0e-9)]
+    trace = Trace(t, {"v(x)": v}, bounds)
+    for w, (t0, t1) in enumerate(bounds):
+        part = (t >= t0) & (t <= t1)
+        want_t, want_s = crossings(t[part], v[part], 0.5, smooth)
+        got_t, got_s = trace.crossings(w, "v(x)", 0.5, smooth)
+        assert np.array_equal(got_t, want_t) and np.array_equal(got_s, want_s)
+    every, _ = crossings(t, v, 0.5)
+    handed = sum(trace.crossings(w, "v(x)", 0.5, smooth)[0].size for w in range(2))
+    assert every.size == handed + 1
+    assert np.any(np.abs(every - 1.2e-9) < 37e-12)
