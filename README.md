@@ -121,26 +121,24 @@ otherwise idle cores of the shared 8-core machine, and took 32 minutes 33 second
 The CPU of reading and measuring the raw files in Python is counted in each run summary
 (`measure_s`) beside ngspice's own CPU (`cpu_s`), and it must stay under a tenth of it. In
 the same run it was 0.02, 0.02 and 0.03 of ngspice's CPU for the three cell-corners (64 s
-against 3,090 s in all). The
-measurement finds each output's crossings once for a whole analysis (`measure.Trace`), and
-`tests/test_deck_measure.py` holds its figures on a synthetic deck equal to those of the
-window-by-window code it replaced.
+against 3,090 s in all). The measurement finds each output's crossings once for a whole
+analysis (`measure.Trace`), and `tests/test_deck_measure.py` holds its figures on a synthetic
+deck equal to those of the window-by-window code it replaced.
 
 Two stages were past their budgets in that run. The CI sample took 2,911 s of ngspice CPU in
 characterisation and 179 s in the gate (51.5 CPU-minutes), so that ngspice alone kept both
 cores busy for 97 % of the stage's 1,598 s. The same decks took less ngspice CPU in the
 clean-clone CI at 13cafdd (fa_1 at tt_025C_1v20 560 s against 818 s now, o2bb2ai_1 764 s
 against 1,139 s), and the stage would have fitted its 20 minutes at those figures. The unit
-tests took 202 s on two workers.
-Four reference runs of `tests/test_sim.py` take 330 s of it (two 113 s option studies and
-two pin-capacitance studies of 60 s and 44 s), and none of them shares a deck with another
-test. Both misses stand in signoff/pending.
+tests took 202 s on two workers. Four reference runs of `tests/test_sim.py` took 330 s of it
+(two option studies of 113 s and two pin-capacitance studies of 60 s and 44 s), and none of
+them shares a deck with another test. Both misses stand in signoff/pending.
 
 ## 2. Corners
 
 The operating points are the `[[corner]]` tables of [corners.toml](corners.toml). Each
-corner's library holds the cells that passed the unseen-points gate in `make library` at commit
-13cafdd, as listed below. A cell that missed is left out and stands in signoff/pending with
+corner's library holds the cells that passed the unseen-points gate of `make library`
+(characterisation at commit 13cafdd, gate at 693fd0c), as listed below. A cell that missed is left out and stands in signoff/pending with
 its error.
 
 | corner | process | VDD V | temperature C | cells in the library | left out |
@@ -243,8 +241,9 @@ the same decks and measuring code. The sign-off of those runs is **SIGNOFF OPEN*
 failures are the four cells left out of their corners (section 2), each listed in
 signoff/pending. In that sign-off, signoff's arcs check passed all 4,992 items at the seven
 corners, and the kit median at tt_025C_1v80 was 17.18 % against the 25 % bound, over the five
-cells in that library (xor3_1 is left out there, so its tables were not compared). The history spread needs signoff's `[models] wider` of 1.55 on delay and 1.80 on
-slew (fa_1 at tt_025C_1v00 and ss_125C_1v14). The report also holds, per cell and corner, the
+cells in that library (xor3_1 is left out there, so its tables were not compared). The
+history spread needs signoff's `[models] wider` of 1.55 on delay and 1.80 on slew (fa_1 at
+tt_025C_1v00 and ss_125C_1v14). The report also holds, per cell and corner, the
 worst unseen-point error, the spread, the `when` arcs, the points gained and the CPU. Per
 corner it gives the error histograms of each arc class (text bins and a PNG in
 [reports/hd_adders/](reports/hd_adders)) and the top of each ranked worst-transition report.
