@@ -132,7 +132,9 @@ clean-clone CI at 13cafdd (fa_1 at tt_025C_1v20 560 s against 818 s now, o2bb2ai
 against 1,139 s), and the stage would have fitted its 20 minutes at those figures. The unit
 tests took 202 s on two workers. Four reference runs of `tests/test_sim.py` took 330 s of it
 (two option studies of 113 s and two pin-capacitance studies of 60 s and 44 s), and none of
-them shares a deck with another test. Both misses stand in signoff/pending.
+them shares a deck with another test. Both misses stand in signoff/pending. In the next
+clean-clone CI, at 646e8a8 on cores 0 and 1, the unit tests took 162 s, the CI sample
+1,575 s and the whole run 31 minutes 30 seconds.
 
 ## 2. Corners
 
