@@ -167,7 +167,7 @@ cost-copies cost-alter: cost-%:
 # the sign-off configurations read build/lib and build/ci/lib, so the tests build there
 test:
 	@[ "$(BUILD)" = build ] || { echo "make test builds in ./build, not $(BUILD)" >&2; exit 2; }
-	BUILD=build bash tests/ci.sh
+	BUILD=build CI_CONFIGS="$(CI_CONFIGS)" bash tests/ci.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -571,6 +571,27 @@ def _place(order: list[int], i: int) -> str:
     return f" ({order.index(i) + 1} of {len(order)})"
 
 
+def together(items: list, work, cores: Cores, name) -> list:
+    """work(item) for every item at once, each in a thread of its own; the first failure stops
+    every deck of cores not yet started, and is raised once all have ended. name(item) names
+    the item in the reason for the stop."""
+    def one(item):
+        try:
+            return work(item)
+        except Stopped:
+            raise
+        except BaseException as e:
+            cores.stop(f"{name(item)} failed: {e}")
+            raise
+
+    with ThreadPoolExecutor(max_workers=max(len(items), 1)) as ex:
+        futures = [ex.submit(one, item) for item in items]
+    errors = [f.exception() for f in futures if f.exception() is not None]
+    if errors:
+        raise next((e for e in errors if not isinstance(e, Stopped)), errors[0])
+    return [f.result() for f in futures]
+
+
 def run_decks(s: Setup, aux: Aux, plan: list[ArcDeck], cores: Cores,
               stage: str = "arc decks") -> tuple[pd.DataFrame, Tally]:
     """Every deck of the plan, each on a core of cores as one comes free, the largest first; a
@@ -583,25 +604,14 @@ def run_decks(s: Setup, aux: Aux, plan: list[ArcDeck], cores: Cores,
     turns = {i: cores.queue(plan[i].copy_windows) for i in order}
 
     def one(i):
-        try:
-            with turns[i]:
-                result = run_arc_deck(s, plan[i], aux, _place(order, i))
-        except Stopped:
-            raise
-        except BaseException as e:
-            cores.stop(f"{s.label(plan[i].name)} failed: {e}")
-            raise
+        with turns[i]:
+            result = run_arc_deck(s, plan[i], aux, _place(order, i))
         with said:
             done[i] = result
             how = (f"{result[1].cpu_s:.1f} s CPU" if result[1].runs else "from the cache")
             s.say(f"deck {plan[i].name} done ({len(done)} of {len(plan)}), {how}")
 
-    with ThreadPoolExecutor(max_workers=max(len(plan), 1)) as ex:
-        futures = [ex.submit(one, i) for i in order]
-    errors = [f.exception() for f in futures if f.exception() is not None]
-    first = next((e for e in errors if not isinstance(e, Stopped)), errors[0] if errors else None)
-    if first is not None:
-        raise first
+    together(order, one, cores, lambda i: s.label(plan[i].name))
     frames = [done[i][0] for i in range(len(plan))]
     tally = sum((done[i][1] for i in range(len(plan))), Tally())
     return pd.concat(frames, ignore_index=True), tally

@@ -45,25 +45,10 @@ def units(args) -> list[tuple[str, str]]:
 
 
 def run_units(pairs, work, cores) -> list:
-    """work(corner, cell) of every cell-corner at once, their decks sharing cores; the first
-    failure stops every deck not yet started, and is raised once all have ended."""
-    from concurrent.futures import ThreadPoolExecutor
-    from .char import Stopped
-
-    def one(pair):
-        try:
-            return work(*pair)
-        except BaseException as e:
-            if not isinstance(e, Stopped):
-                cores.stop(f"{pair[1]} at {pair[0]} failed")
-            raise
-
-    with ThreadPoolExecutor(max_workers=len(pairs)) as ex:
-        futures = [ex.submit(one, pair) for pair in pairs]
-    errors = [f.exception() for f in futures if f.exception() is not None]
-    if errors:
-        raise next((e for e in errors if not isinstance(e, Stopped)), errors[0])
-    return [f.result() for f in futures]
+    """work(corner, cell) of every cell-corner at once, their decks sharing cores."""
+    from .char import together
+    return together(pairs, lambda pair: work(*pair), cores,
+                    lambda pair: f"{pair[1]} at {pair[0]}")
 
 
 def make_cores(args):
@@ -220,10 +205,8 @@ def merge_corner(build: Path, corners_file: str, corner_name: str, cells,
     return out
 
 
-def config_libraries(config: Path) -> dict[str, Path]:
-    """corner -> the one library file a sign-off configuration names for it."""
-    import tomllib
-    cfg = tomllib.loads(config.read_text())
+def config_libraries(config: Path, cfg: dict) -> dict[str, Path]:
+    """corner -> the one library file a sign-off configuration (cfg, as read) names for it."""
     out = {}
     for entry in cfg.get("corner", []):
         libs = entry.get("lib", [])
@@ -239,20 +222,20 @@ def cmd_merge(args) -> int:
     if args.config:
         if args.corner or args.cell or args.out:
             raise OrsacError("give either --config or --corner, --cell and --out, not both")
-        jobs = []
+        merges = []
         for config in args.config:
-            _, cells, corners = config_sample(Path(config))
-            libs = config_libraries(Path(config))
+            cfg, cells, corners = config_sample(Path(config))
+            libs = config_libraries(Path(config), cfg)
             for corner in corners:
                 if corner not in libs:
                     raise OrsacError(f"{config} names no library for corner {corner}")
-                jobs.append((corner, cells, libs[corner]))
+                merges.append((corner, cells, libs[corner]))
     elif len(args.corner or []) == 1 and args.cell:
-        jobs = [(args.corner[0], args.cell, Path(args.out) if args.out else None)]
+        merges = [(args.corner[0], args.cell, Path(args.out) if args.out else None)]
     else:
         raise OrsacError("give one --corner and its --cell, or --config")
     build = Path(args.build).resolve()
-    for corner, cells, out in jobs:
+    for corner, cells, out in merges:
         if out is not None and args.config and not out.resolve().is_relative_to(build):
             raise OrsacError(f"the configuration's library {out} for {corner} lies outside the "
                              f"build folder {args.build}")

@@ -6,7 +6,8 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 BUILD=${BUILD:-build}
 CI_BUILD=$BUILD/ci           # the CI sample's own build folder (make ci-sample), apart from the library's
-CI_CONFIGS=(ci_sample ci_sample_o2bb2ai_1)
+# the CI configurations, as the Makefile lists them
+read -r -a CI_CONFIGS <<< "${CI_CONFIGS:?make test passes CI_CONFIGS}"
 PY=.venv/bin/python
 mkdir -p "$CI_BUILD"
 STAGES=$CI_BUILD/stages.tsv
