@@ -18,7 +18,7 @@ TOL_PCT = 5.0
 TOL_NS  = 0.002
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-ARC_CLASSES = {"cell_rise": ("delay", True), "cell_fall": ("delay", False),
+TABLE_QUANTITY = {"cell_rise": ("delay", True), "cell_fall": ("delay", False),
                "rise_transition": ("slew", True), "fall_transition": ("slew", False)}
 
 
@@ -96,7 +96,7 @@ def _tables(d: pd.DataFrame, slews, loads, what) -> dict:
     """The four timing tables, each entry the worst over the rows' histories and side states."""
     out = {}
     for name in TABLES:
-        kind, rising = ARC_CLASSES[name]
+        kind, rising = TABLE_QUANTITY[name]
         sub = d[d["out_rise"] == rising]
         if sub.empty:
             raise OrsacError(f"{what}: no window for {name}")
@@ -171,13 +171,13 @@ def _power_arc(cell, po: pd.DataFrame, pin, out, slews, loads) -> PowerArc:
 # == History spread ===========================================================================
 
 def history_spread(cell, df: pd.DataFrame) -> pd.DataFrame:
-    """Per arc class: how far the worst history departs from the settled start (the history
+    """Per timing table: how far the worst history departs from the settled start (the history
     signoff re-simulates), and the factor on the 5 % / 2 ps tolerance that departure needs."""
     d = single_input_rows(df, cell)
     rows = []
     keys = ["pin", "output", "sense", "side", "slew", "load"]
     for name in TABLES:
-        kind, rising = ARC_CLASSES[name]
+        kind, rising = TABLE_QUANTITY[name]
         col = "delay_ns" if kind == "delay" else "slew_ns"
         sub = d[d["out_rise"] == rising]
         w = worst(sub, keys, col)
@@ -189,7 +189,7 @@ def history_spread(cell, df: pd.DataFrame) -> pd.DataFrame:
         allowed = np.maximum(TOL_PCT / 100 * both["settled"].abs(), TOL_NS)
         factor = diff / allowed
         i = factor.idxmax()
-        rows.append(dict(table=name, arc_class=kind, spread_pct=float((diff / both["settled"].abs()).max() * 100),
+        rows.append(dict(table=name, quantity=kind, spread_pct=float((diff / both["settled"].abs()).max() * 100),
                          spread_ps=float(diff.max() * 1000), factor=float(max(factor.max(), 0.0)),
                          where=str(i)))
     return pd.DataFrame(rows)

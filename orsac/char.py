@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import fcntl
 import heapq
+import json
 import itertools
 import os
 import sys
@@ -19,7 +20,8 @@ import numpy as np
 import pandas as pd
 
 from . import OrsacError
-from . import decks as D
+from . import decks
+from .build import RunFiles, build_folder, cache_folder
 from .measure import MeasureError, Thresholds, Trace, first_input_time, output_edge
 from .ngspice import Cache, RunLabel, cache_key, read_raw, require_vectors, run_deck
 from .transitions import bits, euler_circuit, history_tour, single_input_transitions
@@ -51,13 +53,18 @@ class Setup:
     ramp_factor: float               # full ramp = slew * ramp_factor
     slews: list[float]               # ns
     loads: list[float]               # pF
-    run_root: Path
+    files: RunFiles
     cache: Cache
     window_delays: float = WINDOW_DELAYS
     steps_per_window: int = STEPS_PER_WINDOW
-    options: str = D.OPTIONS
-    aux_options: str = D.AUX_OPTIONS
+    options: str = decks.OPTIONS
+    aux_options: str = decks.AUX_OPTIONS
     layout: str = LAYOUT
+    kit: object = None               # orsac.kit.Kit
+
+    @property
+    def run_root(self) -> Path:
+        return self.files.run_root
 
     @property
     def n(self) -> int:
@@ -192,10 +199,10 @@ def hold(folder: Path, what: str):
         fh.close()
 
 
-def claim(s: Setup):
+def claim(setup: Setup):
     """The cell-corner's run folders, for this process alone, from its first deck to its
     last written file."""
-    return hold(s.run_root, f"{s.cell.name} at {s.corner.name}")
+    return hold(setup.run_root, f"{setup.cell.name} at {setup.corner.name}")
 
 
 # == Auxiliary deck ===========================================================================
@@ -215,20 +222,20 @@ def _pilot_walk(n: int) -> list[int]:
     return list(circuit)
 
 
-def aux_deck(s: Setup, pilot_window: float) -> tuple[str, dict]:
-    cell, n, vdd = s.cell, s.n, s.vdd
+def aux_deck(setup: Setup, pilot_window: float) -> tuple[str, dict]:
+    cell, n, vdd = setup.cell, setup.n, setup.vdd
     walk = _pilot_walk(n)
-    ref = (s.slews[len(s.slews) // 2], s.loads[len(s.loads) // 2])
+    ref = (setup.slews[len(setup.slews) // 2], setup.loads[len(setup.loads) // 2])
     pilot = []
-    for k, (slew, load) in enumerate([(max(s.slews), max(s.loads)), ref]):
-        sched = D.Schedule(walk, pilot_window, slew * 1e-9 * s.ramp_factor)
-        srcs = [dict(pin=p, pwl_lines=D.pwl_lines(sched.pin_points(i, n, vdd)))
+    for k, (slew, load) in enumerate([(max(setup.slews), max(setup.loads)), ref]):
+        sched = decks.Schedule(walk, pilot_window, slew * 1e-9 * setup.ramp_factor)
+        srcs = [dict(pin=p, pwl_lines=decks.pwl_lines(sched.pin_points(i, n, vdd)))
                 for i, p in enumerate(cell.inputs)]
-        ports = D.port_line(cell, {p: f"p{k}_{p}" for p in cell.inputs},
-                            {o: f"p{k}_o_{o}" for o in cell.outputs}, f"vdd_p{k}")
-        pilot.append(dict(k=k, slew=slew, load=D.fmt(load), sources=srcs, ports=ports))
+        ports = decks.port_line(cell, {p: f"p{k}_{p}" for p in cell.inputs},
+                                {o: f"p{k}_o_{o}" for o in cell.outputs}, f"vdd_p{k}")
+        pilot.append(dict(k=k, slew=slew, load=decks.fmt(load), sources=srcs, ports=ports))
     tstop = (len(walk) - 1) * pilot_window
-    tmax = pilot_window / s.steps_per_window
+    tmax = pilot_window / setup.steps_per_window
     tran_vecs = []
     for cp in pilot:
         tran_vecs += [f"v(p{cp['k']}_{p})" for p in cell.inputs]
@@ -239,22 +246,22 @@ def aux_deck(s: Setup, pilot_window: float) -> tuple[str, dict]:
         b = bits(st, n)
         states.append(dict(name="".join(map(str, b)),
                            levels=[(p, vdd * b[i]) for i, p in enumerate(cell.inputs)]))
-    dc_ports = D.port_line(cell, {p: f"dc_{p}" for p in cell.inputs},
-                           {o: f"dc_o_{o}" for o in cell.outputs}, "vdd_dc")
+    dc_ports = decks.port_line(cell, {p: f"dc_{p}" for p in cell.inputs},
+                               {o: f"dc_o_{o}" for o in cell.outputs}, "vdd_dc")
     op_vecs = [f"v(dc_o_{o})" for o in cell.outputs] + ["i(vdd_dc)"]
-    text = D.render("aux.sp.j2", **(s.common() | dict(options=s.aux_options)),
-                    dc_ports=dc_ports, pilot=pilot,
-                    tstep=D.fmt(tmax), tstop=D.fmt(tstop), tmax=D.fmt(tmax),
-                    tran_vectors=" ".join(tran_vecs), op_vectors=" ".join(op_vecs),
-                    states=states)
+    text = decks.render("aux.sp.j2", **(setup.common() | dict(options=setup.aux_options)),
+                        dc_ports=dc_ports, pilot=pilot,
+                        tstep=decks.fmt(tmax), tstop=decks.fmt(tstop), tmax=decks.fmt(tmax),
+                        tran_vectors=" ".join(tran_vecs), op_vectors=" ".join(op_vecs),
+                        states=states)
     meta = dict(walk=walk, window=pilot_window, ref_slew=ref[0], ref_load=ref[1],
-                max_slew=max(s.slews), max_load=max(s.loads))
+                max_slew=max(setup.slews), max_load=max(setup.loads))
     return text, meta
 
 
-def measure_aux(s: Setup, run_dir: Path, meta: dict) -> Aux:
-    cell, n, vdd, th = s.cell, s.n, s.vdd, s.th
-    label = s.label("aux")
+def measure_aux(setup: Setup, run_dir: Path, meta: dict) -> Aux:
+    cell, n, vdd, th = setup.cell, setup.n, setup.vdd, setup.th
+    label = setup.label("aux")
     ops = read_raw(run_dir / "op.raw", label)
     if len(ops) != 1 << n:
         raise OrsacError(f"{label}: {len(ops)} operating points for {1 << n} states")
@@ -269,12 +276,12 @@ def measure_aux(s: Setup, run_dir: Path, meta: dict) -> Aux:
                 raise OrsacError(f"{label}: state {st:0{n}b} gives {o} = {dc[st][o]:.4g} V at DC, "
                                  f"but the function says {cell.functions[o](st)}")
     (tran,) = read_raw(run_dir / "tran.raw", label)
-    walk, W = meta["walk"], meta["window"]
+    walk, window = meta["walk"], meta["window"]
     names = [f"v(p{k}_{p})" for k in (0, 1) for p in cell.inputs]
     names += [f"v(p{k}_o_{o})" for k in (0, 1) for o in cell.outputs]
     names += [f"i(v_p1_{p})" for p in cell.inputs]
     trace = Trace(tran.time, {v: tran[v] for v in names},
-                  [(w * W, (w + 1) * W) for w in range(len(walk) - 1)])
+                  [(w * window, (w + 1) * window) for w in range(len(walk) - 1)])
     slowest = 0.0
     pincap: dict = {p: {"rise": [], "fall": [], "by_side": {}} for p in cell.inputs}
     for w in range(len(walk) - 1):
@@ -299,54 +306,55 @@ def measure_aux(s: Setup, run_dir: Path, meta: dict) -> Aux:
         pincap[pin]["rise" if rising else "fall"].append(c)
         side = cur & ~(1 << i)
         pincap[pin]["by_side"][(side, "rise" if rising else "fall")] = c
-    for pin, d in pincap.items():
-        if not d["rise"] or not d["fall"]:
+    for pin, caps in pincap.items():
+        if not caps["rise"] or not caps["fall"]:
             raise OrsacError(f"{label}: pin {pin} was not ramped both ways in the pilot")
-        d["rise"], d["fall"] = float(np.mean(d["rise"])), float(np.mean(d["fall"]))
+        caps["rise"], caps["fall"] = float(np.mean(caps["rise"])), float(np.mean(caps["fall"]))
     return Aux(dc, leak, pincap, {"slowest": slowest})
 
 
 AUX_FIRST = float("inf")            # the auxiliary deck sizes every other deck of its cell-corner
 
 
-def run_aux(s: Setup, cores: Cores) -> Aux:
-    W = PILOT_WINDOW_S
+def run_aux(setup: Setup, cores: Cores) -> Aux:
+    window = PILOT_WINDOW_S
     last_err = None
     spent = Tally()
     for attempt in range(PILOT_TRIES):
-        text, meta = aux_deck(s, W)
-        ctx = dict(kind="aux", meta=meta, th=s.th.__dict__)
-        key = cache_key(text, ctx)
-        hit = s.cache.get(key, s.label("aux"))
+        text, meta = aux_deck(setup, window)
+        ctx = dict(kind="aux", meta=meta, th=setup.th.__dict__)
+        key = cache_key(text, ctx, label=setup.label("aux"))
+        hit = setup.cache.get(key, setup.label("aux"))
         if hit is not None:
             hit.tally = spent + Tally(cached=1)
-            s.say("auxiliary deck from the cache")
+            setup.say("auxiliary deck from the cache")
             return hit
-        run_dir = s.run_root / "aux"
+        run_dir = setup.run_root / "aux"
         with cores.queue(AUX_FIRST):
-            s.say(f"auxiliary deck started: {1 << s.n} operating points, two pilot copies of "
-                  f"{len(meta['walk']) - 1} windows of {W * 1e9:.3g} ns")
-            stats = run_deck(text, run_dir, s.label("aux"), raw_names=("tran.raw", "op.raw"),
+            setup.say(f"auxiliary deck started: {1 << setup.n} operating points, two pilot "
+                      f"copies of "
+                      f"{len(meta['walk']) - 1} windows of {window * 1e9:.3g} ns")
+            stats = run_deck(text, run_dir, setup.label("aux"), raw_names=("tran.raw", "op.raw"),
                              timeout_s=1800)
             start = time.thread_time()
             try:
-                aux = measure_aux(s, run_dir, meta)
+                aux = measure_aux(setup, run_dir, meta)
             except MeasureError as e:
                 if "unsettled" not in str(e):
                     raise
                 last_err = e
-                W *= 4
+                window *= 4
                 continue
             finally:
                 spent = spent + Tally(runs=1, cpu_s=stats.cpu_s,
                                       measure_s=time.thread_time() - start)
                 _drop_raw(run_dir)
         aux.tally = spent
-        s.cache.put(key, aux)
-        s.say(f"auxiliary deck done, {stats.cpu_s:.1f} s CPU")
+        setup.cache.put(key, aux)
+        setup.say(f"auxiliary deck done, {stats.cpu_s:.1f} s CPU")
         return aux
-    raise OrsacError(f"{s.label('aux')}: the pilot stays unsettled after {PILOT_TRIES} windows "
-                     f"up to {W / 4:.3g} s: {last_err}")
+    raise OrsacError(f"{setup.label('aux')}: the pilot stays unsettled after {PILOT_TRIES} windows "
+                     f"up to {window / 4:.3g} s: {last_err}")
 
 
 def _drop_raw(run_dir: Path):
@@ -356,10 +364,10 @@ def _drop_raw(run_dir: Path):
 
 # == Arc decks ================================================================================
 
-def window_for(s: Setup, slew: float, aux: Aux) -> float:
+def window_for(setup: Setup, slew: float, aux: Aux) -> float:
     """Full ramp plus WINDOW_DELAYS times the slowest delay or output slew the pilot saw at
     the largest slew and load (an upper bound for every grid point)."""
-    return slew * 1e-9 * s.ramp_factor + s.window_delays * aux.pilot["slowest"]
+    return slew * 1e-9 * setup.ramp_factor + setup.window_delays * aux.pilot["slowest"]
 
 
 @dataclass
@@ -392,55 +400,56 @@ class ArcDeck:
         return len(self.loads) * (len(self.tour) - 1 + len(self.settled))
 
 
-def _vectors(s: Setup, copies: int) -> list[str]:
-    vectors = [f"v(in_{p})" for p in s.cell.inputs]
+def _vectors(setup: Setup, copies: int) -> list[str]:
+    vectors = [f"v(in_{p})" for p in setup.cell.inputs]
     for k in range(copies):
-        vectors += [f"v(o{k}_{o})" for o in s.cell.outputs] + [f"i(vdd{k})"]
+        vectors += [f"v(o{k}_{o})" for o in setup.cell.outputs] + [f"i(vdd{k})"]
     return vectors
 
 
-def arc_deck(s: Setup, d: ArcDeck) -> str:
-    cell, n, vdd = s.cell, s.n, s.vdd
-    ramp = d.slew * 1e-9 * s.ramp_factor
-    groups = d.groups
-    sched = D.Schedule(d.tour, d.window, ramp)
-    sources = [dict(pin=p, pwl_lines=D.pwl_lines(sched.pin_points(i, n, vdd)))
+def arc_deck(setup: Setup, deck: ArcDeck) -> str:
+    cell, n, vdd = setup.cell, setup.n, setup.vdd
+    ramp = deck.slew * 1e-9 * setup.ramp_factor
+    groups = deck.groups
+    sched = decks.Schedule(deck.tour, deck.window, ramp)
+    sources = [dict(pin=p, pwl_lines=decks.pwl_lines(sched.pin_points(i, n, vdd)))
                for i, p in enumerate(cell.inputs)]
     copies = []
-    for k in range(d.copies):
-        ports = D.port_line(cell, {p: f"in_{p}" for p in cell.inputs},
-                            {o: f"o{k}_{o}" for o in cell.outputs}, f"vdd{k}")
-        copies.append(dict(k=k, load=D.fmt(groups[0][k] * 1e-12), ports=ports))
+    for k in range(deck.copies):
+        ports = decks.port_line(cell, {p: f"in_{p}" for p in cell.inputs},
+                                {o: f"o{k}_{o}" for o in cell.outputs}, f"vdd{k}")
+        copies.append(dict(k=k, load=decks.fmt(groups[0][k] * 1e-12), ports=ports))
 
     def load_alters(g):
-        return [f"Cl{k}_{o} = {D.fmt(load * 1e-12)}" for k, load in enumerate(groups[g])
+        return [f"Cl{k}_{o} = {decks.fmt(load * 1e-12)}" for k, load in enumerate(groups[g])
                 for o in cell.outputs]
 
-    tmax = D.fmt(d.window / s.steps_per_window)
+    tmax = decks.fmt(deck.window / setup.steps_per_window)
     runs = []
-    for g, pc in d.runs():
+    for g, pc in deck.runs():
         loads = ", ".join(f"{x:.6g}" for x in groups[g])
         if pc is None:
             runs.append(dict(name=f"history tour, load {loads} pF", alters=load_alters(g),
-                             tstep=tmax, tstop=D.fmt(sched.tstop), tmax=tmax))
+                             tstep=tmax, tstop=decks.fmt(sched.tstop), tmax=tmax))
             continue
         p, c = pc
         alters = []
         if g == 0:
-            one = D.Schedule([p, c], d.window, ramp)
-            alters = [f"@V_{q}[pwl] = [ {D.pwl_flat(one.pin_points(i, n, vdd))} ]"
+            one = decks.Schedule([p, c], deck.window, ramp)
+            alters = [f"@V_{q}[pwl] = [ {decks.pwl_flat(one.pin_points(i, n, vdd))} ]"
                       for i, q in enumerate(cell.inputs)]
         runs.append(dict(name=f"settled start {p:0{n}b}->{c:0{n}b}, load {loads} pF",
-                         alters=alters + load_alters(g), tstep=tmax, tstop=D.fmt(d.window),
+                         alters=alters + load_alters(g), tstep=tmax, tstop=decks.fmt(deck.window),
                          tmax=tmax))
-    return D.render("arc.sp.j2", **s.common(), slew=d.slew, copies=copies, sources=sources,
-                    runs=runs, vectors=" ".join(_vectors(s, d.copies)))
+    return decks.render("arc.sp.j2", **setup.common(), slew=deck.slew, copies=copies,
+                        sources=sources, runs=runs,
+                        vectors=" ".join(_vectors(setup, deck.copies)))
 
 
-def measure_window(s: Setup, trace: Trace, w: int, k_copies, loads, prev, cur, hist, aux: Aux,
+def measure_window(setup: Setup, trace: Trace, w: int, k_copies, loads, prev, cur, hist, aux: Aux,
                    what: str, kind: str, window: int, slew: float) -> list[dict]:
     """Rows for window w of a trace, every copy: one per output."""
-    cell, n, th, vdd = s.cell, s.n, s.th, s.vdd
+    cell, n, th, vdd = setup.cell, setup.n, setup.th, setup.vdd
     t0, t1 = trace.bounds[w]
     bp, bc = bits(prev, n), bits(cur, n)
     changing = {cell.inputs[i]: (trace.wave(w, f"v(in_{cell.inputs[i]})"), bc[i] == 1)
@@ -465,7 +474,7 @@ def measure_window(s: Setup, trace: Trace, w: int, k_copies, loads, prev, cur, h
                 e_load += load * 1e-12 * (aux.dc[cur][o] - aux.dc[prev][o]) * vdd
         e_int = e_supply - e_leak - e_load
         switching = [o for o, r in results.items() if r.changes]
-        tdelay = (max(results[o].last_cross for o in switching) - t_first) if switching else np.nan
+        switching_delay = (max(results[o].last_cross for o in switching) - t_first) if switching else np.nan
         for o, r in results.items():
             rows.append(dict(kind=kind, window=window, slew=slew, load=load, hist=hist, prev=prev,
                              cur=cur, pin=pin, in_rise=in_rise, skew=t_last - t_first,
@@ -473,21 +482,21 @@ def measure_window(s: Setup, trace: Trace, w: int, k_copies, loads, prev, cur, h
                              delay=(r.last_cross - t_first) if r.changes else np.nan,
                              out_slew=r.slew if r.changes else np.nan,
                              n_cross=r.n_cross, hazard=r.hazard, glitch=r.glitch,
-                             tdelay=tdelay, energy=e_int,
+                             switching_delay=switching_delay, energy=e_int,
                              energy_share=(e_int / len(switching)) if r.changes else np.nan))
     return rows
 
 
-def measure_arc_deck(s: Setup, d: ArcDeck, run_dir: Path, aux: Aux) -> pd.DataFrame:
-    label = s.label(d.name)
-    runs = d.runs()
+def measure_arc_deck(setup: Setup, deck: ArcDeck, run_dir: Path, aux: Aux) -> pd.DataFrame:
+    label = setup.label(deck.name)
+    runs = deck.runs()
     plots = read_raw(run_dir / "run.raw", label)
     if len(plots) != len(runs):
         raise OrsacError(f"{label}: {len(plots)} plots in the raw file, expected {len(runs)}")
-    vectors = _vectors(s, d.copies)
-    groups = d.groups
-    n = s.n
-    tour_bounds = [(w * d.window, (w + 1) * d.window) for w in range(len(d.tour) - 1)]
+    vectors = _vectors(setup, deck.copies)
+    groups = deck.groups
+    n = setup.n
+    tour_bounds = [(w * deck.window, (w + 1) * deck.window) for w in range(len(deck.tour) - 1)]
     rows = []
     for plot, (g, pc) in zip(plots, runs):
         require_vectors(plot, vectors, label)
@@ -497,73 +506,75 @@ def measure_arc_deck(s: Setup, d: ArcDeck, run_dir: Path, aux: Aux) -> pd.DataFr
         waves = {v: data[:, plot.index(v)] for v in vectors}
         if pc is None:
             trace = Trace(data[:, 0], waves, tour_bounds)
-            for w in range(len(d.tour) - 1):
-                prev, cur = d.tour[w], d.tour[w + 1]
-                hist = d.tour[w - 1] if w > 0 else prev
+            for w in range(len(deck.tour) - 1):
+                prev, cur = deck.tour[w], deck.tour[w + 1]
+                hist = deck.tour[w - 1] if w > 0 else prev
                 what = f"{label}, tour window {w} ({hist:0{n}b}/{prev:0{n}b}->{cur:0{n}b})"
-                rows += measure_window(s, trace, w, ks, loads, prev, cur, hist, aux, what,
-                                       "tour" if w > 0 else "settled", w, d.slew)
+                rows += measure_window(setup, trace, w, ks, loads, prev, cur, hist, aux, what,
+                                       "tour" if w > 0 else "settled", w, deck.slew)
         else:
             p, c = pc
             what = f"{label}, settled start {p:0{n}b}->{c:0{n}b}"
-            trace = Trace(data[:, 0], waves, [(0.0, d.window)])
-            rows += measure_window(s, trace, 0, ks, loads, p, c, p, aux, what, "settled", 0,
-                                   d.slew)
+            trace = Trace(data[:, 0], waves, [(0.0, deck.window)])
+            rows += measure_window(setup, trace, 0, ks, loads, p, c, p, aux, what, "settled", 0,
+                                   deck.slew)
     return pd.DataFrame(rows)
 
 
-def copies_for(s: Setup, loads: int) -> int:
-    return loads if s.layout == "copies" else 1
+def copies_for(setup: Setup, loads: int) -> int:
+    return loads if setup.layout == "copies" else 1
 
 
-def raw_bytes_estimate(s: Setup, windows: int, loads: int) -> int:
-    copies = copies_for(s, loads)
-    nvar = 1 + s.n + copies * (len(s.cell.outputs) + 1)
-    points = windows * (s.steps_per_window + 100)     # ~100 edge points a window, measured
+def raw_bytes_estimate(setup: Setup, windows: int, loads: int) -> int:
+    copies = copies_for(setup, loads)
+    nvar = 1 + setup.n + copies * (len(setup.cell.outputs) + 1)
+    points = windows * (setup.steps_per_window + 100)     # ~100 edge points a window, measured
     return nvar * points * (loads // copies) * 8
 
 
-def split_loads(s: Setup, loads: list[float], windows: int) -> list[list[float]]:
+def split_loads(setup: Setup, loads: list[float], windows: int) -> list[list[float]]:
     """Split a slew row's loads into decks whose raw file stays under RAW_LIMIT_BYTES."""
     per = len(loads)
-    while per > 1 and raw_bytes_estimate(s, windows, per) > RAW_LIMIT_BYTES:
+    while per > 1 and raw_bytes_estimate(setup, windows, per) > RAW_LIMIT_BYTES:
         per -= 1
     return [loads[i:i + per] for i in range(0, len(loads), per)]
 
 
-def run_arc_deck(s: Setup, d: ArcDeck, aux: Aux, place: str = "") -> tuple[pd.DataFrame, Tally]:
-    text = arc_deck(s, d)
-    ctx = dict(kind="arc", deck=d.__dict__, th=s.th.__dict__, dc=aux.dc, leak=aux.leak_w)
-    key = cache_key(text, ctx)
-    hit = s.cache.get(key, s.label(d.name))
+def run_arc_deck(setup: Setup, deck: ArcDeck, aux: Aux,
+                 place: str = "") -> tuple[pd.DataFrame, Tally]:
+    text = arc_deck(setup, deck)
+    ctx = dict(kind="arc", deck=deck.__dict__, th=setup.th.__dict__, dc=aux.dc, leak=aux.leak_w)
+    key = cache_key(text, ctx, label=setup.label(deck.name))
+    hit = setup.cache.get(key, setup.label(deck.name))
     if hit is not None:
         return hit, Tally(cached=1)
-    run_dir = s.run_root / d.name
-    s.say(f"deck {d.name} started{place}: slew {d.slew:.4g} ns, {len(d.loads)} loads x "
-          f"{len(d.tour) - 1 + len(d.settled)} windows, "
-          f"{d.copies} {'copy' if d.copies == 1 else 'copies'} an analysis")
-    budget = 600 + 0.5 * (len(d.tour) + len(d.settled)) * len(d.loads)
-    stats = run_deck(text, run_dir, s.label(d.name), timeout_s=budget)
+    run_dir = setup.run_root / deck.name
+    setup.say(f"deck {deck.name} started{place}: slew {deck.slew:.4g} ns, "
+              f"{counted(len(deck.loads), 'load')} x "
+              f"{counted(len(deck.tour) - 1 + len(deck.settled), 'window')}, "
+              f"{deck.copies} {'copy' if deck.copies == 1 else 'copies'} an analysis")
+    budget = 600 + 0.5 * (len(deck.tour) + len(deck.settled)) * len(deck.loads)
+    stats = run_deck(text, run_dir, setup.label(deck.name), timeout_s=budget)
     start = time.thread_time()
     try:
-        df = measure_arc_deck(s, d, run_dir, aux)
+        df = measure_arc_deck(setup, deck, run_dir, aux)
     finally:
         _drop_raw(run_dir)
-    s.cache.put(key, df)
+    setup.cache.put(key, df)
     return df, Tally(runs=1, cpu_s=stats.cpu_s, measure_s=time.thread_time() - start)
 
 
-def plan_decks(s: Setup, aux: Aux, slews=None, loads=None, prefix="row") -> list[ArcDeck]:
-    tour = history_tour(s.n)
-    settled = list(single_input_transitions(s.n))
-    slews = s.slews if slews is None else slews
+def plan_decks(setup: Setup, aux: Aux, slews=None, loads=None, prefix="row") -> list[ArcDeck]:
+    tour = history_tour(setup.n)
+    settled = list(single_input_transitions(setup.n))
+    slews = setup.slews if slews is None else slews
     out = []
     for i, slew in enumerate(slews):
-        row_loads = s.loads if loads is None else loads[i]
-        W = window_for(s, slew, aux)
-        for j, part in enumerate(split_loads(s, row_loads, len(tour) + len(settled))):
-            out.append(ArcDeck(f"{prefix}{i}" + (f"_{j}" if j else ""), slew, part, W, tour,
-                               settled, copies_for(s, len(part))))
+        row_loads = setup.loads if loads is None else loads[i]
+        window = window_for(setup, slew, aux)
+        for j, part in enumerate(split_loads(setup, row_loads, len(tour) + len(settled))):
+            out.append(ArcDeck(f"{prefix}{i}" + (f"_{j}" if j else ""), slew, part, window, tour,
+                               settled, copies_for(setup, len(part))))
     return out
 
 
@@ -592,26 +603,26 @@ def together(items: list, work, cores: Cores, name) -> list:
     return [f.result() for f in futures]
 
 
-def run_decks(s: Setup, aux: Aux, plan: list[ArcDeck], cores: Cores,
+def run_decks(setup: Setup, aux: Aux, plan: list[ArcDeck], cores: Cores,
               stage: str = "arc decks") -> tuple[pd.DataFrame, Tally]:
     """Every deck of the plan, each on a core of cores as one comes free, the largest first; a
     line on stderr as each deck starts and ends. Returns the rows in plan order and what ran."""
     order = sorted(range(len(plan)), key=lambda i: -plan[i].copy_windows)
-    s.say(f"{stage}: {counted(len(plan), 'deck')}, the largest first, "
-          f"{min(cores.count, len(plan))} at once")
+    setup.say(f"{stage}: {counted(len(plan), 'deck')}, the largest first, "
+              f"{min(cores.count, len(plan))} at once")
     done = {}
     said = threading.Lock()
     turns = {i: cores.queue(plan[i].copy_windows) for i in order}
 
     def one(i):
         with turns[i]:
-            result = run_arc_deck(s, plan[i], aux, _place(order, i))
+            result = run_arc_deck(setup, plan[i], aux, _place(order, i))
         with said:
             done[i] = result
             how = (f"{result[1].cpu_s:.1f} s CPU" if result[1].runs else "from the cache")
-            s.say(f"deck {plan[i].name} done ({len(done)} of {len(plan)}), {how}")
+            setup.say(f"deck {plan[i].name} done ({len(done)} of {len(plan)}), {how}")
 
-    together(order, one, cores, lambda i: s.label(plan[i].name))
+    together(order, one, cores, lambda i: setup.label(plan[i].name))
     frames = [done[i][0] for i in range(len(plan))]
     tally = sum((done[i][1] for i in range(len(plan))), Tally())
     return pd.concat(frames, ignore_index=True), tally
@@ -667,23 +678,38 @@ def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None,
     return Setup(cell=cell, corner=corner, models=kit.model_lines(corner.process),
                  netlist=str(netlist or cell.netlist), th=thresholds_from(header, corner.vdd),
                  ramp_factor=kit.ramp_check(corner.source_corner), slews=slews, loads=loads,
-                 run_root=Path(build) / "run" / corner.name / cell.short, cache=cache,
-                 layout=layout)
+                 files=RunFiles.of(build, corner.name, cell.short), cache=cache, layout=layout,
+                 kit=kit)
 
 
-def cell_model(s: Setup, aux: Aux, arcset, comments=()) -> "CellModel":
+def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache=None,
+              layout: str = LAYOUT) -> Setup:
+    """The setup of one cell at one corner of a corners file, its cache the one given or the
+    build folder's."""
+    from .cells import load_cell
+    from .corners import get_corner, load_corners
+    from .kit import Kit
+    kit = Kit()
+    corner = get_corner(load_corners(corners_file, kit), corner_name)
+    cell = load_cell(kit, corner.source_corner, cell_name)
+    build = build_folder(build)
+    return make_setup(kit, corner, cell, build, Cache(cache_folder(build, cache)),
+                      layout=layout)
+
+
+def cell_model(setup: Setup, aux: Aux, arcset, comments=()) -> "CellModel":
     from .model import CellModel, InputPin, OutputPin
-    cell, kc = s.cell, s.cell.kit_cell
+    cell, kc = setup.cell, setup.cell.kit_cell
     inputs = []
     for p in cell.inputs:
         c = aux.pincap[p]
         rise, fall = c["rise"] * 1e12, c["fall"] * 1e12
-        inputs.append(InputPin(p, (rise + fall) / 2, rise, fall, max(s.slews)))
+        inputs.append(InputPin(p, (rise + fall) / 2, rise, fall, max(setup.slews)))
     outputs = []
     for o in cell.outputs:
         tr = [max(float(a.rise_transition.values.max()), float(a.fall_transition.values.max()))
               for a in arcset.timing[o]]
-        outputs.append(OutputPin(o, cell.function_strings[o], max(s.loads), max(tr),
+        outputs.append(OutputPin(o, cell.function_strings[o], max(setup.loads), max(tr),
                                  arcset.timing[o], arcset.power[o]))
     leakage = [(cell.when_string(cell.env(st)), aux.leak_w[st] * 1e9)
                for st in range(cell.n_states)]
@@ -691,72 +717,150 @@ def cell_model(s: Setup, aux: Aux, arcset, comments=()) -> "CellModel":
                      leakage, list(comments))
 
 
-def characterise(s: Setup, cores: Cores) -> CharResult:
-    """The kit's grid first; then rounds of grid points gained (orsac/grid.py): slews past the
-    last until the axis holds the largest output slew at max_capacitance, and midpoints where
-    the tables bend more than the between-point bound allows; each listed in the result. The caller
-    holds the run folders (claim)."""
-    from .arcs import build_arcs, history_spread
-    from .grid import (GRID_ROUNDS, cover_points, largest_output_slew, points_needed,
-                       timing_tables)
-    for line in s.corner.comment_lines():
-        s.say(line)
-    aux = run_aux(s, cores)
-    plan = plan_decks(s, aux)
-    rows, tally = run_decks(s, aux, plan, cores)
-    arcset = build_arcs(s.cell, rows, s.slews, s.loads)
-    added_slews, added_loads, cover = [], [], []
-    for round_ in range(GRID_ROUNDS):
-        largest = largest_output_slew(arcset)
-        try:
-            past = cover_points(s.slews, largest)
-        except ValueError as e:
-            raise OrsacError(f"{s.cell.name} at {s.corner.name}: {e}") from None
-        add_slews = sorted(set(points_needed(s.slews, timing_tables(arcset), 0)) | set(past))
-        add_loads = points_needed(s.loads, timing_tables(arcset), 1)
-        if not (add_slews or add_loads):
-            break
-        if round_ == GRID_ROUNDS - 1:
-            raise OrsacError(f"{s.cell.name} at {s.corner.name}: the grid still needs slews "
-                             f"{add_slews} ns and loads {add_loads} pF after "
-                             f"{GRID_ROUNDS - 1} rounds of added points")
-        extra = []
-        if add_loads:
-            extra += plan_decks(s, aux, slews=s.slews, loads=[add_loads] * len(s.slews),
-                                prefix="addload" if not round_ else f"addload_r{round_}_")
-        if add_slews:
-            all_loads = sorted(s.loads + add_loads)
-            extra += plan_decks(s, aux, slews=add_slews, loads=[all_loads] * len(add_slews),
-                                prefix="addslew" if not round_ else f"addslew_r{round_}_")
-        if past:
-            cover.append((largest, past))
-            s.say(f"largest output slew at max_capacitance {largest:.4g} ns is past the last "
-                  f"slew {max(s.slews):.4g} ns: slews {past} ns added")
-        s.say(f"grid points added: slews {add_slews} ns, loads {add_loads} pF")
-        more, t2 = run_decks(s, aux, extra, cores, "decks of the added grid points")
-        rows = pd.concat([rows, more], ignore_index=True)
-        tally = tally + t2
-        plan = plan + extra
-        added_slews += add_slews
-        added_loads += add_loads
-        s.slews = sorted(s.slews + add_slews)
-        s.loads = sorted(s.loads + add_loads)
-        arcset = build_arcs(s.cell, rows, s.slews, s.loads)
-    add_slews, add_loads = sorted(added_slews), sorted(added_loads)
+def grid_text(values) -> str:
+    """Grid points as the Liberty writes them, in brackets."""
+    return "[" + ", ".join("%.10g" % x for x in values) + "]"
+
+
+@dataclass
+class GridGain:
+    """Grid points gained over the rounds, and the slews added past the last."""
+    slews: list = field(default_factory=list)
+    loads: list = field(default_factory=list)
+    cover: list = field(default_factory=list)    # (largest output slew, slews past the last)
+
+
+def gain_round(setup: Setup, aux: Aux, arcset, round_: int, gained: GridGain) -> list[ArcDeck]:
+    """The decks of one round of gained grid points, none when the grid holds; the setup's
+    grid takes the gained points."""
+    from .grid import GRID_ROUNDS, cover_points, largest_output_slew, points_needed, timing_tables
+
+    # points needed
+    largest = largest_output_slew(arcset)
+    try:
+        past = cover_points(setup.slews, largest)
+    except ValueError as e:
+        raise OrsacError(f"{setup.cell.name} at {setup.corner.name}: {e}") from None
+    add_slews = sorted(set(points_needed(setup.slews, timing_tables(arcset), 0)) | set(past))
+    add_loads = points_needed(setup.loads, timing_tables(arcset), 1)
+    if not (add_slews or add_loads):
+        return []
+    if round_ == GRID_ROUNDS - 1:
+        raise OrsacError(f"{setup.cell.name} at {setup.corner.name}: the grid still needs slews "
+                         f"{grid_text(add_slews)} ns and loads {grid_text(add_loads)} pF after "
+                         f"{GRID_ROUNDS - 1} rounds of added points")
+
+    # decks of the new loads, then of the new slews at every load
+    extra = []
+    if add_loads:
+        extra += plan_decks(setup, aux, slews=setup.slews, loads=[add_loads] * len(setup.slews),
+                            prefix="addload" if not round_ else f"addload_r{round_}_")
+    if add_slews:
+        all_loads = sorted(setup.loads + add_loads)
+        extra += plan_decks(setup, aux, slews=add_slews, loads=[all_loads] * len(add_slews),
+                            prefix="addslew" if not round_ else f"addslew_r{round_}_")
+
+    # progress and the grown grid
+    if past:
+        gained.cover.append((largest, past))
+        setup.say(f"largest output slew at max_capacitance {largest:.4g} ns is past the last "
+                  f"slew {max(setup.slews):.4g} ns: slews {grid_text(past)} ns added")
+    setup.say(f"grid points added: slews {grid_text(add_slews)} ns, loads "
+              f"{grid_text(add_loads)} pF")
+    gained.slews += add_slews
+    gained.loads += add_loads
+    setup.slews = sorted(setup.slews + add_slews)
+    setup.loads = sorted(setup.loads + add_loads)
+    return extra
+
+
+def model_comments(setup: Setup, plan: list[ArcDeck], arcset, rows: pd.DataFrame,
+                   gained: GridGain) -> list[str]:
     hazards = int(rows["hazard"].sum())
     glitches = int(rows["glitch"].sum())
-    comments = [f"{s.cell.name} at {s.corner.name}: {len(plan)} arc decks, "
-                f"{len(plan[0].tour) - 1} tour windows and {len(plan[0].settled)} settled starts a copy; "
-                f"{arcset.when_arcs} when arcs; {hazards} hazard and {glitches} glitch windows seen",
-                f"netlist {s.netlist}"]
-    if add_slews or add_loads:
-        comments.append(f"grid points added to the shipped corner's grid: slews {add_slews} ns, "
-                        f"loads {add_loads} pF")
-    for largest, past in cover:
-        comments.append(f"slews {past} ns past the grid's last cover the largest output slew "
-                        f"at max_capacitance, {largest:.4g} ns")
-    comments += list(s.corner.comment_lines())
-    model = cell_model(s, aux, arcset, comments)
-    spread = history_spread(s.cell, rows)
-    return CharResult(s, aux, rows, model, arcset.when_arcs, spread, tally + aux.tally,
-                      add_slews, add_loads)
+    comments = [f"{setup.cell.name} at {setup.corner.name}: {len(plan)} arc decks, "
+                f"{len(plan[0].tour) - 1} tour windows and {len(plan[0].settled)} settled "
+                f"starts a copy; {arcset.when_arcs} when arcs; {hazards} hazard and "
+                f"{glitches} glitch windows seen",
+                f"netlist {setup.netlist}"]
+    if gained.slews or gained.loads:
+        comments.append(f"grid points added to the shipped corner's grid: slews "
+                        f"{grid_text(sorted(gained.slews))} ns, loads "
+                        f"{grid_text(sorted(gained.loads))} pF")
+    for largest, past in gained.cover:
+        comments.append(f"slews {grid_text(past)} ns past the grid's last cover the largest "
+                        f"output slew at max_capacitance, {largest:.4g} ns")
+    return comments + list(setup.corner.comment_lines())
+
+
+def characterise(setup: Setup, cores: Cores) -> CharResult:
+    """One cell at one corner, its run folders held by the caller (claim)."""
+    from .arcs import build_arcs, history_spread
+    from .grid import GRID_ROUNDS
+    for line in setup.corner.comment_lines():
+        setup.say(line)
+
+    # auxiliary deck
+    aux = run_aux(setup, cores)
+
+    # the kit's grid
+    plan = plan_decks(setup, aux)
+    rows, tally = run_decks(setup, aux, plan, cores)
+    arcset = build_arcs(setup.cell, rows, setup.slews, setup.loads)
+
+    # grid points gained
+    gained = GridGain()
+    for round_ in range(GRID_ROUNDS):
+        extra = gain_round(setup, aux, arcset, round_, gained)
+        if not extra:
+            break
+        more, more_tally = run_decks(setup, aux, extra, cores, "decks of the added grid points")
+        rows = pd.concat([rows, more], ignore_index=True)
+        tally = tally + more_tally
+        plan = plan + extra
+        arcset = build_arcs(setup.cell, rows, setup.slews, setup.loads)
+
+    # model and history spread
+    model = cell_model(setup, aux, arcset, model_comments(setup, plan, arcset, rows, gained))
+    spread = history_spread(setup.cell, rows)
+    return CharResult(setup, aux, rows, model, arcset.when_arcs, spread, tally + aux.tally,
+                      sorted(gained.slews), sorted(gained.loads))
+
+
+# == Written results ==========================================================================
+
+def write_char(setup: Setup, r: CharResult, wall_s: float) -> None:
+    """The cell's Liberty, its measured rows and its run summary."""
+    from .liberty import write_cell_library
+    corner, files = setup.corner, setup.files
+    header = setup.kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
+                                      corner.source_corner, corner.comment_lines())
+    files.liberty.parent.mkdir(parents=True, exist_ok=True)
+    write_cell_library(header, [r.model], files.liberty)
+    files.rows.parent.mkdir(parents=True, exist_ok=True)
+    r.rows.to_pickle(files.rows)
+    summary = dict(cell=setup.cell.name, corner=corner.name, cpu_s=round(r.tally.cpu_s, 1),
+                   measure_s=round(r.tally.measure_s, 1), processes=r.tally.runs,
+                   cached_decks=r.tally.cached, wall_s=round(wall_s, 1),
+                   when_arcs=r.when_arcs, hazards=int(r.rows["hazard"].sum()),
+                   glitches=int(r.rows["glitch"].sum()), slews=setup.slews, loads=setup.loads,
+                   slowest_ns=r.aux.pilot["slowest"] * 1e9,
+                   spread=r.spread.to_dict("records"), netlist=setup.netlist,
+                   added_slews=r.added_slews, added_loads=r.added_loads,
+                   source_corner=corner.source_corner, layout=setup.layout, options=setup.options,
+                   temp=corner.temp, temperature_note="; ".join(corner.comment_lines()))
+    files.summary.write_text(json.dumps(summary, indent=1))
+    setup.say(f"characterisation done: {r.tally.text()}, {r.when_arcs} when arcs, "
+              f"{wall_s:.0f} s -> {files.liberty}")
+
+
+def char_cell(corners_file, corner: str, cell: str, build: Path, cache, layout: str,
+              cores: Cores) -> None:
+    """Characterise one cell at one corner and write its results, its decks on cores."""
+    t0 = time.monotonic()
+    setup = setup_run(corners_file, corner, cell, build, cache, layout or LAYOUT)
+    with claim(setup):
+        setup.say(f"characterisation started: {counted(cores.count, 'deck')} at once over every "
+                  f"cell-corner of the run, build folder {build}, cache {setup.cache.folder}")
+        r = characterise(setup, cores)
+        write_char(setup, r, time.monotonic() - t0)

@@ -16,6 +16,7 @@ from pathlib import Path
 
 from orsac import OrsacError
 from orsac.kit import KNOWN_PROCESSES, Kit
+from orsac.textfile import read_text
 
 TEMP_MIN = -40          # C, the range the sky130 device models are specified over
 TEMP_MAX = 125
@@ -96,14 +97,9 @@ def _check_entry(entry: dict, index: int, path: Path) -> dict:
 def load_corners(path: str | Path, kit: Kit) -> list[Corner]:
     path = Path(path)
     try:
-        with open(path, "rb") as f:
-            data = tomllib.load(f)
-    except FileNotFoundError:
-        raise OrsacError(f"{path}: corner file does not exist") from None
+        data = tomllib.loads(read_text(path, "corner file"))
     except tomllib.TOMLDecodeError as e:
         raise OrsacError(f"{path}: garbled TOML: {e}") from None
-    except OSError as e:
-        raise OrsacError(f"{path}: cannot read: {e.strerror}") from None
     extra = sorted(set(data) - {"corner"})
     if extra:
         raise OrsacError(f"{path}: unknown top-level key(s) {', '.join(extra)}; "

@@ -41,11 +41,11 @@ def expected_worst(rows, cell, table: str, pin: str, out: str, sense: str, side:
 
 
 def check(cell, rows, arcset) -> list[str]:
-    from .gate import _side_of
+    from .gate import side_of
     problems = []
     for out, arcs in arcset.timing.items():
         for a in arcs:
-            side = _side_of(cell, a.related_pin, a.when) if a.when else None
+            side = side_of(cell, a.related_pin, a.when) if a.when else None
             for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 got = float(getattr(a, table).values[0, 0])
                 want = expected_worst(rows, cell, table, a.related_pin, out, a.timing_sense, side)
@@ -56,34 +56,36 @@ def check(cell, rows, arcset) -> list[str]:
     return problems
 
 
-def main(args) -> int:
+def fault_deck(build: Path) -> int:
+    """The fault deck in build, emptied first; 1 where a table entry is not the worst of its
+    histories."""
     from .arcs import build_arcs
     from .cells import load_cell
     from .char import Cores, hold, make_setup, plan_decks, run_aux, run_decks
     from .corners import get_corner, load_corners
     from .kit import Kit
     from .ngspice import Cache
-    build = Path(args.build)
+    build = Path(build)
     kit = Kit()
     corner = get_corner(load_corners("corners.toml", kit), CORNER)
     cell = load_cell(kit, corner.source_corner, CELL)
     with hold(build, "fault deck"):
         if build.exists():
             shutil.rmtree(build)            # an empty cache, always
-        s = make_setup(kit, corner, cell, build, Cache(build / "cache"))
-        s.slews, s.loads = [s.slews[SLEW_INDEX]], [s.loads[LOAD_INDEX]]
+        setup = make_setup(kit, corner, cell, build, Cache(build / "cache"))
+        setup.slews, setup.loads = [setup.slews[SLEW_INDEX]], [setup.loads[LOAD_INDEX]]
         cores = Cores(1)
-        aux = run_aux(s, cores)
-        plan = plan_decks(s, aux, prefix="fault")
+        aux = run_aux(setup, cores)
+        plan = plan_decks(setup, aux, prefix="fault")
         if len(plan) != 1 or len(plan[0].loads) != 1:
             raise OrsacError("fault deck: expected one deck of one copy")
-        rows, tally = run_decks(s, aux, plan, cores)
+        rows, tally = run_decks(setup, aux, plan, cores)
     tally = tally + aux.tally
-    arcset = build_arcs(cell, rows, s.slews, s.loads)
+    arcset = build_arcs(cell, rows, setup.slews, setup.loads)
     problems = check(cell, rows, arcset)
     windows = len(plan[0].tour) - 1 + len(plan[0].settled)
-    print(f"fault deck: {cell.name} at {corner.name}, slew {s.slews[0]} ns, load {s.loads[0]} pF, "
-          f"1 copy, {windows} windows, {tally.text()}", file=sys.stderr)
+    print(f"fault deck: {cell.name} at {corner.name}, slew {setup.slews[0]} ns, load "
+          f"{setup.loads[0]} pF, 1 copy, {windows} windows, {tally.text()}", file=sys.stderr)
     if problems:
         print(SAYS, file=sys.stdout)
         for p in problems[:20]:

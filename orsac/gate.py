@@ -4,12 +4,16 @@
 
 from __future__ import annotations
 
+import json
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import pandas as pd
 
 from . import OrsacError
-from .arcs import ARC_CLASSES, TABLES, TOL_NS, TOL_PCT, interpolate, single_input_rows, worst
+from .build import RunFiles
+from .arcs import TABLE_QUANTITY, TABLES, TOL_NS, TOL_PCT, interpolate, single_input_rows, worst
 from .liberty import read_tables
 
 
@@ -28,16 +32,17 @@ def unseen_points(slews: list[float], loads: list[float]) -> list[tuple[float, f
         raise OrsacError("the unseen-points gate needs at least two points on each axis")
     ns, nl = len(slews) - 1, len(loads) - 1     # interval counts
 
-    def s(i):
+    def slew_mid(i):
         i = min(i, ns - 1)
         return _mid(slews[i], slews[i + 1])
 
-    def l(j):
+    def load_mid(j):
         j = min(j, nl - 1)
         return _mid(loads[j], loads[j + 1])
 
-    pts = [(s(1), l(2)), (s(3), l(4)), (s(ns - 1), l(nl - 1)), (s(0), l(nl - 1)),
-           (s(ns - 1), l(0))]
+    pts = [(slew_mid(1), load_mid(2)), (slew_mid(3), load_mid(4)),
+           (slew_mid(ns - 1), load_mid(nl - 1)), (slew_mid(0), load_mid(nl - 1)),
+           (slew_mid(ns - 1), load_mid(0))]
     out = []
     for p in pts:
         if p not in out:
@@ -89,12 +94,12 @@ def compare(cell, rows: pd.DataFrame, lib_tables: dict) -> list[GateRow]:
         found += 1
         idx1 = lib_tables[key[:5] + (f"{name}.index_1",)]
         idx2 = lib_tables[key[:5] + (f"{name}.index_2",)]
-        kind, rising = ARC_CLASSES[name]
+        kind, rising = TABLE_QUANTITY[name]
         col = "delay_ns" if kind == "delay" else "slew_ns"
         g = d[(d["pin"] == rel) & (d["output"] == pin) & (d["sense"] == sense)
               & (d["out_rise"] == rising)]
         if when:
-            side = _side_of(cell, rel, when)
+            side = side_of(cell, rel, when)
             g = g[g["side"] == side]
         if g.empty:
             raise OrsacError(f"{cell.name} {rel}->{pin} {sense} {when or 'default'} {name}: "
@@ -113,7 +118,7 @@ def compare(cell, rows: pd.DataFrame, lib_tables: dict) -> list[GateRow]:
 
 # == When strings =============================================================================
 
-def _side_of(cell, pin: str, when: str) -> int:
+def side_of(cell, pin: str, when: str) -> int:
     """The side state a written `when` names (inverse of Cell.when_string)."""
     side = 0
     terms = when.split("&")
@@ -134,7 +139,7 @@ def _side_of(cell, pin: str, when: str) -> int:
 # == Summary and run ==========================================================================
 
 def summary(gate_rows: list[GateRow]) -> pd.DataFrame:
-    """Worst error per arc class (delay/slew, rise/fall)."""
+    """Worst error per timing table."""
     recs = []
     for name in TABLES:
         rs = [r for r in gate_rows if r.table == name]
@@ -151,18 +156,89 @@ def summary(gate_rows: list[GateRow]) -> pd.DataFrame:
     return pd.DataFrame(recs)
 
 
-def run_gate(s, aux, lib_path, cores):
+def run_gate(setup, aux, lib_path, cores):
     """Unseen points simulated afresh against the written library.
 
     Returns (rows of the comparison, summary, what ran as a char.Tally)."""
     from .char import plan_decks, run_decks
-    pts = unseen_points(s.slews, s.loads)
+    pts = unseen_points(setup.slews, setup.loads)
     slews = sorted({p[0] for p in pts})
     loads = [sorted({p[1] for p in pts if p[0] == sl}) for sl in slews]
-    plan = plan_decks(s, aux, slews=slews, loads=loads, prefix="unseen")
-    s.say(f"unseen-points gate: {len(pts)} points against {lib_path}")
-    rows, tally = run_decks(s, aux, plan, cores, "unseen-point decks")
+    plan = plan_decks(setup, aux, slews=slews, loads=loads, prefix="unseen")
+    setup.say(f"unseen-points gate: {len(pts)} points against {lib_path}")
+    rows, tally = run_decks(setup, aux, plan, cores, "unseen-point decks")
 
-    tables = read_tables(lib_path, cells=[s.cell.name])
-    grows = compare(s.cell, rows, tables)
+    tables = read_tables(lib_path, cells=[setup.cell.name])
+    grows = compare(setup.cell, rows, tables)
     return grows, summary(grows), tally
+
+
+def gate_cell(corners_file, corner: str, cell: str, build: Path, cache, cores) -> bool:
+    """The unseen-points gate of one cell at one corner; its rows and verdict are written."""
+    from .char import claim, run_aux, setup_run
+    setup = setup_run(corners_file, corner, cell, build, cache)
+    files = setup.files
+    with claim(setup):
+        if not files.liberty.is_file():
+            raise OrsacError(f"{setup.cell.name} at {setup.corner.name}: no written library "
+                             f"{files.liberty}")
+        if not files.summary.is_file():
+            raise OrsacError(f"{setup.cell.name} at {setup.corner.name}: no run summary "
+                             f"{files.summary}")
+        done = json.loads(files.summary.read_text())
+
+        # auxiliary deck on the kit's grid, as the characterisation ran it
+        aux = run_aux(setup, cores)
+
+        # the grid the tables were made on
+        setup.slews, setup.loads = done["slews"], done["loads"]
+        rows, table_summary, tally = run_gate(setup, aux, files.liberty, cores)
+        tally = tally + aux.tally
+
+        # rows and verdict
+        passed = bool(table_summary["passes"].all())
+        files.verdict.parent.mkdir(parents=True, exist_ok=True)
+        pd.DataFrame([r.__dict__ | dict(error_ns=r.error_ns, allowed_ns=r.allowed_ns,
+                                        passes=r.passes) for r in rows]).to_csv(
+            files.gate_rows, index=False)
+        files.verdict.write_text(json.dumps(
+            dict(cell=setup.cell.name, corner=setup.corner.name, passes=passed,
+                 cpu_s=round(tally.cpu_s, 1), measure_s=round(tally.measure_s, 1),
+                 processes=tally.runs, cached_decks=tally.cached,
+                 tables=table_summary.to_dict("records")), indent=1))
+    setup.say(f"unseen-points gate {'PASS' if passed else 'MISS'}: {tally.text()}")
+    print(table_summary.to_string(index=False), file=sys.stderr)
+    return passed
+
+
+# == Verdicts =================================================================================
+
+def fresh_files(build: Path, corner: str, cell: str) -> RunFiles:
+    """A cell-corner's files whose gate verdict exists and is no older than its Liberty."""
+    files = RunFiles.of(build, corner, cell)
+    if not files.liberty.is_file():
+        raise OrsacError(f"{files.cell} at {corner}: no written library {files.liberty}; run "
+                         f"orsac char")
+    if not files.verdict.is_file():
+        raise OrsacError(f"{files.cell} at {corner}: no gate verdict {files.verdict}; run "
+                         f"orsac gate")
+    if files.verdict.stat().st_mtime < files.liberty.stat().st_mtime:
+        raise OrsacError(f"{files.cell} at {corner}: the gate verdict {files.verdict} is older "
+                         f"than {files.liberty}; run the gate again")
+    return files
+
+
+def gate_verdicts(build: Path, corner: str, cells) -> tuple[list, list]:
+    """(passed, missed) as (files, verdict) from the written gate verdicts, each no older than
+    its Liberty."""
+    passed, missed = [], []
+    for cell in cells:
+        files = fresh_files(build, corner, cell)
+        verdict = json.loads(files.verdict.read_text())
+        (passed if verdict["passes"] else missed).append((files, verdict))
+    return passed, missed
+
+
+def worst_table(verdict: dict) -> dict:
+    """The table of a gate verdict that comes nearest its bound, or passes it furthest."""
+    return max(verdict["tables"], key=lambda c: c["ratio"])

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# histogram.py    unseen-point error histograms per arc class
+# histogram.py    unseen-point error histograms per timing table
 # ---------------------------------------------------------------------------------------------
 from __future__ import annotations
 
@@ -12,8 +12,9 @@ import pandas as pd
 
 from . import OrsacError
 from .arcs import TABLES, TOL_NS, TOL_PCT
+from .build import RunFiles, short_name
 
-CLASS_NAMES = {"cell_rise": "delay rise", "cell_fall": "delay fall",
+TABLE_NAMES = {"cell_rise": "delay rise", "cell_fall": "delay fall",
                "rise_transition": "slew rise", "fall_transition": "slew fall"}
 
 # A value on an edge is counted in the bin nearer zero, so a point exactly on the 5 % bound is
@@ -87,13 +88,13 @@ def read_gate_rows(path: Path) -> pd.DataFrame:
 
 
 def corner_rows(build: Path, corner: str, cells: list[str]) -> pd.DataFrame:
-    """The gate rows of the given cells at one corner, every arc class present."""
+    """The gate rows of the given cells at one corner, every timing table present."""
     if not cells:
         raise OrsacError(f"histogram: no cell given for {corner}")
     parts = []
     for name in cells:
-        short = name.split("__")[-1]
-        path = Path(build) / "gate" / corner / f"{short}.csv"
+        short = short_name(name)
+        path = RunFiles.of(build, corner, name).gate_rows
         d = read_gate_rows(path)
         other = d[d["cell"].str.split("__").str[-1] != short]
         if not other.empty:
@@ -132,8 +133,8 @@ def bin_labels(edges=EDGES_PCT) -> list[str]:
             + [f"above {edges[-1]:g}"])
 
 
-def class_figures(rows: pd.DataFrame, table: str) -> dict:
-    """Counts, median, worst and the 2 ps floor for one arc class."""
+def table_figures(rows: pd.DataFrame, table: str) -> dict:
+    """Counts, median, worst and the 2 ps floor for one timing table."""
     d = rows[rows["table"] == table].reset_index(drop=True)
     if d.empty:
         raise OrsacError(f"histogram: no {table} point")
@@ -151,13 +152,13 @@ def class_figures(rows: pd.DataFrame, table: str) -> dict:
 
 
 def markdown_lines(corner: str, rows: pd.DataFrame) -> list[str]:
-    """The bin table of one corner, rows bins and columns arc classes."""
-    figs = [class_figures(rows, t) for t in TABLES]
+    """The bin table of one corner, rows bins and columns timing tables."""
+    figs = [table_figures(rows, t) for t in TABLES]
     cells = sorted({c.split("__")[-1] for c in rows["cell"]})
     lines = [f"The unseen-point errors of {', '.join(cells)} at {corner} are counted below by "
-             f"arc class, as Liberty less ngspice in % of ngspice against the bound of "
+             f"timing table, as Liberty less ngspice in % of ngspice against the bound of "
              f"{TOL_PCT:g} % or {TOL_NS * 1000:g} ps.", "",
-             "| error % | " + " | ".join(f"{CLASS_NAMES[t]} ({t})" for t in TABLES) + " |",
+             "| error % | " + " | ".join(f"{TABLE_NAMES[t]} ({t})" for t in TABLES) + " |",
              "|---|" + "---:|" * len(TABLES)]
 
     def row(label, values):
@@ -175,7 +176,7 @@ def markdown_lines(corner: str, rows: pd.DataFrame) -> list[str]:
 
 
 def write_png(corner: str, rows: pd.DataFrame, path: Path) -> None:
-    """Four panels, one an arc class, with the 5 % bound marked."""
+    """Four panels, one a timing table, with the 5 % bound marked."""
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
@@ -184,7 +185,7 @@ def write_png(corner: str, rows: pd.DataFrame, path: Path) -> None:
     fig.suptitle(f"Unseen-point errors, {corner}")
     edges = np.asarray(PLOT_EDGES_PCT)
     for ax, table in zip(fig.subplots(2, 2).flat, TABLES):
-        f = class_figures(rows, table)
+        f = table_figures(rows, table)
         counts = bin_counts(rows.loc[rows["table"] == table, "error_pct"], edges)
         ax.bar(edges[:-1], counts[1:-1], width=np.diff(edges), align="edge", log=True,
                color="tab:blue", edgecolor="white")
@@ -194,7 +195,7 @@ def write_png(corner: str, rows: pd.DataFrame, path: Path) -> None:
         ax.legend(loc="upper right", fontsize=8)
         ax.set_xlim(edges[0], edges[-1])
         ax.set_ylim(bottom=0.5)
-        ax.set_title(f"{CLASS_NAMES[table]} ({table})")
+        ax.set_title(f"{TABLE_NAMES[table]} ({table})")
         ax.set_xlabel("Liberty - ngspice, % of ngspice")
         ax.set_ylabel("points")
         ax.text(0.02, 0.97, f"{f['points']} points\nmedian {f['median_pct']:+.2f} %\n"
@@ -208,12 +209,13 @@ def write_png(corner: str, rows: pd.DataFrame, path: Path) -> None:
     fig.savefig(path, format="png", dpi=100)
 
 
-# == Command ==================================================================================
+# == Files ====================================================================================
 
-def main(args) -> int:
-    out = Path(args.out_dir)
-    for corner in args.corner:
-        rows = corner_rows(Path(args.build), corner, args.cell)
+def write_histograms(build: Path, corners, cells, out: Path) -> None:
+    """DIR/errors_CORNER.md and .png of each corner."""
+    out = Path(out)
+    for corner in corners:
+        rows = corner_rows(Path(build), corner, cells)
         md = out / f"errors_{corner}.md"
         png = out / f"errors_{corner}.png"
         out.mkdir(parents=True, exist_ok=True)
@@ -221,4 +223,3 @@ def main(args) -> int:
                                 + markdown_lines(corner, rows)) + "\n")
         write_png(corner, rows, png)
         print(f"orsac histogram: {corner}: {len(rows)} points -> {md}, {png}", file=sys.stderr)
-    return 0

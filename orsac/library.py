@@ -6,9 +6,13 @@ from __future__ import annotations
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from . import OrsacError
+from .build import corner_library
+from .gate import gate_verdicts, worst_table
+from .textfile import read_text
 
 _ROW_RE = re.compile(r"^(\S+)\s{2,}(\S.*)$")
 
@@ -17,10 +21,7 @@ _ROW_RE = re.compile(r"^(\S+)\s{2,}(\S.*)$")
 
 def pending_rows(path) -> dict[str, str]:
     """KEY -> REASON of a pending list; a line that is neither a comment nor a row fails."""
-    try:
-        text = Path(path).read_text()
-    except OSError as e:
-        raise OrsacError(f"cannot read the pending list {path}: {e}") from e
+    text = read_text(path, "the pending list")
     rows = {}
     for k, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.startswith("#"):
@@ -40,16 +41,98 @@ def corner_key(config: str, corner: str) -> str:
     return f"{config}:liberty:{corner}/present"
 
 
+# == Sign-off configurations ==================================================================
+
+def config_sample(config: Path) -> tuple[dict, list[str], list[str]]:
+    """A sign-off configuration, its cells and its corners (from the included limits file)."""
+    config = Path(config)
+    cfg = _toml(config, "the sign-off configuration")
+    if "include" not in cfg:
+        raise OrsacError(f"{config}: the sign-off configuration includes no limits file")
+    limits_file = config.parent / Path(cfg["include"]).name
+    limits = _toml(limits_file, "the limits file")
+    try:
+        return cfg, limits["library"]["cells"], [c["name"] for c in limits["corner"]]
+    except (KeyError, TypeError) as e:
+        raise OrsacError(f"{limits_file}: the limits file has no {e}") from None
+
+
+def _toml(path: Path, what: str) -> dict:
+    try:
+        return tomllib.loads(read_text(path, what))
+    except tomllib.TOMLDecodeError as e:
+        raise OrsacError(f"{path}: {what} is garbled TOML: {e}") from None
+
+
+def config_libraries(config: Path, cfg: dict) -> dict[str, Path]:
+    """corner -> the one library file a sign-off configuration (cfg, as read) names for it."""
+    out = {}
+    for entry in cfg.get("corner", []):
+        libs = entry.get("lib", [])
+        if len(libs) != 1 or any(ch in libs[0] for ch in "*?["):
+            raise OrsacError(f"{config}: corner {entry.get('name')} must name one library file "
+                             f"to merge into, not {libs}")
+        out[entry["name"]] = Path(libs[0])
+    return out
+
+
+def config_merges(configs, build: Path) -> list[tuple[str, list[str], Path]]:
+    """(corner, cells, library) of every corner of each configuration, each library inside
+    the build folder."""
+    merges = []
+    for config in configs:
+        cfg, cells, corners = config_sample(Path(config))
+        libs = config_libraries(Path(config), cfg)
+        for corner in corners:
+            if corner not in libs:
+                raise OrsacError(f"{config} names no library for corner {corner}")
+            if not libs[corner].resolve().is_relative_to(Path(build).resolve()):
+                raise OrsacError(f"the configuration's library {libs[corner]} for {corner} "
+                                 f"lies outside the build folder {build}")
+            merges.append((corner, cells, libs[corner]))
+    return merges
+
+
+# == Merge ====================================================================================
+
+def merge_corner(build: Path, corners_file, corner_name: str, cells,
+                 out: Path | None = None) -> Path | None:
+    """Merge the cells that passed the gate at one corner into out (default the corner's
+    library in build); None when none passed."""
+    from .char import counted
+    from .corners import get_corner, load_corners
+    from .kit import Kit
+    from .liberty import merge_libraries
+    kit = Kit()
+    corner = get_corner(load_corners(corners_file, kit), corner_name)
+    header = kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
+                                corner.source_corner, corner.comment_lines())
+    print(f"orsac merge: {corner.name}: the gate verdicts of {counted(len(cells), 'cell')}",
+          file=sys.stderr)
+    passed, missed = gate_verdicts(build, corner.name, cells)
+    for files, verdict in missed:
+        worst = worst_table(verdict)
+        print(f"orsac merge: {files.cell} left out of {corner.name}: unseen-point error "
+              f"{worst['worst_error_pct']:.1f} % ({worst['worst_error_ps']:.1f} ps) in "
+              f"{worst['table']}", file=sys.stderr)
+    out = out or corner_library(build, corner.name)
+    if not passed:
+        out.unlink(missing_ok=True)
+        return None
+    merge_libraries(header, [files.liberty for files, _ in passed], out)
+    print(f"orsac merge: {counted(len(passed), 'cell')} -> {out}", file=sys.stderr)
+    return out
+
+
 # == Misses against the list ==================================================================
 
 def unlisted(config: str, corner: str, missed: list[tuple[str, dict]], merged: bool,
              rows: dict[str, str]) -> list[str]:
     """Each cell that missed the gate, and the corner when no cell passed, that the pending
     list does not name by its own key (a wildcard row does not count)."""
-    from .cli import worst_class
     problems = []
     for cell, verdict in missed:
-        worst = worst_class(verdict)
+        worst = worst_table(verdict)
         figure = (f"{worst['worst_error_pct']:.1f} % ({worst['worst_error_ps']:.1f} ps) in "
                   f"{worst['table']}")
         key = cell_key(config, cell, corner)
@@ -62,34 +145,18 @@ def unlisted(config: str, corner: str, missed: list[tuple[str, dict]], merged: b
     return problems
 
 
-def check_fresh(build: Path, corner: str, cells) -> None:
-    """Each cell's gate verdict exists and is no older than its Liberty."""
-    from .cli import _paths
-    for name in cells:
-        p = _paths(build, corner, name.split("__")[-1])
-        for key in ("lib", "gate"):
-            if not p[key].is_file():
-                raise OrsacError(f"{name} at {corner}: {p[key]} is missing; run make check-lib")
-        if p["gate"].stat().st_mtime < p["lib"].stat().st_mtime:
-            raise OrsacError(f"{name} at {corner}: the gate verdict {p['gate']} is older than "
-                             f"{p['lib']}; run the gate again")
-
-
-def main(args) -> int:
-    from .cli import gate_verdicts, merge_corner
-    build = Path(args.build)
-    rows = pending_rows(args.pending)
-    problems, table = [], []
-    for corner in args.corner:
-        check_fresh(build, corner, args.cell)
-        merged = merge_corner(build, args.corners, corner, args.cell)
-        keep, left = gate_verdicts(build, corner, args.cell)
-        missed = [(v["cell"], v) for _, _, v in left]
-        problems += unlisted(args.config, corner, missed, merged is not None, rows)
-        table.append(f"{corner}: {len(keep)} cells in {merged or 'no library'}"
-                     + (f"; left out: {', '.join(c for c, _ in missed)}" if missed else ""))
-    for line in table:
-        print(f"orsac checklib: {line}", file=sys.stderr)
-    for p in problems:
-        print(f"orsac checklib: {p}", file=sys.stderr)
-    return 1 if problems else 0
+def check_library(build: Path, corners_file, corners, cells, pending, config: str
+                  ) -> tuple[list[str], list[str]]:
+    """(one line a corner, problems): each corner's passing cells merged, and each miss that
+    the pending list does not name by its own key."""
+    from .char import counted
+    rows = pending_rows(pending)
+    problems, lines = [], []
+    for corner in corners:
+        merged = merge_corner(build, corners_file, corner, cells)
+        passed, missed = gate_verdicts(build, corner, cells)
+        left_out = [(verdict["cell"], verdict) for _, verdict in missed]
+        problems += unlisted(config, corner, left_out, merged is not None, rows)
+        lines.append(f"{corner}: {counted(len(passed), 'cell')} in {merged or 'no library'}"
+                     + (f"; left out: {', '.join(c for c, _ in left_out)}" if left_out else ""))
+    return lines, problems

@@ -217,7 +217,7 @@ def input_time(wave, rising: bool, th: Thresholds, what: str) -> float:
 
 def first_input_time(inputs: dict[str, tuple[Wave, bool]], th: Thresholds, what: str):
     """(earliest threshold time, latest threshold time) over the changing inputs."""
-    # The transition delay runs from the first changing input to reach its threshold, however
+    # The switching delay runs from the first changing input to reach its threshold, however
     # far the others are skewed, to the last crossing of the last changing output (An Improved
     # Input Test Pattern for Characterization of Full Adder Circuits, sect. II). It may be
     # negative.

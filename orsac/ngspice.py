@@ -15,6 +15,7 @@ import subprocess
 import sys
 import threading
 import time
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -232,14 +233,20 @@ def measuring_source_digest() -> str:
     return h.hexdigest()
 
 
-def cache_key(deck_text: str, context: dict, base: Path | None = None) -> str:
+def cache_key(deck_text: str, context: dict, base: Path | None = None,
+              label: RunLabel | str = "") -> str:
     """SHA-256 over the rendered deck, every included file's contents, the ngspice version,
-    the measuring modules' source and the measuring context."""
+    the measuring modules' source and the measuring context. label names the deck in an
+    error."""
     h = hashlib.sha256()
     h.update(b"deck\0" + deck_text.encode())
     for p in included_files(deck_text, base or Path.cwd()):
         h.update(b"file\0" + str(p).encode() + b"\0" + file_digest(p).encode())
-    h.update(b"ngspice\0" + ngspice_version().encode())
+    try:
+        version = ngspice_version()
+    except NgspiceError as e:
+        raise NgspiceError(f"{label}: {e}" if label else str(e)) from None
+    h.update(b"ngspice\0" + version.encode())
     h.update(b"source\0" + measuring_source_digest().encode())
     h.update(b"context\0" + json.dumps(context, sort_keys=True, default=str).encode())
     return h.hexdigest()
@@ -293,6 +300,66 @@ class Cache:
         tmp.replace(self.path(key))
 
 
+# == Live runs ================================================================================
+
+class StopSignal(BaseException):
+    """SIGTERM or SIGHUP, raised in the main thread, or SIGINT once its KeyboardInterrupt has
+    ended the live runs."""
+
+    def __init__(self, signum: int):
+        super().__init__(signum)
+        self.signum = signum
+
+    def __str__(self):
+        return f"stopped by {signal.Signals(self.signum).name}"
+
+
+_live: set[int] = set()             # pidfds of the ngspice runs not yet reaped
+_live_lock = threading.Lock()
+_ending = threading.Event()         # set once the live runs are killed: no run starts after
+
+
+def _kill(pidfd: int) -> None:
+    try:
+        signal.pidfd_send_signal(pidfd, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+
+
+def end_live_runs() -> None:
+    """Kill every ngspice run of this process not yet reaped, and start no more."""
+    with _live_lock:
+        _ending.set()
+        for pidfd in _live:
+            _kill(pidfd)
+
+
+@contextmanager
+def runs_end_with_orsac():
+    """SIGTERM and SIGHUP raise StopSignal in the main thread. Leaving by it or by
+    KeyboardInterrupt kills the live ngspice runs; SIGINT leaves as StopSignal too."""
+    fired = []
+
+    def stop(signum, frame):
+        if not fired:
+            fired.append(signum)
+            raise StopSignal(signum)
+
+    _ending.clear()
+    old = {sig: signal.signal(sig, stop) for sig in (signal.SIGTERM, signal.SIGHUP)}
+    try:
+        yield
+    except StopSignal:
+        end_live_runs()
+        raise
+    except KeyboardInterrupt:
+        end_live_runs()
+        raise StopSignal(signal.SIGINT) from None
+    finally:
+        for sig, handler in old.items():
+            signal.signal(sig, handler)
+
+
 # == Running ==================================================================================
 
 @dataclass
@@ -308,6 +375,10 @@ def run_deck(deck_text: str, run_dir, label: RunLabel, raw_names=("run.raw",),
     exe = shutil.which("ngspice")
     if exe is None:
         raise NgspiceError(f"{label}: ngspice is not on PATH")
+    setpriv = shutil.which("setpriv")
+    if setpriv is None:
+        raise NgspiceError(f"{label}: setpriv is not on PATH (util-linux); ngspice is run "
+                           f"through it so that it dies with Orsac")
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
@@ -321,6 +392,8 @@ def run_deck(deck_text: str, run_dir, label: RunLabel, raw_names=("run.raw",),
     # deck's run ending meanwhile in a thread beside it.
     # It is killed through a pidfd, which names this process alone even once it has been
     # reaped and its number given to another.
+    # setpriv execs ngspice with SIGKILL as its parent death signal, sent when the thread that
+    # started it ends; that thread waits for it, so this fires only when Orsac itself dies.
     late = threading.Event()
 
     def overdue():
@@ -332,19 +405,33 @@ def run_deck(deck_text: str, run_dir, label: RunLabel, raw_names=("run.raw",),
 
     t0 = time.monotonic()
     with open(log_path, "w") as log_fh:
-        proc = subprocess.Popen([exe, "-b", "deck.sp"], cwd=run_dir, stdout=log_fh,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
+        proc = subprocess.Popen([setpriv, "--pdeathsig", "KILL", exe, "-b", "deck.sp"],
+                                cwd=run_dir, stdout=log_fh, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL, env=env)
         pidfd = os.pidfd_open(proc.pid)
+        with _live_lock:
+            _live.add(pidfd)
+            if _ending.is_set():
+                _kill(pidfd)
         timer = threading.Timer(timeout_s, overdue)
         timer.start()
         try:
             _, status, usage = os.wait4(proc.pid, 0)
+        except BaseException:
+            # a signal's exception, where this is the main thread: the run ends with it
+            _kill(pidfd)
+            os.waitpid(proc.pid, 0)
+            raise
         finally:
             timer.cancel()
             timer.join()
+            with _live_lock:
+                _live.discard(pidfd)
             os.close(pidfd)
         proc.returncode = os.waitstatus_to_exitcode(status)
     wall = time.monotonic() - t0
+    if _ending.is_set():
+        raise NgspiceError(f"{label}: ngspice killed, Orsac is stopping (run folder {run_dir})")
     if late.is_set():
         raise NgspiceError(f"{label}: ngspice did not finish within {timeout_s:.0f} s "
                            f"(run folder {run_dir})")

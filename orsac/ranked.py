@@ -20,9 +20,9 @@ BUDGET_CPU_S = 120.0             # report decks, a cell-corner
 DELAY_TABLES = {True: "cell_rise", False: "cell_fall"}
 SENSES       = {True: "positive_unate", False: "negative_unate"}
 ROW_COLUMNS  = ("kind", "hist", "prev", "cur", "output", "changes", "out_rise", "delay",
-                "tdelay", "skew", "hazard", "glitch")
+                "switching_delay", "skew", "hazard", "glitch")
 CSV_COLUMNS  = ("rank", "cell", "corner", "pins", "prev", "cur", "hist", "worst_kind",
-                "histories", "inputs", "outputs", "last_output", "last_edge", "tdelay_ps",
+                "histories", "inputs", "outputs", "last_output", "last_edge", "switching_delay_ps",
                 "skew_ps", "sta_ps", "sta_input", "sta_output", "sta_sense", "sta_table",
                 "sta_offset_ps", "departure_ps", "departure_pct", "hazard", "glitch")
 
@@ -56,15 +56,15 @@ def reference_point(summary_path) -> tuple[float, float]:
 
 # == Report deck ==============================================================================
 
-def report_deck(s, aux, slew: float, load: float):
+def report_deck(setup, aux, slew: float, load: float):
     """One copy at (slew, load) walking every transition after every history, then every
     transition once more from its own DC operating point."""
     from .char import ArcDeck, window_for
-    tour = full_tour(s.n)
-    check_full_tour(tour, s.n)
-    m = 1 << s.n
+    tour = full_tour(setup.n)
+    check_full_tour(tour, setup.n)
+    m = 1 << setup.n
     settled = [(p, c) for p in range(m) for c in range(m) if p != c]
-    return ArcDeck(name="ranked", slew=slew, loads=[load], window=window_for(s, slew, aux),
+    return ArcDeck(name="ranked", slew=slew, loads=[load], window=window_for(setup, slew, aux),
                    tour=tour, settled=settled, copies=1)
 
 
@@ -115,28 +115,28 @@ def windows(cell, rows: pd.DataFrame) -> pd.DataFrame:
         line = dict(window=w, kind=first["kind"], hist=int(first["hist"]), prev=prev, cur=cur,
                     skew=float(first["skew"]), hazard=any(bool(r["hazard"]) for r in block),
                     glitch=any(bool(r["glitch"]) for r in block),
-                    outputs=" ".join(r["output"] for r in changing), tdelay=np.nan,
+                    outputs=" ".join(r["output"] for r in changing), switching_delay=np.nan,
                     last_output="", last_rise=None)
         if changing:
             last = max(changing, key=lambda r: r["delay"])
-            tdelay = float(first["tdelay"])
-            if any(r["tdelay"] != tdelay for r in block) or abs(tdelay - last["delay"]) > 1e-15:
-                raise OrsacError(f"{where}: transition delay {tdelay!r} s is not the last "
+            switching_delay = float(first["switching_delay"])
+            if any(r["switching_delay"] != switching_delay for r in block) or abs(switching_delay - last["delay"]) > 1e-15:
+                raise OrsacError(f"{where}: switching delay {switching_delay!r} s is not the last "
                                  f"changing output's delay {last['delay']!r} s")
-            line.update(tdelay=tdelay, last_output=last["output"],
+            line.update(switching_delay=switching_delay, last_output=last["output"],
                         last_rise=bool(last["out_rise"]))
         out.append(line)
     return pd.DataFrame(out)
 
 
 def worst_windows(cell, win: pd.DataFrame) -> pd.DataFrame:
-    """For every transition that changes an output, its window of largest transition delay over
+    """For every transition that changes an output, its window of largest switching delay over
     all histories, the settled start included. Every history must be there."""
     n = len(cell.inputs)
     m = 1 << n
     changing = win[win["last_output"] != ""]
-    if changing["tdelay"].isna().any():
-        raise OrsacError(f"{cell.name}: a changing window has no transition delay")
+    if changing["switching_delay"].isna().any():
+        raise OrsacError(f"{cell.name}: a changing window has no switching delay")
     picked = []
     for p in range(m):
         for c in range(m):
@@ -149,7 +149,7 @@ def worst_windows(cell, win: pd.DataFrame) -> pd.DataFrame:
                 gone = sorted(set(range(m)) - seen)
                 raise OrsacError(f"{what}: no window after histories "
                                  f"{[state_text(h, n) for h in gone]}")
-            best = group.loc[group["tdelay"].idxmax()].to_dict()
+            best = group.loc[group["switching_delay"].idxmax()].to_dict()
             best["histories"] = len(group)
             picked.append(best)
     if not picked:
@@ -234,8 +234,8 @@ def rank(cell, corner: str, rows: pd.DataFrame, tables: dict, slew: float, load:
             raise OrsacError(f"{cell.name} transition {state_text(prev, n)}->"
                              f"{state_text(cur, n)}: STA delay {sta['sta_ns']:.4g} ns is not "
                              f"positive")
-        tdelay_ns = w["tdelay"] * 1e9
-        departure_ns = tdelay_ns - sta["sta_ns"]
+        switching_delay_ns = w["switching_delay"] * 1e9
+        departure_ns = switching_delay_ns - sta["sta_ns"]
         lines.append(dict(
             cell=cell.name, corner=corner, pins=" ".join(cell.inputs),
             prev=state_text(prev, n), cur=state_text(cur, n), hist=state_text(int(w["hist"]), n),
@@ -243,7 +243,7 @@ def rank(cell, corner: str, rows: pd.DataFrame, tables: dict, slew: float, load:
             inputs=" ".join(cell.inputs[i] for i in range(n) if (prev ^ cur) >> i & 1),
             outputs=w["outputs"], last_output=w["last_output"],
             last_edge="rise" if w["last_rise"] else "fall",
-            tdelay_ps=tdelay_ns * 1e3, skew_ps=skew_ns * 1e3, sta_ps=sta["sta_ns"] * 1e3,
+            switching_delay_ps=switching_delay_ns * 1e3, skew_ps=skew_ns * 1e3, sta_ps=sta["sta_ns"] * 1e3,
             sta_input=sta["input"], sta_output=sta["output"], sta_sense=sta["sense"],
             sta_table=sta["table"], sta_offset_ps=sta["offset_ns"] * 1e3,
             departure_ps=departure_ns * 1e3, departure_pct=departure_ns / sta["sta_ns"] * 100,
@@ -271,7 +271,7 @@ def read_ranking(csv_path) -> pd.DataFrame:
         raise OrsacError(f"ranking {path} lacks columns {', '.join(missing)}")
     if table.empty:
         raise OrsacError(f"ranking {path} holds no transition")
-    for c in ("tdelay_ps", "sta_ps", "departure_ps", "departure_pct"):
+    for c in ("switching_delay_ps", "sta_ps", "departure_ps", "departure_pct"):
         if not pd.api.types.is_numeric_dtype(table[c]) or table[c].dtype == bool:
             raise OrsacError(f"ranking {path}: column {c} holds a value that is not a number")
     return table
@@ -284,7 +284,7 @@ def top_table(csv_path, k: int) -> list[str]:
     table = read_ranking(csv_path)
     pins = table["pins"].iloc[0]
     lines = [f"| rank | prev -> cur ({pins}) | inputs | worst history | last output | "
-             f"transition delay (ps) | STA arc | STA delay (ps) | departure (ps) | "
+             f"switching delay (ps) | STA arc | STA delay (ps) | departure (ps) | "
              f"departure (%) | flags |",
              "|---:|---|---|---|---|---:|---|---:|---:|---:|---|"]
     for r in table.head(k).to_dict("records"):
@@ -292,7 +292,7 @@ def top_table(csv_path, k: int) -> list[str]:
         flags = " ".join(f for f in ("hazard", "glitch") if str(r[f]) == "True") or "-"
         lines.append(f"| {r['rank']} | {r['prev']} -> {r['cur']} | {r['inputs']} | "
                      f"{r['hist']} ({r['worst_kind']}) | {r['last_output']} {r['last_edge']} | "
-                     f"{r['tdelay_ps']:.1f} | {r['sta_input']} -> {r['sta_output']} {edge} | "
+                     f"{r['switching_delay_ps']:.1f} | {r['sta_input']} -> {r['sta_output']} {edge} | "
                      f"{r['sta_ps']:.1f} | {r['departure_ps']:.1f} | "
                      f"{r['departure_pct']:.1f} | {flags} |")
     return lines
@@ -322,39 +322,37 @@ def liberty_tables(lib_path, cell_name: str) -> dict:
 
 # == Command ==================================================================================
 
-def ranked_cell(args, name: str) -> dict:
-    """One cell at args.corner: the report deck, the ranking and its summary, written."""
-    from .char import Cores, claim, run_arc_deck, run_aux
-    from .cli import _paths, _setup
-    build = Path(args.build)
-    _, corner, s = _setup(args, args.corner, name)
-    paths = _paths(build, corner.name, s.cell.short)
-    out_csv = build / "ranked" / corner.name / f"{s.cell.short}.csv"
-    out_json = out_csv.with_suffix(".json")
-    with claim(s):
-        slew, load = reference_point(paths["summary"])
-        tables = liberty_tables(paths["lib"], s.cell.name)
-        aux = run_aux(s, Cores(1))
+def ranked_cell(corners_file, corner_name: str, cell: str, build: Path, cache, cores) -> dict:
+    """One cell at one corner: the report deck, the ranking and its summary, written."""
+    from .char import claim, run_arc_deck, run_aux, setup_run
+    setup = setup_run(corners_file, corner_name, cell, build, cache)
+    corner, files = setup.corner, setup.files
+    out_csv, out_json = files.ranking, files.ranking_summary
+    with claim(setup):
+        slew, load = reference_point(files.summary)
+        tables = liberty_tables(files.liberty, setup.cell.name)
+        aux = run_aux(setup, cores)
 
-        deck = report_deck(s, aux, slew, load)
+        deck = report_deck(setup, aux, slew, load)
         tour_windows, settled = len(deck.tour) - 1, len(deck.settled)
-        s.say(f"report deck: slew {slew:.6g} ns, load {load:.6g} pF, {tour_windows} tour "
-              f"windows and {settled} settled starts of {deck.window * 1e9:.3g} ns")
+        setup.say(f"report deck: slew {slew:.6g} ns, load {load:.6g} pF, {tour_windows} tour "
+                  f"windows and {settled} settled starts of {deck.window * 1e9:.3g} ns")
         t0 = time.monotonic()
-        rows, tally = run_arc_deck(s, deck, aux)
+        with cores.queue(deck.copy_windows):
+            rows, tally = run_arc_deck(setup, deck, aux)
 
         # A deck from the cache has no CPU of its own here, so the budget is not judged.
         cached = tally.cached > 0
         deck_cpu_s = None if cached else round(tally.cpu_s, 1)
         tally = tally + aux.tally
 
-        table = rank(s.cell, corner.name, rows, tables, slew, load, s.th)
+        table = rank(setup.cell, corner.name, rows, tables, slew, load, setup.th)
         out_csv.parent.mkdir(parents=True, exist_ok=True)
         table.to_csv(out_csv, index=False, float_format="%.6g")
         single = table[~table["inputs"].str.contains(" ")]
         top = table.iloc[0].to_dict()
-        summary = dict(cell=s.cell.name, corner=corner.name, inputs=list(s.cell.inputs),
-                       outputs=list(s.cell.outputs), reference_slew_ns=slew,
+        summary = dict(cell=setup.cell.name, corner=corner.name, inputs=list(setup.cell.inputs),
+                       outputs=list(setup.cell.outputs), reference_slew_ns=slew,
                        reference_load_pf=load, window_ns=deck.window * 1e9,
                        tour_windows=tour_windows, settled_starts=settled,
                        windows=tour_windows + settled, transitions_ranked=len(table),
@@ -369,31 +367,21 @@ def ranked_cell(args, name: str) -> dict:
                                                       if len(single) else None),
                        skew_rule="inputs of the edge that crosses its threshold first arrive "
                                  "at 0, those of the other edge at the window's measured skew",
-                       liberty=str(paths["lib"]), run_summary=str(paths["summary"]),
+                       liberty=str(files.liberty), run_summary=str(files.summary),
                        top={k: (v.item() if hasattr(v, "item") else v) for k, v in top.items()})
         out_json.write_text(json.dumps(summary, indent=1))
     if summary["within_budget"] is False:
-        s.say(f"report deck took {summary['deck_cpu_s']:.0f} s CPU, over the "
-              f"{BUDGET_CPU_S:.0f} s budget")
-    s.say(f"ranked report done: {len(table)} transitions, {tally.text()}, top "
-          f"{top['prev']}->{top['cur']} departs {top['departure_ps']:.1f} ps "
-          f"({top['departure_pct']:.1f} %) -> {out_csv}")
+        setup.say(f"report deck took {summary['deck_cpu_s']:.0f} s CPU, over the "
+                  f"{BUDGET_CPU_S:.0f} s budget")
+    setup.say(f"ranked report done: {len(table)} transitions, {tally.text()}, top "
+              f"{top['prev']}->{top['cur']} departs {top['departure_ps']:.1f} ps "
+              f"({top['departure_pct']:.1f} %) -> {out_csv}")
     return summary
 
 
-def main(args) -> int:
-    from .char import default_jobs
-    jobs = args.jobs or default_jobs()
-    if jobs <= 1 or len(args.cell) == 1:
-        for name in args.cell:
-            ranked_cell(args, name)
-        return 0
-
-    # one forked process a cell, so that each measures its own ngspice CPU
-    import multiprocessing
-    from concurrent.futures import ProcessPoolExecutor
-    ctx = multiprocessing.get_context("fork")
-    with ProcessPoolExecutor(max_workers=min(jobs, len(args.cell)), mp_context=ctx) as ex:
-        for future in [ex.submit(ranked_cell, args, name) for name in args.cell]:
-            future.result()
-    return 0
+def rank_cells(corners_file, corner: str, cells, build: Path, cache, cores) -> list[dict]:
+    """The ranked report of each cell at one corner, their decks sharing cores."""
+    from .char import together
+    return together(list(cells), lambda cell: ranked_cell(corners_file, corner, cell, build,
+                                                          cache, cores),
+                    cores, lambda cell: f"{cell} at {corner}")

@@ -11,7 +11,14 @@ import tomllib
 from pathlib import Path
 
 from . import OrsacError
+from .arcs import TOL_NS, TOL_PCT
+from .build import RunFiles, short_name
 from .corners import TEMP_MAX, TEMP_MIN
+from .library import config_sample
+from .textfile import read_text
+
+# the unseen-points gate's bound, as text
+BOUND = f"{TOL_PCT:g} % or {TOL_NS * 1000:g} ps"
 
 
 def _git(*args) -> str:
@@ -25,7 +32,7 @@ def _git(*args) -> str:
 def _load(path: Path, what: str) -> dict:
     if not path.is_file():
         raise OrsacError(f"report: {what} {path} is missing")
-    return json.loads(path.read_text())
+    return json.loads(read_text(path, what))
 
 
 def _cell_verdict(report: dict, cell: str, corner: str) -> str:
@@ -40,13 +47,6 @@ def _cell_verdict(report: dict, cell: str, corner: str) -> str:
         return "no items"
     bad = [s for s in statuses if s not in ("pass", "n/a")]
     return "pass" if not bad else f"{len(bad)} of {len(statuses)} items not passed"
-
-
-def config_sample(config: Path) -> tuple[dict, list[str], list[str]]:
-    """A sign-off configuration, its cells and its corners (from the included limits file)."""
-    cfg = tomllib.loads(config.read_text())
-    limits = tomllib.loads((config.parent / Path(cfg["include"]).name).read_text())
-    return cfg, limits["library"]["cells"], [c["name"] for c in limits["corner"]]
 
 
 def _field(summary: dict, key: str, where: str):
@@ -69,8 +69,8 @@ def _corner_row(build: Path, corner: str, cells: list[str]) -> str:
     notes = set()
     temps = set()
     for cell in cells:
-        short = cell.split("__")[-1]
-        ch = _load(build / "char" / corner / f"{short}.json", "the run summary")
+        short = short_name(cell)
+        ch = _load(RunFiles.of(build, corner, short).summary, "the run summary")
         temps.add(_field(ch, "temp", f"{short} at {corner}"))
         notes.add(_field(ch, "temperature_note", f"{short} at {corner}"))
     if len(temps) != 1 or len(notes) != 1:
@@ -180,9 +180,9 @@ def render_ci(configs: list[Path], build: Path, built_at: str | None = None,
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     gates, spreads = [], []
     for so, cell, corner in pairs:
-        short = cell.split("__")[-1]
-        ch = _load(build / "char" / corner / f"{short}.json", "the run summary")
-        gt = _load(build / "gate" / corner / f"{short}.json", "the gate verdict")
+        short = short_name(cell)
+        ch = _load(RunFiles.of(build, corner, short).summary, "the run summary")
+        gt = _load(RunFiles.of(build, corner, short).verdict, "the gate verdict")
         added = (", ".join(f"{x:.4g}" for x in ch["added_slews"]) or "none") + "; " + (
             ", ".join(f"{x:.4g}" for x in ch["added_loads"]) or "none")
         ch_m = _field(ch, "measure_s", f"{short} at {corner}")
@@ -195,13 +195,13 @@ def render_ci(configs: list[Path], build: Path, built_at: str | None = None,
                      f"{_field(ch, 'cached_decks', short)} + {_field(gt, 'cached_decks', short)} | "
                      f"{ch['hazards']} | "
                      f"{ch['glitches']} |")
-        for c in gt["classes"]:
+        for c in gt["tables"]:
             gates.append((short, corner, c))
         for sp in ch["spread"]:
             spreads.append((short, corner, sp))
 
     # gate and history spread
-    lines += ["", "Unseen-points gate (worst error per arc class, bound 5 % or 2 ps; "
+    lines += ["", f"Unseen-points gate (worst error per timing table, bound {BOUND}; "
               "Liberty as OpenSTA interpolates it against fresh ngspice, worst over histories):",
               "", "| cell | corner | table | points | worst error % | ps | of the bound | at |",
               "|---|---|---|---|---|---|---|---|"]
@@ -210,9 +210,9 @@ def render_ci(configs: list[Path], build: Path, built_at: str | None = None,
                      f"{c['worst_error_pct']:+.2f} | {c['worst_error_ps']:+.2f} | "
                      f"{c['ratio']:.2f} | {c['at']} |")
     lines += ["", "History spread: worst history against the settled start "
-              "that signoff re-simulates, per arc class; a factor above 1 would need signoff's "
+              "that signoff re-simulates, per timing table; a factor above 1 would need signoff's "
               "`[models] wider`.", "", "| cell | corner | table | spread % | spread ps | "
-              "factor on 5 % / 2 ps |", "|---|---|---|---|---|---|"]
+              f"factor on {BOUND} |", "|---|---|---|---|---|---|"]
     for short, corner, sp in spreads:
         lines.append(f"| {short} | {corner} | {sp['table']} | {sp['spread_pct']:.2f} | "
                      f"{sp['spread_ps']:.2f} | {sp['factor']:.2f} |")
@@ -225,8 +225,8 @@ def render_ci(configs: list[Path], build: Path, built_at: str | None = None,
               "| cell | corner | entries | settled start worst | largest excess ps | % |",
               "|---|---|---|---|---|---|"]
     for _, cell, corner in pairs:
-        short = cell.split("__")[-1]
-        n, k, ps, pct = settled_share(build / "char" / corner / f"{short}.pkl", cell)
+        short = short_name(cell)
+        n, k, ps, pct = settled_share(RunFiles.of(build, corner, short).rows, cell)
         lines.append(f"| {short} | {corner} | {n} | {k} | {ps:.2f} | {pct:.2f} |")
 
     # CI stages and unit tests
@@ -257,7 +257,7 @@ def read_stages(path: Path) -> list[tuple[str, float, int]]:
     if not path.is_file():
         raise OrsacError(f"report: the stage times {path} are missing")
     rows = []
-    for n, line in enumerate(path.read_text().splitlines(), 1):
+    for n, line in enumerate(read_text(path, "the stage times").splitlines(), 1):
         try:
             name, seconds, budget = line.split("\t")
             seconds, budget = float(seconds), int(budget)
@@ -313,7 +313,7 @@ def duration_lines(path: Path) -> list[str]:
     """pytest's slowest 15 durations of the unit tests, as a fenced block."""
     if not path.is_file():
         raise OrsacError(f"report: the unit-test durations {path} are missing")
-    text = path.read_text().splitlines()
+    text = read_text(path, "the unit-test durations").splitlines()
     start = next((i for i, line in enumerate(text) if DURATION_HEAD.match(line)), None)
     if start is None:
         raise OrsacError(f"report: {path} has no 'slowest 15 durations' heading")
@@ -338,21 +338,21 @@ CORNER_CPU_BUDGET_S = 25 * 60        # one corner, about
 
 
 def largest_spread(build: Path, corners: list[str], cells: list[str]) -> dict:
-    """arc class -> (cell, corner, spread record) of the largest history-spread factor."""
+    """quantity (delay or slew) -> (cell, corner, spread record) of the largest history-spread factor."""
     best = {}
     for corner in corners:
         for cell in cells:
-            short = cell.split("__")[-1]
-            ch = _load(build / "char" / corner / f"{short}.json", "the run summary")
+            short = short_name(cell)
+            ch = _load(RunFiles.of(build, corner, short).summary, "the run summary")
             for sp in ch["spread"]:
-                k = sp["arc_class"]
+                k = sp["quantity"]
                 if k not in best or sp["factor"] > best[k][2]["factor"]:
                     best[k] = (short, corner, sp)
     return best
 
 
 def wider_factor(spread_factor: float) -> float | None:
-    """signoff's `wider` factor a class needs: the spread's factor rounded up to WIDER_STEP,
+    """signoff's `wider` factor a quantity needs: the spread's factor rounded up to WIDER_STEP,
     None within the bound."""
     if spread_factor <= 1.0:
         return None
@@ -360,14 +360,14 @@ def wider_factor(spread_factor: float) -> float | None:
 
 
 def spread_lines(build: Path, corners: list[str], cells: list[str]) -> list[str]:
-    """Per corner and arc class, the largest history spread over the cells and the wider
-    factor it needs."""
-    lines = ["The history spread per arc class and corner is the largest over the cells of the "
-             "worst history against the settled start that signoff re-simulates, as a share of "
-             "the 5 % / 2 ps bound. A class past the bound needs signoff's `[models] wider`, "
+    """Per corner and quantity (delay or slew), the largest history spread over the cells and
+    the wider factor it needs."""
+    lines = ["The history spread of delay and of slew at each corner is the largest over the "
+             "cells of the worst history against the settled start that signoff re-simulates, as a share of "
+             f"the {BOUND} bound. A quantity past the bound needs signoff's `[models] wider`, "
              f"and one past {SIGNOFF_WIDER_MAX:g} of it a 'tool:' row with Orsac's own gate "
              "standing in.", "",
-             "| corner | arc class | largest spread, of the bound | % | ps | at | wider needed |",
+             "| corner | quantity | largest spread, of the bound | % | ps | at | wider needed |",
              "|---|---|---|---|---|---|---|"]
     for corner in corners:
         best = largest_spread(build, [corner], cells)
@@ -396,9 +396,9 @@ def cpu_lines(build: Path, corners: list[str], cells: list[str]) -> list[str]:
         cpu = {"char": 0.0, "gate": 0.0, "ranked": 0.0}
         cached = 0
         for cell in cells:
-            short = cell.split("__")[-1]
+            short = short_name(cell)
             for stage in cpu:
-                summary = _load(build / stage / corner / f"{short}.json", f"the {stage} summary")
+                summary = _load(RunFiles.of(build, corner, short).stage_summary(stage), f"the {stage} summary")
                 cpu[stage] += _field(summary, "cpu_s", f"{short} at {corner} ({stage})")
                 cached += _field(summary, "cached_decks", f"{short} at {corner} ({stage})")
         total = sum(cpu.values())
@@ -412,7 +412,7 @@ def cpu_lines(build: Path, corners: list[str], cells: list[str]) -> list[str]:
 
 def histogram_lines(build: Path, corners: list[str], cells: list[str], png_dir: Path,
                     link_dir: Path) -> list[str]:
-    """Unseen-point error bins per arc class and corner, each corner's PNG written to png_dir
+    """Unseen-point error bins per timing table and corner, each corner's PNG written to png_dir
     and linked relative to link_dir (the report's folder)."""
     import os
     from .histogram import corner_rows, markdown_lines, write_png
@@ -429,21 +429,21 @@ def histogram_lines(build: Path, corners: list[str], cells: list[str], png_dir: 
 
 def cell_lines(build: Path, so: dict, corners: list[str], cells: list[str]) -> list[str]:
     """One row a cell and corner: verdict, worst unseen-point error, spread, grid, CPU."""
-    lines = ["Each cell at each corner is given below with its sign-off items, the arc class "
-             "nearest its bound at the unseen points (of the 5 % / 2 ps bound), the largest "
+    lines = ["Each cell at each corner is given below with its sign-off items, the timing table "
+             f"nearest its bound at the unseen points (of the {BOUND} bound), the largest "
              "history spread of delay and slew (of the same bound), the `when` arcs, the grid "
              "points gained and the ngspice CPU of characterisation, gate and report deck.", "",
-             "| cell | corner | sign-off items | unseen points: worst class | error % | ps | "
+             "| cell | corner | sign-off items | unseen points: worst table | error % | ps | "
              "of the bound | spread delay | spread slew | when arcs | slews + loads gained | "
              "CPU s |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         for cell in cells:
-            short = cell.split("__")[-1]
-            ch = _load(build / "char" / corner / f"{short}.json", "the run summary")
-            gt = _load(build / "gate" / corner / f"{short}.json", "the gate verdict")
-            rk = _load(build / "ranked" / corner / f"{short}.json", "the ranked summary")
-            worst = max(gt["classes"], key=lambda c: c["ratio"])
-            spread = {k: max((sp["factor"] for sp in ch["spread"] if sp["arc_class"] == k),
+            short = short_name(cell)
+            ch = _load(RunFiles.of(build, corner, short).summary, "the run summary")
+            gt = _load(RunFiles.of(build, corner, short).verdict, "the gate verdict")
+            rk = _load(RunFiles.of(build, corner, short).ranking_summary, "the ranked summary")
+            worst = max(gt["tables"], key=lambda c: c["ratio"])
+            spread = {k: max((sp["factor"] for sp in ch["spread"] if sp["quantity"] == k),
                              default=None) for k in ("delay", "slew")}
             if None in spread.values():
                 raise OrsacError(f"report: {short} at {corner} has no spread of each class")
@@ -466,8 +466,8 @@ def render_library(config: Path, build: Path, png_dir: Path, link_dir: Path,
     lines, so = head_lines(config, build, built_at)
     lines += ["", "## Cells and corners", ""] + cell_lines(build, so, corners, cells)
     lines += ["", "## CPU", ""] + cpu_lines(build, corners, cells)
-    lines += ["", "## History spread per arc class", ""] + spread_lines(build, corners, cells)
-    lines += ["", "## Unseen-point errors per arc class", "",
+    lines += ["", "## History spread of delay and slew", ""] + spread_lines(build, corners, cells)
+    lines += ["", "## Unseen-point errors per timing table", "",
               "The histograms hold every gated cell, those left out of a library included.", ""]
     lines += histogram_lines(build, corners, cells, png_dir, link_dir)
     lines += ["## Ranked worst transitions", "",
@@ -477,8 +477,8 @@ def render_library(config: Path, build: Path, png_dir: Path, link_dir: Path,
     for corner in corners:
         lines += [f"### {corner}", ""]
         for cell in cells:
-            short = cell.split("__")[-1]
-            lines += [f"{short}:", ""] + top_table(build / "ranked" / corner / f"{short}.csv",
+            short = short_name(cell)
+            lines += [f"{short}:", ""] + top_table(RunFiles.of(build, corner, short).ranking,
                                                   top) + [""]
     return "\n".join(lines).rstrip("\n") + "\n"
 
@@ -504,29 +504,29 @@ def settled_share(rows_path: Path, cell_name: str):
         max(excess[i] / both.loc[i, "t"], 0) * 100)
 
 
-def main(args) -> int:
-    out = Path(args.out)
-    configs = [Path(c) for c in args.config]
-    if args.png_dir:
+def write_report(out: Path, configs, build: Path, png_dir=None, built_at=None, stages=None,
+                 durations=None, cost=None) -> None:
+    """The library report of one configuration (with png_dir), or the CI report of each."""
+    out = Path(out)
+    configs = [Path(c) for c in configs]
+    build = Path(build)
+    if png_dir:
         if len(configs) != 1:
             raise OrsacError("report: the library report (--png-dir) takes one --config")
-        if args.stages is not None or args.durations is not None:
+        if stages is not None or durations is not None:
             raise OrsacError("report: --stages and --durations belong to the CI report, not "
                              "the library report (--png-dir)")
-        text = render_library(configs[0], Path(args.build), Path(args.png_dir), out.parent,
-                              args.built_at)
+        text = render_library(configs[0], build, Path(png_dir), out.parent, built_at)
     else:
-        stages, durations = (None if f is None else Path(f)
-                             for f in (args.stages, args.durations))
-        text = render_ci(configs, Path(args.build), args.built_at, stages, durations)
-    if args.cost:
-        cost = Path(args.cost)
+        stages, durations = (None if f is None else Path(f) for f in (stages, durations))
+        text = render_ci(configs, build, built_at, stages, durations)
+    if cost:
+        cost = Path(cost)
         if not cost.is_file():
             raise OrsacError(f"report: the layout cost section {cost} is missing; run make cost")
-        text += "\n" + cost.read_text()
+        text += "\n" + read_text(cost, "the layout cost section")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
-    return 0
 
 
 # == Wider factors ============================================================================
@@ -537,7 +537,7 @@ SIGNOFF_WIDER_MAX = 2.0
 
 
 def needed_wider(config: Path, build: Path) -> dict:
-    """The factor each arc class needs: the largest history-spread factor
+    """The factor delay and slew each need: the largest history-spread factor
     over the configuration's cells and corners, as measured in this build."""
     _, cells, corners = config_sample(config)
     best = largest_spread(build, corners, cells)
@@ -594,10 +594,10 @@ def cost_section(runs: list[tuple[str, Path]], corner: str, cells: list[str], co
              "| cell | run | layout | options | processes | CPU s | copy-windows | "
              "ms a copy-window | ratio |", "|---|---|---|---|---|---|---|---|---|"]
     for cell in cells:
-        short = cell.split("__")[-1]
+        short = short_name(cell)
         first, windows = None, None
         for label, folder in runs:
-            ch = _load(folder / "char" / corner / f"{short}.json", f"the {label} run summary")
+            ch = _load(RunFiles.of(folder, corner, short).summary, f"the {label} run summary")
             if first is None:
                 first = ch["cpu_s"]
                 windows = windows_a_load(kit, short, ch["source_corner"])

@@ -11,7 +11,7 @@ import pytest
 
 from orsac import OrsacError
 from orsac.arcs import (build_arcs, history_spread, interpolate, within_tolerance, worst)
-from orsac.gate import _side_of, unseen_points
+from orsac.gate import side_of, unseen_points
 
 
 # == Worst values and tolerance ===============================================================
@@ -155,12 +155,12 @@ def test_missing_grid_point_fails():
 
 def test_side_state_round_trip():
     cell = SimpleNamespace(name="fa", inputs=["A", "B", "CIN"])
-    assert _side_of(cell, "A", "B&!CIN") == 0b010
-    assert _side_of(cell, "CIN", "!A&B") == 0b010
+    assert side_of(cell, "A", "B&!CIN") == 0b010
+    assert side_of(cell, "CIN", "!A&B") == 0b010
     with pytest.raises(OrsacError):
-        _side_of(cell, "A", "B")
+        side_of(cell, "A", "B")
     with pytest.raises(OrsacError):
-        _side_of(cell, "A", "A&B")
+        side_of(cell, "A", "A&B")
 
 
 def test_unseen_points_lie_off_the_grid():

@@ -53,8 +53,8 @@ def test_each_output_is_timed_at_its_own_crossing():
     assert by["COUT"]["delay"] == pytest.approx(100e-12, abs=1e-15)     # not SUM's 350 ps
     assert by["SUM"]["delay"] == pytest.approx(350e-12, abs=1e-15)
     assert by["COUT"]["out_rise"] is True and by["SUM"]["out_rise"] is False
-    # the transition delay runs to the last changing output, for both rows
-    assert by["COUT"]["tdelay"] == by["SUM"]["tdelay"] == pytest.approx(350e-12, abs=1e-15)
+    # the switching delay runs to the last changing output, for both rows
+    assert by["COUT"]["switching_delay"] == by["SUM"]["switching_delay"] == pytest.approx(350e-12, abs=1e-15)
     assert by["COUT"]["pin"] == "A" and by["COUT"]["in_rise"] is True
     assert by["COUT"]["hist"] == 0b000
 
@@ -383,3 +383,19 @@ def test_no_cores_is_refused(count):
     from orsac.char import Cores
     with pytest.raises(OrsacError, match="at least one"):
         Cores(count)
+
+
+@pytest.mark.parametrize("values,text", [
+    ([2.4787999999999997], "[2.4788]"),          # a midpoint of 1.5 and 3.4576
+    ([3.4576, 5.713805, 7.97001], "[3.4576, 5.713805, 7.97001]"),
+    ([], "[]"),
+])
+def test_gained_points_are_printed_with_the_grids_digits(values, text):
+    from orsac.char import grid_text
+    assert grid_text(values) == text
+
+
+@pytest.mark.parametrize("n,text", [(0, "0 decks"), (1, "1 deck"), (2, "2 decks")])
+def test_counts_take_the_plural_past_one(n, text):
+    from orsac.char import counted
+    assert counted(n, "deck") == text

@@ -42,10 +42,10 @@ def test_gate_without_a_written_library_fails(build, capsys):
     assert rc == 2 and "no written library" in capsys.readouterr().err
 
 
-def test_merge_without_a_gate_verdict_fails(build, capsys):
+def test_merge_of_a_cell_not_characterised_fails(build, capsys):
     b, keep = build
     rc = main(["merge", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(b)])
-    assert rc == 2 and "no gate verdict" in capsys.readouterr().err
+    assert rc == 2 and "no written library" in capsys.readouterr().err
     assert keep.read_text() == "library (kept) {}\n"
 
 
@@ -151,7 +151,6 @@ def test_units_of_a_configuration_and_of_corners_and_cells(tmp_path):
 @pytest.mark.parametrize("args,message", [
     (["--corner", "tt_025C_1v20"], "give --corner and --cell, or --config"),
     (["--cell", "fa_1"], "give --corner and --cell, or --config"),
-    (["--corner", "tt_025C_1v20", "--cell", "fa_1", "--jobs", "-1"], "-1 ngspice runs at once"),
     (["--config", "signoff/ci_sample.toml", "--cell", "fa_1"], "either --config or"),
 ])
 def test_char_refuses_units_it_cannot_read(build, capsys, args, message):
@@ -170,3 +169,75 @@ def test_merge_of_a_configuration_writes_only_one_file_inside_the_build(tmp_path
     config = _config(tmp_path, ["sky130_fd_sc_hd__fa_1"], ["tt_025C_1v20"], lib)
     rc = main(["merge", "--config", config, "--build", str(tmp_path / "b")])
     assert rc == 2 and message in capsys.readouterr().err
+
+
+def test_a_build_folder_that_is_a_file_is_refused(tmp_path, capsys):
+    f = tmp_path / "f"
+    f.write_text("x\n")
+    rc = main(["char", "--corner", "tt_025C_1v20", "--cell", "ha_2", "--build", str(f)])
+    err = capsys.readouterr().err
+    assert rc == 2 and f"the build folder {f} is a file" in err
+    assert f.read_text() == "x\n"
+
+
+def _gated_fa_1(b: Path, liberty_age_s: float) -> Path:
+    """fa_1 at tt_025C_1v20 with a passed gate verdict and a Liberty liberty_age_s younger."""
+    import json
+    import shutil
+    lib = b / "lib" / "tt_025C_1v20" / "fa_1.lib"
+    verdict = b / "gate" / "tt_025C_1v20" / "fa_1.json"
+    for p in (lib, verdict):
+        p.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "samples/ci_sample/orsac_hd__tt_025C_1v20.lib", lib)
+    verdict.write_text(json.dumps(dict(cell="sky130_fd_sc_hd__fa_1", corner="tt_025C_1v20",
+                                       passes=True, tables=[])))
+    os.utime(verdict, (2000, 2000))
+    os.utime(lib, (2000 + liberty_age_s, 2000 + liberty_age_s))
+    return lib
+
+
+@pytest.mark.parametrize("liberty_age_s,rc,message", [
+    (1, 2, "is older than"),        # a number edited after the gate
+    (0, 0, "1 cell ->"),
+    (-1, 0, "1 cell ->"),
+])
+def test_merge_refuses_a_liberty_newer_than_its_gate(tmp_path, capsys, liberty_age_s, rc,
+                                                     message):
+    b = tmp_path / "b"
+    _gated_fa_1(b, liberty_age_s)
+    out = tmp_path / "merged.lib"
+    assert main(["merge", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(b),
+                 "--out", str(out)]) == rc
+    assert message in capsys.readouterr().err
+    assert out.is_file() == (rc == 0)
+
+
+def test_a_non_utf8_byte_in_the_pending_list_names_its_line(tmp_path, capsys):
+    b = tmp_path / "b"
+    _gated_fa_1(b, -1)
+    pending = tmp_path / "pending"
+    pending.write_bytes(b"# rows\nmiss:x  a reason\nmiss:y  caf\xff\n")
+    rc = main(["checklib", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(b),
+               "--pending", str(pending), "--config", "hd_adders"])
+    err = capsys.readouterr().err
+    assert rc == 2 and str(pending) in err and "line 3" in err and "0xff" in err
+
+
+def test_a_non_utf8_byte_in_a_corners_comment_names_its_line(tmp_path, capsys):
+    corners = tmp_path / "corners.toml"
+    text = (ROOT / "corners.toml").read_bytes()
+    corners.write_bytes(b"# caf\xff\n" + text)
+    rc = main(["char", "--corners", str(corners), "--corner", "tt_025C_1v20", "--cell", "ha_2",
+               "--build", str(tmp_path / "b")])
+    err = capsys.readouterr().err
+    assert rc == 2 and str(corners) in err and "line 1" in err and "0xff" in err
+
+
+@pytest.mark.parametrize("jobs", ["-1", "1.5", "x"])
+def test_a_job_count_that_is_not_whole_is_refused(build, capsys, jobs):
+    b, keep = build
+    with pytest.raises(SystemExit) as stop:
+        main(["char", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(b),
+              "--jobs", jobs])
+    assert stop.value.code == 2 and "--jobs" in capsys.readouterr().err
+    assert keep.read_text() == "library (kept) {}\n"

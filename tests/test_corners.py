@@ -129,3 +129,13 @@ def test_get_corner(kit):
     assert get_corner(corners, "ss_n40C_1v14").vdd == 1.14
     with pytest.raises(OrsacError, match="unknown corner 'ss_n40C_1v13'"):
         get_corner(corners, "ss_n40C_1v13")
+
+
+def test_a_byte_that_is_not_utf8_names_file_and_line(kit, tmp_path):
+    p = tmp_path / "c.toml"
+    p.write_bytes(b'[[corner]]\nname = "tt_025C_1v20"\n# 25 \xff C\nprocess = "tt"\n'
+                  b'vdd = 1.2\ntemp = 25\n')
+    with pytest.raises(OrsacError) as e:
+        load_corners(p, kit)
+    msg = str(e.value)
+    assert str(p) in msg and "line 3:" in msg and "0xff" in msg

@@ -28,7 +28,7 @@ SETTLED = [(0b010, 0b011), (0b011, 0b010), (0b000, 0b100)]
 HAZARD_WINDOW = 2                   # 011 -> 111: SUM rises through 0 -> 1 -> 0 -> 1
 POINTS = 400                        # samples a window
 
-FLOATS = ["load", "skew", "delay", "out_slew", "tdelay", "energy", "energy_share"]
+FLOATS = ["load", "skew", "delay", "out_slew", "switching_delay", "energy", "energy_share"]
 EXACT = ["kind", "window", "hist", "prev", "cur", "pin", "in_rise", "output", "changes",
          "out_rise", "n_cross", "hazard", "glitch"]
 

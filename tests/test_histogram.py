@@ -9,7 +9,7 @@ import pytest
 from orsac import OrsacError
 from orsac.cli import main
 from orsac.histogram import (EDGES_PCT, PLOT_EDGES_PCT, bin_counts, bin_index, bin_labels,
-                             class_figures, corner_rows, markdown_lines, read_gate_rows,
+                             table_figures, corner_rows, markdown_lines, read_gate_rows,
                              write_png)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -47,7 +47,7 @@ def test_bin_labels_show_the_edge_rule():
 def test_bin_counts_by_hand():
     # cell_rise in %: -10.25 -10 -9.5 -5.5 -5 -4.5 -0.75 -0.5 0 0.5 0.75 4.5 5 5.5 10 10.5
     rows = read_gate_rows(CASES / "hist_bins.csv")
-    f = class_figures(rows, "cell_rise")
+    f = table_figures(rows, "cell_rise")
     assert f["counts"] == [1, 3, 2, 0, 1, 3, 1, 0, 2, 2, 1]
     assert f["points"] == 16
     assert f["median_pct"] == pytest.approx(-0.25, abs=1e-12)
@@ -69,8 +69,8 @@ def test_plot_bins_add_up_to_the_text_bins():
 def test_errors_land_on_their_own_side():
     # rise_transition: Liberty 3 % over ngspice; fall_transition: 1.5 % under
     rows = read_gate_rows(CASES / "hist_bins.csv")
-    rise = class_figures(rows, "rise_transition")
-    fall = class_figures(rows, "fall_transition")
+    rise = table_figures(rows, "rise_transition")
+    fall = table_figures(rows, "fall_transition")
     assert rise["counts"][EDGES_PCT.index(2.0) + 1] == 1          # (2, 5]
     assert rise["counts"][EDGES_PCT.index(-5.0) + 1] == 0         # [-5, -2)
     assert fall["counts"][EDGES_PCT.index(-2.0) + 1] == 1         # [-2, -1)
@@ -86,8 +86,8 @@ def test_worst_is_the_largest_magnitude_sign_kept(reverse):
     rows = read_gate_rows(CASES / "hist_worst.csv")
     if reverse:
         rows = rows.iloc[::-1].reset_index(drop=True)
-    rise = class_figures(rows, "cell_rise")
-    fall = class_figures(rows, "cell_fall")
+    rise = table_figures(rows, "cell_rise")
+    fall = table_figures(rows, "cell_fall")
     assert rise["worst_pct"] == pytest.approx(-6.0, abs=1e-12)
     assert rise["worst_ps"] == pytest.approx(-23.4375, abs=1e-9)
     assert rise["worst_at"].startswith("fa_1 A->COUT positive_unate default")
@@ -99,7 +99,7 @@ def test_floor_count_by_hand():
     # cell_fall at 20 ps: +7.5 % (1.5 ps), -7.5 %, +9.95 % (1.99 ps) pass by the floor only;
     # +10.05 % (2.01 ps) misses; +4.5 % passes by the 5 % bound
     rows = read_gate_rows(CASES / "hist_bins.csv")
-    f = class_figures(rows, "cell_fall")
+    f = table_figures(rows, "cell_fall")
     assert (f["floor_only"], f["misses"], f["points"]) == (3, 1, 5)
     assert f["counts"] == [0, 1, 0, 0, 0, 0, 0, 0, 1, 2, 1]
     assert f["median_pct"] == pytest.approx(7.5, abs=1e-9)
@@ -197,8 +197,8 @@ def test_cells_of_a_corner_are_pooled(tmp_path, cells):
     b = _build(tmp_path, fa_1="hist_bins.csv", ha_1="hist_ha_1.csv")
     rows = corner_rows(b, "c1", cells)
     assert len(rows) == 29
-    rise = class_figures(rows, "cell_rise")
+    rise = table_figures(rows, "cell_rise")
     assert rise["points"] == 18 and rise["worst_pct"] == pytest.approx(10.5, abs=1e-12)
     assert rise["worst_at"].startswith("fa_1 ")
-    assert class_figures(rows, "rise_transition")["worst_pct"] == pytest.approx(3.0, abs=1e-12)
+    assert table_figures(rows, "rise_transition")["worst_pct"] == pytest.approx(3.0, abs=1e-12)
     assert markdown_lines("c1", rows)[0].startswith("The unseen-point errors of fa_1, ha_1 ")

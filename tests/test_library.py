@@ -9,7 +9,7 @@ from orsac.library import cell_key, corner_key, pending_rows, unlisted
 
 FA = "sky130_fd_sc_hd__fa_4"
 MISS = {"cell": FA, "passes": False,
-        "classes": [{"table": "cell_rise", "ratio": 0.4, "worst_error_pct": 2.0,
+        "tables": [{"table": "cell_rise", "ratio": 0.4, "worst_error_pct": 2.0,
                      "worst_error_ps": 3.0},
                     {"table": "fall_transition", "ratio": 1.3, "worst_error_pct": 6.5,
                      "worst_error_ps": 9.1}]}
@@ -33,7 +33,7 @@ def test_garbled_pending_line_fails(tmp_path, text):
 
 
 def test_missing_pending_file_fails(tmp_path):
-    with pytest.raises(OrsacError, match="cannot read"):
+    with pytest.raises(OrsacError, match="pending list does not exist"):
         pending_rows(tmp_path / "absent")
 
 
@@ -44,7 +44,7 @@ def test_missed_cell_must_stand_by_its_own_key():
     assert len(problems) == 1
     # the worst class is named with its figure, whatever the order of the classes
     assert "6.5 % (9.1 ps) in fall_transition" in problems[0]
-    flipped = dict(MISS, classes=MISS["classes"][::-1])
+    flipped = dict(MISS, tables=MISS["tables"][::-1])
     assert unlisted("hd_adders", "ss_n40C_1v14", [(FA, flipped)], True, {}) == problems
     assert unlisted("hd_adders", "ss_n40C_1v14", [(FA, MISS)], True, {key: "6.5 %"}) == []
 
@@ -67,20 +67,20 @@ def test_corner_without_library_must_be_listed():
 
 def test_gate_verdict_must_be_fresh(tmp_path):
     import os
-    from orsac.library import check_fresh
+    from orsac.gate import fresh_files
     lib = tmp_path / "lib" / "c1" / "fa_4.lib"
     gate = tmp_path / "gate" / "c1" / "fa_4.json"
-    with pytest.raises(OrsacError, match="missing"):
-        check_fresh(tmp_path, "c1", [FA])
+    with pytest.raises(OrsacError, match="no written library"):
+        fresh_files(tmp_path, "c1", FA)
     for p in (lib, gate):
         p.parent.mkdir(parents=True)
         p.write_text("x")
     os.utime(lib, (2000, 2000))
     os.utime(gate, (2000, 2000))
-    check_fresh(tmp_path, "c1", [FA])
+    fresh_files(tmp_path, "c1", FA)
     os.utime(gate, (1999, 1999))            # one second older than its Liberty
     with pytest.raises(OrsacError, match="older"):
-        check_fresh(tmp_path, "c1", [FA])
+        fresh_files(tmp_path, "c1", FA)
     gate.unlink()
-    with pytest.raises(OrsacError, match="missing"):
-        check_fresh(tmp_path, "c1", [FA])
+    with pytest.raises(OrsacError, match="no gate verdict"):
+        fresh_files(tmp_path, "c1", FA)

@@ -214,3 +214,44 @@ def test_each_run_counts_its_own_cpu(fake_ngspice):
 def test_a_run_past_its_time_fails(fake_ngspice):
     with pytest.raises(NgspiceError, match="did not finish within 1 s"):
         run_deck(f"* {fake_ngspice / 'never'} 1 x\n", fake_ngspice / "r", LABEL, timeout_s=1)
+
+
+# == ngspice or setpriv missing ===============================================================
+
+@pytest.fixture
+def bare_path(tmp_path, monkeypatch):
+    """PATH of one empty folder, and no version remembered from before."""
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    N.ngspice_version.cache_clear()
+    yield empty
+    N.ngspice_version.cache_clear()
+
+
+def test_ngspice_missing_names_cell_corner_and_deck_in_the_key(bare_path, models):
+    with pytest.raises(NgspiceError) as e:
+        cache_key(deck(models), {"a": 1}, models, label=LABEL)
+    msg = str(e.value)
+    assert "ngspice is not on PATH" in msg
+    assert "sky130_fd_sc_hd__fa_1" in msg and "tt_025C_1v80" in msg and "row0" in msg
+
+
+def test_ngspice_missing_names_cell_corner_and_deck_in_the_run(bare_path, tmp_path):
+    with pytest.raises(NgspiceError) as e:
+        run_deck("* t\n.end\n", tmp_path / "r", LABEL, timeout_s=10)
+    msg = str(e.value)
+    assert "ngspice is not on PATH" in msg
+    assert "sky130_fd_sc_hd__fa_1" in msg and "tt_025C_1v80" in msg and "row0" in msg
+
+
+def test_setpriv_missing_fails_the_run(bare_path, tmp_path):
+    """ngspice alone on PATH: the run is refused, not started without its parent death signal."""
+    exe = bare_path / "ngspice"
+    exe.write_text("#!/bin/sh\nexit 0\n")
+    exe.chmod(0o755)
+    with pytest.raises(NgspiceError) as e:
+        run_deck("* t\n.end\n", tmp_path / "r", LABEL, timeout_s=10)
+    msg = str(e.value)
+    assert "setpriv is not on PATH" in msg and "row0" in msg
+    assert not (tmp_path / "r").exists()

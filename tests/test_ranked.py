@@ -81,7 +81,7 @@ def deck_rows(cell, delay, skew=0.0, hazard=()):
                               hazard=(h, p, c, o) in hazard, glitch=False))
         changing = [r["delay"] for r in block if r["changes"]]
         for r in block:
-            r["tdelay"] = max(changing) if changing else np.nan
+            r["switching_delay"] = max(changing) if changing else np.nan
         rows += block
     return pd.DataFrame(rows)
 
@@ -102,7 +102,7 @@ def test_worst_history_is_the_largest_in_either_order(first, second):
     cell = half_adder()
     worst = worst_windows(cell, windows(cell, deck_rows(cell, delay)))
     w = worst[(worst["prev"] == A0B1) & (worst["cur"] == A1B1)].iloc[0]
-    assert w["tdelay"] == 310e-12
+    assert w["switching_delay"] == 310e-12
     assert w["hist"] == (A0B0 if first > second else A1B0)
     assert w["last_output"] == "COUT" and w["last_rise"]
     assert w["histories"] == 4
@@ -114,7 +114,7 @@ def test_the_settled_start_can_be_the_worst():
     cell = half_adder()
     worst = worst_windows(cell, windows(cell, deck_rows(cell, delay)))
     w = worst[(worst["prev"] == A0B1) & (worst["cur"] == A1B1)].iloc[0]
-    assert (w["hist"], w["kind"], w["tdelay"]) == (A0B1, "settled", 400e-12)
+    assert (w["hist"], w["kind"], w["switching_delay"]) == (A0B1, "settled", 400e-12)
 
 
 def test_last_output_is_the_later_one_in_either_order():
@@ -126,7 +126,7 @@ def test_last_output_is_the_later_one_in_either_order():
         w = win[(win["prev"] == A0B1) & (win["cur"] == A1B1)].iloc[0]
         assert w["last_output"] == ("COUT" if cout > 100e-12 else "SUM")
         assert w["last_rise"] == (cout > 100e-12)
-        assert w["tdelay"] == total
+        assert w["switching_delay"] == total
 
 
 def test_a_missing_history_fails():
@@ -138,11 +138,11 @@ def test_a_missing_history_fails():
 
 
 @pytest.mark.parametrize("garble, says", [
-    (lambda r: r.drop(columns="tdelay"), "lack tdelay"),
+    (lambda r: r.drop(columns="switching_delay"), "lack switching_delay"),
     (lambda r: r.iloc[:-1], "do not split"),
     (lambda r: r.iloc[::-1].reset_index(drop=True), "outputs"),
     (lambda r: r.assign(changes=~r["changes"].astype(bool)), "function says"),
-    (lambda r: r.assign(tdelay=r["tdelay"] * 2), "not the last changing output"),
+    (lambda r: r.assign(switching_delay=r["switching_delay"] * 2), "not the last changing output"),
 ])
 def test_garbled_rows_fail(garble, says):
     cell = half_adder()
@@ -290,7 +290,7 @@ def test_skew_and_offset_reach_the_ranking():
     r = table[(table["prev"] == "01") & (table["cur"] == "10")].iloc[0]
     assert (r["skew_ps"], r["sta_offset_ps"], r["sta_input"]) == (
         pytest.approx(30.0), pytest.approx(30.0), "B")
-    assert (r["tdelay_ps"], r["sta_ps"], r["departure_ps"]) == (
+    assert (r["switching_delay_ps"], r["sta_ps"], r["departure_ps"]) == (
         pytest.approx(150.0), pytest.approx(120.0), pytest.approx(30.0))
     assert r["departure_pct"] == pytest.approx(25.0)
 
@@ -329,7 +329,7 @@ def test_departure_by_hand_off_the_grid(tables):
     assert (top["inputs"], top["outputs"], top["last_output"], top["last_edge"]) == (
         "A", "COUT SUM", "COUT", "rise")
     assert (top["sta_input"], top["sta_output"], top["sta_table"]) == ("A", "COUT", "cell_rise")
-    assert top["tdelay_ps"] == pytest.approx(580.0, abs=1e-6)
+    assert top["switching_delay_ps"] == pytest.approx(580.0, abs=1e-6)
     assert top["sta_ps"] == pytest.approx(513.5, abs=1e-6)
     assert top["departure_ps"] == pytest.approx(66.5, abs=1e-6)
     assert top["departure_pct"] == pytest.approx(66.5 / 513.5 * 100, abs=1e-6)

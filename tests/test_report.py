@@ -50,8 +50,8 @@ def _wider_case(tmp_path, delay_factor, wider):
     (tmp_path / "cfg.toml").write_text(text)
     d = tmp_path / "build" / "char" / "c1"
     d.mkdir(parents=True)
-    spread = [dict(table="cell_rise", arc_class="delay", factor=delay_factor),
-              dict(table="rise_transition", arc_class="slew", factor=0.5)]
+    spread = [dict(table="cell_rise", quantity="delay", factor=delay_factor),
+              dict(table="rise_transition", quantity="slew", factor=0.5)]
     (d / "a_1.json").write_text(json.dumps(dict(spread=spread)))
     from orsac.report import check_wider
     return check_wider(tmp_path / "cfg.toml", tmp_path / "build")
@@ -83,7 +83,7 @@ def test_needed_wider_takes_the_largest_cell_in_either_order(tmp_path, order):
     d.mkdir(parents=True)
     for short, f in (("a_1", 1.3), ("b_1", 0.7)):
         (d / f"{short}.json").write_text(json.dumps(dict(spread=[
-            dict(table="cell_rise", arc_class="delay", factor=f)])))
+            dict(table="cell_rise", quantity="delay", factor=f)])))
     need = needed_wider(tmp_path / "cfg.toml", tmp_path / "build")
     assert need["delay"][0] == pytest.approx(1.3) and need["delay"][1].startswith("a_1")
 
@@ -193,9 +193,9 @@ def _library_build(tmp_path, factors, cpu):
             d.mkdir(parents=True, exist_ok=True)
             body = dict(cpu_s=s, cached_decks=1)
             if stage == "char":
-                body["spread"] = [dict(table="cell_fall", arc_class="delay", factor=f,
+                body["spread"] = [dict(table="cell_fall", quantity="delay", factor=f,
                                        spread_pct=f * 5, spread_ps=f * 2),
-                                  dict(table="fall_transition", arc_class="slew", factor=0.3,
+                                  dict(table="fall_transition", quantity="slew", factor=0.3,
                                        spread_pct=1.5, spread_ps=0.6)]
             (d / f"{short}.json").write_text(json.dumps(body))
     return b
@@ -267,7 +267,7 @@ def _ci_run(build, short, corner, measure=(10.0, 2.0), cpu=(200.0, 40.0)):
                                      factor=0.2)])
             _rows(None, 110e-12, 100e-12, 95e-12, 100e-12, path=d / f"{short}.pkl")
         else:
-            body["classes"] = [dict(table="cell_rise", points=4, worst_error_pct=1.0,
+            body["tables"] = [dict(table="cell_rise", points=4, worst_error_pct=1.0,
                                     worst_error_ps=0.5, ratio=0.2, at="A->Y")]
         (d / f"{short}.json").write_text(json.dumps(body))
 

@@ -204,7 +204,7 @@ set num_threads=1
     # 1 ps or 1 %, tight enough to catch a swapped edge or a factor of 2
     for got, want in ((by["COUT"]["delay"], m["dcout"]), (by["SUM"]["delay"], m["dsum"]),
                       (by["COUT"]["out_slew"], m["scout"]), (by["SUM"]["out_slew"], m["ssum"]),
-                      (by["SUM"]["tdelay"], max(m["dcout"], m["dsum"]))):
+                      (by["SUM"]["switching_delay"], max(m["dcout"], m["dsum"]))):
         assert abs(got - want) <= max(0.01 * abs(want), 1e-12), (got, want)
 
 

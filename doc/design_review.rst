@@ -1,0 +1,391 @@
+.. ---------------------------------------------------------------------------------------------
+.. design_review.rst    findings of the plan's reviews and where each stands
+.. ---------------------------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+The plan of Orsac went through three reviews. This document gives one table a review, with a row
+for each finding. A row names the failing case, its severity, the fix as Orsac holds it or the
+reason there is none, and the test or run that covers it. A figure names the run that made it.
+
+Severity is graded by what the failing case does. A high finding can make a written model or a
+gate wrong, a medium one makes a figure wrong or keeps a stage from running within its budget,
+and a low one touches text or cost alone. No finding is graded low.
+
+
+1. First review
+===============
+
+The first review raised twelve findings, R1 to R12. They are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R1
+     - Arc delays taken to the last changing output. When A rises on fa_1 with B=1 and
+       CIN=0 at tt_025C_1v20, COUT and SUM both move, SUM a stage later. The A->COUT table
+       then holds SUM's time.
+     - high
+     - ``measure_window`` in ``orsac/char.py`` times each output at its own last crossing. The
+       switching delay runs to the last changing output.
+     - ``tests/test_char.py::test_each_output_is_timed_at_its_own_crossing`` (fa_1-like window,
+       A rising from B=1, COUT and SUM a stage apart).
+       ``tests/test_sim.py::test_second_simulation_by_ngspice_meas`` (fa_1 at tt_025C_1v80,
+       010 to 011, the COUT and SUM delays and slews and the switching delay against
+       ngspice's own ``.meas`` on a separate deck, within 1 % or 1 ps).
+   * - R2
+     - Worst-over-histories values judged against one-history runs. When A falls on fa_1 to
+       000, the charge of the PMOS stack nodes depends on the history. A spread past 5 % or
+       2 ps fails signoff's arcs check and drops the cell.
+     - high
+     - ``history_spread`` in ``orsac/arcs.py`` gives, per timing table, the worst history against
+       the settled start that signoff re-simulates, and the factor it needs on 5 % or 2 ps.
+       Each configuration sets that factor as ``[models] wider`` with its measured reason
+       (section 4). ``orsac wider`` fails when a fresh run's spread is not covered or a factor
+       stands without a measured need.
+     - ``tests/test_arcs.py::test_history_spread_against_the_settled_start``.
+       ``tests/test_report.py::test_wider_just_past_each_limit``. ``orsac wider`` in
+       tests/ci.sh on every CI configuration.
+   * - R3
+     - Every grid copy walking the MIS and report transitions. The CI sample runs far past
+       its stage budget.
+     - medium
+     - Copies walk only the single-input (history, previous, current) tour and the settled
+       starts. The ranked report runs on one copy at the reference slew and load in its own
+       process (``orsac/ranked.py``, ``transitions.full_tour``). MIS waits for
+       ``part:mis_tables``.
+     - ``tests/test_transitions.py`` (264 windows for 168 triples and 1,664 for 960, each
+       triple once, the lower bound met, the full tour holding 36, 392 and 3,600 triples once
+       each). ``tests/test_ranked.py``. In ``make library`` at 13cafdd the report decks took 89
+       to 102 s of ngspice CPU a corner for all six cells and at most 43 s a cell-corner
+       (o2bb2ai_1 at tt_025C_1v80), within 2 CPU-minutes a cell-corner (reports/hd_adders.md).
+   * - R4
+     - Cache key without the measuring code and the included files. A patch to
+       ``measure.py`` hits the cache, clean numbers come back and the fault is not caught. A
+       model file changed in place gives stale results.
+     - high
+     - ``cache_key`` in ``orsac/ngspice.py`` covers the deck text, every file reached through
+       ``.lib`` and ``.include`` (section-aware), the ngspice version, the source of
+       ``ngspice.py``, ``measure.py`` and ``char.py``, and the measuring context. The fault
+       deck empties its build folder, cache included (``orsac/faultdeck.py``).
+     - ``tests/test_ngspice.py::test_each_key_part_changes_the_key``.
+       ``tests/test_ngspice.py::test_measuring_source_digest_covers_measure_py``.
+   * - R5
+     - The Fig. 1 pattern and Table 1 of "An Improved Input Test Pattern for Characterization
+       of Full Adder Circuits" garbled in the copy at hand. The pattern gives 28
+       output-changing transitions instead of 44, and a hand check of the estimators goes
+       wrong.
+     - medium
+     - None yet. The finding waits for the estimators.
+     - ``part:estimators`` in signoff/pending.
+   * - R6
+     - Signoff gives ERROR with no library. A first part that writes no Liberty makes
+       ``signoff run`` fail, and nothing lands.
+     - medium
+     - The first slice writes real Liberty for the CI sample. ``make signoff`` runs only the
+       configurations in signoff/active and fails unless the last line is SIGNOFF PASS or
+       OPEN.
+     - The signoff stage of ``make test`` (tests/ci.sh).
+   * - R7
+     - Leakage counted in the internal energy. The leakage grows with the window, and at
+       ss_125C_1v14 it takes up nearly the whole 0.5 fJ bound of every entry.
+     - high
+     - ``measure_window`` takes out each state's DC leakage over its part of the window and
+       the load's C*V^2 of each rising output.
+     - ``tests/test_char.py::test_energy_account_by_hand``.
+       ``tests/test_sim.py::test_energy_does_not_grow_with_the_window`` (fa_1, window doubled,
+       every window's energy moving by less than 0.5 fJ).
+   * - R8
+     - Changing output timed at its first crossing. In a 3-bit RCA a SUM that goes 1-0-1-0
+       before the carry settles has its delay understated.
+     - high
+     - ``output_edge`` in ``orsac/measure.py`` takes the last crossing. An odd count above one
+       is a reported hazard and an even count an error. A crossing on a steady output is a
+       reported glitch.
+     - ``tests/test_measure.py`` (a hazard with 3 crossings timed at the last, an even count
+       failing, a glitch, a negative delay, a missing crossing, an unsettled end, skewed
+       inputs).
+   * - R9
+     - Fault stage unable to re-simulate a cell-corner. Three faults each rebuilding a
+       cell-corner pass the fault stage's budget.
+     - medium
+     - ``orsac/faultdeck.py`` runs fa_1 at tt_025C_1v80 on one copy with the 264-window tour
+       and 24 settled starts, from an empty cache.
+     - Signoff's faults check on ``[[fault]] min_over_histories`` in signoff/ci_sample.toml,
+       run in every CI.
+   * - R10
+     - Raw files past the worker's memory. The decks of o2bb2ai_1 at tt_025C_1v20 write more
+       raw file than the worker holds.
+     - medium
+     - Batch ngspice writes binary raw, read through a numpy memmap and deleted after
+       measurement. ``char.split_loads`` splits a slew row's loads into decks whose raw file
+       stays under 256 MB for every analysis of the deck.
+     - ``tests/test_char.py::test_rows_split_to_stay_under_the_raw_limit``. The raw-reader
+       tests of ``tests/test_measure.py`` (cut and garbled files fail).
+   * - R11
+     - Library and ``make lib`` past any issue. As first planned, the 42 cell-corners take
+       longer than any one issue allows.
+     - medium
+     - ``make lib CORNER=...`` builds one corner and ``make library`` all seven. Each
+       cell-corner is one ngspice run at a time, and JOBS cell-corners run at once. The grid
+       points gained are listed in the run summary, the Liberty comment and the report.
+     - ``make library`` at 13cafdd took 6.93 CPU-hours against 3, and 40 to 90 CPU-minutes a
+       corner against about 25. 31 of the 42 cell-corners gained more than two points on an
+       axis (``miss:budget_library_cpu`` in signoff/pending, reports/hd_adders.md).
+   * - R12
+     - 3-bit nightly past a working day.
+     - medium
+     - None yet. The finding waits for the chain builder.
+     - ``part:exhaustive_3bit_nightly`` in signoff/pending.
+
+
+2. Second review
+================
+
+The second review found four cases, S1 to S4, by reading the plan and the specification. Each
+held for the plan's text and was taken up with the first slice of Orsac. They are given in the
+table below, and section 5 adds what the table leaves out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - S1
+     - The arc tour leaves out the settled start. After a long idle the middle node of a
+       series NMOS pair sits near VDD, and the output falls later than after any tour
+       history.
+     - high
+     - Fixed at the cause. Every arc deck runs each single-input transition again from its
+       own DC operating point after the tour (``settled`` in ``decks/arc.sp.j2``).
+     - ``tests/test_transitions.py::test_triple_counts``.
+       ``tests/test_char.py::test_analyses_run_every_tour_first_then_each_settled_start``.
+       How often the settled start is the worst history, and by how much, is given in
+       reports/ci_sample.md (section "Settled start").
+   * - S2
+     - Internal energy counted twice when both outputs switch. When A rises on fa_1 with
+       B=1 and CIN=0, COUT and SUM each hold the full event energy, and OpenSTA adds both.
+     - high
+     - Fixed at the cause. The energy left after leakage and the rising loads' C*V^2 is split
+       evenly among the outputs that switched. An OpenSTA power report of one such transition
+       against the supply energy has not been made.
+     - ``tests/test_char.py::test_energy_account_by_hand``. Signoff's energy item on fa_1.
+   * - S3
+     - The own accuracy gates may be widened to twice their limit. A timing table 9 % off at
+       unseen points names its own error as the reason for a 10 % bound, and ships.
+     - high
+     - Orsac's own gates take no wider bound. ``orsac/gate.py`` judges every unseen point
+       against 5 % or 2 ps, and a miss fails the run and leaves the cell out of the merged
+       library.
+     - ``tests/test_arcs.py::test_tolerance_just_past_each_limit``.
+   * - S4
+     - The MIS playback bound grows with the skew. When B rises 0.5 ns after A on fa_1,
+       5 % of the skewed delay allows 33 ps on a 0.16 ns arc.
+     - high
+     - None yet. The MIS tables are not built, and the rule is written into
+       ``part:mis_tables``.
+     - ``miss:review2_mis_skew_bound`` in signoff/pending.
+
+
+3. Third review
+===============
+
+The third review found five cases, T1 to T5, after the library had landed. They are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - T1
+     - The CI split cannot be configured under the old lock. The locked limits name fa_1
+       and o2bb2ai_1 at both corners, so a ci_sample.toml naming only fa_1 is refused.
+     - medium
+     - The lock holds the split. signoff/ci_sample.toml holds fa_1 at tt_025C_1v80 and
+       tt_025C_1v20, and signoff/ci_sample_o2bb2ai_1.toml holds o2bb2ai_1 at tt_025C_1v20.
+       Each has its own committed sample under samples/ with a ``[[rebuilt]]`` entry and its
+       own wider factors, and both are listed in signoff/active.
+     - The clean-clone CI at 0b15be4 (``taskset -c 0,1 bash .ci/run``) gave SIGNOFF PASS for
+       both configurations, and ``orsac wider`` passed for each (reports/ci_sample.md).
+   * - T2
+     - The stage budget does not close once midpoints are kept as whole rows.
+     - medium
+     - Budgets are restated per grid point. ``make ci-sample`` runs the decks of its three
+       cell-corners in one pool, one ngspice run a core, and tests/ci.sh prints each stage's
+       time beside its budget. The check of one-neighbour intervals comes with the library
+       issue.
+     - The same run took 26.6 minutes in the CI sample stage against 20, and 32.5 minutes in
+       all (reports/ci_sample.md, section "CI stages").
+   * - T3
+     - One transition alone can never meet 1 fJ in OpenSTA, which charges each output toggle
+       the mean of its rise and fall tables.
+     - high
+     - None yet. The finding waits for the power checks.
+     - ``part:power_bounds`` in signoff/pending.
+   * - T4
+     - The hidden share is charged again on multi-input transitions that change an output.
+       With no ``when`` OpenSTA charges the shares there too.
+     - high
+     - None yet. The finding waits for the hidden-power tables.
+     - ``part:hidden_power`` in signoff/pending.
+   * - T5
+     - The one-neighbour rule applies to its own kept point. Keeping the midpoint of fa_1's
+       first slew interval makes a new first interval with one neighbour, and the rule asks
+       again until the grid rounds stop the cell-corner.
+     - medium
+     - None yet. The finding waits for the one-neighbour intervals of the library issue. The
+       grid of today gains midpoints by the between-point estimate alone.
+     - Not built.
+
+
+4. History spread and wider factors
+===================================
+
+The largest history spread of each configuration and the factor set on it are given below. The
+spread is the worst history against the settled start, as a share of the 5 % or 2 ps bound. No
+class passes signoff's limit of 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 30 14 24
+
+   * - configuration
+     - class
+     - largest spread
+     - wider factor
+     - run
+   * - ci_sample
+     - delay
+     - 1.12 (fa_1 at tt_025C_1v20)
+     - 1.15
+     - ``make ci-sample``, reports/ci_sample.md
+   * - ci_sample
+     - slew
+     - 1.43 (fa_1 at tt_025C_1v20)
+     - 1.45
+     - ``make ci-sample``, reports/ci_sample.md
+   * - ci_sample_o2bb2ai_1
+     - slew
+     - 1.28 (o2bb2ai_1 at tt_025C_1v20)
+     - 1.30
+     - ``make ci-sample``, reports/ci_sample.md
+   * - hd_adders
+     - delay
+     - 1.54 (fa_1 at tt_025C_1v00)
+     - 1.55
+     - ``make library`` at 13cafdd, reports/hd_adders.md
+   * - hd_adders
+     - slew
+     - 1.77 (fa_1 at ss_125C_1v14)
+     - 1.80
+     - ``make library`` at 13cafdd, reports/hd_adders.md
+
+
+5. Second review in detail
+==========================
+
+5.1 S1, the settled start
+-------------------------
+
+The tour's triples are (history, previous, current) with the history different from the
+previous state. A transition out of a long-held state, the start that signoff and
+write_path_spice use, was therefore never simulated. The settled starts add 24 triples to fa_1's
+168 and 64 to o2bb2ai_1's 960, so a copy holds 192 and 1,024. The settled start takes part in
+the worst value of every table entry and in the unseen-points gate, which uses the same decks.
+It is also the history against which ``arcs.history_spread`` measures the spread (section 4).
+
+5.2 S2, the energy of two switching outputs
+-------------------------------------------
+
+Taking the whole window's supply energy as each switching output's arc energy makes OpenSTA
+count it twice. ``char.measure_window`` takes out each state's leakage over its part of the
+window and the C*V^2 of every rising output's load, and splits the rest among the outputs that
+switched. The tables of one event then add up to its energy once. For fa_1, signoff's energy
+item reads the two outputs' shares against the supply energy of the event.
+
+5.3 S3, the accuracy gates
+--------------------------
+
+The bound is ``arcs.TOL_PCT`` and ``arcs.TOL_NS``, and nothing in the project can set another
+for Orsac's own gates. A wider factor exists only as signoff's ``[models] wider`` for its arcs
+check, where the specification allows it (section 4).
+
+5.4 S4, the MIS playback bound
+------------------------------
+
+The playback bound is 5 % of the single-input arc delay or 2 ps, without the skew. The departure
+is measured against the output time STA predicts from the input arrival times plus their arcs.
+The case stays on the pending list until ``part:mis_tables`` is built.
+
+
+6. Probe of the run machinery
+=============================
+
+A probe ran ha_2 at tt_025C_1v20 on one core as a new user would, and found five defects of
+the run machinery. Each has a test that failed before its fix. They are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - P1
+     - ``orsac char --jobs 2`` killed with SIGTERM after two decks. Its ngspice runs lived on
+       and wrote into the run folder that a rerun used.
+     - medium
+     - SIGTERM and SIGHUP stop the command, kill the live ngspice runs and exit 143 or 129.
+       ngspice runs under ``setpriv --pdeathsig KILL``, so SIGKILL of Orsac ends them too.
+     - ``tests/test_stop.py`` (SIGTERM, SIGKILL, a rerun not refused, a run in the main
+       thread, Ctrl-C). A real run killed after two decks and rerun took 3 decks from the
+       cache, and its ha_2 Liberty was byte-identical to an uninterrupted run's.
+   * - P2
+     - A negative job count. ``orsac char --jobs -1`` and ``make library-char JOBS=-1`` ran
+       on every core.
+     - low
+     - ``--jobs`` takes a whole number of 0 or more, and the Makefile stops on any other
+       ``JOBS`` with exit 2.
+     - ``tests/test_cli.py::test_a_job_count_that_is_not_whole_is_refused``,
+       ``tests/test_makefile.py::test_bad_jobs_is_refused_before_any_run``.
+   * - P3
+     - A 0xff byte in the pending list or in a comment of the corners file gave a traceback
+       and exit 1, the exit of a miss.
+     - medium
+     - Text inputs are read through ``orsac/textfile.py``, whose error names the file, the
+       line and the byte, and exit 2.
+     - ``tests/test_textfile.py``,
+       ``tests/test_cli.py::test_a_non_utf8_byte_in_the_pending_list_names_its_line``,
+       ``tests/test_cli.py::test_a_non_utf8_byte_in_a_corners_comment_names_its_line``.
+   * - P4
+     - ``--build`` naming a file gave a traceback.
+     - low
+     - ``build_folder`` in ``orsac/build.py`` refuses it, naming the path, with exit 2.
+     - ``tests/test_cli.py::test_a_build_folder_that_is_a_file_is_refused``.
+   * - P5
+     - A number edited in a cell's Liberty after its gate was merged as passed.
+     - high
+     - ``orsac merge`` refuses a Liberty newer than its gate verdict, as ``orsac checklib``
+       does.
+     - ``tests/test_cli.py::test_merge_refuses_a_liberty_newer_than_its_gate`` (one second
+       newer refused, equal and older merged).

@@ -1,0 +1,25 @@
+# ---------------------------------------------------------------------------------------------
+# textfile.py    UTF-8 text files, a bad byte named
+# ---------------------------------------------------------------------------------------------
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import OrsacError
+
+
+def read_text(path, what: str) -> str:
+    """The file's text as UTF-8. what names the file's role in the errors (pending list)."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise OrsacError(f"{path}: {what} does not exist") from None
+    except OSError as e:
+        raise OrsacError(f"{path}: {what} cannot be read: {e.strerror}") from None
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as e:
+        line = data.count(b"\n", 0, e.start) + 1
+        raise OrsacError(f"{path}: {what}, line {line}: byte 0x{data[e.start]:02x} is not "
+                         f"UTF-8") from None

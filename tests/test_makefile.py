@@ -1,0 +1,55 @@
+# ---------------------------------------------------------------------------------------------
+# test_makefile.py    the Makefile's JOBS, by dry run
+# ---------------------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+JOBS_TARGETS = ["lib", "gate-merge", "ci-sample", "library", "library-char", "library-ranked",
+                "check-lib", "cost"]
+
+
+def dry_run(*args):
+    return subprocess.run(["make", "-C", str(ROOT), "-n", *args], capture_output=True,
+                          text=True, timeout=30, env={"PATH": os.environ["PATH"]})
+
+
+# Refused JOBS
+
+@pytest.mark.parametrize("target", JOBS_TARGETS)
+@pytest.mark.parametrize("jobs", ["-1", "abc", "1.5", ""])
+def test_bad_jobs_is_refused_before_any_run(target, jobs):
+    out = dry_run(target, f"JOBS={jobs}")
+    assert out.returncode == 2, out.stdout + out.stderr
+    assert f"JOBS={jobs}: " in out.stderr
+    assert "orsac.cli" not in out.stdout
+
+
+# Accepted JOBS
+
+def test_jobs_two_runs_two_at_once():
+    out = dry_run("library-char", "JOBS=2")
+    assert out.returncode == 0, out.stderr
+    assert re.findall(r"^make -j(\S*) ", out.stdout, re.M) == ["2"]
+
+
+def test_jobs_zero_runs_every_core_at_once():
+    nproc = subprocess.run(["nproc"], capture_output=True, text=True, check=True)
+    cores = nproc.stdout.strip()
+    out = dry_run("library-char", "JOBS=0")
+    assert out.returncode == 0, out.stderr
+    assert re.findall(r"^make -j(\S*) ", out.stdout, re.M) == [cores]
+
+
+# Dry run of venv
+
+def test_dry_run_creates_no_venv(tmp_path):
+    venv = tmp_path / "venv"
+    out = dry_run("venv", f"VENV={venv}")
+    assert out.returncode == 0, out.stderr
+    assert f"python3 -m venv {venv}" in out.stdout
+    assert not venv.exists()

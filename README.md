@@ -43,7 +43,8 @@ The whole library is built and signed off by three more targets.
     make report-lib                   # reports/hd_adders.md and its error histograms
 
 `make library` characterises every cell at every corner, one ngspice run at a time for each
-cell-corner and as many cell-corners at once as `JOBS`, so that each process stays small. `make check-lib`, its second step, runs
+cell-corner and as many cell-corners at once as `JOBS`, so that each process stays small.
+`make check-lib`, its second step, runs
 the unseen-points gate on every cell and corner, merges each corner's passing cells into
 `build/lib/orsac_hd__CORNER.lib`, and fails unless each cell left out stands in
 signoff/pending under its own key (`hd_adders:liberty:CELL/CORNER/present`) with its measured
@@ -55,7 +56,7 @@ error. The last step runs the report decks of the ranked worst-transition report
 |---|---|---|
 | `CORNER` | `tt_025C_1v20` | a corner of [corners.toml](corners.toml) |
 | `CELLS` | the six cells | the cells, short names |
-| `JOBS` | every core the run may use | ngspice runs at once over all the cells, one thread each |
+| `JOBS` | 0, every core the run may use | ngspice runs at once over all the cells, one thread each; a whole number, or make stops |
 | `BUILD` | `build` | run folders, tables, Liberty and the result cache (`BUILD/cache`) |
 
 The decks of every cell named in one `orsac char` share its cores. A core that comes free goes
@@ -77,7 +78,13 @@ CPU-minutes, which is more than the budgets of 3 CPU-hours and about 25 CPU-minu
 
 Each run prints its progress on stderr. There is a line as each deck starts and ends, with
 "k of N" for the cell and corner, and a line for the auxiliary deck, the gate and the merge.
-Every error names the cell, the corner and the deck.
+Every error names the cell, the corner and the deck, and an input file's error names the file
+and line. An error exits 2.
+
+A run stopped by SIGTERM, SIGHUP or Ctrl-C kills its ngspice runs, releases its cell-corners
+and exits 128 plus the signal's number. ngspice is started through `setpriv --pdeathsig KILL`
+(util-linux), so that a run killed outright takes its ngspice runs with it. A rerun takes the
+decks that had ended from the cache.
 
 ### 1.1 The CI sample
 
@@ -203,14 +210,15 @@ For each cell and corner (see `orsac/char.py`, decks in `decks/`):
 7. The report deck (`orsac/ranked.py`): one copy at the reference slew and load (the middle
    entry of each axis of the cell's grid) walks every transition, single- and multi-input, after
    every history (fa_1: 392 triples and 56 settled starts; o2bb2ai_1: 3,600 and 240). For each
-   transition that changes an output, the worst history's transition delay (first input 50 % to
+   transition that changes an output, the worst history's switching delay (first input 50 % to
    the last output's last 50 %) is set against the delay STA predicts from the written Liberty
    (the switching inputs' arrival plus their default arc to that output), and the transitions
    are ranked by the departure.
 
 ## 4. Build folder and cache
 
-A run writes these files under its build folder (`BUILD`, default `build`).
+A run writes these files under its build folder (`BUILD`, default `build`). Their paths are
+given once, in `orsac/build.py`.
 
 | path | content |
 |---|---|
@@ -220,7 +228,7 @@ A run writes these files under its build folder (`BUILD`, default `build`).
 | `char/CORNER/CELL.json` | the run summary: ngspice runs, CPU, decks from the cache, grid, temperature |
 | `lib/CORNER/CELL.lib` | one cell's Liberty |
 | `gate/CORNER/CELL.json` | the unseen-points gate's verdict (`.csv`: every compared entry) |
-| `lib/orsac_hd__CORNER.lib` | the corner's merged library of passing cells |
+| `lib/orsac_hd__CORNER.lib` | the corner's merged library of passing cells, none newer than its gate verdict |
 | `ranked/CORNER/CELL.csv` | the full ranked worst-transition report (`.json`: its run summary) |
 | `ci/` | the CI sample's build folder, laid out the same way |
 
@@ -247,7 +255,7 @@ cells in that library (xor3_1 is left out there, so its tables were not compared
 history spread needs signoff's `[models] wider` of 1.55 on delay and 1.80 on slew (fa_1 at
 tt_025C_1v00 and ss_125C_1v14). The report also holds, per cell and corner, the
 worst unseen-point error, the spread, the `when` arcs, the points gained and the CPU. Per
-corner it gives the error histograms of each arc class (text bins and a PNG in
+corner it gives the error histograms of each timing table (text bins and a PNG in
 [reports/hd_adders/](reports/hd_adders)) and the top of each ranked worst-transition report.
 
 The ranked reports of the report decks at 693fd0c show how far simultaneous inputs depart
@@ -311,8 +319,9 @@ Choices a library engineer would ask about:
 ## 6. Layout
 
     orsac/        Python package, one module a stage (kit, corners, cells, transitions, decks,
-                  ngspice, measure, arcs, liberty, char, grid, gate, library, ranked,
-                  histogram, faultdeck, report, cli)
+                  ngspice, measure, arcs, liberty, build, char, grid, gate, library, ranked,
+                  histogram, faultdeck, report, textfile), with the command layer (cli) on
+                  top; no other module imports cli
     decks/        jinja2 SPICE deck templates
     corners.toml  the operating points
     signoff/      sign-off configurations, locked limits copies, pending list, active list
@@ -320,7 +329,7 @@ Choices a library engineer would ask about:
     tests/        unit tests; cases/ inputs written here; faults/ deliberate test bugs
     reports/      short committed reports, each naming the command and commit that made it;
                   reports/hd_adders/ holds the library's error histograms
-    docs/         the reviews of the plan and where each finding stands (docs/review.md)
+    doc/          the reviews of the plan and where each finding stands (doc/design_review.rst)
 
 References (cited by title and section): "An Improved Input Test Pattern for Characterization of
 Full Adder Circuits" (sect. II: the 64/44 transitions and the transition delay), "Estimating the
