@@ -35,6 +35,16 @@ def cache_folder(build: Path, cache=None) -> Path:
     return Path(cache) if cache else Path(build) / "cache"
 
 
+# file -> what it is and the command that writes it
+MADE_BY = {"liberty":         ("written library", "char"),
+           "rows":            ("measured rows", "char"),
+           "summary":         ("run summary", "char"),
+           "verdict":         ("gate verdict", "gate"),
+           "gate_rows":       ("gate rows", "gate"),
+           "ranking":         ("ranking", "ranked"),
+           "ranking_summary": ("ranking summary", "ranked")}
+
+
 @dataclass(frozen=True)
 class RunFiles:
     """Every file and folder of one cell at one corner in a build folder."""
@@ -83,6 +93,16 @@ class RunFiles:
     @property
     def ranking_summary(self) -> Path:
         return self._file("ranked", ".json")
+
+    def require(self, *names: str) -> "RunFiles":
+        """These files, each of which must exist."""
+        for name in names:
+            path = getattr(self, name)
+            if not path.is_file():
+                what, command = MADE_BY[name]
+                raise OrsacError(f"{self.cell} at {self.corner}: no {what} {path}; run orsac "
+                                 f"{command}")
+        return self
 
     def stage_summary(self, stage: str) -> Path:
         """The JSON summary of char, gate or ranked."""

@@ -717,6 +717,8 @@ def cell_model(setup: Setup, aux: Aux, arcset, comments=()) -> "CellModel":
                      leakage, list(comments))
 
 
+# == Grid points gained =======================================================================
+
 def grid_text(values) -> str:
     """Grid points as the Liberty writes them, in brackets."""
     return "[" + ", ".join("%.10g" % x for x in values) + "]"
@@ -731,8 +733,8 @@ class GridGain:
 
 
 def gain_round(setup: Setup, aux: Aux, arcset, round_: int, gained: GridGain) -> list[ArcDeck]:
-    """The decks of one round of gained grid points, none when the grid holds; the setup's
-    grid takes the gained points."""
+    """The decks of one round of gained grid points, none when the grid holds. The setup's
+    grid takes the points."""
     from .grid import GRID_ROUNDS, cover_points, largest_output_slew, points_needed, timing_tables
 
     # points needed

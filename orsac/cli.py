@@ -190,6 +190,13 @@ def add_run_arguments(parser, several=True) -> None:
                              "thread each (default 0, every core this process may use)")
 
 
+def add_finished_arguments(parser) -> None:
+    """The cell-corners and build folder of a command that reads finished runs."""
+    parser.add_argument("--corner", action="append", required=True, help="a corner, once each")
+    parser.add_argument("--cell", action="append", required=True, help="a cell, once each")
+    parser.add_argument("--build", default="build", help="the build folder (default build)")
+
+
 def make_parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(prog="orsac")
     commands = parser.add_subparsers(dest="cmd", required=True)
@@ -236,12 +243,7 @@ def make_parser() -> argparse.ArgumentParser:
                     "cell left out stands on the pending list by its own key.")
     checklib_parser.add_argument("--corners", default="corners.toml",
                                  help="the operating points file (default corners.toml)")
-    checklib_parser.add_argument("--corner", action="append", required=True,
-                                 help="a corner, once each")
-    checklib_parser.add_argument("--cell", action="append", required=True,
-                                 help="a cell, once each")
-    checklib_parser.add_argument("--build", default="build",
-                                 help="the build folder (default build)")
+    add_finished_arguments(checklib_parser)
     checklib_parser.add_argument("--pending", required=True,
                                  help="the pending list (signoff/pending)")
     checklib_parser.add_argument("--config", required=True,
@@ -292,12 +294,7 @@ def make_parser() -> argparse.ArgumentParser:
         description="Count the gate's errors (BUILD/gate/CORNER/CELL.csv) in bins per timing "
                     "table and write DIR/errors_CORNER.md and DIR/errors_CORNER.png for each "
                     "corner.")
-    histogram_parser.add_argument("--corner", action="append", required=True,
-                                  help="a corner, once each")
-    histogram_parser.add_argument("--cell", action="append", required=True,
-                                  help="a cell, once each")
-    histogram_parser.add_argument("--build", default="build",
-                                  help="the build folder (default build)")
+    add_finished_arguments(histogram_parser)
     histogram_parser.add_argument("--out-dir", required=True,
                                   help="the folder for the tables and figures")
     return parser

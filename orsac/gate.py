@@ -179,13 +179,7 @@ def gate_cell(corners_file, corner: str, cell: str, build: Path, cache, cores) -
     setup = setup_run(corners_file, corner, cell, build, cache)
     files = setup.files
     with claim(setup):
-        if not files.liberty.is_file():
-            raise OrsacError(f"{setup.cell.name} at {setup.corner.name}: no written library "
-                             f"{files.liberty}")
-        if not files.summary.is_file():
-            raise OrsacError(f"{setup.cell.name} at {setup.corner.name}: no run summary "
-                             f"{files.summary}")
-        done = json.loads(files.summary.read_text())
+        done = json.loads(files.require("liberty", "summary").summary.read_text())
 
         # auxiliary deck on the kit's grid, as the characterisation ran it
         aux = run_aux(setup, cores)
@@ -215,13 +209,7 @@ def gate_cell(corners_file, corner: str, cell: str, build: Path, cache, cores) -
 
 def fresh_files(build: Path, corner: str, cell: str) -> RunFiles:
     """A cell-corner's files whose gate verdict exists and is no older than its Liberty."""
-    files = RunFiles.of(build, corner, cell)
-    if not files.liberty.is_file():
-        raise OrsacError(f"{files.cell} at {corner}: no written library {files.liberty}; run "
-                         f"orsac char")
-    if not files.verdict.is_file():
-        raise OrsacError(f"{files.cell} at {corner}: no gate verdict {files.verdict}; run "
-                         f"orsac gate")
+    files = RunFiles.of(build, corner, cell).require("liberty", "verdict")
     if files.verdict.stat().st_mtime < files.liberty.stat().st_mtime:
         raise OrsacError(f"{files.cell} at {corner}: the gate verdict {files.verdict} is older "
                          f"than {files.liberty}; run the gate again")
