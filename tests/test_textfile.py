@@ -14,30 +14,22 @@ def test_a_good_file_reads_back(tmp_path):
     assert read_text(p, "pending list") == text
 
 
-def test_a_bad_byte_on_line_1(tmp_path):
+# bytes, the bad byte's line, the byte
+BAD = [
+    (b"ab\xffc\nnext\n", 1, "0xff"),
+    (b"# one\n# two\n# \xc2\xb0 \xfe three\n# four\n", 3, "0xfe"),     # after a good two-byte one
+    (b"one\n\xff\n", 2, "0xff"),                                       # just after a newline
+]
+
+
+@pytest.mark.parametrize("data,line,byte", BAD)
+def test_a_bad_byte_is_named_with_its_file_and_line(tmp_path, data, line, byte):
     p = tmp_path / "bad.txt"
-    p.write_bytes(b"ab\xffc\nnext\n")
+    p.write_bytes(data)
     with pytest.raises(OrsacError) as e:
         read_text(p, "pending list")
     msg = str(e.value)
-    assert str(p) in msg and "line 1:" in msg and "0xff" in msg
-
-
-def test_a_bad_byte_on_line_3(tmp_path):
-    """Two whole lines, then the bad byte after a good two-byte character on the third."""
-    p = tmp_path / "bad.txt"
-    p.write_bytes(b"# one\n# two\n# \xc2\xb0 \xfe three\n# four\n")
-    with pytest.raises(OrsacError) as e:
-        read_text(p, "corner file")
-    msg = str(e.value)
-    assert str(p) in msg and "line 3:" in msg and "0xfe" in msg
-
-
-def test_a_bad_byte_just_after_a_newline_is_on_the_next_line(tmp_path):
-    p = tmp_path / "bad.txt"
-    p.write_bytes(b"one\n\xff\n")
-    with pytest.raises(OrsacError, match="line 2:"):
-        read_text(p, "pending list")
+    assert str(p) in msg and f"line {line}:" in msg and byte in msg
 
 
 def test_a_missing_file_is_named(tmp_path):

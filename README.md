@@ -107,41 +107,42 @@ tests/ci.sh prints each stage's wall time beside its budget. The budgets hold on
 (`taskset -c 0,1`) for a clean clone with an empty cache, and are kept in
 `orsac/report.py` (`STAGE_BUDGET_MIN`). A stage past its budget is not a CI failure, but it
 stands in signoff/pending as `miss:budget_STAGE` with its figure. The stages and their times
-in the clean-clone CI at 0b15be4 are given below. That run was
-`env -i PATH=$PATH HOME=$(mktemp -d) PDK_ROOT=/opt/pdk taskset -c 2,3 bash .ci/run` on two
-otherwise idle cores of the shared 8-core machine, and took 32 minutes 33 seconds.
+in two clean-clone CI runs are given below. Each run was
+`env -i PATH=$PATH HOME=$(mktemp -d) PDK_ROOT=/opt/pdk taskset -c C,D bash .ci/run` on two
+otherwise idle cores of the shared 8-core machine, at 0b15be4 on cores 2 and 3 (32 minutes
+33 seconds) and at ffeec48 on cores 0 and 1 (29 minutes 11 seconds). The report of the later
+run is [reports/ci_sample.md](reports/ci_sample.md).
 
-| stage | budget min | 0b15be4, min |
-|---|---|---|
-| install | 2 | 1.1 |
-| unit-tests | 3 | 3.4 |
-| ci-sample (characterisation, unseen-points gate, merge) | 20 | 26.6 |
-| mis | 3 | not built |
-| chains | 5 | not built |
-| estimators | 5 | not built |
-| power | 3 | not built |
-| extracted-sample | 8 | not built |
-| signoff (`orsac wider` and `signoff run` of both configurations, faults included) | 6 | 1.3 |
-| report | 1 | under 0.1 |
-| total | 56 | 32.5 |
+| stage | budget min | 0b15be4, min | ffeec48, min |
+|---|---|---|---|
+| install | 2 | 1.1 | 0.9 |
+| unit-tests | 3 | 3.4 | 2.6 |
+| ci-sample (characterisation, unseen-points gate, merge) | 20 | 26.6 | 24.3 |
+| mis | 3 | not built | not built |
+| chains | 5 | not built | not built |
+| estimators | 5 | not built | not built |
+| power | 3 | not built | not built |
+| extracted-sample | 8 | not built | not built |
+| signoff (`orsac wider` and `signoff run` of both configurations, faults included) | 6 | 1.3 | 1.3 |
+| report | 1 | under 0.1 | under 0.1 |
+| total | 56 | 32.5 | 29.2 |
 
 The CPU of reading and measuring the raw files in Python is counted in each run summary
 (`measure_s`) beside ngspice's own CPU (`cpu_s`), and it must stay under a tenth of it. In
-the same run it was 0.02, 0.02 and 0.03 of ngspice's CPU for the three cell-corners (64 s
-against 3,090 s in all). The measurement finds each output's crossings once for a whole
+the run at ffeec48 it was 0.02, 0.02 and 0.04 of ngspice's CPU for the three cell-corners
+(65 s against 2,792 s in all). The measurement finds each output's crossings once for a whole
 analysis (`measure.Trace`), and `tests/test_deck_measure.py` holds its figures on a synthetic
 deck equal to those of the window-by-window code it replaced.
 
-Two stages were past their budgets in that run. The CI sample took 2,911 s of ngspice CPU in
-characterisation and 179 s in the gate (51.5 CPU-minutes), so that ngspice alone kept both
-cores busy for 97 % of the stage's 1,598 s. The same decks took less ngspice CPU in the
-clean-clone CI at 13cafdd (fa_1 at tt_025C_1v20 560 s against 818 s now, o2bb2ai_1 764 s
-against 1,139 s), and the stage would have fitted its 20 minutes at those figures. The unit
-tests took 202 s on two workers. Four reference runs of `tests/test_sim.py` took 330 s of it
-(two option studies of 113 s and two pin-capacitance studies of 60 s and 44 s), and none of
-them shares a deck with another test. Both misses stand in signoff/pending. In the next
-clean-clone CI, at 646e8a8 on cores 0 and 1, the unit tests took 162 s, the CI sample
-1,575 s and the whole run 31 minutes 30 seconds.
+The CI sample stage is past its budget in both runs. At ffeec48 it took 2,620 s of ngspice CPU
+in characterisation and 172 s in the gate (46.5 CPU-minutes), so that ngspice alone kept both
+cores busy for 96 % of the stage's 1,460 s. The same decks took less ngspice CPU in the
+clean-clone CI at 13cafdd (fa_1 at tt_025C_1v20 560 s against 702 s at ffeec48, o2bb2ai_1
+764 s against 936 s), and the stage would have fitted its 20 minutes at those figures. The
+unit tests took 202 s on two workers at 0b15be4 and 158 s at ffeec48. Four reference runs of
+`tests/test_sim.py` take most of it. At ffeec48 they took 245 s of the two workers' time (two
+option studies of 80 s and 77 s and two pin-capacitance studies of 52 s and 36 s), and none of
+them shares a deck with another test. Both stages stand in signoff/pending.
 
 ## 2. Corners
 
