@@ -229,8 +229,8 @@ table below.
      - medium
      - Budgets are restated per grid point. ``make ci-sample`` runs the decks of its three
        cell-corners in one pool, one ngspice run a core, and tests/ci.sh prints each stage's
-       time beside its budget. The check of one-neighbour intervals comes with the library
-       issue.
+       time beside its budget. A one-neighbour interval is checked at two points and gains a
+       row only where its midpoint misses the chord.
      - The same run took 26.6 minutes in the CI sample stage against 20, and 32.5 minutes in
        all (reports/ci_sample.md, section "CI stages").
    * - T3
@@ -250,9 +250,15 @@ table below.
        first slew interval makes a new first interval with one neighbour, and the rule asks
        again until the grid rounds stop the cell-corner.
      - medium
-     - None yet. The finding waits for the one-neighbour intervals of the library issue. The
-       grid of today gains midpoints by the between-point estimate alone.
-     - Not built.
+     - Each interval with one neighbour of the shipped grid, and each interval past its last
+       slew, is settled once by simulating its midpoint at the two ends of the other axis. A
+       miss keeps the midpoint and settles each half the same way, and no other gained point
+       starts a check (``gain_round`` and ``judge_checks`` in ``orsac/char.py``).
+     - ``tests/test_char.py::test_a_miss_on_one_half_only_bisects_that_half``,
+       ``::test_a_point_gained_by_the_parabola_starts_no_check``,
+       ``::test_a_midpoint_just_past_the_bound_is_kept``,
+       ``::test_intervals_that_hold_add_no_point``;
+       ``tests/test_grid.py::test_a_midpoint_against_its_chord_by_hand``.
 
 
 4. History spread and wider factors

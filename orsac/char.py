@@ -61,6 +61,7 @@ class Setup:
     aux_options: str = decks.AUX_OPTIONS
     layout: str = LAYOUT
     kit: object = None               # orsac.kit.Kit
+    reference: tuple = ()            # (ns, pF), the middle entry of each axis of the shipped grid
 
     @property
     def run_root(self) -> Path:
@@ -225,7 +226,7 @@ def _pilot_walk(n: int) -> list[int]:
 def aux_deck(setup: Setup, pilot_window: float) -> tuple[str, dict]:
     cell, n, vdd = setup.cell, setup.n, setup.vdd
     walk = _pilot_walk(n)
-    ref = (setup.slews[len(setup.slews) // 2], setup.loads[len(setup.loads) // 2])
+    ref = setup.reference
     pilot = []
     for k, (slew, load) in enumerate([(max(setup.slews), max(setup.loads)), ref]):
         sched = decks.Schedule(walk, pilot_window, slew * 1e-9 * setup.ramp_factor)
@@ -604,9 +605,11 @@ def together(items: list, work, cores: Cores, name) -> list:
 
 
 def run_decks(setup: Setup, aux: Aux, plan: list[ArcDeck], cores: Cores,
-              stage: str = "arc decks") -> tuple[pd.DataFrame, Tally]:
-    """Every deck of the plan, each on a core of cores as one comes free, the largest first; a
-    line on stderr as each deck starts and ends. Returns the rows in plan order and what ran."""
+              stage: str = "arc decks", per_deck: dict | None = None
+              ) -> tuple[pd.DataFrame, Tally]:
+    """Every deck of the plan, each on a core of cores as one comes free, the largest first,
+    and a line on stderr as each deck starts and ends. Returns the rows in plan order, each
+    with its deck's name, and what ran; per_deck, where given, takes each deck's Tally."""
     order = sorted(range(len(plan)), key=lambda i: -plan[i].copy_windows)
     setup.say(f"{stage}: {counted(len(plan), 'deck')}, the largest first, "
               f"{min(cores.count, len(plan))} at once")
@@ -623,7 +626,9 @@ def run_decks(setup: Setup, aux: Aux, plan: list[ArcDeck], cores: Cores,
             setup.say(f"deck {plan[i].name} done ({len(done)} of {len(plan)}), {how}")
 
     together(order, one, cores, lambda i: setup.label(plan[i].name))
-    frames = [done[i][0] for i in range(len(plan))]
+    frames = [done[i][0].assign(deck=plan[i].name) for i in range(len(plan))]
+    if per_deck is not None:
+        per_deck.update({plan[i].name: done[i][1] for i in range(len(plan))})
     tally = sum((done[i][1] for i in range(len(plan))), Tally())
     return pd.concat(frames, ignore_index=True), tally
 
@@ -645,6 +650,7 @@ class CharResult:
     tally: Tally
     added_slews: list = field(default_factory=list)
     added_loads: list = field(default_factory=list)
+    gained: object = None            # GridGain
 
 
 def thresholds_from(header: dict, vdd: float) -> Thresholds:
@@ -679,7 +685,7 @@ def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None,
                  netlist=str(netlist or cell.netlist), th=thresholds_from(header, corner.vdd),
                  ramp_factor=kit.ramp_check(corner.source_corner), slews=slews, loads=loads,
                  files=RunFiles.of(build, corner.name, cell.short), cache=cache, layout=layout,
-                 kit=kit)
+                 kit=kit, reference=(slews[(len(slews) - 1) // 2], loads[(len(loads) - 1) // 2]))
 
 
 def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache=None,
@@ -726,54 +732,132 @@ def grid_text(values) -> str:
 
 @dataclass
 class GridGain:
-    """Grid points gained over the rounds, and the slews added past the last."""
+    """Grid points gained over the rounds, the slews added past the last, and the intervals
+    settled by simulation."""
     slews: list = field(default_factory=list)
     loads: list = field(default_factory=list)
     cover: list = field(default_factory=list)    # (largest output slew, slews past the last)
+    open: list = field(default_factory=list)     # intervals to settle next round
+    settled: set = field(default_factory=set)    # intervals judged by simulation
+    kept: dict = field(default_factory=lambda: {0: [], 1: []})  # midpoints kept next round
+    checks: list = field(default_factory=list)   # one record a check
+    tally: Tally = field(default_factory=Tally)  # the check decks
+
+    def settled_on(self, axis: int) -> set:
+        return {(i.low, i.high) for i in self.settled if i.axis == axis}
+
+    def take(self, intervals) -> None:
+        self.open += intervals
+        self.settled |= set(intervals)
 
 
-def gain_round(setup: Setup, aux: Aux, arcset, round_: int, gained: GridGain) -> list[ArcDeck]:
-    """The decks of one round of gained grid points, none when the grid holds. The setup's
-    grid takes the points."""
-    from .grid import GRID_ROUNDS, cover_points, largest_output_slew, points_needed, timing_tables
+@dataclass
+class Check:
+    interval: object                 # grid.Interval
+    decks: list
 
-    # points needed
+
+def check_decks(setup: Setup, aux: Aux, interval, slews, loads, name: str) -> list[ArcDeck]:
+    """The interval's midpoint at the two ends of the other axis."""
+    if interval.axis == 0:
+        return plan_decks(setup, aux, slews=[interval.mid], loads=[[loads[0], loads[-1]]],
+                          prefix=name)
+    return plan_decks(setup, aux, slews=[slews[0], slews[-1]],
+                      loads=[[interval.mid], [interval.mid]], prefix=name)
+
+
+def gain_round(setup: Setup, aux: Aux, arcset, round_: int,
+               gained: GridGain) -> tuple[list[ArcDeck], list[Check]]:
+    """The decks of one round of gained grid points and of interval checks, none when the grid
+    holds. The setup's grid takes the points."""
+    from .grid import (GRID_ROUNDS, cover_intervals, cover_points, largest_output_slew,
+                       points_needed, timing_tables)
+    from .arcs import TOL_PCT
+    tables = timing_tables(arcset)
+
+    # slews past the last, from the shipped grid and again only past the bound
     largest = largest_output_slew(arcset)
-    try:
-        past = cover_points(setup.slews, largest)
-    except ValueError as e:
-        raise OrsacError(f"{setup.cell.name} at {setup.corner.name}: {e}") from None
-    add_slews = sorted(set(points_needed(setup.slews, timing_tables(arcset), 0)) | set(past))
-    add_loads = points_needed(setup.loads, timing_tables(arcset), 1)
-    if not (add_slews or add_loads):
-        return []
+    past = []
+    if round_ == 0 or largest > max(setup.slews) * (1 + TOL_PCT / 100):
+        try:
+            past = cover_points(setup.slews, largest)
+        except ValueError as e:
+            raise OrsacError(f"{setup.cell.name} at {setup.corner.name}: {e}") from None
+    if past:
+        gained.take(cover_intervals(max(setup.slews), past))
+
+    # midpoints by the parabola, and those kept by a missed check
+    add_slews = sorted(set(points_needed(setup.slews, tables, 0, gained.settled_on(0)))
+                       | set(past) | set(gained.kept[0]))
+    add_loads = sorted(set(points_needed(setup.loads, tables, 1, gained.settled_on(1)))
+                       | set(gained.kept[1]))
+    gained.kept = {0: [], 1: []}
+    opened, gained.open = gained.open, []
+    if not (add_slews or add_loads or opened):
+        return [], []
     if round_ == GRID_ROUNDS - 1:
         raise OrsacError(f"{setup.cell.name} at {setup.corner.name}: the grid still needs slews "
-                         f"{grid_text(add_slews)} ns and loads {grid_text(add_loads)} pF after "
-                         f"{GRID_ROUNDS - 1} rounds of added points")
+                         f"{grid_text(add_slews)} ns and loads {grid_text(add_loads)} pF and "
+                         f"{counted(len(opened), 'interval check')} after {GRID_ROUNDS - 1} "
+                         f"rounds")
 
     # decks of the new loads, then of the new slews at every load
+    tag = "" if not round_ else f"_r{round_}_"
     extra = []
     if add_loads:
         extra += plan_decks(setup, aux, slews=setup.slews, loads=[add_loads] * len(setup.slews),
-                            prefix="addload" if not round_ else f"addload_r{round_}_")
+                            prefix=f"addload{tag}")
     if add_slews:
         all_loads = sorted(setup.loads + add_loads)
         extra += plan_decks(setup, aux, slews=add_slews, loads=[all_loads] * len(add_slews),
-                            prefix="addslew" if not round_ else f"addslew_r{round_}_")
+                            prefix=f"addslew{tag}")
+
+    # checks at the ends of the grown grid
+    slews_after = sorted(setup.slews + add_slews)
+    loads_after = sorted(setup.loads + add_loads)
+    checks = [Check(interval, check_decks(setup, aux, interval, slews_after, loads_after,
+                                          f"check{tag or '_'}{k}_"))
+              for k, interval in enumerate(opened)]
 
     # progress and the grown grid
     if past:
         gained.cover.append((largest, past))
         setup.say(f"largest output slew at max_capacitance {largest:.4g} ns is past the last "
                   f"slew {max(setup.slews):.4g} ns: slews {grid_text(past)} ns added")
-    setup.say(f"grid points added: slews {grid_text(add_slews)} ns, loads "
-              f"{grid_text(add_loads)} pF")
+    if add_slews or add_loads:
+        setup.say(f"grid points added: slews {grid_text(add_slews)} ns, loads "
+                  f"{grid_text(add_loads)} pF")
+    if checks:
+        setup.say(f"{counted(len(checks), 'interval')} settled by simulation at the midpoint: "
+                  + ", ".join(c.interval.text() for c in checks))
     gained.slews += add_slews
     gained.loads += add_loads
-    setup.slews = sorted(setup.slews + add_slews)
-    setup.loads = sorted(setup.loads + add_loads)
-    return extra
+    setup.slews, setup.loads = slews_after, loads_after
+    return extra, checks
+
+
+def judge_checks(setup: Setup, arcset, checks: list[Check], rows: pd.DataFrame,
+                 gained: GridGain) -> None:
+    """Each checked interval's midpoint against its chord. A miss keeps the midpoint next
+    round and opens both halves."""
+    from .grid import chord_rows
+    for check in checks:
+        names = {deck.name for deck in check.decks}
+        found = chord_rows(setup.cell, arcset, rows[rows["deck"].isin(names)])
+        worst_row = max(found, key=lambda r: abs(r.error_ns) / r.allowed_ns)
+        held = all(r.passes for r in found)
+        gained.checks.append(dict(axis=check.interval.axis, low=check.interval.low,
+                                  high=check.interval.high, held=held,
+                                  ratio=abs(worst_row.error_ns) / worst_row.allowed_ns,
+                                  at=f"{worst_row.table} {worst_row.related_pin}->"
+                                     f"{worst_row.pin} {worst_row.when or 'default'}"))
+        if not held:
+            gained.kept[check.interval.axis].append(check.interval.mid)
+            gained.take(check.interval.halves())
+        setup.say(f"{check.interval.text()}: midpoint "
+                  f"{'holds' if held else 'misses'} its chord, "
+                  f"{abs(worst_row.error_ns) / worst_row.allowed_ns:.2f} of the bound "
+                  f"({gained.checks[-1]['at']})")
 
 
 def model_comments(setup: Setup, plan: list[ArcDeck], arcset, rows: pd.DataFrame,
@@ -792,13 +876,18 @@ def model_comments(setup: Setup, plan: list[ArcDeck], arcset, rows: pd.DataFrame
     for largest, past in gained.cover:
         comments.append(f"slews {grid_text(past)} ns past the grid's last cover the largest "
                         f"output slew at max_capacitance, {largest:.4g} ns")
+    if gained.checks:
+        missed = [c for c in gained.checks if not c["held"]]
+        comments.append(f"{counted(len(gained.checks), 'interval')} with one neighbour settled "
+                        f"by simulating the midpoint, {len(missed)} of them kept as grid points")
+    comments.append(f"reference point {setup.reference[0]:.6g} ns, {setup.reference[1]:.6g} pF")
     return comments + list(setup.corner.comment_lines())
 
 
 def characterise(setup: Setup, cores: Cores) -> CharResult:
     """One cell at one corner, its run folders held by the caller (claim)."""
     from .arcs import build_arcs, history_spread
-    from .grid import GRID_ROUNDS
+    from .grid import GRID_ROUNDS, one_neighbour_intervals
     for line in setup.corner.comment_lines():
         setup.say(line)
 
@@ -810,23 +899,31 @@ def characterise(setup: Setup, cores: Cores) -> CharResult:
     rows, tally = run_decks(setup, aux, plan, cores)
     arcset = build_arcs(setup.cell, rows, setup.slews, setup.loads)
 
-    # grid points gained
+    # grid points gained and intervals settled by simulation
     gained = GridGain()
+    gained.take(one_neighbour_intervals(setup.slews, setup.loads))
     for round_ in range(GRID_ROUNDS):
-        extra = gain_round(setup, aux, arcset, round_, gained)
-        if not extra:
+        extra, checks = gain_round(setup, aux, arcset, round_, gained)
+        if not (extra or checks):
             break
-        more, more_tally = run_decks(setup, aux, extra, cores, "decks of the added grid points")
-        rows = pd.concat([rows, more], ignore_index=True)
+        check_plan = [deck for check in checks for deck in check.decks]
+        per_deck = {}
+        more, more_tally = run_decks(setup, aux, extra + check_plan, cores,
+                                     "decks of the added grid points and interval checks",
+                                     per_deck)
+        gained.tally = sum((per_deck[deck.name] for deck in check_plan), gained.tally)
+        grid_rows = more["deck"].isin({deck.name for deck in extra})
+        rows = pd.concat([rows, more[grid_rows]], ignore_index=True)
         tally = tally + more_tally
         plan = plan + extra
         arcset = build_arcs(setup.cell, rows, setup.slews, setup.loads)
+        judge_checks(setup, arcset, checks, more[~grid_rows], gained)
 
     # model and history spread
     model = cell_model(setup, aux, arcset, model_comments(setup, plan, arcset, rows, gained))
     spread = history_spread(setup.cell, rows)
     return CharResult(setup, aux, rows, model, arcset.when_arcs, spread, tally + aux.tally,
-                      sorted(gained.slews), sorted(gained.loads))
+                      sorted(gained.slews), sorted(gained.loads), gained)
 
 
 # == Written results ==========================================================================
@@ -849,6 +946,9 @@ def write_char(setup: Setup, r: CharResult, wall_s: float) -> None:
                    slowest_ns=r.aux.pilot["slowest"] * 1e9,
                    spread=r.spread.to_dict("records"), netlist=setup.netlist,
                    added_slews=r.added_slews, added_loads=r.added_loads,
+                   interval_checks=r.gained.checks, check_cpu_s=round(r.gained.tally.cpu_s, 1),
+                   check_runs=r.gained.tally.runs,
+                   reference_slew_ns=setup.reference[0], reference_load_pf=setup.reference[1],
                    source_corner=corner.source_corner, layout=setup.layout, options=setup.options,
                    temp=corner.temp, temperature_note="; ".join(corner.comment_lines()))
     files.summary.write_text(json.dumps(summary, indent=1))

@@ -154,6 +154,12 @@ def cmd_ranked(args) -> int:
     return 0
 
 
+def cmd_twoback(args) -> int:
+    from .twoback import twoback_cell
+    twoback_cell(args.corners, args.corner, args.cell, build_folder(args.build))
+    return 0
+
+
 # == Arguments ================================================================================
 
 def whole_count(text: str) -> int:
@@ -234,6 +240,20 @@ def make_parser() -> argparse.ArgumentParser:
                     "delay departs from the delay STA predicts (BUILD/ranked/CORNER/CELL.csv "
                     "and .json). Progress goes to stderr.")
     add_run_arguments(ranked_parser, several=False)
+    twoback_parser = commands.add_parser(
+        "twoback", help="the state two windows back on single-input arcs",
+        description="At the reference slew and load, walk every single-input step after every "
+                    "single-input history and second history, and the history tour the tables "
+                    "take their worst over, on one core. Write the spread over second "
+                    "histories and the excess of the worst over the tables' worst "
+                    "(BUILD/twoback/CORNER/CELL.json). Progress goes to stderr.")
+    twoback_parser.add_argument("--corners", default="corners.toml",
+                                help="the operating points file (default corners.toml)")
+    twoback_parser.add_argument("--corner", required=True, help="a corner's name in that file")
+    twoback_parser.add_argument("--cell", required=True, help="a cell, short or whole")
+    twoback_parser.add_argument("--build", default="build",
+                                help="the folder for run folders, the cache and the result "
+                                     "(default build)")
 
     # library checks
     checklib_parser = commands.add_parser(
@@ -302,7 +322,8 @@ def make_parser() -> argparse.ArgumentParser:
 
 COMMANDS = {"char": cmd_char, "gate": cmd_gate, "merge": cmd_merge, "ranked": cmd_ranked,
             "checklib": cmd_checklib, "faultcheck": cmd_faultcheck, "wider": cmd_wider,
-            "report": cmd_report, "cost": cmd_cost, "histogram": cmd_histogram}
+            "report": cmd_report, "cost": cmd_cost, "histogram": cmd_histogram,
+            "twoback": cmd_twoback}
 
 
 # == Main =====================================================================================

@@ -4,9 +4,12 @@
 
 from __future__ import annotations
 
+import math
+from dataclasses import dataclass
+
 import numpy as np
 
-from .arcs import TOL_NS, TOL_PCT
+from .arcs import TABLES, TOL_NS, TOL_PCT
 
 # OpenSTA reads a table as linear between its points. The curve's departure from that line at
 # an interval's midpoint is estimated from the grid's own values, and the midpoint joins the
@@ -49,13 +52,14 @@ def midpoint_departure(index, values, axis: int) -> np.ndarray:
     return out
 
 
-def points_needed(index, tables: list[np.ndarray], axis: int) -> list[float]:
-    """Midpoints of the intervals where any table's departure passes SHARE_OF_BOUND."""
+def points_needed(index, tables: list[np.ndarray], axis: int, settled=frozenset()) -> list[float]:
+    """Midpoints of the intervals where any table's departure passes SHARE_OF_BOUND. An
+    interval (low, high) in settled is judged by simulation instead, and is passed over."""
     dep = np.zeros(len(index) - 1)
     for t in tables:
         dep = np.maximum(dep, midpoint_departure(index, t, axis))
     return [0.5 * (index[i] + index[i + 1]) for i in range(len(index) - 1)
-            if dep[i] > SHARE_OF_BOUND]
+            if dep[i] > SHARE_OF_BOUND and (index[i], index[i + 1]) not in settled]
 
 
 def timing_tables(arcset) -> list[np.ndarray]:
@@ -66,9 +70,10 @@ def timing_tables(arcset) -> list[np.ndarray]:
 # == Slews past the last ======================================================================
 
 # A cell's output drives the next cell's input. The slew axis reaches past the shipped grid's
-# last point until it holds the largest output slew the cell produces at its max_capacitance,
-# so that OpenSTA never reads a chain's slew off the end of a table. Each new point is the last
-# times the grid's largest step ratio; at most COVER_POINTS_MAX such points a corner.
+# last point to the largest output slew the cell produces at its max_capacitance, so that
+# OpenSTA never reads a chain's slew off the end of a table. The last point is that slew
+# rounded up to the grid's digits, and the points between it and the shipped last are spaced
+# at no more than the grid's largest step ratio; at most COVER_POINTS_MAX of them a corner.
 COVER_POINTS_MAX = 4
 
 
@@ -82,24 +87,103 @@ def largest_output_slew(arcset) -> float:
     return max(float(np.max(np.asarray(t, float)[:, -1])) for t in tables)
 
 
+def significant_digits(x: float) -> int:
+    """Significant digits of a grid value as the kit writes it (0.0230506: 6)."""
+    digits = f"{x:.10g}".split("e")[0].replace(".", "").replace("-", "").lstrip("0")
+    return max(len(digits), 1)
+
+
+def round_up(x: float, digits: int) -> float:
+    """x rounded up to this many significant digits."""
+    step = 10.0 ** (math.floor(math.log10(x)) - digits + 1)
+    return float(f"{math.ceil(round(x / step, 6)) * step:.{digits}g}")
+
+
 def cover_points(slews, largest: float) -> list[float]:
-    """Slew points past the last grid point, each the previous times the largest ratio between
-    neighbouring grid points, until one reaches `largest` (ns). None if the grid holds it."""
+    """Slew points past the last grid point up to `largest` (ns), the last of them `largest`
+    rounded up to the grid's digits. None if the grid holds it."""
     xs = [float(x) for x in slews]
     if len(xs) < 2 or xs[0] <= 0 or any(b <= a for a, b in zip(xs, xs[1:])):
         raise ValueError(f"slew grid {xs} is not rising and positive")
     if not np.isfinite(largest):
         raise ValueError(f"largest output slew {largest} is not a number")
+    if largest <= xs[-1]:
+        return []
+
+    # the last point, then as few steps to it as the largest ratio allows
+    digits = max(significant_digits(x) for x in xs)
     ratio = max(b / a for a, b in zip(xs, xs[1:]))
-    out, last = [], xs[-1]
-    while last < largest:
-        if len(out) == COVER_POINTS_MAX:
-            raise ValueError(f"covering an output slew of {largest:.4g} ns needs more than "
-                             f"{COVER_POINTS_MAX} slew points past {xs[-1]:.4g} ns")
-        last = float(f"{last * ratio:.6g}")
-        out.append(last)
+    target = round_up(largest, digits)
+    steps = max(1, math.ceil(round(math.log(target / xs[-1]) / math.log(ratio), 9)))
+    if steps > COVER_POINTS_MAX:
+        raise ValueError(f"covering an output slew of {largest:.4g} ns needs more than "
+                         f"{COVER_POINTS_MAX} slew points past {xs[-1]:.4g} ns")
+    inner = [round_up(xs[-1] * (target / xs[-1]) ** (k / steps), digits) for k in range(1, steps)]
+    return inner + [target]
+
+
+# == Intervals with one neighbour =============================================================
+
+# The parabola through an interval's ends and one outer point cannot see a bend that starts
+# inside the interval. Such an interval of the shipped grid (the first and the last of each
+# axis) and every interval past the shipped grid's last slew is settled by simulating its
+# midpoint at the two ends of the other axis against the chord. A miss keeps the midpoint as
+# a whole row or column and settles each half the same way, and no other point starts a check.
+@dataclass(frozen=True)
+class Interval:
+    axis: int                        # 0 slew (ns), 1 load (pF)
+    low: float
+    high: float
+
+    @property
+    def mid(self) -> float:
+        return 0.5 * (self.low + self.high)
+
+    def halves(self) -> list["Interval"]:
+        return [Interval(self.axis, self.low, self.mid), Interval(self.axis, self.mid, self.high)]
+
+    def text(self) -> str:
+        unit = "ns" if self.axis == 0 else "pF"
+        return f"{'slew' if self.axis == 0 else 'load'} {self.low:.6g}..{self.high:.6g} {unit}"
+
+
+def one_neighbour_intervals(slews, loads) -> list[Interval]:
+    """The first and the last interval of each axis."""
+    out = []
+    for axis, index in ((0, slews), (1, loads)):
+        ends = {(index[0], index[1]), (index[-2], index[-1])} if len(index) >= 2 else set()
+        out += [Interval(axis, a, b) for a, b in sorted(ends)]
     return out
 
+
+def cover_intervals(last: float, past: list[float]) -> list[Interval]:
+    """The intervals between the last slew and each slew past it."""
+    points = [last] + list(past)
+    return [Interval(0, a, b) for a, b in zip(points, points[1:])]
+
+
+def arcset_tables(cell_name: str, arcset) -> dict:
+    """The arc set's timing tables keyed as liberty.read_tables keys a written library."""
+    out = {}
+    for pin, arcs in arcset.timing.items():
+        for a in arcs:
+            for name in TABLES:
+                table = getattr(a, name)
+                key = (cell_name, pin, a.related_pin, a.timing_sense, a.when or "")
+                out[key + (name,)] = table.values
+                out[key + (f"{name}.index_1",)] = np.asarray(table.index_1, float)
+                out[key + (f"{name}.index_2",)] = np.asarray(table.index_2, float)
+    return out
+
+
+def chord_rows(cell, arcset, rows) -> list:
+    """Fresh rows at an interval's midpoint against the tables read as OpenSTA reads them,
+    which is the chord of the interval (gate.GateRow each)."""
+    from .gate import compare
+    return compare(cell, rows, arcset_tables(cell.name, arcset))
+
+
 # Rounds of added points a cell-corner: the shipped grid's run, then at most GRID_ROUNDS - 1
-# rounds of added points; a grid that still needs points after them is an error.
-GRID_ROUNDS = 4
+# rounds of added points and interval checks. A grid that still needs points after them is
+# an error.
+GRID_ROUNDS = 6

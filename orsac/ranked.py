@@ -30,8 +30,9 @@ CSV_COLUMNS  = ("rank", "cell", "corner", "pins", "prev", "cur", "hist", "worst_
 # == Reference point ==========================================================================
 
 def reference_point(summary_path) -> tuple[float, float]:
-    """(slew ns, load pF): the middle entry, index (len - 1) // 2, of each axis of the grid the
-    cell's tables were made on, from its run summary (BUILD/char/CORNER/CELL.json)."""
+    """(slew ns, load pF): the run summary's reference point (BUILD/char/CORNER/CELL.json), the
+    middle entry of each axis of the shipped grid, which must lie on the grid the cell's tables
+    were made on."""
     path = Path(summary_path)
     try:
         summary = json.loads(path.read_text())
@@ -41,7 +42,6 @@ def reference_point(summary_path) -> tuple[float, float]:
         raise OrsacError(f"run summary {path} does not parse: {e}") from None
     if not isinstance(summary, dict):
         raise OrsacError(f"run summary {path} is not a JSON object")
-    point = []
     for key in ("slews", "loads"):
         axis = summary.get(key)
         if (not isinstance(axis, list) or not axis
@@ -50,7 +50,13 @@ def reference_point(summary_path) -> tuple[float, float]:
         if any(not math.isfinite(x) or x <= 0 for x in axis) or axis != sorted(set(axis)):
             raise OrsacError(f"run summary {path}: {key!r} is not a rising list of positive "
                              f"numbers: {axis}")
-        point.append(float(axis[(len(axis) - 1) // 2]))
+    point = []
+    for key, at in (("slews", "reference_slew_ns"), ("loads", "reference_load_pf")):
+        value = summary.get(at)
+        if value not in summary[key]:
+            raise OrsacError(f"run summary {path}: {at} {value!r} is not a point of its "
+                             f"{key}")
+        point.append(float(value))
     return point[0], point[1]
 
 

@@ -478,8 +478,12 @@ def render_library(config: Path, build: Path, png_dir: Path, link_dir: Path,
         lines += [f"### {corner}", ""]
         for cell in cells:
             short = short_name(cell)
-            lines += [f"{short}:", ""] + top_table(RunFiles.of(build, corner, short).ranking,
-                                                  top) + [""]
+            files = RunFiles.of(build, corner, short)
+            ranked = _load(files.ranking_summary, "the ranked summary")
+            point = (f"{_field(ranked, 'reference_slew_ns', short):.6g} ns, "
+                     f"{_field(ranked, 'reference_load_pf', short):.6g} pF")
+            lines += [f"{short} at the reference point {point}:", ""] + top_table(
+                files.ranking, top) + [""]
     return "\n".join(lines).rstrip("\n") + "\n"
 
 

@@ -280,3 +280,56 @@ def full_coverage(tour: list[int]) -> Counter:
 def check_full_tour(tour: list[int], n: int) -> None:
     """Raise ValueError unless ``tour`` holds every triple of :func:`full_triples` once."""
     _check_cover(tour, n, full_triples(n), full_coverage, "full-tour")
+
+
+# == Deep history tour ========================================================================
+
+def deep_tuples(n: int) -> set[tuple[int, int, int, int]]:
+    """All (g, h, p, c) over n inputs whose three steps g -> h, h -> p and p -> c each change
+    one input: 2^n n^3 tuples, every single-input transition after every single-input history
+    and second history."""
+    m = 1 << n
+    return {(g, g ^ (1 << i), g ^ (1 << i) ^ (1 << j), g ^ (1 << i) ^ (1 << j) ^ (1 << k))
+            for g in range(m) for i in range(n) for j in range(n) for k in range(n)}
+
+
+def deep_history_tour(n: int) -> list[int]:
+    """State sequence of single-input steps in which every tuple of :func:`deep_tuples`
+    occurs exactly once as four consecutive states.
+
+    Nodes are the single-input paths (g, h, p) and each tuple (g, h, p, c) is the edge
+    (g, h, p) -> (h, p, c). Every node has in- and out-degree n, so one Euler circuit holds
+    every edge once. The sequence has 2^n n^3 + 3 states; window w >= 2 is the tuple
+    (s_{w-2}, s_{w-1}, s_w, s_{w+1}). Deterministic.
+    """
+    if n < 1:
+        raise ValueError(f"a deep history tour needs at least one input, not {n}")
+    edges = [((g, h, p), (h, p, c)) for g, h, p, c in sorted(deep_tuples(n))]
+    circuit = euler_circuit(edges, edges[0][0])
+    return list(circuit[0]) + [node[2] for node in circuit[1:]]
+
+
+def deep_coverage(tour: list[int]) -> Counter:
+    """Count of every four consecutive states (s_{i-2}, s_{i-1}, s_i, s_{i+1}) of ``tour``."""
+    return Counter(tuple(tour[i - 2:i + 2]) for i in range(2, len(tour) - 1))
+
+
+def check_deep_tour(tour: list[int], n: int) -> None:
+    """Raise ValueError unless every state of ``tour`` lies in 0 .. 2^n - 1, every step changes
+    one input and the tour holds every tuple of :func:`deep_tuples` once."""
+    _check_cover(tour, n, set(), lambda x: Counter(), "deep")
+    multi = [i for i in range(len(tour) - 1) if _hamming(tour[i], tour[i + 1]) != 1]
+    if multi:
+        i = multi[0]
+        raise ValueError(f"tour[{i}] = {tour[i]} -> tour[{i + 1}] = {tour[i + 1]} does not "
+                         f"change exactly one input")
+    wanted, seen = deep_tuples(n), deep_coverage(tour)
+    problems = []
+    missing = sorted(wanted - set(seen))
+    if missing:
+        problems.append(f"{len(missing)} of {len(wanted)} 4-tuples missing, e.g. {missing[0]}")
+    twice = sorted(t for t, k in seen.items() if k > 1)
+    if twice:
+        problems.append(f"{len(twice)} 4-tuples occur more than once, e.g. {twice[0]}")
+    if problems:
+        raise ValueError("; ".join(problems))

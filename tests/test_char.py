@@ -238,16 +238,21 @@ def test_decks_in_parallel_report_each_end_once(monkeypatch):
 
 # == Grid rounds ==============================================================================
 
-def _grid_run(monkeypatch, largest_of, needed_of=lambda slews: []):
+def _grid_run(monkeypatch, largest_of, needed_of=lambda slews: [], share_of=lambda axis, mid: 0.5):
     """characterise with every simulation stood in: largest_of(max slew) is the largest output
-    slew at max_capacitance, needed_of(slews) the between-point midpoints wanted."""
+    slew at max_capacitance, needed_of(slews) the between-point midpoints wanted, and
+    share_of(axis, midpoint) a checked interval's error at its midpoint, of the bound."""
     from orsac import arcs, char, grid
     from orsac.char import Tally
     planned = []
 
-    def fake_decks(s, aux, plan, cores, stage="arc decks"):
+    def fake_decks(s, aux, plan, cores, stage="arc decks", per_deck=None):
         planned.append([(d.name, d.slew, tuple(d.loads)) for d in plan])
-        return pd.DataFrame({"hazard": [False], "glitch": [False]}), Tally(runs=len(plan))
+        if per_deck is not None:
+            per_deck.update({d.name: Tally(runs=1, cpu_s=1.0) for d in plan})
+        rows = pd.DataFrame([dict(deck=d.name, slew=d.slew, load=load, hazard=False,
+                                  glitch=False) for d in plan for load in d.loads])
+        return rows, Tally(runs=len(plan))
 
     def fake_arcs(cell, rows, slews, loads):
         tr = SimpleNamespace(values=np.full((len(slews), len(loads)), 0.1))
@@ -255,52 +260,125 @@ def _grid_run(monkeypatch, largest_of, needed_of=lambda slews: []):
         arc = SimpleNamespace(rise_transition=tr, fall_transition=tr, cell_rise=tr, cell_fall=tr)
         return SimpleNamespace(timing={"Y": [arc]}, when_arcs=0)
 
+    def fake_chord(cell, arcset, rows):
+        axis = 0 if rows["slew"].nunique() == 1 else 1
+        mid = float(rows["slew" if axis == 0 else "load"].iloc[0])
+        share = share_of(axis, mid)
+        return [SimpleNamespace(error_ns=0.002 * share, allowed_ns=0.002, passes=share <= 1.0,
+                                table="cell_rise", related_pin="A", pin="Y", when="")]
+
     monkeypatch.setattr(char, "run_aux", lambda s, cores: SimpleNamespace(tally=Tally()))
     monkeypatch.setattr(char, "window_for", lambda s, slew, aux: 1e-8)
     monkeypatch.setattr(char, "run_decks", fake_decks)
     monkeypatch.setattr(char, "cell_model", lambda s, aux, arcset, comments: list(comments))
     monkeypatch.setattr(arcs, "build_arcs", fake_arcs)
     monkeypatch.setattr(arcs, "history_spread", lambda cell, rows: pd.DataFrame())
+    monkeypatch.setattr(grid, "chord_rows", fake_chord)
     monkeypatch.setattr(grid, "points_needed",
-                        lambda index, tables, axis: needed_of(list(index)) if axis == 0 else [])
+                        lambda index, tables, axis, settled=frozenset():
+                        needed_of(list(index)) if axis == 0 else [])
     corner = SimpleNamespace(name="c1", comment_lines=lambda: [])
     s = _Said(lines=[], cell=SimpleNamespace(name="x_t", n_states=2, outputs=["Y"]),
               corner=corner, n=1,
               slews=[0.1, 0.23, 0.5], loads=[0.001, 0.01], layout="alter", netlist="x.spice",
-              steps_per_window=10, ramp_factor=1.0)
+              steps_per_window=10, ramp_factor=1.0, reference=(0.23, 0.001))
     return char.characterise(s, char.Cores(1)), planned, s
 
 
-def test_slews_past_the_last_cover_the_largest_output_slew(monkeypatch):
-    # step ratio 0.23 / 0.1 = 2.3: 0.5 x 2.3 = 1.15, x 2.3 = 2.645 covers 2.0
+def _added(round_plan):
+    return [name for name, _, _ in round_plan if name.startswith("add")]
+
+
+def _checked(round_plan):
+    return sorted({name.rsplit("_", 2)[0] + "_" + name.rsplit("_", 2)[1]
+                   for name, _, _ in round_plan if name.startswith("check")})
+
+
+def test_slews_past_the_last_reach_the_largest_output_slew(monkeypatch):
+    # 2.0 ns from 0.5 ns at a ratio of 2.3 at most: two steps, 0.5 x 4 ** (1/2) = 1.0, then 2.0
     r, planned, s = _grid_run(monkeypatch, lambda top: 2.0)
-    assert r.added_slews == pytest.approx([1.15, 2.645]) and r.added_loads == []
-    assert s.slews == pytest.approx([0.1, 0.23, 0.5, 1.15, 2.645])
-    assert [name for name, _, _ in planned[1]] == ["addslew0", "addslew1"]
+    assert r.added_slews == pytest.approx([1.0, 2.0]) and r.added_loads == []
+    assert s.slews == pytest.approx([0.1, 0.23, 0.5, 1.0, 2.0])
+    assert _added(planned[1]) == ["addslew0", "addslew1"]
     assert len(planned) == 2                    # one round of added points, then none needed
     assert any("cover the largest output slew at max_capacitance, 2 ns" in c for c in r.model)
 
 
 def test_a_grid_covered_already_gains_nothing(monkeypatch):
     r, planned, _ = _grid_run(monkeypatch, lambda top: 0.5)
-    assert (r.added_slews, r.added_loads, len(planned)) == ([], [], 1)
+    assert (r.added_slews, r.added_loads, _added(planned[1])) == ([], [], [])
+    assert len(planned) == 2                    # the shipped grid, then its interval checks
 
 
 def test_a_grid_that_keeps_needing_points_fails(monkeypatch):
     from orsac import OrsacError
     from orsac.grid import GRID_ROUNDS
 
-    def midpoint_of_the_first(slews):         # always one more point
-        return [0.5 * (slews[0] + slews[1])]
+    def midpoint_of_the_second(slews):        # always one more point
+        return [0.5 * (slews[1] + slews[2])]
     with pytest.raises(OrsacError, match=f"after {GRID_ROUNDS - 1} rounds"):
-        _grid_run(monkeypatch, lambda top: 0.5, midpoint_of_the_first)
+        _grid_run(monkeypatch, lambda top: 0.5, midpoint_of_the_second)
 
 
-def test_a_second_round_follows_a_slower_output(monkeypatch):
-    # the added slews make the output slower still: 2.0 ns until 2.645 ns is in, then 3.0 ns
-    r, planned, _ = _grid_run(monkeypatch, lambda top: 3.0 if top > 2.6 else 2.0)
-    assert r.added_slews == pytest.approx([1.15, 2.645, 6.0835])
-    assert [name for name, _, _ in planned[2]] == ["addslew_r1_0"]
+@pytest.mark.parametrize("later, added, rounds", [
+    (3.0, [1.0, 2.0, 3.0], 3),                # past 2.0 ns by more than 5 %
+    (2.11, [1.0, 2.0, 2.2], 3),               # just past 5 %, up to the grid's two digits
+    (2.1, [1.0, 2.0], 2),                     # on 5 %: the axis holds it
+])
+def test_a_later_round_reaches_a_slower_output_past_the_bound(monkeypatch, later, added,
+                                                              rounds):
+    r, planned, _ = _grid_run(monkeypatch, lambda top: later if top >= 2.0 else 2.0)
+    assert r.added_slews == pytest.approx(added) and len(planned) == rounds
+    if rounds == 3:
+        assert _added(planned[2]) == ["addslew_r1_0"]
+
+
+# == Intervals with one neighbour =============================================================
+
+def test_intervals_that_hold_add_no_point(monkeypatch):
+    """The first and last interval of each axis (one load interval is both) are checked once
+    at their midpoints, each at the two ends of the other axis."""
+    r, planned, _ = _grid_run(monkeypatch, lambda top: 0.5)
+    checks = [(name, slew, loads) for name, slew, loads in planned[1]]
+    assert sorted({(slew, loads) for _, slew, loads in checks if len(loads) == 2}) == [
+        (0.165, (0.001, 0.01)), (0.365, (0.001, 0.01))]           # slew midpoints
+    assert sorted((slew, loads) for _, slew, loads in checks if loads == (0.0055,)) == [
+        (0.1, (0.0055,)), (0.5, (0.0055,))]                        # the load midpoint
+    assert (r.added_slews, r.added_loads) == ([], [])
+    assert [c["held"] for c in r.gained.checks] == [True] * 3
+
+
+@pytest.mark.parametrize("share, kept", [
+    (1.0, []),                                # on the bound: holds
+    (1.001, [0.165]),                         # just past it: the midpoint is kept
+])
+def test_a_midpoint_just_past_the_bound_is_kept(monkeypatch, share, kept):
+    def share_of(axis, mid):
+        return share if (axis, mid) == (0, 0.165) else 0.5
+    r, planned, _ = _grid_run(monkeypatch, lambda top: 0.5, share_of=share_of)
+    assert r.added_slews == pytest.approx(kept)
+
+
+def test_a_miss_on_one_half_only_bisects_that_half(monkeypatch):
+    """0.1..0.23 misses, then of its halves 0.1..0.165 misses and 0.165..0.23 holds: 0.1325
+    is kept and its halves hold; no other interval is checked again."""
+    def share_of(axis, mid):
+        return 2.0 if (axis, mid) in {(0, 0.165), (0, 0.1325)} else 0.5
+    r, planned, _ = _grid_run(monkeypatch, lambda top: 0.5, share_of=share_of)
+    assert r.added_slews == pytest.approx([0.1325, 0.165])
+    assert _added(planned[2]) == ["addslew_r1_0"] and _added(planned[3]) == ["addslew_r2_0"]
+    checked = [(c["low"], c["high"], c["held"]) for c in r.gained.checks if c["axis"] == 0]
+    assert checked[2:] == [(0.1, 0.165, False), (0.165, 0.23, True),
+                           (0.1, 0.1325, True), (0.1325, 0.165, True)]
+    assert len(planned) == 4
+
+
+def test_a_point_gained_by_the_parabola_starts_no_check(monkeypatch):
+    def once(slews):
+        return [0.5 * (slews[1] + slews[2])] if len(slews) == 3 else []
+    r, planned, _ = _grid_run(monkeypatch, lambda top: 0.5, once)
+    assert r.added_slews == pytest.approx([0.365])
+    assert len(r.gained.checks) == 3 and len(planned) == 2
 
 
 # == Cores shared by cell-corners =============================================================

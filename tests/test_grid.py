@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------------------------
 
 import numpy as np
+import pandas as pd
 import pytest
 
 from orsac.grid import midpoint_departure, points_needed
@@ -51,20 +52,36 @@ def test_load_axis_and_either_table_order():
 
 from types import SimpleNamespace
 
-from orsac.grid import COVER_POINTS_MAX, cover_points, largest_output_slew
+from orsac.grid import (COVER_POINTS_MAX, cover_points, largest_output_slew, round_up,
+                        significant_digits)
 
 SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
 
 
-def test_cover_points_by_hand():
-    # largest ratio 0.650743 / 0.282311 = 2.30506; 1.5 x 2.30506 = 3.45759, x 2.30506 = 7.96998
-    ratio = 0.650743 / 0.282311
-    assert cover_points(SLEWS, 1.5) == []
-    assert cover_points(SLEWS, 1.4) == []
-    assert cover_points(SLEWS, 1.5001) == pytest.approx([1.5 * ratio], rel=1e-5)
-    assert cover_points(SLEWS, 1.5 * ratio) == pytest.approx([1.5 * ratio], rel=1e-5)
-    assert cover_points(SLEWS, 1.5 * ratio * 1.01) == pytest.approx(
-        [1.5 * ratio, 1.5 * ratio ** 2], rel=1e-5)
+@pytest.mark.parametrize("largest, points", [
+    (1.4, []),
+    (1.5, []),
+    (1.5000012, [1.50001]),                   # just past the last: one point, rounded up
+    (3.4575899, [3.45759]),                   # one step of the largest ratio, 2.30506
+    (5.0, [2.73862, 5.0]),                    # 1.5 x (5 / 1.5) ** (1 / 2), then 5.0
+])
+def test_cover_points_by_hand(largest, points):
+    assert cover_points(SLEWS, largest) == points
+
+
+@pytest.mark.parametrize("x, digits, up", [
+    (5.193, 6, 5.193),
+    (2.4787999999999997, 6, 2.4788),          # float noise is not rounded up a step
+    (1.50001234, 6, 1.50002),
+    (0.0123451, 3, 0.0124),
+])
+def test_round_up_to_the_grids_digits(x, digits, up):
+    assert round_up(x, digits) == up
+
+
+@pytest.mark.parametrize("x, digits", [(0.0230506, 6), (1.5, 2), (0.01, 1), (0.650743, 6)])
+def test_significant_digits_of_grid_values(x, digits):
+    assert significant_digits(x) == digits
 
 
 def test_cover_points_limit_and_garbled_grid():
@@ -95,3 +112,60 @@ def test_largest_output_slew_reads_the_last_load_column():
     assert largest_output_slew(_arcset(large, small)) == 3.0
     with pytest.raises(ValueError):
         largest_output_slew(SimpleNamespace(timing={}))
+
+
+# == Intervals with one neighbour =============================================================
+
+from orsac.grid import Interval, chord_rows, cover_intervals, one_neighbour_intervals
+from orsac.model import Table, TimingArc
+
+
+def test_one_neighbour_intervals_are_the_ends_of_each_axis():
+    assert one_neighbour_intervals([0.1, 0.2, 0.4, 0.8], [0.001, 0.01]) == [
+        Interval(0, 0.1, 0.2), Interval(0, 0.4, 0.8), Interval(1, 0.001, 0.01)]
+    assert cover_intervals(1.5, [2.73862, 5.0]) == [Interval(0, 1.5, 2.73862),
+                                                   Interval(0, 2.73862, 5.0)]
+    assert Interval(1, 0.001, 0.003).halves() == [Interval(1, 0.001, 0.002),
+                                                 Interval(1, 0.002, 0.003)]
+
+
+def _buffer_arcset():
+    """A->Y of a buffer on slews 0.1, 0.3 ns and loads 0.001, 0.01 pF, every table different."""
+    def table(base):
+        return Table([0.1, 0.3], [0.001, 0.01], [[base, base + 0.1], [base + 0.2, base + 0.3]])
+    arc = TimingArc("A", "positive_unate", None, None, table(0.1), table(0.2), table(0.05),
+                    table(0.06))
+    return SimpleNamespace(timing={"Y": [arc]})
+
+
+def _midpoint_rows(rise_delay_ns):
+    """A rising and falling at slew 0.2 ns and load 0.001 pF, every other value on its chord:
+    cell_rise's chord there is (0.1 + 0.3) / 2 = 0.2 ns."""
+    rows = []
+    for rise, delay, slew in ((True, rise_delay_ns, 0.15), (False, 0.3, 0.16)):
+        rows.append(dict(kind="tour", slew=0.2, load=0.001, hist=1 - rise, prev=1 - rise,
+                         cur=int(rise), pin="A", in_rise=rise, output="Y", changes=True,
+                         out_rise=rise, delay=delay * 1e-9, out_slew=slew * 1e-9))
+    return pd.DataFrame(rows)
+
+
+@pytest.mark.parametrize("delay, holds", [
+    (0.2105, True),                           # 10.5 ps off, 5 % of 0.2105 is 10.525 ps
+    (0.2106, False),                          # 10.6 ps off, 5 % of 0.2106 is 10.53 ps
+    (0.1895, False),                          # 10.5 ps under, 5 % of 0.1895 is 9.475 ps
+])
+def test_a_midpoint_against_its_chord_by_hand(delay, holds):
+    cell = SimpleNamespace(name="buf_t", inputs=["A"], outputs=["Y"])
+    found = chord_rows(cell, _buffer_arcset(), _midpoint_rows(delay))
+    rise = [r for r in found if r.table == "cell_rise"]
+    assert len(found) == 4 and len(rise) == 1
+    assert rise[0].liberty_ns == pytest.approx(0.2, abs=1e-12)
+    assert rise[0].passes is holds
+
+
+def test_a_settled_interval_is_passed_over_by_the_parabola():
+    loads = [0.001, 0.01, 0.1]
+    bent = np.array([[0.1, 0.3, 2.0]])        # the last interval's estimate is 1.12 of the bound
+    assert points_needed(loads, [bent], 1) == [0.055]
+    assert points_needed(loads, [bent], 1, {(0.01, 0.1)}) == []
+    assert points_needed(loads, [bent], 1, {(0.001, 0.01)}) == [0.055]

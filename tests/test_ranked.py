@@ -384,11 +384,24 @@ def summary(tmp_path, **fields):
 
 @pytest.mark.parametrize("slews, loads, point", [
     ([0.01, 0.1, 0.5], [0.001, 0.01], (0.1, 0.001)),
-    ([0.01, 0.1, 0.5, 1.5], [0.001, 0.01, 0.05], (0.1, 0.01)),
+    ([0.01, 0.1, 0.5, 1.5, 3.4576], [0.001, 0.01, 0.05], (0.1, 0.01)),   # a slew gained
     ([0.3], [0.02], (0.3, 0.02)),
 ])
-def test_reference_point_is_the_middle_entry(tmp_path, slews, loads, point):
-    assert reference_point(summary(tmp_path, slews=slews, loads=loads)) == point
+def test_reference_point_is_the_summarys_on_its_grid(tmp_path, slews, loads, point):
+    path = summary(tmp_path, slews=slews, loads=loads, reference_slew_ns=point[0],
+                   reference_load_pf=point[1])
+    assert reference_point(path) == point
+
+
+@pytest.mark.parametrize("fields, says", [
+    (dict(reference_slew_ns=0.2, reference_load_pf=0.01), "reference_slew_ns 0.2 is not a point"),
+    (dict(reference_slew_ns=0.1, reference_load_pf=0.02), "reference_load_pf 0.02 is not a point"),
+    (dict(reference_load_pf=0.01), "reference_slew_ns None is not a point"),
+])
+def test_a_reference_point_off_the_grid_fails(tmp_path, fields, says):
+    path = summary(tmp_path, slews=[0.01, 0.1, 0.5], loads=[0.001, 0.01], **fields)
+    with pytest.raises(OrsacError, match=says):
+        reference_point(path)
 
 
 @pytest.mark.parametrize("text, says", [
