@@ -144,6 +144,20 @@ def cmd_report(args) -> int:
     return 0
 
 
+def cmd_point(args) -> int:
+    from .gate import point_gate
+    if len(args.corner) != 1 or len(args.cell) != 1:
+        raise OrsacError("point: give one --corner and one --cell")
+    rows = point_gate(args.corners, args.corner[0], args.cell[0], build_folder(args.build),
+                      args.cache, args.slew, args.load, make_cores(args.jobs))
+    for r in sorted(rows, key=lambda r: -abs(r.error_ns) / r.allowed_ns):
+        print(f"{r.related_pin}->{r.pin} {r.timing_sense} {r.when or 'default'} {r.table}: "
+              f"Liberty {r.liberty_ns * 1000:.2f} ps, ngspice {r.ngspice_ns * 1000:.2f} ps, "
+              f"{r.error_ns * 1000:+.2f} ps against {r.allowed_ns * 1000:.2f} ps allowed, "
+              f"{'holds' if r.passes else 'MISS'}")
+    return 0 if all(r.passes for r in rows) else 1
+
+
 def cmd_ranked(args) -> int:
     from .ranked import rank_cells
     build = build_folder(args.build)
@@ -240,6 +254,13 @@ def make_parser() -> argparse.ArgumentParser:
                     "delay departs from the delay STA predicts (BUILD/ranked/CORNER/CELL.csv "
                     "and .json). Progress goes to stderr.")
     add_run_arguments(ranked_parser, several=False)
+    point_parser = commands.add_parser(
+        "point", help="one off-grid point against the written Liberty",
+        description="Simulate one (slew, load) point afresh, worst over histories, and compare "
+                    "every timing table of the cell's written Liberty there. A miss exits 1.")
+    add_run_arguments(point_parser, several=False)
+    point_parser.add_argument("--slew", type=float, required=True, help="input slew, ns")
+    point_parser.add_argument("--load", type=float, required=True, help="output load, pF")
     twoback_parser = commands.add_parser(
         "twoback", help="the state two windows back on single-input arcs",
         description="At the reference slew and load, walk every single-input step after every "
@@ -321,6 +342,7 @@ def make_parser() -> argparse.ArgumentParser:
 
 
 COMMANDS = {"char": cmd_char, "gate": cmd_gate, "merge": cmd_merge, "ranked": cmd_ranked,
+            "point": cmd_point,
             "checklib": cmd_checklib, "faultcheck": cmd_faultcheck, "wider": cmd_wider,
             "report": cmd_report, "cost": cmd_cost, "histogram": cmd_histogram,
             "twoback": cmd_twoback}

@@ -205,6 +205,26 @@ def gate_cell(corners_file, corner: str, cell: str, build: Path, cache, cores) -
     return passed
 
 
+def point_gate(corners_file, corner: str, cell: str, build: Path, cache, slew: float,
+               load: float, cores) -> list[GateRow]:
+    """One off-grid point simulated afresh against the cell's written library, every timing
+    table compared, each worst over histories."""
+    from .char import claim, plan_decks, run_aux, run_decks, setup_run
+    setup = setup_run(corners_file, corner, cell, build, cache)
+    files = setup.files
+    with claim(setup):
+        done = json.loads(files.require("liberty", "summary").summary.read_text())
+        aux = run_aux(setup, cores)
+        setup.slews, setup.loads = done["slews"], done["loads"]
+        plan = plan_decks(setup, aux, slews=[slew], loads=[[load]], prefix="point")
+        rows, tally = run_decks(setup, aux, plan, cores, "the point's deck")
+    found = compare(setup.cell, rows, read_tables(files.liberty, cells=[setup.cell.name]))
+    setup.say(f"point {slew:.6g} ns, {load:.6g} pF against {files.liberty}: "
+              f"{sum(not r.passes for r in found)} of {len(found)} table entries past the bound, "
+              f"{(tally + aux.tally).text()}")
+    return found
+
+
 # == Verdicts =================================================================================
 
 def fresh_files(build: Path, corner: str, cell: str) -> RunFiles:

@@ -384,26 +384,33 @@ def spread_lines(build: Path, corners: list[str], cells: list[str]) -> list[str]
 
 
 def cpu_lines(build: Path, corners: list[str], cells: list[str]) -> list[str]:
-    """ngspice CPU per corner and for the whole library against the budgets."""
+    """ngspice CPU per corner and for the whole library against the budgets, the interval
+    checks of characterisation apart."""
     lines = ["The ngspice CPU of each corner is counted from the run summaries, decks taken "
-             "from the cache counting none. The budgets are about "
-             f"{CORNER_CPU_BUDGET_S // 60} CPU-minutes a corner and "
+             "from the cache counting none. The interval checks (the midpoints of intervals "
+             "with one neighbour) are part of characterisation and are also given apart. The "
+             f"budgets are about {CORNER_CPU_BUDGET_S // 60} CPU-minutes a corner and "
              f"{LIBRARY_CPU_BUDGET_S // 3600} CPU-hours for the library.", "",
-             "| corner | characterisation s | gate s | report decks s | total CPU-min | "
-             "decks from the cache |", "|---|---|---|---|---|---|"]
+             "| corner | characterisation s | of which interval checks s | gate s | "
+             "report decks s | total CPU-min | decks from the cache |",
+             "|---|---|---|---|---|---|---|"]
     whole = 0.0
     for corner in corners:
         cpu = {"char": 0.0, "gate": 0.0, "ranked": 0.0}
-        cached = 0
+        checks, cached = 0.0, 0
         for cell in cells:
             short = short_name(cell)
             for stage in cpu:
-                summary = _load(RunFiles.of(build, corner, short).stage_summary(stage), f"the {stage} summary")
-                cpu[stage] += _field(summary, "cpu_s", f"{short} at {corner} ({stage})")
-                cached += _field(summary, "cached_decks", f"{short} at {corner} ({stage})")
+                where = f"{short} at {corner} ({stage})"
+                summary = _load(RunFiles.of(build, corner, short).stage_summary(stage),
+                                f"the {stage} summary")
+                cpu[stage] += _field(summary, "cpu_s", where)
+                cached += _field(summary, "cached_decks", where)
+                if stage == "char":
+                    checks += _field(summary, "check_cpu_s", where)
         total = sum(cpu.values())
         whole += total
-        lines.append(f"| {corner} | {cpu['char']:.0f} | {cpu['gate']:.0f} | "
+        lines.append(f"| {corner} | {cpu['char']:.0f} | {checks:.0f} | {cpu['gate']:.0f} | "
                      f"{cpu['ranked']:.0f} | {total / 60:.1f} | {cached} |")
     lines += ["", f"The whole library took {whole / 3600:.2f} CPU-hours of ngspice against "
                   f"{LIBRARY_CPU_BUDGET_S // 3600}."]

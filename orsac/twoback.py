@@ -307,6 +307,10 @@ def twoback_cell(corners_file, corner_name: str, cell: str, build: Path) -> dict
                        cpu_s=round(tally.cpu_s, 1), deck_cpu_s=deck_cpu_s,
                        measure_s=round(tally.measure_s, 1),
                        cached_decks=tally.cached, wall_s=round(time.monotonic() - t0, 1),
+                       hazard_windows={name: int(rows["hazard"].sum())
+                                       for name, rows in measured.items()},
+                       glitch_windows={name: int(rows["glitch"].sum())
+                                       for name, rows in measured.items()},
                        tol_pct=TOL_PCT, tol_ps=TOL_NS * 1e3,
                        largest_spread={name: largest(spread, name) for name in QUANTITIES},
                        largest_excess=top_excess, excess_passes=passes,

@@ -241,3 +241,10 @@ def test_a_job_count_that_is_not_whole_is_refused(build, capsys, jobs):
               "--jobs", jobs])
     assert stop.value.code == 2 and "--jobs" in capsys.readouterr().err
     assert keep.read_text() == "library (kept) {}\n"
+
+
+def test_a_point_without_a_written_library_fails(build, capsys):
+    b, _ = build
+    rc = main(["point", "--corner", "tt_025C_1v00", "--cell", "maj3_2", "--slew", "5.217",
+               "--load", "0.0005653", "--build", str(b)])
+    assert rc == 2 and "no written library" in capsys.readouterr().err

@@ -193,6 +193,7 @@ def _library_build(tmp_path, factors, cpu):
             d.mkdir(parents=True, exist_ok=True)
             body = dict(cpu_s=s, cached_decks=1)
             if stage == "char":
+                body["check_cpu_s"] = s / 10
                 body["spread"] = [dict(table="cell_fall", quantity="delay", factor=f,
                                        spread_pct=f * 5, spread_ps=f * 2),
                                   dict(table="fall_transition", quantity="slew", factor=0.3,
@@ -226,8 +227,9 @@ def test_cpu_lines_by_hand(tmp_path):
     from orsac.report import cpu_lines
     b = _library_build(tmp_path, [("a_1", 1), ("b_1", 1)], [(600, 60, 30), (1200, 90, 20)])
     lines = cpu_lines(b, ["c1"], ["x__a_1", "x__b_1"])
-    # 600 + 1200 = 1800, 60 + 90 = 150, 30 + 20 = 50: 2000 s = 33.3 CPU-min, 6 cached decks
-    assert "| c1 | 1800 | 150 | 50 | 33.3 | 6 |" in lines
+    # 600 + 1200 = 1800 (checks 60 + 120 = 180), 60 + 90 = 150, 30 + 20 = 50: 2000 s =
+    # 33.3 CPU-min, 6 cached decks
+    assert "| c1 | 1800 | 180 | 150 | 50 | 33.3 | 6 |" in lines
     assert lines[-1].startswith("The whole library took 0.56 CPU-hours")
 
 

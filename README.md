@@ -36,6 +36,14 @@ named by `CONFIGS`. Only a last line of **SIGNOFF PASS** is signed off. SIGNOFF 
 every failure is on the pending list, which is not a sign-off. CI builds and signs off the two
 configurations of the CI sample only (section 1.1).
 
+The library is characterised from the kit's plain netlists, which carry no diffusion areas and
+no wiring capacitance. Its delays are therefore optimistic against the layout. At the reference
+point of tt_025C_1v20 (0.122474 ns, 0.00884774 pF), fa_1's A->COUT fall takes 1,088.4 ps on
+the plain netlist and 1,922.4 ps on the netlist that `signoff extract` writes from the layout,
+43.4 % less, and its other A arcs are 27.0 to 41.1 % faster
+([reports/plain_vs_extracted.md](reports/plain_vs_extracted.md), made by
+scripts/plain_vs_extracted.py at b60baa8). The extracted library is not built yet.
+
 The whole library is built and signed off by three more targets.
 
     make library                      # 42 cell-corners, gate, merge, report decks
@@ -188,7 +196,8 @@ For each cell and corner (see `orsac/char.py`, decks in `decks/`):
 1. An auxiliary deck: a DC operating point per input state (leakage, each state's output
    levels), and two pilot copies walking every single-input transition: one at the largest slew
    and load, which sizes the windows; one at the reference slew and load, whose input sources
-   give pin capacitance (charge over swing).
+   give pin capacitance (charge over swing). The reference point is the middle entry of each
+   axis of the shipped grid, and it does not move when points are gained.
 2. One arc deck per slew row of the grid, holding one copy of the cell. Each load of the row is
    a transient analysis of its own, the load altered between analyses, so the models load once
    a deck. The inputs walk the shortest tour holding every (history, previous, current) triple
@@ -209,7 +218,7 @@ For each cell and corner (see `orsac/char.py`, decks in `decks/`):
    the written tables as OpenSTA interpolates them; worst error at most 5 % or 2 ps. A miss fails
    the run and the cell is left out of the merged library.
 7. The report deck (`orsac/ranked.py`): one copy at the reference slew and load (the middle
-   entry of each axis of the cell's grid) walks every transition, single- and multi-input, after
+   entry of each axis of the shipped grid) walks every transition, single- and multi-input, after
    every history (fa_1: 392 triples and 56 settled starts; o2bb2ai_1: 3,600 and 240). For each
    transition that changes an output, the worst history's switching delay (first input 50 % to
    the last output's last 50 %) is set against the delay STA predicts from the written Liberty
@@ -266,7 +275,13 @@ arcs by more than 0.2 ps. The largest are 307.5 ps (5.2 %, maj3_2 at ss_n40C_1v1
 share of the STA delay, 15.9 % (52.8 ps, o2bb2ai_1 at tt_025C_1v80, B1 and B2 falling
 together). A single-input transition can also come out slower than its own arc, by up to
 4.05 ps (fa_1 at ss_n40C_1v14). The report deck reaches each history by other steps than the
-arc decks, so this shows that the state two windows back still moves the delay a little.
+arc decks. A tour over every (second history, history, previous, current) of single-input
+steps on fa_1 at ss_n40C_1v14 (`orsac twoback`, [reports/two_back_history.md](reports/two_back_history.md))
+shows that the state two windows back moves a delay by up to 210.4 ps within one history (0.88
+of the 5 % or 2 ps bound), but the worst over it exceeds the worst of the arc decks' tour by
+0.44 ps at most (0.0017 of the bound), so the tables hold it. That does not explain the
+4.05 ps. The report deck also reaches histories through steps of two or more inputs, which
+neither tour walks, and that source is not measured yet.
 
 The figures of the last CI run are in [reports/ci_sample.md](reports/ci_sample.md), with
 the command and commit that made them. The committed Liberty samples of section 1.1 were
@@ -307,13 +322,23 @@ Choices a library engineer would ask about:
   delay within 0.5 % or 0.5 ps and slew within 1 %, which `tests/test_sim.py` holds for fa_1
   at both CI corners. Output crossings are read from the cubic through the four samples
   around them; inputs, straight ramps, linearly.
-- Grids: the nearest shipped corner's index grids, then up to three rounds of gained points
-  (`orsac/grid.py`). Slews are added past the last, each the last times the grid's largest step
-  ratio, until the axis holds the largest output slew the cell produces at its
-  max_capacitance (at most four such points). The midpoint of any interval where the tables
-  bend past the between-point bound is added too. Each added point is listed in the run
-  summary, the Liberty comment and the report. The between-point estimate is a parabola through
-  neighbouring grid points, and it missed the bends that left four cell-corners out.
+- Grids: the nearest shipped corner's index grids, then up to five rounds of gained points and
+  interval checks (`orsac/grid.py`, `gain_round` in `orsac/char.py`). Each added point is listed
+  in the run summary, the Liberty comment and the report.
+  - Slews past the last. The axis reaches the largest output slew the cell produces at its
+    max_capacitance. The last point is that slew rounded up to the grid's digits (six
+    significant digits on the kit's grids), and the points between it and the shipped last are
+    spaced at no more than the grid's largest step ratio, at most four of them. A later round
+    extends the axis again only where the output slew passes the last point by more than 5 %.
+  - Intervals with one neighbour. The first and the last interval of each axis of the shipped
+    grid, and every interval past its last slew, are settled once by simulation. The midpoint is
+    run at the two ends of the other axis and compared with the chord, as OpenSTA reads the
+    table there. Where every table holds within 5 % or 2 ps, no point is added. Where one misses,
+    the midpoint joins the grid as a whole row or column, and each half is settled the same way
+    in the next round. No other gained point starts a check. A check costs two grid points.
+  - Other intervals. The midpoint is added where the bend estimated from the grid's own values
+    (the parabola through the interval's ends and each outer neighbour) passes the 5 % or 2 ps
+    bound.
 - Internal energy: the window's supply energy less each state's leakage and the load's C*V^2 of
   rising outputs, split evenly among the outputs that switched (OpenSTA adds them up).
 
