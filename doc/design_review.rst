@@ -59,13 +59,13 @@ The first review raised twelve findings, R1 to R12. They are given in the table 
        its stage budget.
      - medium
      - Copies walk only the single-input (history, previous, current) tour and the settled
-       starts. The ranked report runs on one copy at the reference slew and load in its own
-       process (``orsac/ranked.py``, ``transitions.full_tour``). MIS waits for
+       starts. The ranked report runs on one copy at the reference slew and load, a deck of its
+       own (``orsac/ranked.py``, ``transitions.full_tour``). MIS waits for
        ``part:mis_tables``.
      - ``tests/test_transitions.py`` (264 windows for 168 triples and 1,664 for 960, each
        triple once, the lower bound met, the full tour holding 36, 392 and 3,600 triples once
-       each). ``tests/test_ranked.py``. In ``make library`` at 13cafdd the report decks took 89
-       to 102 s of ngspice CPU a corner for all six cells and at most 43 s a cell-corner
+       each). ``tests/test_ranked.py``. In ``make library`` at b60baa8 the report decks took 110
+       to 195 s of ngspice CPU a corner for all six cells and at most 50.5 s a cell-corner
        (o2bb2ai_1 at tt_025C_1v80), within 2 CPU-minutes a cell-corner (reports/hd_adders.md).
    * - R4
      - Cache key without the measuring code and the included files. A patch to
@@ -137,9 +137,9 @@ The first review raised twelve findings, R1 to R12. They are given in the table 
      - ``make lib CORNER=...`` builds one corner and ``make library`` all seven. Each
        cell-corner is one ngspice run at a time, and JOBS cell-corners run at once. The grid
        points gained are listed in the run summary, the Liberty comment and the report.
-     - ``make library`` at 13cafdd took 6.93 CPU-hours against 3, and 40 to 90 CPU-minutes a
-       corner against about 25. 31 of the 42 cell-corners gained more than two points on an
-       axis (``miss:budget_library_cpu`` in signoff/pending, reports/hd_adders.md).
+     - ``make library`` at b60baa8 took 9.56 CPU-hours of characterisation against 3, and 76
+       to 112 CPU-minutes a corner with the gate and the report decks against about 25
+       (``miss:budget_library_cpu`` in signoff/pending, reports/hd_adders.md).
    * - R12
      - 3-bit nightly past a working day.
      - medium
@@ -296,12 +296,12 @@ class passes signoff's limit of 2.
      - delay
      - 1.54 (fa_1 at tt_025C_1v00)
      - 1.55
-     - ``make library`` at 13cafdd, reports/hd_adders.md
+     - ``make library`` at b60baa8, reports/hd_adders.md
    * - hd_adders
      - slew
      - 1.77 (fa_1 at ss_125C_1v14)
      - 1.80
-     - ``make library`` at 13cafdd, reports/hd_adders.md
+     - ``make library`` at b60baa8, reports/hd_adders.md
 
 
 5. Second review in detail

@@ -78,11 +78,13 @@ two folders, so that `make signoff` after `make library` signs off every configu
 signoff/active. The options of each step are shown by `orsac char --help` (likewise `gate`,
 `merge`, `checklib`, `ranked`).
 
-`make library` was run at commit 13cafdd with `JOBS=6`, pinned to six cores of the shared
-8-core machine with `taskset`, from an empty cache. Its characterisation took 78 minutes of
-wall time and 24,962 s (6.93 CPU-hours) of ngspice CPU. A corner took between 40 and 90
-CPU-minutes, which is more than the budgets of 3 CPU-hours and about 25 CPU-minutes a corner
-(see section 5). The CPU of every cell and corner is in [reports/hd_adders.md](reports/hd_adders.md).
+`make library` was run at commit b60baa8 with `JOBS=6`, pinned to six cores of the shared
+8-core machine with `taskset`, from an empty cache. It took 114 minutes of wall time in all.
+Its characterisation took 34,407 s (9.56 CPU-hours) of ngspice CPU, 5,643 s of it in the
+interval checks, and a corner took between 76 and 112 CPU-minutes with the gate and the
+report decks, which is more than the budgets of 3 CPU-hours and about 25 CPU-minutes a corner
+(see section 5). The CPU of every cell and corner is in
+[reports/hd_adders.md](reports/hd_adders.md).
 
 Each run prints its progress on stderr. There is a line as each deck starts and ends, with
 "k of N" for the cell and corner, and a line for the auxiliary deck, the gate and the merge.
@@ -155,23 +157,28 @@ them shares a deck with another test. Both stages stand in signoff/pending.
 ## 2. Corners
 
 The operating points are the `[[corner]]` tables of [corners.toml](corners.toml). Each
-corner's library holds the cells that passed the unseen-points gate of `make library`
-(characterisation at commit 13cafdd, gate at 693fd0c), as listed below. A cell that missed is left out and stands in signoff/pending with
-its error.
+corner's library holds the cells that passed the unseen-points gate. In `make library` at
+commit b60baa8, from an empty cache, every cell passed at every corner, as listed below. A cell
+that misses is left out of its corner's library and stands in signoff/pending with its error.
 
 | corner | process | VDD V | temperature C | cells in the library | left out |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | tt | 1.80 | 25 | 5 | xor3_1 (-7.1 %, -2.1 ps, cell_rise) |
+| tt_025C_1v80 | tt | 1.80 | 25 | 6 | none |
 | tt_025C_1v20 | tt | 1.20 | 25 | 6 | none |
-| tt_025C_1v00 | tt | 1.00 | 25 | 5 | fa_4 (8.0 %, 44.8 ps, fall_transition) |
-| ss_n40C_1v14 | ss | 1.14 | -40 | 4 | fa_1 (8.6 %, 51.1 ps), maj3_2 (12.7 %, 81.9 ps), both fall_transition |
+| tt_025C_1v00 | tt | 1.00 | 25 | 6 | none |
+| ss_n40C_1v14 | ss | 1.14 | -40 | 6 | none |
 | ss_125C_1v14 | ss | 1.14 | 125 | 6 | none |
 | ff_n40C_1v26 | ff | 1.26 | -40 | 6 | none |
 | ff_125C_1v26 | ff | 1.26 | 125 | 6 | none |
 
-tt_025C_1v80 is the kit's own point, kept to compare with its tables. Each of the four misses
-lies at an unseen point between slews that the grid gained (section 3), three of them in the
-last interval past the shipped grid.
+tt_025C_1v80 is the kit's own point, kept to compare with its tables. The run at 13cafdd had
+left four cell-corners out (fa_1 and maj3_2 at ss_n40C_1v14, fa_4 at tt_025C_1v00 and xor3_1
+at tt_025C_1v80), each at an unseen point in an interval whose between-point estimate rested on
+one neighbour. Those intervals are now settled by simulation (section 5). A held-out point that
+the earlier library missed, maj3_2 at tt_025C_1v00 with B rising to X rising at A=0 and C=1, at
+5.217 ns and 0.5653 fF, now holds. Its rise_transition is 233.90 ps in the Liberty against
+233.81 ps simulated afresh, worst over histories (`orsac point --corner tt_025C_1v00 --cell
+maj3_2 --slew 5.217 --load 0.0005653`), within 11.69 ps.
 
 A corner is added as a table of four fields, and built with `make lib CORNER=ss_n40C_1v00`.
 
@@ -255,48 +262,48 @@ another build folder, go side by side.
 ## 5. Where it stands
 
 The library's figures are in [reports/hd_adders.md](reports/hd_adders.md), made by
-`make library`, `make signoff CONFIGS=hd_adders` and `make report-lib`. The characterisation
-ran at commit 13cafdd, and the unseen-points gate and the report decks at commit 693fd0c with
-the same decks and measuring code. The sign-off of those runs is **SIGNOFF OPEN**. Its only
-failures are the four cells left out of their corners (section 2), each listed in
-signoff/pending. In that sign-off, signoff's arcs check passed all 4,992 items at the seven
-corners, and the kit median at tt_025C_1v80 was 17.18 % against the 25 % bound, over the five
-cells in that library (xor3_1 is left out there, so its tables were not compared). The
+`make library`, `make signoff CONFIGS=hd_adders` and `make report-lib`. The runs were made at
+commit b60baa8 from an empty cache. The sign-off of those runs is **SIGNOFF PASS**, with the
+six cells at all seven corners. signoff's arcs check passed all 5,624 items, and the kit median
+at tt_025C_1v80 is 19.34 % against the 25 % bound for plain netlists, over the six cells. The
 history spread needs signoff's `[models] wider` of 1.55 on delay and 1.80 on slew (fa_1 at
-tt_025C_1v00 and ss_125C_1v14). The report also holds, per cell and corner, the
-worst unseen-point error, the spread, the `when` arcs, the points gained and the CPU. Per
-corner it gives the error histograms of each timing table (text bins and a PNG in
+tt_025C_1v00 and ss_125C_1v14). The report also holds, per cell and corner, the worst
+unseen-point error, the spread, the `when` arcs, the points gained and the CPU. Per corner it
+gives the error histograms of each timing table (text bins and a PNG in
 [reports/hd_adders/](reports/hd_adders)) and the top of each ranked worst-transition report.
 
-The ranked reports of the report decks at 693fd0c show how far simultaneous inputs depart
-from the arcs STA times. At the reference slew and load, the largest departure of a cell-corner is a two- or three-input
-transition in every cell but xor3_1, whose multi-input transitions never exceed its single-input
-arcs by more than 0.2 ps. The largest are 307.5 ps (5.2 %, maj3_2 at ss_n40C_1v14) and, in
-share of the STA delay, 15.9 % (52.8 ps, o2bb2ai_1 at tt_025C_1v80, B1 and B2 falling
+The interval checks settled 279 intervals with one neighbour over the 42 cell-corners, and
+kept the midpoint of 18 of them as a grid point. They took 5,643 s of ngspice CPU, 16 % of the
+characterisation, between 652 s (tt_025C_1v80) and 976 s (tt_025C_1v00) a corner for the six
+cells (reports/hd_adders.md, section CPU).
+
+The ranked reports of the report decks at b60baa8 show how far simultaneous inputs depart
+from the arcs STA times, at the fixed reference point of each cell and corner. The largest
+departure of a cell-corner is a two-, three- or four-input transition in every cell but
+xor3_1, whose multi-input transitions never exceed its single-input arcs by more than 0.7 ps.
+The largest are 295.7 ps (5.2 %, maj3_2 at ss_n40C_1v14, A and C changing together) and, in
+share of the STA delay, 12.6 % (16.2 ps, o2bb2ai_1 at tt_025C_1v80, A1_N and A2_N changing
 together). A single-input transition can also come out slower than its own arc, by up to
-4.05 ps (fa_1 at ss_n40C_1v14). The report deck reaches each history by other steps than the
+5.05 ps (fa_1 at ss_n40C_1v14; 4.05 ps in the run at 13cafdd). The report deck reaches each history by other steps than the
 arc decks. A tour over every (second history, history, previous, current) of single-input
 steps on fa_1 at ss_n40C_1v14 (`orsac twoback`, [reports/two_back_history.md](reports/two_back_history.md))
 shows that the state two windows back moves a delay by up to 210.4 ps within one history (0.88
 of the 5 % or 2 ps bound), but the worst over it exceeds the worst of the arc decks' tour by
 0.44 ps at most (0.0017 of the bound), so the tables hold it. That does not explain the
-4.05 ps. The report deck also reaches histories through steps of two or more inputs, which
+5.05 ps. The report deck also reaches histories through steps of two or more inputs, which
 neither tour walks, and that source is not measured yet.
 
 The figures of the last CI run are in [reports/ci_sample.md](reports/ci_sample.md), with
 the command and commit that made them. The committed Liberty samples of section 1.1 were
-written by `make ci-sample` with the code of commit d91ea7d, and the clean-clone CI at 0b15be4
-built both again byte for byte. Their cells are byte-identical to fa_1 and o2bb2ai_1 at
-tt_025C_1v20 as `make library` wrote them at 13cafdd, so the faster measurement left every
-table as it was. signoff's `rebuilt` check holds each sample equal to the one CI builds.
+written by the clean-clone CI at 4d6dbdc, and `make library` at b60baa8 wrote both again byte
+for byte (its `library-ci` step merges them from the library's own runs). signoff's `rebuilt`
+check holds each sample equal to the one CI builds.
 
 Not met, and listed in [signoff/pending](signoff/pending) with the measured figures:
-- the CPU budgets. The library's characterisation took 6.93 CPU-hours against 3 and a corner
-  40-90 CPU-minutes against about 25 (section 1). fa_1 and o2bb2ai_1 took 8-20 and 11-34
-  CPU-minutes a corner against 5 and 8 in that run. The CI sample took 51.5
-  CPU-minutes in the clean-clone CI at 0b15be4 against about 25, and `.ci/run`
-  32.5 minutes on two cores (section 1.1);
-- the four cells left out of their corners;
+- the CPU budgets. The library's characterisation took 9.56 CPU-hours against 3 and a corner
+  76-112 CPU-minutes against about 25 (section 1). fa_1 and o2bb2ai_1 took 13-21 and 16-27
+  CPU-minutes a corner against 5 and 8 in that run. The CI sample stage and the whole `.ci/run`
+  are given in section 1.1;
 - every part of the specification not built yet: extracted netlists, MIS, chains, SDF, Yosys
   mapping, estimators, the power bounds.
 
