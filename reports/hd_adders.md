@@ -1,6 +1,6 @@
 # hd_adders: characterisation and sign-off summary
 
-Made by `make library`, `make signoff CONFIGS=hd_adders` and `make report-lib`; the runs at commit b60baa8, this report by orsac/report.py at commit 4d6dbdc with uncommitted changes.
+Made by `make library`, `make signoff CONFIGS=hd_adders` and `make report-lib`; the runs at commit b60baa8, this report by orsac/report.py at commit 1c80218.
 
 Sign-off (`signoff run signoff/hd_adders.toml`, signoff 1.6c): **PASS**.
 
