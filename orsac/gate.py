@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import json
 import sys
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -173,19 +174,23 @@ def run_gate(setup, aux, lib_path, cores):
     return grows, summary(grows), tally
 
 
-def gate_cell(corners_file, corner: str, cell: str, build: Path, cache, cores) -> bool:
-    """The unseen-points gate of one cell at one corner; its rows and verdict are written."""
+@contextmanager
+def written_grid(corners_file, corner: str, cell: str, build: Path, cache, cores):
+    """The cell-corner held, its auxiliary deck run on the kit's grid as the characterisation
+    ran it, and its setup on the grid its written tables were made on: (setup, aux)."""
     from .char import claim, run_aux, setup_run
     setup = setup_run(corners_file, corner, cell, build, cache)
-    files = setup.files
     with claim(setup):
-        done = json.loads(files.require("liberty", "summary").summary.read_text())
-
-        # auxiliary deck on the kit's grid, as the characterisation ran it
+        done = json.loads(setup.files.require("liberty", "summary").summary.read_text())
         aux = run_aux(setup, cores)
-
-        # the grid the tables were made on
         setup.slews, setup.loads = done["slews"], done["loads"]
+        yield setup, aux
+
+
+def gate_cell(corners_file, corner: str, cell: str, build: Path, cache, cores) -> bool:
+    """The unseen-points gate of one cell at one corner; its rows and verdict are written."""
+    with written_grid(corners_file, corner, cell, build, cache, cores) as (setup, aux):
+        files = setup.files
         rows, table_summary, tally = run_gate(setup, aux, files.liberty, cores)
         tally = tally + aux.tally
 
@@ -209,17 +214,13 @@ def point_gate(corners_file, corner: str, cell: str, build: Path, cache, slew: f
                load: float, cores) -> list[GateRow]:
     """One off-grid point simulated afresh against the cell's written library, every timing
     table compared, each worst over histories."""
-    from .char import claim, plan_decks, run_aux, run_decks, setup_run
-    setup = setup_run(corners_file, corner, cell, build, cache)
-    files = setup.files
-    with claim(setup):
-        done = json.loads(files.require("liberty", "summary").summary.read_text())
-        aux = run_aux(setup, cores)
-        setup.slews, setup.loads = done["slews"], done["loads"]
+    from .char import plan_decks, run_decks
+    with written_grid(corners_file, corner, cell, build, cache, cores) as (setup, aux):
         plan = plan_decks(setup, aux, slews=[slew], loads=[[load]], prefix="point")
         rows, tally = run_decks(setup, aux, plan, cores, "the point's deck")
-    found = compare(setup.cell, rows, read_tables(files.liberty, cells=[setup.cell.name]))
-    setup.say(f"point {slew:.6g} ns, {load:.6g} pF against {files.liberty}: "
+    liberty = setup.files.liberty
+    found = compare(setup.cell, rows, read_tables(liberty, cells=[setup.cell.name]))
+    setup.say(f"point {slew:.6g} ns, {load:.6g} pF against {liberty}: "
               f"{sum(not r.passes for r in found)} of {len(found)} table entries past the bound, "
               f"{(tally + aux.tally).text()}")
     return found
