@@ -42,7 +42,8 @@ MADE_BY = {"liberty":         ("written library", "char"),
            "verdict":         ("gate verdict", "gate"),
            "gate_rows":       ("gate rows", "gate"),
            "ranking":         ("ranking", "ranked"),
-           "ranking_summary": ("ranking summary", "ranked")}
+           "ranking_summary": ("ranking summary", "ranked"),
+           "twoback":         ("two-back measurement", "twoback")}
 
 
 @dataclass(frozen=True)
@@ -103,6 +104,11 @@ class RunFiles:
                 raise OrsacError(f"{self.cell} at {self.corner}: no {what} {path}; run orsac "
                                  f"{command}")
         return self
+
+    # state two windows back
+    @property
+    def twoback(self) -> Path:
+        return self._file("twoback", ".json")
 
     def stage_summary(self, stage: str) -> Path:
         """The JSON summary of char, gate or ranked."""

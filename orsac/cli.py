@@ -342,10 +342,9 @@ def make_parser() -> argparse.ArgumentParser:
 
 
 COMMANDS = {"char": cmd_char, "gate": cmd_gate, "merge": cmd_merge, "ranked": cmd_ranked,
-            "point": cmd_point,
-            "checklib": cmd_checklib, "faultcheck": cmd_faultcheck, "wider": cmd_wider,
-            "report": cmd_report, "cost": cmd_cost, "histogram": cmd_histogram,
-            "twoback": cmd_twoback}
+            "point": cmd_point, "twoback": cmd_twoback, "checklib": cmd_checklib,
+            "faultcheck": cmd_faultcheck, "wider": cmd_wider, "report": cmd_report,
+            "cost": cmd_cost, "histogram": cmd_histogram}
 
 
 # == Main =====================================================================================

@@ -258,7 +258,7 @@ def twoback_cell(corners_file, corner_name: str, cell: str, build: Path) -> dict
     from .char import ArcDeck, Cores, claim, run_arc_deck, run_aux, setup_run, window_for
     setup = setup_run(corners_file, corner_name, cell, build)
     n, files = setup.n, setup.files
-    out_json = files.build / "twoback" / files.corner / f"{files.cell}.json"
+    out_json = files.twoback
     cores = Cores(1)
     t0 = time.monotonic()
     with claim(setup):
