@@ -117,42 +117,44 @@ tests/ci.sh prints each stage's wall time beside its budget. The budgets hold on
 (`taskset -c 0,1`) for a clean clone with an empty cache, and are kept in
 `orsac/report.py` (`STAGE_BUDGET_MIN`). A stage past its budget is not a CI failure, but it
 stands in signoff/pending as `miss:budget_STAGE` with its figure. The stages and their times
-in two clean-clone CI runs are given below. Each run was
+in three clean-clone CI runs are given below. Each run was
 `env -i PATH=$PATH HOME=$(mktemp -d) PDK_ROOT=/opt/pdk taskset -c C,D bash .ci/run` on two
-otherwise idle cores of the shared 8-core machine, at 0b15be4 on cores 2 and 3 (32 minutes
-33 seconds) and at ffeec48 on cores 0 and 1 (29 minutes 11 seconds). The report of the later
-run is [reports/ci_sample.md](reports/ci_sample.md).
+cores of the shared 8-core machine, at 0b15be4 on cores 2 and 3 (32 minutes 33 seconds), at
+ffeec48 on cores 0 and 1 (29 minutes 11 seconds) and at b694e82 on cores 0 and 1 (29 minutes
+48 seconds). The run at b694e82 is the first with the interval checks of section 5, and its
+report is [reports/ci_sample.md](reports/ci_sample.md).
 
-| stage | budget min | 0b15be4, min | ffeec48, min |
-|---|---|---|---|
-| install | 2 | 1.1 | 0.9 |
-| unit-tests | 3 | 3.4 | 2.6 |
-| ci-sample (characterisation, unseen-points gate, merge) | 20 | 26.6 | 24.3 |
-| mis | 3 | not built | not built |
-| chains | 5 | not built | not built |
-| estimators | 5 | not built | not built |
-| power | 3 | not built | not built |
-| extracted-sample | 8 | not built | not built |
-| signoff (`orsac wider` and `signoff run` of both configurations, faults included) | 6 | 1.3 | 1.3 |
-| report | 1 | under 0.1 | under 0.1 |
-| total | 56 | 32.5 | 29.2 |
+| stage | budget min | 0b15be4, min | ffeec48, min | b694e82, min |
+|---|---|---|---|---|
+| install | 2 | 1.1 | 0.9 | 0.8 |
+| unit-tests | 3 | 3.4 | 2.6 | 2.5 |
+| ci-sample (characterisation, unseen-points gate, merge) | 20 | 26.6 | 24.3 | 25.1 |
+| mis | 3 | not built | not built | not built |
+| chains | 5 | not built | not built | not built |
+| estimators | 5 | not built | not built | not built |
+| power | 3 | not built | not built | not built |
+| extracted-sample | 8 | not built | not built | not built |
+| signoff (`orsac wider` and `signoff run` of both configurations, faults included) | 6 | 1.3 | 1.3 | 1.3 |
+| report | 1 | under 0.1 | under 0.1 | under 0.1 |
+| total | 56 | 32.5 | 29.2 | 29.8 |
 
 The CPU of reading and measuring the raw files in Python is counted in each run summary
 (`measure_s`) beside ngspice's own CPU (`cpu_s`), and it must stay under a tenth of it. In
-the run at ffeec48 it was 0.02, 0.02 and 0.04 of ngspice's CPU for the three cell-corners
-(65 s against 2,792 s in all). The measurement finds each output's crossings once for a whole
+the run at b694e82 it was 0.02, 0.02 and 0.04 of ngspice's CPU for the three cell-corners
+(76 s against 2,862 s in all). The measurement finds each output's crossings once for a whole
 analysis (`measure.Trace`), and `tests/test_deck_measure.py` holds its figures on a synthetic
 deck equal to those of the window-by-window code it replaced.
 
-The CI sample stage is past its budget in both runs. At ffeec48 it took 2,620 s of ngspice CPU
-in characterisation and 172 s in the gate (46.5 CPU-minutes), so that ngspice alone kept both
-cores busy for 96 % of the stage's 1,460 s. The same decks took less ngspice CPU in the
-clean-clone CI at 13cafdd (fa_1 at tt_025C_1v20 560 s against 702 s at ffeec48, o2bb2ai_1
-764 s against 936 s), and the stage would have fitted its 20 minutes at those figures. The
-unit tests took 202 s on two workers at 0b15be4 and 158 s at ffeec48. Four reference runs of
-`tests/test_sim.py` take most of it. At ffeec48 they took 245 s of the two workers' time (two
-option studies of 80 s and 77 s and two pin-capacitance studies of 52 s and 36 s), and none of
-them shares a deck with another test. Both stages stand in signoff/pending.
+The CI sample stage is past its budget in every run. At b694e82 it took 2,712 s of ngspice CPU
+in characterisation and 150 s in the gate (47.7 CPU-minutes), so that ngspice alone kept both
+cores busy for 95 % of the stage's 1,503 s. The same decks took less ngspice CPU in the
+clean-clone CI at 13cafdd (fa_1 at tt_025C_1v20 560 s against 895 s at b694e82, o2bb2ai_1
+764 s against 1,116 s), before the slews past the last and the interval checks of section 5.
+The unit tests took 202 s on two workers at 0b15be4, 158 s at ffeec48 and 152 s at b694e82.
+Four reference runs of `tests/test_sim.py` take most of it. At b694e82 they took 236 s of the
+two workers' time (two option studies of 83 s and 71 s and two pin-capacitance studies of 45 s
+and 37 s), and none of them shares a deck with another test. The CI sample stage stands in
+signoff/pending.
 
 ## 2. Corners
 
@@ -284,10 +286,10 @@ xor3_1, whose multi-input transitions never exceed its single-input arcs by more
 The largest are 295.7 ps (5.2 %, maj3_2 at ss_n40C_1v14, A and C changing together) and, in
 share of the STA delay, 12.6 % (16.2 ps, o2bb2ai_1 at tt_025C_1v80, A1_N and A2_N changing
 together). A single-input transition can also come out slower than its own arc, by up to
-5.05 ps (fa_1 at ss_n40C_1v14; 4.05 ps in the run at 13cafdd). The report deck reaches each history by other steps than the
-arc decks. A tour over every (second history, history, previous, current) of single-input
-steps on fa_1 at ss_n40C_1v14 (`orsac twoback`, [reports/two_back_history.md](reports/two_back_history.md))
-shows that the state two windows back moves a delay by up to 210.4 ps within one history (0.88
+5.05 ps (fa_1 at ss_n40C_1v14, 4.05 ps in the run at 13cafdd). The report deck reaches each
+history by other steps than the arc decks. A tour over every (second history, history,
+previous, current) of single-input steps on fa_1 at ss_n40C_1v14 (`orsac twoback`,
+[reports/two_back_history.md](reports/two_back_history.md)) shows that the state two windows back moves a delay by up to 210.4 ps within one history (0.88
 of the 5 % or 2 ps bound), but the worst over it exceeds the worst of the arc decks' tour by
 0.44 ps at most (0.0017 of the bound), so the tables hold it. That does not explain the
 5.05 ps. The report deck also reaches histories through steps of two or more inputs, which
