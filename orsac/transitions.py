@@ -217,9 +217,11 @@ def tour_coverage(tour: list[int], n: int) -> Counter:
                    if _hamming(tour[i], tour[i + 1]) == 1)
 
 
-def _check_cover(tour: list[int], n: int, wanted: set, coverage, what: str) -> None:
+def _check_cover(tour: list[int], n: int, wanted: set, coverage, what: str,
+                 unit: str = "triples", single_steps: bool = False) -> None:
     """Raise ValueError unless every state of ``tour`` lies in 0 .. 2^n - 1, no two
-    consecutive states are equal, and coverage(tour) holds each triple of ``wanted`` once."""
+    consecutive states are equal (with single_steps, each step changes one input), and
+    coverage(tour) holds each item of ``wanted`` once."""
     bad = [(i, s) for i, s in enumerate(tour)
            if isinstance(s, bool) or not isinstance(s, Integral) or not 0 <= s < (1 << n)]
     if bad:
@@ -228,15 +230,21 @@ def _check_cover(tour: list[int], n: int, wanted: set, coverage, what: str) -> N
     if equal:
         raise ValueError(f"equal consecutive states at tour[{equal[0]}] = tour[{equal[0] + 1}]"
                          f" = {tour[equal[0]]}")
+    multi = [i for i in range(len(tour) - 1) if single_steps
+             and _hamming(tour[i], tour[i + 1]) != 1]
+    if multi:
+        i = multi[0]
+        raise ValueError(f"tour[{i}] = {tour[i]} -> tour[{i + 1}] = {tour[i + 1]} does not "
+                         f"change exactly one input")
     seen = coverage(tour)
     problems = []
     missing = sorted(wanted - set(seen))
     if missing:
-        problems.append(f"{len(missing)} of {len(wanted)} {what} triples missing, "
+        problems.append(f"{len(missing)} of {len(wanted)} {what} {unit} missing, "
                         f"e.g. {missing[0]}")
     twice = sorted(t for t, k in seen.items() if k > 1)
     if twice:
-        problems.append(f"{len(twice)} {what} triples occur more than once, e.g. {twice[0]}")
+        problems.append(f"{len(twice)} {what} {unit} occur more than once, e.g. {twice[0]}")
     if problems:
         raise ValueError("; ".join(problems))
 
@@ -317,19 +325,4 @@ def deep_coverage(tour: list[int]) -> Counter:
 def check_deep_tour(tour: list[int], n: int) -> None:
     """Raise ValueError unless every state of ``tour`` lies in 0 .. 2^n - 1, every step changes
     one input and the tour holds every tuple of :func:`deep_tuples` once."""
-    _check_cover(tour, n, set(), lambda x: Counter(), "deep")
-    multi = [i for i in range(len(tour) - 1) if _hamming(tour[i], tour[i + 1]) != 1]
-    if multi:
-        i = multi[0]
-        raise ValueError(f"tour[{i}] = {tour[i]} -> tour[{i + 1}] = {tour[i + 1]} does not "
-                         f"change exactly one input")
-    wanted, seen = deep_tuples(n), deep_coverage(tour)
-    problems = []
-    missing = sorted(wanted - set(seen))
-    if missing:
-        problems.append(f"{len(missing)} of {len(wanted)} 4-tuples missing, e.g. {missing[0]}")
-    twice = sorted(t for t, k in seen.items() if k > 1)
-    if twice:
-        problems.append(f"{len(twice)} 4-tuples occur more than once, e.g. {twice[0]}")
-    if problems:
-        raise ValueError("; ".join(problems))
+    _check_cover(tour, n, deep_tuples(n), deep_coverage, "deep", "4-tuples", single_steps=True)
