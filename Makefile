@@ -13,16 +13,29 @@ LIB_CORNERS := tt_025C_1v80 tt_025C_1v20 tt_025C_1v00 ss_n40C_1v14 ss_125C_1v14 
 
 # == Settings =================================================================================
 
-CORNER ?= tt_025C_1v20
-CELLS  ?= $(LIB_CELLS)
-JOBS   ?= 0
-BUILD  ?= build
-VENV   ?= .venv
+CORNER  ?= tt_025C_1v20
+CELLS   ?= $(LIB_CELLS)
+JOBS    ?= 0
+BUILD   ?= build
+VENV    ?= .venv
+# plain: the kit's SPICE; extracted: the Magic extraction of the kit's layout (capacitance only)
+NETLIST ?= plain
 
 # Whole JOBS only
 ifeq ($(shell [[ '$(JOBS)' =~ ^[0-9]+$$ ]] && echo whole),)
 $(error JOBS=$(JOBS): give a whole number of ngspice runs at once, \
   or 0 for every core the run may use)
+endif
+
+# The library's configuration and its CI sample, by netlist
+ifeq ($(NETLIST),plain)
+LIB_CONFIG := hd_adders
+LIB_CI     := ci_sample ci_sample_o2bb2ai_1
+else ifeq ($(NETLIST),extracted)
+LIB_CONFIG := hd_adders_ext
+LIB_CI     := ci_sample_ext
+else
+$(error NETLIST=$(NETLIST): give plain or extracted)
 endif
 
 PY       := $(abspath $(VENV))/bin/python
@@ -31,8 +44,9 @@ PY       := $(abspath $(VENV))/bin/python
 ORSAC    := PYTHONPATH=$(CURDIR) $(PY) -m orsac.cli
 CELLARGS  = $(foreach c,$(1),--cell $(c))
 
-.PHONY: venv lib library library-char library-ranked library-ci report-lib check-lib \
-  gate-merge ci-sample signoff test unit fault-deck report cost clean help
+.PHONY: venv lib library library-ext library-char library-ranked library-ci report-lib \
+  report-lib-ext check-lib gate-merge netlists ci-sample ci-sample-ext signoff test unit \
+  fault-deck report cost clean help
 
 # == Environment ==============================================================================
 
@@ -45,14 +59,27 @@ $(VENV)/.done: pyproject.toml
 # == One corner ===============================================================================
 
 # Characterise, gate, merge
-lib: venv
-	$(ORSAC) char --corner $(CORNER) $(call CELLARGS,$(CELLS)) --jobs $(JOBS) --build $(BUILD)
+lib: venv netlists
+	$(ORSAC) char --corner $(CORNER) $(call CELLARGS,$(CELLS)) --jobs $(JOBS) --build $(BUILD) \
+	  --netlist $(NETLIST)
 	$(MAKE) --no-print-directory gate-merge CORNER=$(CORNER) CELLS="$(CELLS)"
 
 # A miss fails
 gate-merge: venv
-	$(ORSAC) gate --corner $(CORNER) $(call CELLARGS,$(CELLS)) --jobs $(JOBS) --build $(BUILD)
-	$(ORSAC) merge --corner $(CORNER) $(call CELLARGS,$(CELLS)) --build $(BUILD)
+	$(ORSAC) gate --corner $(CORNER) $(call CELLARGS,$(CELLS)) --jobs $(JOBS) --build $(BUILD) \
+	  --netlist $(NETLIST)
+	$(ORSAC) merge --corner $(CORNER) $(call CELLARGS,$(CELLS)) --build $(BUILD) \
+	  --netlist $(NETLIST)
+
+# == Netlists =================================================================================
+
+# The extracted netlists, BUILD/extracted/CELL.spice, from the kit's layouts by Magic. Each run
+# that is characterised from them reads them there; a plain run needs none.
+netlists:
+ifeq ($(NETLIST),extracted)
+	signoff extract signoff/hd_adders_ext.toml --to $(BUILD)/extracted \
+	  --out $(BUILD)/extracted/log
+endif
 
 # == Unit tests ===============================================================================
 
@@ -80,6 +107,18 @@ ci-sample: venv
 	$(ORSAC) gate $(CI_CONFIG_ARGS) --jobs $(JOBS) --build $(CI_BUILD)
 	$(ORSAC) merge $(CI_CONFIG_ARGS) --build $(CI_BUILD)
 
+# fa_1 from its extracted netlist, afresh: the netlist, its runs and its cache entries
+ci-sample-ext: venv
+	rm -rf $(CI_BUILD)/extracted $(CI_BUILD)/lib_ext $(CI_BUILD)/char_ext $(CI_BUILD)/gate_ext \
+	  $(CI_BUILD)/run_ext $(CI_BUILD)/cache_ext
+	signoff extract signoff/ci_sample_ext.toml --to $(CI_BUILD)/extracted \
+	  --out $(CI_BUILD)/extracted/log
+	$(ORSAC) char --config signoff/ci_sample_ext.toml --jobs $(JOBS) --build $(CI_BUILD) \
+	  --cache $(CI_BUILD)/cache_ext
+	$(ORSAC) gate --config signoff/ci_sample_ext.toml --jobs $(JOBS) --build $(CI_BUILD) \
+	  --cache $(CI_BUILD)/cache_ext
+	$(ORSAC) merge --config signoff/ci_sample_ext.toml --build $(CI_BUILD)
+
 # == Library ==================================================================================
 
 # One cell-corner a unit
@@ -90,11 +129,15 @@ LIB_AT_ONCE := $(shell j=$(JOBS); [ "$$j" -gt 0 ] && echo $$j || nproc)
 
 library: library-char check-lib library-ranked library-ci
 
+# The same from the extracted netlists
+library-ext:
+	$(MAKE) --no-print-directory library NETLIST=extracted
+
 char-%:
 	$(ORSAC) char --corner $(word 1,$(subst -, ,$*)) --cell $(word 2,$(subst -, ,$*)) \
-	  --jobs 1 --build $(BUILD)
+	  --jobs 1 --build $(BUILD) --netlist $(NETLIST)
 
-library-char: venv
+library-char: venv netlists
 	$(MAKE) -j$(LIB_AT_ONCE) --no-print-directory $(LIB_UNITS)
 
 # Report decks
@@ -103,24 +146,24 @@ library-ranked: venv
 
 ranked-%:
 	$(ORSAC) ranked --corner $(word 1,$(subst -, ,$*)) --cell $(word 2,$(subst -, ,$*)) \
-	  --jobs 1 --build $(BUILD)
+	  --jobs 1 --build $(BUILD) --netlist $(NETLIST)
 
 # CI libraries from the library's runs
 library-ci: venv
-	$(ORSAC) merge $(CI_CONFIG_ARGS) --build $(BUILD)
+	$(ORSAC) merge $(foreach c,$(LIB_CI),--config signoff/$(c).toml) --build $(BUILD)
 
 # gate-% accepts exit status 1, a miss, and leaves its judgement to checklib. Any other
 # failure, such as exit status 2 for an error, stops the run.
 gate-%:
 	$(ORSAC) gate --corner $(word 1,$(subst -, ,$*)) --cell $(word 2,$(subst -, ,$*)) \
-	  --jobs 1 --build $(BUILD) || [ $$? -eq 1 ]
+	  --jobs 1 --build $(BUILD) --netlist $(NETLIST) || [ $$? -eq 1 ]
 
 # Checklib leaves a missed cell out of its corner's library, and fails unless
 # signoff/pending names the cell with its measured error.
 check-lib: venv
 	$(MAKE) -j$(LIB_AT_ONCE) --no-print-directory $(LIB_GATES)
 	$(ORSAC) checklib $(foreach c,$(LIB_CORNERS),--corner $(c)) $(call CELLARGS,$(LIB_CELLS)) \
-	  --build $(BUILD) --pending signoff/pending --config hd_adders
+	  --build $(BUILD) --pending signoff/pending --config $(LIB_CONFIG) --netlist $(NETLIST)
 
 # == Reports ==================================================================================
 

@@ -25,9 +25,37 @@ def build_folder(path) -> Path:
     return build
 
 
-def corner_library(build: Path, corner: str) -> Path:
-    """The merged library of one corner."""
-    return Path(build) / "lib" / f"orsac_hd__{corner}.lib"
+# == Netlists =================================================================================
+
+# The netlist a cell is characterised from: the kit's SPICE (plain), or the Magic extraction of
+# the kit's layout, capacitance only, that `signoff extract` writes (extracted). The runs of
+# each stand side by side in one build folder: the extracted ones in folders named STAGE_ext.
+NETLISTS = ("plain", "extracted")
+STAGE_SUFFIX = {"plain": "", "extracted": "_ext"}
+
+
+def netlist_kind(kind: str) -> str:
+    if kind not in NETLISTS:
+        raise OrsacError(f"netlist {kind!r} is not one of {', '.join(NETLISTS)}")
+    return kind
+
+
+def library_name(corner: str, netlist: str = "plain") -> str:
+    """orsac_hd__CORNER, or orsac_hd_ext__CORNER from the extracted netlists."""
+    return f"orsac_hd{STAGE_SUFFIX[netlist_kind(netlist)]}__{corner}"
+
+
+def corner_library(build: Path, corner: str, netlist: str = "plain") -> Path:
+    """The merged library of one corner: BUILD/lib/orsac_hd__CORNER.lib, or
+    BUILD/lib_ext/orsac_hd_ext__CORNER.lib."""
+    return (Path(build) / ("lib" + STAGE_SUFFIX[netlist_kind(netlist)])
+            / f"{library_name(corner, netlist)}.lib")
+
+
+def extracted_netlist(build: Path, cell: str) -> Path:
+    """BUILD/extracted/CELL.spice (the whole cell name), where `signoff extract CONFIG --to
+    BUILD/extracted` writes it."""
+    return Path(build) / "extracted" / f"{cell}.spice"
 
 
 def cache_folder(build: Path, cache=None) -> Path:
@@ -52,13 +80,17 @@ class RunFiles:
     build: Path
     corner: str
     cell: str                        # short name, fa_1
+    netlist: str = "plain"           # plain or extracted
 
     @classmethod
-    def of(cls, build, corner: str, cell: str) -> "RunFiles":
-        return cls(Path(build), corner, short_name(cell))
+    def of(cls, build, corner: str, cell: str, netlist: str = "plain") -> "RunFiles":
+        return cls(Path(build), corner, short_name(cell), netlist_kind(netlist))
+
+    def _stage(self, stage: str) -> Path:
+        return self.build / (stage + STAGE_SUFFIX[self.netlist])
 
     def _file(self, stage: str, suffix: str) -> Path:
-        return self.build / stage / self.corner / f"{self.cell}{suffix}"
+        return self._stage(stage) / self.corner / f"{self.cell}{suffix}"
 
     # characterisation
     @property
@@ -75,7 +107,7 @@ class RunFiles:
 
     @property
     def run_root(self) -> Path:
-        return self.build / "run" / self.corner / self.cell
+        return self._stage("run") / self.corner / self.cell
 
     # unseen-points gate
     @property
@@ -101,8 +133,9 @@ class RunFiles:
             path = getattr(self, name)
             if not path.is_file():
                 what, command = MADE_BY[name]
+                netlist = "" if self.netlist == "plain" else " --netlist extracted"
                 raise OrsacError(f"{self.cell} at {self.corner}: no {what} {path}; run orsac "
-                                 f"{command}")
+                                 f"{command}{netlist}")
         return self
 
     # state two windows back

@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import fcntl
+import hashlib
 import heapq
 import json
 import itertools
@@ -21,7 +22,7 @@ import pandas as pd
 
 from . import OrsacError
 from . import decks
-from .build import RunFiles, build_folder, cache_folder
+from .build import RunFiles, build_folder, cache_folder, extracted_netlist, netlist_kind
 from .measure import MeasureError, Thresholds, Trace, first_input_time, output_edge
 from .ngspice import Cache, RunLabel, cache_key, read_raw, require_vectors, run_deck
 from .transitions import bits, euler_circuit, history_tour, single_input_transitions
@@ -75,12 +76,20 @@ class Setup:
     def vdd(self) -> float:
         return self.corner.vdd
 
+    @property
+    def netlist_kind(self) -> str:
+        return self.files.netlist
+
+    def netlist_sha256(self) -> str:
+        return hashlib.sha256(Path(self.netlist).read_bytes()).hexdigest()
+
     def label(self, deck: str) -> RunLabel:
         return RunLabel(self.cell.name, self.corner.name, deck)
 
     def say(self, text: str) -> None:
-        print(f"orsac: {self.cell.short} at {self.corner.name}: {text}", file=sys.stderr,
-              flush=True)
+        extracted = "" if self.netlist_kind == "plain" else f" ({self.netlist_kind})"
+        print(f"orsac: {self.cell.short}{extracted} at {self.corner.name}: {text}",
+              file=sys.stderr, flush=True)
 
     def common(self) -> dict:
         return dict(cell=self.cell.name, corner=self.corner.name, models=self.models,
@@ -669,8 +678,10 @@ def thresholds_from(header: dict, vdd: float) -> Thresholds:
 
 
 def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None,
-               layout: str = LAYOUT) -> Setup:
-    """Grids: the cell's index grids from the nearest shipped corner (corner.source_corner)."""
+               layout: str = LAYOUT, kind: str = "plain") -> Setup:
+    """Grids: the cell's index grids from the nearest shipped corner (corner.source_corner).
+    netlist is the file the decks include (default the cell's own); kind names it, plain or
+    extracted, and picks the run's folders."""
     header = kit.header(corner.source_corner)
     grids = {cell.grids[o] for o in cell.outputs}
     slews = sorted({x for g in grids for x in g[0]})
@@ -684,23 +695,33 @@ def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None,
     return Setup(cell=cell, corner=corner, models=kit.model_lines(corner.process),
                  netlist=str(netlist or cell.netlist), th=thresholds_from(header, corner.vdd),
                  ramp_factor=kit.ramp_check(corner.source_corner), slews=slews, loads=loads,
-                 files=RunFiles.of(build, corner.name, cell.short), cache=cache, layout=layout,
+                 files=RunFiles.of(build, corner.name, cell.short, kind), cache=cache,
+                 layout=layout,
                  kit=kit, reference=(slews[(len(slews) - 1) // 2], loads[(len(loads) - 1) // 2]))
 
 
 def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache=None,
-              layout: str = LAYOUT) -> Setup:
+              layout: str = LAYOUT, netlist: str = "plain") -> Setup:
     """The setup of one cell at one corner of a corners file, its cache the one given or the
-    build folder's."""
+    build folder's. netlist: the kit's SPICE (plain), or BUILD/extracted/CELL.spice as
+    `signoff extract` wrote it (extracted)."""
     from .cells import load_cell
     from .corners import get_corner, load_corners
     from .kit import Kit
     kit = Kit()
     corner = get_corner(load_corners(corners_file, kit), corner_name)
-    cell = load_cell(kit, corner.source_corner, cell_name)
     build = build_folder(build)
+    path = None
+    if netlist_kind(netlist) == "extracted":
+        path = extracted_netlist(build, kit.full_name(cell_name)).resolve()
+        if not path.is_file() or path.stat().st_size == 0:
+            raise OrsacError(f"{kit.full_name(cell_name)}: the extracted netlist {path} is "
+                             f"{'empty' if path.is_file() else 'missing'}; write it with "
+                             f"`signoff extract CONFIG {kit.full_name(cell_name)} --to "
+                             f"{build / 'extracted'}`")
+    cell = load_cell(kit, corner.source_corner, cell_name, netlist=path)
     return make_setup(kit, corner, cell, build, Cache(cache_folder(build, cache)),
-                      layout=layout)
+                      netlist=path, layout=layout, kind=netlist)
 
 
 def cell_model(setup: Setup, aux: Aux, arcset, comments=()) -> "CellModel":
@@ -868,7 +889,8 @@ def model_comments(setup: Setup, plan: list[ArcDeck], arcset, rows: pd.DataFrame
                 f"{len(plan[0].tour) - 1} tour windows and {len(plan[0].settled)} settled "
                 f"starts a copy; {arcset.when_arcs} when arcs; {hazards} hazard and "
                 f"{glitches} glitch windows seen",
-                f"netlist {setup.netlist}"]
+                f"netlist {setup.netlist} ({setup.netlist_kind}, SHA-256 "
+                f"{setup.netlist_sha256()})"]
     if gained.slews or gained.loads:
         comments.append(f"grid points added to the shipped corner's grid: slews "
                         f"{grid_text(sorted(gained.slews))} ns, loads "
@@ -930,10 +952,12 @@ def characterise(setup: Setup, cores: Cores) -> CharResult:
 
 def write_char(setup: Setup, r: CharResult, wall_s: float) -> None:
     """The cell's Liberty, its measured rows and its run summary."""
+    from .build import library_name
     from .liberty import write_cell_library
     corner, files = setup.corner, setup.files
     header = setup.kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
-                                      corner.source_corner, corner.comment_lines())
+                                      corner.source_corner, corner.comment_lines(),
+                                      library_name(corner.name, setup.netlist_kind))
     files.liberty.parent.mkdir(parents=True, exist_ok=True)
     write_cell_library(header, [r.model], files.liberty)
     files.rows.parent.mkdir(parents=True, exist_ok=True)
@@ -945,6 +969,7 @@ def write_char(setup: Setup, r: CharResult, wall_s: float) -> None:
                    glitches=int(r.rows["glitch"].sum()), slews=setup.slews, loads=setup.loads,
                    slowest_ns=r.aux.pilot["slowest"] * 1e9,
                    spread=r.spread.to_dict("records"), netlist=setup.netlist,
+                   netlist_kind=setup.netlist_kind, netlist_sha256=setup.netlist_sha256(),
                    added_slews=r.added_slews, added_loads=r.added_loads,
                    interval_checks=r.gained.checks, check_cpu_s=round(r.gained.tally.cpu_s, 1),
                    check_runs=r.gained.tally.runs,
@@ -957,10 +982,11 @@ def write_char(setup: Setup, r: CharResult, wall_s: float) -> None:
 
 
 def char_cell(corners_file, corner: str, cell: str, build: Path, cache, layout: str,
-              cores: Cores) -> None:
-    """Characterise one cell at one corner and write its results, its decks on cores."""
+              cores: Cores, netlist: str = "plain") -> None:
+    """Characterise one cell at one corner from its plain or extracted netlist and write its
+    results, its decks on cores."""
     t0 = time.monotonic()
-    setup = setup_run(corners_file, corner, cell, build, cache, layout or LAYOUT)
+    setup = setup_run(corners_file, corner, cell, build, cache, layout or LAYOUT, netlist)
     with claim(setup):
         setup.say(f"characterisation started: {counted(cores.count, 'deck')} at once over every "
                   f"cell-corner of the run, build folder {build}, cache {setup.cache.folder}")

@@ -8,35 +8,45 @@ import sys
 from pathlib import Path
 
 from . import OrsacError
-from .build import build_folder
+from .build import NETLISTS, build_folder
 from .ngspice import StopSignal, runs_end_with_orsac
 
 
 # == Cell-corners of a command ================================================================
 
-def units(args) -> list[tuple[str, str]]:
-    """(corner, cell) of every cell-corner the command runs: each cell at each corner given,
-    or the cells and corners of each sign-off configuration given."""
-    from .library import config_sample
-    pairs = []
+def units(args) -> list[tuple[str, str, str]]:
+    """(corner, cell, netlist) of every cell-corner the command runs: each cell at each corner
+    given, from the netlist given, or the cells and corners of each sign-off configuration given,
+    from the netlist its limits name."""
+    from .library import config_netlist, config_sample
+    units = []
     if args.config:
         if args.corner or args.cell:
             raise OrsacError("give either --config or --corner and --cell, not both")
         for config in args.config:
             _, cells, corners = config_sample(Path(config))
-            pairs += [(corner, cell) for corner in corners for cell in cells]
+            netlist = config_netlist(Path(config))
+            if args.netlist and args.netlist != netlist:
+                raise OrsacError(f"{config} is characterised from the {netlist} netlists, "
+                                 f"not from the {args.netlist} ones that --netlist gives")
+            units += [(corner, cell, netlist) for corner in corners for cell in cells]
     else:
         if not args.corner or not args.cell:
             raise OrsacError("give --corner and --cell, or --config")
-        pairs = [(corner, cell) for corner in args.corner for cell in args.cell]
-    return list(dict.fromkeys(pairs))
+        netlist = args.netlist or "plain"
+        units = [(corner, cell, netlist) for corner in args.corner for cell in args.cell]
+    return list(dict.fromkeys(units))
 
 
-def run_units(pairs, work, cores) -> list:
-    """work(corner, cell) of every cell-corner at once, their decks sharing cores."""
+def run_units(units, work, cores) -> list:
+    """work(corner, cell, netlist) of every cell-corner at once, their decks sharing cores."""
     from .char import together
-    return together(pairs, lambda pair: work(*pair), cores,
-                    lambda pair: f"{pair[1]} at {pair[0]}")
+    return together(units, lambda unit: work(*unit), cores, unit_name)
+
+
+def unit_name(unit) -> str:
+    corner, cell, netlist = unit
+    return f"{cell}{'' if netlist == 'plain' else ' (' + netlist + ')'} at {corner}"
 
 
 def make_cores(jobs: int):
@@ -50,8 +60,9 @@ def cmd_char(args) -> int:
     from .char import char_cell
     build = build_folder(args.build)
     cores = make_cores(args.jobs)
-    run_units(units(args), lambda corner, cell: char_cell(args.corners, corner, cell, build,
-                                                          args.cache, args.layout, cores),
+    run_units(units(args),
+              lambda corner, cell, netlist: char_cell(args.corners, corner, cell, build,
+                                                      args.cache, args.layout, cores, netlist),
               cores)
     return 0
 
@@ -60,11 +71,12 @@ def cmd_gate(args) -> int:
     from .gate import gate_cell
     build = build_folder(args.build)
     cores = make_cores(args.jobs)
-    pairs = units(args)
-    passed = run_units(pairs, lambda corner, cell: gate_cell(args.corners, corner, cell, build,
-                                                             args.cache, cores),
+    todo = units(args)
+    passed = run_units(todo,
+                       lambda corner, cell, netlist: gate_cell(args.corners, corner, cell, build,
+                                                               args.cache, cores, netlist),
                        cores)
-    failed = [f"{cell} at {corner}" for (corner, cell), ok in zip(pairs, passed) if not ok]
+    failed = [unit_name(unit) for unit, ok in zip(todo, passed) if not ok]
     if failed:
         print(f"orsac gate: unseen points missed by {', '.join(failed)}", file=sys.stderr)
         return 1
@@ -75,15 +87,17 @@ def cmd_merge(args) -> int:
     from .library import config_merges, merge_corner
     build = build_folder(args.build)
     if args.config:
-        if args.corner or args.cell or args.out:
-            raise OrsacError("give either --config or --corner, --cell and --out, not both")
+        if args.corner or args.cell or args.out or args.netlist:
+            raise OrsacError("give either --config or --corner, --cell, --netlist and --out, "
+                             "not both")
         merges = config_merges(args.config, build)
     elif len(args.corner) == 1 and args.cell:
-        merges = [(args.corner[0], args.cell, Path(args.out) if args.out else None)]
+        merges = [(args.corner[0], args.cell, Path(args.out) if args.out else None,
+                   args.netlist or "plain")]
     else:
         raise OrsacError("give one --corner and its --cell, or --config")
-    for corner, cells, out in merges:
-        if merge_corner(build, args.corners, corner, cells, out) is None:
+    for corner, cells, out, netlist in merges:
+        if merge_corner(build, args.corners, corner, cells, out, netlist) is None:
             raise OrsacError(f"no cell passed the gate at {corner}: nothing to merge")
     return 0
 
@@ -125,7 +139,7 @@ def cmd_cost(args) -> int:
 def cmd_checklib(args) -> int:
     from .library import check_library
     lines, problems = check_library(build_folder(args.build), args.corners, args.corner,
-                                    args.cell, args.pending, args.config)
+                                    args.cell, args.pending, args.config, args.netlist)
     for line in lines + problems:
         print(f"orsac checklib: {line}", file=sys.stderr)
     return 1 if problems else 0
@@ -133,7 +147,8 @@ def cmd_checklib(args) -> int:
 
 def cmd_histogram(args) -> int:
     from .histogram import write_histograms
-    write_histograms(build_folder(args.build), args.corner, args.cell, Path(args.out_dir))
+    write_histograms(build_folder(args.build), args.corner, args.cell, Path(args.out_dir),
+                     args.netlist)
     return 0
 
 
@@ -149,7 +164,8 @@ def cmd_point(args) -> int:
     if len(args.corner) != 1 or len(args.cell) != 1:
         raise OrsacError("point: give one --corner and one --cell")
     rows = point_gate(args.corners, args.corner[0], args.cell[0], build_folder(args.build),
-                      args.cache, args.slew, args.load, make_cores(args.jobs))
+                      args.cache, args.slew, args.load, make_cores(args.jobs),
+                      args.netlist or "plain")
     for r in sorted(rows, key=lambda r: -abs(r.error_ns) / r.allowed_ns):
         print(f"{r.related_pin}->{r.pin} {r.timing_sense} {r.when or 'default'} {r.table}: "
               f"Liberty {r.liberty_ns * 1000:.2f} ps, ngspice {r.ngspice_ns * 1000:.2f} ps, "
@@ -164,13 +180,13 @@ def cmd_ranked(args) -> int:
     if len(args.corner) != 1:
         raise OrsacError("ranked: give one --corner")
     rank_cells(args.corners, args.corner[0], args.cell, build, args.cache,
-               make_cores(args.jobs))
+               make_cores(args.jobs), args.netlist or "plain")
     return 0
 
 
 def cmd_twoback(args) -> int:
     from .twoback import twoback_cell
-    twoback_cell(args.corners, args.corner, args.cell, build_folder(args.build))
+    twoback_cell(args.corners, args.corner, args.cell, build_folder(args.build), args.netlist)
     return 0
 
 
@@ -208,6 +224,15 @@ def add_run_arguments(parser, several=True) -> None:
     parser.add_argument("--jobs", type=whole_count, default=0,
                         help="ngspice runs at once over every cell-corner of the command, one "
                              "thread each (default 0, every core this process may use)")
+    add_netlist_argument(parser, default=None)
+
+
+def add_netlist_argument(parser, default="plain") -> None:
+    parser.add_argument("--netlist", choices=NETLISTS, default=default,
+                        help="characterise from the kit's SPICE (plain, the default) or from "
+                             "BUILD/extracted/CELL.spice, the capacitance-only extraction of the "
+                             "kit's layout that `signoff extract CONFIG --to BUILD/extracted` "
+                             "writes (extracted); a configuration names its own")
 
 
 def add_finished_arguments(parser) -> None:
@@ -215,6 +240,7 @@ def add_finished_arguments(parser) -> None:
     parser.add_argument("--corner", action="append", required=True, help="a corner, once each")
     parser.add_argument("--cell", action="append", required=True, help="a cell, once each")
     parser.add_argument("--build", default="build", help="the build folder (default build)")
+    add_netlist_argument(parser)
 
 
 def make_parser() -> argparse.ArgumentParser:
@@ -275,6 +301,7 @@ def make_parser() -> argparse.ArgumentParser:
     twoback_parser.add_argument("--build", default="build",
                                 help="the folder for run folders, the cache and the result "
                                      "(default build)")
+    add_netlist_argument(twoback_parser)
 
     # library checks
     checklib_parser = commands.add_parser(

@@ -175,21 +175,37 @@ def run_gate(setup, aux, lib_path, cores):
 
 
 @contextmanager
-def written_grid(corners_file, corner: str, cell: str, build: Path, cache, cores):
+def written_grid(corners_file, corner: str, cell: str, build: Path, cache, cores,
+                 netlist: str = "plain"):
     """The cell-corner held, its auxiliary deck run on the kit's grid as the characterisation
     ran it, and its setup on the grid its written tables were made on: (setup, aux)."""
     from .char import claim, run_aux, setup_run
-    setup = setup_run(corners_file, corner, cell, build, cache)
+    setup = setup_run(corners_file, corner, cell, build, cache, netlist=netlist)
     with claim(setup):
         done = json.loads(setup.files.require("liberty", "summary").summary.read_text())
+        same_netlist(setup, done)
         aux = run_aux(setup, cores)
         setup.slews, setup.loads = done["slews"], done["loads"]
         yield setup, aux
 
 
-def gate_cell(corners_file, corner: str, cell: str, build: Path, cache, cores) -> bool:
+def same_netlist(setup, done: dict) -> None:
+    """The netlist of a run is the one its characterisation was made from (its run summary's
+    path and SHA-256)."""
+    path, digest = done.get("netlist"), done.get("netlist_sha256")
+    if digest is None:
+        raise OrsacError(f"{setup.cell.short} at {setup.corner.name}: the run summary "
+                         f"{setup.files.summary} names no netlist digest; run orsac char again")
+    if path != setup.netlist or digest != setup.netlist_sha256():
+        raise OrsacError(f"{setup.cell.short} at {setup.corner.name}: the netlist {setup.netlist} "
+                         f"is not the one the written tables were made from ({path}, SHA-256 "
+                         f"{digest[:12]}); run orsac char again")
+
+
+def gate_cell(corners_file, corner: str, cell: str, build: Path, cache, cores,
+              netlist: str = "plain") -> bool:
     """The unseen-points gate of one cell at one corner; its rows and verdict are written."""
-    with written_grid(corners_file, corner, cell, build, cache, cores) as (setup, aux):
+    with written_grid(corners_file, corner, cell, build, cache, cores, netlist) as (setup, aux):
         files = setup.files
         rows, table_summary, tally = run_gate(setup, aux, files.liberty, cores)
         tally = tally + aux.tally
@@ -202,6 +218,7 @@ def gate_cell(corners_file, corner: str, cell: str, build: Path, cache, cores) -
             files.gate_rows, index=False)
         files.verdict.write_text(json.dumps(
             dict(cell=setup.cell.name, corner=setup.corner.name, passes=passed,
+                 netlist=setup.netlist, netlist_kind=setup.netlist_kind,
                  cpu_s=round(tally.cpu_s, 1), measure_s=round(tally.measure_s, 1),
                  processes=tally.runs, cached_decks=tally.cached,
                  tables=table_summary.to_dict("records")), indent=1))
@@ -211,11 +228,11 @@ def gate_cell(corners_file, corner: str, cell: str, build: Path, cache, cores) -
 
 
 def point_gate(corners_file, corner: str, cell: str, build: Path, cache, slew: float,
-               load: float, cores) -> list[GateRow]:
+               load: float, cores, netlist: str = "plain") -> list[GateRow]:
     """One off-grid point simulated afresh against the cell's written library, every timing
     table compared, each worst over histories."""
     from .char import plan_decks, run_decks
-    with written_grid(corners_file, corner, cell, build, cache, cores) as (setup, aux):
+    with written_grid(corners_file, corner, cell, build, cache, cores, netlist) as (setup, aux):
         plan = plan_decks(setup, aux, slews=[slew], loads=[[load]], prefix="point")
         rows, tally = run_decks(setup, aux, plan, cores, "the point's deck")
     liberty = setup.files.liberty
@@ -228,21 +245,22 @@ def point_gate(corners_file, corner: str, cell: str, build: Path, cache, slew: f
 
 # == Verdicts =================================================================================
 
-def fresh_files(build: Path, corner: str, cell: str) -> RunFiles:
+def fresh_files(build: Path, corner: str, cell: str, netlist: str = "plain") -> RunFiles:
     """A cell-corner's files whose gate verdict exists and is no older than its Liberty."""
-    files = RunFiles.of(build, corner, cell).require("liberty", "verdict")
+    files = RunFiles.of(build, corner, cell, netlist).require("liberty", "verdict")
     if files.verdict.stat().st_mtime < files.liberty.stat().st_mtime:
         raise OrsacError(f"{files.cell} at {corner}: the gate verdict {files.verdict} is older "
                          f"than {files.liberty}; run the gate again")
     return files
 
 
-def gate_verdicts(build: Path, corner: str, cells) -> tuple[list, list]:
+def gate_verdicts(build: Path, corner: str, cells, netlist: str = "plain"
+                  ) -> tuple[list, list]:
     """(passed, missed) as (files, verdict) from the written gate verdicts, each no older than
     its Liberty."""
     passed, missed = [], []
     for cell in cells:
-        files = fresh_files(build, corner, cell)
+        files = fresh_files(build, corner, cell, netlist)
         verdict = json.loads(files.verdict.read_text())
         (passed if verdict["passes"] else missed).append((files, verdict))
     return passed, missed

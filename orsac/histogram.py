@@ -87,14 +87,15 @@ def read_gate_rows(path: Path) -> pd.DataFrame:
     return d
 
 
-def corner_rows(build: Path, corner: str, cells: list[str]) -> pd.DataFrame:
+def corner_rows(build: Path, corner: str, cells: list[str], netlist: str = "plain"
+                ) -> pd.DataFrame:
     """The gate rows of the given cells at one corner, every timing table present."""
     if not cells:
         raise OrsacError(f"histogram: no cell given for {corner}")
     parts = []
     for name in cells:
         short = short_name(name)
-        path = RunFiles.of(build, corner, name).gate_rows
+        path = RunFiles.of(build, corner, name, netlist).gate_rows
         d = read_gate_rows(path)
         other = d[d["cell"].str.split("__").str[-1] != short]
         if not other.empty:
@@ -211,11 +212,11 @@ def write_png(corner: str, rows: pd.DataFrame, path: Path) -> None:
 
 # == Files ====================================================================================
 
-def write_histograms(build: Path, corners, cells, out: Path) -> None:
+def write_histograms(build: Path, corners, cells, out: Path, netlist: str = "plain") -> None:
     """DIR/errors_CORNER.md and .png of each corner."""
     out = Path(out)
     for corner in corners:
-        rows = corner_rows(Path(build), corner, cells)
+        rows = corner_rows(Path(build), corner, cells, netlist)
         md = out / f"errors_{corner}.md"
         png = out / f"errors_{corner}.png"
         out.mkdir(parents=True, exist_ok=True)

@@ -526,7 +526,8 @@ class Kit:
         return factor
 
     def library_header(self, corner_name: str, process: str, voltage: float, temperature: float,
-                       source_corner: str, comments: Sequence[str] = ()) -> LibraryHeader:
+                       source_corner: str, comments: Sequence[str] = (),
+                       library_name: str | None = None) -> LibraryHeader:
         h = self._header(source_corner)
         src_process = _process_letter(source_corner)
         if process != src_process:
@@ -538,7 +539,7 @@ class Kit:
             raise OrsacError(f"corner {corner_name}: temperature {temperature!r} is not a number")
         vmap = [(name, 0.0 if value == 0.0 else float(voltage)) for name, value in h["voltage_map"]]
         return LibraryHeader(
-            library_name=f"orsac_hd__{corner_name}",
+            library_name=library_name or f"orsac_hd__{corner_name}",
             corner=corner_name,
             process=process,
             voltage=float(voltage),

@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 from . import OrsacError
-from .build import corner_library
+from .build import corner_library, library_name
 from .gate import gate_verdicts, worst_table
 from .textfile import read_text
 
@@ -57,6 +57,22 @@ def config_sample(config: Path) -> tuple[dict, list[str], list[str]]:
         raise OrsacError(f"{limits_file}: the limits file has no {e}") from None
 
 
+def config_netlist(config: Path) -> str:
+    """The netlist a configuration's cells are characterised from: extracted where its limits
+    file sets parasitics = "c" under [library], else plain."""
+    config = Path(config)
+    cfg = _toml(config, "the sign-off configuration")
+    limits_file = config.parent / Path(cfg.get("include", "")).name
+    limits = _toml(limits_file, "the limits file") if "include" in cfg else {}
+    parasitics = {**limits.get("library", {}), **cfg.get("library", {})}.get("parasitics")
+    if parasitics is None:
+        return "plain"
+    if parasitics == "c":
+        return "extracted"
+    raise OrsacError(f"{config}: parasitics = {parasitics!r}; Orsac characterises the kit's "
+                     f"SPICE or its capacitance-only extraction (\"c\")")
+
+
 def _toml(path: Path, what: str) -> dict:
     try:
         return tomllib.loads(read_text(path, what))
@@ -76,12 +92,13 @@ def config_libraries(config: Path, cfg: dict) -> dict[str, Path]:
     return out
 
 
-def config_merges(configs, build: Path) -> list[tuple[str, list[str], Path]]:
-    """(corner, cells, library) of every corner of each configuration, each library inside
-    the build folder."""
+def config_merges(configs, build: Path) -> list[tuple[str, list[str], Path, str]]:
+    """(corner, cells, library, netlist) of every corner of each configuration, each library
+    inside the build folder."""
     merges = []
     for config in configs:
         cfg, cells, corners = config_sample(Path(config))
+        netlist = config_netlist(Path(config))
         libs = config_libraries(Path(config), cfg)
         for corner in corners:
             if corner not in libs:
@@ -89,16 +106,17 @@ def config_merges(configs, build: Path) -> list[tuple[str, list[str], Path]]:
             if not libs[corner].resolve().is_relative_to(Path(build).resolve()):
                 raise OrsacError(f"the configuration's library {libs[corner]} for {corner} "
                                  f"lies outside the build folder {build}")
-            merges.append((corner, cells, libs[corner]))
+            merges.append((corner, cells, libs[corner], netlist))
     return merges
 
 
 # == Merge ====================================================================================
 
 def merge_corner(build: Path, corners_file, corner_name: str, cells,
-                 out: Path | None = None) -> Path | None:
-    """Merge the cells that passed the gate at one corner into out (default the corner's
-    library in build); None when none passed."""
+                 out: Path | None = None, netlist: str = "plain") -> Path | None:
+    """Merge the cells that passed the gate at one corner, characterised from their plain or
+    extracted netlists, into out (default the corner's library in build); None when none
+    passed."""
     from .char import counted
     from .corners import get_corner, load_corners
     from .kit import Kit
@@ -106,16 +124,17 @@ def merge_corner(build: Path, corners_file, corner_name: str, cells,
     kit = Kit()
     corner = get_corner(load_corners(corners_file, kit), corner_name)
     header = kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
-                                corner.source_corner, corner.comment_lines())
-    print(f"orsac merge: {corner.name}: the gate verdicts of {counted(len(cells), 'cell')}",
-          file=sys.stderr)
-    passed, missed = gate_verdicts(build, corner.name, cells)
+                                corner.source_corner, corner.comment_lines(),
+                                library_name(corner.name, netlist))
+    print(f"orsac merge: {corner.name}: the gate verdicts of {counted(len(cells), 'cell')} "
+          f"from their {netlist} netlists", file=sys.stderr)
+    passed, missed = gate_verdicts(build, corner.name, cells, netlist)
     for files, verdict in missed:
         worst = worst_table(verdict)
         print(f"orsac merge: {files.cell} left out of {corner.name}: unseen-point error "
               f"{worst['worst_error_pct']:.1f} % ({worst['worst_error_ps']:.1f} ps) in "
               f"{worst['table']}", file=sys.stderr)
-    out = out or corner_library(build, corner.name)
+    out = out or corner_library(build, corner.name, netlist)
     if not passed:
         out.unlink(missing_ok=True)
         return None
@@ -145,16 +164,16 @@ def unlisted(config: str, corner: str, missed: list[tuple[str, dict]], merged: b
     return problems
 
 
-def check_library(build: Path, corners_file, corners, cells, pending, config: str
-                  ) -> tuple[list[str], list[str]]:
+def check_library(build: Path, corners_file, corners, cells, pending, config: str,
+                  netlist: str = "plain") -> tuple[list[str], list[str]]:
     """(one line a corner, problems): each corner's passing cells merged, and each miss that
     the pending list does not name by its own key."""
     from .char import counted
     rows = pending_rows(pending)
     problems, lines = [], []
     for corner in corners:
-        merged = merge_corner(build, corners_file, corner, cells)
-        passed, missed = gate_verdicts(build, corner, cells)
+        merged = merge_corner(build, corners_file, corner, cells, netlist=netlist)
+        passed, missed = gate_verdicts(build, corner, cells, netlist)
         left_out = [(verdict["cell"], verdict) for _, verdict in missed]
         problems += unlisted(config, corner, left_out, merged is not None, rows)
         lines.append(f"{corner}: {counted(len(passed), 'cell')} in {merged or 'no library'}"

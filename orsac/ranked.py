@@ -328,10 +328,11 @@ def liberty_tables(lib_path, cell_name: str) -> dict:
 
 # == Command ==================================================================================
 
-def ranked_cell(corners_file, corner_name: str, cell: str, build: Path, cache, cores) -> dict:
+def ranked_cell(corners_file, corner_name: str, cell: str, build: Path, cache, cores,
+                netlist: str = "plain") -> dict:
     """One cell at one corner: the report deck, the ranking and its summary, written."""
     from .char import claim, run_arc_deck, run_aux, setup_run
-    setup = setup_run(corners_file, corner_name, cell, build, cache)
+    setup = setup_run(corners_file, corner_name, cell, build, cache, netlist=netlist)
     corner, files = setup.corner, setup.files
     out_csv, out_json = files.ranking, files.ranking_summary
     with claim(setup):
@@ -357,7 +358,8 @@ def ranked_cell(corners_file, corner_name: str, cell: str, build: Path, cache, c
         table.to_csv(out_csv, index=False, float_format="%.6g")
         single = table[~table["inputs"].str.contains(" ")]
         top = table.iloc[0].to_dict()
-        summary = dict(cell=setup.cell.name, corner=corner.name, inputs=list(setup.cell.inputs),
+        summary = dict(cell=setup.cell.name, corner=corner.name, netlist_kind=setup.netlist_kind,
+                       inputs=list(setup.cell.inputs),
                        outputs=list(setup.cell.outputs), reference_slew_ns=slew,
                        reference_load_pf=load, window_ns=deck.window * 1e9,
                        tour_windows=tour_windows, settled_starts=settled,
@@ -385,9 +387,10 @@ def ranked_cell(corners_file, corner_name: str, cell: str, build: Path, cache, c
     return summary
 
 
-def rank_cells(corners_file, corner: str, cells, build: Path, cache, cores) -> list[dict]:
+def rank_cells(corners_file, corner: str, cells, build: Path, cache, cores,
+               netlist: str = "plain") -> list[dict]:
     """The ranked report of each cell at one corner, their decks sharing cores."""
     from .char import together
     return together(list(cells), lambda cell: ranked_cell(corners_file, corner, cell, build,
-                                                          cache, cores),
+                                                          cache, cores, netlist),
                     cores, lambda cell: f"{cell} at {corner}")

@@ -281,6 +281,7 @@ def _grid_run(monkeypatch, largest_of, needed_of=lambda slews: [], share_of=lamb
     s = _Said(lines=[], cell=SimpleNamespace(name="x_t", n_states=2, outputs=["Y"]),
               corner=corner, n=1,
               slews=[0.1, 0.23, 0.5], loads=[0.001, 0.01], layout="alter", netlist="x.spice",
+              netlist_kind="plain", netlist_sha256=lambda: "0" * 64,
               steps_per_window=10, ramp_factor=1.0, reference=(0.23, 0.001))
     return char.characterise(s, char.Cores(1)), planned, s
 

@@ -142,10 +142,14 @@ def test_units_of_a_configuration_and_of_corners_and_cells(tmp_path):
     from orsac.cli import units
     a = _config(tmp_path / "a", ["x__fa_1"], ["c1", "c2"])
     b = _config(tmp_path / "b", ["x__o2_1", "x__fa_1"], ["c2"])
-    assert units(Namespace(config=[a, b], corner=[], cell=[])) == [
-        ("c1", "x__fa_1"), ("c2", "x__fa_1"), ("c2", "x__o2_1")]
-    assert units(Namespace(config=[], corner=["c1", "c2"], cell=["fa_1", "ha_2"])) == [
-        ("c1", "fa_1"), ("c1", "ha_2"), ("c2", "fa_1"), ("c2", "ha_2")]
+    assert units(Namespace(config=[a, b], corner=[], cell=[], netlist=None)) == [
+        ("c1", "x__fa_1", "plain"), ("c2", "x__fa_1", "plain"), ("c2", "x__o2_1", "plain")]
+    assert units(Namespace(config=[], corner=["c1", "c2"], cell=["fa_1", "ha_2"],
+                           netlist=None)) == [
+        ("c1", "fa_1", "plain"), ("c1", "ha_2", "plain"), ("c2", "fa_1", "plain"),
+        ("c2", "ha_2", "plain")]
+    assert units(Namespace(config=[], corner=["c1"], cell=["fa_1"], netlist="extracted")) == [
+        ("c1", "fa_1", "extracted")]
 
 
 @pytest.mark.parametrize("args,message", [
