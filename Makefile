@@ -97,6 +97,8 @@ unit: venv
 
 CI_CONFIGS     := ci_sample ci_sample_o2bb2ai_1
 CI_CONFIG_ARGS := $(foreach c,$(CI_CONFIGS),--config signoff/$(c).toml)
+CI_EXT_CONFIGS := ci_sample_ext
+CI_EXT_ARGS    := $(foreach c,$(CI_EXT_CONFIGS),--config signoff/$(c).toml)
 CI_BUILD        = $(BUILD)/ci
 
 # Afresh from an empty cache
@@ -111,13 +113,13 @@ ci-sample: venv
 ci-sample-ext: venv
 	rm -rf $(CI_BUILD)/extracted $(CI_BUILD)/lib_ext $(CI_BUILD)/char_ext $(CI_BUILD)/gate_ext \
 	  $(CI_BUILD)/run_ext $(CI_BUILD)/cache_ext
-	signoff extract signoff/ci_sample_ext.toml --to $(CI_BUILD)/extracted \
-	  --out $(CI_BUILD)/extracted/log
-	$(ORSAC) char --config signoff/ci_sample_ext.toml --jobs $(JOBS) --build $(CI_BUILD) \
-	  --cache $(CI_BUILD)/cache_ext
-	$(ORSAC) gate --config signoff/ci_sample_ext.toml --jobs $(JOBS) --build $(CI_BUILD) \
-	  --cache $(CI_BUILD)/cache_ext
-	$(ORSAC) merge --config signoff/ci_sample_ext.toml --build $(CI_BUILD)
+	for cfg in $(CI_EXT_CONFIGS); do \
+	  signoff extract signoff/$$cfg.toml --to $(CI_BUILD)/extracted \
+	    --out $(CI_BUILD)/extracted/log-$$cfg; \
+	done
+	$(ORSAC) char $(CI_EXT_ARGS) --jobs $(JOBS) --build $(CI_BUILD) --cache $(CI_BUILD)/cache_ext
+	$(ORSAC) gate $(CI_EXT_ARGS) --jobs $(JOBS) --build $(CI_BUILD) --cache $(CI_BUILD)/cache_ext
+	$(ORSAC) merge $(CI_EXT_ARGS) --build $(CI_BUILD)
 
 # == Library ==================================================================================
 
@@ -173,6 +175,11 @@ BUILT_AT ?=
 report-lib: venv
 	$(ORSAC) report --config signoff/hd_adders.toml --build $(BUILD) --out reports/hd_adders.md \
 	  --png-dir reports/hd_adders $(if $(BUILT_AT),--built-at "$(BUILT_AT)")
+
+report-lib-ext: venv
+	$(ORSAC) report --config signoff/hd_adders_ext.toml --build $(BUILD) \
+	  --out reports/hd_adders_ext.md --png-dir reports/hd_adders_ext \
+	  --against signoff/hd_adders.toml $(if $(BUILT_AT),--built-at "$(BUILT_AT)")
 
 report: venv
 	$(ORSAC) report $(CI_CONFIG_ARGS) --build $(CI_BUILD) --out reports/ci_sample.md \
@@ -233,7 +240,7 @@ cost-copies cost-alter: cost-%:
 # make test refuses another BUILD. The sign-off configurations read build/lib and build/ci/lib.
 test:
 	@[ "$(BUILD)" = build ] || { echo "make test builds in ./build, not $(BUILD)" >&2; exit 2; }
-	BUILD=build CI_CONFIGS="$(CI_CONFIGS)" bash tests/ci.sh
+	BUILD=build CI_CONFIGS="$(CI_CONFIGS)" CI_EXT_CONFIGS="$(CI_EXT_CONFIGS)" bash tests/ci.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -108,8 +108,11 @@ def cmd_faultcheck(args) -> int:
 
 
 def cmd_wider(args) -> int:
+    from .library import config_netlist
     from .report import check_wider, needed_wider
     build = build_folder(args.build)
+    print(f"orsac wider: {args.config}: the runs from the {config_netlist(Path(args.config))} "
+          f"netlists in {build}", file=sys.stderr)
     need = needed_wider(Path(args.config), build)
     for kind, (factor, where) in need.items():
         print(f"orsac wider: {kind}: history spread {factor:.2f} of the bound ({where})",
@@ -155,7 +158,7 @@ def cmd_histogram(args) -> int:
 def cmd_report(args) -> int:
     from .report import write_report
     write_report(Path(args.out), args.config, build_folder(args.build), args.png_dir,
-                 args.built_at, args.stages, args.durations, args.cost)
+                 args.built_at, args.stages, args.durations, args.cost, args.against)
     return 0
 
 
@@ -320,7 +323,9 @@ def make_parser() -> argparse.ArgumentParser:
                                        help="the small fixed fault deck (fa_1 at tt_025C_1v80)")
     fault_parser.add_argument("--build", default="build/faultdeck", help="emptied first, always")
     wider_parser = commands.add_parser(
-        "wider", help="the history spread against the configuration's wider factors")
+        "wider", help="the history spread against the configuration's wider factors",
+        description="Read the history spread of the configuration's runs, from the netlist its "
+                    "limits name, and fail unless its wider factors cover it.")
     wider_parser.add_argument("--config", required=True, help="a sign-off configuration")
     wider_parser.add_argument("--build", default="build")
 
@@ -328,7 +333,8 @@ def make_parser() -> argparse.ArgumentParser:
     report_parser = commands.add_parser(
         "report", help="write reports/NAME.md from a finished run",
         description="Without --png-dir, the CI report over every configuration given. With "
-                    "--png-dir, the library report of one configuration.")
+                    "--png-dir, the library report of one configuration, each from the netlist "
+                    "its limits name.")
     report_parser.add_argument("--config", action="append", required=True,
                                help="a sign-off configuration, once each (the library report "
                                     "takes one)")
@@ -339,6 +345,11 @@ def make_parser() -> argparse.ArgumentParser:
                                help="the library report: CPU, spread per corner, error "
                                     "histograms (PNG files written here) and the ranked worst "
                                     "transitions")
+    report_parser.add_argument("--against", default=None,
+                               help="the library report: the configuration of the other "
+                                    "netlist (signoff/hd_adders.toml against "
+                                    "signoff/hd_adders_ext.toml), whose kit medians and "
+                                    "tables at the shipped corner are set against this one's")
     report_parser.add_argument("--built-at", default=None,
                                help="the commit whose runs the build folder holds, where it is "
                                     "not HEAD")

@@ -36,7 +36,8 @@ def read_gate_rows(path: Path) -> pd.DataFrame:
     """One gate CSV, checked, with the error in % of ngspice added as error_pct."""
     path = Path(path)
     if not path.is_file():
-        raise OrsacError(f"histogram: no gate rows {path}; run orsac gate")
+        extracted = " --netlist extracted" if path.parent.parent.name.endswith("_ext") else ""
+        raise OrsacError(f"histogram: no gate rows {path}; run orsac gate{extracted}")
     try:
         d = pd.read_csv(path, dtype=str, keep_default_na=False)
     except pd.errors.EmptyDataError:

@@ -332,11 +332,13 @@ def ranked_cell(corners_file, corner_name: str, cell: str, build: Path, cache, c
                 netlist: str = "plain") -> dict:
     """One cell at one corner: the report deck, the ranking and its summary, written."""
     from .char import claim, run_arc_deck, run_aux, setup_run
+    from .gate import same_netlist
     setup = setup_run(corners_file, corner_name, cell, build, cache, netlist=netlist)
     corner, files = setup.corner, setup.files
     out_csv, out_json = files.ranking, files.ranking_summary
     with claim(setup):
         slew, load = reference_point(files.summary)
+        same_netlist(setup, json.loads(files.summary.read_text()))
         tables = liberty_tables(files.liberty, setup.cell.name)
         aux = run_aux(setup, cores)
 

@@ -14,7 +14,8 @@ from . import OrsacError
 from .arcs import TOL_NS, TOL_PCT
 from .build import RunFiles, short_name
 from .corners import TEMP_MAX, TEMP_MIN
-from .library import config_sample
+from .liberty import TIMING_TABLES
+from .library import config_netlist, config_sample
 from .textfile import read_text
 
 # the unseen-points gate's bound, as text
@@ -56,23 +57,26 @@ def _field(summary: dict, key: str, where: str):
     return summary[key]
 
 
-def corner_lines(build: Path, corners: list[str], cells: list[str]) -> list[str]:
+def corner_lines(build: Path, corners: list[str], cells: list[str],
+                 netlist: str = "plain") -> list[str]:
     """The corners of the run with their temperatures against the device models' range."""
-    return CORNER_HEAD + [_corner_row(build, corner, cells) for corner in corners]
+    return CORNER_HEAD + [_corner_row(build, corner, [(cell, netlist) for cell in cells])
+                          for corner in corners]
 
 
 CORNER_HEAD = ["The corners of this run, from the run summaries:", "",
                "| corner | temperature C | device models |", "|---|---|---|"]
 
 
-def _corner_row(build: Path, corner: str, cells: list[str]) -> str:
+def _corner_row(build: Path, corner: str, units: list[tuple[str, str]]) -> str:
+    """units: (cell, netlist) of each run at the corner."""
     notes = set()
     temps = set()
-    for cell in cells:
-        short = short_name(cell)
-        ch = _load(RunFiles.of(build, corner, short).summary, "the run summary")
-        temps.add(_field(ch, "temp", f"{short} at {corner}"))
-        notes.add(_field(ch, "temperature_note", f"{short} at {corner}"))
+    for cell, netlist in units:
+        where = f"{cell_label(cell, netlist)} at {corner}"
+        ch = _load(RunFiles.of(build, corner, cell, netlist).summary, "the run summary")
+        temps.add(_field(ch, "temp", where))
+        notes.add(_field(ch, "temperature_note", where))
     if len(temps) != 1 or len(notes) != 1:
         raise OrsacError(f"report: the cells at {corner} were run at different temperatures "
                          f"({sorted(temps)})")
@@ -80,13 +84,33 @@ def _corner_row(build: Path, corner: str, cells: list[str]) -> str:
     return f"| {corner} | {temps.pop()} | {note} |"
 
 
-CI_MADE_BY = "`make test` (tests/ci.sh: `make ci-sample`, `make signoff`, `orsac report`)"
+def cell_label(cell: str, netlist: str) -> str:
+    """fa_1 from the plain netlist, fa_1 (extracted) from the extracted one."""
+    short = short_name(cell)
+    return short if netlist == "plain" else f"{short} ({netlist})"
+
+
+NETLIST_TEXT = {"plain":     "the kit's SPICE",
+                "extracted": "the Magic extraction of the kit's layouts, capacitance only"}
+
+
+CI_MADE_BY = ("`make test` (tests/ci.sh: `make ci-sample`, `make ci-sample-ext`, "
+              "`make signoff`, `orsac report`)")
 MADE_BY = {"ci_sample":           CI_MADE_BY,
            "ci_sample_o2bb2ai_1": CI_MADE_BY,
+           "ci_sample_ext":       CI_MADE_BY,
            "hd_adders":           "`make library`, `make signoff CONFIGS=hd_adders` and "
-                                  "`make report-lib`"}
+                                  "`make report-lib`",
+           "hd_adders_ext":       "`make library-ext`, `make signoff CONFIGS=hd_adders_ext` and "
+                                  "`make report-lib-ext`"}
 
-KIT_MEDIAN_BOUND_PCT = 25            # plain netlists against the kit's own tables
+# kit median error against the kit's own tables, as signoff's reference check bounds it
+KIT_MEDIAN_BOUND_PLAIN_PCT     = 25
+KIT_MEDIAN_BOUND_EXTRACTED_PCT = 10
+KIT_MEDIAN_BOUND_PCT = {"plain":     KIT_MEDIAN_BOUND_PLAIN_PCT,
+                        "extracted": KIT_MEDIAN_BOUND_EXTRACTED_PCT}
+KIT_MEDIAN_PREFIX    = "kit_median_error_"
+
 MEASURE_SHARE_MAX = 0.1              # Python's measuring time, of ngspice's CPU
 
 
@@ -112,31 +136,66 @@ def _made_by_line(names: list[str], built_at: str | None) -> str:
             f"orsac/report.py at commit {_commit()}.")
 
 
-def _signoff(config: Path) -> tuple[str, dict, list[str], list[str]]:
-    """Name, sign-off report, cells and corners of one configuration."""
+def _signoff(config: Path) -> tuple[str, dict, list[str], list[str], str]:
+    """Name, sign-off report, cells, corners and netlist kind of one configuration."""
     cfg, cells, corners = config_sample(config)
+    netlist = config_netlist(config)
     name = cfg.get("name", config.stem)
     so = _load(SIGNOFF_OUT / name / "report.json", f"the sign-off report of {name}")
-    return name, so, cells, corners
+    return name, so, cells, corners, netlist
 
 
-def signoff_lines(name: str, so: dict) -> list[str]:
+def past_mark(value: float, netlist: str) -> str:
+    """', past the bound' for a kit median past its netlist's bound, else nothing."""
+    return ", past the bound" if value > KIT_MEDIAN_BOUND_PCT[netlist] else ""
+
+
+def signoff_lines(name: str, so: dict, netlist: str) -> list[str]:
     """The sign-off verdict of one configuration and its kit median figures."""
     lines = [f"Sign-off (`signoff run signoff/{name}.toml`, signoff {so.get('version')}): "
              f"**{so['verdict']}**.", ""]
+    bound = KIT_MEDIAN_BOUND_PCT[netlist]
     for k, v in sorted(so.get("figures", {}).items()):
-        if k.startswith("kit_median_error"):
-            lines.append(f"- {k} = {v:.2f} % (bound {KIT_MEDIAN_BOUND_PCT} % for plain netlists)")
+        if k.startswith(KIT_MEDIAN_PREFIX):
+            lines.append(f"- {k} = {v:.2f} % (bound {bound} % for {netlist} netlists)"
+                         + past_mark(v, netlist))
     return lines
 
 
-def head_lines(config: Path, build: Path, built_at: str | None = None) -> tuple[list[str], dict]:
-    """Title, command and commit, sign-off verdict, kit medians and the corners table."""
-    name, so, cells, corners = _signoff(config)
+def kit_medians(name: str, so: dict, corners: list[str]) -> dict[str, float]:
+    """corner -> the kit median figure of a sign-off report, each figure's corner found by
+    the longest corner name its key starts with."""
+    found = {}
+    for k, v in so.get("figures", {}).items():
+        if not k.startswith(KIT_MEDIAN_PREFIX):
+            continue
+        rest = k[len(KIT_MEDIAN_PREFIX):]
+        named = [c for c in corners if rest.startswith(c + "_")]
+        if not named:
+            raise OrsacError(f"report: the sign-off report of {name} gives {k}, which names no "
+                             f"corner of {name}")
+        corner = max(named, key=len)
+        if corner in found:
+            raise OrsacError(f"report: the sign-off report of {name} gives two kit medians at "
+                             f"{corner}")
+        if not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise OrsacError(f"report: the sign-off report of {name} gives {k} = {v!r}, not a "
+                             f"number")
+        found[corner] = float(v)
+    return found
+
+
+def head_lines(config: Path, build: Path, built_at: str | None = None
+               ) -> tuple[list[str], dict, str]:
+    """Title, command and commit, netlist, sign-off verdict, kit medians and the corners
+    table."""
+    name, so, cells, corners, netlist = _signoff(config)
     lines = [f"# {name}: characterisation and sign-off summary", "",
-             _made_by_line([name], built_at), ""] + signoff_lines(name, so)
-    lines += [""] + corner_lines(build, corners, cells)
-    return lines, so
+             _made_by_line([name], built_at), "",
+             f"The cells are characterised from the {netlist} netlists, {NETLIST_TEXT[netlist]}.",
+             ""] + signoff_lines(name, so, netlist)
+    lines += [""] + corner_lines(build, corners, cells, netlist)
+    return lines, so, netlist
 
 
 # == CI report ================================================================================
@@ -153,24 +212,25 @@ def render_ci(configs: list[Path], build: Path, built_at: str | None = None,
               stages: Path | None = None, durations: Path | None = None) -> str:
     """The CI report over every configuration given, in their order."""
     runs = [_signoff(config) for config in configs]
-    pairs = [(so, cell, corner) for _, so, cells, corners in runs
+    pairs = [(so, cell, corner, netlist) for _, so, cells, corners, netlist in runs
              for corner in corners for cell in cells]
-    cells_at = {}
-    for _, cell, corner in pairs:
-        cells_at.setdefault(corner, []).append(cell)
+    units_at = {}
+    for _, cell, corner, netlist in pairs:
+        units_at.setdefault(corner, []).append((cell, netlist))
 
     # title, verdicts and corners
     lines = ["# CI sample: characterisation and sign-off summary", "",
              _made_by_line([name for name, *_ in runs], built_at), ""]
-    for name, so, _, _ in runs:
-        block = signoff_lines(name, so)
+    for name, so, _, _, netlist in runs:
+        block = signoff_lines(name, so, netlist)
         lines += block if block[-1] == "" else block + [""]
-    lines += CORNER_HEAD + [_corner_row(build, corner, cells)
-                            for corner, cells in cells_at.items()]
+    lines += CORNER_HEAD + [_corner_row(build, corner, units)
+                            for corner, units in units_at.items()]
 
     # cell-corners
     lines += ["", "Each cell at each corner, with the ngspice runs and CPU that ran and the decks "
-              "whose results came from the cache, counted apart. The measuring time is the CPU "
+              "whose results came from the cache, counted apart. A cell characterised from "
+              "its extracted netlist is marked so. The measuring time is the CPU "
               "that Python spent reading and measuring the raw files, and it is held under "
               f"{MEASURE_SHARE_MAX:g} of ngspice's CPU. A ratio at or past that bound is "
               "marked.", "",
@@ -179,26 +239,27 @@ def render_ci(configs: list[Path], build: Path, built_at: str | None = None,
               "(char + gate) | measuring / ngspice | decks from the cache | hazards | glitches |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     gates, spreads = [], []
-    for so, cell, corner in pairs:
-        short = short_name(cell)
-        ch = _load(RunFiles.of(build, corner, short).summary, "the run summary")
-        gt = _load(RunFiles.of(build, corner, short).verdict, "the gate verdict")
+    for so, cell, corner, netlist in pairs:
+        label = cell_label(cell, netlist)
+        files = RunFiles.of(build, corner, cell, netlist)
+        ch = _load(files.summary, "the run summary")
+        gt = _load(files.verdict, "the gate verdict")
         added = (", ".join(f"{x:.4g}" for x in ch["added_slews"]) or "none") + "; " + (
             ", ".join(f"{x:.4g}" for x in ch["added_loads"]) or "none")
-        ch_m = _field(ch, "measure_s", f"{short} at {corner}")
-        gt_m = _field(gt, "measure_s", f"{short} at {corner} (gate)")
-        share = measure_share(ch_m + gt_m, ch["cpu_s"] + gt["cpu_s"], f"{short} at {corner}")
-        lines.append(f"| {short} | {corner} | {_cell_verdict(so, cell, corner)} | "
+        ch_m = _field(ch, "measure_s", f"{label} at {corner}")
+        gt_m = _field(gt, "measure_s", f"{label} at {corner} (gate)")
+        share = measure_share(ch_m + gt_m, ch["cpu_s"] + gt["cpu_s"], f"{label} at {corner}")
+        lines.append(f"| {label} | {corner} | {_cell_verdict(so, cell, corner)} | "
                      f"{ch['when_arcs']} | {added} | {ch['processes']} + {gt['processes']} | "
                      f"{ch['cpu_s']:.0f} + {gt['cpu_s']:.0f} | {ch_m:.1f} + {gt_m:.1f} | "
                      f"{share} | "
-                     f"{_field(ch, 'cached_decks', short)} + {_field(gt, 'cached_decks', short)} | "
+                     f"{_field(ch, 'cached_decks', label)} + {_field(gt, 'cached_decks', label)} | "
                      f"{ch['hazards']} | "
                      f"{ch['glitches']} |")
-        for c in gt["tables"]:
-            gates.append((short, corner, c))
+        for c in _field(gt, "tables", f"{label} at {corner} (gate)"):
+            gates.append((label, corner, c))
         for sp in ch["spread"]:
-            spreads.append((short, corner, sp))
+            spreads.append((label, corner, sp))
 
     # gate and history spread
     lines += ["", f"Unseen-points gate (worst error per timing table, bound {BOUND}; "
@@ -224,10 +285,10 @@ def render_ci(configs: list[Path], build: Path, built_at: str | None = None,
               "most by which the settled start exceeds the worst tour history there.", "",
               "| cell | corner | entries | settled start worst | largest excess ps | % |",
               "|---|---|---|---|---|---|"]
-    for _, cell, corner in pairs:
-        short = short_name(cell)
-        n, k, ps, pct = settled_share(RunFiles.of(build, corner, short).rows, cell)
-        lines.append(f"| {short} | {corner} | {n} | {k} | {ps:.2f} | {pct:.2f} |")
+    for _, cell, corner, netlist in pairs:
+        n, k, ps, pct = settled_share(RunFiles.of(build, corner, cell, netlist).rows, cell)
+        lines.append(f"| {cell_label(cell, netlist)} | {corner} | {n} | {k} | {ps:.2f} | "
+                     f"{pct:.2f} |")
 
     # CI stages and unit tests
     if stages is not None:
@@ -337,13 +398,15 @@ LIBRARY_CPU_BUDGET_S = 3 * 3600      # the whole library, ngspice CPU
 CORNER_CPU_BUDGET_S = 25 * 60        # one corner, about
 
 
-def largest_spread(build: Path, corners: list[str], cells: list[str]) -> dict:
-    """quantity (delay or slew) -> (cell, corner, spread record) of the largest history-spread factor."""
+def largest_spread(build: Path, corners: list[str], cells: list[str],
+                   netlist: str = "plain") -> dict:
+    """quantity (delay or slew) -> (cell, corner, spread record) of the largest history-spread
+    factor."""
     best = {}
     for corner in corners:
         for cell in cells:
             short = short_name(cell)
-            ch = _load(RunFiles.of(build, corner, short).summary, "the run summary")
+            ch = _load(RunFiles.of(build, corner, short, netlist).summary, "the run summary")
             for sp in ch["spread"]:
                 k = sp["quantity"]
                 if k not in best or sp["factor"] > best[k][2]["factor"]:
@@ -359,7 +422,8 @@ def wider_factor(spread_factor: float) -> float | None:
     return round(math.ceil(round(spread_factor / WIDER_STEP, 9)) * WIDER_STEP, 2)
 
 
-def spread_lines(build: Path, corners: list[str], cells: list[str]) -> list[str]:
+def spread_lines(build: Path, corners: list[str], cells: list[str],
+                 netlist: str = "plain") -> list[str]:
     """Per corner and quantity (delay or slew), the largest history spread over the cells and
     the wider factor it needs."""
     lines = ["The history spread of delay and of slew at each corner is the largest over the "
@@ -370,7 +434,7 @@ def spread_lines(build: Path, corners: list[str], cells: list[str]) -> list[str]
              "| corner | quantity | largest spread, of the bound | % | ps | at | wider needed |",
              "|---|---|---|---|---|---|---|"]
     for corner in corners:
-        best = largest_spread(build, [corner], cells)
+        best = largest_spread(build, [corner], cells, netlist)
         for k in ("delay", "slew"):
             if k not in best:
                 raise OrsacError(f"report: no {k} spread at {corner}")
@@ -383,7 +447,8 @@ def spread_lines(build: Path, corners: list[str], cells: list[str]) -> list[str]
     return lines
 
 
-def cpu_lines(build: Path, corners: list[str], cells: list[str]) -> list[str]:
+def cpu_lines(build: Path, corners: list[str], cells: list[str],
+              netlist: str = "plain") -> list[str]:
     """ngspice CPU per corner and for the whole library against the budgets, the interval
     checks of characterisation apart."""
     lines = ["The ngspice CPU of each corner is counted from the run summaries, decks taken "
@@ -400,10 +465,10 @@ def cpu_lines(build: Path, corners: list[str], cells: list[str]) -> list[str]:
         checks, cached = 0.0, 0
         for cell in cells:
             short = short_name(cell)
+            files = RunFiles.of(build, corner, short, netlist)
             for stage in cpu:
                 where = f"{short} at {corner} ({stage})"
-                summary = _load(RunFiles.of(build, corner, short).stage_summary(stage),
-                                f"the {stage} summary")
+                summary = _load(files.stage_summary(stage), f"the {stage} summary")
                 cpu[stage] += _field(summary, "cpu_s", where)
                 cached += _field(summary, "cached_decks", where)
                 if stage == "char":
@@ -418,7 +483,7 @@ def cpu_lines(build: Path, corners: list[str], cells: list[str]) -> list[str]:
 
 
 def histogram_lines(build: Path, corners: list[str], cells: list[str], png_dir: Path,
-                    link_dir: Path) -> list[str]:
+                    link_dir: Path, netlist: str = "plain") -> list[str]:
     """Unseen-point error bins per timing table and corner, each corner's PNG written to png_dir
     and linked relative to link_dir (the report's folder)."""
     import os
@@ -426,7 +491,7 @@ def histogram_lines(build: Path, corners: list[str], cells: list[str], png_dir: 
     png_dir.mkdir(parents=True, exist_ok=True)
     lines = []
     for corner in corners:
-        rows = corner_rows(build, corner, cells)
+        rows = corner_rows(build, corner, cells, netlist)
         png = png_dir / f"errors_{corner}.png"
         write_png(corner, rows, png)
         lines += [f"### {corner}", ""] + markdown_lines(corner, rows)
@@ -434,7 +499,8 @@ def histogram_lines(build: Path, corners: list[str], cells: list[str], png_dir: 
     return lines
 
 
-def cell_lines(build: Path, so: dict, corners: list[str], cells: list[str]) -> list[str]:
+def cell_lines(build: Path, so: dict, corners: list[str], cells: list[str],
+               netlist: str = "plain") -> list[str]:
     """One row a cell and corner: verdict, worst unseen-point error, spread, grid, CPU."""
     lines = ["Each cell at each corner is given below with its sign-off items, the timing table "
              f"nearest its bound at the unseen points (of the {BOUND} bound), the largest "
@@ -446,10 +512,12 @@ def cell_lines(build: Path, so: dict, corners: list[str], cells: list[str]) -> l
     for corner in corners:
         for cell in cells:
             short = short_name(cell)
-            ch = _load(RunFiles.of(build, corner, short).summary, "the run summary")
-            gt = _load(RunFiles.of(build, corner, short).verdict, "the gate verdict")
-            rk = _load(RunFiles.of(build, corner, short).ranking_summary, "the ranked summary")
-            worst = max(gt["tables"], key=lambda c: c["ratio"])
+            files = RunFiles.of(build, corner, short, netlist)
+            ch = _load(files.summary, "the run summary")
+            gt = _load(files.verdict, "the gate verdict")
+            rk = _load(files.ranking_summary, "the ranked summary")
+            worst = max(_field(gt, "tables", f"{short} at {corner} (gate)"),
+                        key=lambda c: c["ratio"])
             spread = {k: max((sp["factor"] for sp in ch["spread"] if sp["quantity"] == k),
                              default=None) for k in ("delay", "slew")}
             if None in spread.values():
@@ -465,33 +533,159 @@ def cell_lines(build: Path, so: dict, corners: list[str], cells: list[str]) -> l
 
 
 def render_library(config: Path, build: Path, png_dir: Path, link_dir: Path,
-                   built_at: str | None = None, top: int = 2) -> str:
-    """The library report: per cell and corner in one table, then CPU, history spread per
+                   built_at: str | None = None, top: int = 2, against: Path | None = None) -> str:
+    """The library report: per cell and corner in one table, the plain netlists against the
+    extracted ones where against names the other configuration, then CPU, history spread per
     corner, error histograms and the top of each ranked worst-transition report."""
     from .ranked import top_table
     _, cells, corners = config_sample(config)
-    lines, so = head_lines(config, build, built_at)
-    lines += ["", "## Cells and corners", ""] + cell_lines(build, so, corners, cells)
-    lines += ["", "## CPU", ""] + cpu_lines(build, corners, cells)
-    lines += ["", "## History spread of delay and slew", ""] + spread_lines(build, corners, cells)
+    if against is not None and config_netlist(against) == config_netlist(config):
+        raise OrsacError(f"report: {config} and {against} are both characterised from the "
+                         f"{config_netlist(config)} netlists; --against takes the configuration "
+                         f"of the other netlist")
+    lines, so, netlist = head_lines(config, build, built_at)
+    lines += ["", "## Cells and corners", ""] + cell_lines(build, so, corners, cells, netlist)
+    if against is not None:
+        lines += ["", "## Plain against extracted netlists", ""] + netlist_lines(
+            config, against, build)
+    lines += ["", "## CPU", ""] + cpu_lines(build, corners, cells, netlist)
+    lines += ["", "## History spread of delay and slew", ""] + spread_lines(build, corners, cells,
+                                                                            netlist)
     lines += ["", "## Unseen-point errors per timing table", "",
               "The histograms hold every gated cell, those left out of a library included.", ""]
-    lines += histogram_lines(build, corners, cells, png_dir, link_dir)
+    lines += histogram_lines(build, corners, cells, png_dir, link_dir, netlist)
+    rankings = RunFiles.of(build, "CORNER", "CELL", netlist).ranking.as_posix()
     lines += ["## Ranked worst transitions", "",
               f"The {top} transitions of each cell and corner whose worst-history transition "
               "delay departs most from the delay STA predicts, at the reference slew and load. "
-              "The full rankings are in build/ranked/CORNER/CELL.csv.", ""]
+              f"The full rankings are in {rankings}.", ""]
     for corner in corners:
         lines += [f"### {corner}", ""]
         for cell in cells:
             short = short_name(cell)
-            files = RunFiles.of(build, corner, short)
+            files = RunFiles.of(build, corner, short, netlist)
             ranked = _load(files.ranking_summary, "the ranked summary")
             point = (f"{_field(ranked, 'reference_slew_ns', short):.6g} ns, "
                      f"{_field(ranked, 'reference_load_pf', short):.6g} pF")
             lines += [f"{short} at the reference point {point}:", ""] + top_table(
                 files.ranking, top) + [""]
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+# == Plain against extracted netlists =========================================================
+
+# the library's corner that the kit also ships
+SHIPPED_CORNER = "tt_025C_1v80"
+
+
+def kit_median_lines(plain: tuple[str, dict, list[str]],
+                     extracted: tuple[str, dict, list[str]]) -> list[str]:
+    """The kit median of each netlist at each corner where both sign-off reports give one.
+    plain, extracted: (name, sign-off report, corners) of each configuration."""
+    medians = {netlist: kit_medians(*run) for netlist, run in (("plain", plain),
+                                                                ("extracted", extracted))}
+    corners = [c for c in extracted[2] if c in medians["plain"] and c in medians["extracted"]]
+    if not corners:
+        raise OrsacError(f"report: the sign-off reports of {plain[0]} and {extracted[0]} give a "
+                         f"kit median at no common corner")
+    lines = ["The kit median error of each netlist at each corner where both sign-off reports "
+             "give one is set below against the bound of that netlist. A figure past its bound "
+             "is marked.", "",
+             "| corner | plain % | bound % | extracted % | bound % |", "|---|---|---|---|---|"]
+    for corner in corners:
+        p, e = medians["plain"][corner], medians["extracted"][corner]
+        lines.append(f"| {corner} | {p:.2f}{past_mark(p, 'plain')} | "
+                     f"{KIT_MEDIAN_BOUND_PLAIN_PCT} | {e:.2f}{past_mark(e, 'extracted')} | "
+                     f"{KIT_MEDIAN_BOUND_EXTRACTED_PCT} |")
+    return lines
+
+
+def _cell_tables(path: Path, cell: str, label: str) -> dict:
+    from .liberty import read_tables
+    if not path.is_file():
+        raise OrsacError(f"report: {label} has no written library {path}")
+    tables = read_tables(path, cells=[cell])
+    if not any(k[0] == cell for k in tables):
+        raise OrsacError(f"report: {path} holds no cell {cell}")
+    return tables
+
+
+def median_change(plain_lib: Path, extracted_lib: Path, cell: str) -> dict:
+    """table kind -> (change of its median in %, entries) from the plain to the extracted
+    netlist, over the arcs and index points both libraries hold, and the counts of arcs
+    'in both' and 'in one only'."""
+    import numpy as np
+
+    tables = {"plain":     _cell_tables(Path(plain_lib), cell, f"{cell} (plain)"),
+              "extracted": _cell_tables(Path(extracted_lib), cell, f"{cell} (extracted)")}
+    arcs = {n: {k[1:5] for k in t if k[0] == cell and k[5] in TIMING_TABLES}
+            for n, t in tables.items()}
+    both = sorted(arcs["plain"] & arcs["extracted"])
+    out = {"in both": len(both), "in one only": len(arcs["plain"] ^ arcs["extracted"])}
+
+    for kind in TIMING_TABLES:
+        values = {n: [] for n in tables}
+        for arc in both:
+            key = (cell,) + arc
+            if not all(key + (kind,) in t for t in tables.values()):
+                continue
+            index = {}
+            for n, t in tables.items():
+                for k in ("index_1", "index_2"):
+                    if key + (f"{kind}.{k}",) not in t:
+                        raise OrsacError(f"report: the {n} {kind} of {cell} {arc[1]}->{arc[0]} "
+                                         f"has no {k}")
+                index[n] = [t[key + (f"{kind}.{k}",)].tolist() for k in ("index_1", "index_2")]
+            common = [sorted(set(p) & set(e)) for p, e in zip(index["plain"], index["extracted"])]
+            for n, t in tables.items():
+                rows, cols = ([axis.index(x) for x in points]
+                              for axis, points in zip(index[n], common))
+                values[n] += t[key + (kind,)][np.ix_(rows, cols)].ravel().tolist()
+        if not values["plain"]:
+            raise OrsacError(f"report: {cell} has no {kind} entry that its plain and extracted "
+                             f"libraries both hold")
+        plain, extracted = (float(np.median(values[n])) for n in ("plain", "extracted"))
+        if plain == 0:
+            raise OrsacError(f"report: the plain median of {cell} {kind} is zero, no change "
+                             f"in % of it")
+        out[kind] = (100 * (extracted - plain) / plain, len(values["plain"]))
+    return out
+
+
+def netlist_lines(config: Path, against: Path, build: Path) -> list[str]:
+    """The kit medians of both netlists, and per cell at the shipped corner the change of each
+    timing table kind's median from the plain to the extracted netlist."""
+    runs = {}
+    for path in (config, against):
+        name, so, cells, corners, netlist = _signoff(path)
+        runs[netlist] = (name, so, cells, corners)
+    for netlist, (name, _, _, corners) in runs.items():
+        if SHIPPED_CORNER not in corners:
+            raise OrsacError(f"report: {name} has no corner {SHIPPED_CORNER}, where the plain "
+                             f"and extracted tables are compared")
+    lines = kit_median_lines(*((runs[n][0], runs[n][1], runs[n][3])
+                               for n in ("plain", "extracted")))
+    cells = list(dict.fromkeys(runs["extracted"][2] + runs["plain"][2]))
+    libs = {n: RunFiles.of(build, SHIPPED_CORNER, "CELL", n).liberty.as_posix() for n in runs}
+    lines += ["", f"The change of each timing table's median from the plain to the extracted "
+              f"netlist at {SHIPPED_CORNER} is given below per cell, in % of the plain median. "
+              f"Each median is taken over the entries of the cell's written Liberty "
+              f"({libs['plain']} and {libs['extracted']}) at the arcs that both libraries hold "
+              f"(the same pin, related_pin, timing_sense and when) and at the index points that "
+              f"both tables hold. The grids start from the same shipped grid and may have gained "
+              f"different points.", "",
+              "| cell | " + " | ".join(f"{k} % (entries)" for k in TIMING_TABLES)
+              + " | arcs in both | arcs in one only |",
+              "|---|" + "---:|" * (len(TIMING_TABLES) + 2)]
+    for cell in cells:
+        short = short_name(cell)
+        change = median_change(RunFiles.of(build, SHIPPED_CORNER, short, "plain").liberty,
+                               RunFiles.of(build, SHIPPED_CORNER, short, "extracted").liberty,
+                               cell)
+        lines.append(f"| {short} | " + " | ".join(f"{change[k][0]:+.2f} ({change[k][1]})"
+                                                 for k in TIMING_TABLES)
+                     + f" | {change['in both']} | {change['in one only']} |")
+    return lines
 
 
 def settled_share(rows_path: Path, cell_name: str):
@@ -516,8 +710,9 @@ def settled_share(rows_path: Path, cell_name: str):
 
 
 def write_report(out: Path, configs, build: Path, png_dir=None, built_at=None, stages=None,
-                 durations=None, cost=None) -> None:
-    """The library report of one configuration (with png_dir), or the CI report of each."""
+                 durations=None, cost=None, against=None) -> None:
+    """The library report of one configuration (with png_dir), set against the configuration
+    of the other netlist where against names it, or the CI report of each."""
     out = Path(out)
     configs = [Path(c) for c in configs]
     build = Path(build)
@@ -527,7 +722,11 @@ def write_report(out: Path, configs, build: Path, png_dir=None, built_at=None, s
         if stages is not None or durations is not None:
             raise OrsacError("report: --stages and --durations belong to the CI report, not "
                              "the library report (--png-dir)")
-        text = render_library(configs[0], build, Path(png_dir), out.parent, built_at)
+        text = render_library(configs[0], build, Path(png_dir), out.parent, built_at,
+                              against=None if against is None else Path(against))
+    elif against is not None:
+        raise OrsacError("report: --against belongs to the library report (--png-dir), not "
+                         "the CI report")
     else:
         stages, durations = (None if f is None else Path(f) for f in (stages, durations))
         text = render_ci(configs, build, built_at, stages, durations)
@@ -549,9 +748,10 @@ SIGNOFF_WIDER_MAX = 2.0
 
 def needed_wider(config: Path, build: Path) -> dict:
     """The factor delay and slew each need: the largest history-spread factor
-    over the configuration's cells and corners, as measured in this build."""
+    over the configuration's cells and corners, as measured in this build from the
+    configuration's netlist."""
     _, cells, corners = config_sample(config)
-    best = largest_spread(build, corners, cells)
+    best = largest_spread(build, corners, cells, config_netlist(config))
     return {k: ((best[k][2]["factor"], f"{best[k][0]} {best[k][1]} {best[k][2]['table']}")
                 if k in best else (0.0, "")) for k in ("delay", "slew")}
 

@@ -6,8 +6,10 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 BUILD=${BUILD:-build}
 CI_BUILD=$BUILD/ci           # the CI sample's own build folder (make ci-sample), apart from the library's
-# the CI configurations, as the Makefile lists them
+# the CI configurations, as the Makefile lists them: from the plain netlists, then the extracted
 read -r -a CI_CONFIGS <<< "${CI_CONFIGS:?make test passes CI_CONFIGS}"
+read -r -a CI_EXT_CONFIGS <<< "${CI_EXT_CONFIGS:?make test passes CI_EXT_CONFIGS}"
+ALL_CONFIGS=("${CI_CONFIGS[@]}" "${CI_EXT_CONFIGS[@]}")
 PY=.venv/bin/python
 mkdir -p "$CI_BUILD"
 STAGES=$CI_BUILD/stages.tsv
@@ -52,18 +54,23 @@ stage_start ci-sample
 make --no-print-directory ci-sample BUILD="$BUILD"
 stage_end "characterisation: $(processes char); unseen-points gate: $(processes gate)"
 
+stage_start extracted-sample
+make --no-print-directory ci-sample-ext BUILD="$BUILD"
+stage_end "characterisation: $(processes char_ext); unseen-points gate: $(processes gate_ext)"
+
 stage_start signoff
 # the measured history spread is covered by each configuration's wider factors, and no factor
 # stands without a measured reason
-for cfg in "${CI_CONFIGS[@]}"; do
+for cfg in "${ALL_CONFIGS[@]}"; do
   $PY -m orsac.cli wider --config "signoff/$cfg.toml" --build "$CI_BUILD"
 done
-# CI builds the CI sample only; the library (hd_adders) is signed off after `make library`
-make --no-print-directory signoff BUILD="$BUILD" CONFIGS="${CI_CONFIGS[*]}"
+# CI builds the CI samples only; the libraries are signed off after `make library` and
+# `make library-ext`
+make --no-print-directory signoff BUILD="$BUILD" CONFIGS="${ALL_CONFIGS[*]}"
 stage_end
 
 stage_start report
-$PY -m orsac.cli report $(printf -- '--config signoff/%s.toml ' "${CI_CONFIGS[@]}") \
+$PY -m orsac.cli report $(printf -- '--config signoff/%s.toml ' "${ALL_CONFIGS[@]}") \
   --build "$CI_BUILD" --out "$CI_BUILD/reports/ci_sample.md" \
   --stages "$STAGES" --durations "$CI_BUILD/unit-durations.txt"
 cat "$CI_BUILD/reports/ci_sample.md"

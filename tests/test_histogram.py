@@ -15,9 +15,9 @@ from orsac.histogram import (EDGES_PCT, PLOT_EDGES_PCT, bin_counts, bin_index, b
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def _build(tmp_path, corner="c1", **files):
+def _build(tmp_path, corner="c1", stage="gate", **files):
     """A build folder holding gate rows: cell short name -> case file."""
-    d = tmp_path / "build" / "gate" / corner
+    d = tmp_path / "build" / stage / corner
     d.mkdir(parents=True)
     for short, case in files.items():
         shutil.copy(CASES / case, d / f"{short}.csv")
@@ -202,3 +202,16 @@ def test_cells_of_a_corner_are_pooled(tmp_path, cells):
     assert rise["worst_at"].startswith("fa_1 ")
     assert table_figures(rows, "rise_transition")["worst_pct"] == pytest.approx(3.0, abs=1e-12)
     assert markdown_lines("c1", rows)[0].startswith("The unseen-point errors of fa_1, ha_1 ")
+
+
+def test_extracted_rows_come_from_gate_ext(tmp_path, capsys):
+    # the plain rows of fa_1 lack cell_fall and would fail; the extracted rows pool to 29
+    b = _build(tmp_path, stage="gate_ext", fa_1="hist_bins.csv", ha_1="hist_ha_1.csv")
+    _build(tmp_path, fa_1="hist_one_class.csv")
+    assert len(corner_rows(b, "c1", ["fa_1", "ha_1"], "extracted")) == 29
+    with pytest.raises(OrsacError, match="no gate rows .*gate/c1/ha_1.csv"):
+        corner_rows(b, "c1", ["ha_1"])
+    out = tmp_path / "out"
+    assert main(["histogram", "--corner", "c1", "--cell", "fa_1", "--cell", "ha_1",
+                 "--netlist", "extracted", "--build", str(b), "--out-dir", str(out)]) == 0
+    assert "| points | 18 |" in (out / "errors_c1.md").read_text()

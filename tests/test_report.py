@@ -243,21 +243,23 @@ def test_cpu_lines_need_every_summary(tmp_path):
 
 # == CI report ================================================================================
 
-def _ci_config(folder, name, cells, corners):
+def _ci_config(folder, name, cells, corners, netlist="plain"):
     """A sign-off configuration and its limits file, as signoff/NAME.toml has them."""
     import json
     body = "".join(f'[[corner]]\nname = "{c}"\n' for c in corners)
+    parasitics = 'parasitics = "c"\n' if netlist == "extracted" else ""
     (folder / f"{name}.limits.toml").write_text(
-        f'kind = "models"\n{body}[library]\ncells = {json.dumps(cells)}\n')
+        f'kind = "models"\n{body}[library]\ncells = {json.dumps(cells)}\n{parasitics}')
     (folder / f"{name}.toml").write_text(f'include = "signoff/{name}.limits.toml"\n')
     return folder / f"{name}.toml"
 
 
-def _ci_run(build, short, corner, measure=(10.0, 2.0), cpu=(200.0, 40.0)):
+def _ci_run(build, short, corner, measure=(10.0, 2.0), cpu=(200.0, 40.0), netlist="plain"):
     """Run summary, gate verdict and measured rows of one cell-corner."""
     import json
+    from orsac.build import STAGE_SUFFIX
     for stage, m, c in (("char", measure[0], cpu[0]), ("gate", measure[1], cpu[1])):
-        d = build / stage / corner
+        d = build / (stage + STAGE_SUFFIX[netlist]) / corner
         d.mkdir(parents=True, exist_ok=True)
         body = dict(processes=3, cpu_s=c, cached_decks=0, measure_s=m)
         if m is None:
@@ -446,3 +448,231 @@ def test_library_report_takes_one_configuration_and_no_ci_sections(tmp_path, cap
     assert main(["report", "--config", "a.toml", "--out", str(tmp_path / "r.md"),
                  "--png-dir", str(tmp_path / "png")] + extra) == 2
     assert "library report" in capsys.readouterr().err
+
+
+# == Netlist of a configuration ===============================================================
+
+def _spread_run(build, stage, short, factor):
+    import json
+    d = build / stage / "c1"
+    d.mkdir(parents=True, exist_ok=True)
+    (d / f"{short}.json").write_text(json.dumps(dict(spread=[
+        dict(table="cell_rise", quantity="delay", factor=factor),
+        dict(table="rise_transition", quantity="slew", factor=0.5)])))
+
+
+def test_needed_wider_reads_the_runs_of_the_extracted_netlist(tmp_path):
+    # char_ext holds 1.3 and char 0.7: the extracted configuration needs 1.3
+    from orsac.report import needed_wider
+    cfg = _ci_config(tmp_path, "cfg_ext", ["x__a_1"], ["c1"], "extracted")
+    b = tmp_path / "build"
+    _spread_run(b, "char_ext", "a_1", 1.3)
+    _spread_run(b, "char", "a_1", 0.7)
+    assert needed_wider(cfg, b)["delay"][0] == pytest.approx(1.3)
+    (b / "char_ext" / "c1" / "a_1.json").unlink()
+    with pytest.raises(OrsacError, match="char_ext/c1/a_1.json is missing"):
+        needed_wider(cfg, b)
+
+
+def test_wider_command_judges_the_extracted_runs(tmp_path, capsys):
+    # the plain run's 1.5 would need a wider factor; the extracted run's 0.9 needs none
+    from orsac.cli import main
+    cfg = _ci_config(tmp_path, "cfg_ext", ["x__a_1"], ["c1"], "extracted")
+    b = tmp_path / "build"
+    _spread_run(b, "char_ext", "a_1", 0.9)
+    _spread_run(b, "char", "a_1", 1.5)
+    assert main(["wider", "--config", str(cfg), "--build", str(b)]) == 0
+    assert "the runs from the extracted netlists" in capsys.readouterr().err
+
+
+def test_ci_report_takes_the_extracted_sample_beside_the_plain_ones(ci, tmp_path):
+    # fa_1 at c1 from both netlists: the extracted run's CPU (300 + 60 s) on its own row
+    import json
+    from orsac.report import MADE_BY, render_ci
+    fa, o2, build = ci
+    ext = _ci_config(tmp_path, "ci_sample_ext", ["x__fa_1"], ["c1"], "extracted")
+    (tmp_path / "so" / "ci_sample_ext").mkdir()
+    (tmp_path / "so" / "ci_sample_ext" / "report.json").write_text(json.dumps(dict(
+        version="1.6c", verdict="PASS", checks={}, figures={"kit_median_error_c1_c_pct": 8.0})))
+    _ci_run(build, "fa_1", "c1", cpu=(300.0, 60.0), netlist="extracted")
+    text = render_ci([fa, o2, ext], build)
+    assert MADE_BY["ci_sample_ext"] == MADE_BY["ci_sample"]
+    assert "- kit_median_error_c1_c_pct = 8.00 % (bound 10 % for extracted netlists)" in text
+    assert _cell_rows(text)[-1] == ("| fa_1 (extracted)", "c1")
+    row = next(l for l in text.splitlines() if l.startswith("| fa_1 (extracted) | c1 | no"))
+    assert "| 300 + 60 |" in row
+    corners = [l.split(" | ")[0] for l in text.splitlines() if l.endswith("-40..125 C |")]
+    assert corners == ["| c1", "| c2"]
+    assert text.count("| 2 | 1 | 10.00 | 10.00 |") == 4
+
+
+@pytest.mark.parametrize("netlist,value,past", [
+    ("extracted", 10.0, False),        # at the bound
+    ("extracted", 10.01, True),        # just past it
+    ("plain", 25.0, False),
+    ("plain", 25.01, True),
+    ("plain", 10.01, False),           # a plain figure is not judged on the extracted bound
+])
+def test_kit_median_bound_per_netlist(netlist, value, past):
+    from orsac.report import KIT_MEDIAN_BOUND_PCT, signoff_lines
+    assert KIT_MEDIAN_BOUND_PCT == {"plain": 25, "extracted": 10}
+    so = dict(version="1.6c", verdict="PASS", figures={"kit_median_error_c1_x_pct": value})
+    line = signoff_lines("cfg", so, netlist)[-1]
+    bound = KIT_MEDIAN_BOUND_PCT[netlist]
+    assert line == (f"- kit_median_error_c1_x_pct = {value:.2f} % (bound {bound} % for "
+                    f"{netlist} netlists)" + (", past the bound" if past else ""))
+
+
+# == Plain against extracted netlists =========================================================
+
+PLAIN_LIB = CASES / "report_ext_plain.lib"
+EXTRACTED_LIB = CASES / "report_ext_extracted.lib"
+
+
+def test_median_change_by_hand():
+    # A->Y is in both; the plain grid is 0.01, 0.1, 0.5 by 0.001, 0.01 and the extracted one
+    # 0.01, 0.05, 0.1 by 0.001, 0.005, 0.01, so 4 points are common.
+    # cell_rise:       plain 0.1, 0.2, 0.3, 0.4 median 0.25; extracted 0.11, 0.22, 0.33, 0.44
+    #                  median 0.275: +10 %. Every point taken would give 0.35 and 0.5.
+    # cell_fall:       0.2, 0.2, 0.4, 0.4 (0.3) against 0.16, 0.16, 0.32, 0.32 (0.24): -20 %
+    # rise_transition: 0.05, 0.05, 0.1, 0.1 (0.075) against 0.06, 0.06, 0.12, 0.12 (0.09): +20 %
+    # fall_transition: 0.04, 0.04, 0.08, 0.08 (0.06) against 0.03, 0.03, 0.06, 0.06 (0.045):
+    #                  -25 %
+    from orsac.report import median_change
+    change = median_change(PLAIN_LIB, EXTRACTED_LIB, "rx_fa")
+    for kind, pct in (("cell_rise", 10), ("cell_fall", -20), ("rise_transition", 20),
+                      ("fall_transition", -25)):
+        assert change[kind][0] == pytest.approx(pct, abs=1e-9)
+        assert change[kind][1] == 4
+
+
+def test_an_arc_in_one_library_only_is_left_out(tmp_path):
+    # B->Y (plain) and A->Y when !B (extracted), every entry 3, are in one library each. Taken
+    # in, B->Y would move the plain cell_rise median to 1.7. Without the when arc the changes
+    # stay the same.
+    import re
+    from orsac.report import median_change
+    change = median_change(PLAIN_LIB, EXTRACTED_LIB, "rx_fa")
+    assert (change["in both"], change["in one only"]) == (1, 2)
+    trimmed = tmp_path / "trimmed.lib"
+    trimmed.write_text(re.sub(r'      timing \(\) \{\n[^{]*when : "!B";.*?\n      \}\n', "",
+                              EXTRACTED_LIB.read_text(), count=1, flags=re.S))
+    again = median_change(PLAIN_LIB, trimmed, "rx_fa")
+    assert (again["in both"], again["in one only"]) == (1, 1)
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert again[kind] == change[kind]
+
+
+@pytest.mark.parametrize("plain,extracted,cell,message", [
+    ("none.lib", EXTRACTED_LIB, "rx_fa", "rx_fa \\(plain\\) has no written library"),
+    (PLAIN_LIB, "none.lib", "rx_fa", "rx_fa \\(extracted\\) has no written library"),
+    (PLAIN_LIB, EXTRACTED_LIB, "rx_absent", "holds no cell rx_absent"),
+    (PLAIN_LIB, EXTRACTED_LIB, "rx_nogrid", "rx_nogrid has no cell_rise entry"),
+    (PLAIN_LIB, EXTRACTED_LIB, "rx_nokind", "rx_nokind has no fall_transition entry"),
+    (PLAIN_LIB, "garbled.lib", "rx_fa", "does not parse"),
+])
+def test_median_change_fails_without_a_library_or_a_common_entry(tmp_path, plain, extracted,
+                                                                cell, message):
+    from orsac.report import median_change
+    (tmp_path / "garbled.lib").write_text("library (x) {\n  cell (rx_fa) {\n")
+    paths = [p if isinstance(p, Path) else tmp_path / p for p in (plain, extracted)]
+    with pytest.raises(OrsacError, match=message):
+        median_change(*paths, cell)
+
+
+def _median_reports(plain_pct, extracted_pct):
+    corners = ["tt_025C_1v80", "tt_025C_1v20"]
+    plain = ("hd", dict(figures={"kit_median_error_tt_025C_1v80_plain_pct": plain_pct,
+                                 "kit_median_error_tt_025C_1v20_plain_pct": 30.0}), corners)
+    extracted = ("hd_ext", dict(figures={"kit_median_error_tt_025C_1v80_c_pct": extracted_pct}),
+                 corners)
+    return plain, extracted
+
+
+@pytest.mark.parametrize("plain_pct,extracted_pct,row", [
+    (19.34, 8.5, "| tt_025C_1v80 | 19.34 | 25 | 8.50 | 10 |"),
+    (9.0, 12.5, "| tt_025C_1v80 | 9.00 | 25 | 12.50, past the bound | 10 |"),
+])
+def test_kit_median_table_with_either_figure_larger(plain_pct, extracted_pct, row):
+    # tt_025C_1v20 has a plain figure only and is left out
+    from orsac.report import kit_median_lines
+    lines = kit_median_lines(*_median_reports(plain_pct, extracted_pct))
+    assert lines[-2:] == ["|---|---|---|---|---|", row]
+
+
+def test_kit_median_table_needs_a_common_corner_and_known_keys():
+    from orsac.report import kit_median_lines
+    plain, extracted = _median_reports(19.0, 8.0)
+    extracted[1]["figures"] = {"kit_median_error_tt_025C_1v20_c_pct": 8.0}
+    plain[1]["figures"].pop("kit_median_error_tt_025C_1v20_plain_pct")
+    with pytest.raises(OrsacError, match="kit median at no common corner"):
+        kit_median_lines(plain, extracted)
+    extracted[1]["figures"] = {"kit_median_error_nokit_c_pct": 8.0}
+    with pytest.raises(OrsacError, match="names no corner of hd_ext"):
+        kit_median_lines(plain, extracted)
+
+
+@pytest.fixture
+def pair(tmp_path, monkeypatch):
+    """hd (plain) and hd_ext (extracted), rx_fa at tt_025C_1v80, with both written libraries."""
+    import json
+    import shutil
+    from orsac import report
+    monkeypatch.setattr(report, "SIGNOFF_OUT", tmp_path / "so")
+    configs = {}
+    for name, netlist, key, figure, lib in (
+            ("hd", "plain", "plain", 19.34, PLAIN_LIB),
+            ("hd_ext", "extracted", "c", 8.5, EXTRACTED_LIB)):
+        configs[netlist] = _ci_config(tmp_path, name, ["rx_fa"], ["tt_025C_1v80"], netlist)
+        (tmp_path / "so" / name).mkdir(parents=True)
+        (tmp_path / "so" / name / "report.json").write_text(json.dumps(dict(
+            verdict="PASS", checks={},
+            figures={f"kit_median_error_tt_025C_1v80_{key}_pct": figure})))
+        d = tmp_path / "build" / ("lib" if netlist == "plain" else "lib_ext") / "tt_025C_1v80"
+        d.mkdir(parents=True)
+        shutil.copy(lib, d / "rx_fa.lib")
+    return configs, tmp_path / "build"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_netlist_section_reads_each_netlists_library(pair, order):
+    # the changes of test_median_change_by_hand, and the kit medians of both reports
+    from orsac.report import netlist_lines
+    configs, build = pair
+    first, second = ("extracted", "plain") if order == 0 else ("plain", "extracted")
+    lines = netlist_lines(configs[first], configs[second], build)
+    assert "| tt_025C_1v80 | 19.34 | 25 | 8.50 | 10 |" in lines
+    assert any("build/lib/tt_025C_1v80/CELL.lib and" in l and
+               "build/lib_ext/tt_025C_1v80/CELL.lib" in l for l in lines)
+    assert lines[-1] == ("| rx_fa | +10.00 (4) | -20.00 (4) | +20.00 (4) | -25.00 (4) | 1 | "
+                         "2 |")
+
+
+def test_netlist_section_fails_on_a_missing_library(pair):
+    from orsac.report import netlist_lines
+    configs, build = pair
+    (build / "lib_ext" / "tt_025C_1v80" / "rx_fa.lib").unlink()
+    with pytest.raises(OrsacError, match="rx_fa \\(extracted\\) has no written library"):
+        netlist_lines(configs["extracted"], configs["plain"], build)
+
+
+def test_against_is_refused_for_a_ci_report(pair, tmp_path, capsys):
+    from orsac.cli import main
+    configs, build = pair
+    assert main(["report", "--config", str(configs["plain"]), "--build", str(build),
+                 "--out", str(tmp_path / "ci.md"), "--against",
+                 str(configs["extracted"])]) == 2
+    assert "--against belongs to the library report" in capsys.readouterr().err
+    assert not (tmp_path / "ci.md").exists()
+
+
+@pytest.mark.parametrize("netlist", ["plain", "extracted"])
+def test_against_is_refused_for_two_configurations_of_one_netlist(pair, tmp_path, capsys,
+                                                                   netlist):
+    from orsac.cli import main
+    configs, build = pair
+    other = _ci_config(tmp_path, "other", ["rx_fa"], ["tt_025C_1v80"], netlist)
+    assert main(["report", "--config", str(configs[netlist]), "--build", str(build),
+                 "--out", str(tmp_path / "lib.md"), "--png-dir", str(tmp_path / "png"),
+                 "--against", str(other)]) == 2
+    assert f"both characterised from the {netlist} netlists" in capsys.readouterr().err

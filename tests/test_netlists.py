@@ -1,0 +1,169 @@
+# ---------------------------------------------------------------------------------------------
+# test_netlists.py    plain and extracted netlists, their runs apart
+# ---------------------------------------------------------------------------------------------
+import hashlib
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from orsac import OrsacError
+from orsac.build import RunFiles, corner_library, extracted_netlist, library_name, netlist_kind
+from orsac.cli import main
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "tests" / "fixtures" / "sky130_fd_sc_hd__fa_1.spice"
+
+
+# == Build layout =============================================================================
+
+def test_extracted_runs_stand_beside_the_plain_ones(tmp_path):
+    plain = RunFiles.of(tmp_path, "tt_025C_1v80", "sky130_fd_sc_hd__fa_1")
+    ext = RunFiles.of(tmp_path, "tt_025C_1v80", "fa_1", "extracted")
+    assert plain.liberty == tmp_path / "lib" / "tt_025C_1v80" / "fa_1.lib"
+    assert ext.liberty == tmp_path / "lib_ext" / "tt_025C_1v80" / "fa_1.lib"
+    assert ext.summary == tmp_path / "char_ext" / "tt_025C_1v80" / "fa_1.json"
+    assert ext.verdict == tmp_path / "gate_ext" / "tt_025C_1v80" / "fa_1.json"
+    assert ext.ranking == tmp_path / "ranked_ext" / "tt_025C_1v80" / "fa_1.csv"
+    assert ext.run_root == tmp_path / "run_ext" / "tt_025C_1v80" / "fa_1"
+    assert plain.run_root == tmp_path / "run" / "tt_025C_1v80" / "fa_1"
+
+
+def test_library_names_and_files_of_each_netlist(tmp_path):
+    assert library_name("ss_n40C_1v14") == "orsac_hd__ss_n40C_1v14"
+    assert library_name("ss_n40C_1v14", "extracted") == "orsac_hd_ext__ss_n40C_1v14"
+    assert corner_library(tmp_path, "tt_025C_1v20") == (
+        tmp_path / "lib" / "orsac_hd__tt_025C_1v20.lib")
+    assert corner_library(tmp_path, "tt_025C_1v20", "extracted") == (
+        tmp_path / "lib_ext" / "orsac_hd_ext__tt_025C_1v20.lib")
+    assert extracted_netlist(tmp_path, "sky130_fd_sc_hd__fa_1") == (
+        tmp_path / "extracted" / "sky130_fd_sc_hd__fa_1.spice")
+
+
+@pytest.mark.parametrize("kind", ["rc", "", "Extracted"])
+def test_an_unknown_netlist_kind_fails(kind):
+    with pytest.raises(OrsacError, match="is not one of plain, extracted"):
+        netlist_kind(kind)
+
+
+def test_a_missing_extracted_file_names_the_command_with_its_netlist(tmp_path):
+    with pytest.raises(OrsacError, match="run orsac char --netlist extracted"):
+        RunFiles.of(tmp_path, "tt_025C_1v80", "fa_1", "extracted").require("liberty")
+
+
+# == Configurations ===========================================================================
+
+def _config(folder: Path, library: str) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "x.limits.toml").write_text(
+        'kind = "models"\n[[corner]]\nname = "c1"\n[library]\ncells = ["x__fa_1"]\n' + library)
+    (folder / "x.toml").write_text('include = "signoff/x.limits.toml"\n')
+    return folder / "x.toml"
+
+
+@pytest.mark.parametrize("library,kind", [('parasitics = "c"\n', "extracted"), ("", "plain")])
+def test_a_configuration_names_its_netlist_by_its_parasitics(tmp_path, library, kind):
+    from orsac.library import config_netlist
+    assert config_netlist(_config(tmp_path, library)) == kind
+
+
+@pytest.mark.parametrize("library,message", [
+    ('parasitics = "rc"\n', "parasitics = 'rc'"),
+    ('parasitics = = "c"\n', "garbled TOML"),
+])
+def test_a_configuration_with_other_parasitics_fails(tmp_path, library, message):
+    from orsac.library import config_netlist
+    with pytest.raises(OrsacError, match=message):
+        config_netlist(_config(tmp_path, library))
+
+
+def test_the_locked_configurations_name_their_netlists():
+    from orsac.library import config_netlist
+    kinds = {name: config_netlist(ROOT / "signoff" / f"{name}.toml")
+             for name in ("ci_sample", "hd_adders", "ci_sample_ext", "hd_adders_ext")}
+    assert kinds == {"ci_sample": "plain", "hd_adders": "plain",
+                     "ci_sample_ext": "extracted", "hd_adders_ext": "extracted"}
+
+
+def test_a_configuration_and_another_netlist_are_refused(tmp_path, capsys):
+    rc = main(["char", "--config", str(ROOT / "signoff" / "ci_sample_ext.toml"),
+               "--netlist", "plain", "--build", str(tmp_path / "b")])
+    assert rc == 2
+    assert "from the extracted netlists, not from the plain ones" in capsys.readouterr().err
+
+
+def test_merge_of_a_configuration_takes_no_netlist(tmp_path, capsys):
+    rc = main(["merge", "--config", str(ROOT / "signoff" / "ci_sample_ext.toml"),
+               "--netlist", "extracted", "--build", str(tmp_path / "b")])
+    assert rc == 2 and "either --config or" in capsys.readouterr().err
+
+
+# == The extracted netlist of a run ===========================================================
+
+@pytest.mark.parametrize("content,word", [(None, "missing"), ("", "empty")])
+def test_a_missing_or_empty_extracted_netlist_stops_the_run(tmp_path, content, word):
+    from orsac.char import setup_run
+    if content is not None:
+        path = extracted_netlist(tmp_path, "sky130_fd_sc_hd__fa_1")
+        path.parent.mkdir(parents=True)
+        path.write_text(content)
+    with pytest.raises(OrsacError, match=rf"sky130_fd_sc_hd__fa_1: the extracted netlist .* "
+                                         rf"is {word}; write it with `signoff extract"):
+        setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", tmp_path, netlist="extracted")
+
+
+def test_the_extracted_netlist_is_included_whole_and_named_by_its_digest(tmp_path):
+    from orsac.char import setup_run
+    path = extracted_netlist(tmp_path, "sky130_fd_sc_hd__fa_1")
+    path.parent.mkdir(parents=True)
+    shutil.copy(FIXTURE, path)
+    setup = setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", tmp_path,
+                      netlist="extracted")
+    assert setup.netlist == str(path.resolve()) and setup.common()["netlist"] == setup.netlist
+    assert setup.netlist_kind == "extracted"
+    assert setup.netlist_sha256() == hashlib.sha256(FIXTURE.read_bytes()).hexdigest()
+    assert setup.files.liberty == tmp_path / "lib_ext" / "tt_025C_1v80" / "fa_1.lib"
+    assert setup.cell.inputs == ["A", "B", "CIN"] and setup.cell.outputs == ["COUT", "SUM"]
+
+
+def test_a_plain_run_includes_the_kits_netlist(tmp_path):
+    from orsac.char import setup_run
+    setup = setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", tmp_path)
+    assert setup.netlist_kind == "plain" and "extracted" not in setup.netlist
+    assert setup.files.liberty == tmp_path / "lib" / "tt_025C_1v80" / "fa_1.lib"
+
+
+# == Gate against the netlist characterised ===================================================
+
+def _setup(tmp_path, text: str):
+    path = tmp_path / "n.spice"
+    path.write_text(text)
+    return SimpleNamespace(netlist=str(path), netlist_sha256=lambda: hashlib.sha256(
+        path.read_bytes()).hexdigest(), cell=SimpleNamespace(short="fa_1"),
+        corner=SimpleNamespace(name="c1"), files=SimpleNamespace(summary="s.json"))
+
+
+def test_the_gate_takes_the_netlist_its_tables_were_made_from(tmp_path):
+    from orsac.gate import same_netlist
+    setup = _setup(tmp_path, "* one\n")
+    same_netlist(setup, dict(netlist=setup.netlist, netlist_sha256=setup.netlist_sha256()))
+
+
+@pytest.mark.parametrize("change,message", [
+    ("contents", "is not the one the written tables were made from"),
+    ("path", "is not the one the written tables were made from"),
+    ("no digest", "names no netlist digest"),
+])
+def test_the_gate_refuses_another_netlist(tmp_path, change, message):
+    from orsac.gate import same_netlist
+    setup = _setup(tmp_path, "* one\n")
+    done = dict(netlist=setup.netlist, netlist_sha256=setup.netlist_sha256())
+    if change == "contents":
+        Path(setup.netlist).write_text("* two\n")
+    elif change == "path":
+        done["netlist"] = str(tmp_path / "other.spice")
+    else:
+        del done["netlist_sha256"]
+    with pytest.raises(OrsacError, match=message):
+        same_netlist(setup, done)
