@@ -18,8 +18,8 @@ CELLS   ?= $(LIB_CELLS)
 JOBS    ?= 0
 BUILD   ?= build
 VENV    ?= .venv
-# plain: the kit's SPICE; extracted: the Magic extraction of the kit's layout (capacitance only)
-NETLIST ?= plain
+# extracted: the Magic extraction of the kit's layout (capacitance only); plain: the kit's SPICE
+NETLIST ?= extracted
 
 # Whole JOBS only
 ifeq ($(shell [[ '$(JOBS)' =~ ^[0-9]+$$ ]] && echo whole),)
@@ -44,7 +44,7 @@ PY       := $(abspath $(VENV))/bin/python
 ORSAC    := PYTHONPATH=$(CURDIR) $(PY) -m orsac.cli
 CELLARGS  = $(foreach c,$(1),--cell $(c))
 
-.PHONY: venv lib library library-ext library-char library-ranked library-ci report-lib \
+.PHONY: venv lib library library-ext library-steps library-char library-ranked library-ci report-lib \
   report-lib-ext check-lib gate-merge netlists ci-sample ci-sample-ext signoff test unit \
   fault-deck report cost clean help
 
@@ -129,11 +129,13 @@ LIB_RANKED  := $(foreach k,$(LIB_CELLS),$(foreach c,$(LIB_CORNERS),ranked-$(c)-$
 LIB_GATES   := $(foreach k,$(LIB_CELLS),$(foreach c,$(LIB_CORNERS),gate-$(c)-$(k)))
 LIB_AT_ONCE := $(shell j=$(JOBS); [ "$$j" -gt 0 ] && echo $$j || nproc)
 
-library: library-char check-lib library-ranked library-ci
-
-# The same from the extracted netlists
+# From the plain netlists, and from the extracted ones
+library:
+	$(MAKE) --no-print-directory library-steps NETLIST=plain
 library-ext:
-	$(MAKE) --no-print-directory library NETLIST=extracted
+	$(MAKE) --no-print-directory library-steps NETLIST=extracted
+
+library-steps: library-char check-lib library-ranked library-ci
 
 char-%:
 	$(ORSAC) char --corner $(word 1,$(subst -, ,$*)) --cell $(word 2,$(subst -, ,$*)) \
@@ -247,9 +249,12 @@ clean:
 
 help:
 	@echo 'make lib             the cells at CORNER, characterised, gated and merged'
-	@echo 'make library         every cell at every corner, gated by check-lib'
+	@echo 'make library         every cell at every corner from the plain netlists'
+	@echo 'make library-ext     every cell at every corner from the extracted netlists'
 	@echo 'make check-lib       the gate over the library, misses against signoff/pending'
 	@echo 'make report-lib      reports/hd_adders.md, after make library and make signoff'
-	@echo 'make test            unit tests, the CI sample afresh and its sign-off, as in CI'
+	@echo 'make report-lib-ext  reports/hd_adders_ext.md, after make library-ext and make signoff'
+	@echo 'make test            unit tests, the CI samples afresh and their sign-off, as in CI'
 	@echo 'make signoff         every configuration in signoff/active, or CONFIGS'
-	@echo 'Variables CORNER, CELLS, JOBS (0 for every core), BUILD and CONFIGS'
+	@echo 'Variables CORNER, CELLS, JOBS (0 for every core), NETLIST (extracted or plain),'
+	@echo 'BUILD and CONFIGS'

@@ -752,8 +752,12 @@ def needed_wider(config: Path, build: Path) -> dict:
     configuration's netlist."""
     _, cells, corners = config_sample(config)
     best = largest_spread(build, corners, cells, config_netlist(config))
-    return {k: ((best[k][2]["factor"], f"{best[k][0]} {best[k][1]} {best[k][2]['table']}")
-                if k in best else (0.0, "")) for k in ("delay", "slew")}
+    missing = [k for k in ("delay", "slew") if k not in best]
+    if missing:
+        raise OrsacError(f"{config}: no {' or '.join(missing)} history spread in the run "
+                         f"summaries of {build}; run orsac char again")
+    return {k: (best[k][2]["factor"], f"{best[k][0]} {best[k][1]} {best[k][2]['table']}")
+            for k in ("delay", "slew")}
 
 
 def check_wider(config: Path, build: Path, need: dict | None = None) -> list[str]:

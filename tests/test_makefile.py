@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# test_makefile.py    the Makefile's JOBS, by dry run
+# test_makefile.py    the Makefile's JOBS and NETLIST, by dry run
 # ---------------------------------------------------------------------------------------------
 import os
 import re
@@ -53,3 +53,32 @@ def test_dry_run_creates_no_venv(tmp_path):
     assert out.returncode == 0, out.stderr
     assert f"python3 -m venv {venv}" in out.stdout
     assert not venv.exists()
+
+
+# Netlists
+
+@pytest.mark.parametrize("netlist", ["rc", "", "Extracted"])
+def test_an_unknown_netlist_is_refused_before_any_run(netlist):
+    out = dry_run("lib", f"NETLIST={netlist}")
+    assert out.returncode == 2, out.stdout + out.stderr
+    assert f"NETLIST={netlist}: give plain or extracted" in out.stderr
+    assert "orsac.cli" not in out.stdout
+
+
+def test_lib_builds_from_the_extracted_netlists_by_default():
+    out = dry_run("lib")
+    assert out.returncode == 0, out.stderr
+    assert "signoff extract signoff/hd_adders_ext.toml --to build/extracted" in out.stdout
+    runs = re.findall(r"orsac\.cli (char|gate|merge) .*?--netlist (\S+)", out.stdout, re.S)
+    assert runs == [("char", "extracted"), ("gate", "extracted"), ("merge", "extracted")]
+
+
+@pytest.mark.parametrize("target,netlist,config", [("library", "plain", "hd_adders"),
+                                                   ("library-ext", "extracted", "hd_adders_ext")])
+def test_each_library_takes_its_own_netlist_and_configuration(target, netlist, config):
+    out = dry_run(target, "JOBS=2")
+    assert out.returncode == 0, out.stderr
+    kinds = set(re.findall(r"--netlist (\S+)", out.stdout))
+    assert kinds == {netlist}
+    assert f"--pending signoff/pending --config {config} --netlist {netlist}" in out.stdout
+    assert ("signoff extract" in out.stdout) == (netlist == "extracted")

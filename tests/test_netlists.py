@@ -167,3 +167,23 @@ def test_the_gate_refuses_another_netlist(tmp_path, change, message):
         del done["netlist_sha256"]
     with pytest.raises(OrsacError, match=message):
         same_netlist(setup, done)
+
+
+# == Cache key ================================================================================
+
+def test_a_changed_extracted_netlist_misses_the_cache(tmp_path):
+    """One capacitor of the extracted fa_1 scaled in place: the deck text is the same, the key
+    is not."""
+    from orsac.ngspice import cache_key
+    path = tmp_path / "extracted" / "sky130_fd_sc_hd__fa_1.spice"
+    path.parent.mkdir()
+    shutil.copy(FIXTURE, path)
+    deck = f'* deck\n.include "{path}"\n.end\n'
+    base = cache_key(deck, {}, tmp_path)
+    text = path.read_text()
+    first_cap = next(ln for ln in text.splitlines() if ln.startswith("C"))
+    name, a, b, value = first_cap.split()
+    path.write_text(text.replace(first_cap, f"{name} {a} {b} {float(value) * 2:g}"))
+    assert cache_key(deck, {}, tmp_path) != base
+    path.write_text(text)
+    assert cache_key(deck, {}, tmp_path) == base

@@ -83,9 +83,26 @@ def test_needed_wider_takes_the_largest_cell_in_either_order(tmp_path, order):
     d.mkdir(parents=True)
     for short, f in (("a_1", 1.3), ("b_1", 0.7)):
         (d / f"{short}.json").write_text(json.dumps(dict(spread=[
-            dict(table="cell_rise", quantity="delay", factor=f)])))
+            dict(table="cell_rise", quantity="delay", factor=f),
+            dict(table="rise_transition", quantity="slew", factor=2.0 - f)])))
     need = needed_wider(tmp_path / "cfg.toml", tmp_path / "build")
     assert need["delay"][0] == pytest.approx(1.3) and need["delay"][1].startswith("a_1")
+    assert need["slew"][0] == pytest.approx(1.3) and need["slew"][1].startswith("b_1")
+
+
+def test_needed_wider_without_a_slew_spread_fails(tmp_path):
+    import json
+    from orsac import OrsacError
+    from orsac.report import needed_wider
+    (tmp_path / "lim.limits.toml").write_text(
+        'kind = "models"\n[[corner]]\nname = "c1"\n[library]\ncells = ["x__a_1"]\n')
+    (tmp_path / "cfg.toml").write_text('include = "signoff/lim.limits.toml"\n')
+    d = tmp_path / "build" / "char" / "c1"
+    d.mkdir(parents=True)
+    (d / "a_1.json").write_text(json.dumps(dict(spread=[
+        dict(table="cell_rise", quantity="delay", factor=1.3)])))
+    with pytest.raises(OrsacError, match="no slew history spread"):
+        needed_wider(tmp_path / "cfg.toml", tmp_path / "build")
 
 
 # == Deck layout cost =========================================================================

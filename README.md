@@ -8,13 +8,14 @@ single-input arcs OpenSTA times.
 
 The library holds the six cells at seven corners: tt_025C_1v80 (the shipped point, kept to
 compare with the kit's tables), tt_025C_1v20, tt_025C_1v00, ss_n40C_1v14, ss_125C_1v14,
-ff_n40C_1v26 and ff_125C_1v26. Everything of the specification not built yet, and every cell
-left out of a corner's library, stands in [signoff/pending](signoff/pending).
+ff_n40C_1v26 and ff_125C_1v26. It is built twice, from the netlists extracted from the kit's
+layouts and from the kit's plain netlists. Everything of the specification not built yet, and
+every cell left out of a corner's library, stands in [signoff/pending](signoff/pending).
 
 ## 1. The two commands
 
-    make lib      # the six cells at tt_025C_1v20 -> build/lib/orsac_hd__tt_025C_1v20.lib
-    make test     # what CI runs: unit tests, the CI sample afresh, its sign-off
+    make lib      # the six cells at tt_025C_1v20 -> build/lib_ext/orsac_hd_ext__tt_025C_1v20.lib
+    make test     # what CI runs: unit tests, the CI samples afresh, their sign-off
 
 Both set up what they need on a fresh machine: a virtual environment in `.venv` with jinja2,
 numpy, pandas, liberty-parser, matplotlib, pytest and pytest-xdist from PyPI. `.ci/run` is CI.
@@ -25,38 +26,49 @@ The tools each command needs are listed below. The kit is read where it lies,
 
 | command | needs on PATH |
 |---|---|
-| `make lib` | `ngspice` (45) and `python3` (3.11 or later, with venv) |
-| `make library` | the same |
-| `make test` | the same, and `sta` (OpenSTA), `yosys` and `signoff` |
+| `make lib` | `ngspice` (45), `python3` (3.11 or later, with venv) and `signoff` (`signoff extract`) |
+| `make library-ext` | the same |
+| `make library` | `ngspice` and `python3` |
+| `make test` | `ngspice`, `python3`, `sta` (OpenSTA), `yosys` and `signoff` |
 | `make signoff` | `signoff` |
 
 `signoff` is the project's sign-off command, a tool the project needs. `make signoff` runs
 `signoff run` on every configuration listed in [signoff/active](signoff/active), or on those
 named by `CONFIGS`. Only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
-every failure is on the pending list, which is not a sign-off. CI builds and signs off the two
+every failure is on the pending list, which is not a sign-off. CI builds and signs off the three
 configurations of the CI sample only (section 1.1).
 
-The library is characterised from the kit's plain netlists, which carry no diffusion areas and
-no wiring capacitance. Its delays are therefore optimistic against the layout. At the reference
-point of tt_025C_1v20 (0.122474 ns, 0.00884774 pF), fa_1's A->COUT fall takes 1,088.4 ps on
-the plain netlist and 1,922.4 ps on the netlist that `signoff extract` writes from the layout,
-43.4 % less, and its other A arcs are 27.0 to 41.1 % faster
-([reports/plain_vs_extracted.md](reports/plain_vs_extracted.md), made by
-scripts/plain_vs_extracted.py at b60baa8). The extracted library is not built yet.
+Time with the extracted library, `build/lib_ext/orsac_hd_ext__CORNER.lib`. Its cells are
+characterised from the netlists that `signoff extract` writes from the kit's layouts by Magic,
+with diffusion areas and wiring capacitance (no resistance), as `build/extracted/CELL.spice`.
+Orsac includes that file as it is, so that the netlist signoff simulates is the one
+characterised. The kit's plain netlists carry no diffusion areas and no wiring capacitance, and
+the plain library's delays are optimistic against the layout. At tt_025C_1v80 the median
+cell_rise of the extracted library is 15.8 to 54.1 % longer than the plain one's, cell by cell,
+and the median cell_fall 13.7 to 48.7 %. Against the kit's own tables at tt_025C_1v80, the
+median error of the six extracted cells is 4.84 % (bound 10 %), and that of the plain ones
+19.34 % (bound 25 %). The figures are from `make library-ext` at 5dd21f2 and `make library` at
+b60baa8, and are given cell by cell in [reports/hd_adders_ext.md](reports/hd_adders_ext.md).
+The plain library stays, because the specification holds its kit median too.
 
-The whole library is built and signed off by three more targets.
+Each library is built and signed off by three more targets.
 
-    make library                      # 42 cell-corners, gate, merge, report decks
-    make signoff CONFIGS=hd_adders    # signoff/hd_adders.toml on build/lib
-    make report-lib                   # reports/hd_adders.md and its error histograms
+    make library-ext                      # from the extracted netlists, into build/lib_ext
+    make signoff CONFIGS=hd_adders_ext    # signoff/hd_adders_ext.toml on build/lib_ext
+    make report-lib-ext                   # reports/hd_adders_ext.md and its error histograms
 
-`make library` characterises every cell at every corner, one ngspice run at a time for each
-cell-corner and as many cell-corners at once as `JOBS`, so that each process stays small.
-`make check-lib`, its second step, runs
-the unseen-points gate on every cell and corner, merges each corner's passing cells into
-`build/lib/orsac_hd__CORNER.lib`, and fails unless each cell left out stands in
-signoff/pending under its own key (`hd_adders:liberty:CELL/CORNER/present`) with its measured
-error. The last step runs the report decks of the ranked worst-transition reports.
+    make library                          # from the plain netlists, into build/lib
+    make signoff CONFIGS=hd_adders        # signoff/hd_adders.toml on build/lib
+    make report-lib                       # reports/hd_adders.md and its error histograms
+
+`make library-ext` first runs `signoff extract signoff/hd_adders_ext.toml`, which writes the six
+netlists in seconds. Both targets characterise every cell at every corner, one ngspice run at a
+time for each cell-corner and as many cell-corners at once as `JOBS`, so that each process stays
+small. `make check-lib`, their second step, runs the unseen-points gate on every cell and
+corner, merges each corner's passing cells into the corner's library, and fails unless each
+cell left out stands in signoff/pending under its own key
+(`hd_adders_ext:liberty:CELL/CORNER/present` or `hd_adders:liberty:CELL/CORNER/present`) with
+its measured error. The last step runs the report decks of the ranked worst-transition reports.
 
 `make lib` takes these variables.
 
@@ -64,6 +76,7 @@ error. The last step runs the report decks of the ranked worst-transition report
 |---|---|---|
 | `CORNER` | `tt_025C_1v20` | a corner of [corners.toml](corners.toml) |
 | `CELLS` | the six cells | the cells, short names |
+| `NETLIST` | `extracted` | `extracted` (`BUILD/extracted/CELL.spice`) or `plain` (the kit's SPICE) |
 | `JOBS` | 0, every core the run may use | ngspice runs at once over all the cells, one thread each; a whole number, or make stops |
 | `BUILD` | `build` | run folders, tables, Liberty and the result cache (`BUILD/cache`) |
 
@@ -72,11 +85,13 @@ to the largest deck waiting, whatever its cell or corner, and the auxiliary deck
 A deck holds its core from the start of its ngspice run to its last measured window.
 
 `make test` always builds in `./build`, and the CI sample in `build/ci`, because the sign-off
-configurations name `build/lib` (the library) and `build/ci/lib` and `build/ci/lib_o2bb2ai_1`
-(the CI sample). `make library` also merges the CI sample's cells from its own runs into those
-two folders, so that `make signoff` after `make library` signs off every configuration of
-signoff/active. The options of each step are shown by `orsac char --help` (likewise `gate`,
-`merge`, `checklib`, `ranked`).
+configurations name `build/lib` and `build/lib_ext` (the libraries) and `build/ci/lib` and
+`build/ci/lib_ext` (the CI sample). `make library` and `make library-ext` also merge the CI
+sample's cells from their own runs into those folders, so that `make signoff` after both signs
+off every configuration of signoff/active. The options of each step are shown by
+`orsac char --help` (likewise `gate`, `merge`, `checklib`, `ranked`). Each takes
+`--netlist extracted` or `--netlist plain`, and a configuration given by `--config` names its
+own netlist (`parasitics = "c"` in its limits file means the extracted one).
 
 `make library` was run at commit b60baa8 with `JOBS=6`, pinned to six cores of the shared
 8-core machine with `taskset`, from an empty cache. It took 114 minutes of wall time in all.
@@ -85,6 +100,18 @@ interval checks, and a corner took between 76 and 112 CPU-minutes with the gate 
 report decks, which is more than the budgets of 3 CPU-hours and about 25 CPU-minutes a corner
 (see section 5). The CPU of every cell and corner is in
 [reports/hd_adders.md](reports/hd_adders.md).
+
+`make library-ext` was run at commit 5dd21f2 with `JOBS=6` from an empty cache, from a git
+worktree of that commit with `BUILD` naming this checkout's build folder. While it ran, a second
+make in the same worktree characterised ha_2 and maj3_2 (two at once) and then ran the gate and
+the report decks of 35 finished cell-corners (three at once), and a last `make library-ext` took
+every deck it had run from the cache. The first pass took 2 hours 2 minutes of wall time in all,
+and its ngspice CPU was 36,372 s (10.10 CPU-hours) in characterisation, 2,482 s in the gate and
+974 s in the report decks, 11.06 CPU-hours together, against 10.57 for the plain library. These
+sums are taken from the runs' progress lines (`characterisation done`, `unseen-points gate`,
+`ranked report done`, one a cell-corner). The run summaries in `build` count the decks of the
+last pass as taken from the cache, and so does the CPU section of
+[reports/hd_adders_ext.md](reports/hd_adders_ext.md).
 
 Each run prints its progress on stderr. There is a line as each deck starts and ends, with
 "k of N" for the cell and corner, and a line for the auxiliary deck, the gate and the merge.
@@ -249,7 +276,14 @@ given once, in `orsac/build.py`.
 | `gate/CORNER/CELL.json` | the unseen-points gate's verdict (`.csv`: every compared entry) |
 | `lib/orsac_hd__CORNER.lib` | the corner's merged library of passing cells, none newer than its gate verdict |
 | `ranked/CORNER/CELL.csv` | the full ranked worst-transition report (`.json`: its run summary) |
+| `extracted/CELL.spice` | a cell's netlist extracted by Magic from the kit's layout, capacitance only (`signoff extract`) |
+| `STAGE_ext/` | each folder above (`run`, `char`, `lib`, `gate`, `ranked`) for the runs from the extracted netlists |
+| `lib_ext/orsac_hd_ext__CORNER.lib` | the corner's merged library from the extracted netlists |
 | `ci/` | the CI sample's build folder, laid out the same way |
+
+A run from the extracted netlist includes `extracted/CELL.spice` as it is. Its run summary and
+its Liberty comment give the file's path and SHA-256, and the gate and the report decks refuse a
+netlist whose digest differs from the one the tables were made from.
 
 A deck's result is cached under a key made from the rendered deck, the contents of every
 included model file, the ngspice version and the measuring modules' source. Each entry holds a
@@ -263,7 +297,19 @@ another build folder, go side by side.
 
 ## 5. Where it stands
 
-The library's figures are in [reports/hd_adders.md](reports/hd_adders.md), made by
+The extracted library's figures are in [reports/hd_adders_ext.md](reports/hd_adders_ext.md),
+made by `make library-ext`, `make signoff CONFIGS=hd_adders_ext` and `make report-lib-ext`. The
+runs were made at commit 5dd21f2 (section 1). The sign-off of those runs is **SIGNOFF PASS**,
+with the six cells at all seven corners. All 42 cell-corners passed the unseen-points gate, the
+worst at 0.89 of the 5 % or 2 ps bound (fa_1 fall_transition at ff_n40C_1v26, 4.45 %).
+signoff's arcs check passed all 5,600 items, and the kit median at tt_025C_1v80 is 4.84 %
+against the 10 % bound for extracted netlists, over the six cells. The history spread needs
+signoff's `[models] wider` of 2.00 on delay and 1.70 on slew (fa_1 at ss_n40C_1v14, 1.96 of the
+bound, and o2bb2ai_1 at tt_025C_1v00, 1.68 of it). The delay factor stands at signoff's largest,
+so a larger spread in a later run would need Orsac's own gate to stand in. The report also sets
+each timing table's median, cell by cell at tt_025C_1v80, against the plain library's.
+
+The plain library's figures are in [reports/hd_adders.md](reports/hd_adders.md), made by
 `make library`, `make signoff CONFIGS=hd_adders` and `make report-lib`. The runs were made at
 commit b60baa8 from an empty cache. The sign-off of those runs is **SIGNOFF PASS**, with the
 six cells at all seven corners. signoff's arcs check passed all 5,624 items, and the kit median
@@ -302,12 +348,13 @@ for byte (its `library-ci` step merges them from the library's own runs). signof
 check holds each sample equal to the one CI builds.
 
 Not met, and listed in [signoff/pending](signoff/pending) with the measured figures:
-- the CPU budgets. The library's characterisation took 9.56 CPU-hours against 3 and a corner
-  76-112 CPU-minutes against about 25 (section 1). fa_1 and o2bb2ai_1 took 13-21 and 16-27
+- the CPU budgets. The plain library's characterisation took 9.56 CPU-hours against 3 and a
+  corner 76-112 CPU-minutes against about 25, and the extracted library's 10.10 CPU-hours
+  (section 1). fa_1 and o2bb2ai_1 took 13-21 and 16-27
   CPU-minutes a corner against 5 and 8 in that run. The CI sample stage and the whole `.ci/run`
   are given in section 1.1;
-- every part of the specification not built yet: extracted netlists, MIS, chains, SDF, Yosys
-  mapping, estimators, the power bounds.
+- every part of the specification not built yet: MIS, chains, SDF, Yosys mapping, estimators,
+  the power bounds.
 
 `make cost` characterises the CI cells at tt_025C_1v20 three ways side by side, each from an
 empty cache: commit c8ef75c as it was (every load of a slew row as a copy in one analysis),
