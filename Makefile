@@ -44,9 +44,9 @@ PY       := $(abspath $(VENV))/bin/python
 ORSAC    := PYTHONPATH=$(CURDIR) $(PY) -m orsac.cli
 CELLARGS  = $(foreach c,$(1),--cell $(c))
 
-.PHONY: venv lib library library-ext library-steps library-char library-ranked library-ci report-lib \
-  report-lib-ext check-lib gate-merge netlists ci-sample ci-sample-ext signoff test unit \
-  fault-deck report cost clean help
+.PHONY: venv lib library library-ext library-steps library-char library-ranked library-ci \
+  report-lib report-lib-ext check-lib gate-merge netlists ci-sample ci-sample-ext signoff test \
+  unit fault-deck report cost clean help
 
 # == Environment ==============================================================================
 

@@ -600,24 +600,15 @@ def kit_median_lines(plain: tuple[str, dict, list[str]],
     return lines
 
 
-def _cell_tables(path: Path, cell: str, label: str) -> dict:
-    from .liberty import read_tables
-    if not path.is_file():
-        raise OrsacError(f"report: {label} has no written library {path}")
-    tables = read_tables(path, cells=[cell])
-    if not any(k[0] == cell for k in tables):
-        raise OrsacError(f"report: {path} holds no cell {cell}")
-    return tables
-
-
 def median_change(plain_lib: Path, extracted_lib: Path, cell: str) -> dict:
     """table kind -> (change of its median in %, entries) from the plain to the extracted
     netlist, over the arcs and index points both libraries hold, and the counts of arcs
     'in both' and 'in one only'."""
     import numpy as np
 
-    tables = {"plain":     _cell_tables(Path(plain_lib), cell, f"{cell} (plain)"),
-              "extracted": _cell_tables(Path(extracted_lib), cell, f"{cell} (extracted)")}
+    from .ranked import liberty_tables
+    tables = {"plain":     liberty_tables(plain_lib, cell),
+              "extracted": liberty_tables(extracted_lib, cell)}
     arcs = {n: {k[1:5] for k in t if k[0] == cell and k[5] in TIMING_TABLES}
             for n, t in tables.items()}
     both = sorted(arcs["plain"] & arcs["extracted"])
@@ -679,9 +670,8 @@ def netlist_lines(config: Path, against: Path, build: Path) -> list[str]:
               "|---|" + "---:|" * (len(TIMING_TABLES) + 2)]
     for cell in cells:
         short = short_name(cell)
-        change = median_change(RunFiles.of(build, SHIPPED_CORNER, short, "plain").liberty,
-                               RunFiles.of(build, SHIPPED_CORNER, short, "extracted").liberty,
-                               cell)
+        change = median_change(*(RunFiles.of(build, SHIPPED_CORNER, short, n).require(
+            "liberty").liberty for n in ("plain", "extracted")), cell)
         lines.append(f"| {short} | " + " | ".join(f"{change[k][0]:+.2f} ({change[k][1]})"
                                                  for k in TIMING_TABLES)
                      + f" | {change['in both']} | {change['in one only']} |")

@@ -311,6 +311,11 @@ def test_a_grid_covered_already_gains_nothing(monkeypatch):
     assert len(planned) == 2                    # the shipped grid, then its interval checks
 
 
+def test_the_liberty_comment_names_the_netlist_and_its_digest(monkeypatch):
+    r, _, _ = _grid_run(monkeypatch, lambda top: 0.5)
+    assert f"netlist x.spice (plain, SHA-256 {'0' * 64})" in r.model
+
+
 def test_a_grid_that_keeps_needing_points_fails(monkeypatch):
     from orsac import OrsacError
     from orsac.grid import GRID_ROUNDS

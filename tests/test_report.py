@@ -581,8 +581,8 @@ def test_an_arc_in_one_library_only_is_left_out(tmp_path):
 
 
 @pytest.mark.parametrize("plain,extracted,cell,message", [
-    ("none.lib", EXTRACTED_LIB, "rx_fa", "rx_fa \\(plain\\) has no written library"),
-    (PLAIN_LIB, "none.lib", "rx_fa", "rx_fa \\(extracted\\) has no written library"),
+    ("none.lib", EXTRACTED_LIB, "rx_fa", "none.lib: cannot read"),
+    (PLAIN_LIB, "none.lib", "rx_fa", "none.lib: cannot read"),
     (PLAIN_LIB, EXTRACTED_LIB, "rx_absent", "holds no cell rx_absent"),
     (PLAIN_LIB, EXTRACTED_LIB, "rx_nogrid", "rx_nogrid has no cell_rise entry"),
     (PLAIN_LIB, EXTRACTED_LIB, "rx_nokind", "rx_nokind has no fall_transition entry"),
@@ -591,7 +591,8 @@ def test_an_arc_in_one_library_only_is_left_out(tmp_path):
 def test_median_change_fails_without_a_library_or_a_common_entry(tmp_path, plain, extracted,
                                                                 cell, message):
     from orsac.report import median_change
-    (tmp_path / "garbled.lib").write_text("library (x) {\n  cell (rx_fa) {\n")
+    (tmp_path / "garbled.lib").write_text('library (x) {\n  time_unit : "1ns";\n'
+                                          '  capacitive_load_unit (1, pf);\n  cell (rx_fa) {\n')
     paths = [p if isinstance(p, Path) else tmp_path / p for p in (plain, extracted)]
     with pytest.raises(OrsacError, match=message):
         median_change(*paths, cell)
@@ -669,7 +670,8 @@ def test_netlist_section_fails_on_a_missing_library(pair):
     from orsac.report import netlist_lines
     configs, build = pair
     (build / "lib_ext" / "tt_025C_1v80" / "rx_fa.lib").unlink()
-    with pytest.raises(OrsacError, match="rx_fa \\(extracted\\) has no written library"):
+    with pytest.raises(OrsacError, match="rx_fa at tt_025C_1v80: no written library .*; run "
+                                         "orsac char --netlist extracted"):
         netlist_lines(configs["extracted"], configs["plain"], build)
 
 

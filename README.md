@@ -132,43 +132,49 @@ configurations whole. The configurations are listed below.
 |---|---|---|---|
 | `ci_sample` | fa_1 | tt_025C_1v80, tt_025C_1v20 | [samples/ci_sample/orsac_hd__tt_025C_1v20.lib](samples/ci_sample/orsac_hd__tt_025C_1v20.lib) |
 | `ci_sample_o2bb2ai_1` | o2bb2ai_1 | tt_025C_1v20 | [samples/ci_sample_o2bb2ai_1/orsac_hd__tt_025C_1v20.lib](samples/ci_sample_o2bb2ai_1/orsac_hd__tt_025C_1v20.lib) |
+| `ci_sample_ext` | fa_1, extracted netlist | tt_025C_1v80 | [samples/ci_sample_ext/orsac_hd_ext__tt_025C_1v80.lib](samples/ci_sample_ext/orsac_hd_ext__tt_025C_1v80.lib) |
 
 fa_1 stands at both corners because the chains, the estimators and the MIS tables of CI are to
 run on it there. o2bb2ai_1 keeps the four-input tour, the inverting arcs and its `when` arcs
 in CI. `make ci-sample` runs `orsac char`, `orsac gate` and `orsac merge` with both
 configurations, so that the decks of the three cell-corners share the cores as one pool. The
 merge writes each corner's library where its configuration names it. The kit median is
-judged at tt_025C_1v80 only, where the kit ships tables, so it covers fa_1 alone.
+judged at tt_025C_1v80 only, where the kit ships tables, so it covers fa_1 alone. `make
+ci-sample-ext` then extracts fa_1 (`signoff extract signoff/ci_sample_ext.toml`), and
+characterises, gates and merges it from that netlist with a cache of its own, so that CI also
+holds the 10 % kit median of the extracted netlists. It is CI's stage extracted-sample.
 
 tests/ci.sh prints each stage's wall time beside its budget. The budgets hold on two cores
 (`taskset -c 0,1`) for a clean clone with an empty cache, and are kept in
 `orsac/report.py` (`STAGE_BUDGET_MIN`). A stage past its budget is not a CI failure, but it
 stands in signoff/pending as `miss:budget_STAGE` with its figure. The stages and their times
 in three clean-clone CI runs are given below. Each run was
-`env -i PATH=$PATH HOME=$(mktemp -d) PDK_ROOT=/opt/pdk taskset -c C,D bash .ci/run` on two
-cores of the shared 8-core machine, at 0b15be4 on cores 2 and 3 (32 minutes 33 seconds), at
-ffeec48 on cores 0 and 1 (29 minutes 11 seconds) and at b694e82 on cores 0 and 1 (29 minutes
-48 seconds). The run at b694e82 is the first with the interval checks of section 5, and its
-report is [reports/ci_sample.md](reports/ci_sample.md).
+`env -i PATH=$PATH HOME=$(mktemp -d) PDK_ROOT=/opt/pdk taskset -c 0,1 bash .ci/run` on two
+cores of the shared 8-core machine, at ffeec48 (29 minutes 11 seconds), at b694e82 (29 minutes
+48 seconds) and at 9b55916 (39 minutes 43 seconds). The run at b694e82 is the first with the
+interval checks of section 5, and the run at 9b55916 the first with the extracted sample. Its
+report is [reports/ci_sample.md](reports/ci_sample.md). A run at ecf098a took the extracted
+sample in 478 s while `make library-ext` kept six other cores busy (43 minutes 55 seconds,
+stopped at its sign-off by a missing line of signoff/active).
 
-| stage | budget min | 0b15be4, min | ffeec48, min | b694e82, min |
+| stage | budget min | ffeec48, min | b694e82, min | 9b55916, min |
 |---|---|---|---|---|
-| install | 2 | 1.1 | 0.9 | 0.8 |
-| unit-tests | 3 | 3.4 | 2.6 | 2.5 |
-| ci-sample (characterisation, unseen-points gate, merge) | 20 | 26.6 | 24.3 | 25.1 |
+| install | 2 | 0.9 | 0.8 | 0.8 |
+| unit-tests | 3 | 2.6 | 2.5 | 2.5 |
+| ci-sample (characterisation, unseen-points gate, merge) | 20 | 24.3 | 25.1 | 25.9 |
 | mis | 3 | not built | not built | not built |
 | chains | 5 | not built | not built | not built |
 | estimators | 5 | not built | not built | not built |
 | power | 3 | not built | not built | not built |
-| extracted-sample | 8 | not built | not built | not built |
-| signoff (`orsac wider` and `signoff run` of both configurations, faults included) | 6 | 1.3 | 1.3 | 1.3 |
+| extracted-sample (fa_1 from its extracted netlist at tt_025C_1v80) | 8 | not built | not built | 8.5 |
+| signoff (`orsac wider` and `signoff run` of every CI configuration, faults included) | 6 | 1.3 | 1.3 | 1.8 |
 | report | 1 | under 0.1 | under 0.1 | under 0.1 |
-| total | 56 | 32.5 | 29.2 | 29.8 |
+| total | 56 | 29.2 | 29.8 | 39.6 |
 
 The CPU of reading and measuring the raw files in Python is counted in each run summary
 (`measure_s`) beside ngspice's own CPU (`cpu_s`), and it must stay under a tenth of it. In
-the run at b694e82 it was 0.02, 0.02 and 0.04 of ngspice's CPU for the three cell-corners
-(76 s against 2,862 s in all). The measurement finds each output's crossings once for a whole
+the run at 9b55916 it was 0.01 to 0.03 of ngspice's CPU for the four cell-corners (81 s
+against 3,819 s in all). The measurement finds each output's crossings once for a whole
 analysis (`measure.Trace`), and `tests/test_deck_measure.py` holds its figures on a synthetic
 deck equal to those of the window-by-window code it replaced.
 
@@ -177,11 +183,18 @@ in characterisation and 150 s in the gate (47.7 CPU-minutes), so that ngspice al
 cores busy for 95 % of the stage's 1,503 s. The same decks took less ngspice CPU in the
 clean-clone CI at 13cafdd (fa_1 at tt_025C_1v20 560 s against 895 s at b694e82, o2bb2ai_1
 764 s against 1,116 s), before the slews past the last and the interval checks of section 5.
-The unit tests took 202 s on two workers at 0b15be4, 158 s at ffeec48 and 152 s at b694e82.
+The unit tests took 202 s on two workers at 0b15be4, 158 s at ffeec48, 152 s at b694e82
+and 150 s at 9b55916.
 Four reference runs of `tests/test_sim.py` take most of it. At b694e82 they took 236 s of the
 two workers' time (two option studies of 83 s and 71 s and two pin-capacitance studies of 45 s
 and 37 s), and none of them shares a deck with another test. The CI sample stage stands in
 signoff/pending.
+
+The extracted sample took 512 s at 9b55916, 32 s past its 8 minutes, with 798 s of ngspice CPU
+in characterisation and 66 s in the gate (14.4 CPU-minutes). Its fa_1 took 9 % more ngspice
+CPU than the plain fa_1 at the same corner in the same run (798 s against 733 s), on the same
+grid but for the last slew gained (1.667 ns against 1.656 ns). It stands in signoff/pending as
+`miss:budget_extracted_sample`.
 
 ## 2. Corners
 
@@ -344,8 +357,11 @@ neither tour walks, and that source is not measured yet.
 The figures of the last CI run are in [reports/ci_sample.md](reports/ci_sample.md), with
 the command and commit that made them. The committed Liberty samples of section 1.1 were
 written by the clean-clone CI at 4d6dbdc, and `make library` at b60baa8 wrote both again byte
-for byte (its `library-ci` step merges them from the library's own runs). signoff's `rebuilt`
-check holds each sample equal to the one CI builds.
+for byte (its `library-ci` step merges them from the library's own runs). The sample of
+`ci_sample_ext` was written by `make ci-sample-ext` at 5dd21f2. The clean-clone CI at ecf098a
+and `make library-ext` at 5dd21f2 wrote it again, equal but for the comment naming the path of
+the extracted netlist, which lies in each run's own build folder. signoff's `rebuilt` check
+holds each sample equal to the one CI builds.
 
 Not met, and listed in [signoff/pending](signoff/pending) with the measured figures:
 - the CPU budgets. The plain library's characterisation took 9.56 CPU-hours against 3 and a
