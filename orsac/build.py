@@ -40,6 +40,12 @@ def netlist_kind(kind: str) -> str:
     return kind
 
 
+def cell_label(cell: str, netlist: str = "plain") -> str:
+    """fa_1 from the plain netlist, fa_1 (extracted) from the extracted one."""
+    short = short_name(cell)
+    return short if netlist_kind(netlist) == "plain" else f"{short} ({netlist})"
+
+
 def library_name(corner: str, netlist: str = "plain") -> str:
     """orsac_hd__CORNER, or orsac_hd_ext__CORNER from the extracted netlists."""
     return f"orsac_hd{STAGE_SUFFIX[netlist_kind(netlist)]}__{corner}"

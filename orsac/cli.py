@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import OrsacError
-from .build import NETLISTS, build_folder
+from .build import NETLISTS, build_folder, cell_label
 from .ngspice import StopSignal, runs_end_with_orsac
 
 
@@ -46,7 +46,7 @@ def run_units(units, work, cores) -> list:
 
 def unit_name(unit) -> str:
     corner, cell, netlist = unit
-    return f"{cell}{'' if netlist == 'plain' else ' (' + netlist + ')'} at {corner}"
+    return f"{cell_label(cell, netlist)} at {corner}"
 
 
 def make_cores(jobs: int):

@@ -36,8 +36,7 @@ def read_gate_rows(path: Path) -> pd.DataFrame:
     """One gate CSV, checked, with the error in % of ngspice added as error_pct."""
     path = Path(path)
     if not path.is_file():
-        extracted = " --netlist extracted" if path.parent.parent.name.endswith("_ext") else ""
-        raise OrsacError(f"histogram: no gate rows {path}; run orsac gate{extracted}")
+        raise OrsacError(f"histogram: no gate rows {path}; run orsac gate")
     try:
         d = pd.read_csv(path, dtype=str, keep_default_na=False)
     except pd.errors.EmptyDataError:
@@ -96,7 +95,7 @@ def corner_rows(build: Path, corner: str, cells: list[str], netlist: str = "plai
     parts = []
     for name in cells:
         short = short_name(name)
-        path = RunFiles.of(build, corner, name, netlist).gate_rows
+        path = RunFiles.of(build, corner, name, netlist).require("gate_rows").gate_rows
         d = read_gate_rows(path)
         other = d[d["cell"].str.split("__").str[-1] != short]
         if not other.empty:

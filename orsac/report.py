@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import OrsacError
 from .arcs import TOL_NS, TOL_PCT
-from .build import RunFiles, short_name
+from .build import RunFiles, cell_label, short_name
 from .corners import TEMP_MAX, TEMP_MIN
 from .liberty import TIMING_TABLES
 from .library import config_netlist, config_sample
@@ -82,12 +82,6 @@ def _corner_row(build: Path, corner: str, units: list[tuple[str, str]]) -> str:
                          f"({sorted(temps)})")
     note = notes.pop() or f"within their {TEMP_MIN}..{TEMP_MAX} C"
     return f"| {corner} | {temps.pop()} | {note} |"
-
-
-def cell_label(cell: str, netlist: str) -> str:
-    """fa_1 from the plain netlist, fa_1 (extracted) from the extracted one."""
-    short = short_name(cell)
-    return short if netlist == "plain" else f"{short} ({netlist})"
 
 
 NETLIST_TEXT = {"plain":     "the kit's SPICE",

@@ -215,3 +215,7 @@ def test_extracted_rows_come_from_gate_ext(tmp_path, capsys):
     assert main(["histogram", "--corner", "c1", "--cell", "fa_1", "--cell", "ha_1",
                  "--netlist", "extracted", "--build", str(b), "--out-dir", str(out)]) == 0
     assert "| points | 18 |" in (out / "errors_c1.md").read_text()
+    (b / "gate_ext" / "c1" / "ha_1.csv").unlink()
+    with pytest.raises(OrsacError, match="no gate rows .*gate_ext/c1/ha_1.csv; run orsac gate "
+                                         "--netlist extracted"):
+        corner_rows(b, "c1", ["fa_1", "ha_1"], "extracted")

@@ -41,6 +41,12 @@ def test_library_names_and_files_of_each_netlist(tmp_path):
         tmp_path / "extracted" / "sky130_fd_sc_hd__fa_1.spice")
 
 
+def test_a_run_is_labelled_by_its_netlist():
+    from orsac.build import cell_label
+    assert cell_label("sky130_fd_sc_hd__fa_1") == "fa_1"
+    assert cell_label("fa_1", "extracted") == "fa_1 (extracted)"
+
+
 @pytest.mark.parametrize("kind", ["rc", "", "Extracted"])
 def test_an_unknown_netlist_kind_fails(kind):
     with pytest.raises(OrsacError, match="is not one of plain, extracted"):
