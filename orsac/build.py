@@ -64,6 +64,19 @@ def extracted_netlist(build: Path, cell: str) -> Path:
     return Path(build) / "extracted" / f"{cell}.spice"
 
 
+def netlist_name(path, kind: str, build, pdk_root) -> str:
+    """The netlist as written files name it, apart from the machine: BUILD/extracted/CELL.spice,
+    or $PDK_ROOT/sky130A/libs.ref/... for the kit's own. A file that lies elsewhere keeps its
+    absolute path."""
+    root, prefix = ((build, "BUILD") if netlist_kind(kind) == "extracted"
+                    else (pdk_root, "$PDK_ROOT"))
+    path, root = Path(path), Path(root)
+    for file, folder in ((path.absolute(), root.absolute()), (path.resolve(), root.resolve())):
+        if file.is_relative_to(folder):
+            return f"{prefix}/{file.relative_to(folder).as_posix()}"
+    return str(path.absolute())
+
+
 def cache_folder(build: Path, cache=None) -> Path:
     """The result cache: the one given, or the one inside the build folder."""
     return Path(cache) if cache else Path(build) / "cache"

@@ -21,8 +21,9 @@ import numpy as np
 import pandas as pd
 
 from . import OrsacError
-from . import decks
-from .build import RunFiles, build_folder, cache_folder, extracted_netlist, netlist_kind
+from . import decks, provenance
+from .build import (RunFiles, build_folder, cache_folder, extracted_netlist, netlist_kind,
+                    netlist_name)
 from .measure import MeasureError, Thresholds, Trace, first_input_time, output_edge
 from .ngspice import Cache, RunLabel, cache_key, read_raw, require_vectors, run_deck
 from .transitions import bits, euler_circuit, history_tour, single_input_transitions
@@ -82,6 +83,10 @@ class Setup:
 
     def netlist_sha256(self) -> str:
         return hashlib.sha256(Path(self.netlist).read_bytes()).hexdigest()
+
+    def netlist_name(self) -> str:
+        """BUILD/extracted/CELL.spice or the kit's netlist under $PDK_ROOT."""
+        return netlist_name(self.netlist, self.netlist_kind, self.files.build, self.kit.pdk_root)
 
     def label(self, deck: str) -> RunLabel:
         return RunLabel(self.cell.name, self.corner.name, deck)
@@ -708,6 +713,11 @@ def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache
     from .cells import load_cell
     from .corners import get_corner, load_corners
     from .kit import Kit
+
+    # The commit is read once a process, here before any deck runs, so that every file of the
+    # run names the source it started from.
+    provenance.commit_text()
+
     kit = Kit()
     corner = get_corner(load_corners(corners_file, kit), corner_name)
     build = build_folder(build)
@@ -889,8 +899,9 @@ def model_comments(setup: Setup, plan: list[ArcDeck], arcset, rows: pd.DataFrame
                 f"{len(plan[0].tour) - 1} tour windows and {len(plan[0].settled)} settled "
                 f"starts a copy; {arcset.when_arcs} when arcs; {hazards} hazard and "
                 f"{glitches} glitch windows seen",
-                f"netlist {setup.netlist} ({setup.netlist_kind}, SHA-256 "
-                f"{setup.netlist_sha256()})"]
+                f"netlist {setup.netlist_name()} ({setup.netlist_kind}, SHA-256 "
+                f"{setup.netlist_sha256()})",
+                f"made at {provenance.run_text()}"]
     if gained.slews or gained.loads:
         comments.append(f"grid points added to the shipped corner's grid: slews "
                         f"{grid_text(sorted(gained.slews))} ns, loads "
@@ -956,7 +967,9 @@ def write_char(setup: Setup, r: CharResult, wall_s: float) -> None:
     from .liberty import write_cell_library
     corner, files = setup.corner, setup.files
     header = setup.kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
-                                      corner.source_corner, corner.comment_lines(),
+                                      corner.source_corner,
+                                      corner.comment_lines()
+                                      + [f"made at {provenance.run_text()}"],
                                       library_name(corner.name, setup.netlist_kind))
     files.liberty.parent.mkdir(parents=True, exist_ok=True)
     write_cell_library(header, [r.model], files.liberty)
@@ -968,14 +981,15 @@ def write_char(setup: Setup, r: CharResult, wall_s: float) -> None:
                    when_arcs=r.when_arcs, hazards=int(r.rows["hazard"].sum()),
                    glitches=int(r.rows["glitch"].sum()), slews=setup.slews, loads=setup.loads,
                    slowest_ns=r.aux.pilot["slowest"] * 1e9,
-                   spread=r.spread.to_dict("records"), netlist=setup.netlist,
+                   spread=r.spread.to_dict("records"), netlist=setup.netlist_name(),
                    netlist_kind=setup.netlist_kind, netlist_sha256=setup.netlist_sha256(),
                    added_slews=r.added_slews, added_loads=r.added_loads,
                    interval_checks=r.gained.checks, check_cpu_s=round(r.gained.tally.cpu_s, 1),
                    check_runs=r.gained.tally.runs,
                    reference_slew_ns=setup.reference[0], reference_load_pf=setup.reference[1],
                    source_corner=corner.source_corner, layout=setup.layout, options=setup.options,
-                   temp=corner.temp, temperature_note="; ".join(corner.comment_lines()))
+                   temp=corner.temp, temperature_note="; ".join(corner.comment_lines()),
+                   **provenance.run_fields())
     files.summary.write_text(json.dumps(summary, indent=1))
     setup.say(f"characterisation done: {r.tally.text()}, {r.when_arcs} when arcs, "
               f"{wall_s:.0f} s -> {files.liberty}")

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import OrsacError
+from . import OrsacError, provenance
 from .build import RunFiles
 from .arcs import TABLE_QUANTITY, TABLES, TOL_NS, TOL_PCT, interpolate, single_input_rows, worst
 from .liberty import read_tables
@@ -191,15 +191,15 @@ def written_grid(corners_file, corner: str, cell: str, build: Path, cache, cores
 
 def same_netlist(setup, done: dict) -> None:
     """The netlist of a run is the one its characterisation was made from (its run summary's
-    path and SHA-256)."""
-    path, digest = done.get("netlist"), done.get("netlist_sha256")
+    netlist, named under BUILD or $PDK_ROOT, and SHA-256), wherever the build folder lies."""
+    name, digest = done.get("netlist"), done.get("netlist_sha256")
     if digest is None:
         raise OrsacError(f"{setup.cell.short} at {setup.corner.name}: the run summary "
                          f"{setup.files.summary} names no netlist digest; run orsac char again")
-    if path != setup.netlist or digest != setup.netlist_sha256():
-        raise OrsacError(f"{setup.cell.short} at {setup.corner.name}: the netlist {setup.netlist} "
-                         f"is not the one the written tables were made from ({path}, SHA-256 "
-                         f"{digest[:12]}); run orsac char again")
+    if name != setup.netlist_name() or digest != setup.netlist_sha256():
+        raise OrsacError(f"{setup.cell.short} at {setup.corner.name}: the netlist "
+                         f"{setup.netlist_name()} is not the one the written tables were made "
+                         f"from ({name}, SHA-256 {digest[:12]}); run orsac char again")
 
 
 def gate_cell(corners_file, corner: str, cell: str, build: Path, cache, cores,
@@ -218,10 +218,12 @@ def gate_cell(corners_file, corner: str, cell: str, build: Path, cache, cores,
             files.gate_rows, index=False)
         files.verdict.write_text(json.dumps(
             dict(cell=setup.cell.name, corner=setup.corner.name, passes=passed,
-                 netlist=setup.netlist, netlist_kind=setup.netlist_kind,
+                 netlist=setup.netlist_name(), netlist_kind=setup.netlist_kind,
+                 netlist_sha256=setup.netlist_sha256(),
                  cpu_s=round(tally.cpu_s, 1), measure_s=round(tally.measure_s, 1),
                  processes=tally.runs, cached_decks=tally.cached,
-                 tables=table_summary.to_dict("records")), indent=1))
+                 tables=table_summary.to_dict("records"), **provenance.run_fields()),
+            indent=1))
     setup.say(f"unseen-points gate {'PASS' if passed else 'MISS'}: {tally.text()}")
     print(table_summary.to_string(index=False), file=sys.stderr)
     return passed

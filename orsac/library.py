@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import OrsacError
+from . import OrsacError, provenance
 from .build import corner_library, library_name
 from .gate import gate_verdicts, worst_table
 from .textfile import read_text
@@ -124,7 +124,8 @@ def merge_corner(build: Path, corners_file, corner_name: str, cells,
     kit = Kit()
     corner = get_corner(load_corners(corners_file, kit), corner_name)
     header = kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
-                                corner.source_corner, corner.comment_lines(),
+                                corner.source_corner,
+                                corner.comment_lines() + [f"merged at {provenance.run_text()}"],
                                 library_name(corner.name, netlist))
     print(f"orsac merge: {corner.name}: the gate verdicts of {counted(len(cells), 'cell')} "
           f"from their {netlist} netlists", file=sys.stderr)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import OrsacError
+from . import OrsacError, provenance
 from .arcs import interpolate
 from .transitions import check_full_tour, full_tour
 
@@ -361,7 +361,8 @@ def ranked_cell(corners_file, corner_name: str, cell: str, build: Path, cache, c
         single = table[~table["inputs"].str.contains(" ")]
         top = table.iloc[0].to_dict()
         summary = dict(cell=setup.cell.name, corner=corner.name, netlist_kind=setup.netlist_kind,
-                       inputs=list(setup.cell.inputs),
+                       netlist=setup.netlist_name(), netlist_sha256=setup.netlist_sha256(),
+                       **provenance.run_fields(), inputs=list(setup.cell.inputs),
                        outputs=list(setup.cell.outputs), reference_slew_ns=slew,
                        reference_load_pf=load, window_ns=deck.window * 1e9,
                        tour_windows=tour_windows, settled_starts=settled,

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import OrsacError
+from . import OrsacError, provenance
 from .arcs import TOL_NS, TOL_PCT
 from .transitions import (check_deep_tour, check_tour, deep_history_tour, history_tour,
                           single_input_transitions, switching_input)
@@ -299,6 +299,8 @@ def twoback_cell(corners_file, corner_name: str, cell: str, build: Path,
         top_excess = {name: largest(excess, name) for name in QUANTITIES}
         passes = excess_passes(excess)
         summary = dict(cell=setup.cell.name, corner=setup.corner.name,
+                       netlist=setup.netlist_name(), netlist_sha256=setup.netlist_sha256(),
+                       **provenance.run_fields(),
                        inputs=list(setup.cell.inputs), outputs=list(setup.cell.outputs),
                        reference_slew_ns=slew, reference_load_pf=load, window_ns=window * 1e9,
                        deep_tour_windows=len(deep_tour) - 1,

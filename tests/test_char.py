@@ -282,6 +282,7 @@ def _grid_run(monkeypatch, largest_of, needed_of=lambda slews: [], share_of=lamb
               corner=corner, n=1,
               slews=[0.1, 0.23, 0.5], loads=[0.001, 0.01], layout="alter", netlist="x.spice",
               netlist_kind="plain", netlist_sha256=lambda: "0" * 64,
+              netlist_name=lambda: "$PDK_ROOT/x.spice",
               steps_per_window=10, ramp_factor=1.0, reference=(0.23, 0.001))
     return char.characterise(s, char.Cores(1)), planned, s
 
@@ -313,7 +314,7 @@ def test_a_grid_covered_already_gains_nothing(monkeypatch):
 
 def test_the_liberty_comment_names_the_netlist_and_its_digest(monkeypatch):
     r, _, _ = _grid_run(monkeypatch, lambda top: 0.5)
-    assert f"netlist x.spice (plain, SHA-256 {'0' * 64})" in r.model
+    assert f"netlist $PDK_ROOT/x.spice (plain, SHA-256 {'0' * 64})" in r.model
 
 
 def test_a_grid_that_keeps_needing_points_fails(monkeypatch):

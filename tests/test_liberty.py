@@ -193,6 +193,30 @@ def test_yosys_reads(lib_file, tmp_path):
     assert "ERROR" not in out, out
 
 
+RUN_COMMENTS = [
+    "made at Orsac commit 560437f (work tree modified), ngspice-45",
+    "merged at Orsac commit unknown (no git work tree), ngspice unknown (not on PATH)",
+    f"netlist $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain, "
+    f"SHA-256 {'0' * 64})",
+]
+
+
+def test_opensta_and_yosys_read_the_comments_that_name_the_run(tmp_path):
+    from orsac.provenance import run_text
+    comments = RUN_COMMENTS + [f"made at {run_text()}"]
+    path = tmp_path / "runs.lib"
+    write_cell_library(make_header(comments=comments),
+                       [dataclasses.replace(make_cell(), comments=comments)], path)
+    text = path.read_text()
+    assert all(f" * {c}\n" in text and f"/* {c} */" in text for c in comments)
+    sta = run(["sta", "-no_init", "-exit", str(_tcl(tmp_path, path))], tmp_path)
+    out = sta.stdout + sta.stderr
+    assert sta.returncode == 0 and "cells: 1" in out, out
+    assert "Warning" not in out and "Error" not in out, out
+    yosys = run(["yosys", "-p", f"read_liberty -lib {path}"], tmp_path)
+    assert yosys.returncode == 0 and "ERROR" not in yosys.stdout + yosys.stderr, yosys.stdout
+
+
 # == Merge ====================================================================================
 
 def test_merge(tmp_path):

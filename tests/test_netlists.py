@@ -128,6 +128,7 @@ def test_the_extracted_netlist_is_included_whole_and_named_by_its_digest(tmp_pat
                       netlist="extracted")
     assert setup.netlist == str(path.resolve()) and setup.common()["netlist"] == setup.netlist
     assert setup.netlist_kind == "extracted"
+    assert setup.netlist_name() == "BUILD/extracted/sky130_fd_sc_hd__fa_1.spice"
     assert setup.netlist_sha256() == hashlib.sha256(FIXTURE.read_bytes()).hexdigest()
     assert setup.files.liberty == tmp_path / "lib_ext" / "tt_025C_1v80" / "fa_1.lib"
     assert setup.cell.inputs == ["A", "B", "CIN"] and setup.cell.outputs == ["COUT", "SUM"]
@@ -137,7 +138,32 @@ def test_a_plain_run_includes_the_kits_netlist(tmp_path):
     from orsac.char import setup_run
     setup = setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", tmp_path)
     assert setup.netlist_kind == "plain" and "extracted" not in setup.netlist
+    assert setup.netlist_name() == (
+        "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     assert setup.files.liberty == tmp_path / "lib" / "tt_025C_1v80" / "fa_1.lib"
+
+
+# == Netlist names ============================================================================
+
+@pytest.mark.parametrize("kind,path,name", [
+    ("extracted", "b/extracted/x__fa_1.spice", "BUILD/extracted/x__fa_1.spice"),
+    ("plain",     "pdk/sky130A/x.spice",       "$PDK_ROOT/sky130A/x.spice"),
+    ("plain",     "b/extracted/x__fa_1.spice", "TMP/b/extracted/x__fa_1.spice"),
+    ("extracted", "pdk/sky130A/x.spice",       "TMP/pdk/sky130A/x.spice"),
+])
+def test_a_netlist_is_named_under_its_own_root(tmp_path, kind, path, name):
+    from orsac.build import netlist_name
+    got = netlist_name(tmp_path / path, kind, tmp_path / "b", tmp_path / "pdk")
+    assert got == name.replace("TMP", str(tmp_path))
+
+
+def test_a_netlist_under_a_linked_build_folder_is_named_under_it(tmp_path):
+    from orsac.build import netlist_name
+    (tmp_path / "real" / "extracted").mkdir(parents=True)
+    (tmp_path / "link").symlink_to(tmp_path / "real")
+    path = (tmp_path / "link" / "extracted" / "x__fa_1.spice").resolve()
+    assert netlist_name(path, "extracted", tmp_path / "link", "/nokit") == (
+        "BUILD/extracted/x__fa_1.spice")
 
 
 # == Gate against the netlist characterised ===================================================
@@ -145,9 +171,10 @@ def test_a_plain_run_includes_the_kits_netlist(tmp_path):
 def _setup(tmp_path, text: str):
     path = tmp_path / "n.spice"
     path.write_text(text)
-    return SimpleNamespace(netlist=str(path), netlist_sha256=lambda: hashlib.sha256(
-        path.read_bytes()).hexdigest(), cell=SimpleNamespace(short="fa_1"),
-        corner=SimpleNamespace(name="c1"), files=SimpleNamespace(summary="s.json"))
+    return SimpleNamespace(netlist=str(path), netlist_name=lambda: str(path),
+                           netlist_sha256=lambda: hashlib.sha256(path.read_bytes()).hexdigest(),
+                           cell=SimpleNamespace(short="fa_1"), corner=SimpleNamespace(name="c1"),
+                           files=SimpleNamespace(summary="s.json"))
 
 
 def test_the_gate_takes_the_netlist_its_tables_were_made_from(tmp_path):
@@ -173,6 +200,43 @@ def test_the_gate_refuses_another_netlist(tmp_path, change, message):
         del done["netlist_sha256"]
     with pytest.raises(OrsacError, match=message):
         same_netlist(setup, done)
+
+
+@pytest.mark.parametrize("kind", ["extracted", "plain"])
+def test_a_build_folder_copied_elsewhere_keeps_its_netlist(tmp_path, kind):
+    from orsac.char import setup_run
+    from orsac.gate import same_netlist
+    first = tmp_path / "one" / "build"
+    path = extracted_netlist(first, "sky130_fd_sc_hd__fa_1")
+    path.parent.mkdir(parents=True)
+    shutil.copy(FIXTURE, path)
+    setup = setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", first, netlist=kind)
+    done = dict(netlist=setup.netlist_name(), netlist_sha256=setup.netlist_sha256())
+    assert str(tmp_path) not in done["netlist"]
+
+    copy = tmp_path / "two" / "build"
+    shutil.copytree(first, copy)
+    moved = setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", copy, netlist=kind)
+    assert moved.netlist != setup.netlist or kind == "plain"
+    same_netlist(moved, done)
+
+
+def test_a_copied_build_folder_with_another_extracted_netlist_is_refused(tmp_path):
+    from orsac.char import setup_run
+    from orsac.gate import same_netlist
+    first = tmp_path / "one"
+    path = extracted_netlist(first, "sky130_fd_sc_hd__fa_1")
+    path.parent.mkdir(parents=True)
+    shutil.copy(FIXTURE, path)
+    setup = setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", first, netlist="extracted")
+    done = dict(netlist=setup.netlist_name(), netlist_sha256=setup.netlist_sha256())
+    copy = tmp_path / "two"
+    shutil.copytree(first, copy)
+    other = extracted_netlist(copy, "sky130_fd_sc_hd__fa_1")
+    other.write_text(other.read_text() + "* one more line\n")
+    moved = setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", copy, netlist="extracted")
+    with pytest.raises(OrsacError, match="is not the one the written tables were made from"):
+        same_netlist(moved, done)
 
 
 # == Cache key ================================================================================

@@ -278,7 +278,8 @@ def _ci_run(build, short, corner, measure=(10.0, 2.0), cpu=(200.0, 40.0), netlis
     for stage, m, c in (("char", measure[0], cpu[0]), ("gate", measure[1], cpu[1])):
         d = build / (stage + STAGE_SUFFIX[netlist]) / corner
         d.mkdir(parents=True, exist_ok=True)
-        body = dict(processes=3, cpu_s=c, cached_decks=0, measure_s=m)
+        body = dict(processes=3, cpu_s=c, cached_decks=0, measure_s=m, orsac_commit="abc1234",
+                    ngspice="ngspice-45")
         if m is None:
             del body["measure_s"]
         if stage == "char":
@@ -385,6 +386,75 @@ def test_made_by_knows_both_ci_configurations(ci, tmp_path):
     (tmp_path / "so" / "nokit_sample" / "report.json").write_text('{"verdict": "PASS"}')
     with pytest.raises(OrsacError, match="no command is known to make configuration nokit"):
         render_ci([fa, nokit], build)
+
+
+# == Commits ==================================================================================
+
+def _git(repo, *args) -> str:
+    import subprocess
+    return subprocess.run(["git", "-C", str(repo), *args], check=True, capture_output=True,
+                          text=True).stdout.strip()
+
+
+def test_a_report_from_a_modified_tree_says_so(ci, tmp_path, monkeypatch):
+    from orsac import provenance
+    from orsac.cli import main
+    fa, o2, build = ci
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path))
+    repo = tmp_path / "repo"
+    repo.mkdir()
+    for args in (["init", "-q"], ["config", "user.name", "test"],
+                 ["config", "user.email", "test@localhost"], ["config", "commit.gpgsign", "false"]):
+        _git(repo, *args)
+    (repo / "a.py").write_text("x = 1\n")
+    _git(repo, "add", ".")
+    _git(repo, "commit", "-q", "-m", "one")
+    (repo / "a.py").write_text("x = 2\n")
+    monkeypatch.setattr(provenance, "commit_text", lambda: provenance.read_commit(repo))
+    out = tmp_path / "ci.md"
+    assert main(["report", "--config", str(fa), "--config", str(o2), "--build", str(build),
+                 "--out", str(out)]) == 0
+    head = _git(repo, "rev-parse", "--short", "HEAD")
+    made_by = out.read_text().splitlines()[2]
+    assert made_by.endswith(f"The runs were made at commit abc1234 with ngspice-45, as their "
+                            f"summaries name them, and this report by orsac/report.py at "
+                            f"commit {head} (work tree modified).")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_runs_at_two_commits_are_both_named_in_either_order(order):
+    from orsac.report import runs_text
+    runs = [(dict(orsac_commit="abc1234", ngspice="ngspice-45"), "fa_1 at c1 (char)"),
+            (dict(orsac_commit="def5678 (work tree modified)", ngspice="ngspice-45"),
+             "fa_1 at c1 (gate)")]
+    text = runs_text(runs[::-1] if order else runs)
+    commits = ["abc1234", "def5678 (work tree modified)"]
+    assert text == (f"commits {' and '.join(commits[::-1] if order else commits)} with "
+                    f"ngspice-45")
+
+
+@pytest.mark.parametrize("built_at,ok", [("abc1234", True), ("abc1235", False)])
+def test_built_at_must_be_the_commit_the_runs_name(built_at, ok):
+    from orsac.report import runs_text
+    runs = [(dict(orsac_commit="abc1234", ngspice="ngspice-45"), "fa_1 at c1 (char)")]
+    if ok:
+        assert runs_text(runs, built_at) == "commit abc1234 with ngspice-45"
+    else:
+        with pytest.raises(OrsacError, match="not at commit abc1235"):
+            runs_text(runs, built_at)
+
+
+@pytest.mark.parametrize("field", ["orsac_commit", "ngspice"])
+def test_a_run_summary_without_its_commit_fails(ci, field):
+    import json
+    from orsac.report import render_ci
+    fa, _, build = ci
+    path = build / "gate" / "c2" / "fa_1.json"
+    body = json.loads(path.read_text())
+    del body[field]
+    path.write_text(json.dumps(body))
+    with pytest.raises(OrsacError, match=f"fa_1 at c2 \\(gate\\) has no {field}"):
+        render_ci([fa], build)
 
 
 # == CI stages ================================================================================
