@@ -3,10 +3,13 @@
 # ---------------------------------------------------------------------------------------------
 from __future__ import annotations
 
+import os
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import OrsacError
+from .readback import Record, read_json, read_pickle_rows
 
 
 def short_name(cell: str) -> str:
@@ -23,6 +26,24 @@ def build_folder(path) -> Path:
         if parent.exists() and not parent.is_dir():
             raise OrsacError(f"the build folder {build} lies under {parent}, which is a file")
     return build
+
+
+def writable(folder, what: str) -> Path:
+    """The folder, made where it is missing, once a probe file has been written there."""
+    folder = Path(folder)
+
+    # A probe is written because os.access and the mode bits pass for root where the write
+    # itself would fail, on a read-only mount for one.
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        handle, probe = tempfile.mkstemp(prefix=".orsac-probe-", dir=folder)
+        os.close(handle)
+        os.unlink(probe)
+    except OSError as e:
+        where = f"{e.filename}: " if e.filename and Path(e.filename) != folder else ""
+        raise OrsacError(f"{what} {folder} cannot be written ({where}{e.strerror}); give a "
+                         f"folder this run may write") from None
+    return folder
 
 
 # == Netlists =================================================================================
@@ -132,6 +153,31 @@ class RunFiles:
     @property
     def ranking_summary(self) -> Path:
         return self._file("ranked", ".json")
+
+    def again(self, name: str) -> str:
+        """The command that writes a file afresh, as the end of an error."""
+        netlist = "" if self.netlist == "plain" else " --netlist extracted"
+        return f"; run orsac {MADE_BY[name][1]}{netlist} again"
+
+    def read_json(self, name: str, keys: dict | None = None) -> Record:
+        """A JSON file of the run, which must exist, parse and hold these keys."""
+        self.require(name)
+        return read_json(getattr(self, name), f"the {MADE_BY[name][0]}", keys, self.again(name))
+
+    def read_rows(self, name: str, columns=()):
+        """A pickled table of the run, which must exist, unpickle and hold these columns."""
+        self.require(name)
+        return read_pickle_rows(getattr(self, name), f"the {MADE_BY[name][0]}", columns,
+                                self.again(name))
+
+    def writable(self, *names: str) -> "RunFiles":
+        """The folders of these files (or run_root), each made and written once by a probe."""
+        for name in names:
+            path = getattr(self, name)
+            folder = path if name == "run_root" else path.parent
+            writable(folder, "the run folder" if name == "run_root"
+                     else f"the folder of the {MADE_BY[name][0]}")
+        return self
 
     def require(self, *names: str) -> "RunFiles":
         """These files, each of which must exist."""

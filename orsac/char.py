@@ -22,7 +22,8 @@ import pandas as pd
 
 from . import OrsacError
 from . import decks
-from .build import RunFiles, build_folder, cache_folder, extracted_netlist, netlist_kind
+from .build import (RunFiles, build_folder, cache_folder, extracted_netlist, netlist_kind,
+                    writable)
 from .measure import MeasureError, Thresholds, Trace, first_input_time, output_edge
 from .ngspice import Cache, RunLabel, cache_key, read_raw, require_vectors, run_deck
 from .transitions import bits, euler_circuit, history_tour, single_input_transitions
@@ -187,9 +188,13 @@ def hold(folder: Path, what: str):
     """Hold a folder for this process through a lock file beside it. A second run that wants
     the same folder stops at once and names the first."""
     folder = Path(folder)
-    folder.parent.mkdir(parents=True, exist_ok=True)
     lock = folder.parent / f"{folder.name}.lock"
-    fh = open(lock, "a+")
+    try:
+        folder.parent.mkdir(parents=True, exist_ok=True)
+        fh = open(lock, "a+")
+    except OSError as e:
+        raise OrsacError(f"{what}: the lock {lock} of its run folder cannot be written "
+                         f"({e.strerror}); give a folder this run may write") from None
     try:
         fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
     except BlockingIOError:
@@ -701,10 +706,11 @@ def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None,
 
 
 def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache=None,
-              layout: str = LAYOUT, netlist: str = "plain") -> Setup:
+              layout: str = LAYOUT, netlist: str = "plain", writes=()) -> Setup:
     """The setup of one cell at one corner of a corners file, its cache the one given or the
     build folder's. netlist: the kit's SPICE (plain), or BUILD/extracted/CELL.spice as
-    `signoff extract` wrote it (extracted)."""
+    `signoff extract` wrote it (extracted). The run folder, the cache and the folders of the
+    files that writes names (RunFiles names) must take a probe file."""
     from .cells import load_cell
     from .corners import get_corner, load_corners
     from .kit import Kit
@@ -720,8 +726,13 @@ def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache
                              f"`signoff extract CONFIG {kit.full_name(cell_name)} --to "
                              f"{build / 'extracted'}`")
     cell = load_cell(kit, corner.source_corner, cell_name, netlist=path)
-    return make_setup(kit, corner, cell, build, Cache(cache_folder(build, cache)),
-                      netlist=path, layout=layout, kind=netlist)
+    setup = make_setup(kit, corner, cell, build, Cache(cache_folder(build, cache)),
+                       netlist=path, layout=layout, kind=netlist)
+
+    # folders written
+    setup.files.writable("run_root", *writes)
+    writable(setup.cache.folder, "the result cache")
+    return setup
 
 
 def cell_model(setup: Setup, aux: Aux, arcset, comments=()) -> "CellModel":
@@ -986,7 +997,8 @@ def char_cell(corners_file, corner: str, cell: str, build: Path, cache, layout: 
     """Characterise one cell at one corner from its plain or extracted netlist and write its
     results, its decks on cores."""
     t0 = time.monotonic()
-    setup = setup_run(corners_file, corner, cell, build, cache, layout or LAYOUT, netlist)
+    setup = setup_run(corners_file, corner, cell, build, cache, layout or LAYOUT, netlist,
+                      writes=("liberty", "rows", "summary"))
     with claim(setup):
         setup.say(f"characterisation started: {counted(cores.count, 'deck')} at once over every "
                   f"cell-corner of the run, build folder {build}, cache {setup.cache.folder}")

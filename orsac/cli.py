@@ -4,11 +4,13 @@
 from __future__ import annotations
 
 import argparse
+import math
 import sys
+import traceback
 from pathlib import Path
 
 from . import OrsacError
-from .build import NETLISTS, build_folder, cell_label
+from .build import NETLISTS, build_folder, cell_label, writable
 from .ngspice import StopSignal, runs_end_with_orsac
 
 
@@ -133,7 +135,7 @@ def cmd_cost(args) -> int:
         runs.append((label, build_folder(folder)))
     text = cost_section(runs, args.corner, args.cell, args.command, args.commit)
     out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
+    writable(out.parent, "the cost section's folder")
     out.write_text(text)
     print(text, file=sys.stderr)
     return 0
@@ -207,6 +209,17 @@ def whole_count(text: str) -> int:
     return count
 
 
+def positive_number(text: str) -> float:
+    """A slew or load: a finite number above zero."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{text} is not a finite number above zero")
+    return value
+
+
 def add_run_arguments(parser, several=True) -> None:
     """--corners, the cell-corners, --build, --cache and --jobs of a command that runs decks."""
     parser.add_argument("--corners", default="corners.toml",
@@ -271,8 +284,8 @@ def make_parser() -> argparse.ArgumentParser:
         "merge", help="merge a corner's passing cells into one library",
         description="Merge the cells that passed the gate at one corner into "
                     "BUILD/lib/orsac_hd__CORNER.lib, or into --out, or those of each corner of a "
-                    "configuration into the library it names. A Liberty newer than its gate "
-                    "verdict is refused.")
+                    "configuration into the library it names. A Liberty or run summary newer "
+                    "than its gate verdict is refused.")
     add_run_arguments(merge_parser)
     merge_parser.add_argument("--out", default=None,
                               help="the merged library (default BUILD/lib/orsac_hd__CORNER.lib)")
@@ -285,11 +298,14 @@ def make_parser() -> argparse.ArgumentParser:
     add_run_arguments(ranked_parser, several=False)
     point_parser = commands.add_parser(
         "point", help="one off-grid point against the written Liberty",
-        description="Simulate one (slew, load) point afresh, worst over histories, and compare "
-                    "every timing table of the cell's written Liberty there. A miss exits 1.")
+        description="Read the cell's written Liberty, then simulate one (slew, load) point "
+                    "afresh, worst over histories, and compare every timing table there. A miss "
+                    "exits 1.")
     add_run_arguments(point_parser, several=False)
-    point_parser.add_argument("--slew", type=float, required=True, help="input slew, ns")
-    point_parser.add_argument("--load", type=float, required=True, help="output load, pF")
+    point_parser.add_argument("--slew", type=positive_number, required=True,
+                              help="input slew, ns")
+    point_parser.add_argument("--load", type=positive_number, required=True,
+                              help="output load, pF")
     twoback_parser = commands.add_parser(
         "twoback", help="the state two windows back on single-input arcs",
         description="At the reference slew and load, walk every single-input step after every "
@@ -310,8 +326,8 @@ def make_parser() -> argparse.ArgumentParser:
     checklib_parser = commands.add_parser(
         "checklib", help="judge the gate verdicts of every cell and corner",
         description="Read the gate verdicts of every cell at every corner given (each no older "
-                    "than its Liberty), merge each corner's passing cells, and fail unless each "
-                    "cell left out stands on the pending list by its own key.")
+                    "than its Liberty and run summary), merge each corner's passing cells, and "
+                    "fail unless each cell left out stands on the pending list by its own key.")
     checklib_parser.add_argument("--corners", default="corners.toml",
                                  help="the operating points file (default corners.toml)")
     add_finished_arguments(checklib_parser)
@@ -398,6 +414,12 @@ def main(argv=None) -> int:
     except StopSignal as e:
         print(f"orsac: {e}", file=sys.stderr)
         return 128 + e.signum
+
+    # An error Orsac did not foresee is never taken for a judged miss, which exits 1.
+    except Exception as e:
+        traceback.print_exc()
+        print(f"orsac: error: {args.cmd}: unexpected {type(e).__name__}: {e}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

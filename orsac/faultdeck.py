@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from . import OrsacError
+from .build import writable
 
 # fa_1 at tt_025C_1v80, one copy at one grid point, the whole history tour and every settled
 # start, from an empty cache. Each delay and slew entry of the tables arcs.py builds must equal
@@ -70,8 +71,13 @@ def fault_deck(build: Path) -> int:
     corner = get_corner(load_corners("corners.toml", kit), CORNER)
     cell = load_cell(kit, corner.source_corner, CELL)
     with hold(build, "fault deck"):
-        if build.exists():
-            shutil.rmtree(build)            # an empty cache, always
+        try:
+            if build.exists():
+                shutil.rmtree(build)        # an empty cache, always
+        except OSError as e:
+            raise OrsacError(f"fault deck: its folder {build} cannot be emptied ({e.filename}: "
+                             f"{e.strerror}); give a folder this run may write") from None
+        writable(build, "the fault deck's folder")
         setup = make_setup(kit, corner, cell, build, Cache(build / "cache"))
         setup.slews, setup.loads = [setup.slews[SLEW_INDEX]], [setup.loads[LOAD_INDEX]]
         cores = Cores(1)

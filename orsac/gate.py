@@ -16,6 +16,11 @@ from . import OrsacError
 from .build import RunFiles
 from .arcs import TABLE_QUANTITY, TABLES, TOL_NS, TOL_PCT, interpolate, single_input_rows, worst
 from .liberty import read_tables
+from .readback import NUMBERS
+
+# keys of the files read back, with their kinds
+SUMMARY_KEYS = {"slews": NUMBERS, "loads": NUMBERS}
+VERDICT_KEYS = {"cell": str, "passes": bool, "tables": list}
 
 
 # == Unseen points ============================================================================
@@ -157,8 +162,8 @@ def summary(gate_rows: list[GateRow]) -> pd.DataFrame:
     return pd.DataFrame(recs)
 
 
-def run_gate(setup, aux, lib_path, cores):
-    """Unseen points simulated afresh against the written library.
+def run_gate(setup, aux, tables: dict, cores):
+    """Unseen points simulated afresh against the written library's tables.
 
     Returns (rows of the comparison, summary, what ran as a char.Tally)."""
     from .char import plan_decks, run_decks
@@ -166,27 +171,37 @@ def run_gate(setup, aux, lib_path, cores):
     slews = sorted({p[0] for p in pts})
     loads = [sorted({p[1] for p in pts if p[0] == sl}) for sl in slews]
     plan = plan_decks(setup, aux, slews=slews, loads=loads, prefix="unseen")
-    setup.say(f"unseen-points gate: {len(pts)} points against {lib_path}")
+    setup.say(f"unseen-points gate: {len(pts)} points against {setup.files.liberty}")
     rows, tally = run_decks(setup, aux, plan, cores, "unseen-point decks")
 
-    tables = read_tables(lib_path, cells=[setup.cell.name])
     grows = compare(setup.cell, rows, tables)
     return grows, summary(grows), tally
 
 
+def cell_tables(liberty: Path, cell_name: str) -> dict:
+    """The tables of one cell of a written library, which must hold a timing table of it."""
+    tables = read_tables(liberty, cells=[cell_name])
+    if not any(key[0] == cell_name and key[5] in TABLES for key in tables):
+        raise OrsacError(f"the written library {liberty} holds no timing table of {cell_name}")
+    return tables
+
+
 @contextmanager
 def written_grid(corners_file, corner: str, cell: str, build: Path, cache, cores,
-                 netlist: str = "plain"):
-    """The cell-corner held, its auxiliary deck run on the kit's grid as the characterisation
-    ran it, and its setup on the grid its written tables were made on: (setup, aux)."""
+                 netlist: str = "plain", writes=()):
+    """The cell-corner held, its run summary and Liberty read, its auxiliary deck run on the
+    kit's grid as the characterisation ran it, and its setup on the grid its written tables
+    were made on: (setup, aux, the cell's tables). writes names the files the caller writes."""
     from .char import claim, run_aux, setup_run
-    setup = setup_run(corners_file, corner, cell, build, cache, netlist=netlist)
+    setup = setup_run(corners_file, corner, cell, build, cache, netlist=netlist, writes=writes)
     with claim(setup):
-        done = json.loads(setup.files.require("liberty", "summary").summary.read_text())
+        files = setup.files.require("liberty")
+        done = files.read_json("summary", SUMMARY_KEYS)
         same_netlist(setup, done)
+        tables = cell_tables(files.liberty, setup.cell.name)
         aux = run_aux(setup, cores)
         setup.slews, setup.loads = done["slews"], done["loads"]
-        yield setup, aux
+        yield setup, aux, tables
 
 
 def same_netlist(setup, done: dict) -> None:
@@ -205,9 +220,10 @@ def same_netlist(setup, done: dict) -> None:
 def gate_cell(corners_file, corner: str, cell: str, build: Path, cache, cores,
               netlist: str = "plain") -> bool:
     """The unseen-points gate of one cell at one corner; its rows and verdict are written."""
-    with written_grid(corners_file, corner, cell, build, cache, cores, netlist) as (setup, aux):
+    with written_grid(corners_file, corner, cell, build, cache, cores, netlist,
+                      writes=("verdict", "gate_rows")) as (setup, aux, tables):
         files = setup.files
-        rows, table_summary, tally = run_gate(setup, aux, files.liberty, cores)
+        rows, table_summary, tally = run_gate(setup, aux, tables, cores)
         tally = tally + aux.tally
 
         # rows and verdict
@@ -232,11 +248,12 @@ def point_gate(corners_file, corner: str, cell: str, build: Path, cache, slew: f
     """One off-grid point simulated afresh against the cell's written library, every timing
     table compared, each worst over histories."""
     from .char import plan_decks, run_decks
-    with written_grid(corners_file, corner, cell, build, cache, cores, netlist) as (setup, aux):
+    with written_grid(corners_file, corner, cell, build, cache, cores,
+                      netlist) as (setup, aux, tables):
         plan = plan_decks(setup, aux, slews=[slew], loads=[[load]], prefix="point")
         rows, tally = run_decks(setup, aux, plan, cores, "the point's deck")
     liberty = setup.files.liberty
-    found = compare(setup.cell, rows, read_tables(liberty, cells=[setup.cell.name]))
+    found = compare(setup.cell, rows, tables)
     setup.say(f"point {slew:.6g} ns, {load:.6g} pF against {liberty}: "
               f"{sum(not r.passes for r in found)} of {len(found)} table entries past the bound, "
               f"{(tally + aux.tally).text()}")
@@ -246,22 +263,25 @@ def point_gate(corners_file, corner: str, cell: str, build: Path, cache, slew: f
 # == Verdicts =================================================================================
 
 def fresh_files(build: Path, corner: str, cell: str, netlist: str = "plain") -> RunFiles:
-    """A cell-corner's files whose gate verdict exists and is no older than its Liberty."""
-    files = RunFiles.of(build, corner, cell, netlist).require("liberty", "verdict")
-    if files.verdict.stat().st_mtime < files.liberty.stat().st_mtime:
-        raise OrsacError(f"{files.cell} at {corner}: the gate verdict {files.verdict} is older "
-                         f"than {files.liberty}; run the gate again")
+    """A cell-corner's files whose gate verdict exists and is no older than its Liberty and
+    its run summary."""
+    files = RunFiles.of(build, corner, cell, netlist).require("liberty", "summary", "verdict")
+    judged = files.verdict.stat().st_mtime
+    for path in (files.liberty, files.summary):
+        if judged < path.stat().st_mtime:
+            raise OrsacError(f"{files.cell} at {corner}: the gate verdict {files.verdict} is "
+                             f"older than {path}{files.again('verdict')}")
     return files
 
 
 def gate_verdicts(build: Path, corner: str, cells, netlist: str = "plain"
                   ) -> tuple[list, list]:
     """(passed, missed) as (files, verdict) from the written gate verdicts, each no older than
-    its Liberty."""
+    its Liberty and its run summary."""
     passed, missed = [], []
     for cell in cells:
         files = fresh_files(build, corner, cell, netlist)
-        verdict = json.loads(files.verdict.read_text())
+        verdict = files.read_json("verdict", VERDICT_KEYS)
         (passed if verdict["passes"] else missed).append((files, verdict))
     return passed, missed
 

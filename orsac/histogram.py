@@ -12,7 +12,8 @@ import pandas as pd
 
 from . import OrsacError
 from .arcs import TABLES, TOL_NS, TOL_PCT
-from .build import RunFiles, short_name
+from .build import RunFiles, short_name, writable
+from .readback import read_csv_rows
 
 TABLE_NAMES = {"cell_rise": "delay rise", "cell_fall": "delay fall",
                "rise_transition": "slew rise", "fall_transition": "slew fall"}
@@ -37,15 +38,8 @@ def read_gate_rows(path: Path) -> pd.DataFrame:
     path = Path(path)
     if not path.is_file():
         raise OrsacError(f"histogram: no gate rows {path}; run orsac gate")
-    try:
-        d = pd.read_csv(path, dtype=str, keep_default_na=False)
-    except pd.errors.EmptyDataError:
-        raise OrsacError(f"histogram: {path} is empty") from None
-    except pd.errors.ParserError as e:
-        raise OrsacError(f"histogram: {path} cannot be read: {e}") from None
-    missing = [c for c in COLUMNS if c not in d.columns]
-    if missing:
-        raise OrsacError(f"histogram: {path} has no column {', '.join(missing)}")
+    d = read_csv_rows(path, "histogram: the gate rows", COLUMNS, dtype=str,
+                      keep_default_na=False)
     if d.empty:
         raise OrsacError(f"histogram: {path} holds no rows")
 
@@ -214,7 +208,7 @@ def write_png(corner: str, rows: pd.DataFrame, path: Path) -> None:
 
 def write_histograms(build: Path, corners, cells, out: Path, netlist: str = "plain") -> None:
     """DIR/errors_CORNER.md and .png of each corner."""
-    out = Path(out)
+    out = writable(out, "the histograms' folder")
     for corner in corners:
         rows = corner_rows(Path(build), corner, cells, netlist)
         md = out / f"errors_{corner}.md"

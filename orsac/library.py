@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 from . import OrsacError
-from .build import corner_library, library_name
+from .build import corner_library, library_name, writable
 from .gate import gate_verdicts, worst_table
 from .textfile import read_text
 
@@ -126,6 +126,8 @@ def merge_corner(build: Path, corners_file, corner_name: str, cells,
     header = kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
                                 corner.source_corner, corner.comment_lines(),
                                 library_name(corner.name, netlist))
+    out = out or corner_library(build, corner.name, netlist)
+    writable(out.parent, "the merged library's folder")
     print(f"orsac merge: {corner.name}: the gate verdicts of {counted(len(cells), 'cell')} "
           f"from their {netlist} netlists", file=sys.stderr)
     passed, missed = gate_verdicts(build, corner.name, cells, netlist)
@@ -134,7 +136,6 @@ def merge_corner(build: Path, corners_file, corner_name: str, cells,
         print(f"orsac merge: {files.cell} left out of {corner.name}: unseen-point error "
               f"{worst['worst_error_pct']:.1f} % ({worst['worst_error_ps']:.1f} ps) in "
               f"{worst['table']}", file=sys.stderr)
-    out = out or corner_library(build, corner.name, netlist)
     if not passed:
         out.unlink(missing_ok=True)
         return None

@@ -14,6 +14,7 @@ import pandas as pd
 
 from . import OrsacError
 from .arcs import interpolate
+from .readback import read_csv_rows, read_json
 from .transitions import check_full_tour, full_tour
 
 BUDGET_CPU_S = 120.0             # report decks, a cell-corner
@@ -34,14 +35,7 @@ def reference_point(summary_path) -> tuple[float, float]:
     middle entry of each axis of the shipped grid, which must lie on the grid the cell's tables
     were made on."""
     path = Path(summary_path)
-    try:
-        summary = json.loads(path.read_text())
-    except OSError as e:
-        raise OrsacError(f"run summary {path}: cannot read: {e.strerror}") from None
-    except json.JSONDecodeError as e:
-        raise OrsacError(f"run summary {path} does not parse: {e}") from None
-    if not isinstance(summary, dict):
-        raise OrsacError(f"run summary {path} is not a JSON object")
+    summary = read_json(path, "run summary")
     for key in ("slews", "loads"):
         axis = summary.get(key)
         if (not isinstance(axis, list) or not axis
@@ -265,16 +259,8 @@ def rank(cell, corner: str, rows: pd.DataFrame, tables: dict, slew: float, load:
 
 def read_ranking(csv_path) -> pd.DataFrame:
     path = Path(csv_path)
-    try:
-        table = pd.read_csv(path, dtype={"prev": str, "cur": str, "hist": str},
-                            keep_default_na=False)
-    except OSError as e:
-        raise OrsacError(f"ranking {path}: cannot read: {e.strerror}") from None
-    except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as e:
-        raise OrsacError(f"ranking {path} does not parse: {e}") from None
-    missing = [c for c in CSV_COLUMNS if c not in table.columns]
-    if missing:
-        raise OrsacError(f"ranking {path} lacks columns {', '.join(missing)}")
+    table = read_csv_rows(path, "ranking", CSV_COLUMNS,
+                          dtype={"prev": str, "cur": str, "hist": str}, keep_default_na=False)
     if table.empty:
         raise OrsacError(f"ranking {path} holds no transition")
     for c in ("switching_delay_ps", "sta_ps", "departure_ps", "departure_pct"):
@@ -333,12 +319,13 @@ def ranked_cell(corners_file, corner_name: str, cell: str, build: Path, cache, c
     """One cell at one corner: the report deck, the ranking and its summary, written."""
     from .char import claim, run_arc_deck, run_aux, setup_run
     from .gate import same_netlist
-    setup = setup_run(corners_file, corner_name, cell, build, cache, netlist=netlist)
+    setup = setup_run(corners_file, corner_name, cell, build, cache, netlist=netlist,
+                      writes=("ranking", "ranking_summary"))
     corner, files = setup.corner, setup.files
     out_csv, out_json = files.ranking, files.ranking_summary
     with claim(setup):
-        slew, load = reference_point(files.summary)
-        same_netlist(setup, json.loads(files.summary.read_text()))
+        slew, load = reference_point(files.require("summary").summary)
+        same_netlist(setup, files.read_json("summary"))
         tables = liberty_tables(files.liberty, setup.cell.name)
         aux = run_aux(setup, cores)
 

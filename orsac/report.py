@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------------------------
 from __future__ import annotations
 
-import json
 import math
 import re
 import subprocess
@@ -12,10 +11,11 @@ from pathlib import Path
 
 from . import OrsacError
 from .arcs import TOL_NS, TOL_PCT
-from .build import RunFiles, cell_label, short_name
+from .build import RunFiles, cell_label, short_name, writable
 from .corners import TEMP_MAX, TEMP_MIN
 from .liberty import TIMING_TABLES
 from .library import config_netlist, config_sample
+from .readback import read_json, read_pickle_rows
 from .textfile import read_text
 
 # the unseen-points gate's bound, as text
@@ -31,9 +31,7 @@ def _git(*args) -> str:
 
 
 def _load(path: Path, what: str) -> dict:
-    if not path.is_file():
-        raise OrsacError(f"report: {what} {path} is missing")
-    return json.loads(read_text(path, what))
+    return read_json(path, what)
 
 
 def _cell_verdict(report: dict, cell: str, corner: str) -> str:
@@ -672,12 +670,15 @@ def netlist_lines(config: Path, against: Path, build: Path) -> list[str]:
     return lines
 
 
+# columns of the measured rows that settled_share reads
+ROW_COLUMNS = ("pin", "output", "changes", "in_rise", "out_rise", "prev", "cur", "hist", "slew",
+               "load", "delay")
+
+
 def settled_share(rows_path: Path, cell_name: str):
     """(entries, entries whose worst is the settled start, largest excess ps, %)."""
     import pandas as pd
-    if not rows_path.is_file():
-        raise OrsacError(f"report: measured rows {rows_path} are missing")
-    d = pd.read_pickle(rows_path)
+    d = read_pickle_rows(rows_path, "the measured rows", ROW_COLUMNS)
     d = d[(d["pin"] != "") & d["changes"]].copy()
     d["settled"] = d["hist"] == d["prev"]
     keys = ["pin", "output", "in_rise", "out_rise", "cur", "slew", "load"]
@@ -700,7 +701,9 @@ def write_report(out: Path, configs, build: Path, png_dir=None, built_at=None, s
     out = Path(out)
     configs = [Path(c) for c in configs]
     build = Path(build)
+    writable(out.parent, "the report's folder")
     if png_dir:
+        writable(png_dir, "the figures' folder")
         if len(configs) != 1:
             raise OrsacError("report: the library report (--png-dir) takes one --config")
         if stages is not None or durations is not None:

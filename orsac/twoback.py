@@ -257,7 +257,8 @@ def twoback_cell(corners_file, corner_name: str, cell: str, build: Path,
     """The deep and history tour decks of one cell at the reference point of one corner, the
     spread over second histories and the excess over the tables' worst, written."""
     from .char import ArcDeck, Cores, claim, run_arc_deck, run_aux, setup_run, window_for
-    setup = setup_run(corners_file, corner_name, cell, build, netlist=netlist)
+    setup = setup_run(corners_file, corner_name, cell, build, netlist=netlist,
+                      writes=("twoback",))
     n, files = setup.n, setup.files
     out_json = files.twoback
     cores = Cores(1)

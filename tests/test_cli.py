@@ -72,7 +72,7 @@ def test_fault_deck_check_sees_a_table_below_a_history():
 
 # == Build folder and a second run ============================================================
 
-class _Stop(Exception):
+class _Stop(BaseException):
     pass
 
 
@@ -185,16 +185,20 @@ def test_a_build_folder_that_is_a_file_is_refused(tmp_path, capsys):
 
 
 def _gated_fa_1(b: Path, liberty_age_s: float) -> Path:
-    """fa_1 at tt_025C_1v20 with a passed gate verdict and a Liberty liberty_age_s younger."""
+    """fa_1 at tt_025C_1v20 with a passed gate verdict, a run summary ten seconds older and a
+    Liberty liberty_age_s younger."""
     import json
     import shutil
     lib = b / "lib" / "tt_025C_1v20" / "fa_1.lib"
+    summary = b / "char" / "tt_025C_1v20" / "fa_1.json"
     verdict = b / "gate" / "tt_025C_1v20" / "fa_1.json"
-    for p in (lib, verdict):
+    for p in (lib, summary, verdict):
         p.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(ROOT / "samples/ci_sample/orsac_hd__tt_025C_1v20.lib", lib)
+    summary.write_text(json.dumps(dict(cell="sky130_fd_sc_hd__fa_1", corner="tt_025C_1v20")))
     verdict.write_text(json.dumps(dict(cell="sky130_fd_sc_hd__fa_1", corner="tt_025C_1v20",
                                        passes=True, tables=[])))
+    os.utime(summary, (1990, 1990))
     os.utime(verdict, (2000, 2000))
     os.utime(lib, (2000 + liberty_age_s, 2000 + liberty_age_s))
     return lib

@@ -69,13 +69,15 @@ def test_gate_verdict_must_be_fresh(tmp_path):
     import os
     from orsac.gate import fresh_files
     lib = tmp_path / "lib" / "c1" / "fa_4.lib"
+    summary = tmp_path / "char" / "c1" / "fa_4.json"
     gate = tmp_path / "gate" / "c1" / "fa_4.json"
     with pytest.raises(OrsacError, match="no written library"):
         fresh_files(tmp_path, "c1", FA)
-    for p in (lib, gate):
+    for p in (lib, summary, gate):
         p.parent.mkdir(parents=True)
         p.write_text("x")
     os.utime(lib, (2000, 2000))
+    os.utime(summary, (2000, 2000))
     os.utime(gate, (2000, 2000))
     fresh_files(tmp_path, "c1", FA)
     os.utime(gate, (1999, 1999))            # one second older than its Liberty
@@ -83,4 +85,46 @@ def test_gate_verdict_must_be_fresh(tmp_path):
         fresh_files(tmp_path, "c1", FA)
     gate.unlink()
     with pytest.raises(OrsacError, match="no gate verdict"):
+        fresh_files(tmp_path, "c1", FA)
+
+
+# the file the verdict is set against, its mtime less the verdict's, refused
+@pytest.mark.parametrize("judged,offset_s,refused", [
+    ("summary", 0, False),
+    ("summary", 1, True),           # the verdict one second older
+    ("summary", -1, False),         # the verdict one second newer
+    ("liberty", 0, False),
+    ("liberty", 1, True),
+    ("liberty", -1, False),
+])
+def test_a_verdict_older_than_its_summary_or_liberty_is_refused(tmp_path, judged, offset_s,
+                                                                refused):
+    import os
+    from orsac.build import RunFiles
+    from orsac.gate import fresh_files
+    files = RunFiles.of(tmp_path, "c1", FA)
+    for name in ("liberty", "summary", "verdict"):
+        path = getattr(files, name)
+        path.parent.mkdir(parents=True)
+        path.write_text("x")
+        os.utime(path, (1990, 1990))
+    os.utime(files.verdict, (2000, 2000))
+    judged_path = getattr(files, judged)
+    os.utime(judged_path, (2000 + offset_s, 2000 + offset_s))
+    if refused:
+        with pytest.raises(OrsacError, match=f"the gate verdict {files.verdict} is older than "
+                                             f"{judged_path}; run orsac gate again"):
+            fresh_files(tmp_path, "c1", FA)
+    else:
+        assert fresh_files(tmp_path, "c1", FA) == files
+
+
+def test_a_verdict_without_its_run_summary_is_refused(tmp_path):
+    from orsac.build import RunFiles
+    from orsac.gate import fresh_files
+    files = RunFiles.of(tmp_path, "c1", FA)
+    for path in (files.liberty, files.verdict):
+        path.parent.mkdir(parents=True)
+        path.write_text("x")
+    with pytest.raises(OrsacError, match="no run summary .*; run orsac char"):
         fresh_files(tmp_path, "c1", FA)

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------------------------
-# test_makefile.py    the Makefile's JOBS and NETLIST, by dry run
+# test_makefile.py    the Makefile's settings by dry run, and the gate's exit status
 # ---------------------------------------------------------------------------------------------
+import json
 import os
 import re
 import subprocess
@@ -82,3 +83,49 @@ def test_each_library_takes_its_own_netlist_and_configuration(target, netlist, c
     assert kinds == {netlist}
     assert f"--pending signoff/pending --config {config} --netlist {netlist}" in out.stdout
     assert ("signoff extract" in out.stdout) == (netlist == "extracted")
+
+
+# == Gate exit status =========================================================================
+
+# Exits with the status the test gives, as orsac gate would.
+FAKE_PYTHON = """#!/bin/sh
+exit $ORSAC_FAKE_STATUS
+"""
+
+
+def gate_target(tmp_path, *settings, status=None):
+    env = {"PATH": os.environ["PATH"]}
+    if status is not None:
+        env["ORSAC_FAKE_STATUS"] = str(status)
+    return subprocess.run(["make", "-C", str(ROOT), "--no-print-directory",
+                           "gate-tt_025C_1v20-ha_2", f"BUILD={tmp_path / 'b'}", *settings],
+                          capture_output=True, text=True, timeout=120, env=env)
+
+
+@pytest.mark.parametrize("status,stops", [(0, False), (1, False), (2, True), (3, True)])
+def test_the_gate_target_takes_a_miss_and_stops_at_an_error(tmp_path, status, stops):
+    python = tmp_path / "venv" / "bin" / "python"
+    python.parent.mkdir(parents=True)
+    python.write_text(FAKE_PYTHON)
+    python.chmod(0o755)
+    out = gate_target(tmp_path, f"VENV={python.parent.parent}", status=status)
+    assert (out.returncode != 0) == stops, out.stdout + out.stderr
+
+
+def test_a_run_summary_cut_short_stops_the_gate_target(tmp_path):
+    from orsac.kit import Kit
+    kit = Kit()
+    build = tmp_path / "b"
+    netlist = build / "extracted" / "sky130_fd_sc_hd__ha_2.spice"
+    liberty = build / "lib_ext" / "tt_025C_1v20" / "ha_2.lib"
+    summary = build / "char_ext" / "tt_025C_1v20" / "ha_2.json"
+    for path in (netlist, liberty, summary):
+        path.parent.mkdir(parents=True)
+    netlist.symlink_to(kit.spice_path)
+    liberty.write_text("library (cut) {}\n")
+    text = json.dumps(dict(cell="sky130_fd_sc_hd__ha_2", slews=[0.01 * k for k in range(1, 99)]))
+    summary.write_text(text[:700])
+    out = gate_target(tmp_path, "NETLIST=extracted")
+    assert out.returncode != 0, out.stdout + out.stderr
+    assert f"the run summary {summary} does not parse as JSON, it is cut short" in out.stderr
+    assert "Traceback" not in out.stderr

@@ -405,7 +405,7 @@ def test_a_reference_point_off_the_grid_fails(tmp_path, fields, says):
 
 
 @pytest.mark.parametrize("text, says", [
-    (None, "cannot read"),
+    (None, "is missing"),
     ('{"slews": [0.1, 0.2], "loads": [0.01', "does not parse"),
     ('[0.1, 0.2]', "not a JSON object"),
     ('{"loads": [0.01]}', "'slews' is not a list"),
@@ -459,11 +459,11 @@ def test_top_table(tables, tmp_path):
     assert lines[0].startswith("| rank | prev -> cur (A B) |")
     assert lines[2].startswith("| 1 | 01 -> 11 | A | 10 (tour) | COUT rise | 580.0 | "
                                "A -> COUT rise | 513.5 | 66.5 | 13.0 | - |")
-    with pytest.raises(OrsacError, match="cannot read"):
+    with pytest.raises(OrsacError, match="is missing"):
         top_table(tmp_path / "none.csv", 3)
     garbled = tmp_path / "garbled.csv"
     garbled.write_text(path.read_text().replace("departure_ps", "departure"))
-    with pytest.raises(OrsacError, match="lacks columns departure_ps"):
+    with pytest.raises(OrsacError, match="has no column departure_ps"):
         top_table(garbled, 3)
     with pytest.raises(OrsacError, match="at least 1"):
         top_table(path, 0)

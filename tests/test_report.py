@@ -40,6 +40,16 @@ def test_settled_share_needs_its_rows(tmp_path):
         settled_share(tmp_path / "none.pkl", "x")
 
 
+def test_settled_share_names_rows_cut_short_or_without_a_column(tmp_path):
+    path = _rows(tmp_path, 110e-12, 100e-12, 95e-12, 100e-12)
+    path.write_bytes(path.read_bytes()[:300])
+    with pytest.raises(OrsacError, match=f"the measured rows {path} does not unpickle"):
+        settled_share(path, "x")
+    pd.read_pickle(_rows(tmp_path, 1, 1, 1, 1)).drop(columns="hist").to_pickle(path)
+    with pytest.raises(OrsacError, match=f"the measured rows {path} has no column hist"):
+        settled_share(path, "x")
+
+
 def _wider_case(tmp_path, delay_factor, wider):
     import json
     (tmp_path / "lim.limits.toml").write_text(
@@ -231,6 +241,23 @@ def test_spread_lines_take_the_largest_cell(tmp_path, order):
     assert "| 1.12 |" in delay and "a_1 cell_fall" in delay and delay.endswith("| 1.15 |")
     slew = next(l for l in lines if l.startswith("| c1 | slew"))
     assert slew.endswith("| none |")
+
+
+# the section, what a stage summary holds instead, what the error says
+@pytest.mark.parametrize("section,stage,text,says", [
+    ("cpu_lines",    "ranked", "[]",                                "is not a JSON object"),
+    ("cpu_lines",    "char",   '{"cpu_s": 1, "spr',                 "is cut short"),
+    ("spread_lines", "char",   '{"spread": [{"quantity": "slew", "factor": 0.3}, '
+                               '{"quantity": "slew"}]}',            "has no 'factor'"),
+])
+def test_a_bad_stage_summary_is_named(tmp_path, section, stage, text, says):
+    from orsac import report
+    b = _library_build(tmp_path, [("a_1", 1)], [(1, 1, 1)])
+    path = b / stage / "c1" / "a_1.json"
+    path.write_text(text)
+    with pytest.raises(OrsacError, match=says) as e:
+        getattr(report, section)(b, ["c1"], ["x__a_1"])
+    assert str(path) in str(e.value)
 
 
 def test_spread_past_signoffs_two_is_a_tool_row(tmp_path):
