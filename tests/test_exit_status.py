@@ -42,7 +42,7 @@ def written_run(build: Path, cell: str, netlist: str = "plain") -> dict:
         path.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(SAMPLE_LIB, files.liberty)
     summary = dict(cell=setup.cell.name, corner=CORNER, slews=setup.slews, loads=setup.loads,
-                   netlist=setup.netlist, netlist_kind=netlist,
+                   netlist=setup.netlist_name(), netlist_kind=netlist,
                    netlist_sha256=setup.netlist_sha256(),
                    spread=[dict(quantity=q, table=t, factor=1.0)
                            for q in ("delay", "slew") for t in ("rise", "fall")],

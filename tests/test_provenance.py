@@ -188,13 +188,13 @@ def test_a_gate_verdict_names_the_run_and_the_netlist(tmp_path, fixed, monkeypat
 
     @contextmanager
     def written(*args, **kwargs):
-        yield setup, SimpleNamespace(tally=Tally())
+        yield setup, SimpleNamespace(tally=Tally()), {}
 
     row = gate.GateRow("sky130_fd_sc_hd__fa_1", "SUM", "A", "positive_unate", "", "cell_rise",
                        0.1, 0.01, 0.2, 0.2)
     monkeypatch.setattr(gate, "written_grid", written)
     monkeypatch.setattr(gate, "run_gate",
-                        lambda setup, aux, lib, cores: ([row], gate.summary([row]), Tally()))
+                        lambda setup, aux, tables, cores: ([row], gate.summary([row]), Tally()))
     assert gate.gate_cell(None, "tt_025C_1v80", "fa_1", tmp_path / "build", None, Cores(1),
                           "extracted")
     verdict = json.loads(setup.files.verdict.read_text())
