@@ -23,6 +23,7 @@ import pandas as pd
 from . import OrsacError
 from . import decks
 from .build import RunFiles, build_folder, cache_folder, extracted_netlist, netlist_kind
+from .grid import load_axis
 from .measure import MeasureError, Thresholds, Trace, first_input_time, output_edge
 from .ngspice import Cache, RunLabel, cache_key, read_raw, require_vectors, run_deck
 from .transitions import bits, euler_circuit, history_tour, single_input_transitions
@@ -63,6 +64,8 @@ class Setup:
     layout: str = LAYOUT
     kit: object = None               # orsac.kit.Kit
     reference: tuple = ()            # (ns, pF), the middle entry of each axis of the shipped grid
+    max_capacitance: dict = field(default_factory=dict)   # output -> pF, the kit's own
+    shipped_last_load: float = 0.0   # pF, the shipped grid's last load before it was moved out
 
     @property
     def run_root(self) -> Path:
@@ -688,8 +691,13 @@ def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None,
     if len({g[0] for g in grids}) != 1:
         raise OrsacError(f"{cell.name}: its outputs have different slew grids at "
                          f"{corner.source_corner}")
-    # one load grid a cell: both outputs carry the same load (the first output's grid)
-    loads = list(cell.grids[cell.outputs[0]][1])
+    # one load axis a cell, reaching every output's own max_capacitance
+    limits = {o: cell.kit_cell.output(o).max_capacitance for o in cell.outputs}
+    shipped = cell.grids[cell.outputs[0]][1]
+    try:
+        loads = load_axis(shipped, limits.values())
+    except ValueError as e:
+        raise OrsacError(f"{cell.name} at {corner.source_corner}: {e}") from None
     if layout not in LAYOUTS:
         raise OrsacError(f"deck layout {layout!r} is not one of {', '.join(LAYOUTS)}")
     return Setup(cell=cell, corner=corner, models=kit.model_lines(corner.process),
@@ -697,7 +705,8 @@ def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None,
                  ramp_factor=kit.ramp_check(corner.source_corner), slews=slews, loads=loads,
                  files=RunFiles.of(build, corner.name, cell.short, kind), cache=cache,
                  layout=layout,
-                 kit=kit, reference=(slews[(len(slews) - 1) // 2], loads[(len(loads) - 1) // 2]))
+                 kit=kit, reference=(slews[(len(slews) - 1) // 2], loads[(len(loads) - 1) // 2]),
+                 max_capacitance=limits, shipped_last_load=float(shipped[-1]))
 
 
 def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache=None,
@@ -736,7 +745,7 @@ def cell_model(setup: Setup, aux: Aux, arcset, comments=()) -> "CellModel":
     for o in cell.outputs:
         tr = [max(float(a.rise_transition.values.max()), float(a.fall_transition.values.max()))
               for a in arcset.timing[o]]
-        outputs.append(OutputPin(o, cell.function_strings[o], max(setup.loads), max(tr),
+        outputs.append(OutputPin(o, cell.function_strings[o], setup.max_capacitance[o], max(tr),
                                  arcset.timing[o], arcset.power[o]))
     leakage = [(cell.when_string(cell.env(st)), aux.leak_w[st] * 1e9)
                for st in range(cell.n_states)]
@@ -895,6 +904,10 @@ def model_comments(setup: Setup, plan: list[ArcDeck], arcset, rows: pd.DataFrame
         comments.append(f"grid points added to the shipped corner's grid: slews "
                         f"{grid_text(sorted(gained.slews))} ns, loads "
                         f"{grid_text(sorted(gained.loads))} pF")
+    if max(setup.loads) > setup.shipped_last_load:
+        comments.append(f"last load moved out from the shipped {setup.shipped_last_load:.6g} pF "
+                        f"to {max(setup.loads):.6g} pF, the largest max_capacitance of the "
+                        f"outputs")
     for largest, past in gained.cover:
         comments.append(f"slews {grid_text(past)} ns past the grid's last cover the largest "
                         f"output slew at max_capacitance, {largest:.4g} ns")

@@ -122,6 +122,25 @@ def cover_points(slews, largest: float) -> list[float]:
     return inner + [target]
 
 
+# == Load axis ================================================================================
+
+# Both outputs of a cell carry equal loads in the decks, so a cell has one load axis, the first
+# output's shipped grid. Where an output's max_capacitance lies past its last load, that last
+# load is moved out to the largest max_capacitance, so that every output's tables reach its
+# own limit. A point added instead would cost a column of decks, and one a rounding digit past
+# the last (o2bb2ai_1's 0.075999 against 0.0759987 pF) would make a parabola of noise.
+def load_axis(loads, limits) -> list[float]:
+    """The shared load axis, pF, its last load at least the largest output limit."""
+    axis = [float(x) for x in loads]
+    if len(axis) < 2 or axis[0] <= 0 or any(b <= a for a, b in zip(axis, axis[1:])):
+        raise ValueError(f"load grid {axis} is not rising and positive")
+    reach = max(float(x) for x in limits)
+    if not np.isfinite(reach) or reach <= 0:
+        raise ValueError(f"max_capacitance {reach} pF is not a positive number")
+    axis[-1] = max(axis[-1], reach)
+    return axis
+
+
 # == Intervals with one neighbour =============================================================
 
 # The parabola through an interval's ends and one outer point cannot see a bend that starts

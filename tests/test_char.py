@@ -238,7 +238,8 @@ def test_decks_in_parallel_report_each_end_once(monkeypatch):
 
 # == Grid rounds ==============================================================================
 
-def _grid_run(monkeypatch, largest_of, needed_of=lambda slews: [], share_of=lambda axis, mid: 0.5):
+def _grid_run(monkeypatch, largest_of, needed_of=lambda slews: [], share_of=lambda axis, mid: 0.5,
+              shipped_last_load=0.01):
     """characterise with every simulation stood in: largest_of(max slew) is the largest output
     slew at max_capacitance, needed_of(slews) the between-point midpoints wanted, and
     share_of(axis, midpoint) a checked interval's error at its midpoint, of the bound."""
@@ -282,7 +283,8 @@ def _grid_run(monkeypatch, largest_of, needed_of=lambda slews: [], share_of=lamb
               corner=corner, n=1,
               slews=[0.1, 0.23, 0.5], loads=[0.001, 0.01], layout="alter", netlist="x.spice",
               netlist_kind="plain", netlist_sha256=lambda: "0" * 64,
-              steps_per_window=10, ramp_factor=1.0, reference=(0.23, 0.001))
+              steps_per_window=10, ramp_factor=1.0, reference=(0.23, 0.001),
+              shipped_last_load=shipped_last_load)
     return char.characterise(s, char.Cores(1)), planned, s
 
 
@@ -314,6 +316,13 @@ def test_a_grid_covered_already_gains_nothing(monkeypatch):
 def test_the_liberty_comment_names_the_netlist_and_its_digest(monkeypatch):
     r, _, _ = _grid_run(monkeypatch, lambda top: 0.5)
     assert f"netlist x.spice (plain, SHA-256 {'0' * 64})" in r.model
+
+
+@pytest.mark.parametrize("shipped,moved", [(0.01, False), (0.0099999, True)])
+def test_the_liberty_comment_names_a_last_load_moved_out(monkeypatch, shipped, moved):
+    r, _, _ = _grid_run(monkeypatch, lambda top: 0.5, shipped_last_load=shipped)
+    line = f"last load moved out from the shipped {shipped:.6g} pF to 0.01 pF"
+    assert any(line in c for c in r.model) == moved
 
 
 def test_a_grid_that_keeps_needing_points_fails(monkeypatch):
