@@ -45,7 +45,7 @@ ORSAC    := PYTHONPATH=$(CURDIR) $(PY) -m orsac.cli
 CELLARGS  = $(foreach c,$(1),--cell $(c))
 
 .PHONY: venv lib library library-ext library-steps library-char library-ranked library-ci \
-  report-lib report-lib-ext check-lib gate-merge netlists ci-sample ci-sample-ext signoff test \
+  report-lib report-lib-ext check-lib gate-merge ci-sample ci-sample-ext signoff test \
   unit fault-deck report cost clean help
 
 # == Environment ==============================================================================
@@ -58,8 +58,9 @@ $(VENV)/.done: pyproject.toml
 
 # == One corner ===============================================================================
 
-# Characterise, gate, merge
-lib: venv netlists
+# Characterise, gate, merge. orsac char extracts a cell's netlist where it is missing or its
+# inputs changed, once the corner and cells are checked.
+lib: venv
 	$(ORSAC) char --corner $(CORNER) $(call CELLARGS,$(CELLS)) --jobs $(JOBS) --build $(BUILD) \
 	  --netlist $(NETLIST)
 	$(MAKE) --no-print-directory gate-merge CORNER=$(CORNER) CELLS="$(CELLS)"
@@ -70,16 +71,6 @@ gate-merge: venv
 	  --netlist $(NETLIST)
 	$(ORSAC) merge --corner $(CORNER) $(call CELLARGS,$(CELLS)) --build $(BUILD) \
 	  --netlist $(NETLIST)
-
-# == Netlists =================================================================================
-
-# The extracted netlists, BUILD/extracted/CELL.spice, from the kit's layouts by Magic. Each run
-# that is characterised from them reads them there; a plain run needs none.
-netlists:
-ifeq ($(NETLIST),extracted)
-	signoff extract signoff/hd_adders_ext.toml --to $(BUILD)/extracted \
-	  --out $(BUILD)/extracted/log
-endif
 
 # == Unit tests ===============================================================================
 
@@ -141,7 +132,7 @@ char-%:
 	$(ORSAC) char --corner $(word 1,$(subst -, ,$*)) --cell $(word 2,$(subst -, ,$*)) \
 	  --jobs 1 --build $(BUILD) --netlist $(NETLIST)
 
-library-char: venv netlists
+library-char: venv
 	$(MAKE) -j$(LIB_AT_ONCE) --no-print-directory $(LIB_UNITS)
 
 # Report decks
@@ -167,7 +158,8 @@ gate-%:
 check-lib: venv
 	$(MAKE) -j$(LIB_AT_ONCE) --no-print-directory $(LIB_GATES)
 	$(ORSAC) checklib $(foreach c,$(LIB_CORNERS),--corner $(c)) $(call CELLARGS,$(LIB_CELLS)) \
-	  --build $(BUILD) --pending signoff/pending --config $(LIB_CONFIG) --netlist $(NETLIST)
+	  --build $(BUILD) --pending signoff/pending --config signoff/$(LIB_CONFIG).toml \
+	  --netlist $(NETLIST)
 
 # == Reports ==================================================================================
 
@@ -251,10 +243,22 @@ help:
 	@echo 'make lib             the cells at CORNER, characterised, gated and merged'
 	@echo 'make library         every cell at every corner from the plain netlists'
 	@echo 'make library-ext     every cell at every corner from the extracted netlists'
+	@echo 'make library-char    the characterisation of every cell at every corner, by NETLIST'
 	@echo 'make check-lib       the gate over the library, misses against signoff/pending'
+	@echo 'make library-ranked  the ranked report decks of every cell-corner, by NETLIST'
+	@echo 'make library-ci      the CI libraries merged from the library runs, by NETLIST'
 	@echo 'make report-lib      reports/hd_adders.md, after make library and make signoff'
 	@echo 'make report-lib-ext  reports/hd_adders_ext.md, after make library-ext and make signoff'
+	@echo 'make ci-sample       the plain CI samples afresh, characterised, gated and merged'
+	@echo 'make ci-sample-ext   the extracted CI sample afresh, characterised, gated and merged'
+	@echo 'make report          reports/ci_sample.md from the CI run in BUILD/ci'
+	@echo 'make cost            the deck layouts side by side in CPU against commit OLD'
+	@echo 'make fault-deck      the small fixed fault deck'
+	@echo 'make unit            the unit tests on every core'
 	@echo 'make test            unit tests, the CI samples afresh and their sign-off, as in CI'
 	@echo 'make signoff         every configuration in signoff/active, or CONFIGS'
+	@echo 'make venv            the virtual environment in VENV'
+	@echo 'make clean           removes BUILD'
+	@echo 'make help            this list'
 	@echo 'Variables CORNER, CELLS, JOBS (0 for every core), NETLIST (extracted or plain),'
-	@echo 'BUILD and CONFIGS'
+	@echo 'BUILD, CONFIGS, BUILT_AT (report-lib) and OLD (cost)'

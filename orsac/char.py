@@ -710,18 +710,23 @@ def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None,
 
 
 def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache=None,
-              layout: str = LAYOUT, netlist: str = "plain") -> Setup:
+              layout: str = LAYOUT, netlist: str = "plain", extract_with=None) -> Setup:
     """The setup of one cell at one corner of a corners file, its cache the one given or the
     build folder's. netlist: the kit's SPICE (plain), or BUILD/extracted/CELL.spice as
-    `signoff extract` wrote it (extracted)."""
+    `signoff extract` wrote it (extracted). With extract_with, a configuration, the extracted
+    netlist is extracted first where it is missing or its inputs changed."""
     from .cells import load_cell
     from .corners import get_corner, load_corners
+    from .extract import extracted
     from .kit import Kit
     kit = Kit()
     corner = get_corner(load_corners(corners_file, kit), corner_name)
+    full = kit.require_cell(corner.source_corner, cell_name)
     build = build_folder(build)
     path = None
     if netlist_kind(netlist) == "extracted":
+        if extract_with is not None:
+            extracted(kit, build, full, extract_with)
         path = extracted_netlist(build, kit.full_name(cell_name)).resolve()
         if not path.is_file() or path.stat().st_size == 0:
             raise OrsacError(f"{kit.full_name(cell_name)}: the extracted netlist {path} is "
@@ -994,12 +999,27 @@ def write_char(setup: Setup, r: CharResult, wall_s: float) -> None:
               f"{wall_s:.0f} s -> {files.liberty}")
 
 
+def check_units(corners_file, units) -> None:
+    """Every corner of (corner, cell, netlist) in the corners file and every cell in the kit,
+    before anything runs."""
+    from .corners import get_corner, load_corners
+    from .kit import Kit
+    kit = Kit()
+    corners = load_corners(corners_file, kit)
+    for corner_name, cell, _ in units:
+        kit.require_cell(get_corner(corners, corner_name).source_corner, cell)
+
+
 def char_cell(corners_file, corner: str, cell: str, build: Path, cache, layout: str,
-              cores: Cores, netlist: str = "plain") -> None:
+              cores: Cores, netlist: str = "plain", configs=()) -> None:
     """Characterise one cell at one corner from its plain or extracted netlist and write its
-    results, its decks on cores."""
+    results, its decks on cores. An extracted netlist is extracted first where it is missing or
+    stale, with the first of configs that lists the cell, or the library's configuration."""
+    from .extract import config_for
     t0 = time.monotonic()
-    setup = setup_run(corners_file, corner, cell, build, cache, layout or LAYOUT, netlist)
+    extract_with = config_for(configs, cell) if netlist == "extracted" else None
+    setup = setup_run(corners_file, corner, cell, build, cache, layout or LAYOUT, netlist,
+                      extract_with)
     with claim(setup):
         setup.say(f"characterisation started: {counted(cores.count, 'deck')} at once over every "
                   f"cell-corner of the run, build folder {build}, cache {setup.cache.folder}")

@@ -11,13 +11,15 @@ from . import OrsacError
 from .build import NETLISTS, build_folder, cell_label
 from .ngspice import StopSignal, runs_end_with_orsac
 
+DEFAULT_NETLIST = "extracted"
+
 
 # == Cell-corners of a command ================================================================
 
 def units(args) -> list[tuple[str, str, str]]:
     """(corner, cell, netlist) of every cell-corner the command runs: each cell at each corner
-    given, from the netlist given, or the cells and corners of each sign-off configuration given,
-    from the netlist its limits name."""
+    given, from the netlist given (extracted by default), or the cells and corners of each
+    sign-off configuration given, from the netlist its limits name."""
     from .library import config_netlist, config_sample
     units = []
     if args.config:
@@ -33,9 +35,17 @@ def units(args) -> list[tuple[str, str, str]]:
     else:
         if not args.corner or not args.cell:
             raise OrsacError("give --corner and --cell, or --config")
-        netlist = args.netlist or "plain"
+        netlist = args.netlist or DEFAULT_NETLIST
         units = [(corner, cell, netlist) for corner in args.corner for cell in args.cell]
     return list(dict.fromkeys(units))
+
+
+def checked_units(args) -> list[tuple[str, str, str]]:
+    """The units of the command, each corner in the corners file and each cell in the kit."""
+    from .char import check_units
+    todo = units(args)
+    check_units(args.corners, todo)
+    return todo
 
 
 def run_units(units, work, cores) -> list:
@@ -59,10 +69,12 @@ def make_cores(jobs: int):
 def cmd_char(args) -> int:
     from .char import char_cell
     build = build_folder(args.build)
+    todo = checked_units(args)
     cores = make_cores(args.jobs)
-    run_units(units(args),
+    run_units(todo,
               lambda corner, cell, netlist: char_cell(args.corners, corner, cell, build,
-                                                      args.cache, args.layout, cores, netlist),
+                                                      args.cache, args.layout, cores, netlist,
+                                                      args.config),
               cores)
     return 0
 
@@ -70,8 +82,8 @@ def cmd_char(args) -> int:
 def cmd_gate(args) -> int:
     from .gate import gate_cell
     build = build_folder(args.build)
+    todo = checked_units(args)
     cores = make_cores(args.jobs)
-    todo = units(args)
     passed = run_units(todo,
                        lambda corner, cell, netlist: gate_cell(args.corners, corner, cell, build,
                                                                args.cache, cores, netlist),
@@ -93,7 +105,7 @@ def cmd_merge(args) -> int:
         merges = config_merges(args.config, build)
     elif len(args.corner) == 1 and args.cell:
         merges = [(args.corner[0], args.cell, Path(args.out) if args.out else None,
-                   args.netlist or "plain")]
+                   args.netlist or DEFAULT_NETLIST)]
     else:
         raise OrsacError("give one --corner and its --cell, or --config")
     for corner, cells, out, netlist in merges:
@@ -140,9 +152,10 @@ def cmd_cost(args) -> int:
 
 
 def cmd_checklib(args) -> int:
-    from .library import check_library
+    from .library import check_library, pending_config
+    name, netlist = pending_config(Path(args.config), args.netlist)
     lines, problems = check_library(build_folder(args.build), args.corners, args.corner,
-                                    args.cell, args.pending, args.config, args.netlist)
+                                    args.cell, args.pending, name, netlist)
     for line in lines + problems:
         print(f"orsac checklib: {line}", file=sys.stderr)
     return 1 if problems else 0
@@ -168,7 +181,7 @@ def cmd_point(args) -> int:
         raise OrsacError("point: give one --corner and one --cell")
     rows = point_gate(args.corners, args.corner[0], args.cell[0], build_folder(args.build),
                       args.cache, args.slew, args.load, make_cores(args.jobs),
-                      args.netlist or "plain")
+                      args.netlist or DEFAULT_NETLIST)
     for r in sorted(rows, key=lambda r: -abs(r.error_ns) / r.allowed_ns):
         print(f"{r.related_pin}->{r.pin} {r.timing_sense} {r.when or 'default'} {r.table}: "
               f"Liberty {r.liberty_ns * 1000:.2f} ps, ngspice {r.ngspice_ns * 1000:.2f} ps, "
@@ -183,7 +196,7 @@ def cmd_ranked(args) -> int:
     if len(args.corner) != 1:
         raise OrsacError("ranked: give one --corner")
     rank_cells(args.corners, args.corner[0], args.cell, build, args.cache,
-               make_cores(args.jobs), args.netlist or "plain")
+               make_cores(args.jobs), args.netlist or DEFAULT_NETLIST)
     return 0
 
 
@@ -227,23 +240,26 @@ def add_run_arguments(parser, several=True) -> None:
     parser.add_argument("--jobs", type=whole_count, default=0,
                         help="ngspice runs at once over every cell-corner of the command, one "
                              "thread each (default 0, every core this process may use)")
-    add_netlist_argument(parser, default=None)
+    add_netlist_argument(parser, None)
 
 
-def add_netlist_argument(parser, default="plain") -> None:
+def add_netlist_argument(parser, default=DEFAULT_NETLIST,
+                         by_default=f"{DEFAULT_NETLIST}, unless a configuration names its own"
+                         ) -> None:
     parser.add_argument("--netlist", choices=NETLISTS, default=default,
-                        help="characterise from the kit's SPICE (plain, the default) or from "
-                             "BUILD/extracted/CELL.spice, the capacitance-only extraction of the "
-                             "kit's layout that `signoff extract CONFIG --to BUILD/extracted` "
-                             "writes (extracted); a configuration names its own")
+                        help="the runs from BUILD/extracted/CELL.spice, the capacitance-only "
+                             "extraction of the kit's layout that orsac char has `signoff "
+                             "extract` write where it is missing or its inputs changed "
+                             "(extracted), or from the kit's SPICE (plain); by default "
+                             f"{by_default}")
 
 
-def add_finished_arguments(parser) -> None:
+def add_finished_arguments(parser, netlist=DEFAULT_NETLIST, by_default=DEFAULT_NETLIST) -> None:
     """The cell-corners and build folder of a command that reads finished runs."""
     parser.add_argument("--corner", action="append", required=True, help="a corner, once each")
     parser.add_argument("--cell", action="append", required=True, help="a cell, once each")
     parser.add_argument("--build", default="build", help="the build folder (default build)")
-    add_netlist_argument(parser)
+    add_netlist_argument(parser, netlist, by_default)
 
 
 def make_parser() -> argparse.ArgumentParser:
@@ -255,9 +271,10 @@ def make_parser() -> argparse.ArgumentParser:
         "char", help="characterise cells at corners",
         description="Characterise each cell at each corner: the auxiliary deck, the arc decks, "
                     "any grid points gained, then one Liberty file a cell "
-                    "(BUILD/lib/CORNER/CELL.lib) and a run summary (BUILD/char/CORNER/CELL.json). "
-                    "The decks of every cell-corner share the cores, the largest first. "
-                    "Progress goes to stderr.")
+                    "(BUILD/lib_ext/CORNER/CELL.lib from the extracted netlist, BUILD/lib/CORNER/"
+                    "CELL.lib from the plain one) and a run summary (BUILD/char_ext/CORNER/"
+                    "CELL.json or BUILD/char/CORNER/CELL.json). The decks of every cell-corner "
+                    "share the cores, the largest first. Progress goes to stderr.")
     add_run_arguments(char_parser)
     char_parser.add_argument("--layout", choices=("alter", "copies"), default=None,
                              help="cell copies a transient analysis: one, its load altered "
@@ -270,18 +287,22 @@ def make_parser() -> argparse.ArgumentParser:
     merge_parser = commands.add_parser(
         "merge", help="merge a corner's passing cells into one library",
         description="Merge the cells that passed the gate at one corner into "
-                    "BUILD/lib/orsac_hd__CORNER.lib, or into --out, or those of each corner of a "
-                    "configuration into the library it names. A Liberty newer than its gate "
-                    "verdict is refused.")
+                    "BUILD/lib_ext/orsac_hd_ext__CORNER.lib (extracted netlists) or "
+                    "BUILD/lib/orsac_hd__CORNER.lib (plain), or into --out, or those of each "
+                    "corner of a configuration into the library it names. A Liberty newer than "
+                    "its gate verdict is refused.")
     add_run_arguments(merge_parser)
     merge_parser.add_argument("--out", default=None,
-                              help="the merged library (default BUILD/lib/orsac_hd__CORNER.lib)")
+                              help="the merged library (default BUILD/lib_ext/orsac_hd_ext__"
+                                   "CORNER.lib, or BUILD/lib/orsac_hd__CORNER.lib from the plain "
+                                   "netlists)")
     ranked_parser = commands.add_parser(
         "ranked", help="ranked worst-transition report decks",
         description="Walk every input change after every history at the reference slew and "
                     "load of the written tables, and rank the changes by how far their worst "
-                    "delay departs from the delay STA predicts (BUILD/ranked/CORNER/CELL.csv "
-                    "and .json). Progress goes to stderr.")
+                    "delay departs from the delay STA predicts (BUILD/ranked_ext/CORNER/"
+                    "CELL.csv and .json, or BUILD/ranked/ from the plain netlists). Progress "
+                    "goes to stderr.")
     add_run_arguments(ranked_parser, several=False)
     point_parser = commands.add_parser(
         "point", help="one off-grid point against the written Liberty",
@@ -296,7 +317,8 @@ def make_parser() -> argparse.ArgumentParser:
                     "single-input history and second history, and the history tour the tables "
                     "take their worst over, on one core. Write the spread over second "
                     "histories and the excess of the worst over the tables' worst "
-                    "(BUILD/twoback/CORNER/CELL.json). Progress goes to stderr.")
+                    "(BUILD/twoback_ext/CORNER/CELL.json, or BUILD/twoback/ from the plain "
+                    "netlists). Progress goes to stderr.")
     twoback_parser.add_argument("--corners", default="corners.toml",
                                 help="the operating points file (default corners.toml)")
     twoback_parser.add_argument("--corner", required=True, help="a corner's name in that file")
@@ -304,7 +326,7 @@ def make_parser() -> argparse.ArgumentParser:
     twoback_parser.add_argument("--build", default="build",
                                 help="the folder for run folders, the cache and the result "
                                      "(default build)")
-    add_netlist_argument(twoback_parser)
+    add_netlist_argument(twoback_parser, by_default=DEFAULT_NETLIST)
 
     # library checks
     checklib_parser = commands.add_parser(
@@ -314,11 +336,13 @@ def make_parser() -> argparse.ArgumentParser:
                     "cell left out stands on the pending list by its own key.")
     checklib_parser.add_argument("--corners", default="corners.toml",
                                  help="the operating points file (default corners.toml)")
-    add_finished_arguments(checklib_parser)
+    add_finished_arguments(checklib_parser, None, "the one the configuration's limits name")
     checklib_parser.add_argument("--pending", required=True,
                                  help="the pending list (signoff/pending)")
     checklib_parser.add_argument("--config", required=True,
-                                 help="the configuration's name in the pending keys (hd_adders)")
+                                 help="the sign-off configuration (signoff/hd_adders.toml): its "
+                                      "file's name keys the pending rows, and its limits name "
+                                      "the netlist")
     fault_parser = commands.add_parser("faultcheck",
                                        help="the small fixed fault deck (fa_1 at tt_025C_1v80)")
     fault_parser.add_argument("--build", default="build/faultdeck", help="emptied first, always")
@@ -370,9 +394,9 @@ def make_parser() -> argparse.ArgumentParser:
     cost_parser.add_argument("--out", required=True)
     histogram_parser = commands.add_parser(
         "histogram", help="unseen-point error histograms per timing table",
-        description="Count the gate's errors (BUILD/gate/CORNER/CELL.csv) in bins per timing "
-                    "table and write DIR/errors_CORNER.md and DIR/errors_CORNER.png for each "
-                    "corner.")
+        description="Count the gate's errors (BUILD/gate_ext/CORNER/CELL.csv, or BUILD/gate/ "
+                    "from the plain netlists) in bins per timing table and write "
+                    "DIR/errors_CORNER.md and DIR/errors_CORNER.png for each corner.")
     add_finished_arguments(histogram_parser)
     histogram_parser.add_argument("--out-dir", required=True,
                                   help="the folder for the tables and figures")

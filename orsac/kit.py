@@ -21,6 +21,7 @@ from orsac.model import LibraryHeader, PgPin
 DEFAULT_PDK_ROOT = "/opt/pdk"
 KNOWN_PROCESSES = ("tt", "ss", "ff")
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ADDER_RE = re.compile(r"^(fa|ha)[a-z]*_\d+$")       # full and half adders
 
 
 # == Liberty parser ===========================================================================
@@ -414,6 +415,24 @@ class Kit:
             raise OrsacError(f"PDK {self.pdk!r}: device model library {p} does not exist")
         return p
 
+    @property
+    def layout_path(self) -> Path:
+        """The library's layouts, one GDS file."""
+        p = self.pdk_root / self.pdk / "libs.ref" / self.library / "gds" / f"{self.library}.gds"
+        if not p.is_file():
+            raise OrsacError(f"library {self.library!r}: layout file {p} does not exist")
+        return p
+
+    @property
+    def magic_files(self) -> list[Path]:
+        """Magic's start-up file and technology file of the PDK."""
+        folder = self.pdk_root / self.pdk / "libs.tech" / "magic"
+        paths = [folder / f"{self.pdk}.magicrc", folder / f"{self.pdk}.tech"]
+        for p in paths:
+            if not p.is_file():
+                raise OrsacError(f"PDK {self.pdk!r}: Magic file {p} does not exist")
+        return paths
+
     def model_lines(self, process: str) -> list[str]:
         """The `.lib` section of `process`: its parameters and continuous models, with absolute
         include paths.
@@ -567,6 +586,22 @@ class Kit:
         )
 
     # cells
+    def cell_names(self, corner: str) -> list[str]:
+        return sorted(_cell_offsets(self._path(corner)))
+
+    def require_cell(self, corner: str, cell: str) -> str:
+        """The whole name of a cell the corner's Liberty holds."""
+        name = self.full_name(cell)
+        names = self.cell_names(corner)
+        if name in names:
+            return name
+        shorts = [n[len(self.prefix):] for n in names if n.startswith(self.prefix)]
+        adders = [n for n in shorts if ADDER_RE.match(n)]
+        raise OrsacError(f"{cell} is not a cell of the kit's {self.library}: its Liberty "
+                         f"{self._path(corner)} holds no cell {name}. The kit's adder cells are "
+                         f"{', '.join(adders) or 'none'}, and the cell groups of that file name "
+                         f"every cell of the kit")
+
     def cell(self, corner: str, cell: str) -> KitCell:
         name = self.full_name(cell)
         path = self._path(corner)

@@ -73,6 +73,16 @@ def config_netlist(config: Path) -> str:
                      f"SPICE or its capacitance-only extraction (\"c\")")
 
 
+def pending_config(config: Path, netlist: str | None = None) -> tuple[str, str]:
+    """The name that keys a configuration's pending rows (its file's stem) and the netlist its
+    limits name, which a netlist given must match."""
+    own = config_netlist(Path(config))
+    if netlist and netlist != own:
+        raise OrsacError(f"{config} is characterised from the {own} netlists, not from the "
+                         f"{netlist} ones that --netlist gives")
+    return Path(config).stem, own
+
+
 def _toml(path: Path, what: str) -> dict:
     try:
         return tomllib.loads(read_text(path, what))

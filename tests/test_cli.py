@@ -38,13 +38,14 @@ def test_char_refuses_bad_input_and_keeps_what_was_built(build, capsys, args, me
 def test_gate_without_a_written_library_fails(build, capsys):
     b, _ = build
     rc = main(["gate", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(b),
-               "--cache", str(b / "cache")])
+               "--cache", str(b / "cache"), "--netlist", "plain"])
     assert rc == 2 and "no written library" in capsys.readouterr().err
 
 
 def test_merge_of_a_cell_not_characterised_fails(build, capsys):
     b, keep = build
-    rc = main(["merge", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(b)])
+    rc = main(["merge", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(b),
+               "--netlist", "plain"])
     assert rc == 2 and "no written library" in capsys.readouterr().err
     assert keep.read_text() == "library (kept) {}\n"
 
@@ -103,7 +104,8 @@ def test_a_second_char_of_one_cell_corner_stops_and_names_the_first(build, capsy
                             cell=SimpleNamespace(name="sky130_fd_sc_hd__fa_1"),
                             corner=SimpleNamespace(name="tt_025C_1v20"))
     with claim(first):
-        rc = main(["char", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(b)])
+        rc = main(["char", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(b),
+                   "--netlist", "plain"])
     err = capsys.readouterr().err
     assert rc == 2 and "held by another Orsac run" in err and f"process {os.getpid()}" in err
     assert (mine / "ngspice.log").read_text() == "the first run's log\n"
@@ -146,10 +148,10 @@ def test_units_of_a_configuration_and_of_corners_and_cells(tmp_path):
         ("c1", "x__fa_1", "plain"), ("c2", "x__fa_1", "plain"), ("c2", "x__o2_1", "plain")]
     assert units(Namespace(config=[], corner=["c1", "c2"], cell=["fa_1", "ha_2"],
                            netlist=None)) == [
-        ("c1", "fa_1", "plain"), ("c1", "ha_2", "plain"), ("c2", "fa_1", "plain"),
-        ("c2", "ha_2", "plain")]
-    assert units(Namespace(config=[], corner=["c1"], cell=["fa_1"], netlist="extracted")) == [
-        ("c1", "fa_1", "extracted")]
+        ("c1", "fa_1", "extracted"), ("c1", "ha_2", "extracted"), ("c2", "fa_1", "extracted"),
+        ("c2", "ha_2", "extracted")]
+    assert units(Namespace(config=[], corner=["c1"], cell=["fa_1"], netlist="plain")) == [
+        ("c1", "fa_1", "plain")]
 
 
 @pytest.mark.parametrize("args,message", [
@@ -211,7 +213,7 @@ def test_merge_refuses_a_liberty_newer_than_its_gate(tmp_path, capsys, liberty_a
     _gated_fa_1(b, liberty_age_s)
     out = tmp_path / "merged.lib"
     assert main(["merge", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(b),
-                 "--out", str(out)]) == rc
+                 "--out", str(out), "--netlist", "plain"]) == rc
     assert message in capsys.readouterr().err
     assert out.is_file() == (rc == 0)
 
@@ -222,7 +224,7 @@ def test_a_non_utf8_byte_in_the_pending_list_names_its_line(tmp_path, capsys):
     pending = tmp_path / "pending"
     pending.write_bytes(b"# rows\nmiss:x  a reason\nmiss:y  caf\xff\n")
     rc = main(["checklib", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(b),
-               "--pending", str(pending), "--config", "hd_adders"])
+               "--pending", str(pending), "--config", str(ROOT / "signoff" / "hd_adders.toml")])
     err = capsys.readouterr().err
     assert rc == 2 and str(pending) in err and "line 3" in err and "0xff" in err
 
@@ -250,5 +252,5 @@ def test_a_job_count_that_is_not_whole_is_refused(build, capsys, jobs):
 def test_a_point_without_a_written_library_fails(build, capsys):
     b, _ = build
     rc = main(["point", "--corner", "tt_025C_1v00", "--cell", "maj3_2", "--slew", "5.217",
-               "--load", "0.0005653", "--build", str(b)])
+               "--load", "0.0005653", "--build", str(b), "--netlist", "plain"])
     assert rc == 2 and "no written library" in capsys.readouterr().err

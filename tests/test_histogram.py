@@ -137,7 +137,7 @@ def test_command_writes_both_files_for_each_corner(tmp_path, capsys):
     shutil.copytree(b / "gate" / "c1", b / "gate" / "c2")
     out = tmp_path / "out"
     rc = main(["histogram", "--corner", "c1", "--corner", "c2", "--cell", "fa_1",
-               "--build", str(b), "--out-dir", str(out)])
+               "--build", str(b), "--out-dir", str(out), "--netlist", "plain"])
     assert rc == 0
     for c in ("c1", "c2"):
         assert (out / f"errors_{c}.md").read_text().startswith(f"# Unseen-point errors at {c}")

@@ -66,9 +66,10 @@ def test_an_unknown_netlist_is_refused_before_any_run(netlist):
 
 
 def test_lib_builds_from_the_extracted_netlists_by_default():
+    """orsac char extracts what it needs, after it has checked the corner and cells."""
     out = dry_run("lib")
     assert out.returncode == 0, out.stderr
-    assert "signoff extract signoff/hd_adders_ext.toml --to build/extracted" in out.stdout
+    assert "signoff extract" not in out.stdout
     runs = re.findall(r"orsac\.cli (char|gate|merge) .*?--netlist (\S+)", out.stdout, re.S)
     assert runs == [("char", "extracted"), ("gate", "extracted"), ("merge", "extracted")]
 
@@ -80,5 +81,31 @@ def test_each_library_takes_its_own_netlist_and_configuration(target, netlist, c
     assert out.returncode == 0, out.stderr
     kinds = set(re.findall(r"--netlist (\S+)", out.stdout))
     assert kinds == {netlist}
-    assert f"--pending signoff/pending --config {config} --netlist {netlist}" in out.stdout
-    assert ("signoff extract" in out.stdout) == (netlist == "extracted")
+    assert (f"--pending signoff/pending --config signoff/{config}.toml \\\n"
+            f"  --netlist {netlist}") in out.stdout
+    assert "signoff extract" not in out.stdout
+
+
+# Help
+
+INTERNAL = {"library-steps", "gate-merge"}
+
+
+def phony_targets() -> set[str]:
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    line = next(ln for ln in text.splitlines() if ln.startswith(".PHONY:"))
+    return set(line.split(":", 1)[1].split())
+
+
+def test_help_lists_every_public_target():
+    out = subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", "help"],
+                         capture_output=True, text=True, timeout=30,
+                         env={"PATH": os.environ["PATH"]})
+    assert out.returncode == 0, out.stderr
+    listed = re.findall(r"^make (\S+) ", out.stdout, re.M)
+    assert len(listed) == len(set(listed))
+    assert set(listed) == phony_targets() - INTERNAL
+
+
+def test_the_phony_list_is_read_whole():
+    assert {"venv", "help", "cost", "ci-sample-ext"} <= phony_targets()

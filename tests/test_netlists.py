@@ -105,6 +105,61 @@ def test_merge_of_a_configuration_takes_no_netlist(tmp_path, capsys):
     assert rc == 2 and "either --config or" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("name,given,kind", [("hd_adders", None, "plain"),
+                                              ("hd_adders_ext", None, "extracted"),
+                                              ("hd_adders_ext", "extracted", "extracted")])
+def test_checklib_keys_the_pending_rows_by_the_configurations_file_name(name, given, kind):
+    from orsac.library import pending_config
+    assert pending_config(ROOT / "signoff" / f"{name}.toml", given) == (name, kind)
+
+
+def test_checklib_refuses_a_configuration_of_the_other_netlist():
+    from orsac.library import pending_config
+    with pytest.raises(OrsacError, match="hd_adders.toml is characterised from the plain "
+                                         "netlists, not from the extracted ones"):
+        pending_config(ROOT / "signoff" / "hd_adders.toml", "extracted")
+
+
+def test_checklib_takes_the_configurations_path_not_its_name(tmp_path, capsys):
+    rc = main(["checklib", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--build",
+               str(tmp_path), "--pending", str(ROOT / "signoff" / "pending"),
+               "--config", "hd_adders"])
+    assert rc == 2 and "hd_adders: the sign-off configuration does not exist" in (
+        capsys.readouterr().err)
+
+
+# == One default, extracted ===================================================================
+
+@pytest.mark.parametrize("argv,module,function", [
+    (["char"], "orsac.char", "char_cell"),
+    (["gate"], "orsac.gate", "gate_cell"),
+    (["merge"], "orsac.library", "merge_corner"),
+    (["point", "--slew", "0.1", "--load", "0.01"], "orsac.gate", "point_gate"),
+    (["ranked"], "orsac.ranked", "rank_cells"),
+    (["twoback"], "orsac.twoback", "twoback_cell"),
+    (["histogram", "--out-dir", "x"], "orsac.histogram", "write_histograms"),
+])
+def test_every_command_takes_the_extracted_netlist_by_default(tmp_path, monkeypatch, argv,
+                                                              module, function):
+    import importlib
+    seen = []
+
+    def record(*a):
+        seen.append(a[-2] if function == "char_cell" else a[-1])
+        return {"gate_cell": True, "point_gate": [], "merge_corner": tmp_path}.get(function)
+    monkeypatch.setattr(importlib.import_module(module), function, record)
+    rc = main(argv + ["--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(tmp_path)])
+    assert seen == ["extracted"] and rc == 0
+
+
+def test_the_help_of_char_and_merge_names_both_libraries():
+    from orsac.cli import make_parser
+    commands = make_parser()._subparsers._group_actions[0].choices
+    assert "BUILD/lib_ext/CORNER/CELL.lib" in commands["char"].description
+    assert "BUILD/lib/CORNER/CELL.lib" in commands["char"].description
+    assert "BUILD/lib_ext/orsac_hd_ext__CORNER.lib" in commands["merge"].description
+
+
 # == The extracted netlist of a run ===========================================================
 
 @pytest.mark.parametrize("content,word", [(None, "missing"), ("", "empty")])

@@ -41,7 +41,7 @@ def start_char(tmp_path, bin_dir, build: Path, name: str):
     proc = subprocess.Popen([sys.executable, "-m", "orsac.cli", "char",
                              "--corners", str(ROOT / "corners.toml"),
                              "--corner", "tt_025C_1v20", "--cell", "ha_2", "--jobs", "2",
-                             "--build", str(build)],
+                             "--build", str(build), "--netlist", "plain"],
                             cwd=tmp_path, env=env, stdout=subprocess.DEVNULL,
                             stderr=subprocess.PIPE, text=True)
     return proc, pids
