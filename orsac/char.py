@@ -24,6 +24,7 @@ from . import OrsacError
 from . import decks, provenance
 from .build import (RunFiles, build_folder, cache_folder, extracted_netlist, netlist_kind,
                     netlist_name, writable)
+from .grid import load_axis
 from .measure import MeasureError, Thresholds, Trace, first_input_time, output_edge
 from .ngspice import Cache, RunLabel, cache_key, read_raw, require_vectors, run_deck
 from .transitions import bits, euler_circuit, history_tour, single_input_transitions
@@ -64,6 +65,8 @@ class Setup:
     layout: str = LAYOUT
     kit: object = None               # orsac.kit.Kit
     reference: tuple = ()            # (ns, pF), the middle entry of each axis of the shipped grid
+    max_capacitance: dict = field(default_factory=dict)   # output -> pF, the kit's own
+    shipped_last_load: float = 0.0   # pF, the shipped grid's last load before it was moved out
 
     @property
     def run_root(self) -> Path:
@@ -697,8 +700,13 @@ def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None,
     if len({g[0] for g in grids}) != 1:
         raise OrsacError(f"{cell.name}: its outputs have different slew grids at "
                          f"{corner.source_corner}")
-    # one load grid a cell: both outputs carry the same load (the first output's grid)
-    loads = list(cell.grids[cell.outputs[0]][1])
+    # one load axis a cell, reaching every output's own max_capacitance
+    limits = {o: cell.kit_cell.output(o).max_capacitance for o in cell.outputs}
+    shipped = cell.grids[cell.outputs[0]][1]
+    try:
+        loads = load_axis(shipped, limits.values())
+    except ValueError as e:
+        raise OrsacError(f"{cell.name} at {corner.source_corner}: {e}") from None
     if layout not in LAYOUTS:
         raise OrsacError(f"deck layout {layout!r} is not one of {', '.join(LAYOUTS)}")
     return Setup(cell=cell, corner=corner, models=kit.model_lines(corner.process),
@@ -706,17 +714,22 @@ def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None,
                  ramp_factor=kit.ramp_check(corner.source_corner), slews=slews, loads=loads,
                  files=RunFiles.of(build, corner.name, cell.short, kind), cache=cache,
                  layout=layout,
-                 kit=kit, reference=(slews[(len(slews) - 1) // 2], loads[(len(loads) - 1) // 2]))
+                 kit=kit, reference=(slews[(len(slews) - 1) // 2], loads[(len(loads) - 1) // 2]),
+                 max_capacitance=limits, shipped_last_load=float(shipped[-1]))
 
 
 def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache=None,
-              layout: str = LAYOUT, netlist: str = "plain", writes=()) -> Setup:
+              layout: str = LAYOUT, netlist: str = "plain", writes=(),
+              extract_with=None) -> Setup:
     """The setup of one cell at one corner of a corners file, its cache the one given or the
     build folder's. netlist: the kit's SPICE (plain), or BUILD/extracted/CELL.spice as
-    `signoff extract` wrote it (extracted). The run folder, the cache and the folders of the
-    files that writes names (RunFiles names) must take a probe file."""
+    `signoff extract` wrote it (extracted). With extract_with, a configuration, the extracted
+    netlist is extracted first where it is missing or its inputs changed. The run folder, the
+    cache and the folders of the files that writes names (RunFiles names) must take a probe
+    file."""
     from .cells import load_cell
     from .corners import get_corner, load_corners
+    from .extract import extracted
     from .kit import Kit
 
     # The commit is read once a process, here before any deck runs, so that every file of the
@@ -725,9 +738,17 @@ def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache
 
     kit = Kit()
     corner = get_corner(load_corners(corners_file, kit), corner_name)
+    full = kit.require_cell(corner.source_corner, cell_name)
     build = build_folder(build)
+
+    # folders written, before any extraction or deck
+    RunFiles.of(build, corner.name, full, netlist).writable("run_root", *writes)
+    writable(cache_folder(build, cache), "the result cache")
+
     path = None
     if netlist_kind(netlist) == "extracted":
+        if extract_with is not None:
+            extracted(kit, build, full, extract_with)
         path = extracted_netlist(build, kit.full_name(cell_name)).resolve()
         if not path.is_file() or path.stat().st_size == 0:
             raise OrsacError(f"{kit.full_name(cell_name)}: the extracted netlist {path} is "
@@ -737,10 +758,6 @@ def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache
     cell = load_cell(kit, corner.source_corner, cell_name, netlist=path)
     setup = make_setup(kit, corner, cell, build, Cache(cache_folder(build, cache)),
                        netlist=path, layout=layout, kind=netlist)
-
-    # folders written
-    setup.files.writable("run_root", *writes)
-    writable(setup.cache.folder, "the result cache")
     return setup
 
 
@@ -756,7 +773,7 @@ def cell_model(setup: Setup, aux: Aux, arcset, comments=()) -> "CellModel":
     for o in cell.outputs:
         tr = [max(float(a.rise_transition.values.max()), float(a.fall_transition.values.max()))
               for a in arcset.timing[o]]
-        outputs.append(OutputPin(o, cell.function_strings[o], max(setup.loads), max(tr),
+        outputs.append(OutputPin(o, cell.function_strings[o], setup.max_capacitance[o], max(tr),
                                  arcset.timing[o], arcset.power[o]))
     leakage = [(cell.when_string(cell.env(st)), aux.leak_w[st] * 1e9)
                for st in range(cell.n_states)]
@@ -916,6 +933,10 @@ def model_comments(setup: Setup, plan: list[ArcDeck], arcset, rows: pd.DataFrame
         comments.append(f"grid points added to the shipped corner's grid: slews "
                         f"{grid_text(sorted(gained.slews))} ns, loads "
                         f"{grid_text(sorted(gained.loads))} pF")
+    if max(setup.loads) > setup.shipped_last_load:
+        comments.append(f"last load moved out from the shipped {setup.shipped_last_load:.6g} pF "
+                        f"to {max(setup.loads):.6g} pF, the largest max_capacitance of the "
+                        f"outputs")
     for largest, past in gained.cover:
         comments.append(f"slews {grid_text(past)} ns past the grid's last cover the largest "
                         f"output slew at max_capacitance, {largest:.4g} ns")
@@ -1005,13 +1026,27 @@ def write_char(setup: Setup, r: CharResult, wall_s: float) -> None:
               f"{wall_s:.0f} s -> {files.liberty}")
 
 
+def check_units(corners_file, units) -> None:
+    """Every corner of (corner, cell, netlist) in the corners file and every cell in the kit,
+    before anything runs."""
+    from .corners import get_corner, load_corners
+    from .kit import Kit
+    kit = Kit()
+    corners = load_corners(corners_file, kit)
+    for corner_name, cell, _ in units:
+        kit.require_cell(get_corner(corners, corner_name).source_corner, cell)
+
+
 def char_cell(corners_file, corner: str, cell: str, build: Path, cache, layout: str,
-              cores: Cores, netlist: str = "plain") -> None:
+              cores: Cores, netlist: str = "plain", configs=()) -> None:
     """Characterise one cell at one corner from its plain or extracted netlist and write its
-    results, its decks on cores."""
+    results, its decks on cores. An extracted netlist is extracted first where it is missing or
+    stale, with the first of configs that lists the cell, or the library's configuration."""
+    from .extract import config_for
     t0 = time.monotonic()
+    extract_with = config_for(configs, cell) if netlist == "extracted" else None
     setup = setup_run(corners_file, corner, cell, build, cache, layout or LAYOUT, netlist,
-                      writes=("liberty", "rows", "summary"))
+                      writes=("liberty", "rows", "summary"), extract_with=extract_with)
     with claim(setup):
         setup.say(f"characterisation started: {counted(cores.count, 'deck')} at once over every "
                   f"cell-corner of the run, build folder {build}, cache {setup.cache.folder}")

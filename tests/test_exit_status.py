@@ -126,7 +126,7 @@ def test_a_run_summary_without_its_grid_stops_the_point(tmp_path, capsys, no_dec
     summary = {k: v for k, v in (run["summary"] | change).items() if v is not None}
     run["files"].summary.write_text(json.dumps(summary))
     rc = main(["point", "--corner", CORNER, "--cell", "fa_1", "--slew", "0.3", "--load", "0.01",
-               "--build", str(build), "--jobs", "1"])
+               "--build", str(build), "--jobs", "1", "--netlist", "plain"])
     err = err_of(capsys)
     assert rc == 2 and str(run["files"].summary) in err and says in err
 
@@ -145,7 +145,7 @@ def test_the_liberty_is_read_before_any_deck_runs(tmp_path, capsys, no_decks, co
     if liberty == "cut":
         files.liberty.write_text(SAMPLE_LIB.read_text()[:1500])
     rc = main([command[0], "--corner", CORNER, "--cell", cell, "--build", str(build),
-               "--jobs", "1"] + command[1:])
+               "--jobs", "1", "--netlist", "plain"] + command[1:])
     err = err_of(capsys)
     assert rc == 2 and str(files.liberty) in err and says in err
 
@@ -196,7 +196,7 @@ def gated(build: Path, cell: str = "fa_1") -> dict:
 
 def checklib(build: Path, pending: Path) -> int:
     return main(["checklib", "--corner", CORNER, "--cell", "fa_1", "--build", str(build),
-                 "--pending", str(pending), "--config", "hd_adders"])
+                 "--pending", str(pending), "--config", str(ROOT / "signoff" / "hd_adders.toml")])
 
 
 def test_checklib_refuses_a_verdict_older_than_the_summary_cut_after_it(tmp_path, capsys):
@@ -236,7 +236,8 @@ def test_a_bad_verdict_stops_merge_and_checklib_naming_it(tmp_path, capsys, text
     if command == "checklib":
         rc = checklib(build, pending)
     else:
-        rc = main(["merge", "--corner", CORNER, "--cell", "fa_1", "--build", str(build)])
+        rc = main(["merge", "--corner", CORNER, "--cell", "fa_1", "--build", str(build),
+                   "--netlist", "plain"])
     err = err_of(capsys)
     assert rc == 2 and f"the gate verdict {files.verdict}" in err and says in err
     assert not (build / "lib" / f"orsac_hd__{CORNER}.lib").exists()
@@ -247,7 +248,8 @@ def test_a_missed_verdict_without_its_table_figures_is_named(tmp_path, capsys):
     files = gated(build)["files"]
     files.verdict.write_text(json.dumps(dict(cell="sky130_fd_sc_hd__fa_1", passes=False,
                                              tables=[dict(table="cell_rise")])))
-    rc = main(["merge", "--corner", CORNER, "--cell", "fa_1", "--build", str(build)])
+    rc = main(["merge", "--corner", CORNER, "--cell", "fa_1", "--build", str(build),
+                   "--netlist", "plain"])
     err = err_of(capsys)
     assert rc == 2 and str(files.verdict) in err and "has no 'ratio'" in err
 
@@ -284,7 +286,7 @@ def block():
             folder.chmod(0o755)
 
 
-RUN   = ["--corner", CORNER, "--cell", "ha_2", "--jobs", "1"]
+RUN   = ["--corner", CORNER, "--cell", "ha_2", "--jobs", "1", "--netlist", "plain"]
 POINT = ["point", "--slew", "0.3", "--load", "0.01"] + RUN
 # command, the folder made unwritable (b the build folder, c the cache), --cache given
 WRITERS = [
@@ -296,15 +298,15 @@ WRITERS = [
     pytest.param(["gate"] + RUN,    "b",                   False, id="gate-build"),
     pytest.param(["gate"] + RUN,    "c",                   True,  id="gate-cache"),
     pytest.param(["gate"] + RUN,    f"b/gate/{CORNER}",    False, id="gate-verdict"),
-    pytest.param(["merge", "--corner", CORNER, "--cell", "ha_2"],
+    pytest.param(["merge", "--corner", CORNER, "--cell", "ha_2", "--netlist", "plain"],
                  "b",                                      False, id="merge-build"),
-    pytest.param(["merge", "--corner", CORNER, "--cell", "ha_2"],
+    pytest.param(["merge", "--corner", CORNER, "--cell", "ha_2", "--netlist", "plain"],
                  "b/lib",                                  False, id="merge-lib"),
     pytest.param(POINT,             "c",                   True,  id="point-cache"),
     pytest.param(POINT,             f"b/run/{CORNER}",     False, id="point-run"),
     pytest.param(["ranked"] + RUN,  f"b/ranked/{CORNER}",  False, id="ranked-ranking"),
     pytest.param(["ranked"] + RUN,  "c",                   True,  id="ranked-cache"),
-    pytest.param(["twoback", "--corner", CORNER, "--cell", "ha_2"],
+    pytest.param(["twoback", "--corner", CORNER, "--cell", "ha_2", "--netlist", "plain"],
                  f"b/twoback/{CORNER}",                    False, id="twoback-result"),
 ]
 
