@@ -205,9 +205,9 @@ COST_CORNER := tt_025C_1v20
 COST_CELLS  := fa_1 o2bb2ai_1
 COST_RUNS   := old copies alter
 COST_DIR     = $(abspath $(BUILD))/cost
-COST_HEAD   := $(shell git rev-parse --short HEAD)
-COST_DIRTY  := $(shell git diff --quiet HEAD -- orsac decks || echo ' with uncommitted changes')
-COST_COMMIT := $(COST_HEAD)$(COST_DIRTY)
+# The commit as every written file names it, marked where the work tree differs
+COST_COMMIT  = $$(PYTHONPATH=$(CURDIR) $(PY) -c \
+  'from orsac.provenance import commit_text; print(commit_text())')
 
 cost: venv
 	rm -rf $(COST_DIR) && mkdir -p $(COST_DIR)/src
@@ -227,7 +227,7 @@ cost-old:
 # Layouts of this commit
 cost-copies cost-alter: cost-%:
 	$(ORSAC) char --corner $(COST_CORNER) $(call CELLARGS,$(COST_CELLS)) --layout $* --jobs 2 \
-	  --build $(COST_DIR)/$* --cache $(COST_DIR)/$*/cache
+	  --netlist plain --build $(COST_DIR)/$* --cache $(COST_DIR)/$*/cache
 
 # == CI and upkeep ============================================================================
 

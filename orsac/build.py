@@ -98,6 +98,14 @@ def netlist_name(path, kind: str, build, pdk_root) -> str:
     return str(path.absolute())
 
 
+def under_build(path, build) -> str:
+    """A file of the build folder as written files name it, BUILD/lib/CORNER/CELL.lib."""
+    path, build = Path(path).absolute(), Path(build).absolute()
+    if not path.is_relative_to(build):
+        raise OrsacError(f"{path} lies outside the build folder {build}")
+    return f"BUILD/{path.relative_to(build).as_posix()}"
+
+
 def cache_folder(build: Path, cache=None) -> Path:
     """The result cache: the one given, or the one inside the build folder."""
     return Path(cache) if cache else Path(build) / "cache"

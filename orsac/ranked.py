@@ -14,6 +14,7 @@ import pandas as pd
 
 from . import OrsacError, provenance
 from .arcs import interpolate
+from .build import under_build
 from .readback import read_csv_rows, read_json
 from .transitions import check_full_tour, full_tour
 
@@ -365,7 +366,8 @@ def ranked_cell(corners_file, corner_name: str, cell: str, build: Path, cache, c
                                                       if len(single) else None),
                        skew_rule="inputs of the edge that crosses its threshold first arrive "
                                  "at 0, those of the other edge at the window's measured skew",
-                       liberty=str(files.liberty), run_summary=str(files.summary),
+                       liberty=under_build(files.liberty, build),
+                       run_summary=under_build(files.summary, build),
                        top={k: (v.item() if hasattr(v, "item") else v) for k, v in top.items()})
         out_json.write_text(json.dumps(summary, indent=1))
     if summary["within_budget"] is False:

@@ -312,3 +312,12 @@ def test_a_changed_extracted_netlist_misses_the_cache(tmp_path):
     assert cache_key(deck, {}, tmp_path) != base
     path.write_text(text)
     assert cache_key(deck, {}, tmp_path) == base
+
+
+# == Files named under the build folder =======================================================
+
+def test_a_file_is_named_under_its_build_folder(tmp_path):
+    from orsac.build import under_build
+    assert under_build(tmp_path / "b" / "lib" / "x.lib", tmp_path / "b") == "BUILD/lib/x.lib"
+    with pytest.raises(OrsacError, match="lies outside the build folder"):
+        under_build(tmp_path / "other" / "x.lib", tmp_path / "b")
