@@ -45,7 +45,7 @@ ORSAC    := PYTHONPATH=$(CURDIR) $(PY) -m orsac.cli
 CELLARGS  = $(foreach c,$(1),--cell $(c))
 
 .PHONY: venv lib library library-ext library-steps library-char library-ranked library-ci \
-  report-lib report-lib-ext check-lib gate-merge netlists ci-sample ci-sample-ext signoff test \
+  report-lib report-lib-ext check-lib gate-merge netlists ci-samples signoff test \
   unit fault-deck report cost clean help
 
 # == Environment ==============================================================================
@@ -93,33 +93,28 @@ unit: venv
 	  tests | tee $(DURATIONS).log
 	sed -n '/slowest 15 durations/,$$p' $(DURATIONS).log > $(DURATIONS)
 
-# == CI sample ================================================================================
+# == CI samples ===============================================================================
 
 CI_CONFIGS     := ci_sample ci_sample_o2bb2ai_1
-CI_CONFIG_ARGS := $(foreach c,$(CI_CONFIGS),--config signoff/$(c).toml)
 CI_EXT_CONFIGS := ci_sample_ext
-CI_EXT_ARGS    := $(foreach c,$(CI_EXT_CONFIGS),--config signoff/$(c).toml)
+CI_CONFIG_ARGS := $(foreach c,$(CI_CONFIGS),--config signoff/$(c).toml)
+CI_ALL_ARGS    := $(foreach c,$(CI_CONFIGS) $(CI_EXT_CONFIGS),--config signoff/$(c).toml)
 CI_BUILD        = $(BUILD)/ci
 
-# Afresh from an empty cache
-ci-sample: venv
-	rm -rf $(CI_BUILD)/cache $(CI_BUILD)/lib $(CI_BUILD)/lib_o2bb2ai_1 $(CI_BUILD)/char \
-	  $(CI_BUILD)/gate $(CI_BUILD)/run
-	$(ORSAC) char $(CI_CONFIG_ARGS) --jobs $(JOBS) --build $(CI_BUILD)
-	$(ORSAC) gate $(CI_CONFIG_ARGS) --jobs $(JOBS) --build $(CI_BUILD)
-	$(ORSAC) merge $(CI_CONFIG_ARGS) --build $(CI_BUILD)
-
-# fa_1 from its extracted netlist, afresh: the netlist, its runs and its cache entries
-ci-sample-ext: venv
-	rm -rf $(CI_BUILD)/extracted $(CI_BUILD)/lib_ext $(CI_BUILD)/char_ext $(CI_BUILD)/gate_ext \
-	  $(CI_BUILD)/run_ext $(CI_BUILD)/cache_ext
+# Every CI configuration afresh, plain and extracted, as one pool of cores: one char, one gate
+# and one merge over all of them, so that one netlist's tail runs beside the other's decks.
+# The cache key covers the netlist's contents, so both netlists share one cache.
+ci-samples: venv
+	rm -rf $(CI_BUILD)/cache $(CI_BUILD)/extracted \
+	  $(foreach s,lib lib_o2bb2ai_1 char gate run,$(CI_BUILD)/$(s)) \
+	  $(foreach s,lib char gate run cache,$(CI_BUILD)/$(s)_ext)
 	for cfg in $(CI_EXT_CONFIGS); do \
 	  signoff extract signoff/$$cfg.toml --to $(CI_BUILD)/extracted \
 	    --out $(CI_BUILD)/extracted/log-$$cfg; \
 	done
-	$(ORSAC) char $(CI_EXT_ARGS) --jobs $(JOBS) --build $(CI_BUILD) --cache $(CI_BUILD)/cache_ext
-	$(ORSAC) gate $(CI_EXT_ARGS) --jobs $(JOBS) --build $(CI_BUILD) --cache $(CI_BUILD)/cache_ext
-	$(ORSAC) merge $(CI_EXT_ARGS) --build $(CI_BUILD)
+	$(ORSAC) char $(CI_ALL_ARGS) --jobs $(JOBS) --build $(CI_BUILD)
+	$(ORSAC) gate $(CI_ALL_ARGS) --jobs $(JOBS) --build $(CI_BUILD)
+	$(ORSAC) merge $(CI_ALL_ARGS) --build $(CI_BUILD)
 
 # == Library ==================================================================================
 
@@ -254,6 +249,7 @@ help:
 	@echo 'make check-lib       the gate over the library, misses against signoff/pending'
 	@echo 'make report-lib      reports/hd_adders.md, after make library and make signoff'
 	@echo 'make report-lib-ext  reports/hd_adders_ext.md, after make library-ext and make signoff'
+	@echo 'make ci-samples      every CI configuration afresh in build/ci, as one pool of cores'
 	@echo 'make test            unit tests, the CI samples afresh and their sign-off, as in CI'
 	@echo 'make signoff         every configuration in signoff/active, or CONFIGS'
 	@echo 'Variables CORNER, CELLS, JOBS (0 for every core), NETLIST (extracted or plain),'

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-JOBS_TARGETS = ["lib", "gate-merge", "ci-sample", "library", "library-char", "library-ranked",
+JOBS_TARGETS = ["lib", "gate-merge", "ci-samples", "library", "library-char", "library-ranked",
                 "check-lib", "cost"]
 
 
@@ -82,3 +82,29 @@ def test_each_library_takes_its_own_netlist_and_configuration(target, netlist, c
     assert kinds == {netlist}
     assert f"--pending signoff/pending --config {config} --netlist {netlist}" in out.stdout
     assert ("signoff extract" in out.stdout) == (netlist == "extracted")
+
+
+# CI samples
+
+CI_ALL = ("--config signoff/ci_sample.toml --config signoff/ci_sample_o2bb2ai_1.toml "
+          "--config signoff/ci_sample_ext.toml")
+
+
+def test_ci_samples_run_every_configuration_as_one_pool():
+    out = dry_run("ci-samples", "JOBS=2")
+    assert out.returncode == 0, out.stderr
+    runs = re.findall(r"orsac\.cli (char|gate|merge) (.*)$", out.stdout, re.M)
+    assert [command for command, _ in runs] == ["char", "gate", "merge"]
+    assert all(line.startswith(CI_ALL) for _, line in runs)
+    assert all("--cache" not in line for _, line in runs)
+
+
+def test_ci_samples_extract_before_the_pool_from_an_empty_start():
+    out = dry_run("ci-samples", "JOBS=2")
+    assert out.returncode == 0, out.stderr
+    extract = out.stdout.index("signoff extract signoff/$cfg.toml --to build/ci/extracted")
+    assert "for cfg in ci_sample_ext; do" in out.stdout
+    assert out.stdout.index("rm -rf build/ci/cache") < extract < out.stdout.index("orsac.cli char")
+    for folder in ("cache", "extracted", "char", "gate", "run", "lib", "lib_o2bb2ai_1",
+                   "char_ext", "gate_ext", "run_ext", "lib_ext", "cache_ext"):
+        assert re.search(rf"build/ci/{folder}( |$)", out.stdout, re.M), folder
