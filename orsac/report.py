@@ -88,8 +88,8 @@ NETLIST_TEXT = {"plain":     "the kit's SPICE",
                 "extracted": "the Magic extraction of the kit's layouts, capacitance only"}
 
 
-CI_MADE_BY = ("`make test` (tests/ci.sh: `make ci-sample`, `make ci-sample-ext`, "
-              "`make signoff`, `orsac report`)")
+CI_MADE_BY = ("`make test` (tests/ci.sh: `make ci-samples`, `make signoff`, "
+              "`orsac report`)")
 MADE_BY = {"ci_sample":           CI_MADE_BY,
            "ci_sample_o2bb2ai_1": CI_MADE_BY,
            "ci_sample_ext":       CI_MADE_BY,
@@ -295,16 +295,15 @@ def render_ci(configs: list[Path], build: Path, built_at: str | None = None,
 # == CI stages ================================================================================
 
 # minutes a stage of tests/ci.sh may take; tests/ci.sh takes each budget from here
-STAGE_BUDGET_MIN = {"install":          2,
-                    "unit-tests":       3,
-                    "ci-sample":        20,
-                    "mis":              3,
-                    "chains":           5,
-                    "estimators":       5,
-                    "power":            3,
-                    "extracted-sample": 8,
-                    "signoff":          6,
-                    "report":           1}
+STAGE_BUDGET_MIN = {"install":    1,
+                    "unit-tests": 3,
+                    "ci-samples": 34,
+                    "mis":        3,
+                    "chains":     4,
+                    "estimators": 4,
+                    "power":      3,
+                    "signoff":    3,
+                    "report":     1}
 
 
 def read_stages(path: Path) -> list[tuple[str, float, int]]:

@@ -5,7 +5,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 BUILD=${BUILD:-build}
-CI_BUILD=$BUILD/ci           # the CI sample's own build folder (make ci-sample), apart from the library's
+CI_BUILD=$BUILD/ci           # the CI samples' own build folder (make ci-samples), apart from the library's
 # the CI configurations, as the Makefile lists them: from the plain netlists, then the extracted
 read -r -a CI_CONFIGS <<< "${CI_CONFIGS:?make test passes CI_CONFIGS}"
 read -r -a CI_EXT_CONFIGS <<< "${CI_EXT_CONFIGS:?make test passes CI_EXT_CONFIGS}"
@@ -28,14 +28,19 @@ stage_end() {
   (( seconds > 60 * budget )) && verdict="PAST its budget of $budget min"
   echo "=== stage $STAGE: $seconds s, $verdict${1:+, $1}"
 }
-processes() {  # ngspice processes and measuring time recorded under $CI_BUILD/$1
-  $PY - "$CI_BUILD" "$1" <<'PY'
+processes() {  # ngspice work recorded under the folders of $CI_BUILD given, in all and by run
+  $PY - "$CI_BUILD" "$@" <<'PY'
 import json, sys, pathlib
-root = pathlib.Path(sys.argv[1]) / sys.argv[2]
-runs = [json.loads(p.read_text()) for p in root.glob("*/*.json")]
-print(f"{sum(r['processes'] for r in runs)} ngspice processes, "
-      f"{sum(r['cpu_s'] for r in runs):.0f} s of their CPU, "
-      f"{sum(r['measure_s'] for r in runs):.0f} s measuring")
+build, folders = pathlib.Path(sys.argv[1]), sys.argv[2:]
+runs = {(folder, p.parent.name, p.stem): json.loads(p.read_text())
+        for folder in folders for p in sorted((build / folder).glob("*/*.json"))}
+if not runs:
+    sys.exit(f"CI: no run summary under {', '.join(str(build / f) for f in folders)}")
+each = ", ".join(f"{cell}{' (extracted)' if folder.endswith('_ext') else ''} at {corner} "
+                 f"{r['cpu_s']:.0f} s" for (folder, corner, cell), r in runs.items())
+print(f"{sum(r['processes'] for r in runs.values())} ngspice processes, "
+      f"{sum(r['cpu_s'] for r in runs.values()):.0f} s of their CPU ({each}), "
+      f"{sum(r['measure_s'] for r in runs.values()):.0f} s measuring")
 PY
 }
 
@@ -50,13 +55,11 @@ stage_start unit-tests
 make --no-print-directory unit DURATIONS="$CI_BUILD/unit-durations.txt"
 stage_end
 
-stage_start ci-sample
-make --no-print-directory ci-sample BUILD="$BUILD"
-stage_end "characterisation: $(processes char); unseen-points gate: $(processes gate)"
-
-stage_start extracted-sample
-make --no-print-directory ci-sample-ext BUILD="$BUILD"
-stage_end "characterisation: $(processes char_ext); unseen-points gate: $(processes gate_ext)"
+stage_start ci-samples
+make --no-print-directory ci-samples BUILD="$BUILD"
+char_work=$(processes char char_ext)
+gate_work=$(processes gate gate_ext)
+stage_end "characterisation: $char_work; unseen-points gate: $gate_work"
 
 stage_start signoff
 # the measured history spread is covered by each configuration's wider factors, and no factor

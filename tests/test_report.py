@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------------------------
 # test_report.py    report figures by hand
 # ---------------------------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import pandas as pd
@@ -394,19 +395,48 @@ def test_stage_budgets_total_56_minutes():
     assert sum(STAGE_BUDGET_MIN.values()) == 56
 
 
+def test_stage_budgets_of_each_stage():
+    from orsac.report import STAGE_BUDGET_MIN
+    assert STAGE_BUDGET_MIN == {"install": 1, "unit-tests": 3, "ci-samples": 34, "mis": 3,
+                                "chains": 4, "estimators": 4, "power": 3, "signoff": 3,
+                                "report": 1}
+
+
+def test_every_stage_of_ci_sh_has_a_budget():
+    from orsac.report import STAGE_BUDGET_MIN
+    script = (Path(__file__).parent / "ci.sh").read_text()
+    stages = re.findall(r"^stage_start (\S+)$", script, re.M)
+    assert stages == ["install", "unit-tests", "ci-samples", "signoff", "report"]
+    assert set(stages) <= set(STAGE_BUDGET_MIN)
+
+
 def test_stages_just_within_and_just_past_their_budgets():
-    # install 120 s on 2 min: within. unit-tests 181 s on 3 min: 1 s past, rounded up to
-    # 0.1 min. Total 301 s = 5.0 min on 2 + 3 = 5 min: 1 s past.
+    # install 60 s on 1 min: at its budget, within. unit-tests 181 s on 3 min: 1 s past,
+    # rounded up to 0.1 min. ci-samples 2039 s on 34 min: 1 s short. Total 2280 s on
+    # 1 + 3 + 34 = 38 min: at its budget, within.
     from orsac.report import stage_lines
     lines = stage_lines(CASES / "report_stages.tsv")
-    assert lines[-3:] == ["| install | 2.0 | 2 | yes |",
+    assert lines[-4:] == ["| install | 1.0 | 1 | yes |",
                           "| unit-tests | 3.0 | 3 | past by 0.1 min |",
-                          "| total | 5.0 | 5 | past by 0.1 min |"]
+                          "| ci-samples | 34.0 | 34 | yes |",
+                          "| total | 38.0 | 38 | yes |"]
+
+
+def test_stages_past_in_total():
+    # install 59 s, 1 s short. unit-tests 180 s, at its budget. ci-samples 2042 s, 2 s past.
+    # Total 2281 s on 38 min: 1 s past.
+    from orsac.report import stage_lines
+    lines = stage_lines(CASES / "report_stages_total.tsv")
+    assert lines[-4:] == ["| install | 1.0 | 1 | yes |",
+                          "| unit-tests | 3.0 | 3 | yes |",
+                          "| ci-samples | 34.0 | 34 | past by 0.1 min |",
+                          "| total | 38.0 | 38 | past by 0.1 min |"]
 
 
 @pytest.mark.parametrize("case,message", [
     ("report_stages_unknown.tsv", "stage 'history-spread', which has no budget"),
-    ("report_stages_budget.tsv", "budget of 25 min, the specification 20 min"),
+    ("report_stages_old_name.tsv", "stage 'extracted-sample', which has no budget"),
+    ("report_stages_budget.tsv", "budget of 20 min, the specification 34 min"),
     ("report_stages_garbled.tsv", "line 2 is not NAME<TAB>SECONDS<TAB>BUDGET_MINUTES"),
     ("report_stages_twice.tsv", "lists stage install twice"),
     ("report_stages_negative.tsv", "line 1 has no wall time"),
