@@ -7,6 +7,7 @@ import re
 import subprocess
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -16,7 +17,7 @@ from orsac.char import ArcDeck, Cores, make_setup, run_arc_deck, run_aux, window
 from orsac.corners import get_corner, load_corners
 from orsac.kit import Kit
 from orsac.ngspice import Cache
-from orsac.transitions import history_tour, single_input_transitions
+from orsac.transitions import euler_circuit, single_input_transitions
 
 ROOT = Path(__file__).resolve().parent.parent
 SLEW, LOAD = 0.0531329, 0.0033953           # a grid point of fa_1's kit grid (ns, pF)
@@ -33,11 +34,13 @@ REFERENCE_OPTIONS = "reltol=1e-6 trtol=1 chgtol=1e-16"
 DELAY_BOUND = (0.005, 0.5e-12)              # 0.5 % or 0.5 ps, whichever is larger
 SLEW_BOUND = 0.01                           # 1 %
 
-# Two groups of near equal time for two workers under --dist loadgroup. Each group holds one
-# corner's options reference and the other corner's pin capacitance reference, which take
-# most of the time. The small deck's tests join group A, so its fixtures run once.
+# Groups of tests that share module fixtures, each kept on one worker under --dist loadgroup so
+# that the fixtures run once: one corner's reference runs a group, and the small deck.
 GROUP_A = pytest.mark.xdist_group("sim_a")
 GROUP_B = pytest.mark.xdist_group("sim_b")
+SMALL_DECK = pytest.mark.xdist_group("sim_small")
+CORNERS = [pytest.param("tt_025C_1v80", marks=GROUP_A),
+           pytest.param("tt_025C_1v20", marks=GROUP_B)]
 
 
 def _setup(tmp, corner_name="tt_025C_1v80"):
@@ -85,26 +88,69 @@ def errors(rows, ref):
 
 # == Options against a reference ==============================================================
 
-@pytest.mark.parametrize("corner", [pytest.param("tt_025C_1v80", marks=GROUP_A),
-                                    pytest.param("tt_025C_1v20", marks=GROUP_B)])
-def test_options_against_the_reference(tmp_path, corner):
-    """fa_1 at the fastest slew and smallest load of the kit grid, where the step error of
-    the option study was largest: every window of the tour and every settled start."""
-    s = _setup(tmp_path, corner)
+# The options deck drives fa_1 at the fastest slew and smallest load of the kit grid, where the
+# step error of the option study was largest. The tour of the library's decks holds every
+# single-input step after every other state, joined by multi-input steps. The step error of
+# OPTIONS is largest on the multi-input steps, and a single-input tour alone hides most of it.
+# This tour therefore takes every step between two different states once, single- and
+# multi-input, each after a tour history. Every single-input step also runs once from its
+# settled start. That is a fifth of the library tour's windows, with every kind of step in it.
+# The default chgtol, which OPTIONS replaced, misses both bounds on this deck.
+def _options_deck(s, aux) -> ArcDeck:
+    steps = [(p, c) for p in range(1 << s.n) for c in range(1 << s.n) if p != c]
     slew, load = s.slews[0], s.loads[0]
-    s.slews, s.loads = [slew], [load]
-    aux = run_aux(s, Cores(1))
-    deck = ArcDeck("options", slew, [load], window_for(s, slew, aux), history_tour(s.n),
+    return ArcDeck("options", slew, [load], window_for(s, slew, aux), euler_circuit(steps, 0),
                    list(single_input_transitions(s.n)))
+
+
+@pytest.fixture(scope="module")
+def corner_runs(tmp_path_factory):
+    """corner -> (setup, auxiliary run, options deck, its reference rows), each run once for
+    the module, with the kit grid and Orsac's options."""
+    runs = {}
+
+    def get(corner):
+        if corner not in runs:
+            s = _setup(tmp_path_factory.mktemp(corner), corner)
+            aux = run_aux(s, Cores(1))
+            deck = _options_deck(s, aux)
+            ref_setup = replace(s, options=REFERENCE_OPTIONS,
+                                steps_per_window=10 * s.steps_per_window)
+            ref, _ = run_arc_deck(ref_setup, replace(deck, name="reference"), aux)
+            runs[corner] = s, aux, deck, ref
+        return runs[corner]
+    return get
+
+
+def test_options_deck_takes_every_step_once():
+    s = SimpleNamespace(n=3, slews=[SLEW], loads=[LOAD], ramp_factor=1.0, window_delays=8)
+    deck = _options_deck(s, SimpleNamespace(pilot={"slowest": 1e-10}))
+    steps = list(zip(deck.tour, deck.tour[1:]))
+    assert len(steps) == len(set(steps)) == 8 * 7
+    assert all(p != c for p, c in steps)
+    assert sorted(deck.settled) == sorted(single_input_transitions(3))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_options_against_the_reference(corner_runs, corner):
+    s, aux, deck, ref = corner_runs(corner)
     rows, _ = run_arc_deck(s, deck, aux)
-    ref_setup = replace(s, options=REFERENCE_OPTIONS, steps_per_window=10 * s.steps_per_window)
-    ref, _ = run_arc_deck(ref_setup, replace(deck, name="reference"), aux)
     delay, slew_err = errors(rows, ref)
     assert delay <= 1.0, f"{corner}: delay error {delay:.2f} of the bound"
     assert slew_err <= SLEW_BOUND, f"{corner}: slew error {100 * slew_err:.2f} %"
 
 
-@GROUP_A
+@GROUP_B
+def test_default_chgtol_misses_both_bounds(corner_runs):
+    s, aux, deck, ref = corner_runs("tt_025C_1v20")
+    options = re.sub(r"chgtol=\S+", "chgtol=1e-14", s.options)
+    assert options != s.options
+    rows, _ = run_arc_deck(replace(s, options=options), replace(deck, name="chgtol"), aux)
+    delay, slew_err = errors(rows, ref)
+    assert delay > 1.0 and slew_err > SLEW_BOUND, (delay, slew_err)
+
+
+@SMALL_DECK
 def test_errors_catch_a_swapped_edge_and_a_doubled_slew(base):
     """The comparison itself: identical runs give zero, a 1 ps shift on a 0.1 ns delay is
     2 of the bound, a doubled slew is 100 %."""
@@ -121,7 +167,7 @@ def test_errors_catch_a_swapped_edge_and_a_doubled_slew(base):
         errors(rows[rows["output"] == "SUM"], rows)
 
 
-@GROUP_A
+@SMALL_DECK
 def test_ten_times_finer_step_moves_nothing(setup, base):
     s, aux = setup
     fine, _ = run_arc_deck(replace(s, steps_per_window=10 * s.steps_per_window),
@@ -132,7 +178,7 @@ def test_ten_times_finer_step_moves_nothing(setup, base):
 
 # == Deck layout and models ===================================================================
 
-@GROUP_A
+@SMALL_DECK
 def test_altered_loads_equal_copies_in_one_analysis(setup):
     """Two loads, one copy an analysis with its load altered, against two copies in one
     analysis: a load that was not altered would move the delays by tens of ps."""
@@ -146,7 +192,7 @@ def test_altered_loads_equal_copies_in_one_analysis(setup):
     assert by_load[loads[1]] > by_load[loads[0]] + 50e-12
 
 
-@GROUP_A
+@SMALL_DECK
 def test_model_section_equals_the_kit_library(setup, base):
     """The deck's model lines against the kit's whole `.lib` section on the same deck."""
     s, aux = setup
@@ -158,7 +204,7 @@ def test_model_section_equals_the_kit_library(setup, base):
 
 # == Second simulation ========================================================================
 
-@GROUP_A
+@SMALL_DECK
 def test_second_simulation_by_ngspice_meas(setup, base, tmp_path):
     """The settled start 010 -> 011 (A rises with B=1): Orsac's delays, slews and transition
     delay against ngspice's own .meas on a separate deck with a 1 ps maximum step and the
@@ -208,7 +254,7 @@ set num_threads=1
         assert abs(got - want) <= max(0.01 * abs(want), 1e-12), (got, want)
 
 
-@GROUP_A
+@SMALL_DECK
 def test_energy_does_not_grow_with_the_window(setup, base):
     """Doubling the window must move each window's internal energy by less than the 0.5 fJ
     bound, since leakage is taken out per state."""
@@ -221,14 +267,12 @@ def test_energy_does_not_grow_with_the_window(setup, base):
     assert np.all(np.abs(a["energy"] - b["energy"]) < 0.5e-15), np.abs(a["energy"] - b["energy"]).max()
 
 
-@pytest.mark.parametrize("corner", [pytest.param("tt_025C_1v80", marks=GROUP_B),
-                                    pytest.param("tt_025C_1v20", marks=GROUP_A)])
-def test_pin_capacitance_against_the_reference(tmp_path, corner):
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pin_capacitance_against_the_reference(corner_runs, corner):
     """Charge over swing on every input of fa_1, both edges, within 0.05 fF of the reference
     run of the auxiliary deck."""
-    s = _setup(tmp_path, corner)
-    ours = run_aux(s, Cores(1)).pincap
+    s, aux, _, _ = corner_runs(corner)
     ref = run_aux(replace(s, aux_options=REFERENCE_OPTIONS,
                           steps_per_window=10 * s.steps_per_window), Cores(1)).pincap
-    worst = max(abs(ours[p][e] - ref[p][e]) for p in ours for e in ("rise", "fall"))
+    worst = max(abs(aux.pincap[p][e] - ref[p][e]) for p in aux.pincap for e in ("rise", "fall"))
     assert worst <= 0.05e-15, f"{corner}: pin capacitance {worst * 1e15:.3f} fF off"
