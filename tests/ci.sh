@@ -5,7 +5,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 BUILD=${BUILD:-build}
-CI_BUILD=$BUILD/ci           # the CI samples' own build folder (make ci-samples), apart from the library's
+CI_BUILD=$BUILD/ci           # the CI samples' build folder (make ci-samples), apart from the library's
 # the CI configurations, as the Makefile lists them: from the plain netlists, then the extracted
 read -r -a CI_CONFIGS <<< "${CI_CONFIGS:?make test passes CI_CONFIGS}"
 read -r -a CI_EXT_CONFIGS <<< "${CI_EXT_CONFIGS:?make test passes CI_EXT_CONFIGS}"

@@ -88,14 +88,11 @@ def errors(rows, ref):
 
 # == Options against a reference ==============================================================
 
-# The options deck drives fa_1 at the fastest slew and smallest load of the kit grid, where the
-# step error of the option study was largest. The tour of the library's decks holds every
-# single-input step after every other state, joined by multi-input steps. The step error of
-# OPTIONS is largest on the multi-input steps, and a single-input tour alone hides most of it.
-# This tour therefore takes every step between two different states once, single- and
-# multi-input, each after a tour history. Every single-input step also runs once from its
-# settled start. That is a fifth of the library tour's windows, with every kind of step in it.
-# The default chgtol, which OPTIONS replaced, misses both bounds on this deck.
+# fa_1 at the fastest slew and smallest load of the kit grid, where the step error of the
+# option study was largest. The step error peaks on the multi-input steps that join the
+# library's tour, so this deck takes every step between two different states once after a tour
+# history, and every single-input step once from its settled start. That is 80 windows of the
+# library deck's 288, and at tt_025C_1v20 the default chgtol still misses both bounds on it.
 def _options_deck(s, aux) -> ArcDeck:
     steps = [(p, c) for p in range(1 << s.n) for c in range(1 << s.n) if p != c]
     slew, load = s.slews[0], s.loads[0]
