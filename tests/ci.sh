@@ -32,10 +32,12 @@ processes() {  # ngspice work recorded under the folders of $CI_BUILD given, in 
   $PY - "$CI_BUILD" "$@" <<'PY'
 import json, sys, pathlib
 build, folders = pathlib.Path(sys.argv[1]), sys.argv[2:]
-runs = {(folder, p.parent.name, p.stem): json.loads(p.read_text())
-        for folder in folders for p in sorted((build / folder).glob("*/*.json"))}
-if not runs:
-    sys.exit(f"CI: no run summary under {', '.join(str(build / f) for f in folders)}")
+runs = {}
+for folder in folders:
+    found = sorted((build / folder).glob("*/*.json"))
+    if not found:
+        sys.exit(f"CI: no run summary under {build / folder}")
+    runs |= {(folder, p.parent.name, p.stem): json.loads(p.read_text()) for p in found}
 each = ", ".join(f"{cell}{' (extracted)' if folder.endswith('_ext') else ''} at {corner} "
                  f"{r['cpu_s']:.0f} s" for (folder, corner, cell), r in runs.items())
 print(f"{sum(r['processes'] for r in runs.values())} ngspice processes, "
