@@ -6,7 +6,7 @@
 Design review
 =============
 
-The plan of Orsac went through three reviews. This document gives one table a review, with a row
+The plan of Orsac went through four reviews. This document gives one table a review, with a row
 for each finding. A row names the failing case, its severity, the fix as Orsac holds it or the
 reason there is none, and the test or run that covers it. A figure names the run that made it.
 
@@ -341,12 +341,14 @@ is measured against the output time STA predicts from the input arrival times pl
 The case stays on the pending list until ``part:mis_tables`` is built.
 
 
-6. Probe of the run machinery
-=============================
+6. Probes of the run machinery
+==============================
 
-A probe ran ha_2 at tt_025C_1v20 on one core as a new user would, and found five defects of
-the run machinery. Each has a test that failed before its fix. They are given in the table
-below.
+A first probe ran ha_2 at tt_025C_1v20 on one core as a new user would, and found five defects
+of the run machinery, P1 to P5. A second probe, of main at ea888f1 with ha_2 at tt_025C_1v20
+from the extracted netlist, tried about thirty new-user and bad-input cases and found ten more,
+P6 to P15. Each has a test that failed before its fix, except where the row says otherwise.
+They are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -395,3 +397,97 @@ below.
        does.
      - ``tests/test_cli.py::test_merge_refuses_a_liberty_newer_than_its_gate`` (one second
        newer refused, equal and older merged).
+   * - P6
+     - An error that is not Orsac's own, such as a garbled JSON file, gave a traceback and
+       exit 1, the exit of a judged miss.
+     - high
+     - ``main`` in ``orsac/cli.py`` prints the traceback of any such error and exits 2. Exit 1
+       is kept for a judged miss of an own gate.
+     - ``tests/test_exit_status.py::test_an_unforeseen_error_prints_its_traceback_and_exits_2``.
+   * - P7
+     - The run summary ``char_ext/tt_025C_1v20/ha_2.json`` cut to 700 bytes. ``orsac gate``
+       exited 1, ``make gate-tt_025C_1v20-ha_2`` took that as a miss and exited 0, and
+       ``orsac checklib`` merged ha_2 on its earlier verdict. A summary of ``[]`` gave an
+       AttributeError and exit 1.
+     - high
+     - Every JSON, pickle and CSV file read back goes through ``orsac/readback.py``, whose
+       error names the file, what it is and what is wrong with it (cut short, garbled, of the
+       wrong type, a key missing), with exit 2. ``gate-%`` in the Makefile accepts exit 1
+       only. ``gate.fresh_files`` refuses a verdict older than its run summary or its Liberty.
+     - ``tests/test_exit_status.py::test_a_bad_run_summary_stops_the_gate_naming_it``,
+       ``::test_checklib_refuses_a_verdict_older_than_the_summary_cut_after_it``,
+       ``::test_a_bad_verdict_stops_merge_and_checklib_naming_it``;
+       ``tests/test_makefile.py::test_a_run_summary_cut_short_stops_the_gate_target``,
+       ``::test_the_gate_target_takes_a_miss_and_stops_at_an_error``;
+       ``tests/test_library.py::test_a_verdict_older_than_its_summary_or_liberty_is_refused``;
+       ``tests/test_readback.py``.
+   * - P8
+     - ``--build`` or ``--cache`` on a folder that cannot be written gave an OSError traceback
+       and exit 1, after the auxiliary deck had run.
+     - medium
+     - ``build.writable`` writes a probe file in each folder a command will write (run folder,
+       cache, results, merged library) before any extraction or deck, and names a folder that
+       refuses it, with exit 2.
+     - ``tests/test_exit_status.py::test_an_unwritable_folder_is_named_before_any_deck`` (char,
+       gate, merge, point, ranked and the deep tour), ``::test_an_unwritable_fault_deck_folder_is_named``,
+       ``::test_a_lock_that_cannot_be_written_is_named``. The tests run as root, where mode
+       0o555 stops no write, so the build-folder cases put a file in the folder's place.
+   * - P9
+     - ``orsac point --slew -1``, ``--slew nan`` or ``--load inf`` gave a ValueError and exit
+       1, or exit 2 only after ngspice had refused the deck.
+     - low
+     - ``--slew`` and ``--load`` take finite numbers above zero, checked by argparse with exit
+       2 before anything runs.
+     - ``tests/test_exit_status.py::test_a_point_off_the_numbers_is_refused_before_any_deck``.
+   * - P10
+     - ``orsac point`` simulated before it parsed the written Liberty, so a garbled Liberty
+       was found only after the decks.
+     - low
+     - ``gate.written_grid`` reads the run summary and the cell's tables before the auxiliary
+       deck runs, for the gate and for ``orsac point``.
+     - ``tests/test_exit_status.py::test_the_liberty_is_read_before_any_deck_runs``,
+       ``::test_a_run_summary_without_its_grid_stops_the_point``.
+   * - P11
+     - ``make lib`` ran ``signoff extract`` for all six cells on every call, outside the run
+       lock, and before it checked ``CORNER``.
+     - medium
+     - ``orsac char`` extracts a cell's netlist itself (``orsac/extract.py``), only where it is
+       missing or a stamp of its inputs (the kit's layout and SPICE, Magic's files, the
+       configuration's settings, the tool versions, the netlist's own digest) differs, holding
+       a lock on that netlist, after the corner and the cells have been checked.
+     - ``tests/test_extract.py`` (a missing netlist one call, an equal stamp none, each changed
+       input one, two threads of one cell one call, a bad corner none).
+       ``tests/test_makefile.py::test_each_library_takes_its_own_netlist_and_configuration``.
+   * - P12
+     - ``make lib CELLS=fa_9`` said that the extracted netlist was missing and proposed an
+       extract command.
+     - low
+     - Every cell and corner is looked up in the kit before anything runs, for both netlists,
+       and a cell that is not there is named with the kit's adder cells.
+     - ``tests/test_extract.py::test_a_cell_not_in_the_kit_is_named_before_anything_runs``.
+   * - P13
+     - ``orsac --netlist`` defaulted to plain, while make defaults to extracted and the README
+       says to time with the extracted library.
+     - low
+     - Every command defaults to the extracted netlist. A configuration names its own, and
+       ``checklib`` refuses a ``--netlist`` other than its configuration's.
+     - ``tests/test_netlists.py`` (the default of each command).
+   * - P14
+     - Help texts gave only ``BUILD/lib`` paths, ``checklib --config`` took a name where every
+       other ``--config`` takes a path, and ``make help`` left out targets.
+     - low
+     - The help of char and merge names both library folders. ``checklib --config`` takes the
+       configuration's path and keys its pending rows by the file's stem. ``make help`` lists
+       every public target.
+     - ``tests/test_makefile.py::test_help_lists_every_public_target``;
+       ``tests/test_netlists.py`` (the char and merge help, the checklib path).
+   * - P15
+     - Both outputs of a two-output cell took the first output's load grid and its limit. SUM
+       of fa_1 at tt_025C_1v80 carried a max_capacitance of 0.156565 pF where the kit's SUM has
+       0.15565, and SUM of fa_4 at the kit's ff_100C_1v95 0.764475 against 0.73884.
+     - high
+     - Each output carries the kit's own max_capacitance at the source corner, and the shared
+       load axis ends at the largest of them (``grid.load_axis``). ha_2's axis moves out to its
+       SUM limit (0.312205 pF at tt_025C_1v80 against 0.295725).
+     - ``tests/test_max_capacitance.py`` (fa_4's COUT and SUM at ff_100C_1v95, fa_1's SUM,
+       ha_2's axis, the axis just past its limit in both orders).

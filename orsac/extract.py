@@ -74,9 +74,12 @@ def config_settings(config: Path, cell: str) -> dict:
 
 
 def config_for(configs, cell: str) -> Path:
-    """The first configuration that lists the cell, short or whole, else the library's own."""
+    """The first configuration that lists the cell, short or whole, and is characterised from
+    the extracted netlists (parasitics = "c"), else the library's own."""
     for config in configs or ():
-        if short_name(cell) in map(short_name, config_cells(Path(config))):
+        library = read_config(Path(config)).get("library", {})
+        if (library.get("parasitics") == "c"
+                and short_name(cell) in map(short_name, library.get("cells", []))):
             return Path(config)
     return DEFAULT_CONFIG
 

@@ -205,6 +205,14 @@ def test_the_configuration_that_lists_the_cell_extracts_it():
     assert extract.config_for([], "fa_1") == extract.DEFAULT_CONFIG
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_plain_configuration_that_lists_the_cell_is_passed_over(order):
+    """ci_sample lists fa_1 from the plain netlist; the extracted one is ci_sample_ext's."""
+    plain, ext = ROOT / "signoff" / "ci_sample.toml", ROOT / "signoff" / "ci_sample_ext.toml"
+    assert extract.config_for([plain, ext][::order], "fa_1") == ext
+    assert extract.config_for([plain], "fa_1") == extract.DEFAULT_CONFIG
+
+
 # == Through orsac char =======================================================================
 
 # A BaseException, so that orsac's main, which turns any Exception into exit 2, lets it pass

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-JOBS_TARGETS = ["lib", "gate-merge", "ci-sample", "library", "library-char", "library-ranked",
+JOBS_TARGETS = ["lib", "gate-merge", "ci-samples", "library", "library-char", "library-ranked",
                 "check-lib", "cost"]
 
 
@@ -155,4 +155,30 @@ def test_help_lists_every_public_target():
 
 
 def test_the_phony_list_is_read_whole():
-    assert {"venv", "help", "cost", "ci-sample-ext"} <= phony_targets()
+    assert {"venv", "help", "cost", "ci-samples"} <= phony_targets()
+
+
+# == CI samples ===============================================================================
+
+CI_ALL = ("--config signoff/ci_sample.toml --config signoff/ci_sample_o2bb2ai_1.toml "
+          "--config signoff/ci_sample_ext.toml")
+
+
+def test_ci_samples_run_every_configuration_as_one_pool():
+    out = dry_run("ci-samples", "JOBS=2")
+    assert out.returncode == 0, out.stderr
+    runs = re.findall(r"orsac\.cli (char|gate|merge) (.*)$", out.stdout, re.M)
+    assert [command for command, _ in runs] == ["char", "gate", "merge"]
+    assert all(line.startswith(CI_ALL) for _, line in runs)
+    assert all("--cache" not in line for _, line in runs)
+
+
+def test_ci_samples_start_empty_and_leave_extraction_to_char():
+    """The extracted netlist goes with the other folders, and orsac char writes it afresh."""
+    out = dry_run("ci-samples", "JOBS=2")
+    assert out.returncode == 0, out.stderr
+    assert "signoff extract" not in out.stdout
+    assert out.stdout.index("rm -rf build/ci/cache") < out.stdout.index("orsac.cli char")
+    for folder in ("cache", "extracted", "char", "gate", "run", "lib", "lib_o2bb2ai_1",
+                   "char_ext", "gate_ext", "run_ext", "lib_ext", "cache_ext"):
+        assert re.search(rf"build/ci/{folder}( |$)", out.stdout, re.M), folder
