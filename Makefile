@@ -46,7 +46,7 @@ CELLARGS  = $(foreach c,$(1),--cell $(c))
 
 .PHONY: venv lib library library-ext library-steps library-char library-ranked library-ci \
   report-lib report-lib-ext check-lib gate-merge netlists ci-sample ci-sample-ext signoff test \
-  unit fault-deck report cost clean help
+  unit fault-deck report cost clean help deep-tour deep-replay report-deep
 
 # == Environment ==============================================================================
 
@@ -135,7 +135,7 @@ library:
 library-ext:
 	$(MAKE) --no-print-directory library-steps NETLIST=extracted
 
-library-steps: library-char check-lib library-ranked library-ci
+library-steps: library-char deep-tour check-lib library-ranked library-ci
 
 char-%:
 	$(ORSAC) char --corner $(word 1,$(subst -, ,$*)) --cell $(word 2,$(subst -, ,$*)) \
@@ -168,6 +168,33 @@ check-lib: venv
 	$(MAKE) -j$(LIB_AT_ONCE) --no-print-directory $(LIB_GATES)
 	$(ORSAC) checklib $(foreach c,$(LIB_CORNERS),--corner $(c)) $(call CELLARGS,$(LIB_CELLS)) \
 	  --build $(BUILD) --pending signoff/pending --config $(LIB_CONFIG) --netlist $(NETLIST)
+
+# == Deep tour ================================================================================
+
+# The states further back than the history, at the coldest corner. A cell whose deep tour
+# misses is left out of that corner's library by the merge.
+DEEP_CORNER ?= ss_n40C_1v14
+DEEP_CELLS  ?= $(LIB_CELLS)
+DEEP_UNITS   = $(foreach k,$(DEEP_CELLS),deep-$(DEEP_CORNER)-$(k))
+DEEP_REPLAY  = $(BUILD)/deep_replay/$(DEEP_CORNER)-$(NETLIST).json
+
+deep-tour: venv netlists
+	$(MAKE) -j$(LIB_AT_ONCE) --no-print-directory $(DEEP_UNITS)
+
+# deep-% accepts exit status 1, a miss, and leaves its judgement to checklib
+deep-%:
+	$(ORSAC) deep --corner $(word 1,$(subst -, ,$*)) --cell $(word 2,$(subst -, ,$*)) \
+	  --jobs 1 --build $(BUILD) --netlist $(NETLIST) || [ $$? -eq 1 ]
+
+# A second simulation of the largest figures, apart from Orsac's decks
+deep-replay: venv
+	PYTHONPATH=$(CURDIR) $(PY) scripts/deep_replay.py --build $(BUILD) --corner $(DEEP_CORNER) \
+	  $(call CELLARGS,$(DEEP_CELLS)) --netlist $(NETLIST) --out $(DEEP_REPLAY)
+
+report-deep: venv
+	$(ORSAC) deepreport --corner $(DEEP_CORNER) $(call CELLARGS,$(DEEP_CELLS)) --build $(BUILD) \
+	  --netlist $(NETLIST) --replay $(DEEP_REPLAY) --command '`make deep-tour`' \
+	  --out reports/deep_tour.md
 
 # == Reports ==================================================================================
 
@@ -254,7 +281,10 @@ help:
 	@echo 'make check-lib       the gate over the library, misses against signoff/pending'
 	@echo 'make report-lib      reports/hd_adders.md, after make library and make signoff'
 	@echo 'make report-lib-ext  reports/hd_adders_ext.md, after make library-ext and make signoff'
+	@echo 'make deep-tour       the deep tour of every cell at DEEP_CORNER, read by the merge'
+	@echo 'make deep-replay     a second simulation of the largest deep-tour figures'
+	@echo 'make report-deep     reports/deep_tour.md, after make deep-tour and make deep-replay'
 	@echo 'make test            unit tests, the CI samples afresh and their sign-off, as in CI'
 	@echo 'make signoff         every configuration in signoff/active, or CONFIGS'
 	@echo 'Variables CORNER, CELLS, JOBS (0 for every core), NETLIST (extracted or plain),'
-	@echo 'BUILD and CONFIGS'
+	@echo 'BUILD, CONFIGS, DEEP_CORNER and DEEP_CELLS'

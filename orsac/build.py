@@ -77,7 +77,7 @@ MADE_BY = {"liberty":         ("written library", "char"),
            "gate_rows":       ("gate rows", "gate"),
            "ranking":         ("ranking", "ranked"),
            "ranking_summary": ("ranking summary", "ranked"),
-           "twoback":         ("two-back measurement", "twoback")}
+           "deep":            ("deep verdict", "deep")}
 
 
 @dataclass(frozen=True)
@@ -144,10 +144,10 @@ class RunFiles:
                                  f"{command}{netlist}")
         return self
 
-    # state two windows back
+    # deep tour: states further back than the history
     @property
-    def twoback(self) -> Path:
-        return self._file("twoback", ".json")
+    def deep(self) -> Path:
+        return self._file("deep", ".json")
 
     def stage_summary(self, stage: str) -> Path:
         """The JSON summary of char, gate or ranked."""

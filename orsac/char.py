@@ -386,8 +386,8 @@ class ArcDeck:
     slew: float                      # ns
     loads: list[float]               # pF
     window: float                    # s
-    tour: list[int]
-    settled: list[tuple[int, int]]
+    tour: list[int]                  # empty for a deck of settled starts only
+    settled: list[tuple[int, ...]]   # states from a DC operating point, the last step measured
     copies: int = 1                  # cell copies a transient analysis
 
     @property
@@ -403,11 +403,17 @@ class ArcDeck:
         every group's tour, then each settled start for every group, so that the long tour
         sources are never altered."""
         n = len(self.groups)
-        return [(g, None) for g in range(n)] + [(g, pc) for pc in self.settled for g in range(n)]
+        tours = [(g, None) for g in range(n)] if self.tour else []
+        return tours + [(g, pc) for pc in self.settled for g in range(n)]
+
+    @property
+    def windows(self) -> int:
+        """Windows a copy, the tour's and every settled start's."""
+        return max(len(self.tour) - 1, 0) + sum(len(seq) - 1 for seq in self.settled)
 
     @property
     def copy_windows(self) -> int:
-        return len(self.loads) * (len(self.tour) - 1 + len(self.settled))
+        return len(self.loads) * self.windows
 
 
 def _vectors(setup: Setup, copies: int) -> list[str]:
@@ -421,7 +427,7 @@ def arc_deck(setup: Setup, deck: ArcDeck) -> str:
     cell, n, vdd = setup.cell, setup.n, setup.vdd
     ramp = deck.slew * 1e-9 * setup.ramp_factor
     groups = deck.groups
-    sched = decks.Schedule(deck.tour, deck.window, ramp)
+    sched = decks.Schedule(deck.tour or list(deck.settled[0]), deck.window, ramp)
     sources = [dict(pin=p, pwl_lines=decks.pwl_lines(sched.pin_points(i, n, vdd)))
                for i, p in enumerate(cell.inputs)]
     copies = []
@@ -442,18 +448,23 @@ def arc_deck(setup: Setup, deck: ArcDeck) -> str:
             runs.append(dict(name=f"history tour, load {loads} pF", alters=load_alters(g),
                              tstep=tmax, tstop=decks.fmt(sched.tstop), tmax=tmax))
             continue
-        p, c = pc
         alters = []
+        one = decks.Schedule(list(pc), deck.window, ramp)
         if g == 0:
-            one = decks.Schedule([p, c], deck.window, ramp)
             alters = [f"@V_{q}[pwl] = [ {decks.pwl_flat(one.pin_points(i, n, vdd))} ]"
                       for i, q in enumerate(cell.inputs)]
-        runs.append(dict(name=f"settled start {p:0{n}b}->{c:0{n}b}, load {loads} pF",
-                         alters=alters + load_alters(g), tstep=tmax, tstop=decks.fmt(deck.window),
+        runs.append(dict(name=f"settled start {_states_text(pc, n)}, load {loads} pF",
+                         alters=alters + load_alters(g), tstep=tmax, tstop=decks.fmt(one.tstop),
                          tmax=tmax))
     return decks.render("arc.sp.j2", **setup.common(), slew=deck.slew, copies=copies,
                         sources=sources, runs=runs,
                         vectors=" ".join(_vectors(setup, deck.copies)))
+
+
+def _states_text(states, n: int) -> str:
+    """00->01 for a settled start of one step, 10/00->01 for one begun further back."""
+    text = [f"{s:0{n}b}" for s in states]
+    return "/".join(text[:-2] + ["->".join(text[-2:])])
 
 
 def measure_window(setup: Setup, trace: Trace, w: int, k_copies, loads, prev, cur, hist, aux: Aux,
@@ -523,11 +534,19 @@ def measure_arc_deck(setup: Setup, deck: ArcDeck, run_dir: Path, aux: Aux) -> pd
                 rows += measure_window(setup, trace, w, ks, loads, prev, cur, hist, aux, what,
                                        "tour" if w > 0 else "settled", w, deck.slew)
         else:
-            p, c = pc
-            what = f"{label}, settled start {p:0{n}b}->{c:0{n}b}"
-            trace = Trace(data[:, 0], waves, [(0.0, deck.window)])
-            rows += measure_window(setup, trace, 0, ks, loads, p, c, p, aux, what, "settled", 0,
-                                   deck.slew)
+            # A start further back than the history is measured in its last window only, and
+            # its rows name the state of its DC operating point.
+            last = len(pc) - 2
+            p, c = pc[-2:]
+            hist = pc[-3] if last else p
+            what = f"{label}, settled start {_states_text(pc, n)}"
+            bounds = [(w * deck.window, (w + 1) * deck.window) for w in range(last + 1)]
+            trace = Trace(data[:, 0], waves, bounds)
+            found = measure_window(setup, trace, last, ks, loads, p, c, hist, aux, what,
+                                   "settled", last, deck.slew)
+            if last > 1:
+                found = [row | dict(start=pc[0]) for row in found]
+            rows += found
     return pd.DataFrame(rows)
 
 
@@ -561,9 +580,9 @@ def run_arc_deck(setup: Setup, deck: ArcDeck, aux: Aux,
     run_dir = setup.run_root / deck.name
     setup.say(f"deck {deck.name} started{place}: slew {deck.slew:.4g} ns, "
               f"{counted(len(deck.loads), 'load')} x "
-              f"{counted(len(deck.tour) - 1 + len(deck.settled), 'window')}, "
+              f"{counted(deck.windows, 'window')}, "
               f"{deck.copies} {'copy' if deck.copies == 1 else 'copies'} an analysis")
-    budget = 600 + 0.5 * (len(deck.tour) + len(deck.settled)) * len(deck.loads)
+    budget = 600 + 0.5 * (deck.copy_windows + len(deck.loads))
     stats = run_deck(text, run_dir, setup.label(deck.name), timeout_s=budget)
     start = time.thread_time()
     try:

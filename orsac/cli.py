@@ -187,9 +187,25 @@ def cmd_ranked(args) -> int:
     return 0
 
 
-def cmd_twoback(args) -> int:
-    from .twoback import twoback_cell
-    twoback_cell(args.corners, args.corner, args.cell, build_folder(args.build), args.netlist)
+def cmd_deep(args) -> int:
+    from .deep import deep_cells
+    if len(args.corner) != 1 or not args.cell:
+        raise OrsacError("deep: give one --corner and its --cell")
+    verdicts = deep_cells(args.corners, args.corner[0], args.cell, build_folder(args.build),
+                          args.cache, make_cores(args.jobs), args.netlist or "plain")
+    missed = [f"{v['cell']} ({v['judgement']})" for v in verdicts if not v["passes"]]
+    if missed:
+        print(f"orsac deep: {', '.join(missed)} at {args.corner[0]}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def cmd_deepreport(args) -> int:
+    from .report import write_deep_report
+    if len(args.corner) != 1:
+        raise OrsacError("deepreport: give one --corner")
+    write_deep_report(Path(args.out), build_folder(args.build), args.corner[0], args.cell,
+                      args.netlist, Path(args.replay), args.command)
     return 0
 
 
@@ -290,21 +306,32 @@ def make_parser() -> argparse.ArgumentParser:
     add_run_arguments(point_parser, several=False)
     point_parser.add_argument("--slew", type=float, required=True, help="input slew, ns")
     point_parser.add_argument("--load", type=float, required=True, help="output load, pF")
-    twoback_parser = commands.add_parser(
-        "twoback", help="the state two windows back on single-input arcs",
-        description="At the reference slew and load, walk every single-input step after every "
-                    "single-input history and second history, and the history tour the tables "
-                    "take their worst over, on one core. Write the spread over second "
-                    "histories and the excess of the worst over the tables' worst "
-                    "(BUILD/twoback/CORNER/CELL.json). Progress goes to stderr.")
-    twoback_parser.add_argument("--corners", default="corners.toml",
-                                help="the operating points file (default corners.toml)")
-    twoback_parser.add_argument("--corner", required=True, help="a corner's name in that file")
-    twoback_parser.add_argument("--cell", required=True, help="a cell, short or whole")
-    twoback_parser.add_argument("--build", default="build",
-                                help="the folder for run folders, the cache and the result "
-                                     "(default build)")
-    add_netlist_argument(twoback_parser)
+    deep_parser = commands.add_parser(
+        "deep", help="the deep tour: states up to four back against the tables",
+        description="At the reference slew and load, walk every four single-input steps (the "
+                    "deep tour) and every five (one step deeper), the history tour the tables "
+                    "take their worst over, and every three single-input steps from the DC "
+                    "point at the second history (the state two back). Write the deep verdict "
+                    "(BUILD/deep/CORNER/CELL.json), which the merge and checklib read. An "
+                    "excess of the deep tours' worst over the tables' worst past 5 %% or 2 ps, "
+                    "or a worst that the deeper step moves by 0.1 of that bound or more, exits "
+                    "1. Progress goes to stderr.")
+    add_run_arguments(deep_parser, several=False)
+    deepreport_parser = commands.add_parser(
+        "deepreport", help="write the deep tour report from the deep verdicts",
+        description="Write reports/deep_tour.md from the deep verdicts of the cells at one "
+                    "corner and the second simulation of scripts/deep_replay.py.")
+    deepreport_parser.add_argument("--corner", action="append", required=True,
+                                   help="the deep corner")
+    deepreport_parser.add_argument("--cell", action="append", required=True,
+                                   help="a cell, once each")
+    deepreport_parser.add_argument("--build", default="build", help="the build folder")
+    add_netlist_argument(deepreport_parser)
+    deepreport_parser.add_argument("--replay", required=True,
+                                   help="the result of scripts/deep_replay.py (JSON)")
+    deepreport_parser.add_argument("--command", required=True,
+                                   help="the command that made the verdicts")
+    deepreport_parser.add_argument("--out", required=True, help="the report file to write")
 
     # library checks
     checklib_parser = commands.add_parser(
@@ -380,9 +407,9 @@ def make_parser() -> argparse.ArgumentParser:
 
 
 COMMANDS = {"char": cmd_char, "gate": cmd_gate, "merge": cmd_merge, "ranked": cmd_ranked,
-            "point": cmd_point, "twoback": cmd_twoback, "checklib": cmd_checklib,
+            "point": cmd_point, "deep": cmd_deep, "checklib": cmd_checklib,
             "faultcheck": cmd_faultcheck, "wider": cmd_wider, "report": cmd_report,
-            "cost": cmd_cost, "histogram": cmd_histogram}
+            "deepreport": cmd_deepreport, "cost": cmd_cost, "histogram": cmd_histogram}
 
 
 # == Main =====================================================================================

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import OrsacError
 from .build import corner_library, library_name
+from .deep import deep_figure, deep_verdict
 from .gate import gate_verdicts, worst_table
 from .textfile import read_text
 
@@ -112,6 +113,21 @@ def config_merges(configs, build: Path) -> list[tuple[str, list[str], Path, str]
 
 # == Merge ====================================================================================
 
+def corner_verdicts(build: Path, corner: str, cells, netlist: str = "plain"
+                    ) -> tuple[list, list, list]:
+    """(passed, gate misses, deep misses) as (files, verdict): the cells that passed the gate
+    and the deep tour where a deep verdict exists, those that missed the gate, and those whose
+    deep verdict misses."""
+    passed, missed = gate_verdicts(build, corner, cells, netlist)
+    deep = {files.cell: deep_verdict(build, corner, files.cell, netlist)
+            for files, _ in passed + missed}
+    kept = [(files, v) for files, v in passed if deep[files.cell] is None
+            or deep[files.cell]["passes"]]
+    deep_missed = [(files, deep[files.cell]) for files, _ in passed + missed
+                   if deep[files.cell] is not None and not deep[files.cell]["passes"]]
+    return kept, missed, deep_missed
+
+
 def merge_corner(build: Path, corners_file, corner_name: str, cells,
                  out: Path | None = None, netlist: str = "plain") -> Path | None:
     """Merge the cells that passed the gate at one corner, characterised from their plain or
@@ -128,12 +144,15 @@ def merge_corner(build: Path, corners_file, corner_name: str, cells,
                                 library_name(corner.name, netlist))
     print(f"orsac merge: {corner.name}: the gate verdicts of {counted(len(cells), 'cell')} "
           f"from their {netlist} netlists", file=sys.stderr)
-    passed, missed = gate_verdicts(build, corner.name, cells, netlist)
+    passed, missed, deep_missed = corner_verdicts(build, corner.name, cells, netlist)
     for files, verdict in missed:
         worst = worst_table(verdict)
         print(f"orsac merge: {files.cell} left out of {corner.name}: unseen-point error "
               f"{worst['worst_error_pct']:.1f} % ({worst['worst_error_ps']:.1f} ps) in "
               f"{worst['table']}", file=sys.stderr)
+    for files, verdict in deep_missed:
+        print(f"orsac merge: {files.cell} left out of {corner.name}: deep tour "
+              f"{deep_figure(verdict)}", file=sys.stderr)
     out = out or corner_library(build, corner.name, netlist)
     if not passed:
         out.unlink(missing_ok=True)
@@ -164,6 +183,20 @@ def unlisted(config: str, corner: str, missed: list[tuple[str, dict]], merged: b
     return problems
 
 
+def deep_unlisted(config: str, corner: str, missed: list[tuple[str, dict]],
+                  rows: dict[str, str]) -> list[str]:
+    """Each cell that the deep tour leaves out and the pending list does not name by its own
+    key."""
+    problems = []
+    for cell, verdict in missed:
+        key = cell_key(config, cell, corner)
+        if key not in rows:
+            problems.append(f"{cell} missed the deep tour at {corner} ({verdict['judgement']}: "
+                            f"{deep_figure(verdict)}) and is left out of its library, but "
+                            f"signoff/pending has no row {key}")
+    return problems
+
+
 def check_library(build: Path, corners_file, corners, cells, pending, config: str,
                   netlist: str = "plain") -> tuple[list[str], list[str]]:
     """(one line a corner, problems): each corner's passing cells merged, and each miss that
@@ -173,9 +206,12 @@ def check_library(build: Path, corners_file, corners, cells, pending, config: st
     problems, lines = [], []
     for corner in corners:
         merged = merge_corner(build, corners_file, corner, cells, netlist=netlist)
-        passed, missed = gate_verdicts(build, corner, cells, netlist)
+        passed, missed, deep_missed = corner_verdicts(build, corner, cells, netlist)
         left_out = [(verdict["cell"], verdict) for _, verdict in missed]
+        deep_out = [(verdict["cell"], verdict) for _, verdict in deep_missed]
         problems += unlisted(config, corner, left_out, merged is not None, rows)
+        problems += deep_unlisted(config, corner, deep_out, rows)
+        left_out += [(cell, v) for cell, v in deep_out if cell not in dict(left_out)]
         lines.append(f"{corner}: {counted(len(passed), 'cell')} in {merged or 'no library'}"
                      + (f"; left out: {', '.join(c for c, _ in left_out)}" if left_out else ""))
     return lines, problems

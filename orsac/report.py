@@ -14,6 +14,7 @@ from . import OrsacError
 from .arcs import TOL_NS, TOL_PCT
 from .build import RunFiles, cell_label, short_name
 from .corners import TEMP_MAX, TEMP_MIN
+from .deep import render_deep_report
 from .liberty import TIMING_TABLES
 from .library import config_netlist, config_sample
 from .textfile import read_text
@@ -806,3 +807,19 @@ def cost_section(runs: list[tuple[str, Path]], corner: str, cells: list[str], co
                          f"{ch['cpu_s']:.0f} | {cw} | {1000 * ch['cpu_s'] / cw:.1f} | "
                          f"{ch['cpu_s'] / first:.2f} |")
     return "\n".join(lines) + "\n"
+
+
+# == Deep tour ================================================================================
+
+def write_deep_report(out: Path, build: Path, corner: str, cells, netlist: str, replay: Path,
+                      command: str) -> None:
+    """reports/deep_tour.md from the deep verdicts and the second simulation's result."""
+    try:
+        result = json.loads(read_text(replay, "the replay result"))
+    except json.JSONDecodeError as e:
+        raise OrsacError(f"{replay}: the replay result is garbled JSON ({e})") from None
+    if not isinstance(result, dict):
+        raise OrsacError(f"{replay}: the replay result is not a JSON object")
+    text = render_deep_report(build, corner, cells, netlist, result, command, _commit())
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)

@@ -292,37 +292,46 @@ def check_full_tour(tour: list[int], n: int) -> None:
 
 # == Deep history tour ========================================================================
 
-def deep_tuples(n: int) -> set[tuple[int, int, int, int]]:
-    """All (g, h, p, c) over n inputs whose three steps g -> h, h -> p and p -> c each change
-    one input: 2^n n^3 tuples, every single-input transition after every single-input history
-    and second history."""
-    m = 1 << n
-    return {(g, g ^ (1 << i), g ^ (1 << i) ^ (1 << j), g ^ (1 << i) ^ (1 << j) ^ (1 << k))
-            for g in range(m) for i in range(n) for j in range(n) for k in range(n)}
+def deep_tuples(n: int, depth: int) -> set[tuple[int, ...]]:
+    """Every walk of depth single-input steps over n inputs, as its depth + 1 states: 2^n n^depth
+    walks. The last step is the judged transition, and the states before it are the previous
+    state, the history and the states further back."""
+    if n < 1 or depth < 1:
+        raise ValueError(f"a deep history tour needs at least one input and one step, not "
+                         f"{n} inputs and {depth} steps")
+    walks = [(s,) for s in range(1 << n)]
+    for _ in range(depth):
+        walks = [w + (w[-1] ^ (1 << i),) for w in walks for i in range(n)]
+    return set(walks)
 
 
-def deep_history_tour(n: int) -> list[int]:
-    """State sequence of single-input steps in which every tuple of :func:`deep_tuples`
-    occurs exactly once as four consecutive states.
+def deep_history_tour(n: int, depth: int) -> list[int]:
+    """State sequence of single-input steps in which every walk of :func:`deep_tuples` occurs
+    exactly once as depth + 1 consecutive states.
 
-    Nodes are the single-input paths (g, h, p) and each tuple (g, h, p, c) is the edge
-    (g, h, p) -> (h, p, c). Every node has in- and out-degree n, so one Euler circuit holds
-    every edge once. The sequence has 2^n n^3 + 3 states; window w >= 2 is the tuple
-    (s_{w-2}, s_{w-1}, s_w, s_{w+1}). Deterministic.
+    Nodes are the walks of depth - 1 steps and each walk of depth steps is the edge from its
+    first depth states to its last depth states. Every node has in- and out-degree n, so one
+    Euler circuit holds every edge once. The sequence has 2^n n^depth + depth states; window
+    w >= depth - 1 ends the walk tour[w - depth + 1 .. w + 1]. Deterministic.
     """
-    if n < 1:
-        raise ValueError(f"a deep history tour needs at least one input, not {n}")
-    edges = [((g, h, p), (h, p, c)) for g, h, p, c in sorted(deep_tuples(n))]
+    edges = [(walk[:-1], walk[1:]) for walk in sorted(deep_tuples(n, depth))]
     circuit = euler_circuit(edges, edges[0][0])
-    return list(circuit[0]) + [node[2] for node in circuit[1:]]
+    return list(circuit[0]) + [node[-1] for node in circuit[1:]]
 
 
-def deep_coverage(tour: list[int]) -> Counter:
-    """Count of every four consecutive states (s_{i-2}, s_{i-1}, s_i, s_{i+1}) of ``tour``."""
-    return Counter(tuple(tour[i - 2:i + 2]) for i in range(2, len(tour) - 1))
+def deep_coverage(tour: list[int], depth: int) -> Counter:
+    """Count of every depth + 1 consecutive states of ``tour``."""
+    return Counter(tuple(tour[i - depth + 1:i + 2]) for i in range(depth - 1, len(tour) - 1))
 
 
-def check_deep_tour(tour: list[int], n: int) -> None:
+def check_deep_tour(tour: list[int], n: int, depth: int) -> None:
     """Raise ValueError unless every state of ``tour`` lies in 0 .. 2^n - 1, every step changes
-    one input and the tour holds every tuple of :func:`deep_tuples` once."""
-    _check_cover(tour, n, deep_tuples(n), deep_coverage, "deep", "4-tuples", single_steps=True)
+    one input and the tour holds every walk of :func:`deep_tuples` once."""
+    _check_cover(tour, n, deep_tuples(n, depth), lambda x: deep_coverage(x, depth), "deep",
+                 f"{depth}-step walks", single_steps=True)
+
+
+def two_back_sequences(n: int) -> list[tuple[int, int, int, int]]:
+    """(second history, history, previous, current) of three single-input steps, each run as
+    its own analysis from the DC operating point at the second history: 2^n n^3 sequences."""
+    return sorted(deep_tuples(n, 3))

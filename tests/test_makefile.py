@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 JOBS_TARGETS = ["lib", "gate-merge", "ci-sample", "library", "library-char", "library-ranked",
-                "check-lib", "cost"]
+                "check-lib", "cost", "deep-tour"]
 
 
 def dry_run(*args):
@@ -82,3 +82,29 @@ def test_each_library_takes_its_own_netlist_and_configuration(target, netlist, c
     assert kinds == {netlist}
     assert f"--pending signoff/pending --config {config} --netlist {netlist}" in out.stdout
     assert ("signoff extract" in out.stdout) == (netlist == "extracted")
+
+
+# Deep tour
+
+def test_the_deep_tour_runs_every_cell_at_the_coldest_corner_from_the_extracted_netlists():
+    out = dry_run("deep-tour", "JOBS=3")
+    assert out.returncode == 0, out.stderr
+    assert re.findall(r"^make -j(\S*) ", out.stdout, re.M) == ["3"]
+    runs = re.findall(r"orsac\.cli deep --corner (\S+) --cell (\S+) .*?--jobs (\S+) .*?"
+                      r"--netlist (\S+) \|\| \[ \$\? -eq 1 \]", out.stdout, re.S)
+    assert runs == [("ss_n40C_1v14", cell, "1", "extracted")
+                    for cell in ("o2bb2ai_1", "fa_4", "fa_1", "xor3_1", "maj3_2", "ha_2")]
+
+
+def test_the_library_steps_run_the_deep_tour_before_checklib():
+    out = dry_run("library-ext", "JOBS=2")
+    assert out.returncode == 0, out.stderr
+    deep = out.stdout.index("orsac.cli deep --corner ss_n40C_1v14")
+    assert out.stdout.rindex("orsac.cli char ") < deep < out.stdout.index("orsac.cli checklib")
+
+
+def test_the_deep_report_reads_the_replay_of_its_corner():
+    out = dry_run("report-deep", "DEEP_CORNER=tt_025C_1v00")
+    assert out.returncode == 0, out.stderr
+    assert "--replay build/deep_replay/tt_025C_1v00-extracted.json" in out.stdout
+    assert "--out reports/deep_tour.md" in out.stdout
