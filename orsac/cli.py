@@ -312,10 +312,11 @@ def make_parser() -> argparse.ArgumentParser:
                     "deep tour) and every five (one step deeper), the history tour the tables "
                     "take their worst over, and every three single-input steps from the DC "
                     "point at the second history (the state two back). Write the deep verdict "
-                    "(BUILD/deep/CORNER/CELL.json), which the merge and checklib read. An "
-                    "excess of the deep tours' worst over the tables' worst past 5 %% or 2 ps, "
-                    "or a worst that the deeper step moves by 0.1 of that bound or more, exits "
-                    "1. Progress goes to stderr.")
+                    "(BUILD/deep/CORNER/CELL.json), which the merge and checklib read: an "
+                    "excess of the deep tours' worst over the tables' worst past 5 %% or 2 ps "
+                    "leaves the cell out. Such an excess, or a worst that the deeper step moves "
+                    "by 0.1 of that bound or more (a lower bound), exits 1. Progress goes to "
+                    "stderr.")
     add_run_arguments(deep_parser, several=False)
     deepreport_parser = commands.add_parser(
         "deepreport", help="write the deep tour report from the deep verdicts",

@@ -314,7 +314,8 @@ def figure_stands(excess: pd.DataFrame) -> bool:
 
 def judgement(excess: pd.DataFrame) -> str:
     """pass, excess (past the bound), or lower bound (within it, but the deeper step moved a
-    worst by STANDS_SHARE of the bound or more, so that the figure is not the worst)."""
+    worst by STANDS_SHARE of the bound or more, so that the figure is not the worst). Only an
+    excess leaves the cell out of its library; a lower bound is reported."""
     if not excess_passes(excess):
         return EXCESS
     return PASS if figure_stands(excess) else LOWER_BOUND
@@ -643,10 +644,11 @@ def render_deep_report(build: Path, corner: str, cells, netlist: str, replay: di
              f"tour moves the worst of every transition, output and quantity by less than "
              f"{STANDS_SHARE:g} of the bound at the deep tour's worst. A cell passes where every "
              "excess lies within the bound and the figure stands. An excess past the bound is a "
-             "miss. A figure that does not stand is a lower bound, and the cell misses too, "
-             "because an undecided result is not a pass. A cell that misses is left out of this "
-             "corner's library by the merge and must stand on signoff/pending as "
-             "NAME:liberty:CELL/CORNER/present with its figure.", "",
+             "miss: the cell is left out of this corner's library by the merge and must stand "
+             "on signoff/pending as NAME:liberty:CELL/CORNER/present with its figure. A figure "
+             "that does not stand is a lower bound. `orsac deep` exits 1 for it as for an "
+             "excess, since the worst is not decided, but the cell stays in the library, since "
+             "no excess past the bound was measured.", "",
              "## 2. Conditions", "",
              "The decks ran at the following points and cost the following ngspice CPU. The "
              "window counts are those of one copy, the tours' lead-in windows included.", "",

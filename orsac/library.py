@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import OrsacError
 from .build import corner_library, library_name
-from .deep import deep_figure, deep_verdict
+from .deep import EXCESS, LOWER_BOUND, deep_figure, deep_verdict
 from .gate import gate_verdicts, worst_table
 from .textfile import read_text
 
@@ -114,18 +114,23 @@ def config_merges(configs, build: Path) -> list[tuple[str, list[str], Path, str]
 # == Merge ====================================================================================
 
 def corner_verdicts(build: Path, corner: str, cells, netlist: str = "plain"
-                    ) -> tuple[list, list, list]:
-    """(passed, gate misses, deep misses) as (files, verdict): the cells that passed the gate
-    and the deep tour where a deep verdict exists, those that missed the gate, and those whose
-    deep verdict misses."""
+                    ) -> tuple[list, list, list, list]:
+    """(passed, gate misses, deep misses, lower bounds) as (files, verdict): the cells that
+    passed the gate and, where a deep verdict exists, show no deep-tour excess; those that
+    missed the gate; those whose deep tour exceeds the tables' worst; and those whose deep
+    figure is a lower bound, which stay in."""
     passed, missed = gate_verdicts(build, corner, cells, netlist)
     deep = {files.cell: deep_verdict(build, corner, files.cell, netlist)
             for files, _ in passed + missed}
-    kept = [(files, v) for files, v in passed if deep[files.cell] is None
-            or deep[files.cell]["passes"]]
+
+    def judged(files, judgement):
+        return deep[files.cell] is not None and deep[files.cell]["judgement"] == judgement
+
+    kept = [(files, v) for files, v in passed if not judged(files, EXCESS)]
     deep_missed = [(files, deep[files.cell]) for files, _ in passed + missed
-                   if deep[files.cell] is not None and not deep[files.cell]["passes"]]
-    return kept, missed, deep_missed
+                   if judged(files, EXCESS)]
+    lower = [(files, deep[files.cell]) for files, _ in passed if judged(files, LOWER_BOUND)]
+    return kept, missed, deep_missed, lower
 
 
 def merge_corner(build: Path, corners_file, corner_name: str, cells,
@@ -144,7 +149,7 @@ def merge_corner(build: Path, corners_file, corner_name: str, cells,
                                 library_name(corner.name, netlist))
     print(f"orsac merge: {corner.name}: the gate verdicts of {counted(len(cells), 'cell')} "
           f"from their {netlist} netlists", file=sys.stderr)
-    passed, missed, deep_missed = corner_verdicts(build, corner.name, cells, netlist)
+    passed, missed, deep_missed, lower = corner_verdicts(build, corner.name, cells, netlist)
     for files, verdict in missed:
         worst = worst_table(verdict)
         print(f"orsac merge: {files.cell} left out of {corner.name}: unseen-point error "
@@ -152,6 +157,9 @@ def merge_corner(build: Path, corners_file, corner_name: str, cells,
               f"{worst['table']}", file=sys.stderr)
     for files, verdict in deep_missed:
         print(f"orsac merge: {files.cell} left out of {corner.name}: deep tour "
+              f"{deep_figure(verdict)}", file=sys.stderr)
+    for files, verdict in lower:
+        print(f"orsac merge: {files.cell} kept at {corner.name}, its deep tour figure "
               f"{deep_figure(verdict)}", file=sys.stderr)
     out = out or corner_library(build, corner.name, netlist)
     if not passed:
@@ -206,12 +214,14 @@ def check_library(build: Path, corners_file, corners, cells, pending, config: st
     problems, lines = [], []
     for corner in corners:
         merged = merge_corner(build, corners_file, corner, cells, netlist=netlist)
-        passed, missed, deep_missed = corner_verdicts(build, corner, cells, netlist)
+        passed, missed, deep_missed, lower = corner_verdicts(build, corner, cells, netlist)
         left_out = [(verdict["cell"], verdict) for _, verdict in missed]
         deep_out = [(verdict["cell"], verdict) for _, verdict in deep_missed]
         problems += unlisted(config, corner, left_out, merged is not None, rows)
         problems += deep_unlisted(config, corner, deep_out, rows)
         left_out += [(cell, v) for cell, v in deep_out if cell not in dict(left_out)]
         lines.append(f"{corner}: {counted(len(passed), 'cell')} in {merged or 'no library'}"
-                     + (f"; left out: {', '.join(c for c, _ in left_out)}" if left_out else ""))
+                     + (f"; left out: {', '.join(c for c, _ in left_out)}" if left_out else "")
+                     + (f"; deep tour figure a lower bound: "
+                        f"{', '.join(files.cell for files, _ in lower)}" if lower else ""))
     return lines, problems

@@ -590,7 +590,7 @@ def test_a_passed_or_absent_deep_verdict_keeps_the_cell(tmp_path, capsys):
     assert "2 cells in" in capsys.readouterr().err
 
 
-def test_a_lower_bound_leaves_the_cell_out_too(tmp_path, capsys):
+def test_a_lower_bound_keeps_the_cell_and_names_it(tmp_path, capsys):
     b = tmp_path / "b"
     lower = verdict_of("fa_1", LOWER_BOUND,
                        largest_excess=dict(prev=2, cur=6, output="SUM", quantity="delay",
@@ -600,8 +600,11 @@ def test_a_lower_bound_leaves_the_cell_out_too(tmp_path, capsys):
     gated(b, {"fa_1": lower})
     pending = tmp_path / "pending"
     pending.write_text("miss:x  another row\n")
-    assert checklib(b, pending) == 1
-    assert "a lower bound: the step one deeper moved a worst by 0.12" in capsys.readouterr().err
+    assert checklib(b, pending) == 0
+    err = capsys.readouterr().err
+    assert "fa_1 kept at tt_025C_1v20, its deep tour figure +12.0 ps" in err
+    assert "a lower bound: the step one deeper moved a worst by 0.12" in err
+    assert "2 cells in" in err and "deep tour figure a lower bound: fa_1" in err
 
 
 @pytest.mark.parametrize("deep, message", [
