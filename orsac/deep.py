@@ -602,7 +602,12 @@ def _replay_lines(replay: dict) -> list[str]:
     worst = max((abs(c["difference_ps"]) for c in checks if "bound_ps" in c), default=0.0)
     verdict = "agree within their bounds" if replay["agrees"] else "DISAGREE"
     return lines + ["", f"The two simulations {verdict}. The largest difference of one delay "
-                        f"is {worst:.2f} ps, and the bound is {' or '.join(sorted(bounds))}."]
+                        f"is {worst:.2f} ps, and the bound is {' or '.join(sorted(bounds))}. "
+                        "Orsac's deck tolerances were set to a step error within 0.5 % or "
+                        "0.5 ps of the delay against a reference at reltol 1e-6, so a delay of "
+                        "several ns may differ from this reference by several ps. The bound "
+                        "still catches a factor of 2 or a swapped edge, either of which moves "
+                        "these delays by nanoseconds."]
 
 
 def render_deep_report(build: Path, corner: str, cells, netlist: str, replay: dict,
@@ -712,11 +717,14 @@ def render_deep_report(build: Path, corner: str, cells, netlist: str, replay: di
                      f"{state_text(back['hist'], n)} ({slow}) |")
     hazards = sum(sum(v.get("hazard_windows", {}).values()) for v in verdicts)
     glitches = sum(sum(v.get("glitch_windows", {}).values()) for v in verdicts)
-    missed = [short_name(v["cell"]) for v in verdicts if not v["passes"]]
+    out = [short_name(v["cell"]) for v in verdicts if v["judgement"] == EXCESS]
+    lower = [short_name(v["cell"]) for v in verdicts if v["judgement"] == LOWER_BOUND]
     lines += ["", f"The decks flagged {hazards} hazard and {glitches} glitch windows in all. "
-                  + (f"{', '.join(missed)} {'misses' if len(missed) == 1 else 'miss'} and "
-                     f"{'is' if len(missed) == 1 else 'are'} left out of the {corner} library."
-                     if missed else f"Every cell passes and stays in the {corner} library."),
+                  + (f"{', '.join(out)} {'is' if len(out) == 1 else 'are'} left out of the "
+                     f"{corner} library. " if out else
+                     f"No cell is left out of the {corner} library. ")
+                  + (f"The deep figure of {', '.join(lower)} is a lower bound." if lower else
+                     "Every deep figure stands."),
               "", "## 4. Second simulation", "",
               "scripts/deep_replay.py writes plain ngspice decks apart from Orsac's templates "
               "and measurement, with its own sources, tolerances "

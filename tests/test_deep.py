@@ -678,3 +678,35 @@ def test_the_deep_report_refuses_a_missing_or_garbled_input(tmp_path, capsys):
     assert main(args) == 2
     assert "garbled JSON" in capsys.readouterr().err
     assert not (tmp_path / "r.md").exists()
+
+
+def full_verdict(cell: str, judged: str) -> dict:
+    excess = dict(prev=2, cur=6, output="SUM", excess_ps=312.5, excess_pct=6.2, share=1.24)
+    spread = dict(prev=7, cur=3, output="SUM", hist=5, delay_spread_ps=102.06,
+                  delay_spread_pct=2.1, delay_share=0.42, delay_max_second=1,
+                  delay_max_back=[3, 2])
+    return verdict_of(cell, judged) | dict(
+        largest_excess_by_quantity=dict(delay=excess | dict(quantity="delay"),
+                                        slew=excess | dict(quantity="slew", share=0.1)),
+        largest_two_back=dict(delay=spread), largest_back=dict(delay=spread),
+        deck_windows={"deep4": 651, "deep5": 1948, "history": 288, "twoback": 648},
+        window_s=219.6e-9, cpu_s=200.0, ngspice_runs=6)
+
+
+def test_the_deep_report_names_what_is_left_out_and_what_is_a_lower_bound(tmp_path):
+    from orsac.deep import render_deep_report
+    b = tmp_path / "b"
+    gated(b, {"fa_1": full_verdict("fa_1", EXCESS),
+              "o2bb2ai_1": full_verdict("o2bb2ai_1", LOWER_BOUND)})
+    replay = dict(agrees=True, options="reltol=1e-6", steps_per_window=100,
+                  checks=[dict(figure="fa_1 x", orsac_ps=100.0, replay_ps=100.4,
+                               difference_ps=0.4, bound_ps=1.0, bound="1 ps")])
+    text = render_deep_report(b, CORNER, ["fa_1", "o2bb2ai_1"], "plain", replay,
+                              "`make deep-tour`", "abc1234")
+    assert "fa_1 is left out of the tt_025C_1v20 library" in text
+    assert "The deep figure of o2bb2ai_1 is a lower bound." in text
+    assert "| fa_1 | excess | +312.50 | +6.200 | 1.240 | 010 -> 011 SUM |" in text
+    assert "| 102.06 | 2.10 | 0.420 | 111 -> 110 SUM, 101 (100) |" in text
+    assert "| fa_1 x | 100.00 | 100.40 | +0.40 | 1.00 |" in text
+    assert "wrote this report at commit abc1234" in text
+    assert "states up to four back" in text and "2^n n^5" in text
