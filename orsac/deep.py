@@ -621,8 +621,10 @@ def render_deep_report(build: Path, corner: str, cells, netlist: str, replay: di
              f"The figures of this report come from the deep verdicts "
              f"BUILD/deep{'' if netlist == 'plain' else '_ext'}/{corner}/CELL.json, which "
              f"{command} wrote at commit {' and '.join(commits)} from the {netlist} netlists, "
-             f"and from the second simulation of scripts/deep_replay.py. `make report-deep` "
-             f"wrote this report at commit {report_commit}.", "",
+             f"and from the second simulation of scripts/deep_replay.py, which "
+             f"`{replay.get('command', 'unknown')}` wrote at commit "
+             f"{replay.get('commit', 'unknown')}. `make report-deep` wrote this report at "
+             f"commit {report_commit}.", "",
              "## 1. Measurement", "",
              "The arc tables take the worst delay and slew over one state back, every "
              "single-input transition after every history with the settled start among them. "

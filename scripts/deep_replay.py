@@ -40,6 +40,20 @@ def bound_ps(delay_ps: float) -> tuple[float, str]:
     return BOUND_PS, f"{BOUND_PS:g} ps"
 
 
+def head_commit() -> str:
+    """HEAD of this work tree, marked where the script or the package differs from it."""
+    root = Path(__file__).resolve().parent.parent
+
+    def git(*args):
+        return subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True,
+                              check=True).stdout.strip()
+    try:
+        modified = git("status", "--porcelain", "--", "scripts", "orsac")
+        return git("rev-parse", "--short", "HEAD") + (" modified" if modified else "")
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+
+
 def bits(state: int, n: int) -> list[int]:
     return [(state >> i) & 1 for i in range(n)]
 
@@ -270,7 +284,8 @@ def main(argv=None) -> int:
         checks = [excess_check(*largest_excess(verdicts), pdk, work)]
         checks += two_back_checks(*largest_two_back(verdicts), pdk, work)
         agrees = all(c.get("agrees", True) for c in checks)
-        result = dict(corner=args.corner, netlist=args.netlist, options=OPTIONS,
+        result = dict(corner=args.corner, netlist=args.netlist, commit=head_commit(),
+                      command="make deep-replay", options=OPTIONS,
                       steps_per_window=STEPS, checks=checks, agrees=agrees,
                       wall_s=round(time.monotonic() - t0, 1))
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)

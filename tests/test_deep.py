@@ -698,7 +698,8 @@ def test_the_deep_report_names_what_is_left_out_and_what_is_a_lower_bound(tmp_pa
     b = tmp_path / "b"
     gated(b, {"fa_1": full_verdict("fa_1", EXCESS),
               "o2bb2ai_1": full_verdict("o2bb2ai_1", LOWER_BOUND)})
-    replay = dict(agrees=True, options="reltol=1e-6", steps_per_window=100,
+    replay = dict(agrees=True, options="reltol=1e-6", steps_per_window=100, commit="def5678",
+                  command="make deep-replay",
                   checks=[dict(figure="fa_1 x", orsac_ps=100.0, replay_ps=100.4,
                                difference_ps=0.4, bound_ps=1.0, bound="1 ps")])
     text = render_deep_report(b, CORNER, ["fa_1", "o2bb2ai_1"], "plain", replay,
@@ -709,4 +710,5 @@ def test_the_deep_report_names_what_is_left_out_and_what_is_a_lower_bound(tmp_pa
     assert "| 102.06 | 2.10 | 0.420 | 111 -> 110 SUM, 101 (100) |" in text
     assert "| fa_1 x | 100.00 | 100.40 | +0.40 | 1.00 |" in text
     assert "wrote this report at commit abc1234" in text
+    assert "`make deep-replay` wrote at commit def5678" in text
     assert "states up to four back" in text and "2^n n^5" in text
