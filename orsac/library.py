@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import OrsacError, provenance
 from .build import corner_library, library_name, writable
+from .deep import EXCESS, LOWER_BOUND, deep_figure, deep_verdict
 from .gate import gate_verdicts, worst_table
 from .textfile import read_text
 
@@ -122,6 +123,26 @@ def config_merges(configs, build: Path) -> list[tuple[str, list[str], Path, str]
 
 # == Merge ====================================================================================
 
+def corner_verdicts(build: Path, corner: str, cells, netlist: str = "plain"
+                    ) -> tuple[list, list, list, list]:
+    """(passed, gate misses, deep misses, lower bounds) as (files, verdict): the cells that
+    passed the gate and, where a deep verdict exists, show no deep-tour excess; those that
+    missed the gate; those whose deep tour exceeds the tables' worst; and those whose deep
+    figure is a lower bound, which stay in."""
+    passed, missed = gate_verdicts(build, corner, cells, netlist)
+    deep = {files.cell: deep_verdict(build, corner, files.cell, netlist)
+            for files, _ in passed + missed}
+
+    def judged(files, judgement):
+        return deep[files.cell] is not None and deep[files.cell]["judgement"] == judgement
+
+    kept = [(files, v) for files, v in passed if not judged(files, EXCESS)]
+    deep_missed = [(files, deep[files.cell]) for files, _ in passed + missed
+                   if judged(files, EXCESS)]
+    lower = [(files, deep[files.cell]) for files, _ in passed if judged(files, LOWER_BOUND)]
+    return kept, missed, deep_missed, lower
+
+
 def merge_corner(build: Path, corners_file, corner_name: str, cells,
                  out: Path | None = None, netlist: str = "plain") -> Path | None:
     """Merge the cells that passed the gate at one corner, characterised from their plain or
@@ -141,12 +162,18 @@ def merge_corner(build: Path, corners_file, corner_name: str, cells,
     writable(out.parent, "the merged library's folder")
     print(f"orsac merge: {corner.name}: the gate verdicts of {counted(len(cells), 'cell')} "
           f"from their {netlist} netlists", file=sys.stderr)
-    passed, missed = gate_verdicts(build, corner.name, cells, netlist)
+    passed, missed, deep_missed, lower = corner_verdicts(build, corner.name, cells, netlist)
     for files, verdict in missed:
         worst = worst_table(verdict)
         print(f"orsac merge: {files.cell} left out of {corner.name}: unseen-point error "
               f"{worst['worst_error_pct']:.1f} % ({worst['worst_error_ps']:.1f} ps) in "
               f"{worst['table']}", file=sys.stderr)
+    for files, verdict in deep_missed:
+        print(f"orsac merge: {files.cell} left out of {corner.name}: deep tour "
+              f"{deep_figure(verdict)}", file=sys.stderr)
+    for files, verdict in lower:
+        print(f"orsac merge: {files.cell} kept at {corner.name}, its deep tour figure "
+              f"{deep_figure(verdict)}", file=sys.stderr)
     if not passed:
         out.unlink(missing_ok=True)
         return None
@@ -176,6 +203,20 @@ def unlisted(config: str, corner: str, missed: list[tuple[str, dict]], merged: b
     return problems
 
 
+def deep_unlisted(config: str, corner: str, missed: list[tuple[str, dict]],
+                  rows: dict[str, str]) -> list[str]:
+    """Each cell that the deep tour leaves out and the pending list does not name by its own
+    key."""
+    problems = []
+    for cell, verdict in missed:
+        key = cell_key(config, cell, corner)
+        if key not in rows:
+            problems.append(f"{cell} missed the deep tour at {corner} ({verdict['judgement']}: "
+                            f"{deep_figure(verdict)}) and is left out of its library, but "
+                            f"signoff/pending has no row {key}")
+    return problems
+
+
 def check_library(build: Path, corners_file, corners, cells, pending, config: str,
                   netlist: str = "plain") -> tuple[list[str], list[str]]:
     """(one line a corner, problems): each corner's passing cells merged, and each miss that
@@ -185,9 +226,14 @@ def check_library(build: Path, corners_file, corners, cells, pending, config: st
     problems, lines = [], []
     for corner in corners:
         merged = merge_corner(build, corners_file, corner, cells, netlist=netlist)
-        passed, missed = gate_verdicts(build, corner, cells, netlist)
+        passed, missed, deep_missed, lower = corner_verdicts(build, corner, cells, netlist)
         left_out = [(verdict["cell"], verdict) for _, verdict in missed]
+        deep_out = [(verdict["cell"], verdict) for _, verdict in deep_missed]
         problems += unlisted(config, corner, left_out, merged is not None, rows)
+        problems += deep_unlisted(config, corner, deep_out, rows)
+        left_out += [(cell, v) for cell, v in deep_out if cell not in dict(left_out)]
         lines.append(f"{corner}: {counted(len(passed), 'cell')} in {merged or 'no library'}"
-                     + (f"; left out: {', '.join(c for c, _ in left_out)}" if left_out else ""))
+                     + (f"; left out: {', '.join(c for c, _ in left_out)}" if left_out else "")
+                     + (f"; deep tour figure a lower bound: "
+                        f"{', '.join(files.cell for files, _ in lower)}" if lower else ""))
     return lines, problems

@@ -5,13 +5,13 @@ from __future__ import annotations
 
 import math
 import re
-import tomllib
 from pathlib import Path
 
 from . import OrsacError, provenance
 from .arcs import TOL_NS, TOL_PCT
 from .build import RunFiles, cell_label, short_name, writable
 from .corners import TEMP_MAX, TEMP_MIN
+from .deep import render_deep_report
 from .liberty import TIMING_TABLES
 from .library import config_netlist, config_sample
 from .readback import read_json, read_pickle_rows
@@ -824,3 +824,15 @@ def cost_section(runs: list[tuple[str, Path]], corner: str, cells: list[str], co
                          f"{ch['cpu_s']:.0f} | {cw} | {1000 * ch['cpu_s'] / cw:.1f} | "
                          f"{ch['cpu_s'] / first:.2f} |")
     return "\n".join(lines) + "\n"
+
+
+# == Deep tour ================================================================================
+
+def write_deep_report(out: Path, build: Path, corner: str, cells, netlist: str, replay: Path,
+                      command: str) -> None:
+    """reports/deep_tour.md from the deep verdicts and the second simulation's result."""
+    result = read_json(replay, "the replay result", again="; run make deep-replay again")
+    text = render_deep_report(build, corner, cells, netlist, result, command,
+                              provenance.commit_text())
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)

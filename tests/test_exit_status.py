@@ -306,8 +306,7 @@ WRITERS = [
     pytest.param(POINT,             f"b/run/{CORNER}",     False, id="point-run"),
     pytest.param(["ranked"] + RUN,  f"b/ranked/{CORNER}",  False, id="ranked-ranking"),
     pytest.param(["ranked"] + RUN,  "c",                   True,  id="ranked-cache"),
-    pytest.param(["twoback", "--corner", CORNER, "--cell", "ha_2", "--netlist", "plain"],
-                 f"b/twoback/{CORNER}",                    False, id="twoback-result"),
+    pytest.param(["deep"] + RUN,    f"b/deep/{CORNER}",    False, id="deep-verdict"),
 ]
 
 

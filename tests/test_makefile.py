@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 JOBS_TARGETS = ["lib", "gate-merge", "ci-samples", "library", "library-char", "library-ranked",
-                "check-lib", "cost"]
+                "check-lib", "cost", "deep-tour"]
 
 
 def dry_run(*args):
@@ -182,3 +182,29 @@ def test_ci_samples_start_empty_and_leave_extraction_to_char():
     for folder in ("cache", "extracted", "char", "gate", "run", "lib", "lib_o2bb2ai_1",
                    "char_ext", "gate_ext", "run_ext", "lib_ext", "cache_ext"):
         assert re.search(rf"build/ci/{folder}( |$)", out.stdout, re.M), folder
+
+
+# == Deep tour ================================================================================
+
+def test_the_deep_tour_runs_every_cell_at_the_coldest_corner_from_the_extracted_netlists():
+    out = dry_run("deep-tour", "JOBS=3")
+    assert out.returncode == 0, out.stderr
+    assert re.findall(r"^make -j(\S*) ", out.stdout, re.M) == ["3"]
+    runs = re.findall(r"orsac\.cli deep --corner (\S+) --cell (\S+) .*?--jobs (\S+) .*?"
+                      r"--netlist (\S+) \|\| \[ \$\? -eq 1 \]", out.stdout, re.S)
+    assert runs == [("ss_n40C_1v14", cell, "1", "extracted")
+                    for cell in ("o2bb2ai_1", "fa_4", "fa_1", "xor3_1", "maj3_2", "ha_2")]
+
+
+def test_the_library_steps_run_the_deep_tour_before_checklib():
+    out = dry_run("library-ext", "JOBS=2")
+    assert out.returncode == 0, out.stderr
+    deep = out.stdout.index("orsac.cli deep --corner ss_n40C_1v14")
+    assert out.stdout.rindex("orsac.cli char ") < deep < out.stdout.index("orsac.cli checklib")
+
+
+def test_the_deep_report_reads_the_replay_of_its_corner():
+    out = dry_run("report-deep", "DEEP_CORNER=tt_025C_1v00")
+    assert out.returncode == 0, out.stderr
+    assert "--replay build/deep_replay/tt_025C_1v00-extracted.json" in out.stdout
+    assert "--out reports/deep_tour.md" in out.stdout

@@ -136,7 +136,7 @@ def test_checklib_takes_the_configurations_path_not_its_name(tmp_path, capsys):
     (["merge"], "orsac.library", "merge_corner"),
     (["point", "--slew", "0.1", "--load", "0.01"], "orsac.gate", "point_gate"),
     (["ranked"], "orsac.ranked", "rank_cells"),
-    (["twoback"], "orsac.twoback", "twoback_cell"),
+    (["deep"], "orsac.deep", "deep_cells"),
     (["histogram", "--out-dir", "x"], "orsac.histogram", "write_histograms"),
 ])
 def test_every_command_takes_the_extracted_netlist_by_default(tmp_path, monkeypatch, argv,
@@ -146,7 +146,8 @@ def test_every_command_takes_the_extracted_netlist_by_default(tmp_path, monkeypa
 
     def record(*a):
         seen.append(a[-2] if function == "char_cell" else a[-1])
-        return {"gate_cell": True, "point_gate": [], "merge_corner": tmp_path}.get(function)
+        return {"gate_cell": True, "point_gate": [], "merge_corner": tmp_path,
+                "deep_cells": []}.get(function)
     monkeypatch.setattr(importlib.import_module(module), function, record)
     rc = main(argv + ["--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(tmp_path)])
     assert seen == ["extracted"] and rc == 0

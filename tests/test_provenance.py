@@ -206,8 +206,9 @@ def test_a_gate_verdict_names_the_run_and_the_netlist(tmp_path, fixed, monkeypat
 def test_a_merged_library_header_names_the_merge(tmp_path, fixed, monkeypatch):
     from orsac import library, liberty
     headers = []
-    monkeypatch.setattr(library, "gate_verdicts",
-                        lambda *args: ([(SimpleNamespace(liberty="a.lib"), {})], []))
+    monkeypatch.setattr(library, "corner_verdicts",
+                        lambda *args: ([(SimpleNamespace(liberty="a.lib", cell="fa_1"), {})],
+                                       [], [], []))
     monkeypatch.setattr(liberty, "merge_libraries",
                         lambda header, paths, out: headers.append(header))
     library.merge_corner(tmp_path, ROOT / "corners.toml", "tt_025C_1v20", ["fa_1"],
