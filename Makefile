@@ -88,7 +88,6 @@ unit: venv
 
 CI_CONFIGS     := ci_sample ci_sample_o2bb2ai_1
 CI_EXT_CONFIGS := ci_sample_ext
-CI_CONFIG_ARGS := $(foreach c,$(CI_CONFIGS),--config signoff/$(c).toml)
 CI_ALL_ARGS    := $(foreach c,$(CI_CONFIGS) $(CI_EXT_CONFIGS),--config signoff/$(c).toml)
 CI_BUILD        = $(BUILD)/ci
 
@@ -194,10 +193,11 @@ report-lib-ext: venv
 	  --out reports/hd_adders_ext.md --png-dir reports/hd_adders_ext \
 	  --against signoff/hd_adders.toml $(if $(BUILT_AT),--built-at "$(BUILT_AT)")
 
+# Every CI configuration, and the deck layout cost where make cost has written it
 report: venv
-	$(ORSAC) report $(CI_CONFIG_ARGS) --build $(CI_BUILD) --out reports/ci_sample.md \
+	$(ORSAC) report $(CI_ALL_ARGS) --build $(CI_BUILD) --out reports/ci_sample.md \
 	  --stages $(CI_BUILD)/stages.tsv --durations $(CI_BUILD)/unit-durations.txt \
-	  --cost $(BUILD)/cost/cost.md
+	  $(if $(wildcard $(BUILD)/cost/cost.md),--cost $(BUILD)/cost/cost.md)
 
 # == Sign-off =================================================================================
 
