@@ -218,8 +218,9 @@ table below.
      - The CI split cannot be configured under the old lock. The locked limits name fa_1
        and o2bb2ai_1 at both corners, so a ci_sample.toml naming only fa_1 is refused.
      - medium
-     - The lock holds the split. signoff/ci_sample.toml holds fa_1 at tt_025C_1v80 and
-       tt_025C_1v20, and signoff/ci_sample_o2bb2ai_1.toml holds o2bb2ai_1 at tt_025C_1v20.
+     - The lock holds the split. signoff/ci_sample.toml holds fa_1 (at tt_025C_1v20 alone
+       since the lock of finding U1), and signoff/ci_sample_o2bb2ai_1.toml holds o2bb2ai_1 at
+       tt_025C_1v20.
        Each has its own committed sample under samples/ with a ``[[rebuilt]]`` entry and its
        own wider factors, and both are listed in signoff/active.
      - The clean-clone CI at 0b15be4 (``taskset -c 0,1 bash .ci/run``) gave SIGNOFF PASS for
@@ -266,7 +267,8 @@ table below.
 
 The largest history spread of each configuration and the factor set on it are given below. The
 spread is the worst history against the settled start, as a share of the 5 % or 2 ps bound. No
-class passes signoff's limit of 2.
+class passes signoff's limit of 2. ci_sample_ext needs no factor (delay 0.94, slew 0.89 in ``make
+ci-samples`` at dca7338).
 
 .. list-table::
    :header-rows: 1
@@ -281,17 +283,17 @@ class passes signoff's limit of 2.
      - delay
      - 1.12 (fa_1 at tt_025C_1v20)
      - 1.15
-     - ``make ci-sample``, reports/ci_sample.md
+     - ``make ci-samples`` at dca7338 (the same figures as the earlier runs)
    * - ci_sample
      - slew
      - 1.43 (fa_1 at tt_025C_1v20)
      - 1.45
-     - ``make ci-sample``, reports/ci_sample.md
+     - ``make ci-samples`` at dca7338 (the same figures as the earlier runs)
    * - ci_sample_o2bb2ai_1
      - slew
      - 1.28 (o2bb2ai_1 at tt_025C_1v20)
      - 1.30
-     - ``make ci-sample``, reports/ci_sample.md
+     - ``make ci-samples`` at dca7338 (the same figures as the earlier runs)
    * - hd_adders
      - delay
      - 1.54 (fa_1 at tt_025C_1v00)
@@ -302,6 +304,16 @@ class passes signoff's limit of 2.
      - 1.77 (fa_1 at ss_125C_1v14)
      - 1.80
      - ``make library`` at b60baa8, reports/hd_adders.md
+   * - hd_adders_ext
+     - delay
+     - 1.96 (fa_1 at ss_n40C_1v14)
+     - 2.00
+     - ``make library-ext`` at 5dd21f2, reports/hd_adders_ext.md
+   * - hd_adders_ext
+     - slew
+     - 1.68 (o2bb2ai_1 at tt_025C_1v00)
+     - 1.70
+     - ``make library-ext`` at 5dd21f2, reports/hd_adders_ext.md
 
 
 5. Second review in detail
@@ -491,3 +503,93 @@ They are given in the table below.
        SUM limit (0.312205 pF at tt_025C_1v80 against 0.295725).
      - ``tests/test_max_capacitance.py`` (fa_4's COUT and SUM at ff_100C_1v95, fa_1's SUM,
        ha_2's axis, the axis just past its limit in both orders).
+
+
+7. Fourth review
+================
+
+The fourth review found five cases, U1 to U5, after the extracted library had landed. It read
+the specification and the plan's changed parts (deep memory, the layout, exit codes and
+provenance, the CI sample without plain fa_1 at tt_025C_1v80, the stage budget). The cases are
+given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - U1
+     - The stage budget does not close. With the figures of the clean-clone CI at ea888f1, the
+       plain sample less its quarter (23.9 minutes) and the extracted sample (9.5) come to 33.4
+       minutes against 30, the hidden power windows add about 1.4, the unit tests took 4.0
+       minutes against 3, and the table sums to about 59 to 63 minutes.
+     - medium
+     - Plain fa_1 at tt_025C_1v80 left the CI sample with the lock. ``make ci-samples`` runs
+       every CI configuration, plain and extracted, in one ``orsac char``, one ``orsac gate``
+       and one ``orsac merge`` over one pool of cores and one cache. The budget is install 1,
+       unit tests 3, CI samples 34, MIS 3, chains 4, estimators 4, power 3, sign-off 3 and
+       report 1, 56 minutes in all (``report.STAGE_BUDGET_MIN``). The options reference of
+       ``tests/test_sim.py`` runs on a deck of 80 windows (every step between two states once
+       and every settled start) in place of the library's 288, and one auxiliary run a corner
+       serves both references. The 60 minutes hold for the whole run only once MIS, chains,
+       estimators and power have been timed in CI.
+     - ``tests/test_report.py::test_stage_budgets_total_56_minutes``,
+       ``::test_stage_budgets_of_each_stage``, ``::test_every_stage_of_ci_sh_has_a_budget``;
+       ``tests/test_makefile.py::test_ci_samples_run_every_configuration_as_one_pool``;
+       ``tests/test_sim.py::test_default_chgtol_misses_both_bounds`` (the smaller deck still
+       refuses the default chgtol). The stage times of the clean-clone CI are in README
+       section 1.1.
+   * - U2
+     - A deep-memory excess still ships the arc. Had the deep tour found fa_1 010 -> 011
+       CIN -> SUM at 5.25 ns against a table entry of 4.97 ns (+5.6 %), the plan listed a miss
+       row while fa_1 stayed in the library, and neither the unseen-points gate nor signoff's
+       arcs check would see it.
+     - high
+     - ``orsac deep`` writes a deep verdict for each cell at the coldest corner. The merge and
+       ``orsac checklib`` read it, leave out a cell whose deep tours' worst passes the tables'
+       worst by more than 5 % or 2 ps, and fail unless signoff/pending names that cell as
+       ``NAME:liberty:CELL/CORNER/present``. A verdict older than its run summary, or made
+       from another netlist or at another reference point, is refused. ``make library`` and
+       ``make library-ext`` run the deep tour at ss_n40C_1v14 before ``check-lib``.
+     - ``tests/test_deep.py::test_excess_just_past_and_just_inside_the_bound``,
+       ``::test_a_missed_deep_verdict_leaves_the_cell_out_of_merge_and_checklib``,
+       ``::test_a_deep_verdict_older_than_the_run_summary_is_refused``. ``make deep-tour`` at
+       0ab7df9 on the six extracted cells at ss_n40C_1v14 found no excess past the bound, the
+       largest fa_1's +38.64 ps at 001 -> 011 SUM, 0.093 of it (reports/deep_tour.md).
+   * - U3
+     - A clean deep tour certifies nothing by itself. States three and four back still move
+       fa_1 010 -> 011 SUM by 143 ps at ss_n40C_1v14, and nothing shows that the state five
+       back moves it less.
+     - high
+     - The tour is run one step deeper once a cell at that corner (2^n n^5 windows, 1,944 for
+       fa_1). The deep figure stands only where the added step moves every worst by less than
+       0.1 of the bound. Otherwise the figure is a lower bound: ``orsac deep`` exits 1, the
+       merge names it, and the report says so. Steps of two or more inputs stay outside the
+       tours, and the report names them.
+     - ``tests/test_deep.py::test_the_deeper_step_moves_the_worst_just_past_or_within_a_tenth_of_the_bound``,
+       ``::test_a_lower_bound_keeps_the_cell_and_names_it``. In ``make deep-tour`` at 0ab7df9
+       the figure stands for five cells. For o2bb2ai_1 the deeper step moved the worst delay
+       of 1000 -> 1010 Y by 2.36 ps, 0.145 of the bound, and its figure is a lower bound
+       (``miss:deep_lower_bound_o2bb2ai_1`` in signoff/pending).
+   * - U4
+     - The Yosys FA count fails on the o2bb2ai_1 library, which holds no full adder.
+     - medium
+     - None yet. The finding waits for the chain issue, which maps a design the library's
+       cells cover onto a library without fa_1 or fa_4.
+     - ``part:yosys_map`` in signoff/pending.
+   * - U5
+     - An own gate outside gate, point and checklib has no miss status. A MIS playback miss
+       inside ``make library`` would exit 2, stop the other units, and a target that accepted
+       2 would accept a traceback too.
+     - high
+     - Exit 1 is a judged miss of any own gate (gate, point, checklib, wider and the deep
+       tour today; MIS, chains and power as they land), and exit 2 every error. An error that
+       is not Orsac's own prints its traceback and exits 2. The make targets that take a miss
+       (``gate-%``, ``deep-%``) accept exit 1 only.
+     - ``tests/test_exit_status.py::test_an_unforeseen_error_prints_its_traceback_and_exits_2``;
+       ``tests/test_makefile.py::test_the_gate_target_takes_a_miss_and_stops_at_an_error``;
+       ``tests/test_deep.py::test_deep_exits_one_on_a_miss``.

@@ -1045,15 +1045,22 @@ def write_char(setup: Setup, r: CharResult, wall_s: float) -> None:
               f"{wall_s:.0f} s -> {files.liberty}")
 
 
-def check_units(corners_file, units) -> None:
+def check_units(corners_file, units, build=None, cache=None, writes=()) -> None:
     """Every corner of (corner, cell, netlist) in the corners file and every cell in the kit,
-    before anything runs."""
+    and with build, the run folder, the cache and the folders of the files that writes names
+    for every unit, before anything runs, so that no unit's decks start where another's
+    folder refuses a write."""
     from .corners import get_corner, load_corners
     from .kit import Kit
     kit = Kit()
     corners = load_corners(corners_file, kit)
-    for corner_name, cell, _ in units:
-        kit.require_cell(get_corner(corners, corner_name).source_corner, cell)
+    fulls = [kit.require_cell(get_corner(corners, corner_name).source_corner, cell)
+             for corner_name, cell, _ in units]
+    if build is None:
+        return
+    for (corner_name, _, netlist), full in zip(units, fulls):
+        RunFiles.of(build, corner_name, full, netlist).writable("run_root", *writes)
+    writable(cache_folder(build, cache), "the result cache")
 
 
 def char_cell(corners_file, corner: str, cell: str, build: Path, cache, layout: str,

@@ -42,11 +42,12 @@ def units(args) -> list[tuple[str, str, str]]:
     return list(dict.fromkeys(units))
 
 
-def checked_units(args) -> list[tuple[str, str, str]]:
-    """The units of the command, each corner in the corners file and each cell in the kit."""
+def checked_units(args, writes=()) -> list[tuple[str, str, str]]:
+    """The units of the command, each corner in the corners file and each cell in the kit, and
+    the folders that every unit writes (RunFiles names), each tried before any unit runs."""
     from .char import check_units
     todo = units(args)
-    check_units(args.corners, todo)
+    check_units(args.corners, todo, build_folder(args.build), args.cache, writes)
     return todo
 
 
@@ -71,7 +72,7 @@ def make_cores(jobs: int):
 def cmd_char(args) -> int:
     from .char import char_cell
     build = build_folder(args.build)
-    todo = checked_units(args)
+    todo = checked_units(args, ("liberty", "rows", "summary"))
     cores = make_cores(args.jobs)
     run_units(todo,
               lambda corner, cell, netlist: char_cell(args.corners, corner, cell, build,
@@ -84,7 +85,7 @@ def cmd_char(args) -> int:
 def cmd_gate(args) -> int:
     from .gate import gate_cell
     build = build_folder(args.build)
-    todo = checked_units(args)
+    todo = checked_units(args, ("verdict", "gate_rows"))
     cores = make_cores(args.jobs)
     passed = run_units(todo,
                        lambda corner, cell, netlist: gate_cell(args.corners, corner, cell, build,

@@ -339,3 +339,20 @@ def test_a_lock_that_cannot_be_written_is_named(tmp_path, capsys, no_decks, monk
     rc = main(["faultcheck", "--build", str(tmp_path / "faultdeck")])
     err = err_of(capsys)
     assert rc == 2 and f"the lock {lock} of its run folder cannot be written" in err
+
+
+@pytest.mark.parametrize("command,folder", [("char", "lib"), ("gate", "gate")])
+@pytest.mark.parametrize("blocked", [CORNER, "tt_025C_1v80"])
+def test_one_units_unwritable_folder_stops_every_unit_before_any_deck(tmp_path, capsys, no_decks,
+                                                                      block, command, folder,
+                                                                      blocked):
+    """Two corners in one command, either one's folder refused: no deck of the other starts."""
+    build = tmp_path / "b"
+    if command == "gate":
+        for corner in (CORNER, "tt_025C_1v80"):
+            (build / "lib" / corner).mkdir(parents=True, exist_ok=True)
+    block(build / folder / blocked)
+    rc = main([command, "--corner", CORNER, "--corner", "tt_025C_1v80", "--cell", "ha_2",
+               "--netlist", "plain", "--jobs", "2", "--build", str(build)])
+    err = err_of(capsys)
+    assert rc == 2 and str(build / folder / blocked) in err

@@ -61,14 +61,23 @@ Each library is built and signed off by three more targets.
     make signoff CONFIGS=hd_adders        # signoff/hd_adders.toml on build/lib
     make report-lib                       # reports/hd_adders.md and its error histograms
 
-`make library-ext` first runs `signoff extract signoff/hd_adders_ext.toml`, which writes the six
-netlists in seconds. Both targets characterise every cell at every corner, one ngspice run at a
-time for each cell-corner and as many cell-corners at once as `JOBS`, so that each process stays
-small. `make check-lib`, their second step, runs the unseen-points gate on every cell and
-corner, merges each corner's passing cells into the corner's library, and fails unless each
-cell left out stands in signoff/pending under its own key
-(`hd_adders_ext:liberty:CELL/CORNER/present` or `hd_adders:liberty:CELL/CORNER/present`) with
-its measured error. The last step runs the report decks of the ranked worst-transition reports.
+Both targets characterise every cell at every corner, one ngspice run at a time for each
+cell-corner and as many cell-corners at once as `JOBS`, so that each process stays small. Their
+second step runs the deep tour of every cell at ss_n40C_1v14 (section 2). `make check-lib`, the
+third, runs the unseen-points gate on every cell and corner, merges each corner's passing cells
+into the corner's library, and fails unless each cell left out stands in signoff/pending under
+its own key (`hd_adders_ext:liberty:CELL/CORNER/present` or
+`hd_adders:liberty:CELL/CORNER/present`) with its measured error. A cell is left out where it
+misses the unseen-points gate, or where its deep tour passes the tables' worst by more than the
+bound. The last step runs the report decks of the ranked worst-transition reports.
+
+`orsac char` writes the extracted netlist of a cell, `BUILD/extracted/CELL.spice`, with `signoff
+extract` where it is missing or its inputs have changed, in about 4 s a cell. It holds a lock on
+that netlist meanwhile, so that two corners of one cell extract it once. Beside the netlist it
+keeps a stamp of what the extraction read: the kit's layout and SPICE, Magic's rc and tech
+files, the configuration's settings, the versions of signoff and Magic, and the netlist's own
+digest. A run with an equal stamp extracts nothing. The corner and every cell are looked up
+before anything runs, and a cell that is not in the kit is named with the kit's adder cells.
 
 `make lib` takes these variables.
 
@@ -89,9 +98,10 @@ configurations name `build/lib` and `build/lib_ext` (the libraries) and `build/c
 `build/ci/lib_ext` (the CI sample). `make library` and `make library-ext` also merge the CI
 sample's cells from their own runs into those folders, so that `make signoff` after both signs
 off every configuration of signoff/active. The options of each step are shown by
-`orsac char --help` (likewise `gate`, `merge`, `checklib`, `ranked`). Each takes
-`--netlist extracted` or `--netlist plain`, and a configuration given by `--config` names its
-own netlist (`parasitics = "c"` in its limits file means the extracted one).
+`orsac char --help` (likewise `gate`, `merge`, `checklib`, `ranked`, `point`, `deep`). Each
+takes `--netlist extracted`, the default, or `--netlist plain`, and a configuration given by
+`--config` names its own netlist (`parasitics = "c"` in its limits file means the extracted
+one). `orsac checklib --config` takes the configuration's file, as every other `--config` does.
 
 `make library` was run at commit b60baa8 with `JOBS=6`, pinned to six cores of the shared
 8-core machine with `taskset`, from an empty cache. It took 114 minutes of wall time in all.
@@ -116,7 +126,14 @@ last pass as taken from the cache, and so does the CPU section of
 Each run prints its progress on stderr. There is a line as each deck starts and ends, with
 "k of N" for the cell and corner, and a line for the auxiliary deck, the gate and the merge.
 Every error names the cell, the corner and the deck, and an input file's error names the file
-and line. An error exits 2.
+and line. Every command exits 0 when it is done or passed, 1 for a judged miss of an own gate
+(`gate`, `point`, `checklib`, `wider`, `deep`) and 2 for any error. An error that is not
+Orsac's own prints its traceback and exits 2, never 1. A file read back from the build folder
+(a run summary, a gate or deep verdict, measured rows) that is cut short, garbled, of the wrong
+type or without a field is named with what is wrong, and a verdict older than the run summary
+or the Liberty it judges is refused. A folder that a command must write is tried with a probe
+file before any extraction or deck runs, and named where it refuses it. The make targets that
+take a miss (`gate-%`, `deep-%`) accept exit 1 only.
 
 A run stopped by SIGTERM, SIGHUP or Ctrl-C kills its ngspice runs, releases its cell-corners
 and exits 128 plus the signal's number. ngspice is started through `setpriv --pdeathsig KILL`
@@ -220,7 +237,7 @@ one neighbour. Those intervals are now settled by simulation (section 5). A held
 the earlier library missed, maj3_2 at tt_025C_1v00 with B rising to X rising at A=0 and C=1, at
 5.217 ns and 0.5653 fF, now holds. Its rise_transition is 233.90 ps in the Liberty against
 233.81 ps simulated afresh, worst over histories (`orsac point --corner tt_025C_1v00 --cell
-maj3_2 --slew 5.217 --load 0.0005653`), within 11.69 ps.
+maj3_2 --slew 5.217 --load 0.0005653 --netlist plain`), within 11.69 ps.
 
 A corner is added as a table of four fields, and built with `make lib CORNER=ss_n40C_1v00`.
 
@@ -237,6 +254,66 @@ process nearest in temperature. A temperature outside the device models' -40..12
 as an extrapolation. It is printed at the start of the run and stands in the run summary, the
 report and the Liberty comment. A garbled file, an unknown process, a misspelt name or a
 supply at or above 1.28 V stops the run with a message before anything is written.
+
+Each output carries the max_capacitance of the kit's own pin at the shipped corner its grids
+come from, and the load axis, which both outputs of a two-output cell share, ends at the
+largest of these limits. Where a second output's limit lies past the shipped axis, as ha_2's
+SUM does (0.312205 pF against 0.295725 at tt_025C_1v80), the axis's last load is moved out to
+it and the Liberty comment says so. A limit written is never looser than the kit's.
+
+### 2.1 States further back than the history
+
+The tables cover one state back. Each entry is the worst over every history of every
+single-input transition, the settled start (the transition out of its own DC operating point)
+among them. Where an internal node floats, states further back still move a delay. The deep
+tour measures how far, for every cell at the coldest and slowest corner, ss_n40C_1v14, at the
+reference point of each cell's grid (`make deep-tour`, `orsac deep`). Its figures are given in
+[reports/deep_tour.md](reports/deep_tour.md), from `make deep-tour` at 0ab7df9 on the extracted
+netlists. Four decks of one copy of the cell are run, as listed below.
+
+| deck | walk | windows of fa_1 | what it varies |
+|---|---|---|---|
+| deep tour | an Euler circuit over every walk of four single-input steps | 648 | the states up to four back |
+| deeper tour | the same over walks of five steps | 1,944 | the states up to five back |
+| history tour | the characterisation's own tour with its settled starts | 288 | the history, as the tables hold it |
+| two-back decks | every (second history, history, previous, current), each copy from the DC point at the second history | 648 | the state two back |
+
+The excess of a transition and output is the worst delay or slew over both deep tours less the
+tables' worst. An excess past 5 % or 2 ps leaves the cell out of that corner's library, and
+checklib then wants its pending row. The figure stands only where the deeper tour moves every
+worst by less than 0.1 of that bound, and is otherwise reported as a lower bound. No cell has an
+excess past the bound, as the table below shows.
+
+| cell | largest delay excess | of the bound | deeper step's largest move, of the bound | figure |
+|---|---|---|---|---|
+| fa_1 | +38.64 ps at 001 -> 011 SUM | 0.093 | 0.029 | stands |
+| fa_4 | +40.65 ps at 001 -> 011 SUM | 0.071 | 0.024 | stands |
+| maj3_2 | +9.43 ps at 101 -> 100 X | 0.024 | 0.011 | stands |
+| xor3_1 | +4.62 ps at 111 -> 110 X | 0.016 | 0.015 | stands |
+| ha_2 | +0.40 ps at 10 -> 11 SUM | 0.002 | 0.016 | stands |
+| o2bb2ai_1 | +0.91 ps at 1110 -> 1010 Y | 0.011 | 0.145 | lower bound |
+
+o2bb2ai_1's figure is a lower bound. The deeper step moved its worst delay of 1000 -> 1010 Y by
+2.36 ps, 0.145 of the bound, and both worsts lie within 15 windows of a tour's DC start. It
+stays in the library, since no excess past the bound was measured, and stands in
+signoff/pending as `miss:deep_lower_bound_o2bb2ai_1`.
+
+The state two back, measured from the DC point at the second history, moves one delay by up to
+312.47 ps (fa_1, 111 -> 110 SUM after 101, 4.65 %, 0.93 of the bound). The states up to four
+back move fa_1's 010 -> 011 SUM by up to 460.37 ps within one history (1.18 of the bound), but
+the worst of them still lies within the bound of the tables' worst. `make deep-replay`
+(scripts/deep_replay.py) repeats the largest figures in plain ngspice decks written apart from
+Orsac's, with tolerances ten to a hundred times tighter. The deep tour's worst of fa_1 001 ->
+011 SUM is 8,325.52 ps in Orsac and 8,323.88 ps in the replay, and the two-back spread 312.47
+against 312.23 ps. The largest difference of one delay is 4.79 ps in 6.7 ns, within the 0.5 %
+to which Orsac's deck tolerances were set.
+
+Steps of two or more inputs are outside the deep tours and the two-back decks, so a history
+reached through such a step is not measured. The figures hold at ss_n40C_1v14 and at the
+reference point only. The same deep tour from the plain netlist of fa_1 gives a two-back spread
+of 102.06 ps at 010 -> 011 SUM after 000, between second histories 100 and 010 (`orsac deep
+--netlist plain --cell fa_1 --corner ss_n40C_1v14` at 0ab7df9), as a second simulation written
+apart from Orsac had found (102.1 ps).
 
 ## 3. What a run does
 
@@ -287,16 +364,28 @@ given once, in `orsac/build.py`.
 | `char/CORNER/CELL.json` | the run summary: ngspice runs, CPU, decks from the cache, grid, temperature |
 | `lib/CORNER/CELL.lib` | one cell's Liberty |
 | `gate/CORNER/CELL.json` | the unseen-points gate's verdict (`.csv`: every compared entry) |
-| `lib/orsac_hd__CORNER.lib` | the corner's merged library of passing cells, none newer than its gate verdict |
+| `lib/orsac_hd__CORNER.lib` | the corner's merged library of passing cells, none newer than its gate verdict or run summary |
 | `ranked/CORNER/CELL.csv` | the full ranked worst-transition report (`.json`: its run summary) |
-| `extracted/CELL.spice` | a cell's netlist extracted by Magic from the kit's layout, capacitance only (`signoff extract`) |
-| `STAGE_ext/` | each folder above (`run`, `char`, `lib`, `gate`, `ranked`) for the runs from the extracted netlists |
+| `deep/CORNER/CELL.json` | the deep verdict: excess over the tables' worst, the deeper step, the state two back |
+| `deep_replay/CORNER-NETLIST.json` | the second simulation of the largest deep-tour figures (`make deep-replay`) |
+| `extracted/CELL.spice` | a cell's netlist extracted by Magic from the kit's layout, capacitance only (`signoff extract`, run by `orsac char`) |
+| `extracted/CELL.spice.stamp` | what that extraction read, with digests and versions (`.lock`: held while it extracts) |
+| `STAGE_ext/` | each folder above (`run`, `char`, `lib`, `gate`, `ranked`, `deep`) for the runs from the extracted netlists |
 | `lib_ext/orsac_hd_ext__CORNER.lib` | the corner's merged library from the extracted netlists |
 | `ci/` | the CI sample's build folder, laid out the same way |
 
-A run from the extracted netlist includes `extracted/CELL.spice` as it is. Its run summary and
-its Liberty comment give the file's path and SHA-256, and the gate and the report decks refuse a
-netlist whose digest differs from the one the tables were made from.
+A run from the extracted netlist includes `extracted/CELL.spice` as it is. Every written file
+names its netlist by its path under the build folder (`BUILD/extracted/CELL.spice`) or under
+the kit's root (`$PDK_ROOT/sky130A/libs.ref/...`) and its SHA-256, never by a path of the
+machine, so that a build folder copied elsewhere keeps its gate. The gate, the report decks and
+the deep tour refuse a netlist whose name or digest differs from the one the tables were made
+from.
+
+Every written file also names the Orsac commit it was made at, marked "(work tree modified)"
+where the work tree differed from it, and the ngspice version: the Liberty cell comment and
+the merged library's header, the run summary, the gate and deep verdicts, the ranked summary
+and the reports (`orsac/provenance.py`). A committed report is made by a make target at a
+commit with a clean work tree.
 
 A deck's result is cached under a key made from the rendered deck, the contents of every
 included model file, the ngspice version and the measuring modules' source. Each entry holds a
@@ -346,22 +435,25 @@ The largest are 295.7 ps (5.2 %, maj3_2 at ss_n40C_1v14, A and C changing togeth
 share of the STA delay, 12.6 % (16.2 ps, o2bb2ai_1 at tt_025C_1v80, A1_N and A2_N changing
 together). A single-input transition can also come out slower than its own arc, by up to
 5.05 ps (fa_1 at ss_n40C_1v14, 4.05 ps in the run at 13cafdd). The report deck reaches each
-history by other steps than the arc decks. A tour over every (second history, history,
-previous, current) of single-input steps on fa_1 at ss_n40C_1v14 (`orsac twoback`,
-[reports/two_back_history.md](reports/two_back_history.md)) shows that the state two windows back moves a delay by up to 210.4 ps within one history (0.88
-of the 5 % or 2 ps bound), but the worst over it exceeds the worst of the arc decks' tour by
-0.44 ps at most (0.0017 of the bound), so the tables hold it. That does not explain the
-5.05 ps. The report deck also reaches histories through steps of two or more inputs, which
-neither tour walks, and that source is not measured yet.
+history by other steps than the arc decks. The deep tour of section 2.1 bounds what the states
+up to four back add over the tables' worst along single-input steps (fa_1 at ss_n40C_1v14:
++38.64 ps at most on the extracted netlist, 0.093 of the bound). The report deck also reaches
+histories through steps of two or more inputs, which no tour walks, and that source is not
+measured yet.
 
 The figures of the last CI run are in [reports/ci_sample.md](reports/ci_sample.md), with
 the command and commit that made them. The committed Liberty samples of section 1.1 were
-written by the clean-clone CI at 4d6dbdc, and `make library` at b60baa8 wrote both again byte
-for byte (its `library-ci` step merges them from the library's own runs). The sample of
-`ci_sample_ext` was written by `make ci-sample-ext` at 5dd21f2. The clean-clone CI at ecf098a
-and `make library-ext` at 5dd21f2 wrote it again, equal but for the comment naming the path of
-the extracted netlist, which lies in each run's own build folder. signoff's `rebuilt` check
-holds each sample equal to the one CI builds.
+written by `make ci-samples` at dca7338, the first commit at which each output carries the
+kit's own max_capacitance. Their comments name that commit, the ngspice version and the
+netlist under `BUILD` or `$PDK_ROOT` with its SHA-256. signoff's `rebuilt` check holds each
+sample equal to the one CI builds, outside its comments and date.
+
+The library figures above come from runs made before each output carried its own
+max_capacitance (section 2). A run of `make library` or `make library-ext` at this commit
+writes a smaller max_capacitance on the second output of fa_1 and fa_4, moves ha_2's load axis
+out to its SUM limit, and moves the last load of o2bb2ai_1 (and of xor3_1 and fa_4 at one
+source corner) by a rounding digit. It has not been run yet, so the sign-offs above stand for
+the libraries of b60baa8 and 5dd21f2.
 
 Not met, and listed in [signoff/pending](signoff/pending) with the measured figures:
 - the CPU budgets. The plain library's characterisation took 9.56 CPU-hours against 3 and a
@@ -374,8 +466,9 @@ Not met, and listed in [signoff/pending](signoff/pending) with the measured figu
 
 `make cost` characterises the CI cells at tt_025C_1v20 three ways side by side, each from an
 empty cache: commit c8ef75c as it was (every load of a slew row as a copy in one analysis),
-and this commit in the copies and the alter layouts. Its table is the last section of
-[reports/ci_sample.md](reports/ci_sample.md).
+and this commit in the copies and the alter layouts, from the plain netlists. `make report`
+adds its table as the last section of [reports/ci_sample.md](reports/ci_sample.md), where make
+cost has written it. The table there was written by `make cost` at 1b46cd3.
 
 Choices a library engineer would ask about:
 - ngspice runs in batch mode (`ngspice -b`). The deck's own control section runs the tour at
@@ -417,9 +510,11 @@ Choices a library engineer would ask about:
 ## 6. Layout
 
     orsac/        Python package, one module a stage (kit, corners, cells, transitions, decks,
-                  ngspice, measure, arcs, liberty, build, char, grid, gate, library, ranked,
-                  histogram, faultdeck, report, textfile), with the command layer (cli) on
-                  top; no other module imports cli
+                  ngspice, measure, arcs, liberty, build, extract, char, grid, gate, library,
+                  ranked, deep, histogram, faultdeck, report, textfile, readback, provenance),
+                  with the command layer (cli) on top; no other module imports cli
+    scripts/      studies apart from the flow: plain against extracted netlists, and the
+                  second simulation of the deep tour (deep_replay.py)
     decks/        jinja2 SPICE deck templates
     corners.toml  the operating points
     signoff/      sign-off configurations, locked limits copies, pending list, active list
