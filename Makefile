@@ -51,8 +51,10 @@ CELLARGS  = $(foreach c,$(1),--cell $(c))
 # == Environment ==============================================================================
 
 venv: $(VENV)/.done
+# The environment sees the system Python's packages, so that pip fetches from PyPI only those
+# the system lacks (half the install's time where numpy and pandas are there already).
 $(VENV)/.done: pyproject.toml
-	python3 -m venv $(VENV)
+	python3 -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir -q -e '.[test]'
 	touch $@
 

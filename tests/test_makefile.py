@@ -52,7 +52,7 @@ def test_dry_run_creates_no_venv(tmp_path):
     venv = tmp_path / "venv"
     out = dry_run("venv", f"VENV={venv}")
     assert out.returncode == 0, out.stderr
-    assert f"python3 -m venv {venv}" in out.stdout
+    assert f"python3 -m venv --system-site-packages {venv}" in out.stdout
     assert not venv.exists()
 
 

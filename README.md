@@ -18,7 +18,9 @@ every cell left out of a corner's library, stands in [signoff/pending](signoff/p
     make test     # what CI runs: unit tests, the CI samples afresh, their sign-off
 
 Both set up what they need on a fresh machine: a virtual environment in `.venv` with jinja2,
-numpy, pandas, liberty-parser, matplotlib, pytest and pytest-xdist from PyPI. `.ci/run` is CI.
+numpy, pandas, liberty-parser, matplotlib, pytest and pytest-xdist. The environment sees the
+system Python's packages, and pip fetches from PyPI those that the system lacks or holds at too
+old a version. `.ci/run` is CI.
 It checks the tools, builds a fresh environment and calls `make test`.
 
 The tools each command needs are listed below. The kit is read where it lies,
