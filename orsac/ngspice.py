@@ -317,6 +317,8 @@ class StopSignal(BaseException):
 _live: set[int] = set()             # pidfds of the ngspice runs not yet reaped
 _live_lock = threading.Lock()
 _ending = threading.Event()         # set once the live runs are killed: no run starts after
+_holding = threading.Event()        # the main thread is starting a run
+_held: list[int] = []               # a stop signal that came meanwhile
 
 
 def _kill(pidfd: int) -> None:
@@ -343,6 +345,9 @@ def runs_end_with_orsac():
     def stop(signum, frame):
         if not fired:
             fired.append(signum)
+            if _holding.is_set():
+                _held.append(signum)
+                return
             raise StopSignal(signum)
 
     _ending.clear()
@@ -358,6 +363,30 @@ def runs_end_with_orsac():
     finally:
         for sig, handler in old.items():
             signal.signal(sig, handler)
+
+
+class _HeldStop:
+    """In the main thread, a stop signal that comes while a run starts waits until the run is
+    registered and waited for, so that the run is killed and reaped with it. Raised at once it
+    would leave the run unreaped, or unkilled where it came before the run was registered."""
+
+    def __enter__(self):
+        self.main = threading.current_thread() is threading.main_thread()
+        if self.main:
+            _held.clear()
+            _holding.set()
+        return self
+
+    def __exit__(self, exc_type, exc, tb):
+        if self.main:
+            _holding.clear()
+            if exc_type is not None and _held:
+                raise StopSignal(_held.pop()) from exc
+        return False
+
+    def raise_held(self) -> None:
+        if self.main and _held:
+            raise StopSignal(_held.pop())
 
 
 # == Running ==================================================================================
@@ -405,17 +434,19 @@ def run_deck(deck_text: str, run_dir, label: RunLabel, raw_names=("run.raw",),
 
     t0 = time.monotonic()
     with open(log_path, "w") as log_fh:
-        proc = subprocess.Popen([setpriv, "--pdeathsig", "KILL", exe, "-b", "deck.sp"],
-                                cwd=run_dir, stdout=log_fh, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, env=env)
-        pidfd = os.pidfd_open(proc.pid)
-        with _live_lock:
-            _live.add(pidfd)
-            if _ending.is_set():
-                _kill(pidfd)
-        timer = threading.Timer(timeout_s, overdue)
-        timer.start()
+        with _HeldStop() as held:
+            proc = subprocess.Popen([setpriv, "--pdeathsig", "KILL", exe, "-b", "deck.sp"],
+                                    cwd=run_dir, stdout=log_fh, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL, env=env)
+            pidfd = os.pidfd_open(proc.pid)
+            with _live_lock:
+                _live.add(pidfd)
+                if _ending.is_set():
+                    _kill(pidfd)
+            timer = threading.Timer(timeout_s, overdue)
+            timer.start()
         try:
+            held.raise_held()
             _, status, usage = os.wait4(proc.pid, 0)
         except BaseException:
             # a signal's exception, where this is the main thread: the run ends with it

@@ -186,3 +186,48 @@ def test_an_interrupt_exits_130(monkeypatch, capsys):
     monkeypatch.setitem(cli.COMMANDS, "char", interrupted)
     assert cli.main(["char", "--corner", "tt_025C_1v20", "--cell", "ha_2"]) == 130
     assert "orsac: stopped by SIGINT" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("where", ["pidfd_open", "timer"])
+def test_a_stop_while_the_main_thread_starts_a_run_kills_and_reaps_it(tmp_path, fake_bin,
+                                                                      monkeypatch, where):
+    """SIGTERM sent from inside the start of a run in the main thread, before the run is
+    registered (pidfd_open) or after it (the timer's start): the run is killed and reaped, so
+    that no process of that number is left, running or zombie."""
+    import threading
+    from orsac import ngspice
+    from orsac.ngspice import RunLabel, StopSignal, run_deck, runs_end_with_orsac
+    pids = tmp_path / "pids"
+    pids.mkdir()
+    monkeypatch.setenv("ORSAC_FAKE_PIDS", str(pids))
+    monkeypatch.setenv("PATH", f"{fake_bin}{os.pathsep}{os.environ['PATH']}")
+    started_pids = []
+
+    def stop_now():
+        os.kill(os.getpid(), signal.SIGTERM)
+        time.sleep(0.05)                     # the handler runs here, in the main thread
+
+    real_pidfd_open, real_timer = os.pidfd_open, threading.Timer
+
+    def pidfd_open(pid, *args):
+        started_pids.append(pid)
+        if where == "pidfd_open":
+            stop_now()
+        return real_pidfd_open(pid, *args)
+
+    class Timer(real_timer):
+        def start(self):
+            super().start()
+            if where == "timer":
+                stop_now()
+
+    monkeypatch.setattr(ngspice.os, "pidfd_open", pidfd_open)
+    monkeypatch.setattr(ngspice.threading, "Timer", Timer)
+    label = RunLabel("sky130_fd_sc_hd__ha_2", "tt_025C_1v20", "aux")
+    try:
+        with pytest.raises(StopSignal):
+            with runs_end_with_orsac():
+                run_deck("* t\n.end\n", tmp_path / "r", label, timeout_s=30)
+        assert started_pids and not Path(f"/proc/{started_pids[0]}").exists()
+    finally:
+        end(started_pids)
