@@ -359,8 +359,8 @@ The case stays on the pending list until ``part:mis_tables`` is built.
 A first probe ran ha_2 at tt_025C_1v20 on one core as a new user would, and found five defects
 of the run machinery, P1 to P5. A second probe, of main at ea888f1 with ha_2 at tt_025C_1v20
 from the extracted netlist, tried about thirty new-user and bad-input cases and found ten more,
-P6 to P15. Each has a test that failed before its fix, except where the row says otherwise.
-They are given in the table below.
+P6 to P15. P16 was found by the clean-clone CI of the fixes. Each has a test that failed before
+its fix, except where the row says otherwise. They are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -503,6 +503,16 @@ They are given in the table below.
        SUM limit (0.312205 pF at tt_025C_1v80 against 0.295725).
      - ``tests/test_max_capacitance.py`` (fa_4's COUT and SUM at ff_100C_1v95, fa_1's SUM,
        ha_2's axis, the axis just past its limit in both orders).
+   * - P16
+     - SIGTERM that came while the main thread started an ngspice run, before the run was
+       registered, left the run alive. ``tests/test_stop.py`` failed so on the clean-clone CI
+       at 18ae82e under ``taskset -c 0,1``.
+     - medium
+     - In the main thread a stop signal that comes while a run starts is held until the run is
+       registered and waited for, and is then raised there, so that the run is killed and
+       reaped with it (``_HeldStop`` in ``orsac/ngspice.py``).
+     - ``tests/test_stop.py::test_a_stop_while_the_main_thread_starts_a_run_kills_and_reaps_it``
+       (the signal sent from inside the start, before and after the run is registered).
 
 
 7. Fourth review
