@@ -267,8 +267,8 @@ table below.
 
 The largest history spread of each configuration and the factor set on it are given below. The
 spread is the worst history against the settled start, as a share of the 5 % or 2 ps bound. No
-class passes signoff's limit of 2. ci_sample_ext needs no factor (delay 0.94, slew 0.89 in ``make
-ci-samples`` at dca7338).
+class passes signoff's limit of 2. ci_sample_ext needs no factor (delay 0.94, slew 0.89 in the
+clean-clone CI at 6524d6b).
 
 .. list-table::
    :header-rows: 1
@@ -283,17 +283,17 @@ ci-samples`` at dca7338).
      - delay
      - 1.12 (fa_1 at tt_025C_1v20)
      - 1.15
-     - ``make ci-samples`` at dca7338 (the same figures as the earlier runs)
+     - ``make ci-samples`` in the clean-clone CI at 6524d6b, reports/ci_sample.md
    * - ci_sample
      - slew
      - 1.43 (fa_1 at tt_025C_1v20)
      - 1.45
-     - ``make ci-samples`` at dca7338 (the same figures as the earlier runs)
+     - ``make ci-samples`` in the clean-clone CI at 6524d6b, reports/ci_sample.md
    * - ci_sample_o2bb2ai_1
      - slew
-     - 1.28 (o2bb2ai_1 at tt_025C_1v20)
+     - 1.30 (o2bb2ai_1 at tt_025C_1v20)
      - 1.30
-     - ``make ci-samples`` at dca7338 (the same figures as the earlier runs)
+     - ``make ci-samples`` in the clean-clone CI at 6524d6b, reports/ci_sample.md
    * - hd_adders
      - delay
      - 1.54 (fa_1 at tt_025C_1v00)

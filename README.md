@@ -149,71 +149,72 @@ configurations whole. The configurations are listed below.
 
 | configuration | cells | corners | committed Liberty sample |
 |---|---|---|---|
-| `ci_sample` | fa_1 | tt_025C_1v80, tt_025C_1v20 | [samples/ci_sample/orsac_hd__tt_025C_1v20.lib](samples/ci_sample/orsac_hd__tt_025C_1v20.lib) |
+| `ci_sample` | fa_1 | tt_025C_1v20 | [samples/ci_sample/orsac_hd__tt_025C_1v20.lib](samples/ci_sample/orsac_hd__tt_025C_1v20.lib) |
 | `ci_sample_o2bb2ai_1` | o2bb2ai_1 | tt_025C_1v20 | [samples/ci_sample_o2bb2ai_1/orsac_hd__tt_025C_1v20.lib](samples/ci_sample_o2bb2ai_1/orsac_hd__tt_025C_1v20.lib) |
 | `ci_sample_ext` | fa_1, extracted netlist | tt_025C_1v80 | [samples/ci_sample_ext/orsac_hd_ext__tt_025C_1v80.lib](samples/ci_sample_ext/orsac_hd_ext__tt_025C_1v80.lib) |
 
-fa_1 stands at both corners because the chains, the estimators and the MIS tables of CI are to
-run on it there. o2bb2ai_1 keeps the four-input tour, the inverting arcs and its `when` arcs
-in CI. `make ci-sample` runs `orsac char`, `orsac gate` and `orsac merge` with both
-configurations, so that the decks of the three cell-corners share the cores as one pool. The
-merge writes each corner's library where its configuration names it. The kit median is
-judged at tt_025C_1v80 only, where the kit ships tables, so it covers fa_1 alone. `make
-ci-sample-ext` then extracts fa_1 (`signoff extract signoff/ci_sample_ext.toml`), and
-characterises, gates and merges it from that netlist with a cache of its own, so that CI also
-holds the 10 % kit median of the extracted netlists. It is CI's stage extracted-sample.
+The chains and estimators of CI are to run on fa_1 at tt_025C_1v20 and at the extracted
+sample's tt_025C_1v80, and its MIS tables at tt_025C_1v20. o2bb2ai_1 keeps the four-input
+tour, the inverting arcs and its `when` arcs in CI. The kit median is judged at tt_025C_1v80
+only, where the kit ships tables, through the extracted fa_1 against the 10 % bound. The plain
+netlists' 25 % kit median is held by the plain library's sign-off after `make library`, not in
+CI. `make ci-samples` runs one `orsac char`, one `orsac gate` and one `orsac merge` over all
+three configurations, so that the decks of the three cell-corners, plain and extracted, share
+the cores as one pool with one cache. `orsac char` extracts fa_1's netlist afresh with the
+configuration that names it, and the merge writes each corner's library where its
+configuration names it.
 
 tests/ci.sh prints each stage's wall time beside its budget. The budgets hold on two cores
 (`taskset -c 0,1`) for a clean clone with an empty cache, and are kept in
 `orsac/report.py` (`STAGE_BUDGET_MIN`). A stage past its budget is not a CI failure, but it
 stands in signoff/pending as `miss:budget_STAGE` with its figure. The stages and their times
-in three clean-clone CI runs are given below. Each run was
+in the clean-clone CI at 6524d6b are given below. The run was
 `env -i PATH=$PATH HOME=$(mktemp -d) PDK_ROOT=/opt/pdk taskset -c 0,1 bash .ci/run` on two
-cores of the shared 8-core machine, at ffeec48 (29 minutes 11 seconds), at b694e82 (29 minutes
-48 seconds) and at 9b55916 (39 minutes 43 seconds). The run at b694e82 is the first with the
-interval checks of section 5, and the run at 9b55916 the first with the extracted sample. Its
-report is [reports/ci_sample.md](reports/ci_sample.md). A run at ecf098a took the extracted
-sample in 478 s while `make library-ext` kept six other cores busy (43 minutes 55 seconds,
-stopped at its sign-off by a missing line of signoff/active).
+cores of the shared 8-core machine, with the other six nearly idle, and took 33 minutes 45
+seconds. Its report is [reports/ci_sample.md](reports/ci_sample.md), written from its build
+folder by `make report`. The first clean-clone CI of this layout, at 18ae82e, stopped in its
+unit tests on a run that a stop signal had left behind, which 6524d6b mends (doc/design_review.rst,
+P16).
 
-| stage | budget min | ffeec48, min | b694e82, min | 9b55916, min |
-|---|---|---|---|---|
-| install | 2 | 0.9 | 0.8 | 0.8 |
-| unit-tests | 3 | 2.6 | 2.5 | 2.5 |
-| ci-sample (characterisation, unseen-points gate, merge) | 20 | 24.3 | 25.1 | 25.9 |
-| mis | 3 | not built | not built | not built |
-| chains | 5 | not built | not built | not built |
-| estimators | 5 | not built | not built | not built |
-| power | 3 | not built | not built | not built |
-| extracted-sample (fa_1 from its extracted netlist at tt_025C_1v80) | 8 | not built | not built | 8.5 |
-| signoff (`orsac wider` and `signoff run` of every CI configuration, faults included) | 6 | 1.3 | 1.3 | 1.8 |
-| report | 1 | under 0.1 | under 0.1 | under 0.1 |
-| total | 56 | 29.2 | 29.8 | 39.6 |
+| stage | budget min | 6524d6b, min |
+|---|---|---|
+| install | 1 | 0.5 |
+| unit-tests | 3 | 2.1 |
+| ci-samples (characterisation, unseen-points gate and merge of the three configurations) | 34 | 29.4 |
+| mis | 3 | not built |
+| chains | 4 | not built |
+| estimators | 4 | not built |
+| power | 3 | not built |
+| signoff (`orsac wider` and `signoff run` of every CI configuration, faults included) | 3 | 1.6 |
+| report | 1 | under 0.1 |
+| total | 56 | 33.6 |
+
+The ci-samples stage took 1,763 s. Its characterisation took 3,123 s of ngspice CPU (fa_1
+970 s, o2bb2ai_1 1,340 s, the extracted fa_1 814 s) and its gate 238 s, 56.0 CPU-minutes
+together, so that ngspice alone kept both cores busy for 95 % of the stage. The stages not yet
+built have 14 minutes of budget, and the run's 33.6 minutes leave 26 minutes under the 60. The
+60 minutes are claimed for the whole run only once MIS, chains, estimators and power have been
+timed in CI. The plain fa_1 at tt_025C_1v80 left the CI sample with the specification's lock;
+it had taken about a quarter of the former plain stage's ngspice CPU.
+
+The unit tests took 125 s on two workers. The four reference runs of `tests/test_sim.py` took
+136 s of the two workers' time, against 236 s at b694e82. The options reference runs on a deck
+of 80 windows, every step between two states once and every settled start, in place of the
+library's 288, at the grid point where the step error was largest, and one auxiliary run a
+corner serves both references. On that deck the simulator options Orsac uses come to 0.37 of
+the delay bound at tt_025C_1v20, against 0.62 on the library's deck, and the default chgtol
+still misses both bounds (`miss:sim_options_history`).
+
+The install stage builds the virtual environment with the system Python's packages in sight
+(section 1), so that pip fetches only what the system lacks. It took 31 s at 6524d6b, and 70 s
+in the run at 18ae82e, which built the environment without them.
 
 The CPU of reading and measuring the raw files in Python is counted in each run summary
 (`measure_s`) beside ngspice's own CPU (`cpu_s`), and it must stay under a tenth of it. In
-the run at 9b55916 it was 0.01 to 0.03 of ngspice's CPU for the four cell-corners (81 s
-against 3,819 s in all). The measurement finds each output's crossings once for a whole
+the run at 6524d6b it was 0.01 to 0.03 of ngspice's CPU for the three cell-corners (76 s
+against 3,361 s in all). The measurement finds each output's crossings once for a whole
 analysis (`measure.Trace`), and `tests/test_deck_measure.py` holds its figures on a synthetic
 deck equal to those of the window-by-window code it replaced.
-
-The CI sample stage is past its budget in every run. At b694e82 it took 2,712 s of ngspice CPU
-in characterisation and 150 s in the gate (47.7 CPU-minutes), so that ngspice alone kept both
-cores busy for 95 % of the stage's 1,503 s. The same decks took less ngspice CPU in the
-clean-clone CI at 13cafdd (fa_1 at tt_025C_1v20 560 s against 895 s at b694e82, o2bb2ai_1
-764 s against 1,116 s), before the slews past the last and the interval checks of section 5.
-The unit tests took 202 s on two workers at 0b15be4, 158 s at ffeec48, 152 s at b694e82
-and 150 s at 9b55916.
-Four reference runs of `tests/test_sim.py` take most of it. At b694e82 they took 236 s of the
-two workers' time (two option studies of 83 s and 71 s and two pin-capacitance studies of 45 s
-and 37 s), and none of them shares a deck with another test. The CI sample stage stands in
-signoff/pending.
-
-The extracted sample took 512 s at 9b55916, 32 s past its 8 minutes, with 798 s of ngspice CPU
-in characterisation and 66 s in the gate (14.4 CPU-minutes). Its fa_1 took 9 % more ngspice
-CPU than the plain fa_1 at the same corner in the same run (798 s against 733 s), on the same
-grid but for the last slew gained (1.667 ns against 1.656 ns). It stands in signoff/pending as
-`miss:budget_extracted_sample`.
 
 ## 2. Corners
 
