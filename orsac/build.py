@@ -177,8 +177,7 @@ class RunFiles:
 
     def again(self, name: str) -> str:
         """The command that writes a file afresh, as the end of an error."""
-        netlist = "" if self.netlist == "plain" else " --netlist extracted"
-        return f"; run orsac {MADE_BY[name][1]}{netlist} again"
+        return f"; run orsac {MADE_BY[name][1]} --netlist {self.netlist} again"
 
     def read_json(self, name: str, keys: dict | None = None) -> Record:
         """A JSON file of the run, which must exist, parse and hold these keys."""
@@ -206,9 +205,8 @@ class RunFiles:
             path = getattr(self, name)
             if not path.is_file():
                 what, command = MADE_BY[name]
-                netlist = "" if self.netlist == "plain" else " --netlist extracted"
                 raise OrsacError(f"{self.cell} at {self.corner}: no {what} {path}; run orsac "
-                                 f"{command}{netlist}")
+                                 f"{command} --netlist {self.netlist}")
         return self
 
     # deep tour: states further back than the history

@@ -4,7 +4,6 @@
 from __future__ import annotations
 
 import fcntl
-import hashlib
 import heapq
 import json
 import itertools
@@ -26,7 +25,8 @@ from .build import (RunFiles, build_folder, cache_folder, extracted_netlist, net
                     netlist_name, writable)
 from .grid import load_axis
 from .measure import MeasureError, Thresholds, Trace, first_input_time, output_edge
-from .ngspice import Cache, RunLabel, cache_key, read_raw, require_vectors, run_deck
+from .ngspice import (Cache, RunLabel, cache_key, file_digest, read_raw, require_vectors,
+                      run_deck)
 from .transitions import bits, euler_circuit, history_tour, single_input_transitions
 
 # == Deck sizes ===============================================================================
@@ -85,7 +85,7 @@ class Setup:
         return self.files.netlist
 
     def netlist_sha256(self) -> str:
-        return hashlib.sha256(Path(self.netlist).read_bytes()).hexdigest()
+        return file_digest(Path(self.netlist))
 
     def netlist_name(self) -> str:
         """BUILD/extracted/CELL.spice or the kit's netlist under $PDK_ROOT."""
@@ -739,16 +739,17 @@ def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None,
 
 def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache=None,
               layout: str = LAYOUT, netlist: str = "plain", writes=(),
-              extract_with=None) -> Setup:
+              extract_configs=None) -> Setup:
     """The setup of one cell at one corner of a corners file, its cache the one given or the
     build folder's. netlist: the kit's SPICE (plain), or BUILD/extracted/CELL.spice as
-    `signoff extract` wrote it (extracted). With extract_with, a configuration, the extracted
-    netlist is extracted first where it is missing or its inputs changed. The run folder, the
-    cache and the folders of the files that writes names (RunFiles names) must take a probe
-    file."""
+    `signoff extract` wrote it (extracted). With extract_configs, configurations (none for the
+    library's own), the extracted netlist is extracted first where it is missing or its inputs
+    changed, with the first of them that lists the cell from the extracted netlists. The run
+    folder, the cache and the folders of the files that writes names (RunFiles names) must take
+    a probe file."""
     from .cells import load_cell
     from .corners import get_corner, load_corners
-    from .extract import extracted
+    from .extract import config_for, extracted
     from .kit import Kit
 
     # The commit is read once a process, here before any deck runs, so that every file of the
@@ -766,8 +767,8 @@ def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache
 
     path = None
     if netlist_kind(netlist) == "extracted":
-        if extract_with is not None:
-            extracted(kit, build, full, extract_with)
+        if extract_configs is not None:
+            extracted(kit, build, full, config_for(extract_configs, full))
         path = extracted_netlist(build, kit.full_name(cell_name)).resolve()
         if not path.is_file() or path.stat().st_size == 0:
             raise OrsacError(f"{kit.full_name(cell_name)}: the extracted netlist {path} is "
@@ -775,9 +776,8 @@ def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache
                              f"`signoff extract CONFIG {kit.full_name(cell_name)} --to "
                              f"{build / 'extracted'}`")
     cell = load_cell(kit, corner.source_corner, cell_name, netlist=path)
-    setup = make_setup(kit, corner, cell, build, Cache(cache_folder(build, cache)),
-                       netlist=path, layout=layout, kind=netlist)
-    return setup
+    return make_setup(kit, corner, cell, build, Cache(cache_folder(build, cache)),
+                      netlist=path, layout=layout, kind=netlist)
 
 
 def cell_model(setup: Setup, aux: Aux, arcset, comments=()) -> "CellModel":
@@ -1068,11 +1068,9 @@ def char_cell(corners_file, corner: str, cell: str, build: Path, cache, layout: 
     """Characterise one cell at one corner from its plain or extracted netlist and write its
     results, its decks on cores. An extracted netlist is extracted first where it is missing or
     stale, with the first of configs that lists the cell, or the library's configuration."""
-    from .extract import config_for
     t0 = time.monotonic()
-    extract_with = config_for(configs, cell) if netlist == "extracted" else None
     setup = setup_run(corners_file, corner, cell, build, cache, layout or LAYOUT, netlist,
-                      writes=("liberty", "rows", "summary"), extract_with=extract_with)
+                      writes=("liberty", "rows", "summary"), extract_configs=configs)
     with claim(setup):
         setup.say(f"characterisation started: {counted(cores.count, 'deck')} at once over every "
                   f"cell-corner of the run, build folder {build}, cache {setup.cache.folder}")

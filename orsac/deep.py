@@ -16,7 +16,7 @@ import pandas as pd
 from . import OrsacError, provenance
 from .arcs import TOL_NS, TOL_PCT
 from .build import RunFiles, short_name
-from .textfile import read_text
+from .readback import check_keys
 from .transitions import (check_deep_tour, check_tour, deep_history_tour, deep_tuples,
                           history_tour, single_input_transitions, switching_input,
                           two_back_sequences)
@@ -357,21 +357,15 @@ def excess_lines(excess: pd.DataFrame, n: int, k: int = TOP_ROWS) -> list[str]:
 
 # == Verdict ==================================================================================
 
-VERDICT_FIELDS = {"cell": str, "corner": str, "passes": bool, "judgement": str,
-                  "netlist_sha256": str, "reference_slew_ns": Real, "reference_load_pf": Real,
-                  "inputs": list, "largest_excess": dict, "largest_move": dict}
-EXCESS_FIELDS  = {"prev": int, "cur": int, "output": str, "quantity": str, "excess_ps": Real,
-                  "excess_pct": Real, "share": Real}
-MOVE_FIELDS    = {"prev": int, "cur": int, "output": str, "quantity": str, "move_ps": Real,
-                  "share": Real}
-
-
-def _require(mapping: dict, fields: dict, where: str) -> None:
-    for field, kind in fields.items():
-        value = mapping.get(field)
-        if not isinstance(value, kind) or (kind in (Real, int) and isinstance(value, bool)):
-            raise OrsacError(f"{where} has no {field} of type {kind.__name__}; run orsac deep "
-                             f"again")
+# keys of a deep verdict and of the run summary it is judged against, with their kinds
+VERDICT_KEYS = {"cell": str, "corner": str, "passes": bool, "judgement": str,
+                "netlist_sha256": str, "reference_slew_ns": float, "reference_load_pf": float,
+                "inputs": list, "largest_excess": dict, "largest_move": dict}
+EXCESS_KEYS  = {"prev": int, "cur": int, "output": str, "quantity": str, "excess_ps": float,
+                "excess_pct": float, "share": float}
+MOVE_KEYS    = {"prev": int, "cur": int, "output": str, "quantity": str, "move_ps": float,
+                "share": float}
+SUMMARY_KEYS = {"netlist_sha256": str, "reference_slew_ns": float, "reference_load_pf": float}
 
 
 def records(table: pd.DataFrame) -> list[dict]:
@@ -394,17 +388,10 @@ def deep_figure(verdict: dict) -> str:
 
 def read_verdict(files: RunFiles) -> dict:
     """A deep verdict as written, every field the merge and the report read checked."""
-    path = files.deep
-    where = f"{files.cell} at {files.corner}: the deep verdict {path}"
-    try:
-        verdict = json.loads(read_text(path, "the deep verdict"))
-    except json.JSONDecodeError as e:
-        raise OrsacError(f"{where} is garbled JSON ({e}); run orsac deep again") from None
-    if not isinstance(verdict, dict):
-        raise OrsacError(f"{where} is not a JSON object; run orsac deep again")
-    _require(verdict, VERDICT_FIELDS, where)
-    _require(verdict["largest_excess"], EXCESS_FIELDS, f"{where}, largest_excess,")
-    _require(verdict["largest_move"], MOVE_FIELDS, f"{where}, largest_move,")
+    verdict = files.read_json("deep", VERDICT_KEYS)
+    check_keys(verdict["largest_excess"], EXCESS_KEYS, "largest_excess")
+    check_keys(verdict["largest_move"], MOVE_KEYS, "largest_move")
+    where = f"{files.cell} at {files.corner}: the deep verdict {files.deep}"
     if verdict["judgement"] not in (PASS, EXCESS, LOWER_BOUND) or \
             verdict["passes"] != (verdict["judgement"] == PASS):
         raise OrsacError(f"{where} judges {verdict['judgement']!r} and passes "
@@ -426,22 +413,16 @@ def deep_verdict(build: Path, corner: str, cell: str, netlist: str = "plain") ->
     verdict = read_verdict(files)
 
     # against the run summary
-    summary = files.require("summary").summary
-    try:
-        done = json.loads(read_text(summary, "the run summary"))
-    except json.JSONDecodeError as e:
-        raise OrsacError(f"{files.cell} at {corner}: the run summary {summary} is garbled "
-                         f"JSON ({e})") from None
+    done = files.read_json("summary", SUMMARY_KEYS)
+    summary = files.summary
     if path.stat().st_mtime < summary.stat().st_mtime:
-        raise OrsacError(f"{where} is older than the run summary {summary}; run orsac deep "
-                         f"again")
-    if not isinstance(done, dict) or done.get("netlist_sha256") != verdict["netlist_sha256"]:
-        theirs = done.get("netlist_sha256") if isinstance(done, dict) else None
+        raise OrsacError(f"{where} is older than the run summary {summary}{files.again('deep')}")
+    if done["netlist_sha256"] != verdict["netlist_sha256"]:
         raise OrsacError(f"{where} was made from the netlist of SHA-256 "
                          f"{verdict['netlist_sha256'][:12]}, the run summary {summary} from "
-                         f"{str(theirs)[:12]}; run orsac deep again")
+                         f"{done['netlist_sha256'][:12]}{files.again('deep')}")
     for field in ("reference_slew_ns", "reference_load_pf"):
-        if done.get(field) != verdict[field]:
+        if done[field] != verdict[field]:
             raise OrsacError(f"{where} was made at {field} {verdict[field]}, the run summary "
                              f"{summary} at {done.get(field)}")
     return verdict
@@ -455,10 +436,8 @@ def deep_cell(corners_file, corner_name: str, cell: str, build: Path, cache, cor
     cell at the reference point of one corner, judged and written as its deep verdict."""
     from .char import ArcDeck, claim, run_aux, run_decks, setup_run, window_for
     t0 = time.monotonic()
-    from .extract import config_for
-    extract_with = config_for((), cell) if netlist == "extracted" else None
     setup = setup_run(corners_file, corner_name, cell, build, cache, netlist=netlist,
-                      writes=("deep",), extract_with=extract_with)
+                      writes=("deep",), extract_configs=())
     n, files, name = setup.n, setup.files, setup.cell.name
     with claim(setup):
         aux = run_aux(setup, cores)

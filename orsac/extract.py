@@ -5,20 +5,19 @@ from __future__ import annotations
 
 import fcntl
 import functools
-import hashlib
 import json
 import os
 import subprocess
 import sys
 import threading
 import time
-import tomllib
 from contextlib import contextmanager
 from pathlib import Path
 
 from . import OrsacError
 from .build import extracted_netlist, short_name
-from .textfile import read_text
+from .ngspice import file_digest
+from .textfile import read_toml
 
 DEFAULT_CONFIG    = Path("signoff/hd_adders_ext.toml")     # holds every cell of the library
 EXTRACT_TIMEOUT_S = 600
@@ -27,24 +26,13 @@ VERSION_TIMEOUT_S = 60
 
 # == Inputs of one extraction =================================================================
 
-def digest(path: Path) -> str:
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
-def _toml(path: Path) -> dict:
-    try:
-        return tomllib.loads(read_text(path, "the sign-off configuration"))
-    except tomllib.TOMLDecodeError as e:
-        raise OrsacError(f"{path}: the sign-off configuration is garbled TOML: {e}") from None
-
-
 def read_config(config: Path) -> dict:
     """A configuration with the files it includes, each found beside it."""
     config = Path(config)
-    cfg = _toml(config)
+    cfg = read_toml(config, "the sign-off configuration")
     include = cfg.pop("include", [])
     merged: dict = {}
-    for part in [_toml(config.parent / Path(i).name) for i in
+    for part in [read_toml(config.parent / Path(i).name, "the limits file") for i in
                  ([include] if isinstance(include, str) else include)] + [cfg]:
         for key, value in part.items():
             if isinstance(value, dict):
@@ -56,8 +44,16 @@ def read_config(config: Path) -> dict:
     return merged
 
 
-def config_cells(config: Path) -> list[str]:
-    return list(read_config(config).get("library", {}).get("cells", []))
+def config_netlist(config: Path) -> str:
+    """The netlist a configuration's cells are characterised from: extracted where it, with
+    the limits file it includes, sets parasitics = "c" under [library], else plain."""
+    parasitics = read_config(Path(config)).get("library", {}).get("parasitics")
+    if parasitics is None:
+        return "plain"
+    if parasitics == "c":
+        return "extracted"
+    raise OrsacError(f"{config}: parasitics = {parasitics!r}; Orsac characterises the kit's "
+                     f"SPICE or its capacitance-only extraction (\"c\")")
 
 
 def config_settings(config: Path, cell: str) -> dict:
@@ -77,9 +73,9 @@ def config_for(configs, cell: str) -> Path:
     """The first configuration that lists the cell, short or whole, and is characterised from
     the extracted netlists (parasitics = "c"), else the library's own."""
     for config in configs or ():
-        library = read_config(Path(config)).get("library", {})
-        if (library.get("parasitics") == "c"
-                and short_name(cell) in map(short_name, library.get("cells", []))):
+        cells = read_config(Path(config)).get("library", {}).get("cells", [])
+        if (config_netlist(Path(config)) == "extracted"
+                and short_name(cell) in map(short_name, cells)):
             return Path(config)
     return DEFAULT_CONFIG
 
@@ -121,7 +117,7 @@ def extraction_inputs(kit, config: Path, cell: str) -> dict:
     cell, and the versions of signoff and Magic."""
     files = [kit.layout_path, kit.spice_path] + kit.magic_files
     return dict(cell=cell, settings=config_settings(config, cell),
-                files={str(p): digest(p) for p in files}, tools=tool_versions())
+                files={str(p): file_digest(Path(p)) for p in files}, tools=tool_versions())
 
 
 # == Stamp ====================================================================================
@@ -163,7 +159,7 @@ def stale(netlist: Path, inputs: dict) -> str:
     changed = changed_inputs(old, inputs)
     if changed:
         return f"{', '.join(changed)} changed since its extraction"
-    if sha != digest(netlist):
+    if sha != file_digest(netlist):
         return "it was changed after its extraction"
     return ""
 
@@ -218,7 +214,7 @@ def extracted(kit, build: Path, cell: str, config: Path) -> Path:
         stamp = stamp_path(netlist)
         stamp.unlink(missing_ok=True)
         run_extract(config, cell, netlist)
-        held = dict(inputs=inputs, netlist_sha256=digest(netlist), config=str(config))
+        held = dict(inputs=inputs, netlist_sha256=file_digest(netlist), config=str(config))
         part = stamp.with_name(stamp.name + f".{os.getpid()}")
         part.write_text(json.dumps(held, indent=1) + "\n")
         part.replace(stamp)

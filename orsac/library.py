@@ -6,14 +6,14 @@ from __future__ import annotations
 
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from . import OrsacError, provenance
 from .build import corner_library, library_name, writable
 from .deep import EXCESS, LOWER_BOUND, deep_figure, deep_verdict
+from .extract import config_netlist
 from .gate import gate_verdicts, worst_table
-from .textfile import read_text
+from .textfile import read_text, read_toml
 
 _ROW_RE = re.compile(r"^(\S+)\s{2,}(\S.*)$")
 
@@ -47,31 +47,15 @@ def corner_key(config: str, corner: str) -> str:
 def config_sample(config: Path) -> tuple[dict, list[str], list[str]]:
     """A sign-off configuration, its cells and its corners (from the included limits file)."""
     config = Path(config)
-    cfg = _toml(config, "the sign-off configuration")
+    cfg = read_toml(config, "the sign-off configuration")
     if "include" not in cfg:
         raise OrsacError(f"{config}: the sign-off configuration includes no limits file")
     limits_file = config.parent / Path(cfg["include"]).name
-    limits = _toml(limits_file, "the limits file")
+    limits = read_toml(limits_file, "the limits file")
     try:
         return cfg, limits["library"]["cells"], [c["name"] for c in limits["corner"]]
     except (KeyError, TypeError) as e:
         raise OrsacError(f"{limits_file}: the limits file has no {e}") from None
-
-
-def config_netlist(config: Path) -> str:
-    """The netlist a configuration's cells are characterised from: extracted where its limits
-    file sets parasitics = "c" under [library], else plain."""
-    config = Path(config)
-    cfg = _toml(config, "the sign-off configuration")
-    limits_file = config.parent / Path(cfg.get("include", "")).name
-    limits = _toml(limits_file, "the limits file") if "include" in cfg else {}
-    parasitics = {**limits.get("library", {}), **cfg.get("library", {})}.get("parasitics")
-    if parasitics is None:
-        return "plain"
-    if parasitics == "c":
-        return "extracted"
-    raise OrsacError(f"{config}: parasitics = {parasitics!r}; Orsac characterises the kit's "
-                     f"SPICE or its capacitance-only extraction (\"c\")")
 
 
 def pending_config(config: Path, netlist: str | None = None) -> tuple[str, str]:
@@ -82,13 +66,6 @@ def pending_config(config: Path, netlist: str | None = None) -> tuple[str, str]:
         raise OrsacError(f"{config} is characterised from the {own} netlists, not from the "
                          f"{netlist} ones that --netlist gives")
     return Path(config).stem, own
-
-
-def _toml(path: Path, what: str) -> dict:
-    try:
-        return tomllib.loads(read_text(path, what))
-    except tomllib.TOMLDecodeError as e:
-        raise OrsacError(f"{path}: {what} is garbled TOML: {e}") from None
 
 
 def config_libraries(config: Path, cfg: dict) -> dict[str, Path]:
@@ -127,27 +104,26 @@ def corner_verdicts(build: Path, corner: str, cells, netlist: str = "plain"
                     ) -> tuple[list, list, list, list]:
     """(passed, gate misses, deep misses, lower bounds) as (files, verdict): the cells that
     passed the gate and, where a deep verdict exists, show no deep-tour excess; those that
-    missed the gate; those whose deep tour exceeds the tables' worst; and those whose deep
-    figure is a lower bound, which stay in."""
+    missed the gate; those that passed it but whose deep tour exceeds the tables' worst; and
+    those whose deep figure is a lower bound, which stay in."""
     passed, missed = gate_verdicts(build, corner, cells, netlist)
-    deep = {files.cell: deep_verdict(build, corner, files.cell, netlist)
-            for files, _ in passed + missed}
+    deep = {files.cell: deep_verdict(build, corner, files.cell, netlist) for files, _ in passed}
 
     def judged(files, judgement):
         return deep[files.cell] is not None and deep[files.cell]["judgement"] == judgement
 
     kept = [(files, v) for files, v in passed if not judged(files, EXCESS)]
-    deep_missed = [(files, deep[files.cell]) for files, _ in passed + missed
-                   if judged(files, EXCESS)]
+    deep_missed = [(files, deep[files.cell]) for files, _ in passed if judged(files, EXCESS)]
     lower = [(files, deep[files.cell]) for files, _ in passed if judged(files, LOWER_BOUND)]
     return kept, missed, deep_missed, lower
 
 
 def merge_corner(build: Path, corners_file, corner_name: str, cells,
-                 out: Path | None = None, netlist: str = "plain") -> Path | None:
+                 out: Path | None = None, netlist: str = "plain",
+                 verdicts: tuple | None = None) -> Path | None:
     """Merge the cells that passed the gate at one corner, characterised from their plain or
     extracted netlists, into out (default the corner's library in build); None when none
-    passed."""
+    passed. verdicts, where given, are the corner's corner_verdicts, read already."""
     from .char import counted
     from .corners import get_corner, load_corners
     from .kit import Kit
@@ -162,12 +138,12 @@ def merge_corner(build: Path, corners_file, corner_name: str, cells,
     writable(out.parent, "the merged library's folder")
     print(f"orsac merge: {corner.name}: the gate verdicts of {counted(len(cells), 'cell')} "
           f"from their {netlist} netlists", file=sys.stderr)
-    passed, missed, deep_missed, lower = corner_verdicts(build, corner.name, cells, netlist)
+    if verdicts is None:
+        verdicts = corner_verdicts(build, corner.name, cells, netlist)
+    passed, missed, deep_missed, lower = verdicts
     for files, verdict in missed:
-        worst = worst_table(verdict)
         print(f"orsac merge: {files.cell} left out of {corner.name}: unseen-point error "
-              f"{worst['worst_error_pct']:.1f} % ({worst['worst_error_ps']:.1f} ps) in "
-              f"{worst['table']}", file=sys.stderr)
+              f"{gate_figure(verdict)}", file=sys.stderr)
     for files, verdict in deep_missed:
         print(f"orsac merge: {files.cell} left out of {corner.name}: deep tour "
               f"{deep_figure(verdict)}", file=sys.stderr)
@@ -184,36 +160,28 @@ def merge_corner(build: Path, corners_file, corner_name: str, cells,
 
 # == Misses against the list ==================================================================
 
+def gate_figure(verdict: dict) -> str:
+    """The worst table of a missed gate verdict, with its figure."""
+    worst = worst_table(verdict)
+    return (f"{worst['worst_error_pct']:.1f} % ({worst['worst_error_ps']:.1f} ps) in "
+            f"{worst['table']}")
+
+
 def unlisted(config: str, corner: str, missed: list[tuple[str, dict]], merged: bool,
-             rows: dict[str, str]) -> list[str]:
-    """Each cell that missed the gate, and the corner when no cell passed, that the pending
-    list does not name by its own key (a wildcard row does not count)."""
-    problems = []
-    for cell, verdict in missed:
-        worst = worst_table(verdict)
-        figure = (f"{worst['worst_error_pct']:.1f} % ({worst['worst_error_ps']:.1f} ps) in "
-                  f"{worst['table']}")
-        key = cell_key(config, cell, corner)
-        if key not in rows:
-            problems.append(f"{cell} missed the unseen-points gate at {corner} by {figure} and "
-                            f"is left out of its library, but signoff/pending has no row {key}")
+             rows: dict[str, str], deep_missed: list[tuple[str, dict]] = ()) -> list[str]:
+    """Each cell left out, by a missed gate or by its deep tour's excess, and the corner when no
+    cell passed, that the pending list does not name by its own key (a wildcard row does not
+    count)."""
+    left_out = ([(cell, f"missed the unseen-points gate at {corner} by {gate_figure(verdict)}")
+                 for cell, verdict in missed]
+                + [(cell, f"missed the deep tour at {corner} ({verdict['judgement']}: "
+                          f"{deep_figure(verdict)})") for cell, verdict in deep_missed])
+    problems = [f"{cell} {why} and is left out of its library, but signoff/pending has no row "
+                f"{cell_key(config, cell, corner)}"
+                for cell, why in left_out if cell_key(config, cell, corner) not in rows]
     if not merged and corner_key(config, corner) not in rows:
         problems.append(f"no cell passed at {corner}, but signoff/pending has no row "
                         f"{corner_key(config, corner)}")
-    return problems
-
-
-def deep_unlisted(config: str, corner: str, missed: list[tuple[str, dict]],
-                  rows: dict[str, str]) -> list[str]:
-    """Each cell that the deep tour leaves out and the pending list does not name by its own
-    key."""
-    problems = []
-    for cell, verdict in missed:
-        key = cell_key(config, cell, corner)
-        if key not in rows:
-            problems.append(f"{cell} missed the deep tour at {corner} ({verdict['judgement']}: "
-                            f"{deep_figure(verdict)}) and is left out of its library, but "
-                            f"signoff/pending has no row {key}")
     return problems
 
 
@@ -225,13 +193,14 @@ def check_library(build: Path, corners_file, corners, cells, pending, config: st
     rows = pending_rows(pending)
     problems, lines = [], []
     for corner in corners:
-        merged = merge_corner(build, corners_file, corner, cells, netlist=netlist)
-        passed, missed, deep_missed, lower = corner_verdicts(build, corner, cells, netlist)
+        verdicts = corner_verdicts(build, corner, cells, netlist)
+        merged = merge_corner(build, corners_file, corner, cells, netlist=netlist,
+                              verdicts=verdicts)
+        passed, missed, deep_missed, lower = verdicts
         left_out = [(verdict["cell"], verdict) for _, verdict in missed]
         deep_out = [(verdict["cell"], verdict) for _, verdict in deep_missed]
-        problems += unlisted(config, corner, left_out, merged is not None, rows)
-        problems += deep_unlisted(config, corner, deep_out, rows)
-        left_out += [(cell, v) for cell, v in deep_out if cell not in dict(left_out)]
+        problems += unlisted(config, corner, left_out, merged is not None, rows, deep_out)
+        left_out += deep_out
         lines.append(f"{corner}: {counted(len(passed), 'cell')} in {merged or 'no library'}"
                      + (f"; left out: {', '.join(c for c, _ in left_out)}" if left_out else "")
                      + (f"; deep tour figure a lower bound: "

@@ -378,15 +378,18 @@ class _HeldStop:
         return self
 
     def __exit__(self, exc_type, exc, tb):
-        if self.main:
+        if self.main and exc_type is not None:
             _holding.clear()
-            if exc_type is not None and _held:
+            if _held:
                 raise StopSignal(_held.pop()) from exc
         return False
 
     def raise_held(self) -> None:
-        if self.main and _held:
-            raise StopSignal(_held.pop())
+        """Stop holding, from inside the run's wait, and raise a signal that came meanwhile."""
+        if self.main:
+            _holding.clear()
+            if _held:
+                raise StopSignal(_held.pop())
 
 
 # == Running ==================================================================================

@@ -100,12 +100,19 @@ def read_json(path, what: str, keys: dict | None = None, again: str = "") -> Rec
     if not isinstance(data, Record):
         kind = "an array" if isinstance(data, list) else f"the {type(data).__name__} {data!r}"
         raise OrsacError(f"{what} {path} is not a JSON object but {kind}{again}")
+    return check_keys(data, keys)
+
+
+def check_keys(data: Record, keys: dict | None, inside: str = "") -> Record:
+    """A JSON object read back (the file's own or one inside it, named by inside), holding each
+    key of keys as its kind."""
+    where = f"{data.what} {data.path}" + (f", {inside}" if inside else "")
     for key, kind in (keys or {}).items():
         if key not in data:
-            raise OrsacError(f"{what} {path} has no {key!r}{again}")
+            raise OrsacError(f"{where} has no {key!r}{data.again}")
         if not _holds(data[key], kind):
-            raise OrsacError(f"{what} {path}: {key!r} is not {KIND_TEXT[kind]}, it is "
-                             f"{data[key]!r}{again}")
+            raise OrsacError(f"{where}: {key!r} is not {KIND_TEXT[kind]}, it is "
+                             f"{data[key]!r}{data.again}")
     return data
 
 

@@ -834,5 +834,5 @@ def write_deep_report(out: Path, build: Path, corner: str, cells, netlist: str, 
     result = read_json(replay, "the replay result", again="; run make deep-replay again")
     text = render_deep_report(build, corner, cells, netlist, result, command,
                               provenance.commit_text())
-    out.parent.mkdir(parents=True, exist_ok=True)
+    writable(out.parent, "the report's folder")
     out.write_text(text)

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------------------------
 from __future__ import annotations
 
+import tomllib
 from pathlib import Path
 
 from . import OrsacError
@@ -23,3 +24,11 @@ def read_text(path, what: str) -> str:
         line = data.count(b"\n", 0, e.start) + 1
         raise OrsacError(f"{path}: {what}, line {line}: byte 0x{data[e.start]:02x} is not "
                          f"UTF-8") from None
+
+
+def read_toml(path, what: str) -> dict:
+    """The TOML tables of a UTF-8 file, what naming its role (the limits file)."""
+    try:
+        return tomllib.loads(read_text(path, what))
+    except tomllib.TOMLDecodeError as e:
+        raise OrsacError(f"{path}: {what} is garbled TOML: {e}") from None

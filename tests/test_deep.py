@@ -609,11 +609,11 @@ def test_a_lower_bound_keeps_the_cell_and_names_it(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("deep, message", [
-    ('{"cell": "sky130_fd_sc_hd__fa_1", "passes": fal', "garbled JSON"),
+    ('{"cell": "sky130_fd_sc_hd__fa_1", "passes": fal', "does not parse as JSON, it is cut short"),
     ("[]", "not a JSON object"),
-    (verdict_of("fa_1", passes="yes"), "no passes of type bool"),
-    (verdict_of("fa_1", netlist_sha256=None), "no netlist_sha256"),
-    (verdict_of("fa_1", largest_excess={"prev": 2}), "largest_excess, has no cur"),
+    (verdict_of("fa_1", passes="yes"), "'passes' is not true or false"),
+    (verdict_of("fa_1", netlist_sha256=None), "'netlist_sha256' is not a string"),
+    (verdict_of("fa_1", largest_excess={"prev": 2}), "largest_excess has no 'cur'"),
     (verdict_of("fa_1", EXCESS, passes=True), "which do not agree"),
     (verdict_of("fa_1", judgement="fine", passes=False), "which do not agree"),
     (verdict_of("o2bb2ai_1"), "is of sky130_fd_sc_hd__o2bb2ai_1"),
@@ -671,7 +671,7 @@ def test_the_deep_report_refuses_a_missing_or_garbled_input(tmp_path, capsys):
             "--netlist", "plain", "--replay", str(replay), "--command", "make deep-tour",
             "--out", str(tmp_path / "r.md")]
     assert main(args) == 2
-    assert "the deep verdict does not exist" in capsys.readouterr().err
+    assert "fa_1 at tt_025C_1v20: no deep verdict" in capsys.readouterr().err
     gated(b, {"fa_1": verdict_of("fa_1")})
     assert main(args) == 2
     assert "holds no largest excess" in capsys.readouterr().err

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------------------------
 # test_extract.py    extracted netlists kept while their inputs hold
 # ---------------------------------------------------------------------------------------------
+import hashlib
 import json
 import os
 import shutil
@@ -80,11 +81,12 @@ def test_the_stamp_names_the_inputs_of_the_extraction(fake, tmp_path):
     inputs = held["inputs"]
     assert set(inputs["files"]) == {str(kit.layout_path), str(kit.spice_path),
                                     *map(str, kit.magic_files)}
-    assert inputs["files"][str(kit.layout_path)] == extract.digest(kit.layout_path)
+    layout = hashlib.sha256(kit.layout_path.read_bytes()).hexdigest()
+    assert inputs["files"][str(kit.layout_path)] == layout
     assert inputs["tools"] == {"signoff": "signoff 1.0", "magic": "8.3.0"}
     assert inputs["settings"]["library"] == {"parasitics": "c"}
     assert inputs["settings"]["kit"] == "sky130hd"
-    assert held["netlist_sha256"] == extract.digest(FIXTURE)
+    assert held["netlist_sha256"] == hashlib.sha256(FIXTURE.read_bytes()).hexdigest()
 
 
 def _changed_config(tmp_path) -> Path:
@@ -184,8 +186,8 @@ def test_a_missing_configuration_fails(fake, tmp_path):
 
 
 @pytest.mark.parametrize("text,message", [
-    ('include = "signoff/none.limits.toml"\n', "none.limits.toml: the sign-off configuration "
-                                               "does not exist"),
+    ('include = "signoff/none.limits.toml"\n', "none.limits.toml: the limits file does not "
+                                               "exist"),
     ('library = "c"\n', r"\[library\] is not a table"),
     ("[library\n", "garbled TOML"),
 ])

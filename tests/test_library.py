@@ -113,7 +113,7 @@ def test_a_verdict_older_than_its_summary_or_liberty_is_refused(tmp_path, judged
     os.utime(judged_path, (2000 + offset_s, 2000 + offset_s))
     if refused:
         with pytest.raises(OrsacError, match=f"the gate verdict {files.verdict} is older than "
-                                             f"{judged_path}; run orsac gate again"):
+                                             f"{judged_path}; run orsac gate --netlist plain again"):
             fresh_files(tmp_path, "c1", FA)
     else:
         assert fresh_files(tmp_path, "c1", FA) == files
