@@ -55,28 +55,28 @@ NETLISTS = ("plain", "extracted")
 STAGE_SUFFIX = {"plain": "", "extracted": "_ext"}
 
 
-def netlist_kind(kind: str) -> str:
+def require_netlist_kind(kind: str) -> str:
     if kind not in NETLISTS:
         raise OrsacError(f"netlist {kind!r} is not one of {', '.join(NETLISTS)}")
     return kind
 
 
-def cell_label(cell: str, netlist: str = "plain") -> str:
+def cell_label(cell: str, netlist_kind: str = "plain") -> str:
     """fa_1 from the plain netlist, fa_1 (extracted) from the extracted one."""
     short = short_name(cell)
-    return short if netlist_kind(netlist) == "plain" else f"{short} ({netlist})"
+    return short if require_netlist_kind(netlist_kind) == "plain" else f"{short} ({netlist_kind})"
 
 
-def library_name(corner: str, netlist: str = "plain") -> str:
+def library_name(corner: str, netlist_kind: str = "plain") -> str:
     """orsac_hd__CORNER, or orsac_hd_ext__CORNER from the extracted netlists."""
-    return f"orsac_hd{STAGE_SUFFIX[netlist_kind(netlist)]}__{corner}"
+    return f"orsac_hd{STAGE_SUFFIX[require_netlist_kind(netlist_kind)]}__{corner}"
 
 
-def corner_library(build: Path, corner: str, netlist: str = "plain") -> Path:
+def corner_library(build: Path, corner: str, netlist_kind: str = "plain") -> Path:
     """The merged library of one corner: BUILD/lib/orsac_hd__CORNER.lib, or
     BUILD/lib_ext/orsac_hd_ext__CORNER.lib."""
-    return (Path(build) / ("lib" + STAGE_SUFFIX[netlist_kind(netlist)])
-            / f"{library_name(corner, netlist)}.lib")
+    return (Path(build) / ("lib" + STAGE_SUFFIX[require_netlist_kind(netlist_kind)])
+            / f"{library_name(corner, netlist_kind)}.lib")
 
 
 def extracted_netlist(build: Path, cell: str) -> Path:
@@ -85,11 +85,11 @@ def extracted_netlist(build: Path, cell: str) -> Path:
     return Path(build) / "extracted" / f"{cell}.spice"
 
 
-def netlist_name(path, kind: str, build, pdk_root) -> str:
+def netlist_name(path, netlist_kind: str, build, pdk_root) -> str:
     """The netlist as written files name it, apart from the machine: BUILD/extracted/CELL.spice,
     or $PDK_ROOT/sky130A/libs.ref/... for the kit's own. A file that lies elsewhere keeps its
     absolute path."""
-    root, prefix = ((build, "BUILD") if netlist_kind(kind) == "extracted"
+    root, prefix = ((build, "BUILD") if require_netlist_kind(netlist_kind) == "extracted"
                     else (pdk_root, "$PDK_ROOT"))
     path, root = Path(path), Path(root)
     for file, folder in ((path.absolute(), root.absolute()), (path.resolve(), root.resolve())):
@@ -128,14 +128,14 @@ class RunFiles:
     build: Path
     corner: str
     cell: str                        # short name, fa_1
-    netlist: str = "plain"           # plain or extracted
+    netlist_kind: str = "plain"      # plain or extracted
 
     @classmethod
-    def of(cls, build, corner: str, cell: str, netlist: str = "plain") -> "RunFiles":
-        return cls(Path(build), corner, short_name(cell), netlist_kind(netlist))
+    def of(cls, build, corner: str, cell: str, netlist_kind: str = "plain") -> "RunFiles":
+        return cls(Path(build), corner, short_name(cell), require_netlist_kind(netlist_kind))
 
     def _stage(self, stage: str) -> Path:
-        return self.build / (stage + STAGE_SUFFIX[self.netlist])
+        return self.build / (stage + STAGE_SUFFIX[self.netlist_kind])
 
     def _file(self, stage: str, suffix: str) -> Path:
         return self._stage(stage) / self.corner / f"{self.cell}{suffix}"
@@ -177,7 +177,7 @@ class RunFiles:
 
     def again(self, name: str) -> str:
         """The command that writes a file afresh, as the end of an error."""
-        return f"; run orsac {MADE_BY[name][1]} --netlist {self.netlist} again"
+        return f"; run orsac {MADE_BY[name][1]} --netlist {self.netlist_kind} again"
 
     def read_json(self, name: str, keys: dict | None = None) -> Record:
         """A JSON file of the run, which must exist, parse and hold these keys."""
@@ -206,7 +206,7 @@ class RunFiles:
             if not path.is_file():
                 what, command = MADE_BY[name]
                 raise OrsacError(f"{self.cell} at {self.corner}: no {what} {path}; run orsac "
-                                 f"{command} --netlist {self.netlist}")
+                                 f"{command} --netlist {self.netlist_kind}")
         return self
 
     # deep tour: states further back than the history

@@ -3,16 +3,10 @@
 # ---------------------------------------------------------------------------------------------
 from __future__ import annotations
 
-import fcntl
-import heapq
 import json
-import itertools
-import os
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
-from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -21,12 +15,22 @@ import pandas as pd
 
 from . import OrsacError
 from . import decks, provenance
-from .build import (RunFiles, build_folder, cache_folder, extracted_netlist, netlist_kind,
-                    netlist_name, writable)
-from .grid import load_axis
+from .arcs import TOL_PCT, build_arcs, history_spread
+from .build import (RunFiles, build_folder, cache_folder, extracted_netlist, library_name,
+                    netlist_name, require_netlist_kind, writable)
+from .cells import load_cell
+from .compare import chord_rows
+from .corners import get_corner, load_corners
+from .extract import config_for, extracted
+from .grid import (GRID_ROUNDS, cover_intervals, cover_points, largest_output_slew, load_axis,
+                   one_neighbour_intervals, points_needed, timing_tables)
+from .kit import Kit
+from .liberty import write_cell_library
 from .measure import MeasureError, Thresholds, Trace, first_input_time, output_edge
-from .ngspice import (Cache, RunLabel, cache_key, file_digest, read_raw, require_vectors,
-                      run_deck)
+from .model import CellModel, InputPin, OutputPin
+from .ngspice import Cache, RunLabel, file_digest, read_raw, require_vectors
+from .runs import Cores, Job, Tally, Turn, hold, run, together
+from .textfile import counted
 from .transitions import bits, euler_circuit, history_tour, single_input_transitions
 
 # == Deck sizes ===============================================================================
@@ -51,7 +55,7 @@ class Setup:
     cell: object                     # orsac.cells.Cell
     corner: object                   # orsac.corners.Corner
     models: list[str]                # the kit's model section, lines of the deck
-    netlist: str
+    netlist: str                     # the file the decks include
     th: Thresholds
     ramp_factor: float               # full ramp = slew * ramp_factor
     slews: list[float]               # ns
@@ -82,7 +86,7 @@ class Setup:
 
     @property
     def netlist_kind(self) -> str:
-        return self.files.netlist
+        return self.files.netlist_kind
 
     def netlist_sha256(self) -> str:
         return file_digest(Path(self.netlist))
@@ -106,125 +110,25 @@ class Setup:
                     inputs=list(self.cell.inputs), outputs=list(self.cell.outputs))
 
 
-# == Counts and run folders ===================================================================
-
-def counted(n: int, noun: str) -> str:
-    return f"{n} {noun}" + ("" if n == 1 else "s")
-
-
-@dataclass
-class Tally:
-    """ngspice runs made, their CPU, the CPU of measuring their raw files, and decks whose
-    results came from the cache."""
-    runs: int = 0
-    cached: int = 0
-    cpu_s: float = 0.0
-    measure_s: float = 0.0
-
-    def __add__(self, other: "Tally") -> "Tally":
-        return Tally(self.runs + other.runs, self.cached + other.cached,
-                     self.cpu_s + other.cpu_s, self.measure_s + other.measure_s)
-
-    def text(self) -> str:
-        return (f"{counted(self.runs, 'ngspice run')}, {self.cpu_s:.0f} s CPU, "
-                f"{self.measure_s:.0f} s measuring, {counted(self.cached, 'deck')} from the cache")
-
-
-# == Cores ====================================================================================
-
-class Stopped(OrsacError):
-    pass
-
-
-class Cores:
-    """The cores of one command, shared by every deck of every cell-corner it runs. A deck
-    holds one from the start of its ngspice run to its last measured window, and a free core
-    goes to the largest deck queued, so that no core idles while another cell-corner's long
-    deck runs last."""
-
-    def __init__(self, count: int):
-        if count < 1:
-            raise OrsacError(f"{count} ngspice runs at once: at least one is needed")
-        self.count = count
-        self._free = count
-        self._queued: list = []
-        self._order = itertools.count()
-        self._lock = threading.Condition()
-        self._stopped = ""
-
-    def queue(self, size: float) -> "_Turn":
-        """A place in the queue, taken now; entering it waits for a core."""
-        with self._lock:
-            key = (-size, next(self._order))
-            heapq.heappush(self._queued, key)
-        return _Turn(self, key)
-
-    def stop(self, why: str) -> None:
-        """No queued deck starts after a failure; those running end as they are."""
-        with self._lock:
-            self._stopped = self._stopped or why
-            self._lock.notify_all()
-
-
-class _Turn:
-    def __init__(self, cores: Cores, key: tuple):
-        self.cores, self.key = cores, key
-
-    def __enter__(self):
-        c = self.cores
-        with c._lock:
-            while not c._stopped and (c._free == 0 or c._queued[0] != self.key):
-                c._lock.wait()
-            if c._stopped:
-                c._queued.remove(self.key)
-                heapq.heapify(c._queued)
-                raise Stopped(f"not started, because {c._stopped}")
-            heapq.heappop(c._queued)
-            c._free -= 1
-            c._lock.notify_all()
-
-    def __exit__(self, *exc):
-        c = self.cores
-        with c._lock:
-            c._free += 1
-            c._lock.notify_all()
-
-
-@contextmanager
-def hold(folder: Path, what: str):
-    """Hold a folder for this process through a lock file beside it. A second run that wants
-    the same folder stops at once and names the first."""
-    folder = Path(folder)
-    lock = folder.parent / f"{folder.name}.lock"
-    try:
-        folder.parent.mkdir(parents=True, exist_ok=True)
-        fh = open(lock, "a+")
-    except OSError as e:
-        raise OrsacError(f"{what}: the lock {lock} of its run folder cannot be written "
-                         f"({e.strerror}); give a folder this run may write") from None
-    try:
-        fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    except BlockingIOError:
-        fh.seek(0)
-        holder = fh.read().strip() or "a process that has not yet written its number"
-        fh.close()
-        raise OrsacError(f"{what}: its run folder {folder} is held by another Orsac run "
-                         f"({holder}, lock {lock}); wait for it to end or give this run "
-                         f"another --build folder")
-    try:
-        fh.seek(0)
-        fh.truncate()
-        fh.write(f"process {os.getpid()}, since {time.strftime('%Y-%m-%d %H:%M:%S')}\n")
-        fh.flush()
-        yield
-    finally:
-        fh.close()
-
+# == Run folder ==============================================================================
 
 def claim(setup: Setup):
     """The cell-corner's run folders, for this process alone, from its first deck to its
     last written file."""
     return hold(setup.run_root, f"{setup.cell.name} at {setup.corner.name}")
+
+
+def same_netlist(setup: Setup, done: dict) -> None:
+    """The netlist of a run is the one its characterisation was made from (its run summary's
+    netlist, named under BUILD or $PDK_ROOT, and SHA-256), wherever the build folder lies."""
+    name, digest = done.get("netlist"), done.get("netlist_sha256")
+    if digest is None:
+        raise OrsacError(f"{setup.cell.short} at {setup.corner.name}: the run summary "
+                         f"{setup.files.summary} names no netlist digest; run orsac char again")
+    if name != setup.netlist_name() or digest != setup.netlist_sha256():
+        raise OrsacError(f"{setup.cell.short} at {setup.corner.name}: the netlist "
+                         f"{setup.netlist_name()} is not the one the written tables were made "
+                         f"from ({name}, SHA-256 {digest[:12]}); run orsac char again")
 
 
 # == Auxiliary deck ===========================================================================
@@ -282,8 +186,12 @@ def aux_deck(setup: Setup, pilot_window: float) -> tuple[str, dict]:
 
 
 def measure_aux(setup: Setup, run_dir: Path, meta: dict) -> Aux:
+    """DC levels and leakage of every state, the pilot's slowest delay or slew, and each
+    input's capacitance as charge over swing, from the auxiliary deck's raw files."""
     cell, n, vdd, th = setup.cell, setup.n, setup.vdd, setup.th
     label = setup.label("aux")
+
+    # operating points
     ops = read_raw(run_dir / "op.raw", label)
     if len(ops) != 1 << n:
         raise OrsacError(f"{label}: {len(ops)} operating points for {1 << n} states")
@@ -297,6 +205,8 @@ def measure_aux(setup: Setup, run_dir: Path, meta: dict) -> Aux:
             if abs(dc[st][o] - want) > 0.1 * vdd:
                 raise OrsacError(f"{label}: state {st:0{n}b} gives {o} = {dc[st][o]:.4g} V at DC, "
                                  f"but the function says {cell.functions[o](st)}")
+
+    # pilot windows
     (tran,) = read_raw(run_dir / "tran.raw", label)
     walk, window = meta["walk"], meta["window"]
     names = [f"v(p{k}_{p})" for k in (0, 1) for p in cell.inputs]
@@ -310,6 +220,8 @@ def measure_aux(setup: Setup, run_dir: Path, meta: dict) -> Aux:
         prev, cur = walk[w], walk[w + 1]
         i = next(q for q in range(n) if bits(prev, n)[q] != bits(cur, n)[q])
         pin, rising = cell.inputs[i], bits(cur, n)[i] == 1
+
+        # slowest edge of the copy at the largest slew and load
         for k in (0, 1):
             what = f"{label}, pilot copy {k}, window {w} ({prev:0{n}b}->{cur:0{n}b})"
             tin, _ = first_input_time({pin: (trace.wave(w, f"v(p{k}_{pin})"), rising)}, th, what)
@@ -317,7 +229,8 @@ def measure_aux(setup: Setup, run_dir: Path, meta: dict) -> Aux:
                 r = output_edge(trace.wave(w, f"v(p{k}_o_{o})"), cell.functions[o](prev),
                                 cell.functions[o](cur), th, dc[cur][o], f"{what}, output {o}")
                 if k == 0 and r.changes:
-                    slowest = max(slowest, abs(r.last_cross - tin), r.slew * th.slew_derate)
+                    slowest = max(slowest, abs(r.last_cross - tin),
+                                  r.slew * th.slew_derate_from_library)
 
         # charge over swing on the reference copy's switching input
         q = trace.integral(w, f"i(v_p1_{pin})", sign=-1.0)
@@ -328,6 +241,8 @@ def measure_aux(setup: Setup, run_dir: Path, meta: dict) -> Aux:
         pincap[pin]["rise" if rising else "fall"].append(c)
         side = cur & ~(1 << i)
         pincap[pin]["by_side"][(side, "rise" if rising else "fall")] = c
+
+    # pin capacitance, the mean of each edge
     for pin, caps in pincap.items():
         if not caps["rise"] or not caps["fall"]:
             raise OrsacError(f"{label}: pin {pin} was not ramped both ways in the pilot")
@@ -339,49 +254,33 @@ AUX_FIRST = float("inf")            # the auxiliary deck sizes every other deck 
 
 
 def run_aux(setup: Setup, cores: Cores) -> Aux:
+    """The auxiliary deck, its pilot window quadrupled while an output ends unsettled."""
     window = PILOT_WINDOW_S
+    label = setup.label("aux")
     last_err = None
     spent = Tally()
     for attempt in range(PILOT_TRIES):
         text, meta = aux_deck(setup, window)
-        ctx = dict(kind="aux", meta=meta, th=setup.th.__dict__)
-        key = cache_key(text, ctx, label=setup.label("aux"))
-        hit = setup.cache.get(key, setup.label("aux"))
-        if hit is not None:
-            hit.tally = spent + Tally(cached=1)
-            setup.say("auxiliary deck from the cache")
-            return hit
-        run_dir = setup.run_root / "aux"
-        with cores.queue(AUX_FIRST):
-            setup.say(f"auxiliary deck started: {1 << setup.n} operating points, two pilot "
-                      f"copies of "
-                      f"{len(meta['walk']) - 1} windows of {window * 1e9:.3g} ns")
-            stats = run_deck(text, run_dir, setup.label("aux"), raw_names=("tran.raw", "op.raw"),
-                             timeout_s=1800)
-            start = time.thread_time()
-            try:
-                aux = measure_aux(setup, run_dir, meta)
-            except MeasureError as e:
-                if "unsettled" not in str(e):
-                    raise
-                last_err = e
-                window *= 4
-                continue
-            finally:
-                spent = spent + Tally(runs=1, cpu_s=stats.cpu_s,
-                                      measure_s=time.thread_time() - start)
-                _drop_raw(run_dir)
+        job = Job(text, dict(kind="aux", meta=meta, th=setup.th.key_fields()), label,
+                  setup.run_root / "aux", lambda folder: measure_aux(setup, folder, meta),
+                  raw_names=("tran.raw", "op.raw"), timeout_s=1800)
+        started = (lambda: setup.say(f"auxiliary deck started: {1 << setup.n} operating points, "
+                                     f"two pilot copies of {len(meta['walk']) - 1} windows of "
+                                     f"{window * 1e9:.3g} ns"))
+        try:
+            aux = run(job, setup.cache, cores.queue(AUX_FIRST), spent, started)
+        except MeasureError as e:
+            if "unsettled" not in str(e):
+                raise
+            last_err = e
+            window *= 4
+            continue
         aux.tally = spent
-        setup.cache.put(key, aux)
-        setup.say(f"auxiliary deck done, {stats.cpu_s:.1f} s CPU")
+        setup.say("auxiliary deck from the cache" if spent.cached else
+                  f"auxiliary deck done, {spent.cpu_s:.1f} s CPU")
         return aux
-    raise OrsacError(f"{setup.label('aux')}: the pilot stays unsettled after {PILOT_TRIES} windows "
+    raise OrsacError(f"{label}: the pilot stays unsettled after {PILOT_TRIES} windows "
                      f"up to {window / 4:.3g} s: {last_err}")
-
-
-def _drop_raw(run_dir: Path):
-    for p in Path(run_dir).glob("*.raw"):
-        p.unlink()
 
 
 # == Arc decks ================================================================================
@@ -479,11 +378,15 @@ def _states_text(states, n: int) -> str:
     return "/".join(text[:-2] + ["->".join(text[-2:])])
 
 
-def measure_window(setup: Setup, trace: Trace, w: int, k_copies, loads, prev, cur, hist, aux: Aux,
-                   what: str, kind: str, window: int, slew: float) -> list[dict]:
-    """Rows for window w of a trace, every copy: one per output."""
+def measure_window(setup: Setup, aux: Aux, trace: Trace, w: int, states: tuple, loads: list,
+                   slew: float, kind: str, what: str) -> list[dict]:
+    """Rows of window w of a trace, one an output of every copy (copy k carries loads[k]).
+    states is (hist, prev, cur): the window steps prev -> cur after hist."""
     cell, n, th, vdd = setup.cell, setup.n, setup.th, setup.vdd
+    hist, prev, cur = states
     t0, t1 = trace.bounds[w]
+
+    # switching inputs
     bp, bc = bits(prev, n), bits(cur, n)
     changing = {cell.inputs[i]: (trace.wave(w, f"v(in_{cell.inputs[i]})"), bc[i] == 1)
                 for i in range(n) if bp[i] != bc[i]}
@@ -491,10 +394,14 @@ def measure_window(setup: Setup, trace: Trace, w: int, k_copies, loads, prev, cu
     single = len(changing) == 1
     pin = next(iter(changing)) if single else ""
     in_rise = changing[pin][1] if single else None
+
     rows = []
-    for k, load in zip(k_copies, loads):
+    for k, load in enumerate(loads):
+        # supply energy less leakage
         e_supply = vdd * trace.integral(w, f"i(vdd{k})", sign=-1.0)
         e_leak = aux.leak_w[prev] * (t_first - t0) + aux.leak_w[cur] * (t1 - t_first)
+
+        # output edges
         results = {}
         e_load = 0.0
         for o in cell.outputs:
@@ -507,9 +414,12 @@ def measure_window(setup: Setup, trace: Trace, w: int, k_copies, loads, prev, cu
                 e_load += load * 1e-12 * (aux.dc[cur][o] - aux.dc[prev][o]) * vdd
         e_int = e_supply - e_leak - e_load
         switching = [o for o, r in results.items() if r.changes]
-        switching_delay = (max(results[o].last_cross for o in switching) - t_first) if switching else np.nan
+        switching_delay = ((max(results[o].last_cross for o in switching) - t_first)
+                           if switching else np.nan)
+
+        # one row an output
         for o, r in results.items():
-            rows.append(dict(kind=kind, window=window, slew=slew, load=load, hist=hist, prev=prev,
+            rows.append(dict(kind=kind, window=w, slew=slew, load=load, hist=hist, prev=prev,
                              cur=cur, pin=pin, in_rise=in_rise, skew=t_last - t_first,
                              output=o, changes=r.changes, out_rise=r.rising,
                              delay=(r.last_cross - t_first) if r.changes else np.nan,
@@ -521,6 +431,7 @@ def measure_window(setup: Setup, trace: Trace, w: int, k_copies, loads, prev, cu
 
 
 def measure_arc_deck(setup: Setup, deck: ArcDeck, run_dir: Path, aux: Aux) -> pd.DataFrame:
+    """Rows of every measured window of an arc deck's raw file, in deck order."""
     label = setup.label(deck.name)
     runs = deck.runs()
     plots = read_raw(run_dir / "run.raw", label)
@@ -534,31 +445,34 @@ def measure_arc_deck(setup: Setup, deck: ArcDeck, run_dir: Path, aux: Aux) -> pd
     for plot, (g, pc) in zip(plots, runs):
         require_vectors(plot, vectors, label)
         loads = groups[g]
-        ks = list(range(len(loads)))
         data = np.array(plot.data)          # one read of the plot; the windows slice it
         waves = {v: data[:, plot.index(v)] for v in vectors}
+
+        # history tour
         if pc is None:
             trace = Trace(data[:, 0], waves, tour_bounds)
             for w in range(len(deck.tour) - 1):
                 prev, cur = deck.tour[w], deck.tour[w + 1]
                 hist = deck.tour[w - 1] if w > 0 else prev
                 what = f"{label}, tour window {w} ({hist:0{n}b}/{prev:0{n}b}->{cur:0{n}b})"
-                rows += measure_window(setup, trace, w, ks, loads, prev, cur, hist, aux, what,
-                                       "tour" if w > 0 else "settled", w, deck.slew)
-        else:
-            # A start further back than the history is measured in its last window only, and
-            # its rows name the state of its DC operating point.
-            last = len(pc) - 2
-            p, c = pc[-2:]
-            hist = pc[-3] if last else p
-            what = f"{label}, settled start {_states_text(pc, n)}"
-            bounds = [(w * deck.window, (w + 1) * deck.window) for w in range(last + 1)]
-            trace = Trace(data[:, 0], waves, bounds)
-            found = measure_window(setup, trace, last, ks, loads, p, c, hist, aux, what,
-                                   "settled", last, deck.slew)
-            if last > 1:
-                found = [row | dict(start=pc[0]) for row in found]
-            rows += found
+                rows += measure_window(setup, aux, trace, w, (hist, prev, cur), loads,
+                                       deck.slew, "tour" if w > 0 else "settled", what)
+            continue
+
+        # settled start
+        # A start further back than the history is measured in its last window only, and its
+        # rows name the state of its DC operating point.
+        last = len(pc) - 2
+        p, c = pc[-2:]
+        hist = pc[-3] if last else p
+        what = f"{label}, settled start {_states_text(pc, n)}"
+        bounds = [(w * deck.window, (w + 1) * deck.window) for w in range(last + 1)]
+        trace = Trace(data[:, 0], waves, bounds)
+        found = measure_window(setup, aux, trace, last, (hist, p, c), loads, deck.slew,
+                               "settled", what)
+        if last > 1:
+            found = [row | dict(start=pc[0]) for row in found]
+        rows += found
     return pd.DataFrame(rows)
 
 
@@ -581,28 +495,27 @@ def split_loads(setup: Setup, loads: list[float], windows: int) -> list[list[flo
     return [loads[i:i + per] for i in range(0, len(loads), per)]
 
 
-def run_arc_deck(setup: Setup, deck: ArcDeck, aux: Aux,
+def run_arc_deck(setup: Setup, deck: ArcDeck, aux: Aux, turn: Turn,
                  place: str = "") -> tuple[pd.DataFrame, Tally]:
-    text = arc_deck(setup, deck)
-    ctx = dict(kind="arc", deck=deck.__dict__, th=setup.th.__dict__, dc=aux.dc, leak=aux.leak_w)
-    key = cache_key(text, ctx, label=setup.label(deck.name))
-    hit = setup.cache.get(key, setup.label(deck.name))
-    if hit is not None:
-        return hit, Tally(cached=1)
-    run_dir = setup.run_root / deck.name
-    setup.say(f"deck {deck.name} started{place}: slew {deck.slew:.4g} ns, "
-              f"{counted(len(deck.loads), 'load')} x "
-              f"{counted(deck.windows, 'window')}, "
-              f"{deck.copies} {'copy' if deck.copies == 1 else 'copies'} an analysis")
-    budget = 600 + 0.5 * (deck.copy_windows + len(deck.loads))
-    stats = run_deck(text, run_dir, setup.label(deck.name), timeout_s=budget)
-    start = time.thread_time()
+    """The deck's rows, from the cache or run on a core when turn's comes. place says which
+    deck of a plan it is."""
     try:
-        df = measure_arc_deck(setup, deck, run_dir, aux)
-    finally:
-        _drop_raw(run_dir)
-    setup.cache.put(key, df)
-    return df, Tally(runs=1, cpu_s=stats.cpu_s, measure_s=time.thread_time() - start)
+        context = dict(kind="arc", deck=deck.__dict__, th=setup.th.key_fields(), dc=aux.dc,
+                       leak=aux.leak_w)
+        job = Job(arc_deck(setup, deck), context, setup.label(deck.name),
+                  setup.run_root / deck.name,
+                  lambda folder: measure_arc_deck(setup, deck, folder, aux),
+                  timeout_s=600 + 0.5 * (deck.copy_windows + len(deck.loads)))
+    except BaseException:
+        turn.withdraw()
+        raise
+    started = (lambda: setup.say(f"deck {deck.name} started{place}: slew {deck.slew:.4g} ns, "
+                                 f"{counted(len(deck.loads), 'load')} x "
+                                 f"{counted(deck.windows, 'window')}, {deck.copies} "
+                                 f"{'copy' if deck.copies == 1 else 'copies'} an analysis"))
+    spent = Tally()
+    rows = run(job, setup.cache, turn, spent, started)
+    return rows, spent
 
 
 def plan_decks(setup: Setup, aux: Aux, slews=None, loads=None, prefix="row") -> list[ArcDeck]:
@@ -623,27 +536,6 @@ def _place(order: list[int], i: int) -> str:
     return f" ({order.index(i) + 1} of {len(order)})"
 
 
-def together(items: list, work, cores: Cores, name) -> list:
-    """work(item) for every item at once, each in a thread of its own; the first failure stops
-    every deck of cores not yet started, and is raised once all have ended. name(item) names
-    the item in the reason for the stop."""
-    def one(item):
-        try:
-            return work(item)
-        except Stopped:
-            raise
-        except BaseException as e:
-            cores.stop(f"{name(item)} failed: {e}")
-            raise
-
-    with ThreadPoolExecutor(max_workers=max(len(items), 1)) as ex:
-        futures = [ex.submit(one, item) for item in items]
-    errors = [f.exception() for f in futures if f.exception() is not None]
-    if errors:
-        raise next((e for e in errors if not isinstance(e, Stopped)), errors[0])
-    return [f.result() for f in futures]
-
-
 def run_decks(setup: Setup, aux: Aux, plan: list[ArcDeck], cores: Cores,
               stage: str = "arc decks", per_deck: dict | None = None
               ) -> tuple[pd.DataFrame, Tally]:
@@ -658,8 +550,7 @@ def run_decks(setup: Setup, aux: Aux, plan: list[ArcDeck], cores: Cores,
     turns = {i: cores.queue(plan[i].copy_windows) for i in order}
 
     def one(i):
-        with turns[i]:
-            result = run_arc_deck(setup, plan[i], aux, _place(order, i))
+        result = run_arc_deck(setup, plan[i], aux, turns[i], _place(order, i))
         with said:
             done[i] = result
             how = (f"{result[1].cpu_s:.1f} s CPU" if result[1].runs else "from the cache")
@@ -671,10 +562,6 @@ def run_decks(setup: Setup, aux: Aux, plan: list[ArcDeck], cores: Cores,
         per_deck.update({plan[i].name: done[i][1] for i in range(len(plan))})
     tally = sum((done[i][1] for i in range(len(plan))), Tally())
     return pd.concat(frames, ignore_index=True), tally
-
-
-def default_jobs() -> int:
-    return max(1, len(os.sched_getaffinity(0)))
 
 
 # == One cell-corner ==========================================================================
@@ -693,27 +580,19 @@ class CharResult:
     gained: object = None            # GridGain
 
 
-def thresholds_from(header: dict, vdd: float) -> Thresholds:
+def check_header_units(header: dict) -> None:
     units = (header["time_unit"], header["capacitive_load_unit"])
     if units != ((1.0, "ns"), (1.0, "pf")):
         raise OrsacError(f"the shipped header's units {units} are not ns and pF, which Orsac writes")
-    return Thresholds(vdd=vdd, input_rise=header["input_threshold_pct_rise"],
-                      input_fall=header["input_threshold_pct_fall"],
-                      output_rise=header["output_threshold_pct_rise"],
-                      output_fall=header["output_threshold_pct_fall"],
-                      slew_lower_rise=header["slew_lower_threshold_pct_rise"],
-                      slew_upper_rise=header["slew_upper_threshold_pct_rise"],
-                      slew_lower_fall=header["slew_lower_threshold_pct_fall"],
-                      slew_upper_fall=header["slew_upper_threshold_pct_fall"],
-                      slew_derate=header["slew_derate_from_library"])
 
 
 def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None,
-               layout: str = LAYOUT, kind: str = "plain") -> Setup:
+               layout: str = LAYOUT, netlist_kind: str = "plain") -> Setup:
     """Grids: the cell's index grids from the nearest shipped corner (corner.source_corner).
-    netlist is the file the decks include (default the cell's own); kind names it, plain or
-    extracted, and picks the run's folders."""
+    netlist is the file the decks include (default the cell's own); netlist_kind names it,
+    plain or extracted, and picks the run's folders."""
     header = kit.header(corner.source_corner)
+    check_header_units(header)
     grids = {cell.grids[o] for o in cell.outputs}
     slews = sorted({x for g in grids for x in g[0]})
     if len({g[0] for g in grids}) != 1:
@@ -729,29 +608,25 @@ def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None,
     if layout not in LAYOUTS:
         raise OrsacError(f"deck layout {layout!r} is not one of {', '.join(LAYOUTS)}")
     return Setup(cell=cell, corner=corner, models=kit.model_lines(corner.process),
-                 netlist=str(netlist or cell.netlist), th=thresholds_from(header, corner.vdd),
+                 netlist=str(netlist or cell.netlist),
+                 th=Thresholds.from_header(header, corner.vdd),
                  ramp_factor=kit.ramp_check(corner.source_corner), slews=slews, loads=loads,
-                 files=RunFiles.of(build, corner.name, cell.short, kind), cache=cache,
+                 files=RunFiles.of(build, corner.name, cell.short, netlist_kind), cache=cache,
                  layout=layout,
                  kit=kit, reference=(slews[(len(slews) - 1) // 2], loads[(len(loads) - 1) // 2]),
                  max_capacitance=limits, shipped_last_load=float(shipped[-1]))
 
 
 def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache=None,
-              layout: str = LAYOUT, netlist: str = "plain", writes=(),
+              layout: str = LAYOUT, netlist_kind: str = "plain", writes=(),
               extract_configs=None) -> Setup:
     """The setup of one cell at one corner of a corners file, its cache the one given or the
-    build folder's. netlist: the kit's SPICE (plain), or BUILD/extracted/CELL.spice as
+    build folder's. netlist_kind: the kit's SPICE (plain), or BUILD/extracted/CELL.spice as
     `signoff extract` wrote it (extracted). With extract_configs, configurations (none for the
     library's own), the extracted netlist is extracted first where it is missing or its inputs
     changed, with the first of them that lists the cell from the extracted netlists. The run
     folder, the cache and the folders of the files that writes names (RunFiles names) must take
     a probe file."""
-    from .cells import load_cell
-    from .corners import get_corner, load_corners
-    from .extract import config_for, extracted
-    from .kit import Kit
-
     # The commit is read once a process, here before any deck runs, so that every file of the
     # run names the source it started from.
     provenance.commit_text()
@@ -762,11 +637,12 @@ def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache
     build = build_folder(build)
 
     # folders written, before any extraction or deck
-    RunFiles.of(build, corner.name, full, netlist).writable("run_root", *writes)
+    RunFiles.of(build, corner.name, full, netlist_kind).writable("run_root", *writes)
     writable(cache_folder(build, cache), "the result cache")
 
+    # the extracted netlist, extracted first where it is stale
     path = None
-    if netlist_kind(netlist) == "extracted":
+    if require_netlist_kind(netlist_kind) == "extracted":
         if extract_configs is not None:
             extracted(kit, build, full, config_for(extract_configs, full))
         path = extracted_netlist(build, kit.full_name(cell_name)).resolve()
@@ -777,23 +653,29 @@ def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache
                              f"{build / 'extracted'}`")
     cell = load_cell(kit, corner.source_corner, cell_name, netlist=path)
     return make_setup(kit, corner, cell, build, Cache(cache_folder(build, cache)),
-                      netlist=path, layout=layout, kind=netlist)
+                      netlist=path, layout=layout, netlist_kind=netlist_kind)
 
 
-def cell_model(setup: Setup, aux: Aux, arcset, comments=()) -> "CellModel":
-    from .model import CellModel, InputPin, OutputPin
+def cell_model(setup: Setup, aux: Aux, arcset, comments=()) -> CellModel:
+    """The cell's Liberty model: pins, timing and power arcs, leakage of every state."""
     cell, kc = setup.cell, setup.cell.kit_cell
+
+    # input pins
     inputs = []
     for p in cell.inputs:
         c = aux.pincap[p]
         rise, fall = c["rise"] * 1e12, c["fall"] * 1e12
         inputs.append(InputPin(p, (rise + fall) / 2, rise, fall, max(setup.slews)))
+
+    # output pins, max_transition the largest table entry
     outputs = []
     for o in cell.outputs:
         tr = [max(float(a.rise_transition.values.max()), float(a.fall_transition.values.max()))
               for a in arcset.timing[o]]
         outputs.append(OutputPin(o, cell.function_strings[o], setup.max_capacitance[o], max(tr),
                                  arcset.timing[o], arcset.power[o]))
+
+    # leakage
     leakage = [(cell.when_string(cell.env(st)), aux.leak_w[st] * 1e9)
                for st in range(cell.n_states)]
     return CellModel(cell.name, kc.area, kc.cell_footprint, list(kc.pg_pins), inputs, outputs,
@@ -847,9 +729,6 @@ def gain_round(setup: Setup, aux: Aux, arcset, round_: int,
                gained: GridGain) -> tuple[list[ArcDeck], list[Check]]:
     """The decks of one round of gained grid points and of interval checks, none when the grid
     holds. The setup's grid takes the points."""
-    from .grid import (GRID_ROUNDS, cover_intervals, cover_points, largest_output_slew,
-                       points_needed, timing_tables)
-    from .arcs import TOL_PCT
     tables = timing_tables(arcset)
 
     # slews past the last, from the shipped grid and again only past the bound
@@ -917,7 +796,6 @@ def judge_checks(setup: Setup, arcset, checks: list[Check], rows: pd.DataFrame,
                  gained: GridGain) -> None:
     """Each checked interval's midpoint against its chord. A miss keeps the midpoint next
     round and opens both halves."""
-    from .grid import chord_rows
     for check in checks:
         names = {deck.name for deck in check.decks}
         found = chord_rows(setup.cell, arcset, rows[rows["deck"].isin(names)])
@@ -969,8 +847,6 @@ def model_comments(setup: Setup, plan: list[ArcDeck], arcset, rows: pd.DataFrame
 
 def characterise(setup: Setup, cores: Cores) -> CharResult:
     """One cell at one corner, its run folders held by the caller (claim)."""
-    from .arcs import build_arcs, history_spread
-    from .grid import GRID_ROUNDS, one_neighbour_intervals
     for line in setup.corner.comment_lines():
         setup.say(line)
 
@@ -1013,8 +889,6 @@ def characterise(setup: Setup, cores: Cores) -> CharResult:
 
 def write_char(setup: Setup, r: CharResult, wall_s: float) -> None:
     """The cell's Liberty, its measured rows and its run summary."""
-    from .build import library_name
-    from .liberty import write_cell_library
     corner, files = setup.corner, setup.files
     header = setup.kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
                                       corner.source_corner,
@@ -1046,30 +920,28 @@ def write_char(setup: Setup, r: CharResult, wall_s: float) -> None:
 
 
 def check_units(corners_file, units, build=None, cache=None, writes=()) -> None:
-    """Every corner of (corner, cell, netlist) in the corners file and every cell in the kit,
+    """Every corner of (corner, cell, netlist kind) in the corners file and every cell in the kit,
     and with build, the run folder, the cache and the folders of the files that writes names
     for every unit, before anything runs, so that no unit's decks start where another's
     folder refuses a write."""
-    from .corners import get_corner, load_corners
-    from .kit import Kit
     kit = Kit()
     corners = load_corners(corners_file, kit)
     fulls = [kit.require_cell(get_corner(corners, corner_name).source_corner, cell)
              for corner_name, cell, _ in units]
     if build is None:
         return
-    for (corner_name, _, netlist), full in zip(units, fulls):
-        RunFiles.of(build, corner_name, full, netlist).writable("run_root", *writes)
+    for (corner_name, _, netlist_kind), full in zip(units, fulls):
+        RunFiles.of(build, corner_name, full, netlist_kind).writable("run_root", *writes)
     writable(cache_folder(build, cache), "the result cache")
 
 
 def char_cell(corners_file, corner: str, cell: str, build: Path, cache, layout: str,
-              cores: Cores, netlist: str = "plain", configs=()) -> None:
+              cores: Cores, netlist_kind: str = "plain", configs=()) -> None:
     """Characterise one cell at one corner from its plain or extracted netlist and write its
     results, its decks on cores. An extracted netlist is extracted first where it is missing or
     stale, with the first of configs that lists the cell, or the library's configuration."""
     t0 = time.monotonic()
-    setup = setup_run(corners_file, corner, cell, build, cache, layout or LAYOUT, netlist,
+    setup = setup_run(corners_file, corner, cell, build, cache, layout or LAYOUT, netlist_kind,
                       writes=("liberty", "rows", "summary"), extract_configs=configs)
     with claim(setup):
         setup.say(f"characterisation started: {counted(cores.count, 'deck')} at once over every "

@@ -11,7 +11,17 @@ from pathlib import Path
 
 from . import OrsacError
 from .build import NETLISTS, build_folder, cell_label, writable
+from .char import char_cell, check_units
+from .deep import deep_cells
+from .extract import config_netlist_kind
+from .faultdeck import fault_deck
+from .gate import gate_cell, point_gate
+from .histogram import write_histograms
+from .library import check_library, config_merges, config_sample, merge_corner, pending_config
 from .ngspice import StopSignal, runs_end_with_orsac
+from .ranked import rank_cells
+from .report import check_wider, cost_section, needed_wider, write_deep_report, write_report
+from .runs import Cores, default_jobs, together
 
 DEFAULT_NETLIST = "extracted"
 
@@ -19,77 +29,71 @@ DEFAULT_NETLIST = "extracted"
 # == Cell-corners of a command ================================================================
 
 def units(args) -> list[tuple[str, str, str]]:
-    """(corner, cell, netlist) of every cell-corner the command runs: each cell at each corner
+    """(corner, cell, netlist kind) of every cell-corner the command runs: each cell at each corner
     given, from the netlist given (extracted by default), or the cells and corners of each
     sign-off configuration given, from the netlist its limits name."""
-    from .library import config_netlist, config_sample
     units = []
     if args.config:
         if args.corner or args.cell:
             raise OrsacError("give either --config or --corner and --cell, not both")
         for config in args.config:
             _, cells, corners = config_sample(Path(config))
-            netlist = config_netlist(Path(config))
-            if args.netlist and args.netlist != netlist:
-                raise OrsacError(f"{config} is characterised from the {netlist} netlists, "
-                                 f"not from the {args.netlist} ones that --netlist gives")
-            units += [(corner, cell, netlist) for corner in corners for cell in cells]
+            netlist_kind = config_netlist_kind(Path(config))
+            if args.netlist_kind and args.netlist_kind != netlist_kind:
+                raise OrsacError(f"{config} is characterised from the {netlist_kind} netlists, "
+                                 f"not from the {args.netlist_kind} ones that --netlist gives")
+            units += [(corner, cell, netlist_kind) for corner in corners for cell in cells]
     else:
         if not args.corner or not args.cell:
             raise OrsacError("give --corner and --cell, or --config")
-        netlist = args.netlist or DEFAULT_NETLIST
-        units = [(corner, cell, netlist) for corner in args.corner for cell in args.cell]
+        netlist_kind = args.netlist_kind or DEFAULT_NETLIST
+        units = [(corner, cell, netlist_kind) for corner in args.corner for cell in args.cell]
     return list(dict.fromkeys(units))
 
 
 def checked_units(args, writes=()) -> list[tuple[str, str, str]]:
     """The units of the command, each corner in the corners file and each cell in the kit, and
     the folders that every unit writes (RunFiles names), each tried before any unit runs."""
-    from .char import check_units
     todo = units(args)
     check_units(args.corners, todo, build_folder(args.build), args.cache, writes)
     return todo
 
 
 def run_units(units, work, cores) -> list:
-    """work(corner, cell, netlist) of every cell-corner at once, their decks sharing cores."""
-    from .char import together
+    """work(corner, cell, netlist kind) of every cell-corner at once, their decks sharing cores."""
     return together(units, lambda unit: work(*unit), cores, unit_name)
 
 
 def unit_name(unit) -> str:
-    corner, cell, netlist = unit
-    return f"{cell_label(cell, netlist)} at {corner}"
+    corner, cell, netlist_kind = unit
+    return f"{cell_label(cell, netlist_kind)} at {corner}"
 
 
 def make_cores(jobs: int):
-    from .char import Cores, default_jobs
     return Cores(default_jobs() if jobs == 0 else jobs)
 
 
 # == Commands =================================================================================
 
 def cmd_char(args) -> int:
-    from .char import char_cell
     build = build_folder(args.build)
     todo = checked_units(args, ("liberty", "rows", "summary"))
     cores = make_cores(args.jobs)
     run_units(todo,
-              lambda corner, cell, netlist: char_cell(args.corners, corner, cell, build,
-                                                      args.cache, args.layout, cores, netlist,
-                                                      args.config),
+              lambda corner, cell, kind: char_cell(args.corners, corner, cell, build,
+                                                   args.cache, args.layout, cores, kind,
+                                                   args.config),
               cores)
     return 0
 
 
 def cmd_gate(args) -> int:
-    from .gate import gate_cell
     build = build_folder(args.build)
     todo = checked_units(args, ("verdict", "gate_rows"))
     cores = make_cores(args.jobs)
     passed = run_units(todo,
-                       lambda corner, cell, netlist: gate_cell(args.corners, corner, cell, build,
-                                                               args.cache, cores, netlist),
+                       lambda corner, cell, kind: gate_cell(args.corners, corner, cell, build,
+                                                            args.cache, cores, kind),
                        cores)
     failed = [unit_name(unit) for unit, ok in zip(todo, passed) if not ok]
     if failed:
@@ -99,35 +103,32 @@ def cmd_gate(args) -> int:
 
 
 def cmd_merge(args) -> int:
-    from .library import config_merges, merge_corner
     build = build_folder(args.build)
     if args.config:
-        if args.corner or args.cell or args.out or args.netlist:
+        if args.corner or args.cell or args.out or args.netlist_kind:
             raise OrsacError("give either --config or --corner, --cell, --netlist and --out, "
                              "not both")
         merges = config_merges(args.config, build)
     elif len(args.corner) == 1 and args.cell:
         merges = [(args.corner[0], args.cell, Path(args.out) if args.out else None,
-                   args.netlist or DEFAULT_NETLIST)]
+                   args.netlist_kind or DEFAULT_NETLIST)]
     else:
         raise OrsacError("give one --corner and its --cell, or --config")
-    for corner, cells, out, netlist in merges:
-        if merge_corner(build, args.corners, corner, cells, out, netlist) is None:
+    for corner, cells, out, netlist_kind in merges:
+        if merge_corner(build, args.corners, corner, cells, out, netlist_kind) is None:
             raise OrsacError(f"no cell passed the gate at {corner}: nothing to merge")
     return 0
 
 
 def cmd_faultcheck(args) -> int:
-    from .faultdeck import fault_deck
     return fault_deck(build_folder(args.build))
 
 
 def cmd_wider(args) -> int:
-    from .library import config_netlist
-    from .report import check_wider, needed_wider
     build = build_folder(args.build)
-    print(f"orsac wider: {args.config}: the runs from the {config_netlist(Path(args.config))} "
-          f"netlists in {build}", file=sys.stderr)
+    kind = config_netlist_kind(Path(args.config))
+    print(f"orsac wider: {args.config}: the runs from the {kind} netlists in {build}",
+          file=sys.stderr)
     need = needed_wider(Path(args.config), build)
     for kind, (factor, where) in need.items():
         print(f"orsac wider: {kind}: history spread {factor:.2f} of the bound ({where})",
@@ -139,7 +140,6 @@ def cmd_wider(args) -> int:
 
 
 def cmd_cost(args) -> int:
-    from .report import cost_section
     runs = []
     for spec in args.run:
         label, sep, folder = spec.partition("=")
@@ -155,36 +155,32 @@ def cmd_cost(args) -> int:
 
 
 def cmd_checklib(args) -> int:
-    from .library import check_library, pending_config
-    name, netlist = pending_config(Path(args.config), args.netlist)
+    name, netlist_kind = pending_config(Path(args.config), args.netlist_kind)
     lines, problems = check_library(build_folder(args.build), args.corners, args.corner,
-                                    args.cell, args.pending, name, netlist)
+                                    args.cell, args.pending, name, netlist_kind)
     for line in lines + problems:
         print(f"orsac checklib: {line}", file=sys.stderr)
     return 1 if problems else 0
 
 
 def cmd_histogram(args) -> int:
-    from .histogram import write_histograms
     write_histograms(build_folder(args.build), args.corner, args.cell, Path(args.out_dir),
-                     args.netlist)
+                     args.netlist_kind)
     return 0
 
 
 def cmd_report(args) -> int:
-    from .report import write_report
     write_report(Path(args.out), args.config, build_folder(args.build), args.png_dir,
                  args.built_at, args.stages, args.durations, args.cost, args.against)
     return 0
 
 
 def cmd_point(args) -> int:
-    from .gate import point_gate
     if len(args.corner) != 1 or len(args.cell) != 1:
         raise OrsacError("point: give one --corner and one --cell")
     rows = point_gate(args.corners, args.corner[0], args.cell[0], build_folder(args.build),
                       args.cache, args.slew, args.load, make_cores(args.jobs),
-                      args.netlist or DEFAULT_NETLIST)
+                      args.netlist_kind or DEFAULT_NETLIST)
     for r in sorted(rows, key=lambda r: -abs(r.error_ns) / r.allowed_ns):
         print(f"{r.related_pin}->{r.pin} {r.timing_sense} {r.when or 'default'} {r.table}: "
               f"Liberty {r.liberty_ns * 1000:.2f} ps, ngspice {r.ngspice_ns * 1000:.2f} ps, "
@@ -194,21 +190,20 @@ def cmd_point(args) -> int:
 
 
 def cmd_ranked(args) -> int:
-    from .ranked import rank_cells
     build = build_folder(args.build)
     if len(args.corner) != 1:
         raise OrsacError("ranked: give one --corner")
     rank_cells(args.corners, args.corner[0], args.cell, build, args.cache,
-               make_cores(args.jobs), args.netlist or DEFAULT_NETLIST)
+               make_cores(args.jobs), args.netlist_kind or DEFAULT_NETLIST)
     return 0
 
 
 def cmd_deep(args) -> int:
-    from .deep import deep_cells
     if len(args.corner) != 1 or not args.cell:
         raise OrsacError("deep: give one --corner and its --cell")
     verdicts = deep_cells(args.corners, args.corner[0], args.cell, build_folder(args.build),
-                          args.cache, make_cores(args.jobs), args.netlist or DEFAULT_NETLIST)
+                          args.cache, make_cores(args.jobs),
+                          args.netlist_kind or DEFAULT_NETLIST)
     missed = [f"{v['cell']} ({v['judgement']})" for v in verdicts if not v["passes"]]
     if missed:
         print(f"orsac deep: {', '.join(missed)} at {args.corner[0]}", file=sys.stderr)
@@ -217,11 +212,10 @@ def cmd_deep(args) -> int:
 
 
 def cmd_deepreport(args) -> int:
-    from .report import write_deep_report
     if len(args.corner) != 1:
         raise OrsacError("deepreport: give one --corner")
     write_deep_report(Path(args.out), build_folder(args.build), args.corner[0], args.cell,
-                      args.netlist, Path(args.replay), args.command)
+                      args.netlist_kind, Path(args.replay), args.command)
     return 0
 
 
@@ -276,7 +270,7 @@ def add_run_arguments(parser, several=True) -> None:
 def add_netlist_argument(parser, default=DEFAULT_NETLIST,
                          by_default=f"{DEFAULT_NETLIST}, unless a configuration names its own"
                          ) -> None:
-    parser.add_argument("--netlist", choices=NETLISTS, default=default,
+    parser.add_argument("--netlist", dest="netlist_kind", choices=NETLISTS, default=default,
                         help="the runs from BUILD/extracted/CELL.spice, the capacitance-only "
                              "extraction of the kit's layout that orsac char has `signoff "
                              "extract` write where it is missing or its inputs changed "
@@ -284,12 +278,13 @@ def add_netlist_argument(parser, default=DEFAULT_NETLIST,
                              f"{by_default}")
 
 
-def add_finished_arguments(parser, netlist=DEFAULT_NETLIST, by_default=DEFAULT_NETLIST) -> None:
+def add_finished_arguments(parser, netlist_kind=DEFAULT_NETLIST,
+                           by_default=DEFAULT_NETLIST) -> None:
     """The cell-corners and build folder of a command that reads finished runs."""
     parser.add_argument("--corner", action="append", required=True, help="a corner, once each")
     parser.add_argument("--cell", action="append", required=True, help="a cell, once each")
     parser.add_argument("--build", default="build", help="the build folder (default build)")
-    add_netlist_argument(parser, netlist, by_default)
+    add_netlist_argument(parser, netlist_kind, by_default)
 
 
 def make_parser() -> argparse.ArgumentParser:

@@ -16,7 +16,9 @@ import pandas as pd
 from . import OrsacError, provenance
 from .arcs import TOL_NS, TOL_PCT
 from .build import RunFiles, short_name
+from .char import ArcDeck, claim, run_aux, run_decks, setup_run, window_for
 from .readback import check_keys
+from .runs import together
 from .transitions import (check_deep_tour, check_tour, deep_history_tour, deep_tuples,
                           history_tour, single_input_transitions, switching_input,
                           two_back_sequences)
@@ -401,11 +403,12 @@ def read_verdict(files: RunFiles) -> dict:
     return verdict
 
 
-def deep_verdict(build: Path, corner: str, cell: str, netlist: str = "plain") -> dict | None:
+def deep_verdict(build: Path, corner: str, cell: str, netlist_kind: str = "plain"
+                 ) -> dict | None:
     """The deep verdict of a cell-corner (BUILD/deep/CORNER/CELL.json), None where none was
     made. A garbled one, one older than the run summary or one made from another netlist or
     at another reference point is refused."""
-    files = RunFiles.of(build, corner, cell, netlist)
+    files = RunFiles.of(build, corner, cell, netlist_kind)
     path = files.deep
     if not path.exists():
         return None
@@ -431,12 +434,11 @@ def deep_verdict(build: Path, corner: str, cell: str, netlist: str = "plain") ->
 # == Command ==================================================================================
 
 def deep_cell(corners_file, corner_name: str, cell: str, build: Path, cache, cores,
-              netlist: str = "plain") -> dict:
+              netlist_kind: str = "plain") -> dict:
     """The deep tour, the tour one step deeper, the history tour and the two-back decks of one
     cell at the reference point of one corner, judged and written as its deep verdict."""
-    from .char import ArcDeck, claim, run_aux, run_decks, setup_run, window_for
     t0 = time.monotonic()
-    setup = setup_run(corners_file, corner_name, cell, build, cache, netlist=netlist,
+    setup = setup_run(corners_file, corner_name, cell, build, cache, netlist_kind=netlist_kind,
                       writes=("deep",), extract_configs=())
     n, files, name = setup.n, setup.files, setup.cell.name
     with claim(setup):
@@ -534,11 +536,10 @@ def deep_cell(corners_file, corner_name: str, cell: str, build: Path, cache, cor
 
 
 def deep_cells(corners_file, corner: str, cells, build: Path, cache, cores,
-               netlist: str = "plain") -> list[dict]:
+               netlist_kind: str = "plain") -> list[dict]:
     """deep_cell of every cell at one corner, their decks sharing cores."""
-    from .char import together
     return together(list(cells), lambda cell: deep_cell(corners_file, corner, cell, build, cache,
-                                                        cores, netlist),
+                                                        cores, netlist_kind),
                     cores, lambda cell: f"{cell} at {corner}")
 
 
@@ -576,17 +577,17 @@ def _replay_lines(replay: dict) -> list[str]:
                         "these delays by nanoseconds."]
 
 
-def render_deep_report(build: Path, corner: str, cells, netlist: str, replay: dict,
+def render_deep_report(build: Path, corner: str, cells, netlist_kind: str, replay: dict,
                        command: str, report_commit: str) -> str:
     """reports/deep_tour.md from the deep verdicts of the cells at one corner and the result
     of the second simulation."""
-    verdicts = [read_verdict(RunFiles.of(build, corner, cell, netlist)) for cell in cells]
+    verdicts = [read_verdict(RunFiles.of(build, corner, cell, netlist_kind)) for cell in cells]
     commits = sorted({v.get("orsac_commit", "unknown") for v in verdicts})
     tours = f"{DEPTH}-step"
     lines = [f"# Deep tour of the adder cells at {corner}", "",
              f"The figures of this report come from the deep verdicts "
-             f"BUILD/deep{'' if netlist == 'plain' else '_ext'}/{corner}/CELL.json, which "
-             f"{command} wrote at commit {' and '.join(commits)} from the {netlist} netlists, "
+             f"BUILD/deep{'' if netlist_kind == 'plain' else '_ext'}/{corner}/CELL.json, which "
+             f"{command} wrote at commit {' and '.join(commits)} from the {netlist_kind} netlists, "
              f"and from the second simulation of scripts/deep_replay.py, which "
              f"`{replay.get('command', 'unknown')}` wrote at commit "
              f"{replay.get('commit', 'unknown')}. `make report-deep` wrote this report at "

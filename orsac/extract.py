@@ -44,8 +44,8 @@ def read_config(config: Path) -> dict:
     return merged
 
 
-def config_netlist(config: Path) -> str:
-    """The netlist a configuration's cells are characterised from: extracted where it, with
+def config_netlist_kind(config: Path) -> str:
+    """The netlist kind a configuration's cells are characterised from: extracted where it, with
     the limits file it includes, sets parasitics = "c" under [library], else plain."""
     parasitics = read_config(Path(config)).get("library", {}).get("parasitics")
     if parasitics is None:
@@ -74,7 +74,7 @@ def config_for(configs, cell: str) -> Path:
     the extracted netlists (parasitics = "c"), else the library's own."""
     for config in configs or ():
         cells = read_config(Path(config)).get("library", {}).get("cells", [])
-        if (config_netlist(Path(config)) == "extracted"
+        if (config_netlist_kind(Path(config)) == "extracted"
                 and short_name(cell) in map(short_name, cells)):
             return Path(config)
     return DEFAULT_CONFIG

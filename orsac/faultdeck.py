@@ -8,7 +8,15 @@ import sys
 from pathlib import Path
 
 from . import OrsacError
+from .arcs import build_arcs
 from .build import writable
+from .cells import load_cell
+from .char import make_setup, plan_decks, run_aux, run_decks
+from .compare import side_of
+from .corners import get_corner, load_corners
+from .kit import Kit
+from .ngspice import Cache
+from .runs import Cores, hold
 
 # fa_1 at tt_025C_1v80, one copy at one grid point, the whole history tour and every settled
 # start, from an empty cache. Each delay and slew entry of the tables arcs.py builds must equal
@@ -42,7 +50,6 @@ def expected_worst(rows, cell, table: str, pin: str, out: str, sense: str, side:
 
 
 def check(cell, rows, arcset) -> list[str]:
-    from .gate import side_of
     problems = []
     for out, arcs in arcset.timing.items():
         for a in arcs:
@@ -60,12 +67,6 @@ def check(cell, rows, arcset) -> list[str]:
 def fault_deck(build: Path) -> int:
     """The fault deck in build, emptied first; 1 where a table entry is not the worst of its
     histories."""
-    from .arcs import build_arcs
-    from .cells import load_cell
-    from .char import Cores, hold, make_setup, plan_decks, run_aux, run_decks
-    from .corners import get_corner, load_corners
-    from .kit import Kit
-    from .ngspice import Cache
     build = Path(build)
     kit = Kit()
     corner = get_corner(load_corners("corners.toml", kit), CORNER)

@@ -7,14 +7,15 @@ from __future__ import annotations
 import json
 import sys
 from contextlib import contextmanager
-from dataclasses import dataclass
 from pathlib import Path
 
 import pandas as pd
 
 from . import OrsacError, provenance
+from .arcs import TABLES
 from .build import RunFiles
-from .arcs import TABLE_QUANTITY, TABLES, TOL_NS, TOL_PCT, interpolate, single_input_rows, worst
+from .char import claim, plan_decks, run_aux, run_decks, same_netlist, setup_run
+from .compare import GateRow, compare
 from .liberty import read_tables
 from .readback import NUMBERS
 
@@ -56,92 +57,6 @@ def unseen_points(slews: list[float], loads: list[float]) -> list[tuple[float, f
     return out
 
 
-# == Comparison ===============================================================================
-
-# Each point is simulated afresh with the same tour and settled starts as the tables, taken
-# worst over histories (and over side states for a default arc), and compared with the Liberty
-# table as OpenSTA interpolates it. A miss fails the run and never goes on the pending list.
-@dataclass
-class GateRow:
-    cell: str
-    pin: str
-    related_pin: str
-    timing_sense: str
-    when: str
-    table: str
-    slew: float
-    load: float
-    liberty_ns: float
-    ngspice_ns: float
-
-    @property
-    def error_ns(self) -> float:
-        return self.liberty_ns - self.ngspice_ns
-
-    @property
-    def allowed_ns(self) -> float:
-        return max(TOL_PCT / 100 * abs(self.ngspice_ns), TOL_NS)
-
-    @property
-    def passes(self) -> bool:
-        return abs(self.error_ns) <= self.allowed_ns
-
-
-def compare(cell, rows: pd.DataFrame, lib_tables: dict) -> list[GateRow]:
-    """Every timing table of the cell in the written library against fresh rows."""
-    d = single_input_rows(rows, cell)
-    pts = sorted(set(zip(d["slew"], d["load"])))
-    out = []
-    found = 0
-    for key, values in lib_tables.items():
-        cname, pin, rel, sense, when, name = key
-        if cname != cell.name or name not in TABLES:
-            continue
-        found += 1
-        idx1 = lib_tables[key[:5] + (f"{name}.index_1",)]
-        idx2 = lib_tables[key[:5] + (f"{name}.index_2",)]
-        kind, rising = TABLE_QUANTITY[name]
-        col = "delay_ns" if kind == "delay" else "slew_ns"
-        g = d[(d["pin"] == rel) & (d["output"] == pin) & (d["sense"] == sense)
-              & (d["out_rise"] == rising)]
-        if when:
-            side = side_of(cell, rel, when)
-            g = g[g["side"] == side]
-        if g.empty:
-            raise OrsacError(f"{cell.name} {rel}->{pin} {sense} {when or 'default'} {name}: "
-                             f"no fresh window to compare with")
-        w = worst(g, ["slew", "load"], col)
-        for (sl, ld) in pts:
-            if (sl, ld) not in w.index:
-                raise OrsacError(f"{cell.name} {rel}->{pin} {name}: no fresh value at "
-                                 f"({sl}, {ld})")
-            out.append(GateRow(cell.name, pin, rel, sense, when, name, sl, ld,
-                               interpolate(idx1, idx2, values, sl, ld), float(w[(sl, ld)])))
-    if not found:
-        raise OrsacError(f"{cell.name}: the written library holds no timing table")
-    return out
-
-
-# == When strings =============================================================================
-
-def side_of(cell, pin: str, when: str) -> int:
-    """The side state a written `when` names (inverse of Cell.when_string)."""
-    side = 0
-    terms = when.split("&")
-    seen = set()
-    for t in terms:
-        neg = t.startswith("!")
-        name = t[1:] if neg else t
-        if name not in cell.inputs or name == pin or name in seen:
-            raise OrsacError(f"{cell.name}: cannot read the when string {when!r}")
-        seen.add(name)
-        if not neg:
-            side |= 1 << cell.inputs.index(name)
-    if len(seen) != len(cell.inputs) - 1:
-        raise OrsacError(f"{cell.name}: when string {when!r} does not name every side input")
-    return side
-
-
 # == Summary and run ==========================================================================
 
 def summary(gate_rows: list[GateRow]) -> pd.DataFrame:
@@ -165,8 +80,7 @@ def summary(gate_rows: list[GateRow]) -> pd.DataFrame:
 def run_gate(setup, aux, tables: dict, cores):
     """Unseen points simulated afresh against the written library's tables.
 
-    Returns (rows of the comparison, summary, what ran as a char.Tally)."""
-    from .char import plan_decks, run_decks
+    Returns (rows of the comparison, summary, what ran as a runs.Tally)."""
     pts = unseen_points(setup.slews, setup.loads)
     slews = sorted({p[0] for p in pts})
     loads = [sorted({p[1] for p in pts if p[0] == sl}) for sl in slews]
@@ -188,12 +102,12 @@ def cell_tables(liberty: Path, cell_name: str) -> dict:
 
 @contextmanager
 def written_grid(corners_file, corner: str, cell: str, build: Path, cache, cores,
-                 netlist: str = "plain", writes=()):
+                 netlist_kind: str = "plain", writes=()):
     """The cell-corner held, its run summary and Liberty read, its auxiliary deck run on the
     kit's grid as the characterisation ran it, and its setup on the grid its written tables
     were made on: (setup, aux, the cell's tables). writes names the files the caller writes."""
-    from .char import claim, run_aux, setup_run
-    setup = setup_run(corners_file, corner, cell, build, cache, netlist=netlist, writes=writes)
+    setup = setup_run(corners_file, corner, cell, build, cache, netlist_kind=netlist_kind,
+                      writes=writes)
     with claim(setup):
         files = setup.files.require("liberty")
         done = files.read_json("summary", SUMMARY_KEYS)
@@ -204,23 +118,10 @@ def written_grid(corners_file, corner: str, cell: str, build: Path, cache, cores
         yield setup, aux, tables
 
 
-def same_netlist(setup, done: dict) -> None:
-    """The netlist of a run is the one its characterisation was made from (its run summary's
-    netlist, named under BUILD or $PDK_ROOT, and SHA-256), wherever the build folder lies."""
-    name, digest = done.get("netlist"), done.get("netlist_sha256")
-    if digest is None:
-        raise OrsacError(f"{setup.cell.short} at {setup.corner.name}: the run summary "
-                         f"{setup.files.summary} names no netlist digest; run orsac char again")
-    if name != setup.netlist_name() or digest != setup.netlist_sha256():
-        raise OrsacError(f"{setup.cell.short} at {setup.corner.name}: the netlist "
-                         f"{setup.netlist_name()} is not the one the written tables were made "
-                         f"from ({name}, SHA-256 {digest[:12]}); run orsac char again")
-
-
 def gate_cell(corners_file, corner: str, cell: str, build: Path, cache, cores,
-              netlist: str = "plain") -> bool:
+              netlist_kind: str = "plain") -> bool:
     """The unseen-points gate of one cell at one corner; its rows and verdict are written."""
-    with written_grid(corners_file, corner, cell, build, cache, cores, netlist,
+    with written_grid(corners_file, corner, cell, build, cache, cores, netlist_kind,
                       writes=("verdict", "gate_rows")) as (setup, aux, tables):
         files = setup.files
         rows, table_summary, tally = run_gate(setup, aux, tables, cores)
@@ -246,12 +147,11 @@ def gate_cell(corners_file, corner: str, cell: str, build: Path, cache, cores,
 
 
 def point_gate(corners_file, corner: str, cell: str, build: Path, cache, slew: float,
-               load: float, cores, netlist: str = "plain") -> list[GateRow]:
+               load: float, cores, netlist_kind: str = "plain") -> list[GateRow]:
     """One off-grid point simulated afresh against the cell's written library, every timing
     table compared, each worst over histories."""
-    from .char import plan_decks, run_decks
     with written_grid(corners_file, corner, cell, build, cache, cores,
-                      netlist) as (setup, aux, tables):
+                      netlist_kind) as (setup, aux, tables):
         plan = plan_decks(setup, aux, slews=[slew], loads=[[load]], prefix="point")
         rows, tally = run_decks(setup, aux, plan, cores, "the point's deck")
     liberty = setup.files.liberty
@@ -264,10 +164,11 @@ def point_gate(corners_file, corner: str, cell: str, build: Path, cache, slew: f
 
 # == Verdicts =================================================================================
 
-def fresh_files(build: Path, corner: str, cell: str, netlist: str = "plain") -> RunFiles:
+def fresh_files(build: Path, corner: str, cell: str, netlist_kind: str = "plain") -> RunFiles:
     """A cell-corner's files whose gate verdict exists and is no older than its Liberty and
     its run summary."""
-    files = RunFiles.of(build, corner, cell, netlist).require("liberty", "summary", "verdict")
+    files = RunFiles.of(build, corner, cell, netlist_kind).require("liberty", "summary",
+                                                                   "verdict")
     judged = files.verdict.stat().st_mtime
     for path in (files.liberty, files.summary):
         if judged < path.stat().st_mtime:
@@ -276,13 +177,13 @@ def fresh_files(build: Path, corner: str, cell: str, netlist: str = "plain") -> 
     return files
 
 
-def gate_verdicts(build: Path, corner: str, cells, netlist: str = "plain"
+def gate_verdicts(build: Path, corner: str, cells, netlist_kind: str = "plain"
                   ) -> tuple[list, list]:
     """(passed, missed) as (files, verdict) from the written gate verdicts, each no older than
     its Liberty and its run summary."""
     passed, missed = [], []
     for cell in cells:
-        files = fresh_files(build, corner, cell, netlist)
+        files = fresh_files(build, corner, cell, netlist_kind)
         verdict = files.read_json("verdict", VERDICT_KEYS)
         (passed if verdict["passes"] else missed).append((files, verdict))
     return passed, missed

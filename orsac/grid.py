@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .arcs import TABLES, TOL_NS, TOL_PCT
+from .arcs import TOL_NS, TOL_PCT
 
 # OpenSTA reads a table as linear between its points. The curve's departure from that line at
 # an interval's midpoint is estimated from the grid's own values, and the midpoint joins the
@@ -179,27 +179,6 @@ def cover_intervals(last: float, past: list[float]) -> list[Interval]:
     """The intervals between the last slew and each slew past it."""
     points = [last] + list(past)
     return [Interval(0, a, b) for a, b in zip(points, points[1:])]
-
-
-def arcset_tables(cell_name: str, arcset) -> dict:
-    """The arc set's timing tables keyed as liberty.read_tables keys a written library."""
-    out = {}
-    for pin, arcs in arcset.timing.items():
-        for a in arcs:
-            for name in TABLES:
-                table = getattr(a, name)
-                key = (cell_name, pin, a.related_pin, a.timing_sense, a.when or "")
-                out[key + (name,)] = table.values
-                out[key + (f"{name}.index_1",)] = np.asarray(table.index_1, float)
-                out[key + (f"{name}.index_2",)] = np.asarray(table.index_2, float)
-    return out
-
-
-def chord_rows(cell, arcset, rows) -> list:
-    """Fresh rows at an interval's midpoint against the tables read as OpenSTA reads them,
-    which is the chord of the interval (gate.GateRow each)."""
-    from .gate import compare
-    return compare(cell, rows, arcset_tables(cell.name, arcset))
 
 
 # Rounds of added points a cell-corner: the shipped grid's run, then at most GRID_ROUNDS - 1

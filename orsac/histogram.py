@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 import pandas as pd
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
 
 from . import OrsacError
 from .arcs import TABLES, TOL_NS, TOL_PCT
@@ -81,7 +83,7 @@ def read_gate_rows(path: Path) -> pd.DataFrame:
     return d
 
 
-def corner_rows(build: Path, corner: str, cells: list[str], netlist: str = "plain"
+def corner_rows(build: Path, corner: str, cells: list[str], netlist_kind: str = "plain"
                 ) -> pd.DataFrame:
     """The gate rows of the given cells at one corner, every timing table present."""
     if not cells:
@@ -89,7 +91,7 @@ def corner_rows(build: Path, corner: str, cells: list[str], netlist: str = "plai
     parts = []
     for name in cells:
         short = short_name(name)
-        path = RunFiles.of(build, corner, name, netlist).require("gate_rows").gate_rows
+        path = RunFiles.of(build, corner, name, netlist_kind).require("gate_rows").gate_rows
         d = read_gate_rows(path)
         other = d[d["cell"].str.split("__").str[-1] != short]
         if not other.empty:
@@ -172,9 +174,6 @@ def markdown_lines(corner: str, rows: pd.DataFrame) -> list[str]:
 
 def write_png(corner: str, rows: pd.DataFrame, path: Path) -> None:
     """Four panels, one a timing table, with the 5 % bound marked."""
-    from matplotlib.backends.backend_agg import FigureCanvasAgg
-    from matplotlib.figure import Figure
-
     fig = Figure(figsize=(10, 7), layout="constrained")
     FigureCanvasAgg(fig)
     fig.suptitle(f"Unseen-point errors, {corner}")
@@ -206,11 +205,11 @@ def write_png(corner: str, rows: pd.DataFrame, path: Path) -> None:
 
 # == Files ====================================================================================
 
-def write_histograms(build: Path, corners, cells, out: Path, netlist: str = "plain") -> None:
+def write_histograms(build: Path, corners, cells, out: Path, netlist_kind: str = "plain") -> None:
     """DIR/errors_CORNER.md and .png of each corner."""
     out = writable(out, "the histograms' folder")
     for corner in corners:
-        rows = corner_rows(Path(build), corner, cells, netlist)
+        rows = corner_rows(Path(build), corner, cells, netlist_kind)
         md = out / f"errors_{corner}.md"
         png = out / f"errors_{corner}.png"
         out.mkdir(parents=True, exist_ok=True)

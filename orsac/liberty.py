@@ -10,6 +10,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+from liberty.parser import LibertyParser, parse_liberty
 
 from orsac import OrsacError
 from orsac.model import CellModel, LibraryHeader, Table
@@ -496,7 +497,6 @@ def write_cell_library(header: LibraryHeader, cells: list[CellModel], path) -> P
 # == Parsing ==================================================================================
 
 def _parse(path) -> "object":
-    from liberty.parser import parse_liberty
     path = Path(path)
     try:
         text = path.read_text()
@@ -509,7 +509,6 @@ def _parse(path) -> "object":
 
 
 def _parse_text(text: str, what: str):
-    from liberty.parser import parse_liberty
     try:
         return parse_liberty(text)
     except Exception as e:
@@ -584,7 +583,6 @@ def read_tables(path, cells=None) -> dict[tuple, np.ndarray]:
     cells: optional iterable of cell names to read (others are skipped while parsing).
     """
     if cells is not None:
-        from liberty.parser import LibertyParser
         wanted = set(cells)
         p = LibertyParser()
         p.set_cell_name_filter(lambda n: _s(n) in wanted)

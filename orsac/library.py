@@ -10,10 +10,13 @@ from pathlib import Path
 
 from . import OrsacError, provenance
 from .build import corner_library, library_name, writable
+from .corners import get_corner, load_corners
 from .deep import EXCESS, LOWER_BOUND, deep_figure, deep_verdict
-from .extract import config_netlist
+from .extract import config_netlist_kind
 from .gate import gate_verdicts, worst_table
-from .textfile import read_text, read_toml
+from .kit import Kit
+from .liberty import merge_libraries
+from .textfile import counted, read_text, read_toml
 
 _ROW_RE = re.compile(r"^(\S+)\s{2,}(\S.*)$")
 
@@ -58,13 +61,13 @@ def config_sample(config: Path) -> tuple[dict, list[str], list[str]]:
         raise OrsacError(f"{limits_file}: the limits file has no {e}") from None
 
 
-def pending_config(config: Path, netlist: str | None = None) -> tuple[str, str]:
+def pending_config(config: Path, netlist_kind: str | None = None) -> tuple[str, str]:
     """The name that keys a configuration's pending rows (its file's stem) and the netlist its
     limits name, which a netlist given must match."""
-    own = config_netlist(Path(config))
-    if netlist and netlist != own:
+    own = config_netlist_kind(Path(config))
+    if netlist_kind and netlist_kind != own:
         raise OrsacError(f"{config} is characterised from the {own} netlists, not from the "
-                         f"{netlist} ones that --netlist gives")
+                         f"{netlist_kind} ones that --netlist gives")
     return Path(config).stem, own
 
 
@@ -81,12 +84,12 @@ def config_libraries(config: Path, cfg: dict) -> dict[str, Path]:
 
 
 def config_merges(configs, build: Path) -> list[tuple[str, list[str], Path, str]]:
-    """(corner, cells, library, netlist) of every corner of each configuration, each library
+    """(corner, cells, library, netlist kind) of every corner of each configuration, each library
     inside the build folder."""
     merges = []
     for config in configs:
         cfg, cells, corners = config_sample(Path(config))
-        netlist = config_netlist(Path(config))
+        netlist_kind = config_netlist_kind(Path(config))
         libs = config_libraries(Path(config), cfg)
         for corner in corners:
             if corner not in libs:
@@ -94,20 +97,21 @@ def config_merges(configs, build: Path) -> list[tuple[str, list[str], Path, str]
             if not libs[corner].resolve().is_relative_to(Path(build).resolve()):
                 raise OrsacError(f"the configuration's library {libs[corner]} for {corner} "
                                  f"lies outside the build folder {build}")
-            merges.append((corner, cells, libs[corner], netlist))
+            merges.append((corner, cells, libs[corner], netlist_kind))
     return merges
 
 
 # == Merge ====================================================================================
 
-def corner_verdicts(build: Path, corner: str, cells, netlist: str = "plain"
+def corner_verdicts(build: Path, corner: str, cells, netlist_kind: str = "plain"
                     ) -> tuple[list, list, list, list]:
     """(passed, gate misses, deep misses, lower bounds) as (files, verdict): the cells that
     passed the gate and, where a deep verdict exists, show no deep-tour excess; those that
     missed the gate; those that passed it but whose deep tour exceeds the tables' worst; and
     those whose deep figure is a lower bound, which stay in."""
-    passed, missed = gate_verdicts(build, corner, cells, netlist)
-    deep = {files.cell: deep_verdict(build, corner, files.cell, netlist) for files, _ in passed}
+    passed, missed = gate_verdicts(build, corner, cells, netlist_kind)
+    deep = {files.cell: deep_verdict(build, corner, files.cell, netlist_kind)
+            for files, _ in passed}
 
     def judged(files, judgement):
         return deep[files.cell] is not None and deep[files.cell]["judgement"] == judgement
@@ -119,27 +123,23 @@ def corner_verdicts(build: Path, corner: str, cells, netlist: str = "plain"
 
 
 def merge_corner(build: Path, corners_file, corner_name: str, cells,
-                 out: Path | None = None, netlist: str = "plain",
+                 out: Path | None = None, netlist_kind: str = "plain",
                  verdicts: tuple | None = None) -> Path | None:
     """Merge the cells that passed the gate at one corner, characterised from their plain or
     extracted netlists, into out (default the corner's library in build); None when none
     passed. verdicts, where given, are the corner's corner_verdicts, read already."""
-    from .char import counted
-    from .corners import get_corner, load_corners
-    from .kit import Kit
-    from .liberty import merge_libraries
     kit = Kit()
     corner = get_corner(load_corners(corners_file, kit), corner_name)
     header = kit.library_header(corner.name, corner.process, corner.vdd, corner.temp,
                                 corner.source_corner,
                                 corner.comment_lines() + [f"merged at {provenance.run_text()}"],
-                                library_name(corner.name, netlist))
-    out = out or corner_library(build, corner.name, netlist)
+                                library_name(corner.name, netlist_kind))
+    out = out or corner_library(build, corner.name, netlist_kind)
     writable(out.parent, "the merged library's folder")
     print(f"orsac merge: {corner.name}: the gate verdicts of {counted(len(cells), 'cell')} "
-          f"from their {netlist} netlists", file=sys.stderr)
+          f"from their {netlist_kind} netlists", file=sys.stderr)
     if verdicts is None:
-        verdicts = corner_verdicts(build, corner.name, cells, netlist)
+        verdicts = corner_verdicts(build, corner.name, cells, netlist_kind)
     passed, missed, deep_missed, lower = verdicts
     for files, verdict in missed:
         print(f"orsac merge: {files.cell} left out of {corner.name}: unseen-point error "
@@ -186,15 +186,14 @@ def unlisted(config: str, corner: str, missed: list[tuple[str, dict]], merged: b
 
 
 def check_library(build: Path, corners_file, corners, cells, pending, config: str,
-                  netlist: str = "plain") -> tuple[list[str], list[str]]:
+                  netlist_kind: str = "plain") -> tuple[list[str], list[str]]:
     """(one line a corner, problems): each corner's passing cells merged, and each miss that
     the pending list does not name by its own key."""
-    from .char import counted
     rows = pending_rows(pending)
     problems, lines = [], []
     for corner in corners:
-        verdicts = corner_verdicts(build, corner, cells, netlist)
-        merged = merge_corner(build, corners_file, corner, cells, netlist=netlist,
+        verdicts = corner_verdicts(build, corner, cells, netlist_kind)
+        merged = merge_corner(build, corners_file, corner, cells, netlist_kind=netlist_kind,
                               verdicts=verdicts)
         passed, missed, deep_missed, lower = verdicts
         left_out = [(verdict["cell"], verdict) for _, verdict in missed]

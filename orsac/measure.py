@@ -4,7 +4,7 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass, fields
 
 import numpy as np
 
@@ -21,19 +21,48 @@ class MeasureError(OrsacError):
 
 @dataclass(frozen=True)
 class Thresholds:
+    """Trip points in percent of the swing, named as the Liberty header names them."""
     vdd: float
-    input_rise: float = 50.0        # percent of the swing
-    input_fall: float = 50.0
-    output_rise: float = 50.0
-    output_fall: float = 50.0
-    slew_lower_rise: float = 20.0
-    slew_upper_rise: float = 80.0
-    slew_lower_fall: float = 20.0
-    slew_upper_fall: float = 80.0
-    slew_derate: float = 1.0
+    input_threshold_pct_rise:      float = 50.0
+    input_threshold_pct_fall:      float = 50.0
+    output_threshold_pct_rise:     float = 50.0
+    output_threshold_pct_fall:     float = 50.0
+    slew_lower_threshold_pct_rise: float = 20.0
+    slew_upper_threshold_pct_rise: float = 80.0
+    slew_lower_threshold_pct_fall: float = 20.0
+    slew_upper_threshold_pct_fall: float = 80.0
+    slew_derate_from_library:      float = 1.0
+
+    @classmethod
+    def from_header(cls, header: dict, vdd: float) -> "Thresholds":
+        """The trip points of a library header read as a dict (kit.Kit.header)."""
+        names = [f.name for f in fields(cls) if f.name != "vdd"]
+        missing = [name for name in names if name not in header]
+        if missing:
+            raise OrsacError(f"the library header gives no {', '.join(missing)}")
+        return cls(vdd=vdd, **{name: header[name] for name in names})
 
     def level(self, pct: float) -> float:
         return self.vdd * pct / 100.0
+
+    def key_fields(self) -> dict:
+        """The trip points as a cache key spells them."""
+        return {KEY_NAMES.get(name, name): value for name, value in asdict(self).items()}
+
+
+# The cache key spells the trip points with the names the fields had when the cache's format
+# was first written, so that results measured before they took Liberty's names are found again.
+KEY_NAMES = {
+    "input_threshold_pct_rise":      "input_rise",
+    "input_threshold_pct_fall":      "input_fall",
+    "output_threshold_pct_rise":     "output_rise",
+    "output_threshold_pct_fall":     "output_fall",
+    "slew_lower_threshold_pct_rise": "slew_lower_rise",
+    "slew_upper_threshold_pct_rise": "slew_upper_rise",
+    "slew_lower_threshold_pct_fall": "slew_lower_fall",
+    "slew_upper_threshold_pct_fall": "slew_upper_fall",
+    "slew_derate_from_library":      "slew_derate",
+}
 
 
 # == Crossings ================================================================================
@@ -206,7 +235,7 @@ def integrate(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
 
 def input_time(wave, rising: bool, th: Thresholds, what: str) -> float:
     """The input's threshold crossing in the window (its last one, in the expected sense)."""
-    level = th.level(th.input_rise if rising else th.input_fall)
+    level = th.level(th.input_threshold_pct_rise if rising else th.input_threshold_pct_fall)
     times, senses = wave.crossings(level)
     want = 1 if rising else -1
     times = times[senses == want]
@@ -256,13 +285,14 @@ def output_edge(wave, exp_prev: int, exp_cur: int, th: Thresholds, dc_final: flo
 
     # steady output, any crossing a glitch
     if exp_prev == exp_cur:
-        level = th.level(th.output_rise if exp_cur == 0 else th.output_fall)
+        level = th.level(th.output_threshold_pct_rise if exp_cur == 0
+                          else th.output_threshold_pct_fall)
         times, _ = wave.crossings(level, smooth=True)
         return OutputResult(False, None, int(times.size), None, None, False, times.size > 0)
 
     # changing output, several crossings a hazard
     rising = exp_cur == 1
-    level = th.level(th.output_rise if rising else th.output_fall)
+    level = th.level(th.output_threshold_pct_rise if rising else th.output_threshold_pct_fall)
     times, senses = wave.crossings(level, smooth=True)
     n = int(times.size)
     if n == 0:
@@ -279,8 +309,8 @@ def output_edge(wave, exp_prev: int, exp_cur: int, th: Thresholds, dc_final: flo
     last = float(times[-1])
 
     # slew of the final edge
-    lo_pct = th.slew_lower_rise if rising else th.slew_lower_fall
-    hi_pct = th.slew_upper_rise if rising else th.slew_upper_fall
+    lo_pct = th.slew_lower_threshold_pct_rise if rising else th.slew_lower_threshold_pct_fall
+    hi_pct = th.slew_upper_threshold_pct_rise if rising else th.slew_upper_threshold_pct_fall
     lo, hi = th.level(lo_pct), th.level(hi_pct)
     t_lo, s_lo = wave.crossings(lo, smooth=True)
     t_hi, s_hi = wave.crossings(hi, smooth=True)
@@ -294,5 +324,5 @@ def output_edge(wave, exp_prev: int, exp_cur: int, th: Thresholds, dc_final: flo
     near = near_t[(near_s == want) & (near_t <= t_far)]
     if near.size == 0:
         raise MeasureError(f"{what}: the output's final edge has no {lo_pct if rising else hi_pct} % crossing")
-    slew = (t_far - near[-1]) / th.slew_derate
+    slew = (t_far - near[-1]) / th.slew_derate_from_library
     return OutputResult(True, rising, n, last, float(slew), n > 1, False)

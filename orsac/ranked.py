@@ -15,7 +15,10 @@ import pandas as pd
 from . import OrsacError, provenance
 from .arcs import interpolate
 from .build import under_build
+from .char import ArcDeck, claim, run_arc_deck, run_aux, same_netlist, setup_run, window_for
+from .liberty import read_tables
 from .readback import read_csv_rows, read_json
+from .runs import together
 from .transitions import check_full_tour, full_tour
 
 BUDGET_CPU_S = 120.0             # report decks, a cell-corner
@@ -60,7 +63,6 @@ def reference_point(summary_path) -> tuple[float, float]:
 def report_deck(setup, aux, slew: float, load: float):
     """One copy at (slew, load) walking every transition after every history, then every
     transition once more from its own DC operating point."""
-    from .char import ArcDeck, window_for
     tour = full_tour(setup.n)
     check_full_tour(tour, setup.n)
     m = 1 << setup.n
@@ -166,7 +168,8 @@ def arrival_offsets(rising: dict[str, bool], skew_ns: float, th) -> dict[str, fl
     Every input ramps from the same start over the same ramp, so an input crosses at a fixed
     fraction of the ramp set by its edge and the header's thresholds. The inputs of the earliest
     edge get 0 and those of the other edge the window's measured skew."""
-    fraction = {True: th.input_rise / 100.0, False: 1.0 - th.input_fall / 100.0}
+    fraction = {True: th.input_threshold_pct_rise / 100.0,
+                False: 1.0 - th.input_threshold_pct_fall / 100.0}
     earliest = min(fraction[r] for r in rising.values())
     return {pin: (0.0 if fraction[r] == earliest else skew_ns) for pin, r in rising.items()}
 
@@ -295,7 +298,6 @@ def top_table(csv_path, k: int) -> list[str]:
 
 def liberty_tables(lib_path, cell_name: str) -> dict:
     """The cell's tables from a written Liberty file in ns and pF."""
-    from .liberty import read_tables
     path = Path(lib_path)
     try:
         text = path.read_text()
@@ -316,11 +318,9 @@ def liberty_tables(lib_path, cell_name: str) -> dict:
 # == Command ==================================================================================
 
 def ranked_cell(corners_file, corner_name: str, cell: str, build: Path, cache, cores,
-                netlist: str = "plain") -> dict:
+                netlist_kind: str = "plain") -> dict:
     """One cell at one corner: the report deck, the ranking and its summary, written."""
-    from .char import claim, run_arc_deck, run_aux, setup_run
-    from .gate import same_netlist
-    setup = setup_run(corners_file, corner_name, cell, build, cache, netlist=netlist,
+    setup = setup_run(corners_file, corner_name, cell, build, cache, netlist_kind=netlist_kind,
                       writes=("ranking", "ranking_summary"))
     corner, files = setup.corner, setup.files
     out_csv, out_json = files.ranking, files.ranking_summary
@@ -335,8 +335,7 @@ def ranked_cell(corners_file, corner_name: str, cell: str, build: Path, cache, c
         setup.say(f"report deck: slew {slew:.6g} ns, load {load:.6g} pF, {tour_windows} tour "
                   f"windows and {settled} settled starts of {deck.window * 1e9:.3g} ns")
         t0 = time.monotonic()
-        with cores.queue(deck.copy_windows):
-            rows, tally = run_arc_deck(setup, deck, aux)
+        rows, tally = run_arc_deck(setup, deck, aux, cores.queue(deck.copy_windows))
 
         # A deck from the cache has no CPU of its own here, so the budget is not judged.
         cached = tally.cached > 0
@@ -380,9 +379,8 @@ def ranked_cell(corners_file, corner_name: str, cell: str, build: Path, cache, c
 
 
 def rank_cells(corners_file, corner: str, cells, build: Path, cache, cores,
-               netlist: str = "plain") -> list[dict]:
+               netlist_kind: str = "plain") -> list[dict]:
     """The ranked report of each cell at one corner, their decks sharing cores."""
-    from .char import together
     return together(list(cells), lambda cell: ranked_cell(corners_file, corner, cell, build,
-                                                          cache, cores, netlist),
+                                                          cache, cores, netlist_kind),
                     cores, lambda cell: f"{cell} at {corner}")

@@ -4,18 +4,28 @@
 from __future__ import annotations
 
 import math
+import os
 import re
 from pathlib import Path
+
+import numpy as np
+import pandas as pd
 
 from . import OrsacError, provenance
 from .arcs import TOL_NS, TOL_PCT
 from .build import RunFiles, cell_label, short_name, writable
+from .cells import load_cell
 from .corners import TEMP_MAX, TEMP_MIN
 from .deep import render_deep_report
+from .extract import config_netlist_kind
+from .histogram import corner_rows, markdown_lines, write_png
+from .kit import Kit
 from .liberty import TIMING_TABLES
-from .library import config_netlist, config_sample
+from .library import config_sample
+from .ranked import liberty_tables, top_table
 from .readback import read_json, read_pickle_rows
 from .textfile import read_text
+from .transitions import history_tour, single_input_transitions
 
 # the unseen-points gate's bound, as text
 BOUND = f"{TOL_PCT:g} % or {TOL_NS * 1000:g} ps"
@@ -47,9 +57,9 @@ def _field(summary: dict, key: str, where: str):
 
 
 def corner_lines(build: Path, corners: list[str], cells: list[str],
-                 netlist: str = "plain") -> list[str]:
+                 netlist_kind: str = "plain") -> list[str]:
     """The corners of the run with their temperatures against the device models' range."""
-    return CORNER_HEAD + [_corner_row(build, corner, [(cell, netlist) for cell in cells])
+    return CORNER_HEAD + [_corner_row(build, corner, [(cell, netlist_kind) for cell in cells])
                           for corner in corners]
 
 
@@ -61,9 +71,9 @@ def _corner_row(build: Path, corner: str, units: list[tuple[str, str]]) -> str:
     """units: (cell, netlist) of each run at the corner."""
     notes = set()
     temps = set()
-    for cell, netlist in units:
-        where = f"{cell_label(cell, netlist)} at {corner}"
-        ch = _load(RunFiles.of(build, corner, cell, netlist).summary, "the run summary")
+    for cell, netlist_kind in units:
+        where = f"{cell_label(cell, netlist_kind)} at {corner}"
+        ch = _load(RunFiles.of(build, corner, cell, netlist_kind).summary, "the run summary")
         temps.add(_field(ch, "temp", where))
         notes.add(_field(ch, "temperature_note", where))
     if len(temps) != 1 or len(notes) != 1:
@@ -106,11 +116,11 @@ SIGNOFF_OUT = Path("build/signoff")
 def run_records(build: Path, units, stages) -> list[tuple[dict, str]]:
     """(summary, where) of each stage (char, gate, ranked) of each (cell, corner, netlist)."""
     records = []
-    for cell, corner, netlist in units:
-        files = RunFiles.of(build, corner, cell, netlist)
+    for cell, corner, netlist_kind in units:
+        files = RunFiles.of(build, corner, cell, netlist_kind)
         for stage in stages:
             records.append((_load(files.stage_summary(stage), f"the {stage} summary"),
-                            f"{cell_label(cell, netlist)} at {corner} ({stage})"))
+                            f"{cell_label(cell, netlist_kind)} at {corner} ({stage})"))
     return records
 
 
@@ -143,26 +153,26 @@ def _made_by_line(names: list[str], built_at: str | None, records) -> str:
 def _signoff(config: Path) -> tuple[str, dict, list[str], list[str], str]:
     """Name, sign-off report, cells, corners and netlist kind of one configuration."""
     cfg, cells, corners = config_sample(config)
-    netlist = config_netlist(config)
+    netlist_kind = config_netlist_kind(config)
     name = cfg.get("name", config.stem)
     so = _load(SIGNOFF_OUT / name / "report.json", f"the sign-off report of {name}")
-    return name, so, cells, corners, netlist
+    return name, so, cells, corners, netlist_kind
 
 
-def past_mark(value: float, netlist: str) -> str:
+def past_mark(value: float, netlist_kind: str) -> str:
     """', past the bound' for a kit median past its netlist's bound, else nothing."""
-    return ", past the bound" if value > KIT_MEDIAN_BOUND_PCT[netlist] else ""
+    return ", past the bound" if value > KIT_MEDIAN_BOUND_PCT[netlist_kind] else ""
 
 
-def signoff_lines(name: str, so: dict, netlist: str) -> list[str]:
+def signoff_lines(name: str, so: dict, netlist_kind: str) -> list[str]:
     """The sign-off verdict of one configuration and its kit median figures."""
     lines = [f"Sign-off (`signoff run signoff/{name}.toml`, signoff {so.get('version')}): "
              f"**{so['verdict']}**.", ""]
-    bound = KIT_MEDIAN_BOUND_PCT[netlist]
+    bound = KIT_MEDIAN_BOUND_PCT[netlist_kind]
     for k, v in sorted(so.get("figures", {}).items()):
         if k.startswith(KIT_MEDIAN_PREFIX):
-            lines.append(f"- {k} = {v:.2f} % (bound {bound} % for {netlist} netlists)"
-                         + past_mark(v, netlist))
+            lines.append(f"- {k} = {v:.2f} % (bound {bound} % for {netlist_kind} netlists)"
+                         + past_mark(v, netlist_kind))
     return lines
 
 
@@ -193,15 +203,17 @@ def head_lines(config: Path, build: Path, built_at: str | None = None
                ) -> tuple[list[str], dict, str]:
     """Title, command and commit, netlist, sign-off verdict, kit medians and the corners
     table."""
-    name, so, cells, corners, netlist = _signoff(config)
-    records = run_records(build, [(cell, corner, netlist) for corner in corners for cell in cells],
+    name, so, cells, corners, netlist_kind = _signoff(config)
+    records = run_records(build, [(cell, corner, netlist_kind) for corner in corners
+                                  for cell in cells],
                           ("char", "gate", "ranked"))
     lines = [f"# {name}: characterisation and sign-off summary", "",
              _made_by_line([name], built_at, records), "",
-             f"The cells are characterised from the {netlist} netlists, {NETLIST_TEXT[netlist]}.",
-             ""] + signoff_lines(name, so, netlist)
-    lines += [""] + corner_lines(build, corners, cells, netlist)
-    return lines, so, netlist
+             f"The cells are characterised from the {netlist_kind} netlists, "
+             f"{NETLIST_TEXT[netlist_kind]}.",
+             ""] + signoff_lines(name, so, netlist_kind)
+    lines += [""] + corner_lines(build, corners, cells, netlist_kind)
+    return lines, so, netlist_kind
 
 
 # == CI report ================================================================================
@@ -218,19 +230,20 @@ def render_ci(configs: list[Path], build: Path, built_at: str | None = None,
               stages: Path | None = None, durations: Path | None = None) -> str:
     """The CI report over every configuration given, in their order."""
     runs = [_signoff(config) for config in configs]
-    pairs = [(so, cell, corner, netlist) for _, so, cells, corners, netlist in runs
+    pairs = [(so, cell, corner, netlist_kind) for _, so, cells, corners, netlist_kind in runs
              for corner in corners for cell in cells]
     units_at = {}
-    for _, cell, corner, netlist in pairs:
-        units_at.setdefault(corner, []).append((cell, netlist))
+    for _, cell, corner, netlist_kind in pairs:
+        units_at.setdefault(corner, []).append((cell, netlist_kind))
 
     # title, verdicts and corners
-    records = run_records(build, [(cell, corner, netlist) for _, cell, corner, netlist in pairs],
+    records = run_records(build, [(cell, corner, netlist_kind)
+                                  for _, cell, corner, netlist_kind in pairs],
                           ("char", "gate"))
     lines = ["# CI sample: characterisation and sign-off summary", "",
              _made_by_line([name for name, *_ in runs], built_at, records), ""]
-    for name, so, _, _, netlist in runs:
-        block = signoff_lines(name, so, netlist)
+    for name, so, _, _, netlist_kind in runs:
+        block = signoff_lines(name, so, netlist_kind)
         lines += block if block[-1] == "" else block + [""]
     lines += CORNER_HEAD + [_corner_row(build, corner, units)
                             for corner, units in units_at.items()]
@@ -247,9 +260,9 @@ def render_ci(configs: list[Path], build: Path, built_at: str | None = None,
               "(char + gate) | measuring / ngspice | decks from the cache | hazards | glitches |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     gates, spreads = [], []
-    for so, cell, corner, netlist in pairs:
-        label = cell_label(cell, netlist)
-        files = RunFiles.of(build, corner, cell, netlist)
+    for so, cell, corner, netlist_kind in pairs:
+        label = cell_label(cell, netlist_kind)
+        files = RunFiles.of(build, corner, cell, netlist_kind)
         ch = _load(files.summary, "the run summary")
         gt = _load(files.verdict, "the gate verdict")
         added = (", ".join(f"{x:.4g}" for x in ch["added_slews"]) or "none") + "; " + (
@@ -293,9 +306,9 @@ def render_ci(configs: list[Path], build: Path, built_at: str | None = None,
               "most by which the settled start exceeds the worst tour history there.", "",
               "| cell | corner | entries | settled start worst | largest excess ps | % |",
               "|---|---|---|---|---|---|"]
-    for _, cell, corner, netlist in pairs:
-        n, k, ps, pct = settled_share(RunFiles.of(build, corner, cell, netlist).rows, cell)
-        lines.append(f"| {cell_label(cell, netlist)} | {corner} | {n} | {k} | {ps:.2f} | "
+    for _, cell, corner, netlist_kind in pairs:
+        n, k, ps, pct = settled_share(RunFiles.of(build, corner, cell, netlist_kind).rows, cell)
+        lines.append(f"| {cell_label(cell, netlist_kind)} | {corner} | {n} | {k} | {ps:.2f} | "
                      f"{pct:.2f} |")
 
     # CI stages and unit tests
@@ -406,14 +419,14 @@ CORNER_CPU_BUDGET_S = 25 * 60        # one corner, about
 
 
 def largest_spread(build: Path, corners: list[str], cells: list[str],
-                   netlist: str = "plain") -> dict:
+                   netlist_kind: str = "plain") -> dict:
     """quantity (delay or slew) -> (cell, corner, spread record) of the largest history-spread
     factor."""
     best = {}
     for corner in corners:
         for cell in cells:
             short = short_name(cell)
-            ch = _load(RunFiles.of(build, corner, short, netlist).summary, "the run summary")
+            ch = _load(RunFiles.of(build, corner, short, netlist_kind).summary, "the run summary")
             for sp in ch["spread"]:
                 k = sp["quantity"]
                 if k not in best or sp["factor"] > best[k][2]["factor"]:
@@ -430,7 +443,7 @@ def wider_factor(spread_factor: float) -> float | None:
 
 
 def spread_lines(build: Path, corners: list[str], cells: list[str],
-                 netlist: str = "plain") -> list[str]:
+                 netlist_kind: str = "plain") -> list[str]:
     """Per corner and quantity (delay or slew), the largest history spread over the cells and
     the wider factor it needs."""
     lines = ["The history spread of delay and of slew at each corner is the largest over the "
@@ -441,7 +454,7 @@ def spread_lines(build: Path, corners: list[str], cells: list[str],
              "| corner | quantity | largest spread, of the bound | % | ps | at | wider needed |",
              "|---|---|---|---|---|---|---|"]
     for corner in corners:
-        best = largest_spread(build, [corner], cells, netlist)
+        best = largest_spread(build, [corner], cells, netlist_kind)
         for k in ("delay", "slew"):
             if k not in best:
                 raise OrsacError(f"report: no {k} spread at {corner}")
@@ -455,7 +468,7 @@ def spread_lines(build: Path, corners: list[str], cells: list[str],
 
 
 def cpu_lines(build: Path, corners: list[str], cells: list[str],
-              netlist: str = "plain") -> list[str]:
+              netlist_kind: str = "plain") -> list[str]:
     """ngspice CPU per corner and for the whole library against the budgets, the interval
     checks of characterisation apart."""
     lines = ["The ngspice CPU of each corner is counted from the run summaries, decks taken "
@@ -472,7 +485,7 @@ def cpu_lines(build: Path, corners: list[str], cells: list[str],
         checks, cached = 0.0, 0
         for cell in cells:
             short = short_name(cell)
-            files = RunFiles.of(build, corner, short, netlist)
+            files = RunFiles.of(build, corner, short, netlist_kind)
             for stage in cpu:
                 where = f"{short} at {corner} ({stage})"
                 summary = _load(files.stage_summary(stage), f"the {stage} summary")
@@ -490,15 +503,13 @@ def cpu_lines(build: Path, corners: list[str], cells: list[str],
 
 
 def histogram_lines(build: Path, corners: list[str], cells: list[str], png_dir: Path,
-                    link_dir: Path, netlist: str = "plain") -> list[str]:
+                    link_dir: Path, netlist_kind: str = "plain") -> list[str]:
     """Unseen-point error bins per timing table and corner, each corner's PNG written to png_dir
     and linked relative to link_dir (the report's folder)."""
-    import os
-    from .histogram import corner_rows, markdown_lines, write_png
     png_dir.mkdir(parents=True, exist_ok=True)
     lines = []
     for corner in corners:
-        rows = corner_rows(build, corner, cells, netlist)
+        rows = corner_rows(build, corner, cells, netlist_kind)
         png = png_dir / f"errors_{corner}.png"
         write_png(corner, rows, png)
         lines += [f"### {corner}", ""] + markdown_lines(corner, rows)
@@ -507,7 +518,7 @@ def histogram_lines(build: Path, corners: list[str], cells: list[str], png_dir: 
 
 
 def cell_lines(build: Path, so: dict, corners: list[str], cells: list[str],
-               netlist: str = "plain") -> list[str]:
+               netlist_kind: str = "plain") -> list[str]:
     """One row a cell and corner: verdict, worst unseen-point error, spread, grid, CPU."""
     lines = ["Each cell at each corner is given below with its sign-off items, the timing table "
              f"nearest its bound at the unseen points (of the {BOUND} bound), the largest "
@@ -519,7 +530,7 @@ def cell_lines(build: Path, so: dict, corners: list[str], cells: list[str],
     for corner in corners:
         for cell in cells:
             short = short_name(cell)
-            files = RunFiles.of(build, corner, short, netlist)
+            files = RunFiles.of(build, corner, short, netlist_kind)
             ch = _load(files.summary, "the run summary")
             gt = _load(files.verdict, "the gate verdict")
             rk = _load(files.ranking_summary, "the ranked summary")
@@ -544,24 +555,23 @@ def render_library(config: Path, build: Path, png_dir: Path, link_dir: Path,
     """The library report: per cell and corner in one table, the plain netlists against the
     extracted ones where against names the other configuration, then CPU, history spread per
     corner, error histograms and the top of each ranked worst-transition report."""
-    from .ranked import top_table
     _, cells, corners = config_sample(config)
-    if against is not None and config_netlist(against) == config_netlist(config):
+    if against is not None and config_netlist_kind(against) == config_netlist_kind(config):
         raise OrsacError(f"report: {config} and {against} are both characterised from the "
-                         f"{config_netlist(config)} netlists; --against takes the configuration "
-                         f"of the other netlist")
-    lines, so, netlist = head_lines(config, build, built_at)
-    lines += ["", "## Cells and corners", ""] + cell_lines(build, so, corners, cells, netlist)
+                         f"{config_netlist_kind(config)} netlists; --against takes the "
+                         f"configuration of the other netlist")
+    lines, so, netlist_kind = head_lines(config, build, built_at)
+    lines += ["", "## Cells and corners", ""] + cell_lines(build, so, corners, cells, netlist_kind)
     if against is not None:
         lines += ["", "## Plain against extracted netlists", ""] + netlist_lines(
             config, against, build)
-    lines += ["", "## CPU", ""] + cpu_lines(build, corners, cells, netlist)
+    lines += ["", "## CPU", ""] + cpu_lines(build, corners, cells, netlist_kind)
     lines += ["", "## History spread of delay and slew", ""] + spread_lines(build, corners, cells,
-                                                                            netlist)
+                                                                            netlist_kind)
     lines += ["", "## Unseen-point errors per timing table", "",
               "The histograms hold every gated cell, those left out of a library included.", ""]
-    lines += histogram_lines(build, corners, cells, png_dir, link_dir, netlist)
-    rankings = RunFiles.of(build, "CORNER", "CELL", netlist).ranking.as_posix()
+    lines += histogram_lines(build, corners, cells, png_dir, link_dir, netlist_kind)
+    rankings = RunFiles.of(build, "CORNER", "CELL", netlist_kind).ranking.as_posix()
     lines += ["## Ranked worst transitions", "",
               f"The {top} transitions of each cell and corner whose worst-history transition "
               "delay departs most from the delay STA predicts, at the reference slew and load. "
@@ -570,7 +580,7 @@ def render_library(config: Path, build: Path, png_dir: Path, link_dir: Path,
         lines += [f"### {corner}", ""]
         for cell in cells:
             short = short_name(cell)
-            files = RunFiles.of(build, corner, short, netlist)
+            files = RunFiles.of(build, corner, short, netlist_kind)
             ranked = _load(files.ranking_summary, "the ranked summary")
             point = (f"{_field(ranked, 'reference_slew_ns', short):.6g} ns, "
                      f"{_field(ranked, 'reference_load_pf', short):.6g} pF")
@@ -589,7 +599,7 @@ def kit_median_lines(plain: tuple[str, dict, list[str]],
                      extracted: tuple[str, dict, list[str]]) -> list[str]:
     """The kit median of each netlist at each corner where both sign-off reports give one.
     plain, extracted: (name, sign-off report, corners) of each configuration."""
-    medians = {netlist: kit_medians(*run) for netlist, run in (("plain", plain),
+    medians = {netlist_kind: kit_medians(*run) for netlist_kind, run in (("plain", plain),
                                                                 ("extracted", extracted))}
     corners = [c for c in extracted[2] if c in medians["plain"] and c in medians["extracted"]]
     if not corners:
@@ -611,9 +621,7 @@ def median_change(plain_lib: Path, extracted_lib: Path, cell: str) -> dict:
     """table kind -> (change of its median in %, entries) from the plain to the extracted
     netlist, over the arcs and index points both libraries hold, and the counts of arcs
     'in both' and 'in one only'."""
-    import numpy as np
 
-    from .ranked import liberty_tables
     tables = {"plain":     liberty_tables(plain_lib, cell),
               "extracted": liberty_tables(extracted_lib, cell)}
     arcs = {n: {k[1:5] for k in t if k[0] == cell and k[5] in TIMING_TABLES}
@@ -655,9 +663,9 @@ def netlist_lines(config: Path, against: Path, build: Path) -> list[str]:
     timing table kind's median from the plain to the extracted netlist."""
     runs = {}
     for path in (config, against):
-        name, so, cells, corners, netlist = _signoff(path)
-        runs[netlist] = (name, so, cells, corners)
-    for netlist, (name, _, _, corners) in runs.items():
+        name, so, cells, corners, netlist_kind = _signoff(path)
+        runs[netlist_kind] = (name, so, cells, corners)
+    for netlist_kind, (name, _, _, corners) in runs.items():
         if SHIPPED_CORNER not in corners:
             raise OrsacError(f"report: {name} has no corner {SHIPPED_CORNER}, where the plain "
                              f"and extracted tables are compared")
@@ -692,7 +700,6 @@ ROW_COLUMNS = ("pin", "output", "changes", "in_rise", "out_rise", "prev", "cur",
 
 def settled_share(rows_path: Path, cell_name: str):
     """(entries, entries whose worst is the settled start, largest excess ps, %)."""
-    import pandas as pd
     d = read_pickle_rows(rows_path, "the measured rows", ROW_COLUMNS)
     d = d[(d["pin"] != "") & d["changes"]].copy()
     d["settled"] = d["hist"] == d["prev"]
@@ -753,7 +760,7 @@ def needed_wider(config: Path, build: Path) -> dict:
     over the configuration's cells and corners, as measured in this build from the
     configuration's netlist."""
     _, cells, corners = config_sample(config)
-    best = largest_spread(build, corners, cells, config_netlist(config))
+    best = largest_spread(build, corners, cells, config_netlist_kind(config))
     missing = [k for k in ("delay", "slew") if k not in best]
     if missing:
         raise OrsacError(f"{config}: no {' or '.join(missing)} history spread in the run "
@@ -790,8 +797,6 @@ def check_wider(config: Path, build: Path, need: dict | None = None) -> list[str
 
 def windows_a_load(kit, cell: str, source_corner: str) -> int:
     """The whole history tour and every settled start: the windows each grid point runs."""
-    from .cells import load_cell
-    from .transitions import history_tour, single_input_transitions
     n = len(load_cell(kit, source_corner, cell).inputs)
     return len(history_tour(n)) - 1 + len(list(single_input_transitions(n)))
 
@@ -799,7 +804,6 @@ def windows_a_load(kit, cell: str, source_corner: str) -> int:
 def cost_section(runs: list[tuple[str, Path]], corner: str, cells: list[str], command: str,
                  commit: str) -> str:
     """ngspice CPU a cell-corner and a copy-window of each run, as a ratio to the first."""
-    from .kit import Kit
     if len(runs) < 2:
         raise OrsacError("cost: at least two runs are needed for a ratio")
     kit = Kit()
@@ -828,11 +832,11 @@ def cost_section(runs: list[tuple[str, Path]], corner: str, cells: list[str], co
 
 # == Deep tour ================================================================================
 
-def write_deep_report(out: Path, build: Path, corner: str, cells, netlist: str, replay: Path,
+def write_deep_report(out: Path, build: Path, corner: str, cells, netlist_kind: str, replay: Path,
                       command: str) -> None:
     """reports/deep_tour.md from the deep verdicts and the second simulation's result."""
     result = read_json(replay, "the replay result", again="; run make deep-replay again")
-    text = render_deep_report(build, corner, cells, netlist, result, command,
+    text = render_deep_report(build, corner, cells, netlist_kind, result, command,
                               provenance.commit_text())
     writable(out.parent, "the report's folder")
     out.write_text(text)

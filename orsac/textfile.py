@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# textfile.py    UTF-8 text files, a bad byte named
+# textfile.py    UTF-8 text files, a bad byte named; counts in words
 # ---------------------------------------------------------------------------------------------
 from __future__ import annotations
 
@@ -32,3 +32,8 @@ def read_toml(path, what: str) -> dict:
         return tomllib.loads(read_text(path, what))
     except tomllib.TOMLDecodeError as e:
         raise OrsacError(f"{path}: {what} is garbled TOML: {e}") from None
+
+
+def counted(n: int, noun: str) -> str:
+    """1 deck, 2 decks."""
+    return f"{n} {noun}" + ("" if n == 1 else "s")

@@ -13,9 +13,9 @@ import pandas as pd
 from orsac import OrsacError, provenance
 from orsac.arcs import single_input_rows, worst
 from orsac.cells import _logical_lines, load_cell, read_subckt
-from orsac.char import (ArcDeck, Cores, Tally, claim, make_setup, run_arc_deck, run_aux,
-                        setup_run, together, window_for)
+from orsac.char import ArcDeck, claim, make_setup, run_arc_deck, run_aux, setup_run, window_for
 from orsac.ngspice import Cache
+from orsac.runs import Cores, Tally, together
 from orsac.transitions import history_tour, single_input_transitions
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -109,8 +109,7 @@ def run_point(setup, cores: Cores) -> tuple[pd.Series, Tally]:
         aux = run_aux(setup, cores)
         deck = ArcDeck("pvx", slew, [load], window_for(setup, slew, aux), history_tour(setup.n),
                        list(single_input_transitions(setup.n)), 1)
-        with cores.queue(deck.copy_windows):
-            rows, tally = run_arc_deck(setup, deck, aux)
+        rows, tally = run_arc_deck(setup, deck, aux, cores.queue(deck.copy_windows))
     return worst_arcs(setup.cell, rows), tally + aux.tally
 
 
@@ -164,7 +163,8 @@ def report(plain_setup, results, nets, extracted_path: Path) -> str:
     (plain, plain_tally), (ext, ext_tally) = results
     slew, load = plain_setup.reference
     corner, th = plain_setup.corner, plain_setup.th
-    levels = {th.input_rise, th.input_fall, th.output_rise, th.output_fall}
+    levels = {th.input_threshold_pct_rise, th.input_threshold_pct_fall,
+              th.output_threshold_pct_rise, th.output_threshold_pct_fall}
     if len(levels) != 1:
         raise OrsacError(f"the shipped header's delay thresholds differ: {sorted(levels)} %")
     rows, shares = table(plain, ext)

@@ -11,7 +11,8 @@ import pytest
 
 from orsac import OrsacError
 from orsac.arcs import (build_arcs, history_spread, interpolate, within_tolerance, worst)
-from orsac.gate import side_of, unseen_points
+from orsac.compare import side_of
+from orsac.gate import unseen_points
 
 
 # == Worst values and tolerance ===============================================================
@@ -234,7 +235,8 @@ def test_history_spread_against_the_settled_start():
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_gate_summary_names_the_worst_point_in_either_order(order):
-    from orsac.gate import GateRow, summary
+    from orsac.compare import GateRow
+    from orsac.gate import summary
     a = GateRow("c", "Y", "A", "positive_unate", "", "cell_rise", 0.1, 0.01, 0.104, 0.100)   # 4 %
     b = GateRow("c", "Y", "B", "positive_unate", "", "cell_rise", 0.1, 0.01, 0.1062, 0.100)  # 6.2 %
     rows = [a, b] if order == 0 else [b, a]
@@ -245,7 +247,7 @@ def test_gate_summary_names_the_worst_point_in_either_order(order):
 
 
 def test_gate_row_just_past_each_limit():
-    from orsac.gate import GateRow
+    from orsac.compare import GateRow
     row = lambda lib, sim: GateRow("c", "Y", "A", "positive_unate", "", "cell_rise", 0.1, 0.01, lib, sim)
     assert row(0.10499, 0.1).passes and not row(0.10501, 0.1).passes      # 5 % of 100 ps
     assert row(0.0119, 0.010).passes and not row(0.0121, 0.010).passes    # 2 ps at 10 ps

@@ -9,6 +9,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
+from orsac import runs
 from orsac.char import Aux, measure_window
 from orsac.measure import Thresholds, Trace
 
@@ -47,8 +48,8 @@ def _aux(leak_prev=2e-9, leak_cur=4e-9):
 def test_each_output_is_timed_at_its_own_crossing():
     t = np.linspace(0, 1e-9, 10001)
     trace = Trace(t, _waves(t, np.zeros_like(t)), [(0.0, 1e-9)])
-    rows = measure_window(_setup(), trace, 0, [0], [0.01], 0b010, 0b011, 0b000, _aux(0, 0),
-                          "case", "tour", 5, 0.1)
+    rows = measure_window(_setup(), _aux(0, 0), trace, 0, (0b000, 0b010, 0b011), [0.01], 0.1,
+                          "tour", "case")
     by = {r["output"]: r for r in rows}
     assert by["COUT"]["delay"] == pytest.approx(100e-12, abs=1e-15)     # not SUM's 350 ps
     assert by["SUM"]["delay"] == pytest.approx(350e-12, abs=1e-15)
@@ -65,8 +66,8 @@ def test_energy_account_by_hand():
     supply = np.where((t > 100e-12) & (t <= 200e-12), -3e-3, 0.0)
     aux = _aux(leak_prev=2e-6, leak_cur=4e-6)     # watts, large so the term is visible
     trace = Trace(t, _waves(t, supply), [(0.0, 1e-9)])
-    rows = measure_window(_setup(), trace, 0, [0], [0.01], 0b010, 0b011, 0b000, aux, "case",
-                          "tour", 5, 0.1)
+    rows = measure_window(_setup(), aux, trace, 0, (0b000, 0b010, 0b011), [0.01], 0.1, "tour",
+                          "case")
     e_supply = 3e-3 * 100e-12 * VDD
     # leakage: 2 uW until the input's 50 % (50 ps), 4 uW for the remaining 950 ps
     e_leak = 2e-6 * 50e-12 + 4e-6 * 950e-12
@@ -133,16 +134,18 @@ class _Said(SimpleNamespace):
 @pytest.mark.parametrize("sizes", [(1, 3, 2), (3, 1, 2)])
 def test_decks_run_largest_first_and_return_in_plan_order(monkeypatch, sizes):
     from orsac import char
-    from orsac.char import ArcDeck, Tally
+    from orsac.char import ArcDeck
+    from orsac.runs import Tally
     plan = [ArcDeck(f"d{k}", 0.1, [0.001] * n, 1e-8, [0, 1], [], 1) for k, n in enumerate(sizes)]
     started = []
 
-    def fake(s, d, aux, place):
-        started.append((d.name, place))
-        return pd.DataFrame({"deck": [d.name]}), Tally(runs=1, cpu_s=float(len(d.loads)))
+    def fake(s, d, aux, turn, place):
+        with turn:
+            started.append((d.name, place))
+            return pd.DataFrame({"deck": [d.name]}), Tally(runs=1, cpu_s=float(len(d.loads)))
     monkeypatch.setattr(char, "run_arc_deck", fake)
     s = _Said(lines=[])
-    rows, tally = char.run_decks(s, None, plan, char.Cores(1))
+    rows, tally = char.run_decks(s, None, plan, runs.Cores(1))
     order = sorted(range(3), key=lambda i: -sizes[i])
     assert started == [(plan[i].name, f" ({k + 1} of 3)") for k, i in enumerate(order)]
     assert list(rows["deck"]) == ["d0", "d1", "d2"]
@@ -183,21 +186,22 @@ def test_a_cached_auxiliary_deck_counts_no_run(fa_setup, monkeypatch):
     """The stored result of an auxiliary deck that took 18 s of one ngspice run: on a rerun it
     counts as one deck from the cache, no run and no CPU."""
     from orsac import char
-    from orsac.char import Tally
+    from orsac.runs import Tally
     stored = _aux()
     stored.tally = Tally(runs=1, cpu_s=18.0)
     monkeypatch.setattr(fa_setup, "cache", _AlwaysHit(stored))
-    aux = char.run_aux(fa_setup, char.Cores(1))
+    aux = char.run_aux(fa_setup, runs.Cores(1))
     assert aux.tally == Tally(runs=0, cached=1, cpu_s=0.0)
 
 
 def test_cached_arc_decks_count_apart(fa_setup, monkeypatch, capsys):
     from orsac import char
-    from orsac.char import ArcDeck, Tally
+    from orsac.char import ArcDeck
+    from orsac.runs import Tally
     monkeypatch.setattr(fa_setup, "cache", _AlwaysHit(pd.DataFrame({"x": [1]})))
-    monkeypatch.setattr(char, "run_deck", lambda *a, **k: pytest.fail("ngspice ran"))
+    monkeypatch.setattr(runs, "run_deck", lambda *a, **k: pytest.fail("ngspice ran"))
     plan = [ArcDeck(f"row{k}", 0.1, [0.001], 1e-8, [0, 1, 0], [(0, 1)], 1) for k in range(2)]
-    rows, tally = char.run_decks(fa_setup, _aux(), plan, char.Cores(1))
+    rows, tally = char.run_decks(fa_setup, _aux(), plan, runs.Cores(1))
     assert tally == Tally(runs=0, cached=2, cpu_s=0.0) and len(rows) == 2
     err = capsys.readouterr().err
     assert "deck row0 done (1 of 2), from the cache" in err and "started" not in err
@@ -222,14 +226,16 @@ def test_a_second_run_of_one_cell_corner_is_refused(tmp_path):
 
 def test_decks_in_parallel_report_each_end_once(monkeypatch):
     from orsac import char
-    from orsac.char import ArcDeck, Tally
+    from orsac.char import ArcDeck
+    from orsac.runs import Tally
     plan = [ArcDeck(f"d{k}", 0.1, [0.001] * (k + 1), 1e-8, [0, 1], [], 1) for k in range(4)]
 
-    def fake(s, d, aux, place):
-        return pd.DataFrame({"deck": [d.name]}), Tally(runs=1, cpu_s=1.0)
+    def fake(s, d, aux, turn, place):
+        with turn:
+            return pd.DataFrame({"deck": [d.name]}), Tally(runs=1, cpu_s=1.0)
     monkeypatch.setattr(char, "run_arc_deck", fake)
     s = _Said(lines=[])
-    rows, tally = char.run_decks(s, None, plan, char.Cores(2))
+    rows, tally = char.run_decks(s, None, plan, runs.Cores(2))
     assert list(rows["deck"]) == ["d0", "d1", "d2", "d3"] and tally == Tally(4, 0, 4.0)
     ends = [ln for ln in s.lines if " done (" in ln]
     assert [ln.split("(")[1].split(")")[0] for ln in ends] == [f"{k} of 4" for k in range(1, 5)]
@@ -243,8 +249,8 @@ def _grid_run(monkeypatch, largest_of, needed_of=lambda slews: [], share_of=lamb
     """characterise with every simulation stood in: largest_of(max slew) is the largest output
     slew at max_capacitance, needed_of(slews) the between-point midpoints wanted, and
     share_of(axis, midpoint) a checked interval's error at its midpoint, of the bound."""
-    from orsac import arcs, char, grid
-    from orsac.char import Tally
+    from orsac import char
+    from orsac.runs import Tally
     planned = []
 
     def fake_decks(s, aux, plan, cores, stage="arc decks", per_deck=None):
@@ -272,10 +278,10 @@ def _grid_run(monkeypatch, largest_of, needed_of=lambda slews: [], share_of=lamb
     monkeypatch.setattr(char, "window_for", lambda s, slew, aux: 1e-8)
     monkeypatch.setattr(char, "run_decks", fake_decks)
     monkeypatch.setattr(char, "cell_model", lambda s, aux, arcset, comments: list(comments))
-    monkeypatch.setattr(arcs, "build_arcs", fake_arcs)
-    monkeypatch.setattr(arcs, "history_spread", lambda cell, rows: pd.DataFrame())
-    monkeypatch.setattr(grid, "chord_rows", fake_chord)
-    monkeypatch.setattr(grid, "points_needed",
+    monkeypatch.setattr(char, "build_arcs", fake_arcs)
+    monkeypatch.setattr(char, "history_spread", lambda cell, rows: pd.DataFrame())
+    monkeypatch.setattr(char, "chord_rows", fake_chord)
+    monkeypatch.setattr(char, "points_needed",
                         lambda index, tables, axis, settled=frozenset():
                         needed_of(list(index)) if axis == 0 else [])
     corner = SimpleNamespace(name="c1", comment_lines=lambda: [])
@@ -286,7 +292,7 @@ def _grid_run(monkeypatch, largest_of, needed_of=lambda slews: [], share_of=lamb
               netlist_name=lambda: "$PDK_ROOT/x.spice",
               steps_per_window=10, ramp_factor=1.0, reference=(0.23, 0.001),
               shipped_last_load=shipped_last_load)
-    return char.characterise(s, char.Cores(1)), planned, s
+    return char.characterise(s, runs.Cores(1)), planned, s
 
 
 def _added(round_plan):
@@ -410,12 +416,13 @@ def test_cores_go_to_the_largest_deck_of_any_cell_corner(monkeypatch):
     free the decks start 5, 3, 1, across the two."""
     import threading
     from orsac import char
-    from orsac.char import Cores, Tally
+    from orsac.runs import Cores, Tally
     started = []
 
-    def fake(s, d, aux, place):
-        started.append(d.name)
-        return pd.DataFrame({"deck": [d.name]}), Tally(runs=1)
+    def fake(s, d, aux, turn, place):
+        with turn:
+            started.append(d.name)
+            return pd.DataFrame({"deck": [d.name]}), Tally(runs=1)
     monkeypatch.setattr(char, "run_arc_deck", fake)
     cores = Cores(1)
     blocker = cores.queue(1e9)
@@ -436,18 +443,19 @@ def test_cores_go_to_the_largest_deck_of_any_cell_corner(monkeypatch):
 def test_two_cores_run_two_decks_at_once_never_three(monkeypatch):
     import threading
     from orsac import char
-    from orsac.char import Cores, Tally
+    from orsac.runs import Cores, Tally
     lock = threading.Lock()
     now, most = [0], [0]
 
-    def fake(s, d, aux, place):
-        with lock:
-            now[0] += 1
-            most[0] = max(most[0], now[0])
-        threading.Event().wait(0.05)
-        with lock:
-            now[0] -= 1
-        return pd.DataFrame({"deck": [d.name]}), Tally(runs=1)
+    def fake(s, d, aux, turn, place):
+        with turn:
+            with lock:
+                now[0] += 1
+                most[0] = max(most[0], now[0])
+            threading.Event().wait(0.05)
+            with lock:
+                now[0] -= 1
+            return pd.DataFrame({"deck": [d.name]}), Tally(runs=1)
     monkeypatch.setattr(char, "run_arc_deck", fake)
     rows, tally = char.run_decks(_Said(lines=[]), None, _blocking_plan((1, 2, 3, 4, 5), "d"),
                                  Cores(2))
@@ -458,12 +466,13 @@ def test_a_failed_deck_stops_the_decks_not_started(monkeypatch):
     """One core, decks of 3, 2 and 1 loads: the first (largest) fails, the other two never
     start, and the failure itself is raised, not the stop."""
     from orsac import OrsacError, char
-    from orsac.char import Cores
+    from orsac.runs import Cores
     started = []
 
-    def fake(s, d, aux, place):
-        started.append(d.name)
-        raise OrsacError(f"deck {d.name}: ngspice failed")
+    def fake(s, d, aux, turn, place):
+        with turn:
+            started.append(d.name)
+            raise OrsacError(f"deck {d.name}: ngspice failed")
     monkeypatch.setattr(char, "run_arc_deck", fake)
     s = _Said(lines=[], label=lambda deck: f"deck {deck}")
     with pytest.raises(OrsacError, match="d0: ngspice failed"):
@@ -474,7 +483,7 @@ def test_a_failed_deck_stops_the_decks_not_started(monkeypatch):
 @pytest.mark.parametrize("count", [0, -1])
 def test_no_cores_is_refused(count):
     from orsac import OrsacError
-    from orsac.char import Cores
+    from orsac.runs import Cores
     with pytest.raises(OrsacError, match="at least one"):
         Cores(count)
 
@@ -491,5 +500,5 @@ def test_gained_points_are_printed_with_the_grids_digits(values, text):
 
 @pytest.mark.parametrize("n,text", [(0, "0 decks"), (1, "1 deck"), (2, "2 decks")])
 def test_counts_take_the_plural_past_one(n, text):
-    from orsac.char import counted
+    from orsac.textfile import counted
     assert counted(n, "deck") == text

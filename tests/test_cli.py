@@ -144,13 +144,13 @@ def test_units_of_a_configuration_and_of_corners_and_cells(tmp_path):
     from orsac.cli import units
     a = _config(tmp_path / "a", ["x__fa_1"], ["c1", "c2"])
     b = _config(tmp_path / "b", ["x__o2_1", "x__fa_1"], ["c2"])
-    assert units(Namespace(config=[a, b], corner=[], cell=[], netlist=None)) == [
+    assert units(Namespace(config=[a, b], corner=[], cell=[], netlist_kind=None)) == [
         ("c1", "x__fa_1", "plain"), ("c2", "x__fa_1", "plain"), ("c2", "x__o2_1", "plain")]
     assert units(Namespace(config=[], corner=["c1", "c2"], cell=["fa_1", "ha_2"],
-                           netlist=None)) == [
+                           netlist_kind=None)) == [
         ("c1", "fa_1", "extracted"), ("c1", "ha_2", "extracted"), ("c2", "fa_1", "extracted"),
         ("c2", "ha_2", "extracted")]
-    assert units(Namespace(config=[], corner=["c1"], cell=["fa_1"], netlist="plain")) == [
+    assert units(Namespace(config=[], corner=["c1"], cell=["fa_1"], netlist_kind="plain")) == [
         ("c1", "fa_1", "plain")]
 
 

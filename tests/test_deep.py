@@ -656,8 +656,8 @@ def test_a_deep_verdict_without_its_run_summary_fails(tmp_path, capsys):
 
 @pytest.mark.parametrize("judged, rc", [(PASS, 0), (EXCESS, 1), (LOWER_BOUND, 1)])
 def test_deep_exits_one_on_a_miss(monkeypatch, capsys, judged, rc):
-    import orsac.deep
-    monkeypatch.setattr(orsac.deep, "deep_cells",
+    from orsac import cli
+    monkeypatch.setattr(cli, "deep_cells",
                         lambda *a, **k: [verdict_of("fa_1", judged), verdict_of("ha_2")])
     assert main(["deep", "--corner", CORNER, "--cell", "fa_1", "--cell", "ha_2"]) == rc
     assert (f"sky130_fd_sc_hd__fa_1 ({judged})" in capsys.readouterr().err) is (rc == 1)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from orsac import OrsacError, char, cli
+from orsac import OrsacError, char, cli, deep, faultdeck, gate, ranked, runs
 from orsac.cli import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,11 +19,12 @@ CORNER = "tt_025C_1v20"
 
 @pytest.fixture
 def no_decks(monkeypatch):
-    """Any deck run fails the test."""
+    """Any deck run fails the test, in every module that runs an auxiliary deck."""
     def ran(*args, **kwargs):
         pytest.fail("a deck ran")
-    monkeypatch.setattr(char, "run_aux", ran)
-    monkeypatch.setattr(char, "run_deck", ran)
+    for module in (char, gate, ranked, deep, faultdeck):
+        monkeypatch.setattr(module, "run_aux", ran)
+    monkeypatch.setattr(runs, "run_deck", ran)
 
 
 def written_run(build: Path, cell: str, netlist: str = "plain") -> dict:
@@ -36,7 +37,7 @@ def written_run(build: Path, cell: str, netlist: str = "plain") -> dict:
         place = extracted_netlist(build, kit.full_name(cell))
         place.parent.mkdir(parents=True, exist_ok=True)
         place.symlink_to(kit.spice_path)
-    setup = char.setup_run(ROOT / "corners.toml", CORNER, cell, build, netlist=netlist)
+    setup = char.setup_run(ROOT / "corners.toml", CORNER, cell, build, netlist_kind=netlist)
     files = RunFiles.of(build, CORNER, cell, netlist)
     for path in (files.liberty, files.summary):
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -116,7 +116,8 @@ def test_largest_output_slew_reads_the_last_load_column():
 
 # == Intervals with one neighbour =============================================================
 
-from orsac.grid import Interval, chord_rows, cover_intervals, one_neighbour_intervals
+from orsac.compare import chord_rows
+from orsac.grid import Interval, cover_intervals, one_neighbour_intervals
 from orsac.model import Table, TimingArc
 
 

@@ -45,7 +45,8 @@ def test_rising_output_delay_and_slew_by_hand():
 def test_slew_divided_by_derate():
     # same 60 ps edge, derate 0.5: the table value is 120 ps
     t, vout = pwl([(0, 1), (300e-12, 1), (400e-12, 0), (1e-9, 0)])
-    r = output_edge(Wave(t, vout), 1, 0, Thresholds(vdd=1.0, slew_derate=0.5), 0.0, "case")
+    derated = Thresholds(vdd=1.0, slew_derate_from_library=0.5)
+    r = output_edge(Wave(t, vout), 1, 0, derated, 0.0, "case")
     assert r.slew == pytest.approx(120e-12, abs=1e-15)
     assert r.rising is False
 

@@ -9,7 +9,8 @@ from types import SimpleNamespace
 import pytest
 
 from orsac import OrsacError
-from orsac.build import RunFiles, corner_library, extracted_netlist, library_name, netlist_kind
+from orsac.build import (RunFiles, corner_library, extracted_netlist, library_name,
+                         require_netlist_kind)
 from orsac.cli import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,7 +51,7 @@ def test_a_run_is_labelled_by_its_netlist():
 @pytest.mark.parametrize("kind", ["rc", "", "Extracted"])
 def test_an_unknown_netlist_kind_fails(kind):
     with pytest.raises(OrsacError, match="is not one of plain, extracted"):
-        netlist_kind(kind)
+        require_netlist_kind(kind)
 
 
 def test_a_missing_extracted_file_names_the_command_with_its_netlist(tmp_path):
@@ -70,8 +71,8 @@ def _config(folder: Path, library: str) -> Path:
 
 @pytest.mark.parametrize("library,kind", [('parasitics = "c"\n', "extracted"), ("", "plain")])
 def test_a_configuration_names_its_netlist_by_its_parasitics(tmp_path, library, kind):
-    from orsac.library import config_netlist
-    assert config_netlist(_config(tmp_path, library)) == kind
+    from orsac.library import config_netlist_kind
+    assert config_netlist_kind(_config(tmp_path, library)) == kind
 
 
 @pytest.mark.parametrize("library,message", [
@@ -79,14 +80,14 @@ def test_a_configuration_names_its_netlist_by_its_parasitics(tmp_path, library, 
     ('parasitics = = "c"\n', "garbled TOML"),
 ])
 def test_a_configuration_with_other_parasitics_fails(tmp_path, library, message):
-    from orsac.library import config_netlist
+    from orsac.library import config_netlist_kind
     with pytest.raises(OrsacError, match=message):
-        config_netlist(_config(tmp_path, library))
+        config_netlist_kind(_config(tmp_path, library))
 
 
 def test_the_locked_configurations_name_their_netlists():
-    from orsac.library import config_netlist
-    kinds = {name: config_netlist(ROOT / "signoff" / f"{name}.toml")
+    from orsac.library import config_netlist_kind
+    kinds = {name: config_netlist_kind(ROOT / "signoff" / f"{name}.toml")
              for name in ("ci_sample", "hd_adders", "ci_sample_ext", "hd_adders_ext")}
     assert kinds == {"ci_sample": "plain", "hd_adders": "plain",
                      "ci_sample_ext": "extracted", "hd_adders_ext": "extracted"}
@@ -130,25 +131,25 @@ def test_checklib_takes_the_configurations_path_not_its_name(tmp_path, capsys):
 
 # == One default, extracted ===================================================================
 
-@pytest.mark.parametrize("argv,module,function", [
-    (["char"], "orsac.char", "char_cell"),
-    (["gate"], "orsac.gate", "gate_cell"),
-    (["merge"], "orsac.library", "merge_corner"),
-    (["point", "--slew", "0.1", "--load", "0.01"], "orsac.gate", "point_gate"),
-    (["ranked"], "orsac.ranked", "rank_cells"),
-    (["deep"], "orsac.deep", "deep_cells"),
-    (["histogram", "--out-dir", "x"], "orsac.histogram", "write_histograms"),
+@pytest.mark.parametrize("argv,function", [
+    (["char"], "char_cell"),
+    (["gate"], "gate_cell"),
+    (["merge"], "merge_corner"),
+    (["point", "--slew", "0.1", "--load", "0.01"], "point_gate"),
+    (["ranked"], "rank_cells"),
+    (["deep"], "deep_cells"),
+    (["histogram", "--out-dir", "x"], "write_histograms"),
 ])
 def test_every_command_takes_the_extracted_netlist_by_default(tmp_path, monkeypatch, argv,
-                                                              module, function):
-    import importlib
+                                                              function):
+    from orsac import cli
     seen = []
 
     def record(*a):
         seen.append(a[-2] if function == "char_cell" else a[-1])
         return {"gate_cell": True, "point_gate": [], "merge_corner": tmp_path,
                 "deep_cells": []}.get(function)
-    monkeypatch.setattr(importlib.import_module(module), function, record)
+    monkeypatch.setattr(cli, function, record)
     rc = main(argv + ["--corner", "tt_025C_1v20", "--cell", "fa_1", "--build", str(tmp_path)])
     assert seen == ["extracted"] and rc == 0
 
@@ -172,7 +173,8 @@ def test_a_missing_or_empty_extracted_netlist_stops_the_run(tmp_path, content, w
         path.write_text(content)
     with pytest.raises(OrsacError, match=rf"sky130_fd_sc_hd__fa_1: the extracted netlist .* "
                                          rf"is {word}; write it with `signoff extract"):
-        setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", tmp_path, netlist="extracted")
+        setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", tmp_path,
+                  netlist_kind="extracted")
 
 
 def test_the_extracted_netlist_is_included_whole_and_named_by_its_digest(tmp_path):
@@ -181,7 +183,7 @@ def test_the_extracted_netlist_is_included_whole_and_named_by_its_digest(tmp_pat
     path.parent.mkdir(parents=True)
     shutil.copy(FIXTURE, path)
     setup = setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", tmp_path,
-                      netlist="extracted")
+                      netlist_kind="extracted")
     assert setup.netlist == str(path.resolve()) and setup.common()["netlist"] == setup.netlist
     assert setup.netlist_kind == "extracted"
     assert setup.netlist_name() == "BUILD/extracted/sky130_fd_sc_hd__fa_1.spice"
@@ -234,7 +236,7 @@ def _setup(tmp_path, text: str):
 
 
 def test_the_gate_takes_the_netlist_its_tables_were_made_from(tmp_path):
-    from orsac.gate import same_netlist
+    from orsac.char import same_netlist
     setup = _setup(tmp_path, "* one\n")
     same_netlist(setup, dict(netlist=setup.netlist, netlist_sha256=setup.netlist_sha256()))
 
@@ -245,7 +247,7 @@ def test_the_gate_takes_the_netlist_its_tables_were_made_from(tmp_path):
     ("no digest", "names no netlist digest"),
 ])
 def test_the_gate_refuses_another_netlist(tmp_path, change, message):
-    from orsac.gate import same_netlist
+    from orsac.char import same_netlist
     setup = _setup(tmp_path, "* one\n")
     done = dict(netlist=setup.netlist, netlist_sha256=setup.netlist_sha256())
     if change == "contents":
@@ -261,36 +263,38 @@ def test_the_gate_refuses_another_netlist(tmp_path, change, message):
 @pytest.mark.parametrize("kind", ["extracted", "plain"])
 def test_a_build_folder_copied_elsewhere_keeps_its_netlist(tmp_path, kind):
     from orsac.char import setup_run
-    from orsac.gate import same_netlist
+    from orsac.char import same_netlist
     first = tmp_path / "one" / "build"
     path = extracted_netlist(first, "sky130_fd_sc_hd__fa_1")
     path.parent.mkdir(parents=True)
     shutil.copy(FIXTURE, path)
-    setup = setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", first, netlist=kind)
+    setup = setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", first, netlist_kind=kind)
     done = dict(netlist=setup.netlist_name(), netlist_sha256=setup.netlist_sha256())
     assert str(tmp_path) not in done["netlist"]
 
     copy = tmp_path / "two" / "build"
     shutil.copytree(first, copy)
-    moved = setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", copy, netlist=kind)
+    moved = setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", copy, netlist_kind=kind)
     assert moved.netlist != setup.netlist or kind == "plain"
     same_netlist(moved, done)
 
 
 def test_a_copied_build_folder_with_another_extracted_netlist_is_refused(tmp_path):
     from orsac.char import setup_run
-    from orsac.gate import same_netlist
+    from orsac.char import same_netlist
     first = tmp_path / "one"
     path = extracted_netlist(first, "sky130_fd_sc_hd__fa_1")
     path.parent.mkdir(parents=True)
     shutil.copy(FIXTURE, path)
-    setup = setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", first, netlist="extracted")
+    setup = setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", first,
+                      netlist_kind="extracted")
     done = dict(netlist=setup.netlist_name(), netlist_sha256=setup.netlist_sha256())
     copy = tmp_path / "two"
     shutil.copytree(first, copy)
     other = extracted_netlist(copy, "sky130_fd_sc_hd__fa_1")
     other.write_text(other.read_text() + "* one more line\n")
-    moved = setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", copy, netlist="extracted")
+    moved = setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", copy,
+                      netlist_kind="extracted")
     with pytest.raises(OrsacError, match="is not the one the written tables were made from"):
         same_netlist(moved, done)
 

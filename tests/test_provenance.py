@@ -146,7 +146,8 @@ def extracted_setup(build: Path):
     path = extracted_netlist(build, "sky130_fd_sc_hd__fa_1")
     path.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(FIXTURE, path)
-    return setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", build, netlist="extracted")
+    return setup_run(ROOT / "corners.toml", "tt_025C_1v80", "fa_1", build,
+                     netlist_kind="extracted")
 
 
 def test_a_liberty_comment_names_the_run_and_the_netlist_by_its_digest(tmp_path, fixed):
@@ -164,11 +165,12 @@ def test_a_liberty_comment_names_the_run_and_the_netlist_by_its_digest(tmp_path,
 
 
 def test_a_run_summary_names_the_run_and_the_netlist(tmp_path, fixed, monkeypatch):
-    from orsac import liberty
-    from orsac.char import CharResult, GridGain, Tally, write_char
+    from orsac import char
+    from orsac.char import CharResult, GridGain, write_char
+    from orsac.runs import Tally
     setup = extracted_setup(tmp_path / "build")
     headers = []
-    monkeypatch.setattr(liberty, "write_cell_library",
+    monkeypatch.setattr(char, "write_cell_library",
                         lambda header, cells, path: headers.append(header))
     rows = pd.DataFrame({"hazard": [False], "glitch": [False]})
     result = CharResult(setup, SimpleNamespace(pilot={"slowest": 1e-10}), rows, None, 0,
@@ -183,15 +185,16 @@ def test_a_run_summary_names_the_run_and_the_netlist(tmp_path, fixed, monkeypatc
 
 def test_a_gate_verdict_names_the_run_and_the_netlist(tmp_path, fixed, monkeypatch):
     from orsac import gate
-    from orsac.char import Cores, Tally
+    from orsac.compare import GateRow
+    from orsac.runs import Cores, Tally
     setup = extracted_setup(tmp_path / "build")
 
     @contextmanager
     def written(*args, **kwargs):
         yield setup, SimpleNamespace(tally=Tally()), {}
 
-    row = gate.GateRow("sky130_fd_sc_hd__fa_1", "SUM", "A", "positive_unate", "", "cell_rise",
-                       0.1, 0.01, 0.2, 0.2)
+    row = GateRow("sky130_fd_sc_hd__fa_1", "SUM", "A", "positive_unate", "", "cell_rise",
+                  0.1, 0.01, 0.2, 0.2)
     monkeypatch.setattr(gate, "written_grid", written)
     monkeypatch.setattr(gate, "run_gate",
                         lambda setup, aux, tables, cores: ([row], gate.summary([row]), Tally()))
@@ -204,12 +207,12 @@ def test_a_gate_verdict_names_the_run_and_the_netlist(tmp_path, fixed, monkeypat
 
 
 def test_a_merged_library_header_names_the_merge(tmp_path, fixed, monkeypatch):
-    from orsac import library, liberty
+    from orsac import library
     headers = []
     monkeypatch.setattr(library, "corner_verdicts",
                         lambda *args: ([(SimpleNamespace(liberty="a.lib", cell="fa_1"), {})],
                                        [], [], []))
-    monkeypatch.setattr(liberty, "merge_libraries",
+    monkeypatch.setattr(library, "merge_libraries",
                         lambda header, paths, out: headers.append(header))
     library.merge_corner(tmp_path, ROOT / "corners.toml", "tt_025C_1v20", ["fa_1"],
                          tmp_path / "out.lib")

@@ -245,7 +245,7 @@ def test_a_when_arc_does_not_stand_in(tables):
     (60, 50, "A"),              # rising at 60 % of the ramp: A rises later
 ])
 def test_arrival_offsets(rise_pct, fall_pct, late):
-    th = Thresholds(vdd=1.8, input_rise=rise_pct, input_fall=fall_pct)
+    th = Thresholds(vdd=1.8, input_threshold_pct_rise=rise_pct, input_threshold_pct_fall=fall_pct)
     got = arrival_offsets({"A": True, "B": False}, 0.018, th)
     assert got == {"A": 0.018 if late == "A" else 0.0, "B": 0.018 if late == "B" else 0.0}
 
@@ -271,7 +271,7 @@ def test_the_later_input_carries_the_skew(rise_pct, sta_input, sta_ns):
                            functions={"Y": lambda s: (s & 1) & (1 - (s >> 1))})
     tables = constant_tables(cell, {("Y", "A", "positive_unate", "cell_rise"): 0.100,
                                     ("Y", "B", "negative_unate", "cell_rise"): 0.090})
-    th = Thresholds(vdd=1.8, input_rise=rise_pct, input_fall=50)
+    th = Thresholds(vdd=1.8, input_threshold_pct_rise=rise_pct, input_threshold_pct_fall=50)
     got = sta_delay(tables, cell, A0B1, A1B0, 0.2, 0.04, 0.030, th)
     assert (got["input"], got["sta_ns"]) == (sta_input, pytest.approx(sta_ns))
 
@@ -283,7 +283,7 @@ def test_skew_and_offset_reach_the_ranking():
                                     ("Y", "A", "positive_unate", "cell_fall"): 0.080,
                                     ("Y", "B", "negative_unate", "cell_rise"): 0.090,
                                     ("Y", "B", "negative_unate", "cell_fall"): 0.070})
-    th = Thresholds(vdd=1.8, input_rise=40, input_fall=50)
+    th = Thresholds(vdd=1.8, input_threshold_pct_rise=40, input_threshold_pct_fall=50)
     rows = deck_rows(cell, lambda h, p, c, o: 150e-12, skew=30e-12)
     table = rank(cell, "c", rows, tables, 0.2, 0.04, th)
     assert len(table) == 6

@@ -13,11 +13,18 @@ import numpy as np
 import pytest
 
 from orsac.cells import load_cell
-from orsac.char import ArcDeck, Cores, make_setup, run_arc_deck, run_aux, window_for
+from orsac.char import ArcDeck, make_setup, run_arc_deck, run_aux, window_for
 from orsac.corners import get_corner, load_corners
 from orsac.kit import Kit
 from orsac.ngspice import Cache
+from orsac.runs import Cores
 from orsac.transitions import euler_circuit, single_input_transitions
+
+
+def one_core():
+    """A place on a pool of one core, for a deck run alone."""
+    return Cores(1).queue(0)
+
 
 ROOT = Path(__file__).resolve().parent.parent
 SLEW, LOAD = 0.0531329, 0.0033953           # a grid point of fa_1's kit grid (ns, pF)
@@ -61,7 +68,7 @@ def setup(tmp_path_factory):
 def base(setup):
     """The small deck at the setup's own options and step, run once for the module."""
     s, aux = setup
-    rows, _ = run_arc_deck(s, _deck(s, aux, "base"), aux)
+    rows, _ = run_arc_deck(s, _deck(s, aux, "base"), aux, one_core())
     return rows
 
 
@@ -113,7 +120,7 @@ def corner_runs(tmp_path_factory):
             deck = _options_deck(s, aux)
             ref_setup = replace(s, options=REFERENCE_OPTIONS,
                                 steps_per_window=10 * s.steps_per_window)
-            ref, _ = run_arc_deck(ref_setup, replace(deck, name="reference"), aux)
+            ref, _ = run_arc_deck(ref_setup, replace(deck, name="reference"), aux, one_core())
             runs[corner] = s, aux, deck, ref
         return runs[corner]
     return get
@@ -131,7 +138,7 @@ def test_options_deck_takes_every_step_once():
 @pytest.mark.parametrize("corner", CORNERS)
 def test_options_against_the_reference(corner_runs, corner):
     s, aux, deck, ref = corner_runs(corner)
-    rows, _ = run_arc_deck(s, deck, aux)
+    rows, _ = run_arc_deck(s, deck, aux, one_core())
     delay, slew_err = errors(rows, ref)
     assert delay <= 1.0, f"{corner}: delay error {delay:.2f} of the bound"
     assert slew_err <= SLEW_BOUND, f"{corner}: slew error {100 * slew_err:.2f} %"
@@ -142,7 +149,8 @@ def test_default_chgtol_misses_both_bounds(corner_runs):
     s, aux, deck, ref = corner_runs("tt_025C_1v20")
     options = re.sub(r"chgtol=\S+", "chgtol=1e-14", s.options)
     assert options != s.options
-    rows, _ = run_arc_deck(replace(s, options=options), replace(deck, name="chgtol"), aux)
+    rows, _ = run_arc_deck(replace(s, options=options), replace(deck, name="chgtol"), aux,
+                           one_core())
     delay, slew_err = errors(rows, ref)
     assert delay > 1.0 and slew_err > SLEW_BOUND, (delay, slew_err)
 
@@ -168,7 +176,7 @@ def test_errors_catch_a_swapped_edge_and_a_doubled_slew(base):
 def test_ten_times_finer_step_moves_nothing(setup, base):
     s, aux = setup
     fine, _ = run_arc_deck(replace(s, steps_per_window=10 * s.steps_per_window),
-                           _deck(s, aux, "fine"), aux)
+                           _deck(s, aux, "fine"), aux, one_core())
     delay, slew = errors(base, fine)
     assert delay <= 1.0 and slew <= SLEW_BOUND, (delay, slew)
 
@@ -181,8 +189,8 @@ def test_altered_loads_equal_copies_in_one_analysis(setup):
     analysis: a load that was not altered would move the delays by tens of ps."""
     s, aux = setup
     loads = (SMALL, LARGE)
-    one, _ = run_arc_deck(s, _deck(s, aux, "alter", loads=loads, copies=1), aux)
-    two, _ = run_arc_deck(s, _deck(s, aux, "copies", loads=loads, copies=2), aux)
+    one, _ = run_arc_deck(s, _deck(s, aux, "alter", loads=loads, copies=1), aux, one_core())
+    two, _ = run_arc_deck(s, _deck(s, aux, "copies", loads=loads, copies=2), aux, one_core())
     delay, slew = errors(one, two)
     assert delay <= 1.0 and slew <= SLEW_BOUND, (delay, slew)
     by_load = _changing(one).groupby(level="load")["delay"].mean()
@@ -194,7 +202,7 @@ def test_model_section_equals_the_kit_library(setup, base):
     """The deck's model lines against the kit's whole `.lib` section on the same deck."""
     s, aux = setup
     kit_lib = replace(s, models=[f'.lib "{Kit().models_lib}" {s.corner.process}'])
-    theirs, _ = run_arc_deck(kit_lib, _deck(s, aux, "kit"), aux)
+    theirs, _ = run_arc_deck(kit_lib, _deck(s, aux, "kit"), aux, one_core())
     cols = ["delay", "out_slew", "energy"]
     assert np.array_equal(_changing(base)[cols].to_numpy(), _changing(theirs)[cols].to_numpy())
 
@@ -257,7 +265,7 @@ def test_energy_does_not_grow_with_the_window(setup, base):
     bound, since leakage is taken out per state."""
     s, aux = setup
     d2 = _deck(s, aux, "w2", window=2 * window_for(s, SLEW, aux))
-    b, _ = run_arc_deck(s, d2, aux)
+    b, _ = run_arc_deck(s, d2, aux, one_core())
     a = base[base["output"] == "COUT"].reset_index(drop=True)
     b = b[b["output"] == "COUT"].reset_index(drop=True)
     assert len(a) == len(b)
