@@ -3,9 +3,11 @@
 * arc.sp.j2    history tour and settled starts, loads altered
 * ---------------------------------------------------------------------------------------------
 * Written by orsac/char.py from decks/arc.sp.j2.
+{# kit model section -#}
 {% for line in models -%}
 {{ line }}
 {% endfor -%}
+{# netlist, temperature, options -#}
 .include "{{ netlist }}"
 .temp {{ temp }}
 .options {{ options }}
@@ -26,6 +28,7 @@ Cl{{ cp.k }}_{{ out }} o{{ cp.k }}_{{ out }} 0 {{ cp.load }}
 {% endfor %}
 {% endfor -%}
 
+{# analyses and raw writes -#}
 .control
 set num_threads=1
 set filetype=binary

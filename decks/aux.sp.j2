@@ -3,9 +3,11 @@
 * aux.sp.j2    DC states, window pilot and pin capacitance
 * ---------------------------------------------------------------------------------------------
 * Written by orsac/char.py from decks/aux.sp.j2.
+{# kit model section -#}
 {% for line in models -%}
 {{ line }}
 {% endfor -%}
+{# netlist, temperature, options -#}
 .include "{{ netlist }}"
 .temp {{ temp }}
 .options {{ options }}
@@ -32,11 +34,14 @@ Cl_p{{ cp.k }}_{{ out }} p{{ cp.k }}_o_{{ out }} 0 {{ cp.load }}p
 {% endfor %}
 {% endfor -%}
 
+{# analyses and raw writes -#}
 .control
 set num_threads=1
 set filetype=binary
+{# pilot transient -#}
 tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
 write tran.raw {{ tran_vectors }}
+{# DC operating points -#}
 {% for st in states -%}
 * state {{ st.name }}
 {% for pin, v in st.levels -%}

@@ -1,0 +1,49 @@
+# ---------------------------------------------------------------------------------------------
+# test_decks.py    rendered decks held to their recorded digests
+# ---------------------------------------------------------------------------------------------
+import hashlib
+
+import pytest
+
+from orsac.char import ArcDeck, arc_deck, aux_deck
+
+# The digest of each deck as 867ea10 rendered it, the kit root written $PDK_ROOT.
+AUX_SHA256 = "13841104685cb2b28e309fd3ac8752d23285ebb2bad18268778f32745c824b53"
+ARC_SHA256 = "ae750bae4e3f079c41f4a02b71430b880b00320cbc7b364d6f6e730cf134de24"
+
+PILOT_WINDOW = 10e-9                # s
+DECK = ArcDeck("row1", 0.0306, [0.0017, 0.0073, 0.0241, 0.0551], 2e-9,
+               [0b000, 0b001, 0b011, 0b111, 0b110, 0b100, 0b000],
+               [(0b010, 0b011), (0b100, 0b000, 0b001)], copies=2)
+
+
+@pytest.fixture(scope="module")
+def fa_setup(tmp_path_factory):
+    from orsac.cells import load_cell
+    from orsac.char import make_setup
+    from orsac.corners import get_corner, load_corners
+    from orsac.kit import Kit
+    kit = Kit()
+    corner = get_corner(load_corners("corners.toml", kit), "tt_025C_1v20")
+    cell = load_cell(kit, corner.source_corner, "fa_1")
+    return make_setup(kit, corner, cell, tmp_path_factory.mktemp("build"), None)
+
+
+def digest(setup, text: str) -> str:
+    return hashlib.sha256(text.replace(str(setup.kit.pdk_root), "$PDK_ROOT").encode()).hexdigest()
+
+
+def changed(name: str) -> str:
+    return (f"the rendered {name} deck changed, and every cache key changes with it: a build "
+            f"folder made before would run again. A wanted change updates the digest here.")
+
+
+def test_the_auxiliary_deck_renders_as_recorded(fa_setup):
+    text, _ = aux_deck(fa_setup, PILOT_WINDOW)
+    assert digest(fa_setup, text) == AUX_SHA256, changed("auxiliary")
+
+
+def test_the_arc_deck_renders_as_recorded(fa_setup):
+    text = arc_deck(fa_setup, DECK)
+    assert "settled start 100/000->001" in text and "* Cell copy 1" in text
+    assert digest(fa_setup, text) == ARC_SHA256, changed("arc")
