@@ -22,10 +22,15 @@ from pathlib import Path
 import numpy as np
 
 from . import OrsacError
+from .textfile import read_toml
 
 MODULE_DIR = Path(__file__).resolve().parent
 # The modules whose source is part of every cache key: what turns a raw file into numbers.
 MEASURING_MODULES = ("ngspice.py", "measure.py", "char.py")
+# Source digests declared to measure alike. The file is kept out of MEASURING_MODULES, so that
+# registering a digest changes none.
+ALIKE_FILE = MODULE_DIR / "measuring.toml"
+ALIKE_KEYS = ("digest", "measures", "evidence")
 
 # Lines of an ngspice log that void a run. ngspice prints most faults this way, in batch mode
 # too, and often still exits 0.
@@ -225,12 +230,77 @@ def file_digest(path: Path) -> str:
     return _file_digest(str(path), st.st_mtime_ns, st.st_size)
 
 
-def measuring_source_digest() -> str:
+_HEX64_RE = re.compile(r"[0-9a-f]{64}")
+
+
+@functools.lru_cache(maxsize=8)
+def _alike_table(path: str, mtime_ns: int, size: int) -> dict[str, str]:
+    try:
+        tables = read_toml(path, "registry of sources that measure alike")
+    except OrsacError as e:
+        raise NgspiceError(str(e)) from None
+
+    # file layout
+    extra = sorted(set(tables) - {"alike"})
+    if extra:
+        raise NgspiceError(f"{path}: unknown key {extra[0]!r}; the registry holds [[alike]] "
+                           f"entries only")
+    entries = tables.get("alike", [])
+    if not isinstance(entries, list) or not all(isinstance(e, dict) for e in entries):
+        raise NgspiceError(f"{path}: alike is not a list of [[alike]] tables")
+
+    # each entry
+    alike: dict[str, str] = {}
+    first: dict[str, int] = {}
+    for k, entry in enumerate(entries, 1):
+        where = f"{path}: [[alike]] entry {k}"
+        missing = [key for key in ALIKE_KEYS if key not in entry]
+        if missing:
+            raise NgspiceError(f"{where} has no {missing[0]}")
+        extra = sorted(set(entry) - set(ALIKE_KEYS))
+        if extra:
+            raise NgspiceError(f"{where} has an unknown key {extra[0]!r}")
+        for key in ("digest", "measures"):
+            value = entry[key]
+            if not isinstance(value, str) or not _HEX64_RE.fullmatch(value):
+                raise NgspiceError(f"{where}: {key} {value!r} is not 64 lower-case hex digits")
+        if not isinstance(entry["evidence"], str) or not entry["evidence"].strip():
+            raise NgspiceError(f"{where}: evidence is empty")
+        digest = entry["digest"]
+        if digest in alike:
+            raise NgspiceError(f"{where}: digest {digest} is listed by entry {first[digest]} too")
+        alike[digest] = entry["measures"]
+        first[digest] = k
+
+    # A digest measures as one that is never itself listed, so that the key of a tree never
+    # hangs on the order of the entries.
+    for digest, measures in alike.items():
+        if measures in alike:
+            raise NgspiceError(f"{path}: [[alike]] entry {first[digest]}: measures {measures} "
+                               f"is itself listed by entry {first[measures]}")
+    return alike
+
+
+def alike_digests() -> dict[str, str]:
+    """Source digest -> the digest it measures as, from the registry (ALIKE_FILE)."""
+    path = ALIKE_FILE
+    try:
+        st = path.stat()
+    except OSError as e:
+        raise NgspiceError(f"{path}: registry of sources that measure alike cannot be read: "
+                           f"{e.strerror}") from None
+    return _alike_table(str(path), st.st_mtime_ns, st.st_size)
+
+
+def measuring_source_digest(alike: bool = True) -> str:
+    """SHA-256 of the measuring modules' source, or the digest it is registered to measure as.
+    alike=False gives the tree's own digest, the one an entry registers."""
     h = hashlib.sha256()
     for name in MEASURING_MODULES:
         h.update(name.encode())
         h.update((MODULE_DIR / name).read_bytes())
-    return h.hexdigest()
+    own = h.hexdigest()
+    return alike_digests().get(own, own) if alike else own
 
 
 def cache_key(deck_text: str, context: dict, base: Path | None = None,
@@ -244,10 +314,11 @@ def cache_key(deck_text: str, context: dict, base: Path | None = None,
         h.update(b"file\0" + str(p).encode() + b"\0" + file_digest(p).encode())
     try:
         version = ngspice_version()
+        source = measuring_source_digest()
     except NgspiceError as e:
         raise NgspiceError(f"{label}: {e}" if label else str(e)) from None
     h.update(b"ngspice\0" + version.encode())
-    h.update(b"source\0" + measuring_source_digest().encode())
+    h.update(b"source\0" + source.encode())
     h.update(b"context\0" + json.dumps(context, sort_keys=True, default=str).encode())
     return h.hexdigest()
 

@@ -69,6 +69,134 @@ def test_measuring_source_digest_covers_measure_py(tmp_path, monkeypatch):
     assert N.measuring_source_digest() != a
 
 
+# == Sources that measure alike ===============================================================
+
+OLD, NEW, THIRD = "a" * 64, "b" * 64, "c" * 64
+EVIDENCE = "orsac char of fa_1 gave equal rows"
+
+
+def alike_file(tmp_path, *entries, name="measuring.toml") -> "Path":
+    lines = ["# registry\n"]
+    for entry in entries:
+        lines.append("[[alike]]\n" + "".join(f"{k} = {v!r}\n".replace("'", '"')
+                                               for k, v in entry.items()))
+    path = tmp_path / name
+    path.write_text("\n".join(lines))
+    return path
+
+
+@pytest.fixture
+def tree(tmp_path, monkeypatch):
+    """The measuring modules in a folder of their own, and no entry registered."""
+    src = tmp_path / "src"
+    src.mkdir()
+    for name in N.MEASURING_MODULES:
+        (src / name).write_text(f"# {name}\n")
+    monkeypatch.setattr(N, "MODULE_DIR", src)
+    monkeypatch.setattr(N, "ALIKE_FILE", alike_file(tmp_path))
+    return src
+
+
+def test_the_shipped_registry_reads():
+    assert isinstance(N.alike_digests(), dict)
+    for digest, measures in N.alike_digests().items():
+        assert digest != measures
+
+
+def test_an_empty_registry_changes_no_digest(tree):
+    assert N.alike_digests() == {}
+    assert N.measuring_source_digest() == N.measuring_source_digest(alike=False)
+
+
+def test_a_registered_tree_keys_as_the_tree_it_measures_as(tree, tmp_path, monkeypatch, models):
+    old = N.measuring_source_digest()
+    old_key = cache_key(deck(models), {"a": 1}, models)
+    (tree / "char.py").write_text("# char.py, its run layer moved out\n")
+    new = N.measuring_source_digest(alike=False)
+    assert new != old and cache_key(deck(models), {"a": 1}, models) != old_key
+
+    # registered
+    entry = dict(digest=new, measures=old, evidence=EVIDENCE)
+    monkeypatch.setattr(N, "ALIKE_FILE", alike_file(tmp_path, entry, name="one.toml"))
+    assert N.measuring_source_digest() == old
+    assert cache_key(deck(models), {"a": 1}, models) == old_key
+
+    # a further change of measure.py is not registered and misses
+    (tree / "measure.py").write_text("# last input crossing\n")
+    assert N.measuring_source_digest() not in (old, new)
+    assert cache_key(deck(models), {"a": 1}, models) != old_key
+
+
+def test_an_edited_registry_is_read_again(tree, tmp_path):
+    own = N.measuring_source_digest(alike=False)
+    assert N.measuring_source_digest() == own
+    N.ALIKE_FILE.write_text(f'[[alike]]\ndigest = "{own}"\nmeasures = "{OLD}"\n'
+                            f'evidence = "{EVIDENCE}"\n')
+    assert N.measuring_source_digest() == OLD
+
+
+GOOD = dict(digest=NEW, measures=OLD, evidence=EVIDENCE)
+
+
+@pytest.mark.parametrize("entries,error", [
+    ([dict(measures=OLD, evidence=EVIDENCE)], r"entry 1 has no digest"),
+    ([dict(digest=NEW, evidence=EVIDENCE)], r"entry 1 has no measures"),
+    ([GOOD, dict(digest=THIRD, measures=OLD)], r"entry 2 has no evidence"),
+    ([GOOD | dict(reason="x")], r"entry 1 has an unknown key 'reason'"),
+    ([GOOD | dict(digest="B" * 64)], r"entry 1: digest 'B+' is not 64 lower-case hex"),
+    ([GOOD | dict(digest="b" * 63)], r"entry 1: digest 'b{63}' is not 64 lower-case hex"),
+    ([GOOD | dict(digest="b" * 65)], r"entry 1: digest 'b{65}' is not 64 lower-case hex"),
+    ([GOOD | dict(measures="g" * 64)], r"entry 1: measures 'g+' is not 64 lower-case hex"),
+    ([GOOD | dict(evidence=" ")], r"entry 1: evidence is empty"),
+    ([GOOD, GOOD | dict(measures=THIRD)], rf"entry 2: digest {NEW} is listed by entry 1 too"),
+    ([GOOD | dict(measures=THIRD), GOOD], rf"entry 2: digest {NEW} is listed by entry 1 too"),
+    ([GOOD, dict(digest=OLD, measures=THIRD, evidence=EVIDENCE)],
+     rf"entry 1: measures {OLD} is itself listed by entry 2"),
+    ([dict(digest=OLD, measures=THIRD, evidence=EVIDENCE), GOOD],
+     rf"entry 2: measures {OLD} is itself listed by entry 1"),
+    ([GOOD | dict(measures=NEW)], rf"entry 1: measures {NEW} is itself listed by entry 1"),
+])
+def test_a_bad_entry_fails_naming_file_and_entry(tree, tmp_path, monkeypatch, entries, error):
+    path = alike_file(tmp_path, *entries, name="bad.toml")
+    monkeypatch.setattr(N, "ALIKE_FILE", path)
+    with pytest.raises(NgspiceError, match=rf"^{path}: \[\[alike\]\] {error}"):
+        N.measuring_source_digest()
+
+
+@pytest.mark.parametrize("text,error", [
+    ("[[alike]\ndigest = 1\n", r"registry of sources that measure alike is garbled TOML"),
+    ("alike = 3\n", r"alike is not a list of \[\[alike\]\] tables"),
+    ("alike = [1, 2]\n", r"alike is not a list of \[\[alike\]\] tables"),
+    ("[alias]\ndigest = 1\n", r"unknown key 'alias'"),
+    ("\xff\n", r"line 1: byte 0xff is not UTF-8"),
+])
+def test_a_garbled_registry_fails_naming_the_file(tree, tmp_path, monkeypatch, text, error):
+    path = tmp_path / "garbled.toml"
+    path.write_bytes(text.encode("latin-1"))
+    monkeypatch.setattr(N, "ALIKE_FILE", path)
+    with pytest.raises(NgspiceError, match=rf"^{path}: .*{error}"):
+        N.measuring_source_digest()
+
+
+def test_a_missing_registry_fails(tree, tmp_path, monkeypatch):
+    monkeypatch.setattr(N, "ALIKE_FILE", tmp_path / "none.toml")
+    with pytest.raises(NgspiceError, match=r"none.toml: registry of sources .* cannot be read"):
+        N.measuring_source_digest()
+
+
+def test_a_bad_registry_exits_2_through_the_command(tree, tmp_path, monkeypatch, capsys):
+    from orsac import char, cli
+    path = alike_file(tmp_path, GOOD | dict(digest="x"), name="bad.toml")
+    monkeypatch.setattr(N, "ALIKE_FILE", path)
+    monkeypatch.setattr(char, "run_deck", lambda *a, **k: pytest.fail("ngspice ran"))
+    rc = cli.main(["char", "--corner", "tt_025C_1v20", "--cell", "fa_1",
+                   "--build", str(tmp_path / "build")])
+    err = capsys.readouterr().err
+    assert rc == 2 and "Traceback" not in err
+    assert (f"orsac: error: cell sky130_fd_sc_hd__fa_1, corner tt_025C_1v20, deck aux: {path}: "
+            f"[[alike]] entry 1: digest 'x' is not 64 lower-case hex digits") in err
+
+
 def test_cache_round_trip(tmp_path):
     c = Cache(tmp_path / "c")
     assert c.get("k") is None
