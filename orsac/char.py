@@ -149,9 +149,14 @@ def _pilot_walk(n: int) -> list[int]:
 
 
 def aux_deck(setup: Setup, pilot_window: float) -> tuple[str, dict]:
+    """The auxiliary deck's text and what its measurement needs: a DC operating point of
+    every state, and two pilot copies walking every single-input transition, one at the
+    largest slew and load and one at the reference point."""
     cell, n, vdd = setup.cell, setup.n, setup.vdd
     walk = _pilot_walk(n)
     ref = setup.reference
+
+    # pilot copies
     pilot = []
     for k, (slew, load) in enumerate([(max(setup.slews), max(setup.loads)), ref]):
         sched = decks.Schedule(walk, pilot_window, slew * 1e-9 * setup.ramp_factor)
@@ -160,6 +165,8 @@ def aux_deck(setup: Setup, pilot_window: float) -> tuple[str, dict]:
         ports = decks.port_line(cell, {p: f"p{k}_{p}" for p in cell.inputs},
                                 {o: f"p{k}_o_{o}" for o in cell.outputs}, f"vdd_p{k}")
         pilot.append(dict(k=k, slew=slew, load=decks.fmt(load), sources=srcs, ports=ports))
+
+    # pilot transient
     tstop = (len(walk) - 1) * pilot_window
     tmax = pilot_window / setup.steps_per_window
     tran_vecs = []
@@ -167,6 +174,8 @@ def aux_deck(setup: Setup, pilot_window: float) -> tuple[str, dict]:
         tran_vecs += [f"v(p{cp['k']}_{p})" for p in cell.inputs]
         tran_vecs += [f"i(v_p{cp['k']}_{p})" for p in cell.inputs]
         tran_vecs += [f"v(p{cp['k']}_o_{o})" for o in cell.outputs]
+
+    # operating points
     states = []
     for st in range(1 << n):
         b = bits(st, n)
@@ -175,6 +184,7 @@ def aux_deck(setup: Setup, pilot_window: float) -> tuple[str, dict]:
     dc_ports = decks.port_line(cell, {p: f"dc_{p}" for p in cell.inputs},
                                {o: f"dc_o_{o}" for o in cell.outputs}, "vdd_dc")
     op_vecs = [f"v(dc_o_{o})" for o in cell.outputs] + ["i(vdd_dc)"]
+
     text = decks.render("aux.sp.j2", **(setup.common() | dict(options=setup.aux_options)),
                         dc_ports=dc_ports, pilot=pilot,
                         tstep=decks.fmt(tmax), tstop=decks.fmt(tstop), tmax=decks.fmt(tmax),
@@ -221,7 +231,7 @@ def measure_aux(setup: Setup, run_dir: Path, meta: dict) -> Aux:
         i = next(q for q in range(n) if bits(prev, n)[q] != bits(cur, n)[q])
         pin, rising = cell.inputs[i], bits(cur, n)[i] == 1
 
-        # slowest edge of the copy at the largest slew and load
+        # slowest edge of copy 0
         for k in (0, 1):
             what = f"{label}, pilot copy {k}, window {w} ({prev:0{n}b}->{cur:0{n}b})"
             tin, _ = first_input_time({pin: (trace.wave(w, f"v(p{k}_{pin})"), rising)}, th, what)
@@ -232,7 +242,7 @@ def measure_aux(setup: Setup, run_dir: Path, meta: dict) -> Aux:
                     slowest = max(slowest, abs(r.last_cross - tin),
                                   r.slew * th.slew_derate_from_library)
 
-        # charge over swing on the reference copy's switching input
+        # input charge over swing
         q = trace.integral(w, f"i(v_p1_{pin})", sign=-1.0)
         c = abs(q) / vdd
         if c <= 0 or (q > 0) != rising:
@@ -242,7 +252,7 @@ def measure_aux(setup: Setup, run_dir: Path, meta: dict) -> Aux:
         side = cur & ~(1 << i)
         pincap[pin]["by_side"][(side, "rise" if rising else "fall")] = c
 
-    # pin capacitance, the mean of each edge
+    # pin capacitance, each edge's mean
     for pin, caps in pincap.items():
         if not caps["rise"] or not caps["fall"]:
             raise OrsacError(f"{label}: pin {pin} was not ramped both ways in the pilot")
@@ -335,9 +345,13 @@ def _vectors(setup: Setup, copies: int) -> list[str]:
 
 
 def arc_deck(setup: Setup, deck: ArcDeck) -> str:
+    """The arc deck's text: the tour (or the first settled start) in the input sources, then
+    one analysis a load group and settled start, their sources and loads altered."""
     cell, n, vdd = setup.cell, setup.n, setup.vdd
     ramp = deck.slew * 1e-9 * setup.ramp_factor
     groups = deck.groups
+
+    # input sources and cell copies
     sched = decks.Schedule(deck.tour or list(deck.settled[0]), deck.window, ramp)
     sources = [dict(pin=p, pwl_lines=decks.pwl_lines(sched.pin_points(i, n, vdd)))
                for i, p in enumerate(cell.inputs)]
@@ -351,12 +365,13 @@ def arc_deck(setup: Setup, deck: ArcDeck) -> str:
         return [f"Cl{k}_{o} = {decks.fmt(load * 1e-12)}" for k, load in enumerate(groups[g])
                 for o in cell.outputs]
 
+    # analyses
     tmax = decks.fmt(deck.window / setup.steps_per_window)
-    runs = []
+    analyses = []
     for g, pc in deck.runs():
         loads = ", ".join(f"{x:.6g}" for x in groups[g])
         if pc is None:
-            runs.append(dict(name=f"history tour, load {loads} pF", alters=load_alters(g),
+            analyses.append(dict(name=f"history tour, load {loads} pF", alters=load_alters(g),
                              tstep=tmax, tstop=decks.fmt(sched.tstop), tmax=tmax))
             continue
         alters = []
@@ -364,11 +379,11 @@ def arc_deck(setup: Setup, deck: ArcDeck) -> str:
         if g == 0:
             alters = [f"@V_{q}[pwl] = [ {decks.pwl_flat(one.pin_points(i, n, vdd))} ]"
                       for i, q in enumerate(cell.inputs)]
-        runs.append(dict(name=f"settled start {_states_text(pc, n)}, load {loads} pF",
-                         alters=alters + load_alters(g), tstep=tmax, tstop=decks.fmt(one.tstop),
-                         tmax=tmax))
+        analyses.append(dict(name=f"settled start {_states_text(pc, n)}, load {loads} pF",
+                             alters=alters + load_alters(g), tstep=tmax,
+                             tstop=decks.fmt(one.tstop), tmax=tmax))
     return decks.render("arc.sp.j2", **setup.common(), slew=deck.slew, copies=copies,
-                        sources=sources, runs=runs,
+                        sources=sources, runs=analyses,
                         vectors=" ".join(_vectors(setup, deck.copies)))
 
 
@@ -433,16 +448,16 @@ def measure_window(setup: Setup, aux: Aux, trace: Trace, w: int, states: tuple, 
 def measure_arc_deck(setup: Setup, deck: ArcDeck, run_dir: Path, aux: Aux) -> pd.DataFrame:
     """Rows of every measured window of an arc deck's raw file, in deck order."""
     label = setup.label(deck.name)
-    runs = deck.runs()
+    analyses = deck.runs()
     plots = read_raw(run_dir / "run.raw", label)
-    if len(plots) != len(runs):
-        raise OrsacError(f"{label}: {len(plots)} plots in the raw file, expected {len(runs)}")
+    if len(plots) != len(analyses):
+        raise OrsacError(f"{label}: {len(plots)} plots in the raw file, expected {len(analyses)}")
     vectors = _vectors(setup, deck.copies)
     groups = deck.groups
     n = setup.n
     tour_bounds = [(w * deck.window, (w + 1) * deck.window) for w in range(len(deck.tour) - 1)]
     rows = []
-    for plot, (g, pc) in zip(plots, runs):
+    for plot, (g, pc) in zip(plots, analyses):
         require_vectors(plot, vectors, label)
         loads = groups[g]
         data = np.array(plot.data)          # one read of the plot; the windows slice it
@@ -519,6 +534,8 @@ def run_arc_deck(setup: Setup, deck: ArcDeck, aux: Aux, turn: Turn,
 
 
 def plan_decks(setup: Setup, aux: Aux, slews=None, loads=None, prefix="row") -> list[ArcDeck]:
+    """A deck a slew (the setup's, or slews with loads[i] at slews[i]), split where its raw
+    file would pass RAW_LIMIT_BYTES, each walking the history tour and every settled start."""
     tour = history_tour(setup.n)
     settled = list(single_input_transitions(setup.n))
     slews = setup.slews if slews is None else slews
@@ -542,6 +559,7 @@ def run_decks(setup: Setup, aux: Aux, plan: list[ArcDeck], cores: Cores,
     """Every deck of the plan, each on a core of cores as one comes free, the largest first,
     and a line on stderr as each deck starts and ends. Returns the rows in plan order, each
     with its deck's name, and what ran; per_deck, where given, takes each deck's Tally."""
+    # places on the queue, the largest first
     order = sorted(range(len(plan)), key=lambda i: -plan[i].copy_windows)
     setup.say(f"{stage}: {counted(len(plan), 'deck')}, the largest first, "
               f"{min(cores.count, len(plan))} at once")
@@ -557,6 +575,8 @@ def run_decks(setup: Setup, aux: Aux, plan: list[ArcDeck], cores: Cores,
             setup.say(f"deck {plan[i].name} done ({len(done)} of {len(plan)}), {how}")
 
     together(order, one, cores, lambda i: setup.label(plan[i].name))
+
+    # rows in plan order
     frames = [done[i][0].assign(deck=plan[i].name) for i in range(len(plan))]
     if per_deck is not None:
         per_deck.update({plan[i].name: done[i][1] for i in range(len(plan))})
@@ -598,7 +618,7 @@ def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None,
     if len({g[0] for g in grids}) != 1:
         raise OrsacError(f"{cell.name}: its outputs have different slew grids at "
                          f"{corner.source_corner}")
-    # one load axis a cell, reaching every output's own max_capacitance
+    # one load axis a cell
     limits = {o: cell.kit_cell.output(o).max_capacitance for o in cell.outputs}
     shipped = cell.grids[cell.outputs[0]][1]
     try:
@@ -636,11 +656,11 @@ def setup_run(corners_file, corner_name: str, cell_name: str, build: Path, cache
     full = kit.require_cell(corner.source_corner, cell_name)
     build = build_folder(build)
 
-    # folders written, before any extraction or deck
+    # folders probed first
     RunFiles.of(build, corner.name, full, netlist_kind).writable("run_root", *writes)
     writable(cache_folder(build, cache), "the result cache")
 
-    # the extracted netlist, extracted first where it is stale
+    # extracted netlist, made if stale
     path = None
     if require_netlist_kind(netlist_kind) == "extracted":
         if extract_configs is not None:
@@ -667,7 +687,7 @@ def cell_model(setup: Setup, aux: Aux, arcset, comments=()) -> CellModel:
         rise, fall = c["rise"] * 1e12, c["fall"] * 1e12
         inputs.append(InputPin(p, (rise + fall) / 2, rise, fall, max(setup.slews)))
 
-    # output pins, max_transition the largest table entry
+    # output pins
     outputs = []
     for o in cell.outputs:
         tr = [max(float(a.rise_transition.values.max()), float(a.fall_transition.values.max()))
@@ -731,7 +751,7 @@ def gain_round(setup: Setup, aux: Aux, arcset, round_: int,
     holds. The setup's grid takes the points."""
     tables = timing_tables(arcset)
 
-    # slews past the last, from the shipped grid and again only past the bound
+    # slews past the last
     largest = largest_output_slew(arcset)
     past = []
     if round_ == 0 or largest > max(setup.slews) * (1 + TOL_PCT / 100):
@@ -742,7 +762,7 @@ def gain_round(setup: Setup, aux: Aux, arcset, round_: int,
     if past:
         gained.take(cover_intervals(max(setup.slews), past))
 
-    # midpoints by the parabola, and those kept by a missed check
+    # midpoints by parabola or check
     add_slews = sorted(set(points_needed(setup.slews, tables, 0, gained.settled_on(0)))
                        | set(past) | set(gained.kept[0]))
     add_loads = sorted(set(points_needed(setup.loads, tables, 1, gained.settled_on(1)))
@@ -757,7 +777,7 @@ def gain_round(setup: Setup, aux: Aux, arcset, round_: int,
                          f"{counted(len(opened), 'interval check')} after {GRID_ROUNDS - 1} "
                          f"rounds")
 
-    # decks of the new loads, then of the new slews at every load
+    # decks of the new points
     tag = "" if not round_ else f"_r{round_}_"
     extra = []
     if add_loads:
@@ -768,7 +788,7 @@ def gain_round(setup: Setup, aux: Aux, arcset, round_: int,
         extra += plan_decks(setup, aux, slews=add_slews, loads=[all_loads] * len(add_slews),
                             prefix=f"addslew{tag}")
 
-    # checks at the ends of the grown grid
+    # interval checks
     slews_after = sorted(setup.slews + add_slews)
     loads_after = sorted(setup.loads + add_loads)
     checks = [Check(interval, check_decks(setup, aux, interval, slews_after, loads_after,
@@ -858,7 +878,7 @@ def characterise(setup: Setup, cores: Cores) -> CharResult:
     rows, tally = run_decks(setup, aux, plan, cores)
     arcset = build_arcs(setup.cell, rows, setup.slews, setup.loads)
 
-    # grid points gained and intervals settled by simulation
+    # grid points gained
     gained = GridGain()
     gained.take(one_neighbour_intervals(setup.slews, setup.loads))
     for round_ in range(GRID_ROUNDS):
@@ -895,10 +915,14 @@ def write_char(setup: Setup, r: CharResult, wall_s: float) -> None:
                                       corner.comment_lines()
                                       + [f"made at {provenance.run_text()}"],
                                       library_name(corner.name, setup.netlist_kind))
+
+    # Liberty and rows
     files.liberty.parent.mkdir(parents=True, exist_ok=True)
     write_cell_library(header, [r.model], files.liberty)
     files.rows.parent.mkdir(parents=True, exist_ok=True)
     r.rows.to_pickle(files.rows)
+
+    # run summary
     summary = dict(cell=setup.cell.name, corner=corner.name, cpu_s=round(r.tally.cpu_s, 1),
                    measure_s=round(r.tally.measure_s, 1), processes=r.tally.runs,
                    cached_decks=r.tally.cached, wall_s=round(wall_s, 1),

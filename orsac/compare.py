@@ -45,38 +45,38 @@ class GateRow:
 def compare(cell, rows: pd.DataFrame, lib_tables: dict) -> list[GateRow]:
     """Every timing table of the cell in lib_tables (keyed as liberty.read_tables keys them)
     against fresh rows, at every (slew, load) point of the rows."""
-    d = single_input_rows(rows, cell)
-    pts = sorted(set(zip(d["slew"], d["load"])))
+    single = single_input_rows(rows, cell)
+    points = sorted(set(zip(single["slew"], single["load"])))
     out = []
     found = 0
     for key, values in lib_tables.items():
-        cname, pin, rel, sense, when, name = key
-        if cname != cell.name or name not in TABLES:
+        cell_name, pin, related, sense, when, name = key
+        if cell_name != cell.name or name not in TABLES:
             continue
         found += 1
-        idx1 = lib_tables[key[:5] + (f"{name}.index_1",)]
-        idx2 = lib_tables[key[:5] + (f"{name}.index_2",)]
+        index_1 = lib_tables[key[:5] + (f"{name}.index_1",)]
+        index_2 = lib_tables[key[:5] + (f"{name}.index_2",)]
 
-        # fresh windows of the table's arc
+        # the table's fresh windows
         quantity, rising = TABLE_QUANTITY[name]
-        col = "delay_ns" if quantity == "delay" else "slew_ns"
-        g = d[(d["pin"] == rel) & (d["output"] == pin) & (d["sense"] == sense)
-              & (d["out_rise"] == rising)]
+        column = "delay_ns" if quantity == "delay" else "slew_ns"
+        arc = single[(single["pin"] == related) & (single["output"] == pin)
+                     & (single["sense"] == sense) & (single["out_rise"] == rising)]
         if when:
-            side = side_of(cell, rel, when)
-            g = g[g["side"] == side]
-        if g.empty:
-            raise OrsacError(f"{cell.name} {rel}->{pin} {sense} {when or 'default'} {name}: "
+            arc = arc[arc["side"] == side_of(cell, related, when)]
+        if arc.empty:
+            raise OrsacError(f"{cell.name} {related}->{pin} {sense} {when or 'default'} {name}: "
                              f"no fresh window to compare with")
 
-        # worst over histories against the table
-        w = worst(g, ["slew", "load"], col)
-        for (sl, ld) in pts:
-            if (sl, ld) not in w.index:
-                raise OrsacError(f"{cell.name} {rel}->{pin} {name}: no fresh value at "
-                                 f"({sl}, {ld})")
-            out.append(GateRow(cell.name, pin, rel, sense, when, name, sl, ld,
-                               interpolate(idx1, idx2, values, sl, ld), float(w[(sl, ld)])))
+        # worst over histories
+        worst_values = worst(arc, ["slew", "load"], column)
+        for slew, load in points:
+            if (slew, load) not in worst_values.index:
+                raise OrsacError(f"{cell.name} {related}->{pin} {name}: no fresh value at "
+                                 f"({slew}, {load})")
+            out.append(GateRow(cell.name, pin, related, sense, when, name, slew, load,
+                               interpolate(index_1, index_2, values, slew, load),
+                               float(worst_values[(slew, load)])))
     if not found:
         raise OrsacError(f"{cell.name}: the written library holds no timing table")
     return out
@@ -109,15 +109,14 @@ def chord_rows(cell, arcset, rows) -> list[GateRow]:
 def side_of(cell, pin: str, when: str) -> int:
     """The side state a written `when` names (inverse of Cell.when_string)."""
     side = 0
-    terms = when.split("&")
     seen = set()
-    for t in terms:
-        neg = t.startswith("!")
-        name = t[1:] if neg else t
+    for term in when.split("&"):
+        negated = term.startswith("!")
+        name = term[1:] if negated else term
         if name not in cell.inputs or name == pin or name in seen:
             raise OrsacError(f"{cell.name}: cannot read the when string {when!r}")
         seen.add(name)
-        if not neg:
+        if not negated:
             side |= 1 << cell.inputs.index(name)
     if len(seen) != len(cell.inputs) - 1:
         raise OrsacError(f"{cell.name}: when string {when!r} does not name every side input")

@@ -87,33 +87,33 @@ class Turn:
         self.cores, self.key = cores, key
 
     def _leave_queue(self) -> None:
-        c = self.cores
-        if self.key in c._queued:
-            c._queued.remove(self.key)
-            heapq.heapify(c._queued)
-        c._lock.notify_all()
+        cores = self.cores
+        if self.key in cores._queued:
+            cores._queued.remove(self.key)
+            heapq.heapify(cores._queued)
+        cores._lock.notify_all()
 
     def withdraw(self) -> None:
         with self.cores._lock:
             self._leave_queue()
 
     def __enter__(self):
-        c = self.cores
-        with c._lock:
-            while not c._stopped and (c._free == 0 or c._queued[0] != self.key):
-                c._lock.wait()
-            if c._stopped:
+        cores = self.cores
+        with cores._lock:
+            while not cores._stopped and (cores._free == 0 or cores._queued[0] != self.key):
+                cores._lock.wait()
+            if cores._stopped:
                 self._leave_queue()
-                raise Stopped(f"not started, because {c._stopped}")
-            heapq.heappop(c._queued)
-            c._free -= 1
-            c._lock.notify_all()
+                raise Stopped(f"not started, because {cores._stopped}")
+            heapq.heappop(cores._queued)
+            cores._free -= 1
+            cores._lock.notify_all()
 
     def __exit__(self, *exc):
-        c = self.cores
-        with c._lock:
-            c._free += 1
-            c._lock.notify_all()
+        cores = self.cores
+        with cores._lock:
+            cores._free += 1
+            cores._lock.notify_all()
 
 
 def together(items: list, work, cores: Cores, name) -> list:
@@ -129,12 +129,12 @@ def together(items: list, work, cores: Cores, name) -> list:
             cores.stop(f"{name(item)} failed: {e}")
             raise
 
-    with ThreadPoolExecutor(max_workers=max(len(items), 1)) as ex:
-        futures = [ex.submit(one, item) for item in items]
-    errors = [f.exception() for f in futures if f.exception() is not None]
+    with ThreadPoolExecutor(max_workers=max(len(items), 1)) as pool:
+        futures = [pool.submit(one, item) for item in items]
+    errors = [future.exception() for future in futures if future.exception() is not None]
     if errors:
         raise next((e for e in errors if not isinstance(e, Stopped)), errors[0])
-    return [f.result() for f in futures]
+    return [future.result() for future in futures]
 
 
 # == Run folders ==============================================================================
@@ -147,27 +147,27 @@ def hold(folder: Path, what: str):
     lock = folder.parent / f"{folder.name}.lock"
     try:
         folder.parent.mkdir(parents=True, exist_ok=True)
-        fh = open(lock, "a+")
+        handle = open(lock, "a+")
     except OSError as e:
         raise OrsacError(f"{what}: the lock {lock} of its run folder cannot be written "
                          f"({e.strerror}); give a folder this run may write") from None
     try:
-        fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
     except BlockingIOError:
-        fh.seek(0)
-        holder = fh.read().strip() or "a process that has not yet written its number"
-        fh.close()
+        handle.seek(0)
+        holder = handle.read().strip() or "a process that has not yet written its number"
+        handle.close()
         raise OrsacError(f"{what}: its run folder {folder} is held by another Orsac run "
                          f"({holder}, lock {lock}); wait for it to end or give this run "
                          f"another --build folder")
     try:
-        fh.seek(0)
-        fh.truncate()
-        fh.write(f"process {os.getpid()}, since {time.strftime('%Y-%m-%d %H:%M:%S')}\n")
-        fh.flush()
+        handle.seek(0)
+        handle.truncate()
+        handle.write(f"process {os.getpid()}, since {time.strftime('%Y-%m-%d %H:%M:%S')}\n")
+        handle.flush()
         yield
     finally:
-        fh.close()
+        handle.close()
 
 
 # == One deck =================================================================================

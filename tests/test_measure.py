@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from orsac import OrsacError
 from orsac.measure import (MeasureError, Thresholds, Wave, crossings, first_input_time,
                            integrate, output_edge)
 from orsac.ngspice import NgspiceError, read_raw
@@ -213,3 +214,28 @@ def test_trace_hands_out_each_windows_crossings_as_if_measured_alone(smooth):
     handed = sum(trace.crossings(w, "v(x)", 0.5, smooth)[0].size for w in range(2))
     assert every.size == handed + 1
     assert np.any(np.abs(every - 1.2e-9) < 37e-12)
+
+
+# == Trip points from the library header ======================================================
+
+HEADER = {"input_threshold_pct_rise": 51.0, "input_threshold_pct_fall": 49.0,
+          "output_threshold_pct_rise": 52.0, "output_threshold_pct_fall": 48.0,
+          "slew_lower_threshold_pct_rise": 21.0, "slew_upper_threshold_pct_rise": 79.0,
+          "slew_lower_threshold_pct_fall": 19.0, "slew_upper_threshold_pct_fall": 81.0,
+          "slew_derate_from_library": 0.9, "time_unit": (1.0, "ns")}
+
+
+def test_trip_points_are_read_under_liberty_names():
+    th = Thresholds.from_header(HEADER, 1.8)
+    assert th.vdd == 1.8
+    for name, value in HEADER.items():
+        if name != "time_unit":
+            assert getattr(th, name) == value
+    assert th.level(th.input_threshold_pct_rise) == pytest.approx(0.918)       # 51 % of 1.8 V
+
+
+@pytest.mark.parametrize("name", ["input_threshold_pct_fall", "slew_derate_from_library"])
+def test_a_header_without_a_trip_point_fails(name):
+    header = {k: v for k, v in HEADER.items() if k != name}
+    with pytest.raises(OrsacError, match=f"the library header gives no {name}"):
+        Thresholds.from_header(header, 1.8)

@@ -185,11 +185,11 @@ def test_a_missing_registry_fails(tree, tmp_path, monkeypatch):
 
 
 def test_a_bad_registry_exits_2_through_the_command(tree, tmp_path, monkeypatch, capsys):
-    from orsac import char, cli
+    from orsac import cli, runs
     path = alike_file(tmp_path, GOOD | dict(digest="x"), name="bad.toml")
     monkeypatch.setattr(N, "ALIKE_FILE", path)
-    monkeypatch.setattr(char, "run_deck", lambda *a, **k: pytest.fail("ngspice ran"))
-    rc = cli.main(["char", "--corner", "tt_025C_1v20", "--cell", "fa_1",
+    monkeypatch.setattr(runs, "run_deck", lambda *a, **k: pytest.fail("ngspice ran"))
+    rc = cli.main(["char", "--corner", "tt_025C_1v20", "--cell", "fa_1", "--netlist", "plain",
                    "--build", str(tmp_path / "build")])
     err = capsys.readouterr().err
     assert rc == 2 and "Traceback" not in err
