@@ -75,7 +75,8 @@ The first review raised twelve findings, R1 to R12. They are given in the table 
      - ``cache_key`` in ``orsac/ngspice.py`` covers the deck text, every file reached through
        ``.lib`` and ``.include`` (section-aware), the ngspice version, the source of
        ``ngspice.py``, ``measure.py`` and ``char.py``, and the measuring context. The fault
-       deck empties its build folder, cache included (``orsac/faultdeck.py``).
+       deck empties its build folder, cache included (``orsac/faultdeck.py``). A refactor
+       that measures alike may list its source digest in ``orsac/measuring.toml`` (L7).
      - ``tests/test_ngspice.py::test_each_key_part_changes_the_key``.
        ``tests/test_ngspice.py::test_measuring_source_digest_covers_measure_py``.
    * - R5
@@ -603,3 +604,84 @@ given in the table below.
      - ``tests/test_exit_status.py::test_an_unforeseen_error_prints_its_traceback_and_exits_2``;
        ``tests/test_makefile.py::test_the_gate_target_takes_a_miss_and_stops_at_an_error``;
        ``tests/test_deep.py::test_deep_exits_one_on_a_miss``.
+
+
+8. The run layer
+================
+
+A reading of the package's imports and call paths at ea888f1 found the cases L1 to L6 in the
+run machinery, before the later parts (MIS, chains, estimators, power) add decks of their own.
+L7 was found while they were fixed. The cases are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - L1
+     - One import circle, ``char.py`` to ``grid.py`` to ``gate.py`` to ``char.py``, hidden by
+       imports made inside functions. ``grid.py`` took its chord rows from ``gate.compare``,
+       in a module that also runs the gate and writes verdicts.
+     - medium
+     - ``orsac/compare.py`` holds ``GateRow``, ``compare``, the chord rows and ``side_of``,
+       used by ``char.py``, ``gate.py`` and ``faultdeck.py``. ``same_netlist`` moved from
+       ``gate.py`` to ``char.py``, so that ``ranked.py`` no longer imports a floor above.
+     - ``tests/test_layers.py`` holds the floor table (README section 6). It failed on 11
+       modules at ea888f1 and at 867ea10, the three upward imports among them (faultdeck,
+       grid and ranked importing gate).
+   * - L2
+     - 61 imports of Orsac modules and 8 of other packages were made inside functions at
+       867ea10, which hid each module's real dependencies.
+     - low
+     - Every import is at a module's top, matplotlib and the Liberty parser included.
+       ``orsac --help`` takes 2.7 s at 867ea10 and after the move alike.
+     - ``tests/test_layers.py::test_a_module_imports_only_below_its_floor_at_its_top_level``.
+   * - L3
+     - The sequence of cache look-up, ngspice run, measurement and cache store was written
+       twice, in ``run_aux`` and ``run_arc_deck``, with the cores and the run-folder lock in
+       ``char.py``.
+     - medium
+     - ``orsac/runs.py`` holds the pool of cores, the lock and ``run``, the one sequence. A
+       deck's place on the queue is taken before its cache look-up and given back unused when
+       its result comes from the cache or its key fails, so that a smaller deck is never kept
+       waiting behind it.
+     - ``tests/test_runs.py`` (a miss runs, measures, stores and drops the raw file; a failed
+       measurement counts its run and stores nothing; a place given back on a hit and on a
+       failed key; a stopped pool starts no deck).
+   * - L4
+     - ``netlist`` named the kind (plain or extracted) in ``char_cell``, ``setup_run`` and
+       ``RunFiles``, and the file in ``make_setup`` and ``Setup``.
+     - low
+     - ``netlist`` is the file and ``netlist_kind`` the kind everywhere
+       (``RunFiles.netlist_kind``, ``build.require_netlist_kind``,
+       ``extract.config_netlist_kind``). The command line keeps ``--netlist plain|extracted``.
+     - The existing tests, renamed with the code.
+   * - L5
+     - ``measure.Thresholds`` used names of its own and ``char.thresholds_from`` mapped the
+       shipped header's names onto them in nine lines.
+     - low
+     - ``Thresholds`` carries Liberty's names and ``Thresholds.from_header`` reads them. The
+       cache key spells them as before (``measure.KEY_NAMES``), so that a key made at 867ea10
+       is made again.
+     - ``tests/test_measure.py::test_trip_points_are_read_under_liberty_names``,
+       ``tests/test_decks.py::test_the_measuring_contexts_key_as_recorded``.
+   * - L6
+     - ``measure_window`` took 13 parameters, two of them always equal to others.
+     - low
+     - Nine parameters, the window's states as one (hist, prev, cur).
+     - ``tests/test_char.py`` (window delays and energy by hand).
+   * - L7
+     - The key holds the measuring modules' source, so the refactor of ``char.py`` and
+       ``measure.py`` changed every key, and no build folder made before it was taken from
+       the cache.
+     - medium
+     - ``orsac/measuring.toml`` lists a source digest with the digest it measures as and the
+       run that showed equal measured rows. A source not listed keys by its own digest, so a
+       planted measuring fault still misses (R4).
+     - ``tests/test_ngspice.py`` (a listed tree keys as its old digest; an unlisted change
+       misses; a garbled list fails). ``tests/test_decks.py`` holds the rendered decks to their
+       digests at 867ea10. The run that lists the digest is named in the file.

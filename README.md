@@ -391,10 +391,18 @@ and the reports (`orsac/provenance.py`). A committed report is made by a make ta
 commit with a clean work tree.
 
 A deck's result is cached under a key made from the rendered deck, the contents of every
-included model file, the ngspice version and the measuring modules' source. Each entry holds a
-SHA-256 digest of its own content. An entry that is cut short, edited or unreadable is refused
-by name, dropped, and its deck runs again. The run summary counts the ngspice runs and their
-CPU apart from the decks taken from the cache. CI starts from an empty cache.
+included model file, the ngspice version, the source of the measuring modules (`ngspice.py`,
+`measure.py` and `char.py`) and the measuring context. Every deck takes one sequence, cache
+look-up, ngspice run, measurement and cache store (`orsac/runs.py`). Each entry holds a SHA-256
+digest of its own content. An entry that is cut short, edited or unreadable is refused by name,
+dropped, and its deck runs again. The run summary counts the ngspice runs and their CPU apart
+from the decks taken from the cache. CI starts from an empty cache.
+
+A change of the measuring modules' source changes every key. A refactor that leaves every
+measured row unchanged may list its source digest in `orsac/measuring.toml` with the digest it
+measures as and the run that showed it, so that build folders made before it are still taken
+from the cache. A source that is not listed keys by its own digest. The rendered decks and the
+measuring contexts are held to their digests at 867ea10 by `tests/test_decks.py`.
 
 Only one run at a time may work on a cell and corner in one build folder. A second one stops
 at once and names the process that holds the lock. Runs of other cells or corners, or in
@@ -512,10 +520,7 @@ Choices a library engineer would ask about:
 
 ## 6. Layout
 
-    orsac/        Python package, one module a stage (kit, corners, cells, transitions, decks,
-                  ngspice, measure, arcs, liberty, build, extract, char, grid, gate, library,
-                  ranked, deep, histogram, faultdeck, report, textfile, readback, provenance),
-                  with the command layer (cli) on top; no other module imports cli
+    orsac/        Python package in floors (below), the command layer (cli) on top
     scripts/      studies apart from the flow: plain against extracted netlists, and the
                   second simulation of the deep tour (deep_replay.py)
     decks/        jinja2 SPICE deck templates
@@ -526,6 +531,35 @@ Choices a library engineer would ask about:
     reports/      short committed reports, each naming the command and commit that made it;
                   reports/hd_adders/ holds the library's error histograms
     doc/          the reviews of the plan and where each finding stands (doc/design_review.rst)
+
+The modules of `orsac/` sit in the floors of the following table, the top floor first. A module
+imports only modules on floors below its own, and only at its top, never inside a function
+(`tests/test_layers.py`).
+
+| floor | modules | what they hold |
+|---|---|---|
+| 17 | cli | the command layer: arguments, exit codes |
+| 16 | report | summaries, ranked tables, histograms in reports |
+| 15 | library | the merge of a corner, the pending check |
+| 14 | gate | the unseen-points gate and its verdicts |
+| 13 | ranked, deep, faultdeck | the report deck, the deep tour, the fault deck |
+| 12 | char | the method: auxiliary deck, arc decks, grid rounds, the cell model |
+| 11 | grid | grid points gained, intervals settled |
+| 10 | runs | the pool of cores, the run-folder lock, one deck's run |
+| 9 | compare | written tables against fresh rows |
+| 8 | corners, cells, extract, provenance | corners file, kit subcircuits, extraction, commit |
+| 7 | kit | the shipped headers and grids |
+| 6 | ngspice, measure, decks | batch runs and cache; crossings and slews; templates |
+| 5 | histogram | error bins and their PNG |
+| 4 | arcs, liberty | worst over histories, when arcs; Liberty I/O |
+| 3 | build | the build folder's layout |
+| 2 | readback, transitions, model, boolexpr | checked readers, tours, data, functions |
+| 1 | textfile | UTF-8 text and TOML, counts in words |
+
+The later parts (mis, chain, estimate, power, sta) take char's floor. The plan's layout lists
+kit, corners and cells on one floor, and so on; where two modules of one line import each
+other, the table gives the imported one the floor below, and it places extract, provenance,
+readback and deep, which the plan's listing lacks.
 
 References (cited by title and section): "An Improved Input Test Pattern for Characterization of
 Full Adder Circuits" (sect. II: the 64/44 transitions and the transition delay), "Estimating the
