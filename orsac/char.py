@@ -4,7 +4,6 @@
 from __future__ import annotations
 
 import json
-import sys
 import threading
 import time
 from dataclasses import dataclass, field
@@ -30,7 +29,7 @@ from .measure import MeasureError, Thresholds, Trace, first_input_time, output_e
 from .model import CellModel, InputPin, OutputPin
 from .ngspice import Cache, RunLabel, file_digest, read_raw, require_vectors
 from .runs import Cores, Job, Tally, Turn, hold, run, together
-from .textfile import counted
+from .textfile import counted, say
 from .transitions import bits, euler_circuit, history_tour, single_input_transitions
 
 # == Deck sizes ===============================================================================
@@ -100,8 +99,7 @@ class Setup:
 
     def say(self, text: str) -> None:
         extracted = "" if self.netlist_kind == "plain" else f" ({self.netlist_kind})"
-        print(f"orsac: {self.cell.short}{extracted} at {self.corner.name}: {text}",
-              file=sys.stderr, flush=True)
+        say(f"orsac: {self.cell.short}{extracted} at {self.corner.name}: {text}")
 
     def common(self) -> dict:
         return dict(cell=self.cell.name, corner=self.corner.name, models=self.models,

@@ -8,7 +8,6 @@ import functools
 import json
 import os
 import subprocess
-import sys
 import threading
 import time
 from contextlib import contextmanager
@@ -17,7 +16,7 @@ from pathlib import Path
 from . import OrsacError
 from .build import extracted_netlist, short_name
 from .ngspice import file_digest
-from .textfile import read_toml
+from .textfile import read_toml, say
 
 DEFAULT_CONFIG    = Path("signoff/hd_adders_ext.toml")     # holds every cell of the library
 EXTRACT_TIMEOUT_S = 600
@@ -208,8 +207,7 @@ def extracted(kit, build: Path, cell: str, config: Path) -> Path:
         why = stale(netlist, inputs)
         if not why:
             return netlist
-        print(f"orsac: {cell}: extracting, because {why}: signoff extract {config} {cell}",
-              file=sys.stderr, flush=True)
+        say(f"orsac: {cell}: extracting, because {why}: signoff extract {config} {cell}")
         start = time.monotonic()
         stamp = stamp_path(netlist)
         stamp.unlink(missing_ok=True)
@@ -218,6 +216,5 @@ def extracted(kit, build: Path, cell: str, config: Path) -> Path:
         part = stamp.with_name(stamp.name + f".{os.getpid()}")
         part.write_text(json.dumps(held, indent=1) + "\n")
         part.replace(stamp)
-        print(f"orsac: {cell}: extracted in {time.monotonic() - start:.1f} s -> {netlist}",
-              file=sys.stderr, flush=True)
+        say(f"orsac: {cell}: extracted in {time.monotonic() - start:.1f} s -> {netlist}")
     return netlist

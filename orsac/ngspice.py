@@ -12,7 +12,6 @@ import re
 import shutil
 import signal
 import subprocess
-import sys
 import threading
 import time
 from contextlib import contextmanager
@@ -22,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from . import OrsacError
-from .textfile import read_toml
+from .textfile import read_toml, say
 
 MODULE_DIR = Path(__file__).resolve().parent
 # The modules whose source is part of every cache key: what turns a raw file into numbers.
@@ -348,8 +347,8 @@ class Cache:
                 return pickle.loads(blob[self.HEAD:])
             except Exception as e:          # digest right, payload unreadable: a foreign pickle
                 problem = f"its payload does not unpickle ({type(e).__name__}: {e})"
-        print(f"orsac: {label}: cache entry {p} refused, {problem}; it is dropped and the deck "
-              f"runs again", file=sys.stderr, flush=True)
+        say(f"orsac: {label}: cache entry {p} refused, {problem}; it is dropped and the deck "
+            f"runs again")
         p.unlink(missing_ok=True)
         return None
 

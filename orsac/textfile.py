@@ -1,8 +1,10 @@
 # ---------------------------------------------------------------------------------------------
-# textfile.py    UTF-8 text files, a bad byte named; counts in words
+# textfile.py    UTF-8 text files, counts in words, progress lines
 # ---------------------------------------------------------------------------------------------
 from __future__ import annotations
 
+import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -37,3 +39,13 @@ def read_toml(path, what: str) -> dict:
 def counted(n: int, noun: str) -> str:
     """1 deck, 2 decks."""
     return f"{n} {noun}" + ("" if n == 1 else "s")
+
+
+_SAID = threading.Lock()
+
+
+def say(line: str) -> None:
+    """One progress line on stderr, written whole whichever thread writes it."""
+    with _SAID:
+        sys.stderr.write(line + "\n")
+        sys.stderr.flush()

@@ -95,3 +95,4 @@ def test_a_stopped_pool_starts_no_queued_deck(tmp_path, ngspice):
     with pytest.raises(Stopped, match="not started, because row1 failed"):
         run(job(tmp_path / "row0"), Cache(tmp_path / "cache"), turn, Tally())
     assert ngspice == [] and cores._queued == []
+
