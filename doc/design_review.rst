@@ -645,13 +645,12 @@ L7 was found while they were fixed. The cases are given in the table below.
        twice, in ``run_aux`` and ``run_arc_deck``, with the cores and the run-folder lock in
        ``char.py``.
      - medium
-     - ``orsac/runs.py`` holds the pool of cores, the lock and ``run``, the one sequence. A
-       deck's place on the queue is taken before its cache look-up and given back unused when
-       its result comes from the cache or its key fails, so that a smaller deck is never kept
-       waiting behind it.
+     - ``orsac/runs.py`` holds the pool of cores, the lock and ``run``, the one sequence. An
+       arc deck holds its core from its cache look-up to its store, as before, and the
+       auxiliary deck asks for a core only after its look-up misses.
      - ``tests/test_runs.py`` (a miss runs, measures, stores and drops the raw file; a failed
-       measurement counts its run and stores nothing; a place given back on a hit and on a
-       failed key; a stopped pool starts no deck).
+       measurement counts its run and stores nothing; a deck from the cache asks for no core;
+       a stopped pool starts no deck).
    * - L4
      - ``netlist`` named the kind (plain or extracted) in ``char_cell``, ``setup_run`` and
        ``RunFiles``, and the file in ``make_setup`` and ``Setup``.

@@ -28,7 +28,7 @@ from .liberty import write_cell_library
 from .measure import MeasureError, Thresholds, Trace, first_input_time, output_edge
 from .model import CellModel, InputPin, OutputPin
 from .ngspice import Cache, RunLabel, file_digest, read_raw, require_vectors
-from .runs import Cores, Job, Tally, Turn, hold, run, together
+from .runs import Cores, Job, Tally, hold, run, together
 from .textfile import counted, say
 from .transitions import bits, euler_circuit, history_tour, single_input_transitions
 
@@ -276,7 +276,7 @@ def run_aux(setup: Setup, cores: Cores) -> Aux:
                                      f"two pilot copies of {len(meta['walk']) - 1} windows of "
                                      f"{window * 1e9:.3g} ns"))
         try:
-            aux = run(job, setup.cache, cores.queue(AUX_FIRST), spent, started)
+            aux = run(job, setup.cache, spent, started, lambda: cores.queue(AUX_FIRST))
         except MeasureError as e:
             if "unsettled" not in str(e):
                 raise
@@ -508,26 +508,21 @@ def split_loads(setup: Setup, loads: list[float], windows: int) -> list[list[flo
     return [loads[i:i + per] for i in range(0, len(loads), per)]
 
 
-def run_arc_deck(setup: Setup, deck: ArcDeck, aux: Aux, turn: Turn,
+def run_arc_deck(setup: Setup, deck: ArcDeck, aux: Aux,
                  place: str = "") -> tuple[pd.DataFrame, Tally]:
-    """The deck's rows, from the cache or run on a core when turn's comes. place says which
+    """The deck's rows, from the cache or run on the core the caller holds. place says which
     deck of a plan it is."""
-    try:
-        context = dict(kind="arc", deck=deck.__dict__, th=setup.th.key_fields(), dc=aux.dc,
-                       leak=aux.leak_w)
-        job = Job(arc_deck(setup, deck), context, setup.label(deck.name),
-                  setup.run_root / deck.name,
-                  lambda folder: measure_arc_deck(setup, deck, folder, aux),
-                  timeout_s=600 + 0.5 * (deck.copy_windows + len(deck.loads)))
-    except BaseException:
-        turn.withdraw()
-        raise
+    context = dict(kind="arc", deck=deck.__dict__, th=setup.th.key_fields(), dc=aux.dc,
+                   leak=aux.leak_w)
+    job = Job(arc_deck(setup, deck), context, setup.label(deck.name), setup.run_root / deck.name,
+              lambda folder: measure_arc_deck(setup, deck, folder, aux),
+              timeout_s=600 + 0.5 * (deck.copy_windows + len(deck.loads)))
     started = (lambda: setup.say(f"deck {deck.name} started{place}: slew {deck.slew:.4g} ns, "
                                  f"{counted(len(deck.loads), 'load')} x "
                                  f"{counted(deck.windows, 'window')}, {deck.copies} "
                                  f"{'copy' if deck.copies == 1 else 'copies'} an analysis"))
     spent = Tally()
-    rows = run(job, setup.cache, turn, spent, started)
+    rows = run(job, setup.cache, spent, started)
     return rows, spent
 
 
@@ -566,7 +561,8 @@ def run_decks(setup: Setup, aux: Aux, plan: list[ArcDeck], cores: Cores,
     turns = {i: cores.queue(plan[i].copy_windows) for i in order}
 
     def one(i):
-        result = run_arc_deck(setup, plan[i], aux, turns[i], _place(order, i))
+        with turns[i]:
+            result = run_arc_deck(setup, plan[i], aux, _place(order, i))
         with said:
             done[i] = result
             how = (f"{result[1].cpu_s:.1f} s CPU" if result[1].runs else "from the cache")
@@ -601,7 +597,8 @@ class CharResult:
 def check_header_units(header: dict) -> None:
     units = (header["time_unit"], header["capacitive_load_unit"])
     if units != ((1.0, "ns"), (1.0, "pf")):
-        raise OrsacError(f"the shipped header's units {units} are not ns and pF, which Orsac writes")
+        raise OrsacError(f"the shipped header's units {units} are not ns and pF, which Orsac "
+                         f"writes")
 
 
 def make_setup(kit, corner, cell, build: Path, cache: Cache, netlist=None,

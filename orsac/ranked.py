@@ -335,7 +335,8 @@ def ranked_cell(corners_file, corner_name: str, cell: str, build: Path, cache, c
         setup.say(f"report deck: slew {slew:.6g} ns, load {load:.6g} pF, {tour_windows} tour "
                   f"windows and {settled} settled starts of {deck.window * 1e9:.3g} ns")
         t0 = time.monotonic()
-        rows, tally = run_arc_deck(setup, deck, aux, cores.queue(deck.copy_windows))
+        with cores.queue(deck.copy_windows):
+            rows, tally = run_arc_deck(setup, deck, aux)
 
         # A deck from the cache has no CPU of its own here, so the budget is not judged.
         cached = tally.cached > 0

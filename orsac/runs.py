@@ -10,7 +10,7 @@ import os
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from contextlib import contextmanager
+from contextlib import contextmanager, nullcontext
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
@@ -80,22 +80,10 @@ class Cores:
 
 
 class Turn:
-    """A deck's place in the queue of cores: entered for its ngspice run, or withdrawn unused
-    when its result comes from the cache."""
+    """A deck's place in the queue of cores, entered for as long as the deck holds a core."""
 
     def __init__(self, cores: Cores, key: tuple):
         self.cores, self.key = cores, key
-
-    def _leave_queue(self) -> None:
-        cores = self.cores
-        if self.key in cores._queued:
-            cores._queued.remove(self.key)
-            heapq.heapify(cores._queued)
-        cores._lock.notify_all()
-
-    def withdraw(self) -> None:
-        with self.cores._lock:
-            self._leave_queue()
 
     def __enter__(self):
         cores = self.cores
@@ -103,7 +91,8 @@ class Turn:
             while not cores._stopped and (cores._free == 0 or cores._queued[0] != self.key):
                 cores._lock.wait()
             if cores._stopped:
-                self._leave_queue()
+                cores._queued.remove(self.key)
+                heapq.heapify(cores._queued)
                 raise Stopped(f"not started, because {cores._stopped}")
             heapq.heappop(cores._queued)
             cores._free -= 1
@@ -189,26 +178,23 @@ def drop_raw(folder: Path) -> None:
         path.unlink()
 
 
-def run(job: Job, cache: Cache, turn: Turn, spent: Tally, started=None):
-    """The job's result, from the cache or from an ngspice run on a core of turn's queue and
-    its measurement, which then goes into the cache. started() is called once the core is
-    taken. spent takes the run's CPU and measuring time, a failed measurement's too, or one
-    deck from the cache. Raw files are deleted once measured."""
+def run(job: Job, cache: Cache, spent: Tally, started=None, core=None):
+    """The job's result, from the cache, or from an ngspice run and its measurement, which
+    then goes into the cache. core, where given, makes the place on the queue of cores that
+    the run and its measurement wait for (a deck from the cache takes none); without it the
+    caller holds the core. started() is called as the run starts. spent takes the run's CPU
+    and measuring time, a failed measurement's too, or one deck from the cache. Raw files are
+    deleted once measured."""
 
     # cache look-up
-    try:
-        key = cache_key(job.text, job.context, label=job.label)
-        hit = cache.get(key, job.label)
-    except BaseException:
-        turn.withdraw()
-        raise
+    key = cache_key(job.text, job.context, label=job.label)
+    hit = cache.get(key, job.label)
     if hit is not None:
-        turn.withdraw()
         spent.cached += 1
         return hit
 
     # ngspice run and measurement
-    with turn:
+    with core() if core is not None else nullcontext():
         if started is not None:
             started()
         stats = run_deck(job.text, job.folder, job.label, raw_names=job.raw_names,

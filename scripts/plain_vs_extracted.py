@@ -109,7 +109,8 @@ def run_point(setup, cores: Cores) -> tuple[pd.Series, Tally]:
         aux = run_aux(setup, cores)
         deck = ArcDeck("pvx", slew, [load], window_for(setup, slew, aux), history_tour(setup.n),
                        list(single_input_transitions(setup.n)), 1)
-        rows, tally = run_arc_deck(setup, deck, aux, cores.queue(deck.copy_windows))
+        with cores.queue(deck.copy_windows):
+            rows, tally = run_arc_deck(setup, deck, aux)
     return worst_arcs(setup.cell, rows), tally + aux.tally
 
 

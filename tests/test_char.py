@@ -139,10 +139,9 @@ def test_decks_run_largest_first_and_return_in_plan_order(monkeypatch, sizes):
     plan = [ArcDeck(f"d{k}", 0.1, [0.001] * n, 1e-8, [0, 1], [], 1) for k, n in enumerate(sizes)]
     started = []
 
-    def fake(s, d, aux, turn, place):
-        with turn:
-            started.append((d.name, place))
-            return pd.DataFrame({"deck": [d.name]}), Tally(runs=1, cpu_s=float(len(d.loads)))
+    def fake(s, d, aux, place):
+        started.append((d.name, place))
+        return pd.DataFrame({"deck": [d.name]}), Tally(runs=1, cpu_s=float(len(d.loads)))
     monkeypatch.setattr(char, "run_arc_deck", fake)
     s = _Said(lines=[])
     rows, tally = char.run_decks(s, None, plan, runs.Cores(1))
@@ -168,18 +167,6 @@ class _AlwaysHit:
 
     def put(self, key, value):
         raise AssertionError("a cached deck is stored again")
-
-
-@pytest.fixture(scope="module")
-def fa_setup(tmp_path_factory):
-    from orsac.cells import load_cell
-    from orsac.char import make_setup
-    from orsac.corners import get_corner, load_corners
-    from orsac.kit import Kit
-    kit = Kit()
-    corner = get_corner(load_corners("corners.toml", kit), "tt_025C_1v20")
-    cell = load_cell(kit, corner.source_corner, "fa_1")
-    return make_setup(kit, corner, cell, tmp_path_factory.mktemp("build"), None)
 
 
 def test_a_cached_auxiliary_deck_counts_no_run(fa_setup, monkeypatch):
@@ -230,9 +217,8 @@ def test_decks_in_parallel_report_each_end_once(monkeypatch):
     from orsac.runs import Tally
     plan = [ArcDeck(f"d{k}", 0.1, [0.001] * (k + 1), 1e-8, [0, 1], [], 1) for k in range(4)]
 
-    def fake(s, d, aux, turn, place):
-        with turn:
-            return pd.DataFrame({"deck": [d.name]}), Tally(runs=1, cpu_s=1.0)
+    def fake(s, d, aux, place):
+        return pd.DataFrame({"deck": [d.name]}), Tally(runs=1, cpu_s=1.0)
     monkeypatch.setattr(char, "run_arc_deck", fake)
     s = _Said(lines=[])
     rows, tally = char.run_decks(s, None, plan, runs.Cores(2))
@@ -419,10 +405,9 @@ def test_cores_go_to_the_largest_deck_of_any_cell_corner(monkeypatch):
     from orsac.runs import Cores, Tally
     started = []
 
-    def fake(s, d, aux, turn, place):
-        with turn:
-            started.append(d.name)
-            return pd.DataFrame({"deck": [d.name]}), Tally(runs=1)
+    def fake(s, d, aux, place):
+        started.append(d.name)
+        return pd.DataFrame({"deck": [d.name]}), Tally(runs=1)
     monkeypatch.setattr(char, "run_arc_deck", fake)
     cores = Cores(1)
     blocker = cores.queue(1e9)
@@ -447,15 +432,14 @@ def test_two_cores_run_two_decks_at_once_never_three(monkeypatch):
     lock = threading.Lock()
     now, most = [0], [0]
 
-    def fake(s, d, aux, turn, place):
-        with turn:
-            with lock:
-                now[0] += 1
-                most[0] = max(most[0], now[0])
-            threading.Event().wait(0.05)
-            with lock:
-                now[0] -= 1
-            return pd.DataFrame({"deck": [d.name]}), Tally(runs=1)
+    def fake(s, d, aux, place):
+        with lock:
+            now[0] += 1
+            most[0] = max(most[0], now[0])
+        threading.Event().wait(0.05)
+        with lock:
+            now[0] -= 1
+        return pd.DataFrame({"deck": [d.name]}), Tally(runs=1)
     monkeypatch.setattr(char, "run_arc_deck", fake)
     rows, tally = char.run_decks(_Said(lines=[]), None, _blocking_plan((1, 2, 3, 4, 5), "d"),
                                  Cores(2))
@@ -469,10 +453,9 @@ def test_a_failed_deck_stops_the_decks_not_started(monkeypatch):
     from orsac.runs import Cores
     started = []
 
-    def fake(s, d, aux, turn, place):
-        with turn:
-            started.append(d.name)
-            raise OrsacError(f"deck {d.name}: ngspice failed")
+    def fake(s, d, aux, place):
+        started.append(d.name)
+        raise OrsacError(f"deck {d.name}: ngspice failed")
     monkeypatch.setattr(char, "run_arc_deck", fake)
     s = _Said(lines=[], label=lambda deck: f"deck {deck}")
     with pytest.raises(OrsacError, match="d0: ngspice failed"):

@@ -23,18 +23,6 @@ DECK = ArcDeck("row1", 0.0306, [0.0017, 0.0073, 0.0241, 0.0551], 2e-9,
                [(0b010, 0b011), (0b100, 0b000, 0b001)], copies=2)
 
 
-@pytest.fixture(scope="module")
-def fa_setup(tmp_path_factory):
-    from orsac.cells import load_cell
-    from orsac.char import make_setup
-    from orsac.corners import get_corner, load_corners
-    from orsac.kit import Kit
-    kit = Kit()
-    corner = get_corner(load_corners("corners.toml", kit), "tt_025C_1v20")
-    cell = load_cell(kit, corner.source_corner, "fa_1")
-    return make_setup(kit, corner, cell, tmp_path_factory.mktemp("build"), None)
-
-
 def digest(setup, text: str) -> str:
     return hashlib.sha256(text.replace(str(setup.kit.pdk_root), "$PDK_ROOT").encode()).hexdigest()
 
@@ -82,7 +70,7 @@ def test_the_measuring_contexts_key_as_recorded(fa_setup, monkeypatch):
     monkeypatch.setattr(fa_setup, "cache", _Hit(aux))
     run_aux(fa_setup, runs.Cores(1))
     monkeypatch.setattr(fa_setup, "cache", _Hit(pd.DataFrame()))
-    run_arc_deck(fa_setup, DECK, aux, runs.Cores(1).queue(0))
+    run_arc_deck(fa_setup, DECK, aux)
 
     found = [hashlib.sha256(text.encode()).hexdigest() for text in contexts]
     assert found == [AUX_CONTEXT_SHA256, ARC_CONTEXT_SHA256], (

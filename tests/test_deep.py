@@ -173,18 +173,6 @@ def test_two_back_sequences_are_every_three_single_input_steps(n, count):
                for s in seqs)
 
 
-@pytest.fixture(scope="module")
-def fa_setup(tmp_path_factory):
-    from orsac.cells import load_cell
-    from orsac.char import make_setup
-    from orsac.corners import get_corner, load_corners
-    from orsac.kit import Kit
-    kit = Kit()
-    corner = get_corner(load_corners(ROOT / "corners.toml", kit), "tt_025C_1v20")
-    cell = load_cell(kit, corner.source_corner, "fa_1")
-    return make_setup(kit, corner, cell, tmp_path_factory.mktemp("build"), None)
-
-
 def _pwl_values(line: str) -> list[float]:
     """Time, value, time, value ... of an altered PWL source."""
     return [float(x) for x in line.split("] = [")[1].split("]")[0].split()]

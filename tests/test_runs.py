@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------------------------
 # test_runs.py    one deck's run and the queue of cores
 # ---------------------------------------------------------------------------------------------
-import threading
 from pathlib import Path
 
 import pytest
@@ -36,15 +35,14 @@ def job(folder: Path, measure=lambda folder: {"delay": 0.1}, text="deck\n") -> J
 
 def test_a_miss_runs_measures_stores_and_drops_the_raw(tmp_path, ngspice):
     cache, spent, said = Cache(tmp_path / "cache"), Tally(), []
-    result = run(job(tmp_path / "row0"), cache, Cores(1).queue(1), spent,
-                 lambda: said.append("started"))
+    result = run(job(tmp_path / "row0"), cache, spent, lambda: said.append("started"))
     assert result == {"delay": 0.1} and ngspice == ["deck\n"] and said == ["started"]
     assert spent.runs == 1 and spent.cached == 0 and spent.cpu_s == 2.5
     assert not list((tmp_path / "row0").glob("*.raw"))
 
     # the same deck again comes from the cache, no run, nothing said
     again = Tally()
-    assert run(job(tmp_path / "row0"), cache, Cores(1).queue(1), again, pytest.fail) == result
+    assert run(job(tmp_path / "row0"), cache, again, pytest.fail) == result
     assert again == Tally(runs=0, cached=1) and len(ngspice) == 1
 
 
@@ -53,7 +51,7 @@ def test_a_failed_measurement_counts_its_run_and_stores_nothing(tmp_path, ngspic
         raise OrsacError("row0: the output never settles")
     cache, spent = Cache(tmp_path / "cache"), Tally()
     with pytest.raises(OrsacError, match="never settles"):
-        run(job(tmp_path / "row0", broken), cache, Cores(1).queue(1), spent)
+        run(job(tmp_path / "row0", broken), cache, spent)
     assert spent.runs == 1 and spent.cpu_s == 2.5
     assert not list((tmp_path / "row0").glob("*.raw"))
     assert not (tmp_path / "cache").exists() or not list((tmp_path / "cache").iterdir())
@@ -61,38 +59,29 @@ def test_a_failed_measurement_counts_its_run_and_stores_nothing(tmp_path, ngspic
 
 # == Places on the queue ======================================================================
 
-@pytest.mark.parametrize("fail", [False, True])
-def test_a_deck_that_takes_no_core_gives_its_place_back(tmp_path, ngspice, monkeypatch, fail):
-    """One core, two places queued, the larger first: its deck comes from the cache (or its
-    key fails), and the smaller deck then takes the core instead of waiting for ever."""
-    cache = Cache(tmp_path / "cache")
-    run(job(tmp_path / "warm", text="large\n"), cache, Cores(1).queue(1), Tally())
-    if fail:
-        monkeypatch.setattr(runs, "cache_key", lambda text, context, label="": (
-            (_ for _ in ()).throw(OrsacError("no ngspice")) if text == "large\n"
-            else f"{len(text):064d}"))
-    cores = Cores(1)
-    large, small = cores.queue(10), cores.queue(1)
-    done = []
+def test_the_auxiliary_core_is_queued_only_for_a_run(tmp_path, ngspice):
+    """One core held elsewhere: a deck from the cache returns at once, its core never asked
+    for, and a deck that must run asks for a core only after its cache look-up."""
+    cache, cores = Cache(tmp_path / "cache"), Cores(1)
+    run(job(tmp_path / "warm"), cache, Tally())
+    held = cores.queue(1e9)
+    held.__enter__()
+    asked = []
 
-    def second():
-        done.append(run(job(tmp_path / "small", text="small deck\n"), cache, small, Tally()))
-    worker = threading.Thread(target=second, daemon=True)
-    worker.start()
-    if fail:
-        with pytest.raises(OrsacError, match="no ngspice"):
-            run(job(tmp_path / "large", text="large\n"), cache, large, Tally())
-    else:
-        run(job(tmp_path / "large", text="large\n"), cache, large, Tally())
-    worker.join(timeout=10)
-    assert not worker.is_alive() and done == [{"delay": 0.1}] and cores._queued == []
+    def core():
+        asked.append(True)
+        return cores.queue(1)
+    assert run(job(tmp_path / "row0"), cache, Tally(), core=core) == {"delay": 0.1}
+    assert asked == [] and cores._queued == []
+    held.__exit__(None, None, None)
+    run(job(tmp_path / "row1", text="another deck\n"), cache, Tally(), core=core)
+    assert asked == [True] and cores._queued == [] and cores._free == 1
 
 
 def test_a_stopped_pool_starts_no_queued_deck(tmp_path, ngspice):
     cores = Cores(1)
-    turn = cores.queue(1)
     cores.stop("row1 failed")
     with pytest.raises(Stopped, match="not started, because row1 failed"):
-        run(job(tmp_path / "row0"), Cache(tmp_path / "cache"), turn, Tally())
+        run(job(tmp_path / "row0"), Cache(tmp_path / "cache"), Tally(),
+            core=lambda: cores.queue(1))
     assert ngspice == [] and cores._queued == []
-

@@ -20,12 +20,6 @@ from orsac.ngspice import Cache
 from orsac.runs import Cores
 from orsac.transitions import euler_circuit, single_input_transitions
 
-
-def one_core():
-    """A place on a pool of one core, for a deck run alone."""
-    return Cores(1).queue(0)
-
-
 ROOT = Path(__file__).resolve().parent.parent
 SLEW, LOAD = 0.0531329, 0.0033953           # a grid point of fa_1's kit grid (ns, pF)
 SMALL, LARGE = 0.00130294, 0.0230561        # two more loads of that grid (pF)
@@ -68,7 +62,7 @@ def setup(tmp_path_factory):
 def base(setup):
     """The small deck at the setup's own options and step, run once for the module."""
     s, aux = setup
-    rows, _ = run_arc_deck(s, _deck(s, aux, "base"), aux, one_core())
+    rows, _ = run_arc_deck(s, _deck(s, aux, "base"), aux)
     return rows
 
 
@@ -120,7 +114,7 @@ def corner_runs(tmp_path_factory):
             deck = _options_deck(s, aux)
             ref_setup = replace(s, options=REFERENCE_OPTIONS,
                                 steps_per_window=10 * s.steps_per_window)
-            ref, _ = run_arc_deck(ref_setup, replace(deck, name="reference"), aux, one_core())
+            ref, _ = run_arc_deck(ref_setup, replace(deck, name="reference"), aux)
             runs[corner] = s, aux, deck, ref
         return runs[corner]
     return get
@@ -138,7 +132,7 @@ def test_options_deck_takes_every_step_once():
 @pytest.mark.parametrize("corner", CORNERS)
 def test_options_against_the_reference(corner_runs, corner):
     s, aux, deck, ref = corner_runs(corner)
-    rows, _ = run_arc_deck(s, deck, aux, one_core())
+    rows, _ = run_arc_deck(s, deck, aux)
     delay, slew_err = errors(rows, ref)
     assert delay <= 1.0, f"{corner}: delay error {delay:.2f} of the bound"
     assert slew_err <= SLEW_BOUND, f"{corner}: slew error {100 * slew_err:.2f} %"
@@ -149,8 +143,7 @@ def test_default_chgtol_misses_both_bounds(corner_runs):
     s, aux, deck, ref = corner_runs("tt_025C_1v20")
     options = re.sub(r"chgtol=\S+", "chgtol=1e-14", s.options)
     assert options != s.options
-    rows, _ = run_arc_deck(replace(s, options=options), replace(deck, name="chgtol"), aux,
-                           one_core())
+    rows, _ = run_arc_deck(replace(s, options=options), replace(deck, name="chgtol"), aux)
     delay, slew_err = errors(rows, ref)
     assert delay > 1.0 and slew_err > SLEW_BOUND, (delay, slew_err)
 
@@ -176,7 +169,7 @@ def test_errors_catch_a_swapped_edge_and_a_doubled_slew(base):
 def test_ten_times_finer_step_moves_nothing(setup, base):
     s, aux = setup
     fine, _ = run_arc_deck(replace(s, steps_per_window=10 * s.steps_per_window),
-                           _deck(s, aux, "fine"), aux, one_core())
+                           _deck(s, aux, "fine"), aux)
     delay, slew = errors(base, fine)
     assert delay <= 1.0 and slew <= SLEW_BOUND, (delay, slew)
 
@@ -189,8 +182,8 @@ def test_altered_loads_equal_copies_in_one_analysis(setup):
     analysis: a load that was not altered would move the delays by tens of ps."""
     s, aux = setup
     loads = (SMALL, LARGE)
-    one, _ = run_arc_deck(s, _deck(s, aux, "alter", loads=loads, copies=1), aux, one_core())
-    two, _ = run_arc_deck(s, _deck(s, aux, "copies", loads=loads, copies=2), aux, one_core())
+    one, _ = run_arc_deck(s, _deck(s, aux, "alter", loads=loads, copies=1), aux)
+    two, _ = run_arc_deck(s, _deck(s, aux, "copies", loads=loads, copies=2), aux)
     delay, slew = errors(one, two)
     assert delay <= 1.0 and slew <= SLEW_BOUND, (delay, slew)
     by_load = _changing(one).groupby(level="load")["delay"].mean()
@@ -202,7 +195,7 @@ def test_model_section_equals_the_kit_library(setup, base):
     """The deck's model lines against the kit's whole `.lib` section on the same deck."""
     s, aux = setup
     kit_lib = replace(s, models=[f'.lib "{Kit().models_lib}" {s.corner.process}'])
-    theirs, _ = run_arc_deck(kit_lib, _deck(s, aux, "kit"), aux, one_core())
+    theirs, _ = run_arc_deck(kit_lib, _deck(s, aux, "kit"), aux)
     cols = ["delay", "out_slew", "energy"]
     assert np.array_equal(_changing(base)[cols].to_numpy(), _changing(theirs)[cols].to_numpy())
 
@@ -265,7 +258,7 @@ def test_energy_does_not_grow_with_the_window(setup, base):
     bound, since leakage is taken out per state."""
     s, aux = setup
     d2 = _deck(s, aux, "w2", window=2 * window_for(s, SLEW, aux))
-    b, _ = run_arc_deck(s, d2, aux, one_core())
+    b, _ = run_arc_deck(s, d2, aux)
     a = base[base["output"] == "COUT"].reset_index(drop=True)
     b = b[b["output"] == "COUT"].reset_index(drop=True)
     assert len(a) == len(b)
