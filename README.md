@@ -168,36 +168,38 @@ tests/ci.sh prints each stage's wall time beside its budget. The budgets hold on
 (`taskset -c 0,1`) for a clean clone with an empty cache, and are kept in
 `orsac/report.py` (`STAGE_BUDGET_MIN`). A stage past its budget is not a CI failure, but it
 stands in signoff/pending as `miss:budget_STAGE` with its figure. The stages and their times
-in the clean-clone CI at 6524d6b are given below. The run was
-`env -i PATH=$PATH HOME=$(mktemp -d) PDK_ROOT=/opt/pdk taskset -c 0,1 bash .ci/run` on two
-cores of the shared 8-core machine, with the other six nearly idle, and took 33 minutes 45
-seconds. Its report is [reports/ci_sample.md](reports/ci_sample.md), written from its build
-folder by `make report`. The first clean-clone CI of this layout, at 18ae82e, stopped in its
-unit tests on a run that a stop signal had left behind, which 6524d6b mends (doc/design_review.rst,
-P16).
+in the clean-clone CI at 7b848fd are given below. The run was
+`env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on
+two cores of the shared 8-core machine, while other runs used the other six in its first
+minutes, and took 32 minutes 45 seconds. Its report is [reports/ci_sample.md](reports/ci_sample.md),
+written from its build folder by `make report`. The column of the run at 6524d6b is kept for
+comparison.
 
-| stage | budget min | 6524d6b, min |
-|---|---|---|
-| install | 1 | 0.5 |
-| unit-tests | 3 | 2.1 |
-| ci-samples (characterisation, unseen-points gate and merge of the three configurations) | 34 | 29.4 |
-| mis | 3 | not built |
-| chains | 4 | not built |
-| estimators | 4 | not built |
-| power | 3 | not built |
-| signoff (`orsac wider` and `signoff run` of every CI configuration, faults included) | 3 | 1.6 |
-| report | 1 | under 0.1 |
-| total | 56 | 33.6 |
+| stage | budget min | 6524d6b, min | 7b848fd, min |
+|---|---|---|---|
+| install | 1 | 0.5 | 1.0 |
+| unit-tests | 3 | 2.1 | 2.4 |
+| ci-samples (characterisation, unseen-points gate and merge of the three configurations) | 34 | 29.4 | 27.3 |
+| mis | 3 | not built | not built |
+| chains | 4 | not built | not built |
+| estimators | 4 | not built | not built |
+| power | 3 | not built | not built |
+| signoff (`orsac wider` and `signoff run` of every CI configuration, faults included) | 3 | 1.6 | 1.8 |
+| report | 1 | under 0.1 | under 0.1 |
+| total | 56 | 33.6 | 32.5 |
 
-The ci-samples stage took 1,763 s. Its characterisation took 3,123 s of ngspice CPU (fa_1
-970 s, o2bb2ai_1 1,340 s, the extracted fa_1 814 s) and its gate 238 s, 56.0 CPU-minutes
-together, so that ngspice alone kept both cores busy for 95 % of the stage. The stages not yet
-built have 14 minutes of budget, and the run's 33.6 minutes leave 26 minutes under the 60. The
+At 7b848fd the ci-samples stage took 1,638 s. Its characterisation took 2,930 s of ngspice
+CPU (fa_1 882 s, o2bb2ai_1 1,241 s, the extracted fa_1 807 s) and its gate 188 s, 52.0
+CPU-minutes together, so that ngspice alone kept both cores busy for 95 % of the stage. Its
+measured rows and Liberty equal those of the clean-clone CI at 867ea10 but for the lines that
+name the commit, so that its CPU differs from earlier runs' by the machine's load, not by the
+decks. The stages not yet built
+have 14 minutes of budget, and the run's 32.5 minutes leave 27 minutes under the 60. The
 60 minutes are claimed for the whole run only once MIS, chains, estimators and power have been
 timed in CI. The plain fa_1 at tt_025C_1v80 left the CI sample with the specification's lock;
 it had taken about a quarter of the former plain stage's ngspice CPU.
 
-The unit tests took 125 s on two workers. The four reference runs of `tests/test_sim.py` took
+The unit tests took 125 s on two workers at 6524d6b and 144 s at 7b848fd. The four reference runs of `tests/test_sim.py` took
 136 s of the two workers' time, against 236 s at b694e82. The options reference runs on a deck
 of 80 windows, every step between two states once and every settled start, in place of the
 library's 288, at the grid point where the step error was largest, and one auxiliary run a

@@ -1,6 +1,6 @@
 # CI sample: characterisation and sign-off summary
 
-Made by `make test` (tests/ci.sh: `make ci-samples`, `make signoff`, `orsac report`). The runs were made at commit 6524d6b with ngspice-45, as their summaries name them, and this report by orsac/report.py at commit 6524d6b.
+Made by `make test` (tests/ci.sh: `make ci-samples`, `make signoff`, `orsac report`). The runs were made at commit 7b848fd with ngspice-45, as their summaries name them, and this report by orsac/report.py at commit 7b848fd.
 
 Sign-off (`signoff run signoff/ci_sample.toml`, signoff 1.6c): **PASS**.
 
@@ -21,9 +21,9 @@ Each cell at each corner, with the ngspice runs and CPU that ran and the decks w
 
 | cell | corner | sign-off items | when arcs | grid points added (slew ns; load pF) | ngspice runs (char + gate) | CPU s (char + gate) | measuring s (char + gate) | measuring / ngspice | decks from the cache | hazards | glitches |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| fa_1 | tt_025C_1v20 | pass | 16 | 2.204, 2.909, 5.64; none | 21 + 4 | 970 + 66 | 14.8 + 1.1 | 0.02 | 0 + 1 | 0 | 183 |
-| o2bb2ai_1 | tt_025C_1v20 | pass | 12 | 3.06, 6.244; none | 18 + 4 | 1340 + 95 | 43.5 + 3.6 | 0.03 | 0 + 1 | 0 | 134 |
-| fa_1 (extracted) | tt_025C_1v80 | pass | 16 | 1.667; none | 16 + 4 | 814 + 77 | 11.5 + 1.2 | 0.01 | 0 + 1 | 0 | 531 |
+| fa_1 | tt_025C_1v20 | pass | 16 | 2.204, 2.909, 5.64; none | 21 + 4 | 882 + 51 | 15.7 + 1.1 | 0.02 | 0 + 1 | 0 | 183 |
+| o2bb2ai_1 | tt_025C_1v20 | pass | 12 | 3.06, 6.244; none | 18 + 4 | 1241 + 74 | 43.0 + 3.3 | 0.04 | 0 + 1 | 0 | 134 |
+| fa_1 (extracted) | tt_025C_1v80 | pass | 16 | 1.667; none | 16 + 4 | 807 + 63 | 13.2 + 1.1 | 0.02 | 0 + 1 | 0 | 531 |
 
 Unseen-points gate (worst error per timing table, bound 5 % or 2 ps; Liberty as OpenSTA interpolates it against fresh ngspice, worst over histories):
 
@@ -75,33 +75,33 @@ The stages of tests/ci.sh that finished before this report are given below with 
 
 | stage | wall time min | budget min | within budget |
 |---|---|---|---|
-| install | 0.5 | 1 | yes |
-| unit-tests | 2.1 | 3 | yes |
-| ci-samples | 29.4 | 34 | yes |
-| signoff | 1.6 | 3 | yes |
-| report | 0.0 | 1 | yes |
-| total | 33.6 | 42 | yes |
+| install | 1.0 | 1 | yes |
+| unit-tests | 2.4 | 3 | yes |
+| ci-samples | 27.3 | 34 | yes |
+| signoff | 1.8 | 3 | yes |
+| report | 0.1 | 1 | yes |
+| total | 32.5 | 42 | yes |
 
 ## Slowest unit tests
 
 The 15 slowest unit tests of the unit-tests stage, as pytest gives them with `--durations=15`:
 
 ```
-39.26s call     tests/test_sim.py::test_options_against_the_reference[tt_025C_1v20]
-38.74s call     tests/test_sim.py::test_options_against_the_reference[tt_025C_1v80]
-31.12s call     tests/test_sim.py::test_pin_capacitance_against_the_reference[tt_025C_1v80]
-26.66s call     tests/test_sim.py::test_pin_capacitance_against_the_reference[tt_025C_1v20]
-17.21s setup    tests/test_sim.py::test_errors_catch_a_swapped_edge_and_a_doubled_slew
-7.65s call     tests/test_sim.py::test_second_simulation_by_ngspice_meas
-6.93s call     tests/test_sim.py::test_model_section_equals_the_kit_library
-5.17s call     tests/test_kit.py::test_cell_every_adder_cell_at_every_corner[fa_1]
-4.78s call     tests/test_histogram.py::test_command_writes_both_files_for_each_corner
-4.04s call     tests/test_histogram.py::test_png_is_written
-3.28s call     tests/test_stop.py::test_a_rerun_after_sigterm_is_not_refused
-2.88s call     tests/test_cli.py::test_the_cache_lives_in_the_named_build_folder
-2.76s call     tests/test_histogram.py::test_extracted_rows_come_from_gate_ext
-2.63s call     tests/test_sim.py::test_default_chgtol_misses_both_bounds
-2.49s call     tests/test_sim.py::test_altered_loads_equal_copies_in_one_analysis
+47.46s call     tests/test_sim.py::test_options_against_the_reference[tt_025C_1v80]
+40.67s call     tests/test_sim.py::test_options_against_the_reference[tt_025C_1v20]
+39.09s call     tests/test_sim.py::test_pin_capacitance_against_the_reference[tt_025C_1v80]
+33.46s call     tests/test_sim.py::test_pin_capacitance_against_the_reference[tt_025C_1v20]
+15.98s setup    tests/test_sim.py::test_errors_catch_a_swapped_edge_and_a_doubled_slew
+11.20s call     tests/test_sim.py::test_second_simulation_by_ngspice_meas
+9.15s call     tests/test_sim.py::test_model_section_equals_the_kit_library
+7.34s call     tests/test_kit.py::test_cell_every_adder_cell_at_every_corner[fa_1]
+7.00s call     tests/test_stop.py::test_a_rerun_after_sigterm_is_not_refused
+4.71s call     tests/test_histogram.py::test_command_writes_both_files_for_each_corner
+3.67s call     tests/test_cli.py::test_the_cache_lives_in_the_named_build_folder
+3.67s call     tests/test_makefile.py::test_a_run_summary_cut_short_stops_the_gate_target
+3.56s call     tests/test_stop.py::test_sigterm_ends_the_runs_and_exits_143
+3.49s call     tests/test_stop.py::test_sigkill_ends_the_runs_through_the_parent_death_signal
+2.94s call     tests/test_sim.py::test_altered_loads_equal_copies_in_one_analysis
 ```
 
 ## Deck layout cost
