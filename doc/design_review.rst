@@ -680,7 +680,8 @@ L7 was found while they were fixed. The cases are given in the table below.
      - medium
      - ``orsac/measuring.toml`` lists a source digest with the digest it measures as and the
        run that showed equal measured rows. A source not listed keys by its own digest, so a
-       planted measuring fault still misses (R4).
-     - ``tests/test_ngspice.py`` (a listed tree keys as its old digest; an unlisted change
-       misses; a garbled list fails). ``tests/test_decks.py`` holds the rendered decks to their
+       change of ``measure.py`` made after a listed refactor misses the cache again (R4).
+     - ``tests/test_ngspice.py::test_a_registered_tree_keys_as_the_tree_it_measures_as`` (a
+       listed tree keys as its old digest, a further change of ``measure.py`` misses), and the
+       garbled-list cases beside it. ``tests/test_decks.py`` holds the rendered decks to their
        digests at 867ea10. The run that lists the digest is named in the file.

@@ -20,3 +20,22 @@ def fa_setup(tmp_path_factory):
     corner = get_corner(load_corners(ROOT / "corners.toml", kit), "tt_025C_1v20")
     cell = load_cell(kit, corner.source_corner, "fa_1")
     return make_setup(kit, corner, cell, tmp_path_factory.mktemp("build"), None)
+
+
+class AlwaysHit:
+    """A cache whose every entry is there: what a fully cached rerun sees."""
+
+    def __init__(self, value):
+        self.value, self.folder = value, "hit"
+
+    def get(self, key, label=""):
+        return self.value
+
+    def put(self, key, value):
+        raise AssertionError("a cached deck is stored again")
+
+
+@pytest.fixture
+def always_hit():
+    """AlwaysHit(value): a cache that gives value for every key and refuses a store."""
+    return AlwaysHit

@@ -156,36 +156,23 @@ def test_decks_run_largest_first_and_return_in_plan_order(monkeypatch, sizes):
 
 # == Counts on a cached run ===================================================================
 
-class _AlwaysHit:
-    """A cache whose every entry is there: what a fully cached rerun sees."""
-
-    def __init__(self, value):
-        self.value, self.folder = value, "hit"
-
-    def get(self, key, label=""):
-        return self.value
-
-    def put(self, key, value):
-        raise AssertionError("a cached deck is stored again")
-
-
-def test_a_cached_auxiliary_deck_counts_no_run(fa_setup, monkeypatch):
+def test_a_cached_auxiliary_deck_counts_no_run(fa_setup, monkeypatch, always_hit):
     """The stored result of an auxiliary deck that took 18 s of one ngspice run: on a rerun it
     counts as one deck from the cache, no run and no CPU."""
     from orsac import char
     from orsac.runs import Tally
     stored = _aux()
     stored.tally = Tally(runs=1, cpu_s=18.0)
-    monkeypatch.setattr(fa_setup, "cache", _AlwaysHit(stored))
+    monkeypatch.setattr(fa_setup, "cache", always_hit(stored))
     aux = char.run_aux(fa_setup, runs.Cores(1))
     assert aux.tally == Tally(runs=0, cached=1, cpu_s=0.0)
 
 
-def test_cached_arc_decks_count_apart(fa_setup, monkeypatch, capsys):
+def test_cached_arc_decks_count_apart(fa_setup, monkeypatch, capsys, always_hit):
     from orsac import char
     from orsac.char import ArcDeck
     from orsac.runs import Tally
-    monkeypatch.setattr(fa_setup, "cache", _AlwaysHit(pd.DataFrame({"x": [1]})))
+    monkeypatch.setattr(fa_setup, "cache", always_hit(pd.DataFrame({"x": [1]})))
     monkeypatch.setattr(runs, "run_deck", lambda *a, **k: pytest.fail("ngspice ran"))
     plan = [ArcDeck(f"row{k}", 0.1, [0.001], 1e-8, [0, 1, 0], [(0, 1)], 1) for k in range(2)]
     rows, tally = char.run_decks(fa_setup, _aux(), plan, runs.Cores(1))

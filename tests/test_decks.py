@@ -45,18 +45,7 @@ def test_the_arc_deck_renders_as_recorded(fa_setup):
 
 # == Measuring context of the cache key ========================================================
 
-class _Hit:
-    """A cache that holds every result."""
-    folder = "hit"
-
-    def __init__(self, value):
-        self.value = value
-
-    def get(self, key, label=""):
-        return self.value
-
-
-def test_the_measuring_contexts_key_as_recorded(fa_setup, monkeypatch):
+def test_the_measuring_contexts_key_as_recorded(fa_setup, monkeypatch, always_hit):
     contexts = []
 
     def record(text, context, base=None, label=""):
@@ -67,9 +56,9 @@ def test_the_measuring_contexts_key_as_recorded(fa_setup, monkeypatch):
               {s: 1e-12 * (s + 1) for s in range(8)}, {}, {"slowest": 3e-10})
 
     # auxiliary deck, then one arc deck
-    monkeypatch.setattr(fa_setup, "cache", _Hit(aux))
+    monkeypatch.setattr(fa_setup, "cache", always_hit(aux))
     run_aux(fa_setup, runs.Cores(1))
-    monkeypatch.setattr(fa_setup, "cache", _Hit(pd.DataFrame()))
+    monkeypatch.setattr(fa_setup, "cache", always_hit(pd.DataFrame()))
     run_arc_deck(fa_setup, DECK, aux)
 
     found = [hashlib.sha256(text.encode()).hexdigest() for text in contexts]
