@@ -261,20 +261,25 @@ report and the Liberty comment. A garbled file, an unknown process, a misspelt n
 supply at or above 1.28 V stops the run with a message before anything is written.
 
 Each output carries the max_capacitance of the kit's own pin at the shipped corner its grids
-come from, and the load axis, which both outputs of a two-output cell share, ends at the
-largest of these limits. Where a second output's limit lies past the shipped axis, as ha_2's
-SUM does (0.312205 pF against 0.295725 at tt_025C_1v80), the axis's last load is moved out to
-it and the Liberty comment says so. A limit written is never looser than the kit's.
+come from, and the load axis, which both outputs of a two-output cell share, ends at the largest
+of these limits. Every entry of a two-output cell is measured with the same load on both
+outputs. Liberty cannot carry the other output's load, which also moves a delay. With COUT at
+its max_capacitance, fa_4's SUM rise from the extracted netlist at tt_025C_1v20 is faster than
+its table by more than the 5 % or 2 ps bound. Where a second output's limit lies past the
+shipped axis, as ha_2's SUM does (0.312205 pF against 0.295725 at tt_025C_1v80), the axis's last
+load is moved out to it and the Liberty comment says so. A limit written is never looser than
+the kit's.
 
 ### 2.1 States further back than the history
 
 The tables cover one state back. Each entry is the worst over every history of every
 single-input transition, the settled start (the transition out of its own DC operating point)
-among them. Where an internal node floats, states further back still move a delay. The deep
-tour measures how far, for every cell at the coldest and slowest corner, ss_n40C_1v14, at the
-reference point of each cell's grid (`make deep-tour`, `orsac deep`). Its figures are given in
-[reports/deep_tour.md](reports/deep_tour.md), from `make deep-tour` at 0ab7df9 on the extracted
-netlists. Four decks of one copy of the cell are run, as listed below.
+among them. The worst is the slowest, so a min-delay (hold) check with these tables is
+optimistic by the history spread. Where an internal node floats, states further back still move
+a delay. The deep tour measures how far, for every cell at the coldest and slowest corner,
+ss_n40C_1v14, at the reference point of each cell's grid (`make deep-tour`, `orsac deep`). Its
+figures are given in [reports/deep_tour.md](reports/deep_tour.md), from `make deep-tour` at
+0ab7df9 on the extracted netlists. Four decks of one copy of the cell are run, as listed below.
 
 | deck | walk | windows of fa_1 | what it varies |
 |---|---|---|---|
@@ -475,7 +480,11 @@ Not met, and listed in [signoff/pending](signoff/pending) with the measured figu
   CPU-minutes a corner against 5 and 8 in that run. The CI sample stage and the whole `.ci/run`
   are given in section 1.1;
 - every part of the specification not built yet: MIS, chains, SDF, Yosys mapping, estimators,
-  the power bounds.
+  the power bounds;
+- the 10 % bound over timed paths, whose chains are not built (`part:chain_builder`). It already
+  fails under OpenSTA at tt_025C_1v20 on paths from o2bb2ai_1's A1_N or A2_N to a rising Y that
+  drives four cells. OpenSTA gives Y the slew of the slower B1 and B2 arcs, even where those
+  inputs are held by case analysis.
 
 `make cost` characterises the CI cells at tt_025C_1v20 three ways side by side, each from an
 empty cache: commit c8ef75c as it was (every load of a slew row as a copy in one analysis),
