@@ -330,7 +330,7 @@ def test_each_run_counts_its_own_cpu(fake_ngspice):
         out[name] = run_deck(deck, fake_ngspice / name, LABEL, timeout_s=60)
 
     runs = [threading.Thread(target=go, args=("quiet", f"* {busy_done} 1000 q.done\n")),
-            threading.Thread(target=go, args=("busy", f"* - 5000000 {busy_done}\n"))]
+            threading.Thread(target=go, args=("busy", f"* - 20000000 {busy_done}\n"))]
     for r in runs:
         r.start()
     for r in runs:
