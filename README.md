@@ -473,7 +473,7 @@ out to its SUM limit, and moves the last load of o2bb2ai_1 (and of xor3_1 and fa
 source corner) by a rounding digit. It has not been run yet, so the sign-offs above stand for
 the libraries of b60baa8 and 5dd21f2.
 
-Not met, and listed in [signoff/pending](signoff/pending) with the measured figures:
+Not met, each with its row in [signoff/pending](signoff/pending):
 - the CPU budgets. The plain library's characterisation took 9.56 CPU-hours against 3 and a
   corner 76-112 CPU-minutes against about 25, and the extracted library's 10.10 CPU-hours
   (section 1). fa_1 and o2bb2ai_1 took 13-21 and 16-27
